@@ -1,0 +1,59 @@
+# Fabric-clock PLL
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: test pytest signoff pending lock vco search budget blocks crossings runtime lock-corners clean
+
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config -j $(JOBS) || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# Transistor lock run at N = 16, typical corner
+lock:
+	signoff sim signoff/pll.toml lock --corner $(CORNER)
+
+lock-corners:
+	for corner in tt ss_hot ff_cold; do signoff sim signoff/pll.toml lock --corner $$corner || exit 1; done
+
+vco:
+	signoff sim signoff/pll.toml vco --corner $(CORNER)
+
+search:
+	signoff sim signoff/pll.toml search --corner $(CORNER)
+
+budget:
+	$(PYTHON) model/budget.py
+
+# Block testbenches at the three corners and the crossings, outside CI
+BLOCK_BENCHES := $(wildcard benches/blocks/*_tb.sp)
+blocks:
+	@for deck in $(BLOCK_BENCHES); do for corner in tt ss_hot ff_cold; do \
+	  $(PYTHON) benches/blockrun.py $$deck $$corner --out build/blocks/$$(basename $$deck .sp)/$$corner > /dev/null \
+	    && echo "pass $$deck $$corner" || echo "FAIL $$deck $$corner"; done; done
+
+crossings:
+	@for deck in $(BLOCK_BENCHES); do \
+	  $(PYTHON) benches/blockrun.py $$deck ss_hot --temp -40 --out build/crossings/$$(basename $$deck .sp)/ss_cold > /dev/null \
+	    && echo "pass $$deck ss -40C" || echo "FAIL $$deck ss -40C"; \
+	  $(PYTHON) benches/blockrun.py $$deck ff_cold --temp 125 --vdd 0.665 --out build/crossings/$$(basename $$deck .sp)/ff_hot_low > /dev/null \
+	    && echo "pass $$deck ff 125C 0.665V" || echo "FAIL $$deck ff 125C 0.665V"; done
+
+# Points and wall time of a 20 ns slice of the whole deck at each corner
+runtime:
+	$(PYTHON) benches/runtime.py
+
+clean:
+	rm -rf build

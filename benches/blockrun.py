@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+"""Run a block testbench deck at one corner of the locked table, outside signoff."""
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "pll.limits.toml"
+FAILURE = re.compile(r"simulation\(s\) aborted|Timestep too small|^\s*Error|^Error|error:|Unable to open|Undefined parameter|"
+                     r"Too (few|many) parameters|is not a valid|no such vector|measure.*failed", re.I | re.M)
+
+
+def corner(name, vdd=None, temp=None):
+    table = {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
+    if name not in table:
+        raise SystemExit(f"unknown corner {name}; the table has {', '.join(table)}")
+    entry = dict(table[name])
+    if vdd is not None:
+        entry["vdd"] = vdd
+    if temp is not None:
+        entry["temp"] = temp
+    return entry
+
+
+def header(entry, wscale=1.0):
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    lines = [f".include {pdk}/asap7/models/ngspice/7nm_{entry['process'].upper()}.pm",
+             f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in entry.get("params", {}).items()]
+    lines.append(f".param wscale={wscale}")
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit(folder):
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+
+
+def deck_text(deck, entry, wscale):
+    body = Path(deck).read_text().split("\n")
+    blocks = sorted((ROOT / "spice").glob("*.sp"))
+    parts = [body[0], header(entry, wscale)] + [path.read_text() for path in blocks] + body[1:]
+    return "\n".join(parts)
+
+
+def ngspice(folder, text, name="deck", minutes=30):
+    """Run one deck in its folder with the folder's start-up file; return the log, or fail on any ngspice fault."""
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(text)
+    environment = dict(os.environ)
+    if not (folder / ".spiceinit").exists() and "SPICE_USERINIT_DIR" not in environment:
+        spiceinit(folder)
+    if (folder / ".spiceinit").exists():
+        environment["SPICE_USERINIT_DIR"] = str(folder)
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60, env=environment)
+    except subprocess.TimeoutExpired:
+        raise SystemExit(f"{folder}/{name}.sp: ngspice ran past {minutes} minutes")
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = FAILURE.search(log)
+    if done.returncode or bad:
+        sys.stderr.write(log[-3000:])
+        raise SystemExit(f"{folder}/{name}.sp: ngspice failed ({bad.group(0) if bad else f'exit {done.returncode}'})")
+    return log
+
+
+def run(deck, name, out, vdd=None, temp=None, wscale=1.0, minutes=30):
+    entry = corner(name, vdd, temp)
+    folder = Path(out)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    return ngspice(folder, deck_text(deck, entry, wscale), "deck", minutes)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck")
+    parser.add_argument("corner")
+    parser.add_argument("--out", default=None)
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--wscale", type=float, default=1.0)
+    args = parser.parse_args()
+    out = args.out or f"build/blocks/{Path(args.deck).stem}/{args.corner}"
+    print(run(args.deck, args.corner, out, args.vdd, args.temp, args.wscale))
+
+
+if __name__ == "__main__":
+    main()

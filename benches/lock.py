@@ -1,0 +1,151 @@
+#!/usr/bin/env python3
+"""Closed-loop lock run of the whole PLL on transistors at N = 16, from preset codes and voltages."""
+import argparse
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blockrun  # noqa: E402
+import lockmeas  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+FREF = 250e6
+PERIOD = 1 / FREF
+TARGET_GHZ = 4.0
+M0, M1 = 0, 1  # N = 2 * (6 + m0 + 2 m1) = 16
+T_VCO_ON = 0.2e-9
+T_ENABLE = 10e-9
+LEAD = 700e-12  # the first reference edge leads the feedback by this much
+
+
+def bits(code):
+    return [(code >> bit) & 1 for bit in range(7)]
+
+
+def sources(vdd, code, preset_until, enable_at, ref_first=None, cycles=0):
+    """Bench sources: every control through 1 kOhm, the reference through 200 Ohm with 20 ps edges."""
+    lines = [f"Vdd vdd 0 {vdd}"]
+    levels = dict(m0=M0, m1=M1, **{f"b{bit}": value for bit, value in enumerate(bits(code))})
+    for name, value in levels.items():
+        lines += [f"V{name} {name}_s 0 {vdd * value}", f"R{name} {name}_s {name} 1k"]
+    lines += [f"Vbias_en bias_en_s 0 {vdd}", "Rbias_en bias_en_s bias_en 1k",
+              f"Vvco_en vco_en_s 0 pwl(0 0 {T_VCO_ON} 0 {T_VCO_ON + 20e-12} {vdd})", "Rvco_en vco_en_s vco_en 1k",
+              f"Vcp_en cp_en_s 0 pwl(0 0 {enable_at} 0 {enable_at + 20e-12} {vdd})", "Rcp_en cp_en_s cp_en 1k",
+              f"Vpreset preset_s 0 pwl(0 {vdd} {preset_until} {vdd} {preset_until + 20e-12} 0)", "Rpreset preset_s preset 1k",
+              f"Vpresetb presetb_s 0 pwl(0 0 {preset_until} 0 {preset_until + 20e-12} {vdd})", "Rpresetb presetb_s presetb 1k"]
+    if ref_first is None:
+        lines.append("Vref ref_s 0 0")
+    else:
+        lines.append(f"Vref ref_s 0 pulse(0 {vdd} {ref_first - 10e-12} 20p 20p {PERIOD / 2 - 20e-12} {PERIOD})")
+    lines += ["Rref ref_s ref 200",
+              "xpll ref m0 m1 b0 b1 b2 b3 b4 b5 b6 bias_en vco_en cp_en preset presetb fb clk_out vdd 0 pll",
+              "Cload clk_out 0 30f"]
+    return lines
+
+
+def deck(header, netlist, body, control):
+    return "\n".join(["* PLL lock bench", f".include {header}", f".include {netlist}", f".include {ROOT}/spice/pll.sp",
+                      *body, ".control", "set num_threads=1", *control, ".endc", ".end", ""])
+
+
+def measured(log, name):
+    match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", log)
+    if not match:
+        raise SystemExit(f"no value of {name} in the log")
+    return float(match[1])
+
+
+def oscillator(folder, header, netlist, vdd, code, vc, tag):
+    """Frequency of the ring alone, with its real loads and bias, at one code and control voltage."""
+    body = [f"Vdd vdd 0 {vdd}", f"Vvc vc 0 {vc}", f"Ven en_s 0 pwl(0 0 {T_VCO_ON} 0 {T_VCO_ON + 20e-12} {vdd})", "Ren en_s en 1k",
+            f"Vbe be 0 {vdd}"]
+    body += [f"Vb{bit} b{bit} 0 {vdd * value}" for bit, value in enumerate(bits(code))]
+    body += ["xbias be iint ilp iamp ivco vref vdd 0 bias",
+             "Rint iint rint 1", "Nint rint rint 0 0 nmos_lvt l=20n nfin=4",
+             "Rlp ilp rlp 1", "Nlp rlp rlp 0 0 nmos_lvt l=20n nfin=4",
+             "Ramp iamp ramp 1", "Namp ramp ramp 0 0 nmos_lvt l=20n nfin=4",
+             "xvco vc ivco b0 b1 b2 b3 b4 b5 b6 en out outb outq outqb vdd 0 vco",
+             "xdiv2 out ck2 ck2b vdd 0 div2", "xbuf outq en clk vdd 0 outbuf", "Cclk clk 0 30f",
+             "Cw1 out 0 1f", "Cw2 outq 0 1f", "Cw3 ck2 0 1f"]
+    control = ["tran 1p 5n 0 2p", f"meas tran ta when v(out)={vdd / 2} rise=3", f"meas tran tb when v(out)={vdd / 2} rise=9",
+               "let fghz = 6e-9/(tb-ta)", "print fghz"]
+    log = blockrun.ngspice(folder, deck(header, netlist, body, control), f"osc_{tag}", 10)
+    return measured(log, "fghz")
+
+
+def pick_band(folder, header, netlist, vdd):
+    """Binary search for the code whose frequency at vc = vdd/2 is nearest the target, as the band search would."""
+    memo = {}
+
+    def frequency(code):
+        if code not in memo:
+            memo[code] = oscillator(folder, header, netlist, vdd, code, vdd / 2, f"c{code}")
+        return memo[code]
+
+    low, high = 0, 127
+    while high - low > 1:
+        middle = (low + high) // 2
+        if frequency(middle) >= TARGET_GHZ:
+            low = middle
+        else:
+            high = middle
+    code = min((low, high), key=lambda one: abs(frequency(one) - TARGET_GHZ))
+    return code, frequency(code), memo
+
+
+def fb_edges(log_table, vdd):
+    table = lockmeas.read_table(log_table)
+    return lockmeas.rising_edges(table["time"], table[lockmeas.column(table, "fb")], vdd / 2)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cycles", type=int, default=int(os.environ.get("LOCK_CYCLES", 250)))
+    parser.add_argument("--plot", help="draw the lock transient into this PNG")
+    args = parser.parse_args()
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        if not os.environ.get(name):
+            raise SystemExit(f"{name} is not set: run this bench through signoff (make lock)")
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+    started = time.time()
+
+    code, fghz, tried = pick_band(folder, header, netlist, vdd)
+    upper = oscillator(folder, header, netlist, vdd, code, vdd / 2 + 0.05, "kvco_hi")
+    lower = oscillator(folder, header, netlist, vdd, code, vdd / 2 - 0.05, "kvco_lo")
+    kvco = (upper - lower) / 0.1 * 1e9
+    if kvco <= 0:
+        raise SystemExit(f"oscillator gain {kvco:.3g} Hz/V is not positive at code {code}")
+
+    # Prerun with the detector disabled: where the feedback edges fall
+    body = sources(vdd, code, T_ENABLE, T_ENABLE)
+    control = [f"tran 2p {T_ENABLE + 12e-9} 0 4p", "set wr_singlescale", "set wr_vecnames", "wrdata prerun.txt v(fb)"]
+    blockrun.ngspice(folder, deck(header, netlist, body, control), "prerun", 20)
+    edges = [edge for edge in fb_edges(folder / "prerun.txt", vdd) if edge > T_ENABLE + 1.5e-9]
+    if not edges:
+        raise SystemExit("the feedback clock has no edge after the enable in the prerun")
+    ref_first = edges[0] - LEAD
+    stop = ref_first + args.cycles * PERIOD + PERIOD / 2
+
+    # Lock run
+    body = sources(vdd, code, T_ENABLE, T_ENABLE, ref_first)
+    control = ["save v(ref) v(fb) v(xpll.vc) v(xpll.vlp) v(xpll.vref) i(vdd)", f"tran 2p {stop} 0 4p",
+               "set wr_singlescale", "set wr_vecnames", "wrdata lock.txt v(ref) v(fb) v(xpll.vc) v(xpll.vref) i(vdd)"]
+    log = blockrun.ngspice(folder, deck(header, netlist, body, control), "lock", 120)
+    points = re.search(r"(?m)^\s*(?:No\. of Data Rows|Total iterations)\s*:\s*(\d+)", log)
+
+    figures = lockmeas.measure(folder / "lock.txt", vdd=vdd, period=PERIOD, kvco=kvco,
+                               ref="v(ref)", fb="v(fb)", vc="v(xpll.vc)", supply="i(vdd)")
+    figures |= {"band_code": code, "band_ghz": fghz, "kvco_ghz_per_v": kvco / 1e9,
+                "wall_s": time.time() - started, "points": int(points[1]) if points else -1}
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if args.plot:
+        lockmeas.plot(folder / "lock.txt", args.plot, vdd=vdd, period=PERIOD, ref="v(ref)", fb="v(fb)", vc="v(xpll.vc)")
+
+
+if __name__ == "__main__":
+    main()
