@@ -98,13 +98,12 @@ def pick_band(folder, header, netlist, vdd):
 
 def fb_edges(log_table, vdd):
     table = lockmeas.read_table(log_table)
-    return lockmeas.rising_edges(table["time"], table[lockmeas.column(table, "fb")], vdd / 2)
+    return lockmeas.rising_edges(lockmeas.column(table, "time"), lockmeas.column(table, "v(fb)"), vdd / 2)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cycles", type=int, default=int(os.environ.get("LOCK_CYCLES", 250)))
-    parser.add_argument("--plot", help="draw the lock transient into this PNG")
     args = parser.parse_args()
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         if not os.environ.get(name):
@@ -137,14 +136,12 @@ def main():
     log = blockrun.ngspice(folder, deck(header, netlist, body, control), "lock", 120)
     points = re.search(r"(?m)^\s*(?:No\. of Data Rows|Total iterations)\s*:\s*(\d+)", log)
 
-    figures = lockmeas.measure(folder / "lock.txt", vdd=vdd, period=PERIOD, kvco=kvco,
+    figures = lockmeas.measure(lockmeas.read_table(folder / "lock.txt"), vdd=vdd, period=PERIOD, kvco=kvco,
                                ref="v(ref)", fb="v(fb)", vc="v(xpll.vc)", supply="i(vdd)")
     figures |= {"band_code": code, "band_ghz": fghz, "kvco_ghz_per_v": kvco / 1e9,
                 "wall_s": time.time() - started, "points": int(points[1]) if points else -1}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    if args.plot:
-        lockmeas.plot(folder / "lock.txt", args.plot, vdd=vdd, period=PERIOD, ref="v(ref)", fb="v(fb)", vc="v(xpll.vc)")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,258 @@
+#!/usr/bin/env python3
+"""Linear model of the charge-pump loop with the dual-path filter."""
+
+import math
+import numbers
+import sys
+from dataclasses import dataclass, replace
+
+import numpy as np
+
+
+@dataclass(frozen=True)
+class Loop:
+    r1: float = 3.3e3
+    c1: float = 1.2e-12
+    c2: float = 2.0e-12
+    b: float = 30.0
+    i_cp: float = 5e-6
+    kvco: float = 1.0e9  # Hz/V
+    n: float = 16.0
+    a0: float = 100.0  # math.inf for an ideal op-amp
+    f_unity: float = 300e6  # op-amp unity-gain frequency, math.inf for no pole
+    cp: float = 0.1e-12
+    delay: float = 0.5e-9
+
+    def __post_init__(self):
+        positive = ("r1", "c2", "b", "i_cp", "kvco", "n", "a0", "f_unity")
+        for name in positive:
+            value = getattr(self, name)
+            if not _is_number(value) or math.isnan(value) or value <= 0:
+                raise ValueError(f"{name} must be positive, got {value!r}")
+        for name in ("c1", "cp", "delay"):
+            value = getattr(self, name)
+            if not _is_number(value) or not math.isfinite(value) or value < 0:
+                raise ValueError(f"{name} must be zero or positive, got {value!r}")
+        for name in ("r1", "c2", "b", "i_cp", "kvco", "n"):
+            if not math.isfinite(getattr(self, name)):
+                raise ValueError(f"{name} must be finite")
+
+    # gains in radians
+    @property
+    def kpd(self):
+        return self.i_cp / (2 * math.pi)
+
+    @property
+    def kvco_rad(self):
+        return 2 * math.pi * self.kvco
+
+    # op-amp in its R1 C1 feedback, equation (6)
+    @property
+    def opamp_dc(self):
+        return 1.0 if math.isinf(self.a0) else self.a0 / (1 + self.a0)
+
+    @property
+    def opamp_pole(self):
+        if math.isinf(self.f_unity):
+            return math.inf
+        if math.isinf(self.a0):
+            return 2 * math.pi * self.f_unity
+        p0 = 2 * math.pi * self.f_unity / self.a0
+        return (1 + self.a0) * p0
+
+    @property
+    def divider(self):
+        """Share of the lowpass voltage that reaches vc across C2 and Cp."""
+        return self.c2 / (self.c2 + self.cp)
+
+
+def _is_number(value):
+    return isinstance(value, numbers.Real) and not isinstance(value, bool)
+
+
+def at_corner(rscale=1.0, cscale=1.0, gain=1.0, **changes):
+    """Nominal loop with the corner's passives and I R1 Kvco scaled by gain.
+
+    The pump reference comes from the beta multiplier, whose current goes as
+    1/R, so the pump current is divided by rscale and I R1 holds.
+    """
+    nominal = Loop(**changes)
+    return replace(nominal,
+                   r1=nominal.r1 * rscale,
+                   c1=nominal.c1 * cscale,
+                   c2=nominal.c2 * cscale,
+                   i_cp=nominal.i_cp * gain / rscale)
+
+
+def filter_impedance(loop, f):
+    """Z(s) = vc / I with the integration current I and the lowpass current B I.
+
+    KCL at vc: I = s C2 (vc - vlp) + s Cp vc, so
+    vc = I / (s (C2 + Cp)) + vlp C2 / (C2 + Cp).
+    """
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    z_feedback = loop.r1 / (1 + s * loop.r1 * loop.c1)
+    opamp = loop.opamp_dc / (1 + s / loop.opamp_pole)
+    v_lowpass = loop.b * z_feedback * opamp
+    return v_lowpass * loop.divider + 1 / (s * (loop.c2 + loop.cp))
+
+
+def open_loop(loop, f):
+    """L(s) = Kpd Z(s) Kvco exp(-s T) / (s N)."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    z = filter_impedance(loop, f)
+    return loop.kpd * z * loop.kvco_rad * np.exp(-s * loop.delay) / (s * loop.n)
+
+
+def open_loop_phase_deg(loop, f):
+    """Phase of L without wrapping.
+
+    L = K (s Z) / s^2 exp(-s T). s Z has a positive real part at every
+    frequency (a constant plus a term between -90 and +90 degrees), so its
+    angle never wraps, and the double integrator and the delay are added
+    by hand.
+    """
+    f = np.asarray(f, dtype=float)
+    s = 2j * np.pi * f
+    sz_angle = np.degrees(np.angle(s * filter_impedance(loop, f)))
+    return -180.0 + sz_angle - 360.0 * f * loop.delay
+
+
+def unity_gain_frequency(loop, f_low=1e3, f_high=1e11, points=2000):
+    """First frequency where |L| falls through 1, refined by bisection in log f."""
+    grid = np.logspace(math.log10(f_low), math.log10(f_high), points)
+    above = np.abs(open_loop(loop, grid)) > 1
+    if not above[0] or above[-1]:
+        raise ValueError("no unity-gain crossing between "
+                         f"{f_low:g} and {f_high:g} Hz")
+    first_below = int(np.argmin(above))
+    low, high = math.log10(grid[first_below - 1]), math.log10(grid[first_below])
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if abs(open_loop(loop, 10 ** middle)) > 1:
+            low = middle
+        else:
+            high = middle
+    return 10 ** (0.5 * (low + high))
+
+
+def phase_margin(loop):
+    fc = unity_gain_frequency(loop)
+    return 180.0 + float(open_loop_phase_deg(loop, fc))
+
+
+def _state_space(loop):
+    """Continuous state space of the loop from delayed phase error to feedback phase.
+
+    States: vint (C2 charge), then v1 (R1 C1 node) when C1 > 0, then vlp
+    when the op-amp has a pole, then the divided oscillator phase.
+    Each voltage is kept as (row on the states, coefficient on the input).
+    """
+    names = ["vint"]
+    if loop.c1 > 0:
+        names.append("v1")
+    if math.isfinite(loop.opamp_pole):
+        names.append("vlp")
+    names.append("theta")
+    size = len(names)
+    index = {name: k for k, name in enumerate(names)}
+    a = np.zeros((size, size))
+    b = np.zeros(size)
+
+    def state(name):
+        row = np.zeros(size)
+        row[index[name]] = 1.0
+        return row, 0.0
+
+    # integration path
+    b[index["vint"]] = loop.kpd / (loop.c2 + loop.cp)
+
+    # lowpass path into the op-amp feedback
+    if loop.c1 > 0:
+        k = index["v1"]
+        a[k, k] = -1 / (loop.r1 * loop.c1)
+        b[k] = loop.b * loop.kpd / loop.c1
+        v1 = state("v1")
+    else:
+        v1 = (np.zeros(size), loop.b * loop.r1 * loop.kpd)
+
+    if "vlp" in index:
+        k = index["vlp"]
+        a[k] += loop.opamp_pole * loop.opamp_dc * v1[0]
+        a[k, k] -= loop.opamp_pole
+        b[k] += loop.opamp_pole * loop.opamp_dc * v1[1]
+        vlp = state("vlp")
+    else:
+        vlp = (loop.opamp_dc * v1[0], loop.opamp_dc * v1[1])
+
+    # oscillator and divider
+    vc_row = state("vint")[0] + loop.divider * vlp[0]
+    vc_input = loop.divider * vlp[1]
+    k = index["theta"]
+    gain = loop.kvco_rad / loop.n
+    a[k] += gain * vc_row
+    b[k] += gain * vc_input
+    return a, b, index["theta"]
+
+
+def _expm(matrix):
+    """Matrix exponential by scaling and squaring of a Taylor series."""
+    norm = np.linalg.norm(matrix, ord=1)
+    squarings = max(0, int(math.ceil(math.log2(norm))) + 1) if norm > 0 else 0
+    scaled = matrix / 2.0 ** squarings
+    result = np.eye(len(matrix))
+    term = np.eye(len(matrix))
+    for k in range(1, 20):
+        term = term @ scaled / k
+        result = result + term
+    for _ in range(squarings):
+        result = result @ result
+    return result
+
+
+def phase_error_step(loop, step=1.0, t_stop=2e-6, dt=10e-12):
+    """Phase error after a reference phase step at t = 0, in the units of step.
+
+    The loop is run in discrete time: the filter, op-amp and oscillator are
+    advanced exactly over each step of dt with the pump input held (zero-order
+    hold), and the pump sees the phase error of delay / dt steps earlier. The
+    hold adds dt / 2 of delay, which is negligible for dt far below 1 / fc.
+    """
+    if not (dt > 0 and t_stop > dt):
+        raise ValueError("need 0 < dt < t_stop")
+    delay_steps = int(round(loop.delay / dt))
+    if abs(delay_steps * dt - loop.delay) > 1e-6 * dt:
+        raise ValueError("the loop delay must be a whole number of time steps")
+
+    a, b, theta = _state_space(loop)
+    size = len(b)
+    augmented = np.zeros((size + 1, size + 1))
+    augmented[:size, :size] = a * dt
+    augmented[:size, size] = b * dt
+    discrete = _expm(augmented)
+    a_d = discrete[:size, :size]
+    b_d = discrete[:size, size]
+
+    # plain floats: numpy calls on vectors of four cost more than the arithmetic
+    rows = [list(map(float, row)) for row in a_d]
+    inputs = list(map(float, b_d))
+    steps = int(round(t_stop / dt))
+    error = [0.0] * steps
+    x = [0.0] * size
+    for k in range(steps):
+        error[k] = step - x[theta]
+        pump = error[k - delay_steps] if k >= delay_steps else 0.0
+        x = [sum(r * v for r, v in zip(row, x)) + gain * pump
+             for row, gain in zip(rows, inputs)]
+    return np.arange(steps) * dt, np.array(error)
+
+
+def main():
+    loop = Loop()
+    print(f"bandwidth_mhz = {unity_gain_frequency(loop) / 1e6:.4g}")
+    print(f"phase_margin_deg = {phase_margin(loop):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,165 @@
+import math
+import subprocess
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import loop  # noqa: E402
+
+
+def near(expected, rel=1e-6):
+    """pytest.approx without its absolute floor of 1e-12, which would pass any pF."""
+    return pytest.approx(expected, rel=rel, abs=0)
+
+
+IDEAL = dict(a0=math.inf, f_unity=math.inf, cp=0.0, delay=0.0)
+
+
+def integral_gain(model):
+    """K of L = K (1 + s/wz) / (s^2 (1 + s/wp)), in rad^2/s^2."""
+    return model.i_cp * model.kvco / (model.n * (model.c2 + model.cp))
+
+
+def test_plain_type_two_known_answer():
+    # C1 = 0: L = a (1 + s tau) / s^2 with tau = B R1 C2, and |L| = 1 gives
+    # w^4 - (a tau)^2 w^2 - a^2 = 0
+    model = loop.Loop(c1=0.0, b=5.0, **IDEAL)
+    a = integral_gain(model)
+    tau = model.b * model.r1 * model.c2
+    wc = math.sqrt(((a * tau) ** 2 + math.sqrt((a * tau) ** 4 + 4 * a ** 2)) / 2)
+    assert loop.unity_gain_frequency(model) == near(wc / (2 * math.pi), rel=0.01)
+    assert loop.phase_margin(model) == near(math.degrees(math.atan(wc * tau)), rel=0.01)
+
+
+def test_type_two_with_pole_known_answer():
+    # zero 1 / (R1 (C1 + B C2)), pole 1 / (R1 C1); |L|^2 = 1 is a cubic in u = w^2:
+    # u^3 / wp^2 + u^2 - K^2 u / wz^2 - K^2 = 0
+    model = loop.Loop(**IDEAL)
+    k = integral_gain(model)
+    wz = 1 / (model.r1 * (model.c1 + model.b * model.c2))
+    wp = 1 / (model.r1 * model.c1)
+    roots = np.roots([1 / wp ** 2, 1.0, -(k / wz) ** 2, -k ** 2])
+    u = max(r.real for r in roots if abs(r.imag) < 1e-9 * abs(r) and r.real > 0)
+    wc = math.sqrt(u)
+    margin = math.degrees(math.atan(wc / wz) - math.atan(wc / wp))
+    assert loop.unity_gain_frequency(model) == near(wc / (2 * math.pi), rel=0.01)
+    assert loop.phase_margin(model) == near(margin, rel=0.01)
+
+
+def test_parasitic_scales_the_filter():
+    bare = loop.Loop(cp=0.0)
+    loaded = loop.Loop(cp=0.1e-12)
+    f = np.logspace(4, 10, 25)
+    ratio = loop.filter_impedance(loaded, f) / loop.filter_impedance(bare, f)
+    assert np.allclose(ratio, 2.0 / 2.1, rtol=1e-12)
+
+
+def test_delay_costs_its_phase():
+    model = loop.Loop()
+    no_delay = replace(model, delay=0.0)
+    fc = loop.unity_gain_frequency(model)
+    assert loop.unity_gain_frequency(no_delay) == near(fc, rel=1e-9)
+    assert loop.phase_margin(no_delay) - loop.phase_margin(model) == near(
+        360 * fc * 0.5e-9, rel=1e-6)
+
+
+def test_unwrapped_phase_agrees_with_the_gain():
+    model = loop.Loop()
+    f = np.logspace(4, 9, 40)
+    wrapped = np.degrees(np.angle(loop.open_loop(model, f)))
+    difference = (loop.open_loop_phase_deg(model, f) - wrapped) % 360
+    assert np.all(np.minimum(difference, 360 - difference) < 1e-6)
+
+
+def test_nominal_design():
+    model = loop.Loop()
+    assert 4.5e6 < loop.unity_gain_frequency(model) < 5.1e6
+    assert loop.phase_margin(model) > 65
+
+
+# DR-3: every corner pair, gain I R1 Kvco x 0.7 and x 1.7, Cp 0 and 0.1 pF
+@pytest.mark.parametrize("rscale,cscale", [(1.0, 1.0), (1.2, 1.15), (0.8, 0.85)])
+@pytest.mark.parametrize("gain", [0.7, 1.7])
+@pytest.mark.parametrize("cp", [0.0, 0.1e-12])
+def test_margin_and_bandwidth_over_corners(rscale, cscale, gain, cp):
+    model = loop.at_corner(rscale, cscale, gain, cp=cp)
+    bandwidth = loop.unity_gain_frequency(model)
+    assert 3e6 <= bandwidth <= 10e6
+    assert loop.phase_margin(model) >= 55
+
+
+def test_corner_scaling():
+    model = loop.at_corner(1.2, 1.15, 1.7)
+    assert model.r1 == near(3.96e3)
+    assert model.c1 == near(1.38e-12)
+    assert model.c2 == near(2.3e-12)
+    assert model.i_cp * model.r1 * model.kvco == near(1.7 * 5e-6 * 3.3e3 * 1e9)
+
+
+def test_step_response_plain_loop_known_answer():
+    # E(s) = s / (s^2 + a tau s + a) for a unit step, poles p1 and p2:
+    # e(t) = (p1 exp(p1 t) - p2 exp(p2 t)) / (p1 - p2)
+    model = loop.Loop(c1=0.0, b=5.0, **IDEAL)
+    a = integral_gain(model)
+    tau = model.b * model.r1 * model.c2
+    p1, p2 = np.roots([1.0, a * tau, a]).astype(complex)
+    t, error = loop.phase_error_step(model, step=1.0, t_stop=1e-6, dt=10e-12)
+    expected = ((p1 * np.exp(p1 * t) - p2 * np.exp(p2 * t)) / (p1 - p2)).real
+    assert expected.min() < -0.3  # underdamped, so a wrong sign or rate shows
+    assert np.max(np.abs(error - expected)) < 2e-3
+
+
+def test_step_response_full_loop():
+    # The loop cannot act before the delay. After it we check moments:
+    # E(s) = step / (s (1 + L)) with s^2 L = K (1 + g1 s + ...) near s = 0 gives
+    # int t e dt = -step / K and int t^2 e dt = -2 step g1 / K, where
+    # g1 = B R1 C2 A0 / (1 + A0) - T holds the lowpass path, the op-amp and the delay.
+    model = loop.Loop()
+    step = 2.0
+    t, error = loop.phase_error_step(model, step=step, t_stop=3e-6, dt=10e-12)
+    assert np.all(error[t <= model.delay] == step)
+    assert abs(error[-1]) < 1e-4
+
+    def moment(power):
+        y = t ** power * error
+        return np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(t))
+
+    k = integral_gain(model)
+    g1 = model.b * model.r1 * model.c2 * 100 / 101 - model.delay
+    assert moment(1) == near(-step / k, rel=1e-3)
+    assert moment(2) == near(-2 * step * g1 / k, rel=2e-3)
+
+
+@pytest.mark.parametrize("change", [
+    dict(r1=-3.3e3), dict(r1=0.0), dict(n=0), dict(n=-16), dict(c2=0.0),
+    dict(c1=-1e-12), dict(cp=-0.1e-12), dict(i_cp=float("nan")), dict(kvco="1G"),
+    dict(delay=-1e-9), dict(a0=0.0), dict(b=float("inf")),
+])
+def test_garbled_inputs_raise(change):
+    with pytest.raises(ValueError):
+        loop.Loop(**change)
+
+
+def test_step_needs_whole_delay_steps():
+    with pytest.raises(ValueError):
+        loop.phase_error_step(loop.Loop(), dt=0.3e-9)
+
+
+def test_no_crossing_raises():
+    with pytest.raises(ValueError):
+        loop.unity_gain_frequency(loop.Loop(), f_low=1e8)
+
+
+def test_printed_figures():
+    result = subprocess.run([sys.executable, str(ROOT / "model" / "loop.py")],
+                            capture_output=True, text=True, check=True)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert set(figures) == {"bandwidth_mhz", "phase_margin_deg"}
+    assert 3 <= float(figures["bandwidth_mhz"]) <= 10
+    assert float(figures["phase_margin_deg"]) >= 55
