@@ -42,7 +42,8 @@ def spiceinit(folder):
 
 def deck_text(deck, entry, wscale):
     body = Path(deck).read_text().split("\n")
-    blocks = sorted((ROOT / "spice").glob("*.sp"))
+    # wires.sp holds the default wire scale, which the header sets here
+    blocks = [path for path in sorted((ROOT / "spice").glob("*.sp")) if path.name != "wires.sp"]
     parts = [body[0], header(entry, wscale)] + [path.read_text() for path in blocks] + body[1:]
     return "\n".join(parts)
 
