@@ -17,8 +17,9 @@ PERIOD = 1 / FREF
 TARGET_GHZ = 4.0
 M0, M1 = 0, 1  # N = 2 * (6 + m0 + 2 m1) = 16
 T_VCO_ON = 0.2e-9
-T_ENABLE = 10e-9
-LEAD = 700e-12  # the first reference edge leads the feedback by this much
+T_SETTLE = 14e-9  # the ring and dividers run this long with the detector disabled
+LEAD = 600e-12  # the first reference edge leads the feedback by this much
+ENABLE_LEAD = 1e-9  # detector enable and preset release, ahead of the first reference edge
 
 
 def bits(code):
@@ -103,7 +104,7 @@ def fb_edges(log_table, vdd):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cycles", type=int, default=int(os.environ.get("LOCK_CYCLES", 250)))
+    parser.add_argument("--cycles", type=int, default=int(os.environ.get("LOCK_CYCLES", 200)))
     args = parser.parse_args()
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         if not os.environ.get(name):
@@ -120,18 +121,19 @@ def main():
         raise SystemExit(f"oscillator gain {kvco:.3g} Hz/V is not positive at code {code}")
 
     # Prerun with the detector disabled: where the feedback edges fall
-    body = sources(vdd, code, T_ENABLE, T_ENABLE)
-    control = [f"tran 2p {T_ENABLE + 12e-9} 0 4p", "set wr_singlescale", "set wr_vecnames", "wrdata prerun.txt v(fb)"]
+    body = sources(vdd, code, 1, 1)
+    control = [f"tran 2p {T_SETTLE + 10e-9} 0 4p", "set wr_singlescale", "set wr_vecnames", "wrdata prerun.txt v(fb)"]
     blockrun.ngspice(folder, deck(header, netlist, body, control), "prerun", 20)
-    edges = [edge for edge in fb_edges(folder / "prerun.txt", vdd) if edge > T_ENABLE + 1.5e-9]
+    edges = [edge for edge in fb_edges(folder / "prerun.txt", vdd) if edge > T_SETTLE]
     if not edges:
-        raise SystemExit("the feedback clock has no edge after the enable in the prerun")
+        raise SystemExit("the feedback clock has no edge after the settling time in the prerun")
     ref_first = edges[0] - LEAD
+    enable = ref_first - ENABLE_LEAD
     stop = ref_first + args.cycles * PERIOD + PERIOD / 2
 
-    # Lock run
-    body = sources(vdd, code, T_ENABLE, T_ENABLE, ref_first)
-    control = ["save v(ref) v(fb) v(xpll.vc) v(xpll.vlp) v(xpll.vref) i(vdd)", f"tran 2p {stop} 0 4p",
+    # Lock run: the detector is enabled between a feedback edge and the first reference edge
+    body = sources(vdd, code, enable, enable, ref_first)
+    control = ["save v(ref) v(fb) v(xpll.vc) v(xpll.vlp) v(xpll.vref) i(vdd)", f"tran 2p {stop} 0 5p",
                "set wr_singlescale", "set wr_vecnames", "wrdata lock.txt v(ref) v(fb) v(xpll.vc) v(xpll.vref) i(vdd)"]
     log = blockrun.ngspice(folder, deck(header, netlist, body, control), "lock", 120)
     points = re.search(r"(?m)^\s*(?:No\. of Data Rows|Total iterations)\s*:\s*(\d+)", log)
