@@ -1,0 +1,48 @@
+* Beta-multiplier bias with dynamic start-up and the vdd/2 reference
+.subckt bias en iint ilp iamp ivco vref vdd vss
+
+* enable
+Nenp enb en vdd vdd pmos_lvt l=20n nfin=1            ; 1 fin: drives only gates
+Nenn enb en vss vss nmos_lvt l=20n nfin=1            ; 1 fin: as Nenp
+
+* core, both NMOS devices in weak inversion
+Nunit vbn vbn vss vss nmos_lvt l=40n nfin=20          ; 20 fins: 0.25 uA a fin at 5 uA
+Nwide vbp vbn src vss nmos_lvt l=40n nfin=160         ; 160 fins: K = 8 against Nunit
+Rcore src vss {12.2k*rscale}
+Nmirror vbn vbp vdd vdd pmos_lvt l=150n nfin=16      ; 16 fins, 150 nm: matches the output mirrors
+Ndiode vbp vbp vdd vdd pmos_lvt l=150n nfin=16       ; 16 fins, 150 nm: as Nmirror
+
+* outputs, 5 uA each
+Noutint iint vbp vdd vdd pmos_lvt l=150n nfin=16     ; 16 fins, 150 nm: low flicker, output resistance
+Noutlp ilp vbp vdd vdd pmos_lvt l=150n nfin=16       ; as Noutint
+Noutamp iamp vbp vdd vdd pmos_lvt l=150n nfin=16     ; as Noutint
+Noutvco ivco vbp vdd vdd pmos_lvt l=150n nfin=16     ; as Noutint
+
+* disable
+Noffp vbp en vdd vdd pmos_lvt l=20n nfin=2           ; 2 fins: holds every PMOS off while en is low
+Noffn vbn enb vss vss nmos_lvt l=20n nfin=2          ; 2 fins: holds the NMOS core off while en is low
+
+* start-up
+* The kick node is precharged while en is low and left floating when en
+* rises, so the start-up device pulls vbp down once and draws nothing after
+* the core discharges it.
+Nprecharge kick en vdd vdd pmos_lvt l=20n nfin=1     ; 1 fin: only charges Ckick
+Nkick vbp kick enb vss nmos_lvt l=20n nfin=1         ; 1 fin: tens of uA into the core for a few ns
+Nsense kick vbn vss vss nmos_lvt l=20n nfin=2        ; 2 fins: discharges the kick node once current flows
+Ckick kick vss {5f*cscale}
+
+* reference, vdd/2 through an RC filter
+Rtop vdd mid {150k*rscale}
+Rbottom mid bottom {150k*rscale}
+Nrefoff bottom en vss vss nmos_lvt l=20n nfin=4     ; 4 fins: under 2 mV of error on vref
+Rfilter mid vref {25k*rscale}
+Cfilter vref vss {1p*cscale}
+
+Cw_enb enb vss {0.15f*wscale}
+Cw_vbn vbn vss {0.15f*wscale}
+Cw_vbp vbp vss {0.15f*wscale}
+Cw_src src vss {0.15f*wscale}
+Cw_kick kick vss {0.15f*wscale}
+Cw_mid mid vss {0.15f*wscale}
+Cw_bottom bottom vss {0.15f*wscale}
+.ends bias
