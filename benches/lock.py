@@ -44,6 +44,9 @@ def sources(vdd, code, preset_until, enable_at, ref_first=None, cycles=0):
     lines += ["Rref ref_s ref 200",
               "xpll ref m0 m1 b0 b1 b2 b3 b4 b5 b6 bias_en vco_en cp_en preset presetb fb clk_out vdd 0 pll",
               "Cload clk_out 0 30f"]
+    # The divider's dynamic nodes have no DC solution, so the operating point starts them in state 0000
+    lines.append(f".ic v(xpll.xdiv69.a)=0 v(xpll.xdiv69.bb)={vdd} v(xpll.xdiv69.b)=0 "
+                 f"v(xpll.xdiv69.c)=0 v(xpll.xdiv69.db)={vdd} v(xpll.xdiv69.d)=0")
     return lines
 
 

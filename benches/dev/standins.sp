@@ -58,7 +58,7 @@ Cref vref vss 10p
 
 * Frequency per code at vc = vdd/2 and gain per volt, as the band plan gives them
 .subckt vco vc ibias b0 b1 b2 b3 b4 b5 b6 en out outb outq outqb vdd vss
-Bf vss phase I = 6.1e9/(1 + 1.9*(v(b0)+2*v(b1)+4*v(b2)+8*v(b3)+16*v(b4)+32*v(b5)+64*v(b6))/({vdd}*127))*(1 + 0.25*(v(vc)-{vdd/2}))*(v(en)>{vdd/2})
+Bf vss phase I = (time > 0)*6.1e9/(1 + 1.9*(v(b0)+2*v(b1)+4*v(b2)+8*v(b3)+16*v(b4)+32*v(b5)+64*v(b6))/({vdd}*127))*(1 + 0.25*(v(vc)-{vdd/2}))*(v(en)>{vdd/2})
 Cphase phase vss 1
 Rphase phase vss 1e15
 Bo out vss V = {vdd/2}*(1 + tanh(8*sin(6.2831853*v(phase))))
