@@ -44,15 +44,17 @@ def sources(vdd, code, preset_until, enable_at, ref_first=None, cycles=0):
     lines += ["Rref ref_s ref 200",
               "xpll ref m0 m1 b0 b1 b2 b3 b4 b5 b6 bias_en vco_en cp_en preset presetb fb clk_out vdd 0 pll",
               "Cload clk_out 0 30f"]
-    # The divider's dynamic nodes have no DC solution, so the operating point starts them in state 0000
+    # The dividers' dynamic nodes have no DC solution, so the operating point starts them in a legal state
+    lines.append(f".ic v(xpll.xdiv2.state)=0 v(xpll.xdiv2.a)={vdd} v(xpll.xdiv2.b)={vdd}")
     lines.append(f".ic v(xpll.xdiv69.a)=0 v(xpll.xdiv69.bb)={vdd} v(xpll.xdiv69.b)=0 "
                  f"v(xpll.xdiv69.c)=0 v(xpll.xdiv69.db)={vdd} v(xpll.xdiv69.d)=0")
     return lines
 
 
 def deck(header, netlist, body, control):
+    # The whole loop's operating point fails by plain Newton at ff_cold and converges by gmin stepping
     return "\n".join(["* PLL lock bench", f".include {header}", f".include {netlist}", f".include {ROOT}/spice/pll.sp",
-                      *body, ".control", "set num_threads=1", *control, ".endc", ".end", ""])
+                      ".options noopiter", *body, ".control", "set num_threads=1", *control, ".endc", ".end", ""])
 
 
 def measured(log, name):
@@ -74,8 +76,9 @@ def oscillator(folder, header, netlist, vdd, code, vc, tag):
              "xvco vc ivco b0 b1 b2 b3 b4 b5 b6 en out outb outq outqb vdd 0 vco",
              "xdiv2 out ck2 ck2b vdd 0 div2", "xbuf outq en clk vdd 0 outbuf", "Cclk clk 0 30f",
              "Cw1 out 0 1f", "Cw2 outq 0 1f", "Cw3 ck2 0 1f"]
-    control = ["tran 1p 5n 0 2p", f"meas tran ta when v(out)={vdd / 2} rise=3", f"meas tran tb when v(out)={vdd / 2} rise=9",
-               "let fghz = 6e-9/(tb-ta)", "print fghz"]
+    # The ring's period settles over its first 4 ns, so the count starts at 8 ns
+    control = ["tran 1p 14.5n 0 5p", f"meas tran ta when v(out)={vdd / 2} rise=1 td=8n",
+               f"meas tran tb when v(out)={vdd / 2} rise=9 td=8n", "let fghz = 8e-9/(tb-ta)", "print fghz"]
     log = blockrun.ngspice(folder, deck(header, netlist, body, control), f"osc_{tag}", 10)
     return measured(log, "fghz")
 
@@ -125,7 +128,7 @@ def main():
 
     # Prerun with the detector disabled: where the feedback edges fall
     body = sources(vdd, code, 1, 1)
-    control = [f"tran 2p {T_SETTLE + 10e-9} 0 4p", "set wr_singlescale", "set wr_vecnames", "wrdata prerun.txt v(fb)"]
+    control = [f"tran 2p {T_SETTLE + 10e-9} 0 5p", "set wr_singlescale", "set wr_vecnames", "wrdata prerun.txt v(fb)"]
     blockrun.ngspice(folder, deck(header, netlist, body, control), "prerun", 20)
     edges = [edge for edge in fb_edges(folder / "prerun.txt", vdd) if edge > T_SETTLE]
     if not edges:

@@ -22,7 +22,7 @@ PERIODS = 4
 START = 3.0e-9
 SETTLE = 0.3e-9
 STEPS_PER_PERIOD = 50
-LOADS = {"out": "2f", "outq": "2.5f"}
+LOADS = {"out": "1f", "outq": "1f", "ck2": "1f"}
 FAILED = re.compile(FAILURE.pattern + r"|no such (variable|vector)|out of interval|bad syntax", re.I | re.M)
 
 
@@ -32,8 +32,8 @@ def environment(args):
         folder = Path(args.out or f"build/vco/{args.corner}").resolve()
         folder.mkdir(parents=True, exist_ok=True)
         entry = corner(args.corner)
-        (folder / "header.sp").write_text(header(entry).replace(".param wscale=1.0\n", ""))
-        (folder / "netlist.sp").write_text((ROOT / "spice" / "vco.sp").read_text())
+        (folder / "header.sp").write_text(header(entry))
+        (folder / "netlist.sp").write_text("".join((ROOT / "spice" / f"{name}.sp").read_text() for name in ("vco", "bias", "div2", "outbuf")))
         spiceinit(folder)
         os.environ.update(SIGNOFF_HEADER=str(folder / "header.sp"), SIGNOFF_NETLIST=str(folder / "netlist.sp"),
                           SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=args.corner, SIGNOFF_VDD=str(entry["vdd"]),
@@ -59,17 +59,34 @@ def circuit(vdd, title):
     return f"""{title}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
-.param wscale=1
 
 Xvco vc ibias b0 b1 b2 b3 b4 b5 b6 en out outb outq outqb vdd 0 vco
 Vdd vdd 0 {vdd}
-Iref vdd ibias 5u
+
+* the ring's reference from the bias block, the other references into diodes
+Xbias en iint ilp iamp ibias vref vdd 0 bias
+Nint iint iint 0 0 nmos_lvt l=40n nfin=2
+Nlp ilp ilp 0 0 nmos_lvt l=40n nfin=2
+Namp iamp iamp 0 0 nmos_lvt l=40n nfin=2
+Cw_ibias ibias 0 {{1f*wscale}}
+Cw_iint iint 0 {{1f*wscale}}
+Cw_ilp ilp 0 {{1f*wscale}}
+Cw_iamp iamp 0 {{1f*wscale}}
+Cw_vref vref 0 {{1f*wscale}}
+
+* the ring's loads: divide-by-2 and output buffer
+Xdiv2 out ck2 ck2b vdd 0 div2
+Xbuf outq en clk vdd 0 outbuf
+Cclk clk 0 30f
 Ven en 0 {vdd}
 Vvc vc 0 pwl(0 {LEVELS[0] * vdd} 1 {LEVELS[0] * vdd})
 {bits}{loads}
 * small differential start; the op point alone is the ring's metastable state
 .ic v(out)={0.55 * vdd:.4f} v(outb)={0.45 * vdd:.4f}
-.options method=trap
+
+* Trapezoidal integration stalled at ibias on a few slow codes with the real bias block. Gear's
+* period at this step is within 0.25 % of a 0.7 ps run.
+.options method=gear
 """
 
 
@@ -235,9 +252,11 @@ def main():
     overlap, overlap_code = vcomeas.overlap_min(table, lo, hi)
     step, step_code = vcomeas.step_max(table, mid)
     band, slope, ratio = vcomeas.kvco(table, lo, mid, hi)
+    lower, upper = vcomeas.kvco_spread(table, band, lo, mid, hi)
     power = currents[band][round(mid, 6)] * vdd
     figures = {"fmin_ghz": fmin, "fmax_ghz": fmax, "overlap_min_pct": overlap, "overlap_min_code": overlap_code,
                "step_max_pct": step, "step_max_code": step_code, "kvco_ghz_per_v": slope, "kvco_ratio": ratio,
+               "kvco_lower_half": lower, "kvco_upper_half": upper,
                "band_4g": band, "f_band_4g_ghz": table[band][round(mid, 6)], "power_mw": power,
                "wall_s": time.time() - began}
     if not all(math.isfinite(value) for value in figures.values()):

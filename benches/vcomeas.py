@@ -109,3 +109,13 @@ def kvco(table, vc_lo, vc_mid, vc_hi, target_ghz=4.0):
     code = min(table, key=lambda c: (abs(_at(table, c, vc_mid) - target_ghz), c))
     slope = (_at(table, code, vc_hi) - _at(table, code, vc_lo)) / (vc_hi - vc_lo)
     return code, slope, slope / _at(table, code, vc_mid)
+
+
+def kvco_spread(table, code, vc_lo, vc_mid, vc_hi):
+    """Slopes of one band over the lower and upper halves of the window, each over the whole window's."""
+    whole = (_at(table, code, vc_hi) - _at(table, code, vc_lo)) / (vc_hi - vc_lo)
+    if whole <= 0:
+        raise ValueError(f"band {code} does not rise with vc")
+    lower = (_at(table, code, vc_mid) - _at(table, code, vc_lo)) / (vc_mid - vc_lo)
+    upper = (_at(table, code, vc_hi) - _at(table, code, vc_mid)) / (vc_hi - vc_mid)
+    return lower / whole, upper / whole

@@ -149,3 +149,21 @@ def test_rows_refuse_a_short_or_unparsed_row():
 def test_rows_refuse_a_measure_outside_its_window():
     with pytest.raises(SystemExit):
         vco.rows(row_line(5, 0.3e-9, 0.75), 0.7, {5: 0.25e-9})
+
+
+def test_kvco_spread_over_the_window_halves():
+    # Lower half 1.0 GHz/V, upper half 3.0 GHz/V, whole window 2.0 GHz/V
+    table = {0: {0.2: 4.0, 0.3: 4.1, 0.4: 4.4}}
+    lower, upper = vcomeas.kvco_spread(table, 0, 0.2, 0.3, 0.4)
+    assert lower == pytest.approx(0.5, rel=1e-9)
+    assert upper == pytest.approx(1.5, rel=1e-9)
+    # The same band with its halves swapped gives the ratios swapped
+    table = {0: {0.2: 4.0, 0.3: 4.3, 0.4: 4.4}}
+    assert vcomeas.kvco_spread(table, 0, 0.2, 0.3, 0.4) == pytest.approx((1.5, 0.5), rel=1e-9)
+
+
+def test_kvco_spread_refuses_a_falling_band_and_a_missing_point():
+    with pytest.raises(ValueError):
+        vcomeas.kvco_spread({0: {0.2: 4.4, 0.3: 4.2, 0.4: 4.0}}, 0, 0.2, 0.3, 0.4)
+    with pytest.raises((KeyError, ValueError)):
+        vcomeas.kvco_spread({0: {0.2: 4.0, 0.4: 4.4}}, 0, 0.2, 0.3, 0.4)

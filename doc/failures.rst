@@ -1,0 +1,69 @@
+Design failures
+===============
+
+Each entry is a failure met while building the loop, with its cause and the fix. Figures name the
+run that showed them.
+
+Lock bench enabled the detector just before a feedback edge
+    The first all-transistor detector-and-pump run (benches/dev/mixed_lock.py at tt, pfd, cp_int and
+    cp_lp on transistors) released the detector 0.23 ns before a feedback edge and 3.3 ns before the
+    first reference edge. DN stayed on for 3.3 ns, vc fell to 0 V and the loop slipped cycles. The
+    bench now enables the detector and releases the preset 1 ns ahead of the first reference edge,
+    which lies between two feedback edges found by a prerun.
+
+Whole-loop operating point did not converge
+    The dividers' dynamic nodes have no DC solution, so the operating point of the whole deck failed
+    at every corner. The lock deck now starts div2 and div69 in a legal state with .ic. At ff_cold
+    plain Newton iteration still failed, and gmin stepping converges, so the lock deck sets
+    ``.options noopiter``.
+
+Ring bias node stalled the oscillator bench
+    With the real bias block feeding the ring, every transient of the oscillator bench stopped with
+    "Timestep too small" at ibias (tt). The reference nets had no wire load in that bench. They now
+    carry the 1 fF that the top level gives them.
+
+Divider stack lost its state
+    The first div69 failed at its block testbench because of charge sharing in the stack of the
+    prescaler's first flip-flop. The static inputs (m0, and the counter's mode) now sit at the top of
+    each stack, and the toggling input at the bottom, so the inner nodes drain every cycle.
+
+Integration pump turned on too slowly at low supply
+    The paper's switch polarity (an NMOS switch passing the PMOS bias) has about 0.2 V of gate drive
+    at 0.665 V, and the pump took 158 to 320 ps to reach 90 % of its current at ss_hot and ss -40 °C,
+    longer than the reset pulse. The PMOS bias now passes through a PMOS switch and the NMOS bias
+    through an NMOS switch, which takes 24 to 33 ps.
+
+Ring latched up in common mode
+    With latches a third of the inverters' size, the ring started in a common-mode state. The
+    latches are now as strong as the inverters, and the bench checks at every code that outq leads
+    out by a quarter period.
+
+Lightly starved ring could not cover every corner
+    With the tail barely starving the ring (supply node at 60 to 90 mV) the frequency spread over the
+    corners was × 0.67 to × 1.42, and a bank wide enough to cover it steps by more than 1.6 %. The
+    tail now drops about 0.24 V, which narrows the spread but makes the frequency follow ibias
+    (about 0.6 % for 1 % of bias current). The ring's bias line is filtered at about 100 kHz.
+
+Bias output cascode
+    A self-cascode output cut the bias outputs' spread over 0.1 to 0.35 V from 4 % to 0.9 % at tt, but
+    the operating point failed at ss -40 °C with en low, so it was taken out.
+
+Fast enable edge into the bias
+    A 15 ps en edge into bare gates stopped the bias testbench with "Timestep too small" at ss -40 °C.
+    The bench drives en through 1 kΩ with 1 fF, as the top level does.
+
+Doubled-wire runs ran at the normal wire load
+    benches/blockrun.py included spice/wires.sp after its own header, and ngspice keeps the last
+    ``.param``, so ``--wscale 2`` ran with wscale = 1. The runner now leaves wires.sp out.
+
+Open
+----
+
+The following are met but outside their first budget, and are tracked rather than fixed:
+
+- The op-amp draws 237 µA with a 5 µA reference, but the beta multiplier's PTAT current raises it to
+  about 268 µA at ss_hot and 400 µA at ff 125 °C 0.665 V, above the 250 µA budget (block testbench,
+  scaled reference). Power is still far inside the 12 mW row.
+- The ring's gain is 1.01 GHz/V at tt, 0.56 at ss_hot and 1.47 at ff_cold (oscillator bench). The
+  ss_hot value is × 0.55 of tt, below the × 0.7 that the loop budget assumed, which moves the loop
+  bandwidth there towards 3 MHz. The model bench, when built, must use the fitted values.
