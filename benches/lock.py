@@ -33,7 +33,7 @@ def sources(vdd, code, preset_until, enable_at, ref_first=None, cycles=0):
     for name, value in levels.items():
         lines += [f"V{name} {name}_s 0 {vdd * value}", f"R{name} {name}_s {name} 1k"]
     lines += [f"Vbias_en bias_en_s 0 {vdd}", "Rbias_en bias_en_s bias_en 1k",
-              f"Vvco_en vco_en_s 0 pwl(0 0 {T_VCO_ON} 0 {T_VCO_ON + 20e-12} {vdd})", "Rvco_en vco_en_s vco_en 1k",
+              f"Vvco_en vco_en_s 0 {vdd}", "Rvco_en vco_en_s vco_en 1k",
               f"Vcp_en cp_en_s 0 pwl(0 0 {enable_at} 0 {enable_at + 20e-12} {vdd})", "Rcp_en cp_en_s cp_en 1k",
               f"Vpreset preset_s 0 pwl(0 {vdd} {preset_until} {vdd} {preset_until + 20e-12} 0)", "Rpreset preset_s preset 1k",
               f"Vpresetb presetb_s 0 pwl(0 0 {preset_until} 0 {preset_until + 20e-12} {vdd})", "Rpresetb presetb_s presetb 1k"]
@@ -44,7 +44,10 @@ def sources(vdd, code, preset_until, enable_at, ref_first=None, cycles=0):
     lines += ["Rref ref_s ref 200",
               "xpll ref m0 m1 b0 b1 b2 b3 b4 b5 b6 bias_en vco_en cp_en preset presetb fb clk_out vdd 0 pll",
               "Cload clk_out 0 30f"]
-    # The dividers' dynamic nodes have no DC solution, so the operating point starts them in a legal state
+    # The dividers' dynamic nodes have no DC solution, so the operating point starts them in a legal state.
+    # The ring runs from the start: held off, its NMOS sources float and the operating point failed at
+    # ff_cold. A small difference on out starts it.
+    lines.append(f".ic v(xpll.out)={0.55 * vdd:.4f} v(xpll.outb)={0.45 * vdd:.4f}")
     lines.append(f".ic v(xpll.xdiv2.state)=0 v(xpll.xdiv2.a)={vdd} v(xpll.xdiv2.b)={vdd}")
     lines.append(f".ic v(xpll.xdiv69.a)=0 v(xpll.xdiv69.bb)={vdd} v(xpll.xdiv69.b)=0 "
                  f"v(xpll.xdiv69.c)=0 v(xpll.xdiv69.db)={vdd} v(xpll.xdiv69.d)=0")
@@ -52,9 +55,8 @@ def sources(vdd, code, preset_until, enable_at, ref_first=None, cycles=0):
 
 
 def deck(header, netlist, body, control):
-    # The whole loop's operating point fails by plain Newton at ff_cold and converges by gmin stepping
     return "\n".join(["* PLL lock bench", f".include {header}", f".include {netlist}", f".include {ROOT}/spice/pll.sp",
-                      ".options noopiter", *body, ".control", "set num_threads=1", *control, ".endc", ".end", ""])
+                      *body, ".control", "set num_threads=1", *control, ".endc", ".end", ""])
 
 
 def measured(log, name):
@@ -75,9 +77,10 @@ def oscillator(folder, header, netlist, vdd, code, vc, tag):
              "Ramp iamp ramp 1", "Namp ramp ramp 0 0 nmos_lvt l=20n nfin=4",
              "xvco vc ivco b0 b1 b2 b3 b4 b5 b6 en out outb outq outqb vdd 0 vco",
              "xdiv2 out ck2 ck2b vdd 0 div2", "xbuf outq en clk vdd 0 outbuf", "Cclk clk 0 30f",
-             "Cw1 out 0 1f", "Cw2 outq 0 1f", "Cw3 ck2 0 1f"]
-    # The ring's period settles over its first 4 ns, so the count starts at 8 ns
-    control = ["tran 1p 14.5n 0 5p", f"meas tran ta when v(out)={vdd / 2} rise=1 td=8n",
+             "Cw1 out 0 1f", "Cw2 outq 0 1f", "Cw3 ck2 0 1f", "Cw4 ivco 0 1f"]
+    # The ring's period settles over its first 4 ns, so the count starts at 8 ns. Steps above about
+    # 5 ps stalled slow codes at ibias, as in the oscillator bench.
+    control = ["tran 1p 14.5n 0 4p", f"meas tran ta when v(out)={vdd / 2} rise=1 td=8n",
                f"meas tran tb when v(out)={vdd / 2} rise=9 td=8n", "let fghz = 8e-9/(tb-ta)", "print fghz"]
     log = blockrun.ngspice(folder, deck(header, netlist, body, control), f"osc_{tag}", 10)
     return measured(log, "fghz")

@@ -22,6 +22,8 @@ PERIODS = 4
 START = 3.0e-9
 SETTLE = 0.3e-9
 STEPS_PER_PERIOD = 50
+# Steps above about 5 ps stalled the run at ibias ("Timestep too small") on slow codes with the real bias
+MAX_STEP = 4e-12
 LOADS = {"out": "1f", "outq": "1f", "ck2": "1f"}
 FAILED = re.compile(FAILURE.pattern + r"|no such (variable|vector)|out of interval|bad syntax", re.I | re.M)
 
@@ -84,9 +86,7 @@ Vvc vc 0 pwl(0 {LEVELS[0] * vdd} 1 {LEVELS[0] * vdd})
 * small differential start; the op point alone is the ring's metastable state
 .ic v(out)={0.55 * vdd:.4f} v(outb)={0.45 * vdd:.4f}
 
-* Trapezoidal integration stalled at ibias on a few slow codes with the real bias block. Gear's
-* period at this step is within 0.25 % of a 0.7 ps run.
-.options method=gear
+.options method=trap
 """
 
 
@@ -118,7 +118,7 @@ def control(vdd, codes, periods):
         lines.append(f"* code {code}")
         lines += [f"alter Vb{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(7)]
         lines.append("alter @Vvc[pwl] = [ " + " ".join(f"{value:.6g}" for value in pwl) + " ]")
-        lines.append(f"tran {0.5e-12:.3g} {windows[-1][2]:.6g} 0 {0.9 * period / STEPS_PER_PERIOD:.4g}")
+        lines.append(f"tran {0.5e-12:.3g} {windows[-1][2]:.6g} 0 {min(0.9 * period / STEPS_PER_PERIOD, MAX_STEP):.4g}")
         lines.append("let vd = v(out) - v(outb)")
         lines.append("let vq = v(outq) - v(outqb)")
         names = []

@@ -72,3 +72,49 @@ First review
      - medium
      - Time a 20 ns slice at each corner before fixing run lengths.
      - make runtime, recorded in doc/runtime.rst. The lock bench prints its wall time and point count.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R2-1
+     - The ring's current is scaled from a 5 µA reference. Bias noise within the loop bandwidth
+       moves the ring's frequency, and the jitter estimate counted only the ring, pumps, op-amp, R1,
+       dividers and PFD, so it could pass while the circuit misses 5 ps.
+     - high
+     - The ring's bias line is filtered inside the vco block (160 kΩ and 10 pF, about 100 kHz), so
+       bias noise above that is cut before it reaches the tail. The bias block's own noise is
+       24 nA rms over 10 kHz to 100 MHz at tt (bias testbench, .noise). The estimate must add the
+       bias noise through ivco and the pump references (doc/model.rst).
+     - Not built yet: the jitter estimate. Pending row review_bias_noise.
+   * - R2-2
+     - A frequency counter started and stopped for each window reads 63, 64 or 65 in lock at random,
+       so the lock detector's running sum walks off and drops locked. A dead feedback clock leaves
+       locked high.
+     - high
+     - A free-running Gray-code feedback counter sampled into the reference domain, with successive
+       samples subtracted (doc/logic.rst).
+     - Not built yet: the logic. Pending row review_counter_windows.
+   * - R2-3
+     - Nothing restarts the band search after a write of msel or a loss of lock, so the PLL can stay
+       at the wrong frequency with cal_err clear.
+     - high
+     - A full search on every write of msel and when lock has not returned in 64 windows after lol
+       or a search (doc/logic.rst).
+     - Not built yet: the logic. Pending row review_search_restart.
+   * - R2-4
+     - Bandwidth is judged near Vref, while drift tracking lets vc sit at either edge of the tracking
+       window, where the ring's gain differs.
+     - medium
+     - The case holds on transistors. KVCO_SPREAD The model must fit the gain across the window and
+       report the worst bandwidth and margin over it (doc/model.rst).
+     - Oscillator bench figures kvco_lower_half and kvco_upper_half at every corner. The model bench
+       is not built yet. Pending row review_bandwidth_window.

@@ -13,14 +13,30 @@ Lock bench enabled the detector just before a feedback edge
 
 Whole-loop operating point did not converge
     The dividers' dynamic nodes have no DC solution, so the operating point of the whole deck failed
-    at every corner. The lock deck now starts div2 and div69 in a legal state with .ic. At ff_cold
-    plain Newton iteration still failed, and gmin stepping converges, so the lock deck sets
-    ``.options noopiter``.
+    at every corner. The lock deck now starts div2 and div69 in a legal state with .ic. At ff_cold it
+    still failed for some band codes, while replacing any single block by its stand-in let it
+    converge. The cause was the ring held off by en: its NMOS sources float, and their voltage is set
+    by leakage. The lock deck now runs the ring from the start and kicks it with a 10 % difference on
+    out and outb, and the operating point converges at every corner for codes 17, 39 and 65.
 
-Ring bias node stalled the oscillator bench
-    With the real bias block feeding the ring, every transient of the oscillator bench stopped with
-    "Timestep too small" at ibias (tt). The reference nets had no wire load in that bench. They now
-    carry the 1 fF that the top level gives them.
+First whole loop did not lock
+    The first all-transistor lock run at tt (200 cycles, 29 minutes) ended with 1.8 ns of phase error
+    and cycle slips. The band pick had measured the ring over its third to ninth cycles, while its
+    period was still settling from 297 to 239 ps, so it read 4.02 GHz where the ring settles at
+    4.19 GHz. Starting 4.5 % fast, the loop drove vc to 0 V. The ring's gain below about 0.2 V is only
+    0.4 GHz/V, because the vc device is below threshold there, so the band could not reach 4.0 GHz.
+    The band pick now counts eight periods starting 8 ns after the ring starts. The prerun and the
+    lock run also use the same largest step, so the predicted feedback edge holds.
+
+Trapezoidal steps above 5 ps stalled at ibias
+    The oscillator bench with the real bias block stopped with "Timestep too small" at ibias on a few
+    slow codes, where the step limit of 50 points a period allowed up to 7 ps. Gear integration
+    stalled on other codes. Holding the largest step to 4 ps cleared every case tried, with the
+    period within 0.02 % of a 2 ps run.
+
+Ring bias node without its wire load
+    In the oscillator bench the reference nets had no wire load. They now carry the 1 fF that the top
+    level gives them.
 
 Divider stack lost its state
     The first div69 failed at its block testbench because of charge sharing in the stack of the
