@@ -20,6 +20,9 @@ T_VCO_ON = 0.2e-9
 T_SETTLE = 14e-9  # the ring and dividers run this long with the detector disabled
 LEAD = 600e-12  # the first reference edge leads the feedback by this much
 ENABLE_LEAD = 1e-9  # detector enable and preset release, ahead of the first reference edge
+# Largest steps: 50 a cycle at 4 GHz. The whole deck's transient stalled now and then at ff_cold, at
+# points that move with the step, so a stalled run is made once more at a slightly smaller one.
+STEPS = (5e-12, 4.5e-12)
 
 
 def bits(code):
@@ -80,10 +83,15 @@ def oscillator(folder, header, netlist, vdd, code, vc, tag):
              "Cw1 out 0 1f", "Cw2 outq 0 1f", "Cw3 ck2 0 1f", "Cw4 ivco 0 1f"]
     # The ring's period settles over its first 4 ns, so the count starts at 8 ns. Steps above about
     # 5 ps stalled slow codes at ibias, as in the oscillator bench.
-    control = ["tran 1p 14.5n 0 4p", f"meas tran ta when v(out)={vdd / 2} rise=1 td=8n",
-               f"meas tran tb when v(out)={vdd / 2} rise=9 td=8n", "let fghz = 8e-9/(tb-ta)", "print fghz"]
-    log = blockrun.ngspice(folder, deck(header, netlist, body, control), f"osc_{tag}", 10)
-    return measured(log, "fghz")
+    for step in ("4p", "3.5p"):
+        control = [f"tran 1p 14.5n 0 {step}", f"meas tran ta when v(out)={vdd / 2} rise=1 td=8n",
+                   f"meas tran tb when v(out)={vdd / 2} rise=9 td=8n", "let fghz = 8e-9/(tb-ta)", "print fghz"]
+        try:
+            log = simulate(folder, deck(header, netlist, body, control), f"osc_{tag}", 10)
+            return measured(log, "fghz")
+        except Stalled:
+            continue
+    raise SystemExit(f"the oscillator run at code {code} stalled at every step tried")
 
 
 def pick_band(folder, header, netlist, vdd):
@@ -111,9 +119,42 @@ def fb_edges(log_table, vdd):
     return lockmeas.rising_edges(lockmeas.column(table, "time"), lockmeas.column(table, "v(fb)"), vdd / 2)
 
 
+class Stalled(Exception):
+    pass
+
+
+def simulate(folder, text, name, minutes):
+    """One deck; a stall of the time step is told apart from other failures, which end the bench."""
+    try:
+        return blockrun.ngspice(folder, text, name, minutes)
+    except SystemExit as failure:
+        if "Timestep too small" in str(failure):
+            raise Stalled(f"{name} stalled (Timestep too small)") from None
+        raise
+
+
+def settle_and_lock(folder, header, netlist, vdd, code, step, cycles):
+    """Prerun with the detector disabled to find the feedback edges, then the lock run, both at one step."""
+    body = sources(vdd, code, 1, 1)
+    control = [f"tran 2p {T_SETTLE + 10e-9} 0 {step}", "set wr_singlescale", "set wr_vecnames", "wrdata prerun.txt v(fb)"]
+    simulate(folder, deck(header, netlist, body, control), "prerun", 20)
+    edges = [edge for edge in fb_edges(folder / "prerun.txt", vdd) if edge > T_SETTLE]
+    if not edges:
+        raise SystemExit("the feedback clock has no edge after the settling time in the prerun")
+    ref_first = edges[0] - LEAD
+    enable = ref_first - ENABLE_LEAD
+    stop = ref_first + cycles * PERIOD + PERIOD / 2
+
+    # The detector is enabled between a feedback edge and the first reference edge
+    body = sources(vdd, code, enable, enable, ref_first)
+    control = ["save v(ref) v(fb) v(xpll.vc) v(xpll.vlp) v(xpll.vref) i(vdd)", f"tran 2p {stop} 0 {step}",
+               "set wr_singlescale", "set wr_vecnames", "wrdata lock.txt v(ref) v(fb) v(xpll.vc) v(xpll.vref) i(vdd)"]
+    return simulate(folder, deck(header, netlist, body, control), "lock", 120)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cycles", type=int, default=int(os.environ.get("LOCK_CYCLES", 200)))
+    parser.add_argument("--cycles", type=int, default=200)
     args = parser.parse_args()
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         if not os.environ.get(name):
@@ -129,28 +170,23 @@ def main():
     if kvco <= 0:
         raise SystemExit(f"oscillator gain {kvco:.3g} Hz/V is not positive at code {code}")
 
-    # Prerun with the detector disabled: where the feedback edges fall
-    body = sources(vdd, code, 1, 1)
-    control = [f"tran 2p {T_SETTLE + 10e-9} 0 5p", "set wr_singlescale", "set wr_vecnames", "wrdata prerun.txt v(fb)"]
-    blockrun.ngspice(folder, deck(header, netlist, body, control), "prerun", 20)
-    edges = [edge for edge in fb_edges(folder / "prerun.txt", vdd) if edge > T_SETTLE]
-    if not edges:
-        raise SystemExit("the feedback clock has no edge after the settling time in the prerun")
-    ref_first = edges[0] - LEAD
-    enable = ref_first - ENABLE_LEAD
-    stop = ref_first + args.cycles * PERIOD + PERIOD / 2
-
-    # Lock run: the detector is enabled between a feedback edge and the first reference edge
-    body = sources(vdd, code, enable, enable, ref_first)
-    control = ["save v(ref) v(fb) v(xpll.vc) v(xpll.vlp) v(xpll.vref) i(vdd)", f"tran 2p {stop} 0 5p",
-               "set wr_singlescale", "set wr_vecnames", "wrdata lock.txt v(ref) v(fb) v(xpll.vc) v(xpll.vref) i(vdd)"]
-    log = blockrun.ngspice(folder, deck(header, netlist, body, control), "lock", 120)
-    points = re.search(r"(?m)^\s*(?:No\. of Data Rows|Total iterations)\s*:\s*(\d+)", log)
+    log, step, tries = None, None, 0
+    for step in STEPS:
+        tries += 1
+        try:
+            log = settle_and_lock(folder, header, netlist, vdd, code, step, args.cycles)
+            break
+        except Stalled as stall:
+            print(f"note: {stall}; trying again with a {STEPS[-1] * 1e12:g} ps step", file=sys.stderr)
+    if log is None:
+        raise SystemExit(f"the lock run stalled at every step tried ({', '.join(f'{one * 1e12:g} ps' for one in STEPS)})")
+    points = re.search(r"(?m)^\s*No\. of Data Rows\s*:\s*(\d+)", log)
 
     figures = lockmeas.measure(lockmeas.read_table(folder / "lock.txt"), vdd=vdd, period=PERIOD, kvco=kvco,
                                ref="v(ref)", fb="v(fb)", vc="v(xpll.vc)", supply="i(vdd)")
     figures |= {"band_code": code, "band_ghz": fghz, "kvco_ghz_per_v": kvco / 1e9,
-                "wall_s": time.time() - started, "points": int(points[1]) if points else -1}
+                "step_ps": step * 1e12, "tries": tries, "wall_s": time.time() - started,
+                "points": int(points[1]) if points else -1}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
