@@ -48,7 +48,7 @@ def deck_text(deck, entry, wscale):
     return "\n".join(parts)
 
 
-def ngspice(folder, text, name="deck", minutes=30):
+def ngspice(folder, text, name="deck", minutes=30, failure=FAILURE):
     """Run one deck in its folder with the folder's start-up file; return the log, or fail on any ngspice fault."""
     folder = Path(folder)
     (folder / f"{name}.sp").write_text(text)
@@ -64,7 +64,7 @@ def ngspice(folder, text, name="deck", minutes=30):
         raise SystemExit(f"{folder}/{name}.sp: ngspice ran past {minutes} minutes")
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    bad = FAILURE.search(log)
+    bad = failure.search(log)
     if done.returncode or bad:
         sys.stderr.write(log[-3000:])
         raise SystemExit(f"{folder}/{name}.sp: ngspice failed ({bad.group(0) if bad else f'exit {done.returncode}'})")

@@ -4,7 +4,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -14,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import vcomeas  # noqa: E402
-from blockrun import FAILURE, corner, header, spiceinit  # noqa: E402
+from blockrun import FAILURE, corner, header, ngspice, spiceinit  # noqa: E402
 
 CODES = 128
 LEVELS = (0.33, 0.5, 0.67)
@@ -135,16 +134,7 @@ def control(vdd, codes, periods):
 
 
 def simulate(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, SPICE_USERINIT_DIR=os.environ["SPICE_USERINIT_DIR"]))
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = FAILED.search(log)
-    if done.returncode or bad:
-        sys.stderr.write(log[-2000:])
-        raise SystemExit(f"vco bench: {name} failed ({bad.group(0) if bad else f'exit {done.returncode}'})")
-    return log
+    return ngspice(folder, text, name, minutes=30, failure=FAILED)
 
 
 def rows(log, vdd, periods):

@@ -114,7 +114,7 @@ Second review
      - Bandwidth is judged near Vref, while drift tracking lets vc sit at either edge of the tracking
        window, where the ring's gain differs.
      - medium
-     - The case holds on transistors. KVCO_SPREAD The model must fit the gain across the window and
+     - The case holds on transistors. At the band nearest 4 GHz the ring's gain over the lower half of the window is 0.86 of its whole-window gain at tt and 0.84 at ff_cold, and the whole-window gain is 0.46 GHz/V at ss_hot against 1.01 at tt (oscillator bench, vco.py at each corner). At ss_hot the loop gain is then about × 0.5 of nominal, outside the × 0.7 to × 1.7 that the loop model was checked over. The ring needs more gain at the slow corner. The model must fit the gain across the window and
        report the worst bandwidth and margin over it (doc/model.rst).
      - Oscillator bench figures kvco_lower_half and kvco_upper_half at every corner. The model bench
        is not built yet. Pending row review_bandwidth_window.

@@ -80,6 +80,10 @@ The following are met but outside their first budget, and are tracked rather tha
 - The op-amp draws 237 µA with a 5 µA reference, but the beta multiplier's PTAT current raises it to
   about 268 µA at ss_hot and 400 µA at ff 125 °C 0.665 V, above the 250 µA budget (block testbench,
   scaled reference). Power is still far inside the 12 mW row.
-- The ring's gain is 1.01 GHz/V at tt, 0.56 at ss_hot and 1.47 at ff_cold (oscillator bench). The
-  ss_hot value is × 0.55 of tt, below the × 0.7 that the loop budget assumed, which moves the loop
-  bandwidth there towards 3 MHz. The model bench, when built, must use the fitted values.
+- The ring's gain over the tracking window at the band nearest 4 GHz is 1.01 GHz/V at tt, 0.46 at
+  ss_hot and 1.50 at ff_cold (oscillator bench with the real bias, vco.py at each corner). The ss_hot
+  value is × 0.46 of tt, below the × 0.7 that the loop budget assumed, which puts the loop bandwidth
+  there near 2.5 MHz (model/loop.py at rscale 1.2, cscale 1.15 and a gain of × 0.52, which counts
+  the bias current's 13 % rise at 125 °C). The loop still locks there on transistors, more slowly.
+  The model bench, when built, must use the fitted values, and the ring needs more gain at the slow
+  corner before bandwidth_low can be met.
