@@ -29,7 +29,7 @@ def bits(code):
     return [(code >> bit) & 1 for bit in range(7)]
 
 
-def sources(vdd, code, preset_until, enable_at, ref_first=None, cycles=0):
+def sources(vdd, code, preset_until, enable_at, ref_first=None):
     """Bench sources: every control through 1 kOhm, the reference through 200 Ohm with 20 ps edges."""
     lines = [f"Vdd vdd 0 {vdd}"]
     levels = dict(m0=M0, m1=M1, **{f"b{bit}": value for bit, value in enumerate(bits(code))})

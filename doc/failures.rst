@@ -28,6 +28,19 @@ First whole loop did not lock
     The band pick now counts eight periods starting 8 ns after the ring starts. The prerun and the
     lock run also use the same largest step, so the predicted feedback edge holds.
 
+Divide-by-2 passed the ring's clock through at ff_cold
+    The ring's outputs swing from its tail voltage, about 0.29 V, to vdd. At ff_cold the TSPC's
+    clocked NMOS devices stayed on through the low half cycle, so div2 passed the clock through and
+    the loop tried to lock with N = 8 (all-transistor lock run at ff_cold, 1063 ps at the end). The
+    block testbench had used a full-swing clock. div2 now has an AC-coupled, self-biased inverter and
+    a second inverter in front of the TSPC, and benches/blocks/div2_ring_tb.sp clocks it like the
+    ring: it divides by 2.00 at tt, ss_hot and ff_cold, where the old div2 gave 1.00 at ff_cold.
+
+Whole-deck transient stalls at ff_cold
+    At ff_cold the whole lock deck stops with "Timestep too small" in its first nanosecond at some
+    band codes and steps. The lock bench makes a stalled run once more at 4.5 ps, which carried the
+    first ff_cold run through. With the new div2 both steps stalled at 0.4 ns. This is open.
+
 Trapezoidal steps above 5 ps stalled at ibias
     The oscillator bench with the real bias block stopped with "Timestep too small" at ibias on a few
     slow codes, where the step limit of 50 points a period allowed up to 7 ps. Gear integration
