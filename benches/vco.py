@@ -21,6 +21,9 @@ PERIODS = 4
 START = 3.0e-9
 SETTLE = 0.3e-9
 STEPS_PER_PERIOD = 50
+# Room in each window over the period estimate, which is a straight line between codes 0 and 127. A
+# bank whose bits are out of binary order can run up to a third slower than the line at some codes.
+SLACK = 1.8
 # Steps above about 5 ps stalled the run at ibias ("Timestep too small") on slow codes with the real bias
 MAX_STEP = 4e-12
 LOADS = {"out": "1f", "outq": "1f", "ck2": "1f"}
@@ -99,7 +102,7 @@ def plan(period):
     windows, start = [], 0.0
     for index in range(len(LEVELS)):
         settle = (START if index == 0 else SETTLE) + period
-        length = settle + (PERIODS + 1.5) * 1.2 * period
+        length = settle + (PERIODS + 1.5) * SLACK * period
         windows.append((start, start + settle, start + length))
         start += length
     return windows

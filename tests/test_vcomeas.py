@@ -147,8 +147,9 @@ def test_rows_refuse_a_short_or_unparsed_row():
 
 
 def test_rows_refuse_a_measure_outside_its_window():
+    # Twice the estimated period runs past the window's slack
     with pytest.raises(SystemExit):
-        vco.rows(row_line(5, 0.3e-9, 0.75), 0.7, {5: 0.25e-9})
+        vco.rows(row_line(5, 0.5e-9, 0.75), 0.7, {5: 0.25e-9})
 
 
 def test_kvco_spread_over_the_window_halves():
