@@ -24,8 +24,8 @@ STEPS_PER_PERIOD = 50
 # Room in each window over the period estimate, which is a straight line between codes 0 and 127. A
 # bank whose bits are out of binary order can run up to a third slower than the line at some codes.
 SLACK = 1.8
-# Steps above about 5 ps stalled the run at ibias ("Timestep too small") on slow codes with the real bias
-MAX_STEP = 4e-12
+# Steps above about 5 ps at tt, and 4 ps at ff_cold, stalled the run at ibias ("Timestep too small") with the real bias
+MAX_STEP = 2.5e-12
 LOADS = {"out": "1f", "outq": "1f", "ck2": "1f"}
 FAILED = re.compile(FAILURE.pattern + r"|no such (variable|vector)|out of interval|bad syntax", re.I | re.M)
 

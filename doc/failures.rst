@@ -44,8 +44,10 @@ Whole-deck transient stalls at ff_cold
 Trapezoidal steps above 5 ps stalled at ibias
     The oscillator bench with the real bias block stopped with "Timestep too small" at ibias on a few
     slow codes, where the step limit of 50 points a period allowed up to 7 ps. Gear integration
-    stalled on other codes. Holding the largest step to 4 ps cleared every case tried, with the
-    period within 0.02 % of a 2 ps run.
+    stalled on other codes. Holding the largest step to 4 ps cleared every case tried at tt, with the
+    period within 0.02 % of a 2 ps run, but in the first clean-clone signoff run 26 of the 128 codes
+    still stalled at ff_cold. The largest step is now 2.5 ps, which cleared a code that had stalled
+    there.
 
 Ring bias node without its wire load
     In the oscillator bench the reference nets had no wire load. They now carry the 1 fF that the top

@@ -36,4 +36,33 @@ The step is held by the 5 ps limit almost everywhere (50 points per cycle of a 4
 run time grows with the simulated time. The lock run is 200 reference cycles (0.8 µs) after a 14 ns
 start, and its measured wall time is printed by the bench as wall_s.
 
-LOCK_WALL_TIMES
+Whole lock runs on this machine, each with six to ten other ngspice runs beside it (development runs
+through benches/dev/mixed_lock.py with every block on transistors, before div2 got its clock receiver):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Points
+     - Wall time (min)
+     - Outcome
+   * - tt
+     - 166 256
+     - 31.2
+     - locked, 18 ps at the end
+   * - ss_hot
+     - 165 554
+     - 30.9
+     - locked, 18 ps at the end
+   * - ff_cold
+     - 183 834
+     - 35.1
+     - ran at the 4.5 ps step after a stalled prerun; locked onto N = 8 (doc/failures.rst)
+
+In the first signoff run from a clean clone, with the final lock bench and the three corners side
+by side with the oscillator and search benches, the lock bench took 36.6 minutes at tt (165 614
+points) and 34.7 at ss_hot (165 615 points), and stopped at ff_cold when both steps stalled.
+
+The completed corners are over 30 minutes, the time past which the specification lets the
+two-run form serve. That form is not built yet (pending row lock_two_run), so CI runs the whole loop
+on transistors at every corner, side by side, which takes about as long as one corner.

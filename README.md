@@ -45,23 +45,29 @@ tracking window, vc from 0.33 to 0.67 of vdd.
 
 Lock run (transistors, every block; N = 16, band code preset by a binary search on the ring alone,
 vc preset to Vref, the first reference edge 600 ps ahead of the feedback edge, 200 reference cycles).
-LOCK_SOURCE
+The figures are from `signoff run signoff/pll.toml` in a clean clone (bench lock, benches/lock.py),
+with the three corners run side by side and other benches beside them. At ff_cold the whole-deck
+transient stops with "Timestep too small" in its first nanosecond at both steps that the bench tries,
+so that corner has no figures (pending rows in signoff/pending, doc/failures.rst).
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| largest phase error, last 40 cycles (ps) | ≤ 100 | LOCK_TT_FINAL | 17.8 | LOCK_FF_FINAL |
-| phase error at the first reference edge (ps) | ≥ 500 | LOCK_TT_START | 600 | LOCK_FF_START |
-| change of mean phase error, last two 20-cycle windows (ps) | ≤ 5 | LOCK_TT_DRIFT | 3.78 | LOCK_FF_DRIFT |
-| supply power of the locked loop (mW) | ≤ 12 at tt | LOCK_TT_POWER | 5.04 | LOCK_FF_POWER |
-| reference spur from vc ripple × gain (dBc) | ≤ -32 | LOCK_TT_SPUR | -69.0 | LOCK_FF_SPUR |
-| wall time of the bench (min) | | LOCK_TT_WALL | 30.9 | LOCK_FF_WALL |
+| largest phase error, last 40 cycles (ps) | ≤ 100 | 1.8 | 15.9 | no run |
+| phase error at the first reference edge (ps) | ≥ 500 | 599 | 600 | no run |
+| change of mean phase error, last two 20-cycle windows (ps) | ≤ 5 | 0.63 | 0.31 | no run |
+| supply power of the locked loop (mW) | ≤ 12 at tt | 5.17 | 5.05 | no run |
+| reference spur from vc ripple × gain (dBc) | ≤ -32 | -62.7 | -67.3 | no run |
+| band code picked, and its gain (GHz/V) | | 39, 1.12 | 22, 0.56 | |
+| wall time of the bench (min) | | 36.6 | 34.7 | |
 
 The transient of the tt run is in doc/lock_tt.png (drawn by benches/lockplot.py from the run's
 table), and the tuning curves at tt in doc/vco_tuning.png (drawn by `benches/vco.py --plot`).
 
 Search bench (transistors: pfd, both pumps, op-amp, filter and bias; detector disabled, preset on,
-feedback 5 % fast for 160 reference cycles; `make search` at tt): 0.40 fC of net pump charge
-(project row ≤ 10 fC) and vc within 0.23 mV of vref (project row ≤ 5 mV).
+feedback 5 % fast for 160 reference cycles; `signoff sim signoff/pll.toml search` at each corner):
+the net pump charge is 0.40 fC at tt, 66 fC at ss_hot and 0.09 fC at ff_cold against the project's
+own row of 10 fC, so ss_hot misses it by the pumps' off-state leakage at 125 °C; vc stays within
+0.23, 1.00 and 0.13 mV of vref (row ≤ 5 mV).
 
 Filter budget (model arithmetic, `python3 model/budget.py`): R1 = 33 kΩ, C1 = 771.7 pF, C2 = 33.55 pF
 and 771.7/30 = 25.72 pF, inside the specification's rows. Linear loop (model, `python3 model/loop.py`
