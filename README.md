@@ -30,18 +30,23 @@ the kit's models; nothing here is extracted from a layout. The lock figures are 
 on transistors, started out of lock from a preset band code with vc preset to Vref.
 
 Oscillator bench (transistors: ring, bias, divide-by-2 and output buffer as loads;
-`python3 benches/vco.py --corner C`, the bench that CI runs through signoff). Frequencies are over the
-tracking window, vc from 0.33 to 0.67 of vdd.
+`python3 benches/vco.py --corner C`, the same script that CI runs through signoff, with its final
+2.5 ps step, three corners side by side). Frequencies are over the tracking window, vc from 0.33 to
+0.67 of vdd.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | lowest frequency, code 127 (GHz) | ≤ 3.0 | 2.04 | 1.66 | 2.58 |
 | highest frequency, code 0 (GHz) | ≥ 4.5 | 6.46 | 5.21 | 7.92 |
-| smallest adjacent-band overlap (%) | ≥ 15 | 74.8 | 44.4 | 84.8 |
-| largest band step (%) | ≤ 1.6 (budget) | 1.40 | 1.35 | 1.38 |
+| smallest adjacent-band overlap (%) | ≥ 15 | 75.0 | 44.3 | 84.8 |
+| largest band step (%) | ≤ 1.6 (budget) | 1.39 | 1.34 | 1.37 |
 | gain at the band nearest 4 GHz (GHz/V) | about 1.0 (budget) | 1.01 | 0.46 | 1.50 |
 | band code nearest 4 GHz | | 39 | 22 | 63 |
-| power of ring, bias, divider and buffer at that band (mW) | | 4.89 | 4.77 | 5.28 |
+| power of ring, bias, divider and buffer at that band (mW) | | 4.89 | 4.78 | 5.28 |
+| wall time (min) | | 27.8 | 26.5 | 24.4 |
+
+With the band bits b5 and b6 swapped (tests/faults/vco_bank_bits_swapped.patch, the configuration's
+fault) the same bench gives an overlap of -494 % at tt and -247 % at ff_cold.
 
 Lock run (transistors, every block; N = 16, band code preset by a binary search on the ring alone,
 vc preset to Vref, the first reference edge 600 ps ahead of the feedback edge, 200 reference cycles).
