@@ -46,7 +46,7 @@ Oscillator bench (transistors: ring, bias, divide-by-2 and output buffer as load
 | wall time (min) | | 27.8 | 26.5 | 24.4 |
 
 With the band bits b5 and b6 swapped (tests/faults/vco_bank_bits_swapped.patch, the configuration's
-fault) the same bench gives an overlap of -494 % at tt and -247 % at ff_cold.
+fault) the bench gives an overlap of -494 % at tt (run with a 4 ps step) and -247 % at ff_cold.
 
 Lock run (transistors, every block; N = 16, band code preset by a binary search on the ring alone,
 vc preset to Vref, the first reference edge 600 ps ahead of the feedback edge, 200 reference cycles).
