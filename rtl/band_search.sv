@@ -1,0 +1,141 @@
+// Band code register, binary band search and tracking steps.
+//
+// A search tries seven codes MSB first. Each trial waits for the ring to settle, then counts feedback
+// edges over TRIAL_CYCLES reference cycles, and keeps the bit while the ring is still fast (count above
+// TARGET). The search ends on the slowest fast code plus one, so the chosen code and its faster
+// neighbour both have a measured count that brackets the target; code 0 is measured as an eighth
+// trial when no bit was kept.
+module band_search #(
+  parameter int COUNT_WIDTH   = 10,
+  parameter int SETTLE_CYCLES = 32,
+  parameter int TRIAL_CYCLES  = 128,
+  parameter int TARGET        = 128
+) (
+  input  logic                   clk,
+  input  logic                   rst_n,
+  input  logic                   start,
+  input  logic                   searching,
+  input  logic                   override_en,
+  input  logic [6:0]             override_band,
+  input  logic                   step_faster,
+  input  logic                   step_slower,
+  input  logic [COUNT_WIDTH-1:0] count,
+  output logic                   sample,
+  output logic [6:0]             band,
+  output logic                   trial_done,
+  output logic                   done,
+  output logic                   fail
+);
+
+  // A strobe takes the feedback counter as it stood two cycles earlier, behind the synchroniser, so
+  // the baseline is taken SETTLE_CYCLES + 2 cycles after band changes.
+  localparam int SETTLE_END = SETTLE_CYCLES + 1;
+  localparam logic [6:0] FIRST_TRIAL = 7'd64;
+  localparam int TIMER_WIDTH = $clog2((SETTLE_END > TRIAL_CYCLES ? SETTLE_END : TRIAL_CYCLES) + 1);
+
+  typedef enum logic [1:0] {IDLE, SETTLE, COUNT, DECIDE} phase_t;
+
+  phase_t                 phase;
+  logic [TIMER_WIDTH-1:0] timer;
+  logic [6:0]             code, kept;
+  logic [2:0]             bit_index;
+  logic                   checking_zero, overriding;
+  logic                   fast, on_or_above;
+
+  assign sample = (phase == SETTLE && !overriding && timer == TIMER_WIDTH'(SETTLE_END))
+               || (phase == COUNT && timer == TIMER_WIDTH'(TRIAL_CYCLES - 1));
+  assign trial_done  = phase == DECIDE;
+  assign fast        = count > COUNT_WIDTH'(TARGET);
+  assign on_or_above = count >= COUNT_WIDTH'(TARGET);
+  assign kept        = fast ? band : code;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      phase         <= IDLE;
+      timer         <= '0;
+      band          <= FIRST_TRIAL;
+      code          <= '0;
+      bit_index     <= 3'd6;
+      checking_zero <= 1'b0;
+      overriding    <= 1'b0;
+      done          <= 1'b0;
+      fail          <= 1'b0;
+    end else begin
+      done <= 1'b0;
+      fail <= 1'b0;
+
+      if (start) begin
+        phase         <= SETTLE;
+        timer         <= '0;
+        code          <= '0;
+        bit_index     <= 3'd6;
+        checking_zero <= 1'b0;
+        overriding    <= override_en;
+        band          <= override_en ? override_band : FIRST_TRIAL;
+      end else if (!searching && phase != IDLE) begin
+        phase <= IDLE;
+      end else begin
+        case (phase)
+          IDLE: begin
+            if (override_en)
+              band <= override_band;
+            else if (step_faster)
+              band <= band - 1'b1;
+            else if (step_slower)
+              band <= band + 1'b1;
+          end
+
+          SETTLE: begin
+            timer <= timer + 1'b1;
+            if (timer == TIMER_WIDTH'(SETTLE_END)) begin
+              timer <= '0;
+              if (overriding) begin
+                phase <= IDLE;
+                done  <= 1'b1;
+              end else begin
+                phase <= COUNT;
+              end
+            end
+          end
+
+          COUNT: begin
+            timer <= timer + 1'b1;
+            if (timer == TIMER_WIDTH'(TRIAL_CYCLES - 1))
+              phase <= DECIDE;
+          end
+
+          DECIDE: begin
+            timer <= '0;
+            phase <= SETTLE;
+
+            // code 0, measured only when no bit was kept
+            if (checking_zero) begin
+              phase <= IDLE;
+              done  <= 1'b1;
+              fail  <= !on_or_above;
+              band  <= on_or_above ? 7'd1 : 7'd0;
+            end else if (bit_index != 3'd0) begin
+              code      <= kept;
+              bit_index <= bit_index - 1'b1;
+              band      <= kept | (7'd1 << (bit_index - 1'b1));
+            end else if (kept == 7'd127) begin
+              phase <= IDLE;
+              done  <= 1'b1;
+              fail  <= 1'b1;
+              band  <= 7'd127;
+            end else if (kept == 7'd0) begin
+              checking_zero <= 1'b1;
+              band          <= 7'd0;
+            end else begin
+              phase <= IDLE;
+              done  <= 1'b1;
+              band  <= kept + 1'b1;
+            end
+          end
+
+          default: phase <= IDLE;
+        endcase
+      end
+    end
+
+endmodule
