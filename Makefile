@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test pytest signoff pending lock vco search budget blocks crossings runtime lock-corners clean
+.PHONY: test pytest signoff pending lock vco search budget blocks crossings runtime lock-corners reset logic-unit logic-lint clean
 
 test: pytest signoff pending
 
@@ -54,6 +54,19 @@ crossings:
 # Points and wall time of a 20 ns slice of the whole deck at each corner
 runtime:
 	$(PYTHON) benches/runtime.py
+
+# Logic: unit self-check, lint and synthesis check, reset test
+logic-unit:
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/unit.vvp -s pll_logic_tb tb/unit/pll_logic_tb.sv rtl/*.sv
+	vvp -n build/rtl/unit.vvp
+
+logic-lint:
+	verilator --lint-only -Wall rtl/*.sv --top-module pll_logic
+	yosys -q -p "read_slang rtl/*.sv; hierarchy -top pll_logic; proc; opt; check -assert; synth -top pll_logic; stat"
+
+reset:
+	$(PYTHON) benches/reset.py
 
 clean:
 	rm -rf build
