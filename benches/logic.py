@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+"""Logic bench: pll_logic in closed loop with the real-number models at the typical parameters."""
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from rnm import build, params  # noqa: E402
+
+PARAMS = ROOT / "rnm" / "params_typical.json"
+CHANNELS = (12, 14, 16, 18)
+CASE_LINE = re.compile(r"^CASE (\S+) (PASS|FAIL)(?: (.*))?$")
+
+
+def case_names():
+    names = [f"cold_n{n}" for n in CHANNELS]
+    names += [f"offset_n{n}_{k}" for n in CHANNELS for k in range(8)]
+    names += ["beyond_end", "msel_write", "dead_fb", "dead_ref", "relock", "band_step",
+              "aligned_jitter", "ramp_kv06", "calfail", "clk_gate"]
+    return names
+
+
+def parse_case(name, returncode, output):
+    """(passed, reason, calfail flag or None) of one case's output."""
+    found = [CASE_LINE.match(line) for line in output.splitlines()]
+    found = [match for match in found if match]
+    flags = re.findall(r"^calfail_flagged = ([01])$", output, re.M)
+    flag = int(flags[-1]) if flags else None
+    if returncode != 0 or len(found) != 1 or found[0].group(1) != name:
+        errors = [line for line in output.splitlines() if "%Error" in line or "%Fatal" in line]
+        why = errors[0] if errors else f"exit {returncode}, no CASE line"
+        return False, f"simulation stopped: {why}", flag
+    passed = found[0].group(2) == "PASS"
+    return passed, found[0].group(3) or "", flag
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "rnm" / "logic"))
+    folder.mkdir(parents=True, exist_ok=True)
+    start = time.process_time()
+    children = os.times()
+    args = params.plusargs(params.load(PARAMS))
+    binary = build.verilate(folder, "tb_logic", [ROOT / "tb" / "logic" / "tb_logic.sv"])
+
+    failures, cases, calfail = [], 0, None
+    for name in case_names():
+        run = subprocess.run([str(binary), *args, f"+case={name}"], cwd=folder,
+                             capture_output=True, text=True, timeout=600)
+        (folder / f"{name}.log").write_text(run.stdout + run.stderr)
+        if (folder / "events.log").exists():
+            (folder / "events.log").replace(folder / f"{name}.events.log")
+        passed, reason, flag = parse_case(name, run.returncode, run.stdout + run.stderr)
+        cases += 1
+        if name == "calfail":
+            calfail = flag
+        if not passed:
+            failures.append((name, reason))
+
+    if calfail is None:
+        print("logic bench: the calfail case printed no flag", file=sys.stderr)
+        return 1
+    for name, reason in failures:
+        print(f"failed case {name}: {reason}")
+    cpu = time.process_time() - start + sum(os.times()[2:4]) - sum(children[2:4])
+    print(f"failures = {len(failures)}")
+    print(f"cases = {cases}")
+    print(f"calfail_flagged = {calfail}")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

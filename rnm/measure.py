@@ -1,0 +1,100 @@
+"""Figures from the model's log: lock time, lock drops, band steps and phase-error peaks."""
+
+from pathlib import Path
+from typing import NamedTuple
+
+NO_PAIRS = 1e17
+
+
+class LogError(ValueError):
+    pass
+
+
+class Log(NamedTuple):
+    events: list
+    windows: list
+    pairs: list
+
+
+def parse(text):
+    """Event lines "E <t_ns> <name> <value>", window lines
+    "W <t_ns> <max_ps> <min_ps> <band> <code> <locked> <lol> <cal_err> <vc_v>" with the extremes of
+    the paired feedback-minus-reference edge times over the window, and pair lines
+    "P <t_ref_ns> <error_ps>".
+    """
+    events, windows, pairs = [], [], []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            if fields[0] == "E" and len(fields) == 4:
+                events.append((float(fields[1]), fields[2], int(fields[3])))
+            elif fields[0] == "P" and len(fields) == 3:
+                pairs.append((float(fields[1]), float(fields[2])))
+            elif fields[0] == "W" and len(fields) == 10:
+                windows.append((float(fields[1]), float(fields[2]), float(fields[3]),
+                                *map(int, fields[4:9]), float(fields[9])))
+            else:
+                raise ValueError("unknown line")
+        except ValueError as error:
+            raise LogError(f"line {number}: {error}: {line!r}") from error
+    if not events:
+        raise LogError("no events in the log")
+    for kind, rows in (("events", events), ("windows", windows)):
+        if [row[0] for row in rows] != sorted(row[0] for row in rows):
+            raise LogError(f"{kind} out of time order")
+    if [pair[0] for pair in pairs] != sorted(pair[0] for pair in pairs):
+        raise LogError("pairs out of time order")
+    return Log(events, windows, pairs)
+
+
+def read(path):
+    try:
+        return parse(Path(path).read_text())
+    except OSError as error:
+        raise LogError(f"{path}: {error}") from error
+
+
+def event_time(events, name, value=1, after=-1.0):
+    """Time (ns) of the first event name = value after a time; LogError if none."""
+    for time, event, level in events:
+        if event == name and level == value and time > after:
+            return time
+    raise LogError(f"no event {name} = {value} after {after} ns")
+
+
+def lock_time_us(events):
+    """Reset release to the first lock."""
+    release = event_time(events, "release")
+    return (event_time(events, "locked", 1, release) - release) / 1000.0
+
+
+def drops(events, after):
+    """Falls of the lock flag after a time."""
+    return sum(1 for time, name, level in events if name == "locked" and level == 0 and time > after)
+
+
+def steps(events, after):
+    """Changes of the ring's band code after a time."""
+    return sum(1 for time, name, _ in events if name == "code" and time > after)
+
+
+def peak_ps(windows, after):
+    """Largest phase error of either sign over the windows after a time."""
+    peaks = [max(abs(high), abs(low)) for time, high, low, *_ in windows
+             if time > after and high >= low and abs(high) < NO_PAIRS]
+    if not peaks:
+        raise LogError(f"no paired edges after {after} ns")
+    return max(peaks)
+
+
+def step_response(pairs, at, scale):
+    """Phase error after a reference step at a time, in units of scale, with the time from it.
+
+    A pair at the step's own time was made before the step took effect and is left out.
+    """
+    after = [(time - at, error / scale) for time, error in pairs if time > at]
+    if not after:
+        raise LogError(f"no pairs after {at} ns")
+    return after

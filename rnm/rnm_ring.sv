@@ -1,0 +1,178 @@
+// Ring oscillator: frequency from band, vc and temperature, edges from accumulated phase
+`timescale 1ps/1fs
+module rnm_ring (
+  input  logic       en,
+  input  logic [6:0] band,
+  input  real        temp,
+  input  logic       bias_on,
+  input  real        bias_t_on, bias_tau,
+  // control-voltage trajectory from the filter
+  input  real        vc_t0, vc_a0, vc_a1, vc_a2, vc_a3, vc_tau, vc_p,
+  input  int         vc_epoch,
+  // ring cycles between two requested hits (the divider's half count)
+  input  real        half_cycles,
+  // testbench knobs
+  input  real        freq_scale, kv_scale, step_scale,
+  input  int         band_offset,
+  output logic       hit,
+  output real        freq_hz,
+  output int         code
+);
+  import rnm_pkg::*;
+
+  // $realtime is read into a real first: Verilator 5.046 rounds it to whole units inside a product
+  function automatic real now_s();
+    real t;
+    t = $realtime;
+    return t * 1e-12;
+  endfunction
+
+  traj_t  tr;
+  start_t st;
+  real    f_band, kv, low_ratio;
+  real    t_last, phase, need;
+  real    wait_ps;
+  bit     fired;
+  int     generation = 0;
+
+  initial begin
+    load();
+    hit = 0;
+    phase = 0;
+    t_last = 0;
+    freq_hz = 0;
+    code = 0;
+    st.on = 0;
+    st.t_bias = 0;
+    st.t_vco = 0;
+    st.tau_bias = 1e-6;
+    st.tau_vco = ring_start_tau_ns * 1e-9;
+    tr.t0 = 0; tr.a0 = vref; tr.a1 = 0; tr.a2 = 0; tr.a3 = 0; tr.tau = 1e-9; tr.p = 1e9;
+    f_band = 1e9;
+    kv = 0;
+    low_ratio = 1;
+  end
+
+  // cycles accumulated from t_from to t_to with the present settings
+  function automatic real cycles(real t_from, real t_to);
+    real s, mean_vc;
+    if (t_to <= t_from) return 0;
+    s = start_integral(st, t_from, t_to);
+    if (s <= 0) return 0;
+    mean_vc = traj_integral(tr, t_from, t_to) / (t_to - t_from);
+    return f_band * s * tuning(rail(mean_vc), kv, low_ratio);
+  endfunction
+
+  function automatic real rate(real t);
+    return f_band * start_value(st, t) * tuning(rail(traj_value(tr, t)), kv, low_ratio);
+  endfunction
+
+  // The filter clamps vc to the rails only at its events, so a pulse on the lowpass path can
+  // carry the trajectory past a rail in between. The ring sees the rail there.
+  function automatic real rail(real vc);
+    return vc < 0 ? 0 : (vc > vdd ? vdd : vc);
+  endfunction
+
+  // time from now (s) until the phase reaches need; negative when it never will
+  function automatic real time_to_hit(real now);
+    real lo = 0, hi, step, got, slope, trial;
+    real guess_rate = rate(now);
+    if (!st.on) return -1;
+    if (guess_rate < 1e6) guess_rate = f_band * 0.05;
+    hi = (need - phase) / guess_rate;
+    if (hi <= 0) return 0;
+    // bracket, then safeguarded Newton
+    for (int k = 0; k < 80 && cycles(now, now + hi) < need - phase; k++) begin
+      lo = hi;
+      hi = hi * 2;
+    end
+    trial = hi;
+    for (int k = 0; k < 60; k++) begin
+      got = cycles(now, now + trial) - (need - phase);
+      if (got > 0) hi = trial; else lo = trial;
+      if (got < 1e-9 && got > -1e-9) return trial;
+      slope = rate(now + trial);
+      step = slope > 0 ? trial - got / slope : -1;
+      trial = (step > lo && step < hi) ? step : 0.5 * (lo + hi);
+      if (hi - lo < 1e-17) return hi;
+    end
+    return hi;
+  endfunction
+
+  function automatic void settle_to(real now);
+    phase += cycles(t_last, now);
+    t_last = now;
+  endfunction
+
+  function automatic void adopt(real now);
+    int c;
+    c = int'(band) + band_offset;
+    if (c < 0) c = 0;
+    if (c > 127) c = 127;
+    code = c;
+    f_band = freq_scale * 1e12 / band_period_ps(c, temp, step_scale);
+    kv = kv_scale * at_temp(ring_kv_rel, temp);
+    low_ratio = at_temp(ring_kv_low_ratio, temp);
+    tr.t0 = vc_t0; tr.a0 = vc_a0; tr.a1 = vc_a1; tr.a2 = vc_a2; tr.a3 = vc_a3;
+    tr.tau = vc_tau; tr.p = vc_p;
+    st.t_bias = bias_t_on;
+    st.tau_bias = bias_tau;
+    need = half_cycles;
+    freq_hz = rate(now);
+  endfunction
+
+  // every input change: advance with the old settings, then take the new ones
+  always @(vc_epoch, band, en, temp, bias_on, half_cycles, freq_scale, kv_scale, step_scale, band_offset) begin
+    real now;
+    now = now_s();
+    settle_to(now);
+    if (en === 1'b1 && !st.on) begin
+      if (!bias_on) $error("rnm_ring: enabled at %0t ps with the bias off", $realtime);
+      st.on = 1;
+      st.t_vco = now;
+      phase = 0;
+    end else if (en !== 1'b1 && st.on) begin
+      if (en !== 1'b0) $error("rnm_ring: en is %b at %0t ps", en, $realtime);
+      st.on = 0;
+      phase = 0;
+    end
+    if (st.on && $isunknown(band)) $error("rnm_ring: band is %b at %0t ps", band, $realtime);
+    if (!(freq_scale > 0 && kv_scale > 0 && step_scale > 0)) $fatal(1, "rnm_ring: knobs must be positive");
+    if (half_cycles < 1) $fatal(1, "rnm_ring: divider asks for %g cycles", half_cycles);
+    adopt(now);
+    if (tuning_slope_min(kv, low_ratio) <= 0)
+      $fatal(1, "rnm_ring: tuning curve turns over inside the window");
+    generation++;
+  end
+
+  // hit scheduler: rearmed on every settings change
+  initial begin
+    #0;
+    forever begin
+      real dt;
+      int seen;
+      seen = generation;
+      settle_to(now_s());
+      dt = time_to_hit(now_s());
+      fired = 0;
+      if (dt >= 0) begin
+        wait_ps = dt * 1e12;
+        fork
+          begin #(wait_ps); fired = 1; end
+          wait (generation != seen);
+        join_any
+        disable fork;
+      end else begin
+        wait (generation != seen);
+      end
+      if (fired) begin
+        settle_to(now_s());
+        phase = phase - need;
+        if (phase > 1e-4 || phase < -1e-4)
+          $error("rnm_ring: phase off by %g cycles at a hit", phase);
+        freq_hz = rate(now_s());
+        hit = ~hit;
+      end
+    end
+  end
+endmodule

@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+"""Long runs of the real-number model with the control logic: cold start, ramp and band step."""
+
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from rnm import build, measure, params  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CHANNELS = (12, 14, 16, 18)
+RAMP_CHANNEL = 16
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def simulate(binary, args, folder, name, extra):
+    """One run in its own folder; returns the parsed log."""
+    where = Path(folder) / name
+    where.mkdir(parents=True, exist_ok=True)
+    try:
+        run = subprocess.run([str(binary), *args, *extra], cwd=where, capture_output=True,
+                             text=True, timeout=1800)
+    except subprocess.TimeoutExpired as error:
+        raise RunError(f"{name}: timed out") from error
+    (where / "run.out").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        lines = [line for line in (run.stdout + run.stderr).splitlines() if "%Error" in line
+                 or "%Fatal" in line]
+        raise RunError(f"{name}: simulation failed: {lines[0] if lines else run.returncode}")
+    log = measure.read(where / "model.log")
+    measure.event_time(log.events, "end")
+    return log
+
+
+def run(params_path, folder):
+    """Every long run at one parameter set; raises on any failure."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    args = params.plusargs(params.load(params_path))
+    binary = build.verilate(folder, "tb_model", [ROOT / "rnm" / "tb_model.sv"])
+    figures, seconds = {}, {}
+
+    def timed(name, extra):
+        before = os.times()
+        result = simulate(binary, args, folder, name, extra)
+        after = os.times()
+        seconds[name] = after.children_user + after.children_system \
+            - before.children_user - before.children_system
+        return result
+
+    cold = []
+    for n in CHANNELS:
+        events, _, _ = timed(f"cold_n{n}", ["+run=cold", f"+n={n}"])
+        cold.append(measure.lock_time_us(events))
+    figures["cold_start_us"] = max(cold)
+
+    events, windows, _ = timed("ramp", ["+run=ramp", f"+n={RAMP_CHANNEL}"])
+    start = measure.event_time(events, "measure")
+    figures["ramp_drops"] = measure.drops(events, start)
+    figures["ramp_peak_ps"] = measure.peak_ps(windows, start)
+    figures["ramp_steps"] = measure.steps(events, start)
+
+    step = []
+    for n in CHANNELS:
+        events, windows, _ = timed(f"step_n{n}", ["+run=step", f"+n={n}"])
+        step.append(measure.peak_ps(windows, measure.event_time(events, "step", 1)))
+    figures["step_peak_ps"] = max(step)
+    figures["ramp_cpu_s"] = seconds["ramp"]
+    figures["cpu_s"] = sum(seconds.values())
+    return figures
+
+
+def phase_step(params_path, folder, lag_ps=200.0, n=RAMP_CHANNEL):
+    """Phase error (ps) against time (ns) after the reference is delayed by lag_ps in lock."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    args = params.plusargs(params.load(params_path))
+    binary = build.verilate(folder, "tb_model", [ROOT / "rnm" / "tb_model.sv"])
+    log = simulate(binary, args, folder, f"phase_n{n}", ["+run=phase", f"+n={n}",
+                                                         f"+lag_ps={lag_ps!r}"])
+    return measure.step_response(log.pairs, measure.event_time(log.events, "lag"), 1.0)
+
+
+def main(argv):
+    params_path = argv[1] if len(argv) > 1 else ROOT / "rnm" / "params_typical.json"
+    folder = argv[2] if len(argv) > 2 else ROOT / "build" / "rnm" / "model"
+    started = time.time()
+    try:
+        figures = run(params_path, folder)
+    except (RunError, measure.LogError, params.ParamError, build.BuildError) as error:
+        print(f"rnm run: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"wall_s = {time.time() - started:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

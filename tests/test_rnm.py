@@ -1,0 +1,262 @@
+import json
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from rnm import measure, params  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+TYPICAL = ROOT / "rnm" / "params_typical.json"
+
+
+def window(time, high, low):
+    return f"W {time:.3f} {high:.3f} {low:.3f} 36 36 1 0 0 0.35000"
+
+
+def events_log(*lines):
+    return "\n".join(["E 100.000 release 1", *lines]) + "\n"
+
+
+# lock time, drops, steps and peaks on a log with known answers
+
+def test_known_log():
+    events, windows, _ = measure.read(CASES / "rnm_model_known.log")
+    assert measure.lock_time_us(events) == pytest.approx(6.766, abs=1e-9)
+    start = measure.event_time(events, "measure")
+    assert start == 12000.0
+    assert measure.drops(events, start) == 1
+    assert measure.steps(events, start) == 1
+    # the window without pairs is skipped and the negative peak wins
+    assert measure.peak_ps(windows, start) == pytest.approx(410.5)
+    assert measure.peak_ps(windows, 12800.0) == pytest.approx(95.0)
+
+
+def test_lock_time_counts_from_release_not_from_zero():
+    events, _, _ = measure.parse(events_log("E 2100.000 locked 1"))
+    assert measure.lock_time_us(events) == pytest.approx(2.0)
+
+
+def test_lock_before_release_is_not_a_lock():
+    text = "E 50.000 locked 1\nE 60.000 locked 0\nE 100.000 release 1\n"
+    events, _, _ = measure.parse(text)
+    with pytest.raises(measure.LogError):
+        measure.lock_time_us(events)
+
+
+@pytest.mark.parametrize("high, low, expected", [(250.0, -100.0, 250.0), (100.0, -250.0, 250.0),
+                                                 (-30.0, -80.0, 80.0), (80.0, 30.0, 80.0)])
+def test_peak_takes_either_sign(high, low, expected):
+    _, windows, _ = measure.parse(events_log(window(200, high, low)))
+    assert measure.peak_ps(windows, 0) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("order", [(400.0, 90.0), (90.0, 400.0)])
+def test_peak_is_worst_window_in_both_orders(order):
+    lines = [window(200 + 256 * k, value, -value / 4) for k, value in enumerate(order)]
+    _, windows, _ = measure.parse(events_log(*lines))
+    assert measure.peak_ps(windows, 0) == pytest.approx(400.0)
+
+
+def test_slip_flag_is_a_peak():
+    _, windows, _ = measure.parse(events_log(window(200, 1e9, -5.0)))
+    assert measure.peak_ps(windows, 0) == pytest.approx(1e9)
+
+
+def test_no_pairs_fails():
+    _, windows, _ = measure.parse(events_log(window(200, -1e18, 1e18)))
+    with pytest.raises(measure.LogError):
+        measure.peak_ps(windows, 0)
+
+
+def test_drops_only_after_the_mark():
+    events, _, _ = measure.parse(events_log("E 200.000 locked 1", "E 300.000 locked 0",
+                                         "E 400.000 locked 1", "E 900.000 locked 0"))
+    assert measure.drops(events, 350.0) == 1
+    assert measure.drops(events, 0.0) == 2
+
+
+@pytest.mark.parametrize("name", ["rnm_model_garbled.log", "rnm_model_unordered.log",
+                                  "does_not_exist.log"])
+def test_bad_logs_fail(name):
+    with pytest.raises(measure.LogError):
+        measure.read(CASES / name)
+
+
+@pytest.mark.parametrize("text", ["", "E 1.0 locked\n", "W 1 2 3\n", "X 1.0 locked 1\n",
+                                  "E 1.0 locked one\n"])
+def test_garbled_lines_fail(text):
+    with pytest.raises(measure.LogError):
+        measure.parse(text)
+
+
+def test_step_response_known_answer():
+    text = events_log("P 96.000 1.000", "P 100.000 0.500", "P 104.000 -200.000",
+                      "P 108.000 -150.000", "E 100.000 lag 1")
+    log = measure.parse(text)
+    at = measure.event_time(log.events, "lag")
+    assert measure.step_response(log.pairs, at, -200.0) == [(4.0, 1.0), (8.0, 0.75)]
+
+
+def test_pairs_out_of_order_fail():
+    with pytest.raises(measure.LogError):
+        measure.parse(events_log("P 104.000 1.0", "P 100.000 2.0"))
+
+
+def test_missing_event_fails():
+    events, _, _ = measure.parse(events_log())
+    with pytest.raises(measure.LogError):
+        measure.event_time(events, "measure")
+
+
+# parameter file
+
+def test_typical_parameters_load():
+    loaded = params.load(TYPICAL)
+    args = params.plusargs(loaded)
+    assert "+corner=typical" in args
+    assert any(arg.startswith("+ring_bit_ps_hot_6=") for arg in args)
+    # every value is passed once: 13 scalars, 8 pairs, 2 x 7 bits and the two temperatures
+    assert len(args) == 1 + 2 + 13 + 2 * 8 + 14
+    assert loaded["c2_f"] == pytest.approx(2.0e-12)
+
+
+def write(tmp_path, changes=None, drop=None):
+    data = json.loads(TYPICAL.read_text())
+    data.update(changes or {})
+    if drop:
+        del data[drop]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+@pytest.mark.parametrize("drop", ["c2_f", "ring_bit_ps", "corner", "temps_c"])
+def test_missing_key_fails(tmp_path, drop):
+    with pytest.raises(params.ParamError, match=drop):
+        params.load(write(tmp_path, drop=drop))
+
+
+@pytest.mark.parametrize("changes", [{"r1_ohm": "3.3k"}, {"icp_int_ua": [5.0]},
+                                     {"ring_bit_ps": [[1.0] * 7, [1.0] * 6]},
+                                     {"opamp_gain_db": [40.0, None]}, {"temps_c": [125, -40]},
+                                     {"vdd": True}])
+def test_garbled_values_fail(tmp_path, changes):
+    with pytest.raises(params.ParamError):
+        params.load(write(tmp_path, changes))
+
+
+def test_nan_fails(tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text(TYPICAL.read_text().replace('"leak_vc_na": -0.5', '"leak_vc_na": NaN'))
+    with pytest.raises(params.ParamError):
+        params.load(path)
+
+
+def test_not_json_fails(tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text("{corner: typical")
+    with pytest.raises(params.ParamError):
+        params.load(path)
+
+
+def test_plusargs_round_trip():
+    loaded = params.load(TYPICAL)
+    args = dict(arg[1:].split("=", 1) for arg in params.plusargs(loaded))
+    assert float(args["ring_period0_ps_cold"]) == loaded["ring_period0_ps"][0]
+    assert float(args["ring_period0_ps_hot"]) == loaded["ring_period0_ps"][1]
+    assert float(args["ring_bit_ps_cold_3"]) == loaded["ring_bit_ps"][0][3]
+    assert math.isclose(float(args["temp_hot"]), 125.0)
+
+
+# case lines of the logic bench
+
+sys.path.insert(0, str(ROOT / "benches"))
+import logic as logic_bench  # noqa: E402
+
+
+def test_case_pass_and_fail_lines():
+    assert logic_bench.parse_case("dead_fb", 0, "CASE dead_fb PASS\n") == (True, "", None)
+    passed, reason, flag = logic_bench.parse_case(
+        "calfail", 0, "calfail_flagged = 1\nCASE calfail FAIL 2 searches\n")
+    assert (passed, reason, flag) == (False, "2 searches", 1)
+
+
+@pytest.mark.parametrize("code, output", [
+    (1, "[0] %Fatal: rnm_pkg.sv:26: rnm: parameter c2_f missing\n"),
+    (0, "nothing\n"),
+    (0, "CASE dead_ref PASS\n"),
+    (0, "CASE dead_fb PASS\nCASE dead_fb PASS\n"),
+    (1, "CASE dead_fb PASS\n"),
+])
+def test_case_without_a_clean_pass_fails(code, output):
+    passed, reason, _ = logic_bench.parse_case("dead_fb", code, output)
+    assert not passed
+    assert reason.startswith("simulation stopped")
+
+
+def test_every_channel_and_eighth_is_a_case():
+    names = logic_bench.case_names()
+    assert len(names) == len(set(names)) == 46
+    assert {f"offset_n{n}_{k}" for n in (12, 14, 16, 18) for k in range(8)} <= set(names)
+    assert "calfail" in names
+
+
+# the closed loop of the real-number models against the linear loop model
+
+def test_phase_step_matches_linear_model(tmp_path):
+    import numpy as np
+
+    from model import loop
+    from rnm import run
+
+    lag = 200.0
+    response = run.phase_step(TYPICAL, tmp_path, lag, 16)
+    time_ns = np.array([row[0] for row in response])
+    error = np.array([row[1] for row in response]) / -lag
+
+    # the typical parameters at 25 C, and the ring's gain at the vc where it locked
+    values = params.load(TYPICAL)
+    share = (25 + 40) / 165
+
+    def at(pair):
+        return pair[0] + share * (pair[1] - pair[0])
+
+    vc = measure.read(tmp_path / "phase_n16" / "model.log").windows[0][-1]
+    kv, ratio = at(values["ring_kv_rel"]), at(values["ring_kv_low_ratio"])
+    low, high = values["win_lo_v"] - values["vref"], values["win_hi_v"] - values["vref"]
+    curve = kv * (1 - ratio) / (ratio * (high + low) - low)
+    x = vc - values["vref"]
+    kvco = 4e9 * (kv + 2 * curve * x) / (1 + kv * x + curve * x * x)
+    linear = loop.Loop(r1=values["r1_ohm"], c1=values["c1_f"], c2=values["c2_f"],
+                       b=at(values["icp_lp_ua"]) / at(values["icp_int_ua"]),
+                       i_cp=at(values["icp_int_ua"]) * 1e-6, kvco=kvco, n=16,
+                       a0=10 ** (at(values["opamp_gain_db"]) / 20),
+                       f_unity=at(values["opamp_ugf_mhz"]) * 1e6, cp=values["cp_f"], delay=0.5e-9)
+    t, expected = loop.phase_error_step(linear, 1.0, t_stop=3e-6, dt=10e-12)
+
+    assert error[0] == pytest.approx(1.0, abs=0.01)
+    assert np.max(np.abs(error - np.interp(time_ns * 1e-9, t, expected))) < 0.08
+    # the undershoot, which a wrong B, R1 or pump sign would move far more than this
+    assert error.min() == pytest.approx(expected.min(), abs=0.01)
+
+
+def test_pump_check_stops_a_run_with_cp_en_low(tmp_path):
+    import subprocess
+
+    sources = [ROOT / "rnm" / "rnm_pkg.sv", ROOT / "rnm" / "rnm_pump.sv",
+               CASES / "rnm_pump_misuse.sv"]
+    subprocess.run(["verilator", "--binary", "--timing", "--build-jobs", "1", "-Wno-fatal",
+                    "-Wno-lint", "-Wno-style", "--top-module", "rnm_pump_misuse",
+                    "-Mdir", str(tmp_path / "obj_dir"), "-o", "misuse", *map(str, sources)],
+                   check=True, capture_output=True)
+    args = params.plusargs(params.load(TYPICAL))
+    run = subprocess.run([str(tmp_path / "obj_dir" / "misuse"), *args], capture_output=True,
+                         text=True)
+    assert run.returncode != 0
+    assert "switched on while cp_en is low" in run.stdout + run.stderr
+    assert "finished" not in run.stdout
