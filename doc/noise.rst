@@ -1,0 +1,199 @@
+Jitter estimate
+===============
+
+The jitter row is an estimate from simulated sensitivities and device noise. ngspice has no periodic
+noise analysis and its devices are silent in a transient, so we never read random jitter off a
+transient. Instead model/noise.py simulates how sensitive the ring is to a small charge, what noise
+every block's devices make at their real bias, and then carries each source through its path in the
+linear loop of model/loop.py. The integrated jitter is taken from 10 kHz to 100 MHz at the output
+frequency N × 250 MHz.
+
+The model bench calls ``estimate(params, folder)`` after the fit, at its corner, with the decks built
+on $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The same function runs outside signoff with the kit header
+that benches/blockrun.py writes::
+
+    python3 model/noise.py --params tests/cases/noise_params.json --corner tt --plot doc/phase_noise.png
+
+It returns ``jitter_ps`` (the worst channel), ``jitter_ps_by_channel`` and ``sources_ps``, the
+integrated contribution of every source at the worst channel, and writes noise.json with the
+spectra into its folder.
+
+The ring's own devices
+----------------------
+
+We use the cyclostationary form of "A general theory of phase noise in electrical oscillators"
+(Hajimiri and Lee, section on cyclostationary noise sources). A noise current i(t) injected at a node
+moves the phase by the integral of g(ω0 t) i(t), where g is the impulse sensitivity function (ISF)
+divided by the node's largest charge swing, in rad/C. For each of the ring's eight nodes this gives a
+free-running phase noise
+
+    S_φ(f) = [ mean(g² S_white) + mean(g √K)² / f ] / (2π f)²
+
+where S_white is the white noise current at the node and K / f its flicker part, both taken at each
+point of the cycle, and the means run over one cycle. This is the paper's Γ_rms and Γ_dc form,
+with the noise modulating function folded into the means, and it needs no separate value of q_max.
+
+The ISF comes from 30 charge kicks of 2 fC into node out (about 1 % of the node's charge swing, and
+1 fC gave the same ISF at tt) in one transient of the ring deck that benches/ring.py builds, at
+vc = vref and at the band of the channel with the lowest loop bandwidth. Each kick lands 4 + 1/30
+periods after the one before, so the kicks step once through the cycle. A short probe run gives the
+period first. Each kick's phase shift is read from the edges of outq against a reference run with
+kicks of zero charge at the same times. The reference is needed, because the time step's own phase
+errors at the kick breakpoints and the ring's slow drift were as large as the kicks' effect when
+the edges were fitted to a straight line. Edges within 1.5 periods of a kick are left out while the
+amplitude settles.
+
+The noise currents come from .noise of the last stage at eight points of the cycle, taken from the
+reference run: its inputs, outputs and tail node are held by sources at the voltages of that point,
+and the current into the source on outp is the node's short-circuit noise current. ngspice reports
+each device's flicker part separately, so the white part is the rest, read between f0/4 and f0.
+
+Sources through vc and the tail
+-------------------------------
+
+The ring's tail (the filtered mirror from ibias, the vc device and its degeneration, and the enable
+switch) and the bias block act on the frequency only through the tail current. We run .noise on the
+ring deck with the ring's outputs held, read the noise current at out, and refer each of these
+devices to vc by dividing by the gain from vc to that current. The ring's filter on ibias
+(160 kΩ, 10 pF) is in that deck, so the bias noise reaching the ring is filtered as in the circuit.
+Each is then free-running phase noise Kvco² S_v / f².
+
+Pumps, op-amp and R1
+--------------------
+
+A second deck holds three short circuits, each on its own bias block. The integration pump and the
+lowpass pump have both switches on and their outputs held at vref, and we read the output noise
+current. In lock both pumps are on only for the PFD's reset pulse, so their noise is scaled by the
+pulse's share of the reference period (pfd_reset_ps from the fit). The op-amp drives R1 ‖ C1 and C2 as
+in the loop, and we read the noise voltage on vc. Devices in the bias blocks are booked as bias
+sources (R2-1 of the design review) and the rest to their block.
+
+Loop shaping
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Path
+     - Shaping of S_φ at the output
+   * - ring devices, ring tail, bias into ring
+     - free-running phase noise
+     - 1 / (1 + L)
+   * - cp_int, bias into cp_int
+     - current into vc, 1 / (s (C2 + Cp))
+     - input-referred, N L / (1 + L)
+   * - cp_lp, bias into cp_lp
+     - current into vg, R1 ‖ C1 times the op-amp and C2 / (C2 + Cp)
+     - input-referred, N L / (1 + L)
+   * - op-amp, R1, bias into op-amp
+     - voltage on vc
+     - input-referred, N L / (1 + L)
+
+A source on vc is referred to the detector's input by dividing by Kpd Z(s). With a fit.json the
+loops come from loop.fitted_loop at the corner's temperature for both halves of the tracking
+window, and each channel takes the half with more jitter. The integration is exact for a power law
+between grid points, and the rms jitter is √(2 ∫ L(f) df) / (2π f0).
+
+Results
+-------
+
+These runs use the parameters in tests/cases/noise_params.json, made by hand from the README's
+oscillator and loop figures (band codes near 3.0 to 4.5 GHz, gain proportional to frequency, the
+pump current over temperature, the nominal filter at the corner's rscale and cscale), not from a
+fit. They ran through ``signoff sim`` at each corner as a command bench of its own that calls
+``python3 model/noise.py --params tests/cases/noise_params.json`` (cells cp_int, cp_lp, opamp, lpf,
+bias, vco, div2 and outbuf). Every deck is on transistors and every figure is an estimate from
+simulated sensitivities and device noise, in ps rms from 10 kHz to 100 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ring devices
+     - 0.79
+     - 1.06
+     - 0.69
+   * - ring tail
+     - 1.96
+     - 1.72
+     - 2.25
+   * - bias into ring
+     - 0.97
+     - 0.83
+     - 1.14
+   * - cp_int
+     - 0.39
+     - 0.33
+     - 0.46
+   * - cp_lp
+     - 0.30
+     - 0.22
+     - 0.32
+   * - bias into pumps
+     - 0.05
+     - 0.07
+     - 0.04
+   * - op-amp
+     - 0.23
+     - 0.18
+     - 0.24
+   * - R1
+     - 0.17
+     - 0.13
+     - 0.19
+   * - bias into op-amp
+     - 0.41
+     - 0.32
+     - 0.49
+   * - total, worst channel
+     - 2.43
+     - 2.26
+     - 2.73
+   * - ring band simulated (code, GHz)
+     - 73, 2.95
+     - 54, 2.85
+     - 105, 3.02
+   * - ISF rms and dc (rad/fC)
+     - 0.00175, -0.00090
+     - 0.00183, -0.00071
+     - 0.00164, -0.00091
+   * - CPU (min)
+     - 2.6
+     - 2.3
+     - 3.0
+
+With gains proportional to frequency, Kvco/N is the same on every channel, so the four channels
+agree within 0.01 ps and the worst is picked by rounding. The ring's tail is the largest source at
+every corner. At tt nearly all of it is the thermal noise of the ring's filter resistor (160 kΩ) and
+the flicker noise of the diode on ibias, both ahead of the 2700:2 tail mirror, which gains them by
+1350 in current. The filter's pole near 100 kHz leaves them a band from 100 kHz to 1 MHz where the
+loop no longer suppresses the ring. The bias block's share into the ring takes the same path. The
+bias share into the op-amp is mostly the noise of vref's resistive divider (two 150 kΩ halves and
+25 kΩ into 1 pF), which the op-amp copies onto vlp. Both point at the same remedy, a smaller
+resistance ahead of a larger capacitor.
+
+The ISF's dc value is about half its rms value, because a kick on one side of a pseudo-differential
+stage also moves its common mode, so the flicker noise of the ring's own devices is converted
+strongly as well. The tail deck holds the ring's tail node at 0.23, 0.17 and 0.29 V at tt, ss_hot
+and ff_cold, against a mean of 0.24, 0.18 and 0.29 V in the running ring.
+
+Assumptions
+-----------
+
+- Every ring node has the ISF and noise of out. out carries the divider and buffer loads, so this
+  leans slightly to the heavier node.
+- The ring's noise is simulated at one band and scaled by (f / f_ring)² to the other channels,
+  as for a ring of the same power.
+- The tail and bias noise are referred to vc at one held point of the cycle, not averaged over it.
+- Sources from different decks are added in power. The bias core is in every deck, so its
+  contributions are in truth correlated. They are small against the ring's own.
+- The pumps' noise is white-gated by the reset pulse. Their off-state leakage noise is left out.
+- The dividers and the PFD's timing noise are not in the estimate yet (0.5 ps in the architecture's
+  budget).
+
+The figure doc/phase_noise.png shows the phase noise by source at tt for the worst channel, drawn by
+``--plot`` from the run's noise.json.
