@@ -247,6 +247,113 @@ def phase_error_step(loop, step=1.0, t_stop=2e-6, dt=10e-12):
     return np.arange(steps) * dt, np.array(error)
 
 
+# Icp_lp R1 Kvco / N of the budget: 150 uA, 3.3 kOhm, 1.0 GHz/V at N = 16
+NOMINAL_GAIN = 150e-6 * 3.3e3 * 1.0e9 / 16
+HALVES = ("lower", "upper")
+
+
+def _positive(value, name):
+    if not _is_number(value) or not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{name} must be a positive number, got {value!r}")
+    return float(value)
+
+
+def _entry(table, key, where):
+    if not isinstance(table, dict) or key not in table:
+        raise ValueError(f"fit parameters: no {key} in {where}")
+    return table[key]
+
+
+def fitted_loop(params, temp, channel, half, trim=1.0):
+    """Loop at one temperature, channel and half of the tracking window from the fit.
+
+    The integration current is the mean of the up and down currents, B is the ratio of the
+    lowpass pump's to it, Kvco is the local gain over that half of the window at the band the
+    calibration picked, and the loop delay is the dividers' delay plus the detector's reset pulse.
+    """
+    at = _entry(_entry(params, "at_temp", "the file"), temp, "at_temp")
+    band = _entry(_entry(_entry(params, "channels_at", "the file"), temp, "channels_at"), str(channel),
+                  f"channels_at {temp}")
+    i_int = _positive(_entry(at, "icp_int_ua", f"at_temp {temp}"), "icp_int_ua") * 1e-6
+    i_lp = _positive(_entry(at, "icp_lp_ua", f"at_temp {temp}"), "icp_lp_ua") * 1e-6
+    gains = _entry(band, "kvco_ghz_per_v", f"channel {channel} at {temp}")
+    if not isinstance(gains, list) or len(gains) != 2:
+        raise ValueError(f"channel {channel} at {temp}: kvco_ghz_per_v must hold the lower and upper half")
+    kvco = _positive(gains[HALVES.index(half)], f"kvco of the {half} half") * 1e9
+    delay = (_positive(_entry(params, "div_delay_ps", "the file"), "div_delay_ps")
+             + _positive(_entry(params, "pfd_reset_ps", "the file"), "pfd_reset_ps")) * 1e-12
+    return Loop(r1=_positive(_entry(params, "r1_ohm", "the file"), "r1_ohm"),
+                c1=float(_entry(params, "c1_f", "the file")),
+                c2=_positive(_entry(params, "c2_f", "the file"), "c2_f"),
+                cp=float(_entry(params, "cp_f", "the file")),
+                b=i_lp / i_int, i_cp=i_int * _positive(trim, "trim"), kvco=kvco, n=float(channel),
+                a0=10 ** (float(_entry(at, "opamp_gain_db", f"at_temp {temp}")) / 20),
+                f_unity=_positive(_entry(at, "opamp_ugf_mhz", f"at_temp {temp}"), "opamp_ugf_mhz") * 1e6,
+                delay=delay)
+
+
+def relative_gain(loop):
+    """Icp_lp R1 Kvco / N against the budget's."""
+    return loop.b * loop.i_cp * loop.r1 * loop.kvco / loop.n / NOMINAL_GAIN
+
+
+def pick_trim(params, temp, steps):
+    """The pump trim a calibration at this temperature would set: gain nearest nominal at N = 16, vref."""
+    def error(step):
+        gains = [relative_gain(fitted_loop(params, temp, 16, half, step)) for half in HALVES]
+        return abs(math.log(math.sqrt(gains[0] * gains[1])))
+    return min(steps, key=error)
+
+
+def evaluate(params):
+    """Bandwidth, margin and loop gain over channels, the window's halves and the fitted temperatures.
+
+    The band is the one the calibration picked at each temperature. A pump trim, if the fit
+    lists its steps (pump_trim), is set by a calibration at one temperature and judged at every
+    other, in both directions.
+    """
+    channels = _entry(params, "channels_at", "the file")
+    if not isinstance(channels, dict) or not channels:
+        raise ValueError("fit parameters: no temperatures under channels_at")
+    temps = sorted(channels, key=float)
+    steps = params.get("pump_trim")
+    settings = [(temp, temp, 1.0) for temp in temps]
+    if steps is not None:
+        if not isinstance(steps, list) or not steps:
+            raise ValueError("pump_trim must be a list of factors")
+        settings = [(judged, set_at, pick_trim(params, set_at, steps)) for judged in temps for set_at in temps]
+    cases = []
+    for judged, set_at, trim in settings:
+        for channel in sorted(channels[judged], key=int):
+            for half in HALVES:
+                model = fitted_loop(params, judged, int(channel), half, trim)
+                cases.append({"temp_c": float(judged), "trim_set_at_c": float(set_at), "trim": trim,
+                              "n": int(channel), "half": half,
+                              "bw_mhz": unity_gain_frequency(model) / 1e6, "pm_deg": phase_margin(model),
+                              "gain": relative_gain(model)})
+    if not cases:
+        raise ValueError("fit parameters: no channels to judge")
+
+    def worst(key, pick):
+        case = pick(cases, key=lambda one: one[key])
+        return case[key], _where(case)
+
+    result = {}
+    for name, key, pick in (("bw_min_mhz", "bw_mhz", min), ("bw_max_mhz", "bw_mhz", max),
+                            ("pm_min_deg", "pm_deg", min), ("loop_gain_min", "gain", min),
+                            ("loop_gain_max", "gain", max)):
+        result[name], result[name + "_at"] = worst(key, pick)
+    result["cases"] = cases
+    return result
+
+
+def _where(case):
+    text = f"N = {case['n']}, {case['temp_c']:g} C, {case['half']} half of the window"
+    if case["trim_set_at_c"] != case["temp_c"]:
+        text += f", trim set at {case['trim_set_at_c']:g} C"
+    return text
+
+
 def main():
     loop = Loop()
     print(f"bandwidth_mhz = {unity_gain_frequency(loop) / 1e6:.4g}")

@@ -163,3 +163,88 @@ def test_printed_figures():
     assert set(figures) == {"bandwidth_mhz", "phase_margin_deg"}
     assert 3 <= float(figures["bandwidth_mhz"]) <= 10
     assert float(figures["phase_margin_deg"]) >= 55
+
+
+# evaluation of fitted parameters over channels, the window and temperature
+
+def fitted(temps=("-40", "125"), icp=None, kvco=None, trim=None):
+    """Parameters as model/fit.py writes them, at the budget's values unless changed."""
+    icp = icp or {}
+    kvco = kvco or {}
+    params = {"r1_ohm": 3.3e3, "c1_f": 1.2e-12, "c2_f": 2.0e-12, "cp_f": 0.1e-12,
+              "div_delay_ps": 300.0, "pfd_reset_ps": 200.0, "at_temp": {}, "channels_at": {}}
+    for temp in temps:
+        current = icp.get(temp, 5.0)
+        params["at_temp"][temp] = {"icp_int_ua": current, "icp_lp_ua": 30 * current,
+                                   "opamp_gain_db": 40.0, "opamp_ugf_mhz": 300.0}
+        params["channels_at"][temp] = {
+            str(n): {"code": 40, "reached": True, "kvco_ghz_per_v": list(kvco.get((temp, n), (n / 16, n / 16)))}
+            for n in (12, 16)}
+    if trim is not None:
+        params["pump_trim"] = trim
+    return params
+
+
+def test_evaluate_known_answer():
+    result = loop.evaluate(fitted(temps=("25",)))
+    nominal = loop.Loop()
+    assert result["bw_min_mhz"] == near(loop.unity_gain_frequency(nominal) / 1e6, rel=1e-6)
+    assert result["bw_max_mhz"] == near(result["bw_min_mhz"], rel=1e-6)
+    assert result["pm_min_deg"] == near(loop.phase_margin(nominal), rel=1e-6)
+    assert result["loop_gain_min"] == near(1.0)
+    assert len(result["cases"]) == 4
+
+
+def test_fitted_loop_maps_every_parameter():
+    model = loop.fitted_loop(fitted(icp={"-40": 3.2}), "-40", 12, "upper")
+    assert model.i_cp == near(3.2e-6)
+    assert model.b == near(30.0)
+    assert model.kvco == near(0.75e9)
+    assert model.n == 12
+    assert model.delay == near(0.5e-9)
+    assert model.a0 == near(100.0)
+    assert model.f_unity == near(300e6)
+    assert loop.relative_gain(model) == near(3.2 / 5)
+
+
+@pytest.mark.parametrize("order", [("-40", "125"), ("125", "-40")])
+def test_evaluate_picks_the_worst_in_either_order(order):
+    params = fitted(temps=order, icp={"-40": 3.2, "125": 5.7},
+                    kvco={("125", 12): (0.6, 0.9), ("-40", 16): (1.0, 1.6)})
+    result = loop.evaluate(params)
+    assert result["bw_min_mhz_at"] == "N = 12, -40 C, lower half of the window"
+    assert result["bw_max_mhz_at"] == "N = 12, 125 C, upper half of the window"
+    assert result["loop_gain_min"] == near(3.2 / 5)
+    assert result["loop_gain_max"] == near(5.7 / 5 * 0.9 / 0.75)
+    low = loop.fitted_loop(params, "-40", 12, "lower")
+    assert result["bw_min_mhz"] == near(loop.unity_gain_frequency(low) / 1e6, rel=1e-9)
+    margins = [loop.phase_margin(loop.fitted_loop(params, temp, n, half))
+               for temp in order for n in (12, 16) for half in ("lower", "upper")]
+    assert result["pm_min_deg"] == near(min(margins), rel=1e-9)
+
+
+def test_trim_is_set_at_the_other_end():
+    # a calibration at -40 C sets x 2 against the cold current and keeps it when hot
+    params = fitted(icp={"-40": 2.5, "125": 5.0}, trim=[0.5, 1.0, 2.0])
+    result = loop.evaluate(params)
+    assert result["loop_gain_max"] == near(2.0)
+    assert result["loop_gain_max_at"].endswith("trim set at -40 C")
+    assert result["loop_gain_min"] == near(0.5)
+    assert result["loop_gain_min_at"].endswith("trim set at 125 C")
+
+
+@pytest.mark.parametrize("change", [
+    lambda p: p.pop("channels_at"),
+    lambda p: p["at_temp"]["-40"].pop("icp_int_ua"),
+    lambda p: p["at_temp"]["125"].update(icp_lp_ua=-150.0),
+    lambda p: p["channels_at"]["-40"]["12"].update(kvco_ghz_per_v=[0.75]),
+    lambda p: p["channels_at"]["-40"]["16"].update(kvco_ghz_per_v=[float("nan"), 1.0]),
+    lambda p: p.update(r1_ohm="3.3k"),
+    lambda p: p.update(pump_trim=[]),
+    lambda p: p.update(channels_at={}),
+])
+def test_evaluate_garbled_fails(change):
+    params = fitted()
+    change(params)
+    with pytest.raises(ValueError):
+        loop.evaluate(params)

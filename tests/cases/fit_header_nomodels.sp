@@ -1,0 +1,3 @@
+* tt, the model include lost
+.temp 25
+.param vdd=0.7
