@@ -1,0 +1,190 @@
+#!/usr/bin/env python3
+"""Window comparators over 20 fixed delvtrand seeds: threshold offsets and the window's margin over a band step."""
+import argparse
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import mismatch  # noqa: E402
+from blockrun import corner, header, ngspice, spiceinit  # noqa: E402
+
+UPPER, LOWER = 0.67, 0.33
+# Largest band step at 0.6 of the ring's gain. Oscillator bench at tt: largest step 1.39 % (1.4 % of 4 GHz is
+# 56 MHz) and 1.01 GHz/V at the band nearest 4 GHz (1.0 GHz/V taken); architecture, tracking window: 0.6 x gain.
+BAND_STEP_HZ = 0.014 * 4.0e9
+GAIN_HZ_PER_V = 1.0e9
+GAIN_FACTOR = 0.6
+STEP_V = BAND_STEP_HZ / (GAIN_FACTOR * GAIN_HZ_PER_V)
+
+SPAN_V = 0.048         # search range about each nominal threshold, 4 sigma of the input pair's offset
+ROUNDS = 7             # bisections: 96 mV / 2^7 = 0.75 mV
+EDGE = 0.2e-9          # the one sampling edge
+SAMPLE_AT = 1.0e-9     # flags read 0.8 ns after it; the block testbench gives 60 to 95 ps from edge to flag
+MAX_STEP = 2.5e-12     # as the block testbench: larger steps stalled a few ps after a clock edge
+
+
+# arithmetic
+
+def decide(level, vdd):
+    """A flag's logic value; a level between 30 and 70 % of vdd is undecided and fails."""
+    if not math.isfinite(level):
+        raise ValueError(f"flag level {level}")
+    if level > 0.7 * vdd:
+        return True
+    if level < 0.3 * vdd:
+        return False
+    raise ValueError(f"flag at {level:.3f} V is neither high nor low")
+
+
+def narrow(bounds, probe, above):
+    """New (low, high) bounds of a threshold after a probe at which vc was found above it or not."""
+    low, high = bounds
+    if not low < probe < high:
+        raise ValueError(f"probe {probe} outside its bounds {bounds}")
+    return (low, probe) if above else (probe, high)
+
+
+def settled(bounds, limits):
+    """Midpoint of the final bounds; a threshold that stays at an end of its range is outside the search."""
+    low, high = bounds
+    if math.isclose(low, limits[0]) or math.isclose(high, limits[1]):
+        raise ValueError(f"threshold outside the search range {limits}")
+    return (low + high) / 2
+
+
+def worst_offset(values, nominal):
+    """Largest |value - nominal| and its index."""
+    values = list(values)
+    if not values or not all(math.isfinite(value) for value in values):
+        raise ValueError("no samples, or one is not finite")
+    index = max(range(len(values)), key=lambda k: abs(values[k] - nominal))
+    return abs(values[index] - nominal), index
+
+
+def margin(uppers, lowers, step=STEP_V):
+    """Narrowest window over the samples less the band step (V)."""
+    if len(uppers) != len(lowers) or not uppers:
+        raise ValueError("need one upper and one lower threshold a sample")
+    widths = [upper - lower for upper, lower in zip(uppers, lowers)]
+    if not all(math.isfinite(width) for width in widths):
+        raise ValueError("a window width is not finite")
+    return min(widths) - step
+
+
+def levels(log, names):
+    """Flag levels printed by ngspice; missing or garbled ones fail."""
+    found = {}
+    for name in names:
+        matches = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", log)
+        if not matches:
+            raise ValueError(f"no value of {name} in the log")
+        try:
+            found[name] = float(matches[-1])
+        except ValueError:
+            raise ValueError(f"{name} = {matches[-1]} is not a number") from None
+    return found
+
+
+# deck
+
+def deck(header_path, cells_path, names, vdd, probes):
+    """Each sample twice, one copy probing the upper threshold and one the lower, one sampling edge."""
+    lines = [f"* window comparators with mismatch", f".include {header_path}", f".include {cells_path}",
+             ".options method=trap", "", f"Vdd vdd 0 {vdd}",
+             f"Vck cks 0 pulse(0 {vdd} {EDGE:.3e} 20p 20p 1.98n 4n)"]
+    control, ic = [], []
+    for seed, copy in names.items():
+        for side in ("h", "l"):
+            tag = f"{side}{seed}"
+            lines += [f"Rck{tag} cks ck{tag} 1k", f"Cck{tag} ck{tag} 0 1f",
+                      f"Vvc{tag} vcs{tag} 0 {probes[tag]:.6f}", f"Rvc{tag} vcs{tag} vc{tag} 1k", f"Cvc{tag} vc{tag} 0 2p",
+                      f"X{tag} ck{tag} vc{tag} hi{tag} lo{tag} vdd 0 {copy}",
+                      f"Chi{tag} hi{tag} 0 1.5f", f"Clo{tag} lo{tag} 0 1.5f"]
+            # set-reset latches start with both flags low, off their metastable point
+            ic.append(f".ic v(x{tag}.hq)={vdd} v(x{tag}.hqb)=0 v(x{tag}.lq)=0 v(x{tag}.lqb)={vdd}")
+        control += [f"meas tran hi_{seed} find v(hih{seed}) at={SAMPLE_AT:.3e}",
+                    f"meas tran lo_{seed} find v(lol{seed}) at={SAMPLE_AT:.3e}",
+                    f"print hi_{seed} lo_{seed}"]
+    return "\n".join(lines + ic + [".control", "set num_threads=1", f"tran 1p {SAMPLE_AT + 0.05e-9:.3e} 0 {MAX_STEP:g}",
+                                   *control, ".endc", ".end", ""])
+
+
+def environment(args):
+    if args.corner:
+        folder = Path(args.out or f"build/vcwin_mismatch/{args.corner}").resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        entry = corner(args.corner, args.vdd, args.temp)
+        (folder / "header.sp").write_text(header(entry))
+        (folder / "netlist.sp").write_text((ROOT / "spice" / "vcwin.sp").read_text())
+        os.environ.update(SIGNOFF_HEADER=str(folder / "header.sp"), SIGNOFF_NETLIST=str(folder / "netlist.sp"),
+                          SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(entry["vdd"]))
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"vcwin mismatch bench: {', '.join(missing)} not set")
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    return folder
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="run outside signoff at this corner of the locked table")
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--out")
+    parser.add_argument("--seeds", type=int, default=len(mismatch.SEEDS), help="first N seeds, while designing")
+    args = parser.parse_args()
+    folder = environment(args)
+    started, cpu = time.time(), time.process_time()
+    vdd, header_path = float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_HEADER"]
+    seeds = mismatch.SEEDS[:args.seeds]
+    try:
+        gain = mismatch.check(folder, header_path, ngspice)
+        cells = mismatch.read_cells(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+        text, names = [], {}
+        for seed in seeds:
+            copy, copies, _ = mismatch.draw(cells, [(f"s{seed}", "vcwin")], seed)
+            text.append(copy)
+            names[seed] = copies[f"s{seed}"]
+        cells_path = folder / "cells_vcwin.sp"
+        cells_path.write_text("".join(text))
+
+        limits = {"h": (UPPER * vdd - SPAN_V, UPPER * vdd + SPAN_V), "l": (LOWER * vdd - SPAN_V, LOWER * vdd + SPAN_V)}
+        bounds = {f"{side}{seed}": limits[side] for seed in seeds for side in "hl"}
+        for round_ in range(ROUNDS):
+            probes = {tag: sum(bound) / 2 for tag, bound in bounds.items()}
+            log = ngspice(folder, deck(header_path, cells_path, names, vdd, probes), f"round{round_}", minutes=15)
+            found = levels(log, [f"{flag}_{seed}" for seed in seeds for flag in ("hi", "lo")])
+            for seed in seeds:
+                # hi set: vc above the upper threshold; lo set: vc below the lower one
+                bounds[f"h{seed}"] = narrow(bounds[f"h{seed}"], probes[f"h{seed}"], decide(found[f"hi_{seed}"], vdd))
+                bounds[f"l{seed}"] = narrow(bounds[f"l{seed}"], probes[f"l{seed}"], not decide(found[f"lo_{seed}"], vdd))
+        uppers = [settled(bounds[f"h{seed}"], limits["h"]) for seed in seeds]
+        lowers = [settled(bounds[f"l{seed}"], limits["l"]) for seed in seeds]
+        upper_offset, upper_index = worst_offset(uppers, UPPER * vdd)
+        lower_offset, lower_index = worst_offset(lowers, LOWER * vdd)
+        left = margin(uppers, lowers)
+    except ValueError as error:
+        raise SystemExit(f"vcwin mismatch bench: {error}")
+    for seed, upper, lower in zip(seeds, uppers, lowers):
+        print(f"seed {seed}: upper {upper * 1e3:.1f} mV, lower {lower * 1e3:.1f} mV", file=sys.stderr)
+    children = os.times()
+    figures = {"margin_mv": left * 1e3, "window_min_mv": (left + STEP_V) * 1e3, "band_step_mv": STEP_V * 1e3,
+               "upper_offset_max_mv": upper_offset * 1e3, "upper_worst_seed": seeds[upper_index],
+               "lower_offset_max_mv": lower_offset * 1e3, "lower_worst_seed": seeds[lower_index],
+               "resolution_mv": 2 * SPAN_V / 2 ** ROUNDS * 1e3, "samples": len(seeds), "delvtrand_30mv_gain": gain,
+               "cpu_min": (children.children_user + children.children_system + time.process_time() - cpu) / 60,
+               "wall_min": (time.time() - started) / 60}
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

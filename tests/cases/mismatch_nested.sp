@@ -1,0 +1,3 @@
+.subckt top a y vdd vss
+Xone a y vdd vss inv
+.ends top

@@ -1,0 +1,3 @@
+.subckt bad d g s
+Nb d g s s nmos_lvt l=20n
+.ends bad

@@ -1,0 +1,110 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import mismatch  # noqa: E402
+import vcwin_mismatch as vcwin  # noqa: E402
+
+VDD = 0.665
+
+
+# flags and bisection
+
+def test_flag_levels():
+    assert vcwin.decide(0.66, VDD) is True
+    assert vcwin.decide(0.01, VDD) is False
+
+
+@pytest.mark.parametrize("level", [0.33, 0.25, math.nan])
+def test_undecided_flag_fails(level):
+    with pytest.raises(ValueError):
+        vcwin.decide(level, VDD)
+
+
+def test_bisection_moves_the_right_bound():
+    assert vcwin.narrow((0.40, 0.50), 0.45, above=True) == (0.40, 0.45)
+    assert vcwin.narrow((0.40, 0.50), 0.45, above=False) == (0.45, 0.50)
+    with pytest.raises(ValueError):
+        vcwin.narrow((0.40, 0.50), 0.55, above=True)
+
+
+def test_bisection_finds_a_known_threshold():
+    limits = (0.40, 0.50)
+    bounds = limits
+    for _ in range(vcwin.ROUNDS):
+        probe = sum(bounds) / 2
+        bounds = vcwin.narrow(bounds, probe, above=probe > 0.4321)
+    assert vcwin.settled(bounds, limits) == pytest.approx(0.4321, abs=0.1 / 2 ** vcwin.ROUNDS)
+
+
+@pytest.mark.parametrize("threshold", [0.39, 0.51])
+def test_threshold_outside_the_range_fails(threshold):
+    limits = (0.40, 0.50)
+    bounds = limits
+    for _ in range(vcwin.ROUNDS):
+        probe = sum(bounds) / 2
+        bounds = vcwin.narrow(bounds, probe, above=probe > threshold)
+    with pytest.raises(ValueError):
+        vcwin.settled(bounds, limits)
+
+
+# worst and margin
+
+@pytest.mark.parametrize("values, expected", [([0.45, 0.47, 0.43], (0.03, 2)), ([0.43, 0.47, 0.45], (0.03, 0)),
+                                              ([0.455, 0.44], (0.02, 1)), ([0.44, 0.455], (0.02, 0))])
+def test_worst_offset_in_both_orders(values, expected):
+    offset, index = vcwin.worst_offset(values, 0.46)
+    assert offset == pytest.approx(expected[0])
+    assert index == expected[1]
+
+
+def test_margin_known_answer():
+    # widths 0.230 and 0.210 V: the narrower less the 93.3 mV step
+    assert vcwin.STEP_V == pytest.approx(0.09333, rel=1e-3)
+    assert vcwin.margin([0.45, 0.44], [0.22, 0.23]) == pytest.approx(0.210 - vcwin.STEP_V)
+    assert vcwin.margin([0.44, 0.45], [0.23, 0.22]) == pytest.approx(0.210 - vcwin.STEP_V)
+
+
+def test_swapped_thresholds_give_a_negative_margin():
+    assert vcwin.margin([0.22], [0.45]) < 0
+
+
+@pytest.mark.parametrize("uppers, lowers", [([], []), ([0.45], []), ([math.nan], [0.22])])
+def test_unusable_thresholds_fail(uppers, lowers):
+    with pytest.raises(ValueError):
+        vcwin.margin(uppers, lowers)
+    if uppers and not lowers:
+        return
+    with pytest.raises(ValueError):
+        vcwin.worst_offset(uppers, 0.45)
+
+
+# reading the runs
+
+def test_levels_read_the_printed_lines():
+    found = vcwin.levels((CASES / "vcwin_round.log").read_text(), ["hi_1", "lo_1", "hi_2", "lo_2"])
+    assert found["hi_1"] == pytest.approx(0.6648001)
+    assert vcwin.decide(found["hi_1"], VDD) and not vcwin.decide(found["lo_1"], VDD)
+
+
+@pytest.mark.parametrize("name", ["lo_1", "lo_2"])
+def test_garbled_or_missing_levels_fail(name):
+    with pytest.raises(ValueError):
+        vcwin.levels((CASES / "vcwin_garbled.log").read_text(), [name])
+
+
+def test_deck_probes_each_sample_on_both_sides():
+    cells = mismatch.read_cells((ROOT / "spice" / "vcwin.sp").read_text())
+    text, copies, drawn = mismatch.draw(cells, [("s3", "vcwin")], 3)
+    deck = vcwin.deck("h.sp", "c.sp", {3: copies["s3"]}, VDD, {"h3": 0.45, "l3": 0.22})
+    assert "Xh3 ckh3 vch3 hih3 loh3 vdd 0 vcwin__s3" in deck
+    assert "Xl3 ckl3 vcl3 hil3 lol3 vdd 0 vcwin__s3" in deck
+    assert "Vvch3 vcsh3 0 0.450000" in deck and "Vvcl3 vcsl3 0 0.220000" in deck
+    assert "find v(hih3)" in deck and "find v(lol3)" in deck
+    assert len(drawn) == sum(1 for line in cells["vcwin"][1] if line[0] == "N")
