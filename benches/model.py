@@ -15,7 +15,9 @@ from model import fit, loop  # noqa: E402
 
 NOISE = ROOT / "model" / "noise.py"
 RNM = ROOT / "rnm" / "run.py"
-RNM_FIGURES = ("cold_start_us", "ramp_drops", "ramp_peak_ps", "step_peak_ps")
+RNM_FIGURES = ("cold_start_us", "ramp_drops", "ramp_peak_ps", "step_peak_ps", "ramp_steps", "rewrites")
+# what rnm_loop.sv marks a window with when one clock has run 4096 edges ahead of the other
+LOST_PAIRING_PS = 1e9
 
 
 def load(path, name):
@@ -59,10 +61,19 @@ def main():
         figures["jitter_ps"] = figure(load(NOISE, "noise").estimate(params, folder), "jitter_ps", "model/noise.py")
     else:
         sys.stderr.write("model bench: model/noise.py is not there yet, so no jitter_ps\n")
+    figures["bias_settle_us"] = params["bias_settle_us"]
+    figures["ring_start_us"] = params["ring_start_us"]
+    for flag, what in (("bias_settled", "the bias outputs"), ("ring_started", "the ring's tail current")):
+        if not params[flag]:
+            sys.stderr.write(f"model bench: {what} did not settle within the start-up run\n")
     if RNM.is_file():
         results = load(RNM, "rnm_run").run(params_path, folder)
         for name in RNM_FIGURES:
             figures[name] = figure(results, name, "rnm/run.py")
+        for name in ("ramp_peak_ps", "step_peak_ps"):
+            if figures[name] >= LOST_PAIRING_PS:
+                sys.stderr.write(f"model bench: {name} is the mark of lost edge pairing: the loop slipped "
+                                 "out of lock\n")
     else:
         sys.stderr.write("model bench: rnm/run.py is not there yet, so no cold start, ramp or band-step figures\n")
 

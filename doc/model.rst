@@ -67,22 +67,34 @@ range the deck keeps the corner's header and replaces its .temp line.
        at 10 MHz, C2 from the admittance between vc and vlp at 1 MHz, and Cp from the capacitance of vc
        to ground with the ring's input, the integration pump and the filter on it, less C2. A change
        to spice/lpf.sp therefore moves the model.
-   * - ring_start_tau_ns
-     - The pole of the filter on the ring's tail gate, from an AC current into ibias. It sets how
-       the ring's frequency follows its reference after the bias or the ring is enabled.
+   * - ring_start_us, ring_start_half_us
+     - The same transient as the bias, with the ring disabled on the bias's ivco output and a copy of
+       its tail mirror on the filtered tail gate. They are the times from en until the copy's current
+       stays within 1 % of its final value and first reaches half of it. The real-number ring runs
+       at exp(-k exp(-t/tau)) of its frequency, t from bias_en, with k and tau set by these two
+       times, because the tail current goes nearly exponentially with a gate voltage that charges
+       through the filter. The AC pole of that filter is kept under at_temp as tail_tau_ns.
    * - pfd_reset_ps, div_delay_ps
      - One transient at the corner's temperature: aligned reference and feedback edges through 1 kΩ
        into the detector loaded by both pumps, and the dividers at N = 16 from a 4 GHz clock through a
        kit inverter. The divider delay is taken stage by stage from the clock edge that starts a
        feedback edge.
    * - bias_settle_us, ibias_ua
-     - A 30 µs transient of the bias block from en. Settling is the time after which the ring's
-       reference current and vref stay within 1 % of their operating-point values. A bias that does
-       not settle within the run is given as 30 µs with bias_settled false.
+     - A 30 µs transient of the bias block from en, with each output into a diode like its block's
+       input. Settling is the time after which the four output currents and vref all stay within 1 %
+       of their final values, each taken as the mean of the run's last tenth. A trace that still
+       moves by more than 0.1 % there has not settled, and the time is then given as 30 µs with
+       bias_settled (or ring_started) false. The run uses Gear integration, because with the
+       trapezoidal rule the core's current rang from point to point at the 20 ns steps and never
+       settled. Both start times are taken at the corner's own temperature.
 
 The keys of fit.json that the real-number models read are listed in the architecture's model
-section. Pairs are [cold, hot]. The file also holds, under at_temp, every measured parameter at each
-temperature, and the fit's CPU time.
+section. Pairs are [cold, hot], and temp_c is the corner's own temperature. The file also holds,
+under at_temp, every measured parameter at each temperature, and the fit's CPU time. The
+real-number models interpolate each pair through its value at temp_c as well, since the ring's
+period is far from straight in temperature (at tt its code-0 period is 159.1 ps at 25 °C against
+164.9 ps on the line between -40 and 125 °C, three to five band codes). The integration pump's
+leakage is interpolated the same way between leak_vc_na_ends and leak_vc_na.
 
 Evaluation
 ----------
@@ -107,6 +119,14 @@ each worst figure goes to stderr, and loop.json in the run folder holds every ca
 model/noise.py is present the bench prints its jitter_ps, and when rnm/run.py is present it prints
 cold_start_us, ramp_drops, ramp_peak_ps and step_peak_ps. A part that is present and fails fails the
 bench. A part that is absent is noted on stderr and its rows stay missing.
+
+The real-number runs are made at the corner's own temperature, except the ramp. A cold start
+counts from reset release to the rise of the lock flag that stays up, with cal_err low, for at
+least 20 µs to the end of an 80 µs run. A channel without such a lock is given 80 µs, which misses
+the row. The ramp and band-step runs start from a lock that has held for 5 µs. When a search ends in
+cal_err there, the testbench writes the control register again, as software would, and the bench
+counts these writes in rewrites. A window whose peak is 1e9 ps marks lost edge pairing (one clock
+4096 edges ahead of the other), so the loop was out of lock, and the bench says so on stderr.
 
 The fault tests/faults/lpf_c1_tenfold.patch writes C1 as 12 pF. The fitted C1 follows it, the R1·C1
 pole falls next to the loop bandwidth, and phase_margin fails.
@@ -164,3 +184,55 @@ the lower and upper halves at -40 °C, and 0.58 and 0.55 GHz/V at 125 °C, while
 rises from 3.8 to 7.1 µA. At ss_hot the loop gain is below × 0.7 over most of the 125 °C cases and
 in the lower half at -40 °C. With C1 written as 12 pF (the fault) the smallest margin at ff_cold is
 35.0 ° and the fitted C1 is 10.2 pF.
+
+The real-number runs on the same fits give the figures below (model, fitted on transistors). At
+tt and ss_hot they come from the bench through ``signoff sim``. At ff_cold the bench stopped in the
+jitter estimate, so they come from ``python3 rnm/run.py`` on that run's fit.json.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - tt
+     - ss_hot
+     - ff_cold
+   * - bias outputs and vref within 1 % (µs)
+     -
+     - 0.46
+     - 0.64
+     - 0.32
+   * - ring's tail current within 1 % (µs)
+     -
+     - 10.8
+     - 13.9
+     - 7.8
+   * - cold start, worst channel (µs)
+     - ≤ 20
+     - 27.7
+     - no lasting lock in 80 µs (N = 16, 18)
+     - 27.7
+   * - lock-flag drops in the ramp
+     - 0
+     - 0
+     - 0
+     - 0
+   * - peak phase error in the ramp (ps)
+     - ≤ 1500
+     - 856
+     - 751
+     - 522
+   * - peak phase error after a band step (ps)
+     - ≤ 1500
+     - 230
+     - 452
+     - 148
+
+The cold start misses because the ring's tail gate charges through its 160 kΩ and 10 pF filter
+from bias_en, and the vco block does not yet bypass that filter while vco_en is low. At tt the
+first search runs from 1.2 to 5.8 µs, while the tail current rises from 2 % to about 75 % of its
+final value, so for N = 16 it picks code 4, where the started ring runs 51 % fast against code 40.
+The loop cannot lock there, and a second search starts 64 windows later, at 22.2 µs, and locks at
+27.7 µs. At ss_hot the first
+search for N = 16 and 18 ends at code 0 still slow, so cal_err is set and no search follows. With
+the tail settled at vco_en (ring_start_us = 0.5 µs in the tt fit) the model locks in 6.77 µs.

@@ -41,6 +41,10 @@ CODE0_GUESSES = (230e-12, 380e-12)
 FASTEST_CODE0 = 110e-12
 CONFIRM_TRIES = 4
 BIAS_RUN = 30e-6
+BIAS_EN = 10e-9
+# a start-up's final value is the mean of its last tenth, which must hold within 0.1 %
+TAIL_SHARE = 0.1
+FLAT = 1e-3
 
 
 class FitError(Exception):
@@ -680,28 +684,52 @@ def fit_timing(context):
 
 
 def bias_deck(context, temp):
+    """The bias from en, each output into a load like its own block's, and the ring's tail gate.
+
+    The ring stays disabled, so its tail gate charges through its filter as it does while the
+    sequencer waits for the bias. A copy of the tail mirror on that gate gives the tail current.
+    Gear integration is used because the trapezoidal rule rang from point to point on the bias
+    core at the 20 ns steps of this run and never settled.
+    """
     vdd = context["vdd"]
     high = f"{vdd:.6g}"
-    return f"""bias start-up at {temp:g} C
+    return f"""bias and ring tail start-up at {temp:g} C
 .include {context['headers'][temp]}
 .include {context['netlist']}
+.options method=gear
 Vdd vdd 0 {high}
-Vens ens 0 pwl(0 0 10n 0 10.02n {high})
+Vens ens 0 pwl(0 0 {BIAS_EN:.6g} 0 {BIAS_EN + 20e-12:.6g} {high})
 Ren ens en 1k
 Cw_en en 0 {{1f*wscale}}
 Xbias en iint ilp iamp ivco vref vdd 0 bias
-Vmeas ivco id 0
-Nd id id 0 0 nmos_lvt l=40n nfin=2
-Nd_int iint iint 0 0 nmos_lvt l=40n nfin=2
-Nd_lp ilp ilp 0 0 nmos_lvt l=40n nfin=2
-Nd_amp iamp iamp 0 0 nmos_lvt l=40n nfin=2
 Cw_vref vref 0 {{1f*wscale}}
+
+* pump and op-amp references into diodes
+Vmint iint dint 0
+Nd_int dint dint 0 0 nmos_lvt l=40n nfin=2
+Vmlp ilp dlp 0
+Nd_lp dlp dlp 0 0 nmos_lvt l=40n nfin=2
+Vmamp iamp damp 0
+Nd_amp damp damp 0 0 nmos_lvt l=40n nfin=2
+
+* the ring, disabled, on its reference
+Vmvco ivco dvco 0
+Xvco vcr dvco 0 0 0 0 0 0 0 ven r_out r_outb r_outq r_outqb vdd 0 vco
+Vvcr vcr 0 {vdd / 2:.6g}
+Ven ven 0 0
+Ntail dtail xvco.nbias 0 0 nmos_lvt l=40n nfin=2
+Vtail vdd dtail 0
+
 .control
 set num_threads=1
-tran 1n {BIAS_RUN:.6g} 0 20n
-let ib = i(vmeas)*1e6
+tran 1n {BIAS_RUN:.6g} 0 2n
+let iint = i(vmint)
+let ilp = i(vmlp)
+let iamp = i(vmamp)
+let ivco = i(vmvco)
 let vr = v(vref)
-wrdata bias_{temp:g}.txt ib vr
+let itail = i(vtail)
+wrdata bias_{temp:g}.txt iint ilp iamp ivco vr itail
 .endc
 .end
 """
@@ -717,16 +745,62 @@ def settle_time(t, values, start, final, share=0.01):
     return max(0.0, t[outside[-1] + 1] - start)
 
 
-def fit_bias(context, temp, final_current, final_vref):
-    """Bias start-up from en: the ring's reference current and vref against their DC values."""
+def final_value(t, values, tail=TAIL_SHARE, flat=FLAT):
+    """Mean over the last part of a run, or None when it still moves there by more than flat."""
+    t = np.asarray(t, dtype=float)
+    values = np.asarray(values, dtype=float)
+    last = values[t >= t[-1] - tail * (t[-1] - t[0])]
+    mean = float(np.mean(last))
+    if not (math.isfinite(mean) and mean != 0):
+        raise FitError(f"final value {mean!r} of a start-up run")
+    if np.max(np.abs(last - mean)) > flat * abs(mean):
+        return None
+    return mean
+
+
+def start_times(t, columns, start):
+    """Settling from start of the bias outputs together, and of the ring's tail current.
+
+    Each is the time after which every trace stays within 1 % of its own final value, or None
+    when a trace still moves at the end of the run.
+    """
+    times = []
+    for group in columns:
+        worst = 0.0
+        for values in group:
+            final = final_value(t, values)
+            settled = None if final is None else settle_time(t, values, start, final)
+            if settled is None:
+                worst = None
+                break
+            worst = max(worst, settled)
+        times.append(worst)
+    return times
+
+
+def fit_bias(context, temp):
+    """Bias outputs and the ring's tail current from en: time to 1 % of each one's final value."""
     name = f"bias_{temp:g}"
     ngspice(context["folder"], bias_deck(context, temp), name, minutes=5, failure=FAILED)
-    data = read_columns(context["folder"] / f"{name}.txt", 4)
+    data = read_columns(context["folder"] / f"{name}.txt", 12)
     t = data[:, 0]
-    times = [settle_time(t, data[:, 1], 10e-9, final_current * 1e6), settle_time(t, data[:, 3], 10e-9, final_vref)]
-    if None in times:
+    iint, ilp, iamp, ivco, vref, itail = (data[:, 2 * index + 1] for index in range(6))
+    if not all(np.mean(trace[-10:]) > 0.5e-6 for trace in (iint, ilp, iamp, ivco, itail)):
+        raise FitError(f"at {temp:g} C a bias output or the ring's tail carries no current at the end of the run")
+    bias, tail = start_times(t, [(iint, ilp, iamp, ivco, vref), (itail,)], BIAS_EN)
+    return bias, tail, half_time(t, itail, BIAS_EN)
+
+
+def half_time(t, values, start):
+    """Time from start at which a rising trace first reaches half of its final value."""
+    final = final_value(t, values)
+    if final is None:
         return None
-    return max(times)
+    crossings = rising_crossings(t, np.asarray(values, dtype=float) - 0.5 * final)
+    crossings = crossings[crossings > start]
+    if not len(crossings):
+        raise FitError("the ring's tail current never reaches half of its final value")
+    return float(crossings[0] - start)
 
 
 # ---------------------------------------------------------------- the fit
@@ -793,7 +867,8 @@ def fit(context):
             "tail_tau_ns": blocks["tail_tau_s"] * 1e9,
             "vref": blocks["vref"],
             "filter": {key: blocks[key] for key in ("r1", "c1", "c2", "cp")},
-            "bias_settle_us": settle_us(fit_bias(context, temp, blocks["ibias"], blocks["vref"])),
+            **dict(zip(("bias_settle_us", "ring_start_us", "ring_start_half_us"),
+                       map(settle_us, fit_bias(context, temp)))),
             "channels": {str(channel): value for channel, value in channels.items()},
         }
 
@@ -808,7 +883,10 @@ def fit(context):
         "ring_bit_curve_per_ps": ends_pair(table, "ring_bit_curve_per_ps"),
         "ring_kv_rel": ends_pair(table, "ring_kv_rel"),
         "ring_kv_low_ratio": ends_pair(table, "ring_kv_low_ratio"),
-        "ring_start_tau_ns": own["tail_tau_ns"],
+        # a start that has not settled by the end of its run is given as the run's length, and flagged
+        "ring_start_us": BIAS_RUN * 1e6 if own["ring_start_us"] is None else own["ring_start_us"],
+        "ring_start_half_us": BIAS_RUN * 1e6 if own["ring_start_half_us"] is None else own["ring_start_half_us"],
+        "ring_started": own["ring_start_us"] is not None,
         "icp_int_ua": ends_pair(table, "icp_int_ua"),
         "icp_lp_ua": ends_pair(table, "icp_lp_ua"),
         "leak_vc_na": own["leak_vc_na"],
@@ -819,10 +897,8 @@ def fit(context):
         "pfd_reset_ps": timing["pfd_reset"] * 1e12,
         "div_delay_ps": timing["div_delay"] * 1e12,
         "win_lo_v": WINDOW[0] * context["vdd"], "win_hi_v": WINDOW[1] * context["vdd"],
-        # a bias that has not settled by the end of its run is given as the run's length, and flagged
-        "bias_settle_us": max(BIAS_RUN * 1e6 if table[temp]["bias_settle_us"] is None
-                              else table[temp]["bias_settle_us"] for temp in temps),
-        "bias_settled": all(table[temp]["bias_settle_us"] is not None for temp in temps),
+        "bias_settle_us": BIAS_RUN * 1e6 if own["bias_settle_us"] is None else own["bias_settle_us"],
+        "bias_settled": own["bias_settle_us"] is not None,
         "ibias_ua": ends_pair(table, "ibias_ua"),
         "leak_vc_na_ends": ends_pair(table, "leak_vc_na"),
         "channels": {number: dict(band, kvco_hz_per_v=band["kvco_window_ghz_per_v"] * 1e9)

@@ -70,6 +70,31 @@ def lock_time_us(events):
     return (event_time(events, "locked", 1, release) - release) / 1000.0
 
 
+def lasting_lock_us(events, hold_us):
+    """Reset release to the rise of the lock flag that stays up, with cal_err low, to the end.
+
+    None when the flag is down at the end, cal_err is set there, or the last rise came less
+    than hold_us before the end.
+    """
+    release = event_time(events, "release")
+    end = event_time(events, "end", 1, release)
+    locked, cal_err, rise = 0, 0, None
+    for time, name, level in events:
+        if time > end:
+            break
+        if name == "locked":
+            locked = level
+            if level == 1 and time > release:
+                rise = time
+            elif level == 0:
+                rise = None
+        elif name == "cal_err":
+            cal_err = level
+    if not locked or cal_err or rise is None or end - rise < hold_us * 1000.0:
+        return None
+    return (rise - release) / 1000.0
+
+
 def drops(events, after):
     """Falls of the lock flag after a time."""
     return sum(1 for time, name, level in events if name == "locked" and level == 0 and time > after)

@@ -6,8 +6,9 @@ from pathlib import Path
 
 PAIRS = ("ring_period0_ps", "ring_bit_curve_per_ps", "ring_kv_rel", "ring_kv_low_ratio",
          "icp_int_ua", "icp_lp_ua", "opamp_gain_db", "opamp_ugf_mhz")
-SCALARS = ("vdd", "vref", "ring_start_tau_ns", "leak_vc_na", "r1_ohm", "c1_f", "c2_f", "cp_f",
-           "pfd_reset_ps", "div_delay_ps", "win_lo_v", "win_hi_v", "bias_settle_us")
+SCALARS = ("vdd", "vref", "temp_c", "ring_start_us", "ring_start_half_us", "leak_vc_na", "r1_ohm",
+           "c1_f", "c2_f", "cp_f", "pfd_reset_ps", "div_delay_ps", "win_lo_v", "win_hi_v",
+           "bias_settle_us")
 KEYS = ("corner", "temps_c", "ring_bit_ps") + PAIRS + SCALARS
 
 
@@ -60,7 +61,43 @@ def load(path):
         params[key] = _pair(key, raw[key])
     for key in SCALARS:
         params[key] = _number(key, raw[key])
+    # the leakage at the ends, which a hand-made file may leave out
+    ends = raw.get("leak_vc_na_ends")
+    params["leak_vc_na_ends"] = ([params["leak_vc_na"]] * 2 if ends is None
+                                 else _pair("leak_vc_na_ends", ends))
+    if not params["temps_c"][0] <= params["temp_c"] <= params["temps_c"][1]:
+        raise ParamError(f"temp_c {params['temp_c']:g} lies outside the fitted temperatures")
+    if not 0 < params["ring_start_half_us"] < params["ring_start_us"]:
+        raise ParamError("ring_start_half_us must be positive and below ring_start_us")
+    params["own"] = own_values(raw, params)
     return params
+
+
+def own_values(raw, params):
+    """Every temperature pair at the corner's own temperature.
+
+    A fit holds them under at_temp; a hand-made file without that table takes the straight line
+    between its two ends.
+    """
+    cold, hot = params["temps_c"]
+    share = (params["temp_c"] - cold) / (hot - cold)
+    table = raw.get("at_temp")
+    if table is None:
+        own = {key: params[key][0] + share * (params[key][1] - params[key][0]) for key in PAIRS}
+        own["ring_bit_ps"] = [low + share * (high - low) for low, high in zip(*params["ring_bit_ps"])]
+        return own
+    point = table.get(f"{params['temp_c']:g}") if isinstance(table, dict) else None
+    if not isinstance(point, dict):
+        raise ParamError(f"at_temp: no entry for the corner's own {params['temp_c']:g} C")
+    missing = [key for key in PAIRS + ("ring_bit_ps",) if key not in point]
+    if missing:
+        raise ParamError(f"at_temp {params['temp_c']:g}: missing keys: {', '.join(missing)}")
+    own = {key: _number(f"at_temp {key}", point[key]) for key in PAIRS}
+    bits = point["ring_bit_ps"]
+    if not isinstance(bits, list) or len(bits) != 7:
+        raise ParamError(f"at_temp ring_bit_ps: expected a list of 7, got {bits!r}")
+    own["ring_bit_ps"] = [_number(f"at_temp ring_bit_ps[{b}]", v) for b, v in enumerate(bits)]
+    return own
 
 
 def plusargs(params):
@@ -74,10 +111,13 @@ def plusargs(params):
     put("temp_hot", params["temps_c"][1])
     for key in SCALARS:
         put(key, params[key])
+    put("leak_vc_na_cold", params["leak_vc_na_ends"][0])
+    put("leak_vc_na_hot", params["leak_vc_na_ends"][1])
     for key in PAIRS:
         put(f"{key}_cold", params[key][0])
         put(f"{key}_hot", params[key][1])
-    for k, side in enumerate(("cold", "hot")):
-        for b, value in enumerate(params["ring_bit_ps"][k]):
+        put(f"{key}_own", params["own"][key])
+    for side, row in zip(("cold", "hot", "own"), params["ring_bit_ps"] + [params["own"]["ring_bit_ps"]]):
+        for b, value in enumerate(row):
             put(f"ring_bit_ps_{side}_{b}", value)
     return args

@@ -39,14 +39,14 @@ module rnm_filter (
   function automatic void plan(real now);
     real a;
     t0 = now;
-    a = 10.0 ** (at_temp(opamp_gain_db, temp) / 20.0);
+    a = 10.0 ** (at_temp_via(opamp_gain_db, opamp_gain_db_own, temp) / 20.0);
     amp_gain = a / (1 + a);
-    pole = 2.0 * 3.141592653589793 * 1e6 * at_temp(opamp_ugf_mhz, temp) * (1 + a) / a;
+    pole = 2.0 * 3.141592653589793 * 1e6 * at_temp_via(opamp_ugf_mhz, opamp_ugf_mhz_own, temp) * (1 + a) / a;
     v1_end = i_lp * r1_ohm;
     if (pole * tau1 < 1.02 && pole * tau1 > 0.98)
       $fatal(1, "rnm_filter: op-amp pole too close to the R1 C1 pole");
     k_exp = pole * amp_gain * (v1 - v1_end) / (pole - 1.0 / tau1);
-    i_q = shorted ? 0 : i_int + 1e-9 * leak_vc_na;
+    i_q = shorted ? 0 : i_int + 1e-9 * at_temp_via(leak_vc_na_ends, leak_vc_na, temp);
 
     vc_t0 = t0;
     vc_tau = tau1;

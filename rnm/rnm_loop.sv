@@ -98,11 +98,22 @@ module rnm_loop (
     end
     if (ref_count % 64 == 0 && log_windows) begin
       $fdisplay(log_fd, "W %0.3f %0.3f %0.3f %0d %0d %0d %0d %0d %0.5f", t / 1000.0,
-                win_max, win_min, band, code, locked, lol, cal_err, vc);
+                win_max, win_min, band, code, locked, lol, cal_err, vc_at(t * 1e-12));
       win_max = -1e18;
       win_min = 1e18;
     end
   end
+
+  // The filter publishes vc only at its own events, so between them it is read from the
+  // trajectory and held to the rails, as the ring sees it.
+  function automatic real vc_at(real t_s);
+    rnm_pkg::traj_t tr;
+    real v;
+    tr.t0 = analog.vc_t0; tr.a0 = analog.vc_a0; tr.a1 = analog.vc_a1; tr.a2 = analog.vc_a2;
+    tr.a3 = analog.vc_a3; tr.tau = analog.vc_tau; tr.p = analog.vc_p;
+    v = rnm_pkg::traj_value(tr, t_s);
+    return v < 0 ? 0 : (v > rnm_pkg::vdd ? rnm_pkg::vdd : v);
+  endfunction
 
   function automatic void pair();
     real e, t;

@@ -4,17 +4,21 @@ package rnm_pkg;
 
   // fitted parameters, read once from plusargs (rnm/params.py writes them)
   real vdd, vref;
-  real temp_cold, temp_hot;
+  real temp_cold, temp_hot, temp_own;
   real ring_period0_ps[2];
   real ring_bit_ps[2][7];
   real ring_bit_curve_per_ps[2];
   real ring_kv_rel[2];
   real ring_kv_low_ratio[2];
-  real ring_start_tau_ns;
+  real ring_start_us, ring_start_half_us;
   real icp_int_ua[2], icp_lp_ua[2];
-  real leak_vc_na;
+  real leak_vc_na, leak_vc_na_ends[2];
   real r1_ohm, c1_f, c2_f, cp_f;
   real opamp_gain_db[2], opamp_ugf_mhz[2];
+  // the same at the corner's own temperature, the fit's third point
+  real ring_period0_ps_own, ring_bit_ps_own[7], ring_bit_curve_per_ps_own;
+  real ring_kv_rel_own, ring_kv_low_ratio_own, icp_int_ua_own, icp_lp_ua_own;
+  real opamp_gain_db_own, opamp_ugf_mhz_own;
   real pfd_reset_ps, div_delay_ps;
   real win_lo_v, win_hi_v;
   real bias_settle_us;
@@ -33,9 +37,10 @@ package rnm_pkg;
     return value;
   endfunction
 
-  function automatic void arg_pair(string name, output real pair[2]);
+  function automatic void arg_pair(string name, output real pair[2], output real own);
     pair[0] = arg_real({name, "_cold"});
     pair[1] = arg_real({name, "_hot"});
+    own = arg_real({name, "_own"});
   endfunction
 
   function automatic void load();
@@ -46,24 +51,29 @@ package rnm_pkg;
     vref = arg_real("vref");
     temp_cold = arg_real("temp_cold");
     temp_hot = arg_real("temp_hot");
-    arg_pair("ring_period0_ps", ring_period0_ps);
+    temp_own = arg_real("temp_c");
+    arg_pair("ring_period0_ps", ring_period0_ps, ring_period0_ps_own);
     for (int b = 0; b < 7; b++) begin
       ring_bit_ps[0][b] = arg_real($sformatf("ring_bit_ps_cold_%0d", b));
       ring_bit_ps[1][b] = arg_real($sformatf("ring_bit_ps_hot_%0d", b));
+      ring_bit_ps_own[b] = arg_real($sformatf("ring_bit_ps_own_%0d", b));
     end
-    arg_pair("ring_bit_curve_per_ps", ring_bit_curve_per_ps);
-    arg_pair("ring_kv_rel", ring_kv_rel);
-    arg_pair("ring_kv_low_ratio", ring_kv_low_ratio);
-    ring_start_tau_ns = arg_real("ring_start_tau_ns");
-    arg_pair("icp_int_ua", icp_int_ua);
-    arg_pair("icp_lp_ua", icp_lp_ua);
+    arg_pair("ring_bit_curve_per_ps", ring_bit_curve_per_ps, ring_bit_curve_per_ps_own);
+    arg_pair("ring_kv_rel", ring_kv_rel, ring_kv_rel_own);
+    arg_pair("ring_kv_low_ratio", ring_kv_low_ratio, ring_kv_low_ratio_own);
+    ring_start_us = arg_real("ring_start_us");
+    ring_start_half_us = arg_real("ring_start_half_us");
+    arg_pair("icp_int_ua", icp_int_ua, icp_int_ua_own);
+    arg_pair("icp_lp_ua", icp_lp_ua, icp_lp_ua_own);
     leak_vc_na = arg_real("leak_vc_na");
+    leak_vc_na_ends[0] = arg_real("leak_vc_na_cold");
+    leak_vc_na_ends[1] = arg_real("leak_vc_na_hot");
     r1_ohm = arg_real("r1_ohm");
     c1_f = arg_real("c1_f");
     c2_f = arg_real("c2_f");
     cp_f = arg_real("cp_f");
-    arg_pair("opamp_gain_db", opamp_gain_db);
-    arg_pair("opamp_ugf_mhz", opamp_ugf_mhz);
+    arg_pair("opamp_gain_db", opamp_gain_db, opamp_gain_db_own);
+    arg_pair("opamp_ugf_mhz", opamp_ugf_mhz, opamp_ugf_mhz_own);
     pfd_reset_ps = arg_real("pfd_reset_ps");
     div_delay_ps = arg_real("div_delay_ps");
     win_lo_v = arg_real("win_lo_v");
@@ -78,6 +88,7 @@ package rnm_pkg;
     if (!(vdd > 0.3 && vdd < 1.5)) $fatal(1, "rnm: vdd %g V out of range", vdd);
     if (!(vref > 0 && vref < vdd)) $fatal(1, "rnm: vref %g V outside the supply", vref);
     if (!(temp_hot > temp_cold)) $fatal(1, "rnm: fit temperatures not increasing");
+    if (!(temp_own >= temp_cold && temp_own <= temp_hot)) $fatal(1, "rnm: corner temperature outside the fit");
     if (!(win_lo_v < vref && vref < win_hi_v && win_lo_v > 0 && win_hi_v < vdd))
       $fatal(1, "rnm: window %g..%g V does not hold vref %g V", win_lo_v, win_hi_v, vref);
     for (int k = 0; k < 2; k++) begin
@@ -93,9 +104,19 @@ package rnm_pkg;
       if (!(icp_int_ua[k] > 0 && icp_lp_ua[k] > 0)) $fatal(1, "rnm: pump currents must be positive");
       if (!(opamp_gain_db[k] > 0 && opamp_ugf_mhz[k] > 0)) $fatal(1, "rnm: op-amp gain and bandwidth must be positive");
     end
+    for (int b = 0; b < 7; b++)
+      if (!(ring_bit_ps_own[b] > 0)) $fatal(1, "rnm: ring_bit_ps must be positive (a higher code is slower)");
+    if (!(ring_period0_ps_own > 0 && ring_kv_rel_own > 0 && icp_int_ua_own > 0 && icp_lp_ua_own > 0
+          && opamp_gain_db_own > 0 && opamp_ugf_mhz_own > 0))
+      $fatal(1, "rnm: a value at the corner's own temperature is not positive");
+    if (!(ring_kv_low_ratio_own > 0.2 && ring_kv_low_ratio_own < 1.8))
+      $fatal(1, "rnm: ring_kv_low_ratio %g out of range", ring_kv_low_ratio_own);
     if (!(r1_ohm > 0 && c1_f > 0 && c2_f > 0 && cp_f >= 0)) $fatal(1, "rnm: filter values must be positive");
-    if (!(ring_start_tau_ns > 0 && bias_settle_us > 0)) $fatal(1, "rnm: start times must be positive");
+    if (!(ring_start_half_us > 0 && ring_start_us > ring_start_half_us && bias_settle_us > 0))
+      $fatal(1, "rnm: start times must be positive, with the ring's half time before its 1 %% time");
     if (!(pfd_reset_ps > 0 && div_delay_ps >= 0)) $fatal(1, "rnm: pfd reset or divider delay out of range");
+    for (int k = 0; k < 2; k++)
+      if (!(leak_vc_na_ends[k] > -1e4 && leak_vc_na_ends[k] < 1e4)) $fatal(1, "rnm: leakage out of range");
     if (!(leak_vc_na > -1e4 && leak_vc_na < 1e4)) $fatal(1, "rnm: leakage out of range");
   endfunction
 
@@ -107,17 +128,32 @@ package rnm_pkg;
     return pair[0] + share * (pair[1] - pair[0]);
   endfunction
 
+  // Through the corner's own temperature as well when it lies between the ends, since the
+  // ring's period is far from linear in temperature (at tt, 5.8 ps off the straight line at 25 C).
+  function automatic real at_temp_via(real pair[2], real own, real temp);
+    if (temp_own <= temp_cold || temp_own >= temp_hot) return at_temp(pair, temp);
+    if (temp <= temp_own)
+      return own + (pair[0] - own) * (temp_own - (temp < temp_cold ? temp_cold : temp)) / (temp_own - temp_cold);
+    return own + (pair[1] - own) * ((temp > temp_hot ? temp_hot : temp) - temp_own) / (temp_hot - temp_own);
+  endfunction
+
   // period of a band: the bank's added period b gives p0 + b + curve b^2 at each fit
   // temperature, with every bank capacitor scaled by bank_scale
+  function automatic real bank_period_ps(int code, real p0, real bits[7], real curve, real bank_scale);
+    real added = 0;
+    for (int b = 0; b < 7; b++)
+      if (code[b]) added += bank_scale * bits[b];
+    return p0 + added + curve * added * added;
+  endfunction
+
   function automatic real band_period_ps(int code, real temp, real bank_scale = 1.0);
-    real pair[2];
+    real pair[2], bits[7];
     for (int k = 0; k < 2; k++) begin
-      real added = 0;
-      for (int b = 0; b < 7; b++)
-        if (code[b]) added += bank_scale * ring_bit_ps[k][b];
-      pair[k] = ring_period0_ps[k] + added + ring_bit_curve_per_ps[k] * added * added;
+      for (int b = 0; b < 7; b++) bits[b] = ring_bit_ps[k][b];
+      pair[k] = bank_period_ps(code, ring_period0_ps[k], bits, ring_bit_curve_per_ps[k], bank_scale);
     end
-    return at_temp(pair, temp);
+    return at_temp_via(pair, bank_period_ps(code, ring_period0_ps_own, ring_bit_ps_own,
+                                            ring_bit_curve_per_ps_own, bank_scale), temp);
   endfunction
 
   // Relative tuning law g(vc) = f / f(vref): quadratic inside the window so that the
@@ -166,44 +202,53 @@ package rnm_pkg;
          + tr.a3 / tr.p * ($exp(-tr.p * u0) - $exp(-tr.p * u1));
   endfunction
 
-  // Bias and ring start as one factor s(t) = (1 - exp(-tb/taub)) (1 - exp(-tv/tauv))
-  // with tb, tv the times since bias_en and vco_en; zero before either.
+  // The ring's tail current from bias_en, as a share of its final value. Its gate charges
+  // through the filter and the current goes nearly exponentially with the gate voltage, so the
+  // share is exp(-k exp(-t/tau)), with k and tau set by the fitted times to 50 % and 99 %.
   typedef struct {
-    real t_bias, tau_bias, t_vco, tau_vco;
+    real t_bias, t_vco, tau, k;
     bit on;
   } start_t;
 
-  function automatic real start_value(start_t st, real t);
-    if (!st.on || t <= st.t_vco || t <= st.t_bias) return 0;
-    return (1 - $exp(-(t - st.t_bias) / st.tau_bias)) * (1 - $exp(-(t - st.t_vco) / st.tau_vco));
+  function automatic void start_fit(inout start_t st);
+    st.tau = (ring_start_us - ring_start_half_us) * 1e-6 / $ln($ln(2.0) / -$ln(0.99));
+    st.k = $ln(2.0) * $exp(ring_start_half_us * 1e-6 / st.tau);
   endfunction
 
-  // integral of s from t_from to t_to
+  function automatic real start_share(start_t st, real t);
+    real x;
+    if (t <= st.t_bias) return 0;
+    x = st.k * $exp(-(t - st.t_bias) / st.tau);
+    return x < 1e-12 ? 1.0 : $exp(-x);
+  endfunction
+
+  function automatic real start_value(start_t st, real t);
+    if (!st.on || t <= st.t_vco) return 0;
+    return start_share(st, t);
+  endfunction
+
+  // integral of the start share from t_from to t_to, by Simpson's rule where it still moves
   function automatic real start_integral(start_t st, real t_from, real t_to);
-    real begin_at, ab, av, total;
+    int segments;
+    real h, total;
     if (!st.on) return 0;
-    begin_at = st.t_vco > st.t_bias ? st.t_vco : st.t_bias;
-    if (t_from < begin_at) t_from = begin_at;
+    if (t_from < st.t_vco) t_from = st.t_vco;
+    if (t_from < st.t_bias) t_from = st.t_bias;
     if (t_to <= t_from) return 0;
-    ab = 1.0 / st.tau_bias;
-    av = 1.0 / st.tau_vco;
-    total = (t_to - t_from);
-    total -= primitive_exp(ab, st.t_bias, t_from, t_to);
-    total -= primitive_exp(av, st.t_vco, t_from, t_to);
-    total += $exp(-ab * (t_from - st.t_bias) - av * (t_from - st.t_vco))
-           * (1 - $exp(-(ab + av) * (t_to - t_from))) / (ab + av);
-    return total;
+    if (st.k * $exp(-(t_from - st.t_bias) / st.tau) < 1e-12) return t_to - t_from;
+    segments = 2 * (2 + int'(10.0 * (t_to - t_from) / st.tau));
+    if (segments > 4000) segments = 4000;
+    h = (t_to - t_from) / segments;
+    total = start_share(st, t_from) + start_share(st, t_to);
+    for (int i = 1; i < segments; i++)
+      total += (i % 2 ? 4.0 : 2.0) * start_share(st, t_from + i * h);
+    return total * h / 3.0;
   endfunction
 
   // share of the bias current reached at time t (s)
   function automatic real bias_level(bit on, real t_on, real tau, real t);
     if (!on || t < t_on) return 0;
     return 1 - $exp(-(t - t_on) / tau);
-  endfunction
-
-  // integral of exp(-rate (t - origin)) from t_from to t_to
-  function automatic real primitive_exp(real rate, real origin, real t_from, real t_to);
-    return ($exp(-rate * (t_from - origin)) - $exp(-rate * (t_to - origin))) / rate;
   endfunction
 
 endpackage

@@ -32,7 +32,8 @@ module rnm_pump #(parameter bit LOWPASS = 0) (
     real now, full;
     now = now_s();
     if (cp_en !== 1'b1) charge_off += i_last * (now - t_last);
-    full = 1e-6 * at_temp(LOWPASS ? icp_lp_ua : icp_int_ua, temp)
+    full = 1e-6 * (LOWPASS ? at_temp_via(icp_lp_ua, icp_lp_ua_own, temp)
+                           : at_temp_via(icp_int_ua, icp_int_ua_own, temp))
          * bias_level(bias_on, bias_t_on, bias_tau, now);
     i_out = full * ((up === 1'b1 ? 1.0 : 0.0) - (dn === 1'b1 ? 1.0 : 0.0));
     i_last = i_out;

@@ -45,8 +45,7 @@ module rnm_ring (
     st.on = 0;
     st.t_bias = 0;
     st.t_vco = 0;
-    st.tau_bias = 1e-6;
-    st.tau_vco = ring_start_tau_ns * 1e-9;
+    start_fit(st);
     tr.t0 = 0; tr.a0 = vref; tr.a1 = 0; tr.a2 = 0; tr.a3 = 0; tr.tau = 1e-9; tr.p = 1e9;
     f_band = 1e9;
     kv = 0;
@@ -111,12 +110,11 @@ module rnm_ring (
     if (c > 127) c = 127;
     code = c;
     f_band = freq_scale * 1e12 / band_period_ps(c, temp, step_scale);
-    kv = kv_scale * at_temp(ring_kv_rel, temp);
-    low_ratio = at_temp(ring_kv_low_ratio, temp);
+    kv = kv_scale * at_temp_via(ring_kv_rel, ring_kv_rel_own, temp);
+    low_ratio = at_temp_via(ring_kv_low_ratio, ring_kv_low_ratio_own, temp);
     tr.t0 = vc_t0; tr.a0 = vc_a0; tr.a1 = vc_a1; tr.a2 = vc_a2; tr.a3 = vc_a3;
     tr.tau = vc_tau; tr.p = vc_p;
     st.t_bias = bias_t_on;
-    st.tau_bias = bias_tau;
     need = half_cycles;
     freq_hz = rate(now);
   endfunction

@@ -15,6 +15,9 @@ from rnm import build, measure, params  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 CHANNELS = (12, 14, 16, 18)
 RAMP_CHANNEL = 16
+# the cold run's length after release, and how long its lock must last
+COLD_US = 80.0
+HOLD_US = 20.0
 
 
 class RunError(RuntimeError):
@@ -56,10 +59,16 @@ def run(params_path, folder):
             - before.children_user - before.children_system
         return result
 
+    # A channel without a lasting lock is given the run's length, which misses the row.
     cold = []
     for n in CHANNELS:
-        events, _, _ = timed(f"cold_n{n}", ["+run=cold", f"+n={n}"])
-        cold.append(measure.lock_time_us(events))
+        events, _, _ = timed(f"cold_n{n}", ["+run=cold", f"+n={n}", f"+cold_us={COLD_US!r}"])
+        lock = measure.lasting_lock_us(events, HOLD_US)
+        if lock is None:
+            print(f"rnm run: N = {n} has no lock lasting {HOLD_US:g} us within {COLD_US:g} us "
+                  "of release", file=sys.stderr)
+            lock = COLD_US
+        cold.append(lock)
     figures["cold_start_us"] = max(cold)
 
     events, windows, _ = timed("ramp", ["+run=ramp", f"+n={RAMP_CHANNEL}"])
@@ -67,11 +76,14 @@ def run(params_path, folder):
     figures["ramp_drops"] = measure.drops(events, start)
     figures["ramp_peak_ps"] = measure.peak_ps(windows, start)
     figures["ramp_steps"] = measure.steps(events, start)
+    rewrites = sum(1 for _, name, _ in events if name == "rewrite")
 
     step = []
     for n in CHANNELS:
         events, windows, _ = timed(f"step_n{n}", ["+run=step", f"+n={n}"])
         step.append(measure.peak_ps(windows, measure.event_time(events, "step", 1)))
+        rewrites += sum(1 for _, name, _ in events if name == "rewrite")
+    figures["rewrites"] = rewrites
     figures["step_peak_ps"] = max(step)
     figures["ramp_cpu_s"] = seconds["ramp"]
     figures["cpu_s"] = sum(seconds.values())

@@ -17,6 +17,7 @@ module tb_model;
   string mode;
   int    n, m;
   real   ramp_ms;
+  real   cold_us;
 
   task automatic note(string what, int value);
     $fdisplay(log_fd, "E %0.3f %s %0d", $realtime / 1000.0, what, value);
@@ -26,17 +27,46 @@ module tb_model;
     #(us * 1e6);
   endtask
 
-  task automatic lock_or_stop(real limit_us);
-    fork
-      wait (loop.locked === 1'b1);
-      #(limit_us * 1e6);
-    join_any
-    disable fork;
-    if (!loop.locked) begin
-      note("timeout", 1);
-      $fclose(log_fd);
-      $fatal(1, "tb_model: no lock within %0.1f us", limit_us);
+  // A lock counts once the flag has stayed up for hold_us with cal_err low. A failed search
+  // is final in the logic, so the control register is written again, as software would, and
+  // the run notes it.
+  task automatic settle_lock(real limit_us, real hold_us);
+    realtime give_up;
+    give_up = $realtime + limit_us * 1e6;
+    forever begin
+      fork
+        wait (loop.locked === 1'b1 && loop.cal_err !== 1'b1);
+        wait (loop.cal_err === 1'b1);
+        #(give_up - $realtime);
+      join_any
+      disable fork;
+      if ($realtime >= give_up) begin
+        note("timeout", 1);
+        $fclose(log_fd);
+        $fatal(1, "tb_model: no lasting lock within %0.1f us", limit_us);
+      end
+      if (loop.cal_err === 1'b1) begin
+        note("rewrite", 1);
+        write_control();
+        wait (loop.cal_err !== 1'b1);
+        continue;
+      end
+      fork
+        wait (loop.locked !== 1'b1 || loop.cal_err === 1'b1);
+        #(hold_us * 1e6);
+      join_any
+      disable fork;
+      if (loop.locked === 1'b1 && loop.cal_err !== 1'b1) return;
     end
+  endtask
+
+  task automatic write_control();
+    @(negedge loop.clk_ref);
+    reg_addr = 3'd0;
+    reg_wdata = 16'(1 | (m << 1) | (1 << 3));
+    reg_write = 1;
+    @(negedge loop.clk_ref);
+    reg_write = 0;
   endtask
 
   initial begin
@@ -46,23 +76,24 @@ module tb_model;
     if (!$value$plusargs("n=%d", n)) $fatal(1, "tb_model: +n= missing");
     if (n != 12 && n != 14 && n != 16 && n != 18) $fatal(1, "tb_model: no channel N = %0d", n);
     m = n / 2 - 6;
-    if (mode == "ramp") temp = temp_cold;
+    temp = mode == "ramp" ? temp_cold : temp_own;
 
     // reset release, then the channel once the logic's reset has cleared
     #(100000);
     @(negedge loop.clk_ref);
     rst_n = 1;
     note("release", 1);
-    repeat (4) @(negedge loop.clk_ref);
-    reg_addr = 3'd0;
-    reg_wdata = 16'(1 | (m << 1) | (1 << 3));
-    reg_write = 1;
-    @(negedge loop.clk_ref);
-    reg_write = 0;
+    repeat (3) @(negedge loop.clk_ref);
+    write_control();
 
-    lock_or_stop(100);
+    if (mode != "cold") settle_lock(150, 5);
+
     if (mode == "cold") begin
-      hold(2);
+      // a fixed length, so that the log shows whether the first lock lasts, with the band, vc
+      // and the flags every window
+      if (!$value$plusargs("cold_us=%f", cold_us)) $fatal(1, "tb_model: +cold_us= missing");
+      log_windows = 1;
+      hold(cold_us);
 
     end else if (mode == "ramp") begin
       if (!$value$plusargs("ramp_ms=%f", ramp_ms)) ramp_ms = 10;

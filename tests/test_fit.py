@@ -229,6 +229,60 @@ def test_settle_time_known_answer():
     assert fit.settle_time(t, values, start, 4.0) is None
 
 
+
+def start_trace(t, start, tau, final, overshoot=0.0):
+    """A first-order start from start with time constant tau, optionally from above."""
+    level = np.where(t < start, 0.0, 1 - (1 - overshoot) * np.exp(-np.maximum(t - start, 0) / tau))
+    return final * level
+
+
+def test_start_times_known_answer_either_order():
+    t = np.linspace(0, 30e-6, 30001)
+    fast = start_trace(t, 10e-9, 0.1e-6, 5e-6)
+    slow = start_trace(t, 10e-9, 1.0e-6, 5e-6)
+    for group in ((fast, slow), (slow, fast)):
+        bias, tail = fit.start_times(t, [group, (fast,)], 10e-9)
+        assert bias == near(1.0e-6 * math.log(100), rel=2e-3)
+        assert tail == near(0.1e-6 * math.log(100), rel=2e-2)
+
+
+def test_start_times_from_above():
+    t = np.linspace(0, 30e-6, 30001)
+    high = start_trace(t, 10e-9, 0.5e-6, 5e-6, overshoot=2.0)
+    assert fit.start_times(t, [(high,)], 10e-9)[0] == near(0.5e-6 * math.log(100), rel=2e-3)
+
+
+def test_start_still_moving_is_not_settled():
+    t = np.linspace(0, 30e-6, 30001)
+    creeping = start_trace(t, 10e-9, 20e-6, 5e-6)
+    settled = start_trace(t, 10e-9, 0.1e-6, 5e-6)
+    assert fit.final_value(t, creeping) is None
+    assert fit.start_times(t, [(settled, creeping), (settled,)], 10e-9)[0] is None
+
+
+def test_start_with_no_current_raises():
+    t = np.linspace(0, 30e-6, 301)
+    with pytest.raises(fit.FitError):
+        fit.final_value(t, np.zeros_like(t))
+
+
+def test_half_time_known_answer():
+    t = np.linspace(0, 30e-6, 30001)
+    tail = start_trace(t, 10e-9, 2e-6, 5e-6)
+    assert fit.half_time(t, tail, 10e-9) == near(2e-6 * math.log(2), rel=2e-3)
+    with pytest.raises(fit.FitError):
+        fit.half_time(t, np.full_like(t, 5e-6), 10e-9)
+
+
+def test_bias_deck_integrates_with_gear_and_watches_the_tail():
+    context = {"vdd": 0.7, "headers": {25.0: "header.sp"}, "netlist": "cells.sp"}
+    deck = fit.bias_deck(context, 25.0)
+    assert ".options method=gear" in deck
+    assert "xvco.nbias" in deck
+    assert "Ven ven 0 0" in deck
+    assert "wrdata bias_25.txt iint ilp iamp ivco vr itail" in deck
+
+
 # detector and dividers
 
 def pulse(t, rise, fall):

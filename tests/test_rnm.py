@@ -73,6 +73,37 @@ def test_no_pairs_fails():
         measure.peak_ps(windows, 0)
 
 
+def cold_log(*lines, end=90100.0):
+    return measure.parse(events_log(*lines, f"E {end:.3f} end 1"))[0]
+
+
+def test_lasting_lock_known_answer():
+    events = cold_log("E 7000.000 locked 1")
+    assert measure.lasting_lock_us(events, 20.0) == pytest.approx(6.9)
+
+
+@pytest.mark.parametrize("lines", [("E 7000.000 locked 1", "E 9000.000 locked 0", "E 28000.000 locked 1"),
+                                   ("E 28000.000 locked 1",)])
+def test_lasting_lock_is_the_last_rise(lines):
+    assert measure.lasting_lock_us(cold_log(*lines), 20.0) == pytest.approx(27.9)
+
+
+@pytest.mark.parametrize("lines", [
+    ("E 7000.000 locked 1", "E 9000.000 locked 0"),
+    ("E 6000.000 cal_err 1", "E 7000.000 locked 1"),
+    ("E 80000.000 locked 1",),
+    (),
+])
+def test_no_lasting_lock(lines):
+    assert measure.lasting_lock_us(cold_log(*lines), 20.0) is None
+
+
+def test_lasting_lock_needs_the_end():
+    events, _, _ = measure.parse(events_log("E 7000.000 locked 1"))
+    with pytest.raises(measure.LogError):
+        measure.lasting_lock_us(events, 20.0)
+
+
 def test_drops_only_after_the_mark():
     events, _, _ = measure.parse(events_log("E 200.000 locked 1", "E 300.000 locked 0",
                                          "E 400.000 locked 1", "E 900.000 locked 0"))
@@ -120,8 +151,9 @@ def test_typical_parameters_load():
     args = params.plusargs(loaded)
     assert "+corner=typical" in args
     assert any(arg.startswith("+ring_bit_ps_hot_6=") for arg in args)
-    # every value is passed once: 13 scalars, 8 pairs, 2 x 7 bits and the two temperatures
-    assert len(args) == 1 + 2 + 13 + 2 * 8 + 14
+    # every value is passed once: 15 scalars, the leakage's two ends, 8 pairs with their value
+    # at the corner's own temperature, 3 x 7 bits and the two ends' temperatures
+    assert len(args) == 1 + 2 + 15 + 2 + 3 * 8 + 21
     assert loaded["c2_f"] == pytest.approx(2.0e-12)
 
 
@@ -162,6 +194,78 @@ def test_not_json_fails(tmp_path):
     path.write_text("{corner: typical")
     with pytest.raises(params.ParamError):
         params.load(path)
+
+
+def fitted(tmp_path, **changes):
+    data = json.loads(TYPICAL.read_text())
+    own = {key: data[key][1] for key in params.PAIRS}
+    own.update(icp_int_ua=7.65, ring_period0_ps=150.0,
+               ring_bit_ps=[bit + 0.5 for bit in data["ring_bit_ps"][1]])
+    data["at_temp"] = {"25": own}
+    data["leak_vc_na_ends"] = [-0.1, 12.0]
+    data.update(changes)
+    path = tmp_path / "fit.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_own_temperature_values_come_from_the_fit(tmp_path):
+    loaded = params.load(fitted(tmp_path))
+    assert loaded["own"]["icp_int_ua"] == pytest.approx(7.65)
+    assert loaded["own"]["ring_bit_ps"][6] == pytest.approx(139.256 + 0.5)
+    assert loaded["leak_vc_na_ends"] == [-0.1, 12.0]
+    args = dict(arg[1:].split("=", 1) for arg in params.plusargs(loaded))
+    assert float(args["icp_int_ua_own"]) == pytest.approx(7.65)
+    assert float(args["ring_bit_ps_own_6"]) == pytest.approx(139.756)
+    assert float(args["leak_vc_na_hot"]) == pytest.approx(12.0)
+
+
+def test_own_temperature_values_on_the_line_without_a_fit():
+    loaded = params.load(TYPICAL)
+    share = 65 / 165
+    assert loaded["own"]["icp_int_ua"] == pytest.approx(3.8 + share * (6.65 - 3.8))
+    assert loaded["own"]["ring_period0_ps"] == pytest.approx(172.691 + share * (139.259 - 172.691))
+    assert loaded["leak_vc_na_ends"] == [-0.5, -0.5]
+
+
+@pytest.mark.parametrize("changes", [{"temp_c": 0.0}, {"temp_c": 130.0},
+                                     {"at_temp": {"25": {"icp_int_ua": 5.0}}},
+                                     {"at_temp": "none"},
+                                     {"ring_start_half_us": 1.0, "ring_start_us": 0.9},
+                                     {"ring_start_half_us": 0.0},
+                                     {"leak_vc_na_ends": [1.0]}])
+def test_garbled_fit_values_fail(tmp_path, changes):
+    with pytest.raises(params.ParamError):
+        params.load(fitted(tmp_path, **changes))
+
+
+def test_start_share_and_temperature_in_the_models(tmp_path):
+    import subprocess
+
+    sources = [ROOT / "rnm" / "rnm_pkg.sv", CASES / "rnm_start_temp.sv"]
+    subprocess.run(["verilator", "--binary", "--timing", "--build-jobs", "1", "-Wno-fatal",
+                    "-Wno-lint", "-Wno-style", "--top-module", "rnm_start_temp",
+                    "-Mdir", str(tmp_path / "obj_dir"), "-o", "start", *map(str, sources)],
+                   check=True, capture_output=True)
+    path = fitted(tmp_path, ring_start_half_us=3.66, ring_start_us=10.82)
+    run = subprocess.run([str(tmp_path / "obj_dir" / "start"), *params.plusargs(params.load(path))],
+                         capture_output=True, text=True, check=True)
+    printed = dict(line.split() for line in run.stdout.splitlines() if len(line.split()) == 2)
+    assert float(printed["share_half"]) == pytest.approx(0.5, abs=1e-4)
+    assert float(printed["share_full"]) == pytest.approx(0.99, abs=1e-4)
+    assert float(printed["share_before"]) == 0.0
+    # Nothing runs before bias_en, and after it the slow start loses tau (ln k + Euler's gamma)
+    # of running time, 4.02 us with the tau = 1.691 us and k = 6.03 of the two fitted times.
+    lost = 100 * 10.82e-6 - float(printed["integral"])
+    assert lost == pytest.approx(4.017e-6, rel=0.01)
+    # through the corner's own 25 C value: 30 at 25 C, halfway to the ends' 10 and 40
+    assert float(printed["own"]) == pytest.approx(30.0)
+    assert float(printed["cold_side"]) == pytest.approx(20.0)
+    assert float(printed["hot_side"]) == pytest.approx(35.0)
+    assert float(printed["beyond"]) == pytest.approx(40.0)
+    # code 5 is bits 0 and 2 at 25 C
+    period = 150.0 + (2.1759 + 0.5) + (8.7035 + 0.5)
+    assert float(printed["period_own"]) == pytest.approx(period, abs=0.05)
 
 
 def test_plusargs_round_trip():
