@@ -2,10 +2,13 @@
 """The ring with its bias and loads, as every bench that runs the oscillator builds it."""
 import os
 
-# One step limit for every ring run. Larger steps stalled slow codes at ibias with the real bias.
+# One step limit for every ring run. The ring, bias and buffer alone run at 50 points a period at
+# every corner, but larger steps stall at the divide-by-2's dynamic nodes (doc/failures.rst).
 MAX_STEP = 2.5e-12
 STEPS_PER_PERIOD = 50
 LOADS = {"out": "1f", "outq": "1f", "ck2": "1f"}
+BIT_EDGE = 20e-12
+KICK = 200e-6
 
 
 def bits(code):
@@ -17,17 +20,41 @@ def step(period):
     return min(0.9 * period / STEPS_PER_PERIOD, MAX_STEP)
 
 
-def circuit(vdd, title, code=0, vc=None, en=None, header=None, netlist=None):
+def band_sources(vdd, code=0, changes=None):
+    """Vb0 to Vb6 for a fixed code, or stepped through (time, code) changes with 20 ps edges."""
+    if not changes:
+        return "".join(f"Vb{bit} b{bit} 0 {vdd * value:.6g}\n" for bit, value in enumerate(bits(code)))
+    changes = sorted(changes)
+    if changes[0][0] != 0:
+        raise ValueError("the first band code must start at time 0")
+    lines = []
+    for bit in range(7):
+        level = bits(changes[0][1])[bit]
+        points = [(0.0, level)]
+        for time, code in changes[1:]:
+            new = bits(code)[bit]
+            if new != level:
+                if time <= points[-1][0]:
+                    raise ValueError(f"band changes at {time:.4g} s overlap")
+                points += [(time, level), (time + BIT_EDGE, new)]
+                level = new
+        pwl = " ".join(f"{time:.6g} {vdd * value:.6g}" for time, value in points)
+        lines.append(f"Vb{bit} b{bit} 0 pwl({pwl})\n")
+    return "".join(lines)
+
+
+def circuit(vdd, title, code=0, vc=None, en=None, header=None, netlist=None, changes=None):
     """Deck text up to .control: the ring on the real bias, loaded by div2 and the output buffer.
 
     vc and en are source values (a number or a pwl(...) text); en defaults to on from the start.
-    The band bits are sources Vb0 to Vb6 that a control block can alter.
+    The band bits are sources Vb0 to Vb6 that a control block can alter, or PWL sources that step
+    through `changes`, a list of (time, code).
     """
     header = header or os.environ["SIGNOFF_HEADER"]
     netlist = netlist or os.environ["SIGNOFF_NETLIST"]
     vc = f"{vdd / 2:.6g}" if vc is None else vc
     en = f"{vdd:.6g}" if en is None else en
-    sources = "".join(f"Vb{bit} b{bit} 0 {vdd * value:.6g}\n" for bit, value in enumerate(bits(code)))
+    sources = band_sources(vdd, code, changes)
     loads = "".join(f"Cload_{node} {node} 0 {value}\n" for node, value in LOADS.items())
     return f"""{title}
 .include {header}
@@ -56,8 +83,13 @@ Ven en_s 0 {en}
 Ren en_s en 1k
 Vvc vc 0 {vc}
 {sources}{loads}
-* small differential start; the op point alone is the ring's metastable state
-.ic v(out)={0.55 * vdd:.4f} v(outb)={0.45 * vdd:.4f}
+* The op point alone is the ring's metastable state, so a 30 ps pulse of current from outb into out
+* starts it. An .ic on out and outb instead made the op point or the first time step fail at
+* ss -40 C 0.665 V with vc at 0.67 vdd, at 10 % of vdd with one output buffer and at 2 % with another.
+Ikick outb out pwl(0 0 10p 0 20p {KICK} 40p {KICK} 50p 0)
+* The divider's dynamic nodes have no DC solution. Without a legal start state the operating
+* point gave NaN on every node at ss -40 C.
+.ic v(xdiv2.state)=0 v(xdiv2.a)={vdd:.4f} v(xdiv2.b)={vdd:.4f}
 
 .options method=trap
 """

@@ -1,8 +1,12 @@
-"""Band arithmetic for the oscillator bench, from a table of f(code, vc)."""
+"""Band arithmetic for the oscillator benches: windows of a ring waveform, and the table of f(code, vc)."""
+import bisect
 import csv
 import math
 
 COLUMNS = ["code", "vc_v", "freq_ghz", "supply_ma"]
+WAVE_COLUMNS = ["time", "vd", "vq", "i(vdd)"]
+# In the fundamental mode outq crosses a quarter period before out, which is three quarters after
+QUARTER = (0.65, 0.85)
 
 
 def frequency_ghz(start_s, stop_s, periods):
@@ -119,3 +123,117 @@ def kvco_spread(table, code, vc_lo, vc_mid, vc_hi):
     lower = (_at(table, code, vc_mid) - _at(table, code, vc_lo)) / (vc_mid - vc_lo)
     upper = (_at(table, code, vc_hi) - _at(table, code, vc_mid)) / (vc_hi - vc_mid)
     return lower / whole, upper / whole
+
+
+# ring waveforms
+
+def read_wave(path, columns=WAVE_COLUMNS):
+    """Read an ngspice wrdata file (one time column, vector names on the first line) into lists."""
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    if not lines or lines[0].split() != columns:
+        raise ValueError(f"{path}: first line must name {' '.join(columns)}")
+    wave = {name: [] for name in columns}
+    for line, text in enumerate(lines[1:], start=2):
+        fields = text.split()
+        if len(fields) != len(columns):
+            raise ValueError(f"{path} line {line}: {len(fields)} fields, expected {len(columns)}")
+        for name, field in zip(columns, fields):
+            wave[name].append(_number(field, line))
+    time = wave[columns[0]]
+    if len(time) < 2 or any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise ValueError(f"{path}: time must rise through at least two points")
+    return wave
+
+
+def rising(time, values, start, stop):
+    """Times where values cross zero upwards within [start, stop], linearly interpolated."""
+    found = []
+    for index in range(max(1, bisect.bisect_left(time, start)), len(time)):
+        if time[index - 1] > stop:
+            break
+        before, after = values[index - 1], values[index]
+        if before < 0 <= after:
+            moment = time[index - 1] + (time[index] - time[index - 1]) * -before / (after - before)
+            if start <= moment <= stop:
+                found.append(moment)
+    return found
+
+
+def average(time, values, start, stop):
+    """Mean of a piecewise-linear waveform between two times inside it."""
+    if not (time[0] <= start < stop <= time[-1]):
+        raise ValueError(f"average from {start} to {stop} outside the waveform")
+    def at(moment):
+        index = max(1, bisect.bisect_left(time, moment))
+        share = (moment - time[index - 1]) / (time[index] - time[index - 1])
+        return index, values[index - 1] + share * (values[index] - values[index - 1])
+    first, value_start = at(start)
+    last, value_stop = at(stop)
+    points = [(start, value_start)] + [(time[i], values[i]) for i in range(first, last)] + [(stop, value_stop)]
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def window(wave, start, stop, periods):
+    """Frequency (GHz), mean supply current (A) and outq's delay in periods, over one measure window.
+
+    Counts `periods` whole periods of vd between like crossings, from its first crossing after start
+    in either direction. Raises unless the window holds them all and outq runs a quarter period
+    ahead of out.
+    """
+    time = wave["time"]
+    upward = rising(time, wave["vd"], start, stop)
+    downward = rising(time, [-value for value in wave["vd"]], start, stop)
+    sign = 1 if upward and (not downward or upward[0] < downward[0]) else -1
+    edges = upward if sign > 0 else downward
+    if len(edges) < periods + 1:
+        raise ValueError(f"window {start:.4g} to {stop:.4g} s holds {len(edges)} like edges, "
+                         f"{periods + 1} needed")
+    first, last = edges[0], edges[periods]
+    period = (last - first) / periods
+    quadrature = rising(time, [sign * value for value in wave["vq"]], first, stop)
+    if not quadrature:
+        raise ValueError(f"window {start:.4g} to {stop:.4g} s: outq never crosses after out")
+    delay = (quadrature[0] - first) / period
+    if not QUARTER[0] < delay < QUARTER[1]:
+        raise ValueError(f"window {start:.4g} to {stop:.4g} s: outq crosses {delay:.3f} of a period after out, "
+                         f"not 0.75 (wrong mode)")
+    return frequency_ghz(first, last, periods), average(time, wave["i(vdd)"], first, last), delay
+
+
+def nearest(table, codes, vc, target_ghz):
+    """Code of `codes` nearest the target at vc, which must lie between their frequencies there."""
+    values = [_at(table, code, vc) for code in codes]
+    if not min(values) <= target_ghz <= max(values):
+        raise ValueError(f"{target_ghz} GHz is outside codes {codes} at {vc} V ({min(values):.4f} to {max(values):.4f})")
+    return min(codes, key=lambda code: (abs(_at(table, code, vc) - target_ghz), code))
+
+
+# bank order
+
+def bit_steps(periods, bits=7):
+    """Period step of each band bit from code 0, the least-squares unit step, and each bit's error in percent.
+
+    periods maps code 0 and every code 2^k to its period. Bit k should add 2^k units.
+    """
+    needed = [0] + [1 << bit for bit in range(bits)]
+    missing = [code for code in needed if code not in periods]
+    if missing:
+        raise ValueError(f"bank: no period for codes {missing}")
+    for code in needed:
+        value = periods[code]
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise ValueError(f"bank: period {value!r} at code {code}")
+    steps = [periods[1 << bit] - periods[0] for bit in range(bits)]
+    unit = sum(step * (1 << bit) for bit, step in enumerate(steps)) / sum(1 << 2 * bit for bit in range(bits))
+    if unit <= 0:
+        raise ValueError(f"bank: the unit step {unit:.4g} is not positive")
+    errors = [100 * (step / ((1 << bit) * unit) - 1) for bit, step in enumerate(steps)]
+    return steps, unit, errors
+
+
+def order_error(errors):
+    """Largest error in size, and its bit."""
+    bit = max(range(len(errors)), key=lambda one: abs(errors[one]))
+    return abs(errors[bit]), bit

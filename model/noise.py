@@ -448,7 +448,7 @@ def kick_source(times, charge):
         start = moment - KICK_FLAT / 2 - KICK_RAMP
         points += [f"{start:.6e} 0", f"{start + KICK_RAMP:.6e} {peak:.6e}",
                    f"{start + KICK_RAMP + KICK_FLAT:.6e} {peak:.6e}", f"{start + 2 * KICK_RAMP + KICK_FLAT:.6e} 0"]
-    return "* charge kicks into out\nIkick 0 out pwl(" + " ".join(points) + ")\n"
+    return "* charge kicks into out\nIisf 0 out pwl(" + " ".join(points) + ")\n"
 
 
 WAVES = ("v(outq)", "v(outqb)", "v(out)", "v(outb)", "v(xvco.p3)", "v(xvco.n3)", "v(xvco.vsr)")

@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
+import ring  # noqa: E402
 import vco  # noqa: E402
 import vcomeas  # noqa: E402
 
@@ -113,45 +114,6 @@ def test_table_round_trip(tmp_path):
     assert vcomeas.read_table(tmp_path / "copy.csv") == (frequency, supply)
 
 
-# the bench's own parsing of ngspice rows
-
-def row_line(code, period, quarter):
-    windows = vco.plan(period)
-    values = []
-    for _, measure, _ in windows:
-        start = measure + 0.2 * period
-        values += [start, start + vco.PERIODS * period, -6.8e-3]
-    values.append(values[3] + quarter * period)
-    return f"ROW {code} " + " ".join(f"{value:.9e}" for value in values)
-
-
-def test_rows_give_frequency_per_level():
-    period = 0.25e-9
-    frequency, supply = vco.rows(row_line(5, period, 0.75), 0.7, {5: period})
-    assert sorted(frequency[5]) == [near(0.231), near(0.35), near(0.469)]
-    assert all(value == near(4.0) for value in frequency[5].values())
-    assert supply[5][0.35] == near(6.8)
-
-
-def test_rows_refuse_the_third_harmonic_mode():
-    with pytest.raises(SystemExit):
-        vco.rows(row_line(5, 0.25e-9, 0.25), 0.7, {5: 0.25e-9})
-
-
-def test_rows_refuse_a_short_or_unparsed_row():
-    line = row_line(5, 0.25e-9, 0.75)
-    with pytest.raises(SystemExit):
-        vco.rows(line.rsplit(" ", 1)[0], 0.7, {5: 0.25e-9})
-    with pytest.raises(ValueError):
-        vco.rows(line.replace("ROW 5 ", "ROW 5 x"), 0.7, {5: 0.25e-9})
-
-
-def test_rows_refuse_a_measure_outside_its_window():
-    # Twice the estimated period runs past the window's slack
-    with pytest.raises(SystemExit):
-        vco.rows(row_line(5, 0.5e-9, 0.75), 0.7, {5: 0.25e-9})
-
-
 def test_kvco_spread_over_the_window_halves():
     # Lower half 1.0 GHz/V, upper half 3.0 GHz/V, whole window 2.0 GHz/V
     table = {0: {0.2: 4.0, 0.3: 4.1, 0.4: 4.4}}
@@ -168,3 +130,126 @@ def test_kvco_spread_refuses_a_falling_band_and_a_missing_point():
         vcomeas.kvco_spread({0: {0.2: 4.4, 0.3: 4.2, 0.4: 4.0}}, 0, 0.2, 0.3, 0.4)
     with pytest.raises((KeyError, ValueError)):
         vcomeas.kvco_spread({0: {0.2: 4.0, 0.4: 4.4}}, 0, 0.2, 0.3, 0.4)
+
+
+# ring waveforms
+
+def ring_wave(path, period, quarter=0.75, stop=None, step=1e-12, current=-6.8e-3):
+    """A wrdata file of a ring: vd a sine rising through zero at t = 0, vq `quarter` of a period later."""
+    stop = stop or 10 * period
+    lines = ["time vd vq i(vdd)"]
+    for index in range(int(stop / step) + 1):
+        moment = index * step
+        lines.append(f"{moment:.6e} {math.sin(2 * math.pi * moment / period):.9f} "
+                     f"{math.sin(2 * math.pi * (moment / period - quarter)):.9f} {current * (1 + 0.1 * math.sin(2 * math.pi * moment / period)):.9e}")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return vcomeas.read_wave(path)
+
+
+def test_window_known_ring(tmp_path):
+    # 250 ps: 4 GHz, two periods counted from the falling edge at 125 ps or the rising one at 250 ps
+    wave = ring_wave(tmp_path / "ring.txt", 250e-12)
+    for start in (60e-12, 130e-12):
+        ghz, current, delay = vcomeas.window(wave, start, 2e-9, 2)
+        assert ghz == pytest.approx(4.0, rel=1e-5)
+        assert current == pytest.approx(-6.8e-3, rel=1e-4)
+        assert delay == pytest.approx(0.75, abs=1e-3)
+    assert vcomeas.rising(wave["time"], wave["vd"], 60e-12, 800e-12) == pytest.approx([250e-12, 500e-12, 750e-12], abs=1e-15)
+
+
+def test_window_refuses_the_third_harmonic_mode(tmp_path):
+    wave = ring_wave(tmp_path / "ring.txt", 250e-12, quarter=0.25)
+    with pytest.raises(ValueError, match="mode"):
+        vcomeas.window(wave, 60e-12, 2e-9, 2)
+
+
+def test_window_refuses_too_few_edges(tmp_path):
+    wave = ring_wave(tmp_path / "ring.txt", 250e-12)
+    with pytest.raises(ValueError, match="edges"):
+        vcomeas.window(wave, 60e-12, 550e-12, 2)
+
+
+def test_average_of_a_ramp():
+    time, values = [0.0, 1.0, 2.0, 4.0], [0.0, 1.0, 2.0, 4.0]
+    assert vcomeas.average(time, values, 0.5, 3.0) == near(1.75)
+    assert vcomeas.average(time, values, 1.0, 2.0) == near(1.5)
+    with pytest.raises(ValueError):
+        vcomeas.average(time, values, 3.0, 5.0)
+
+
+@pytest.mark.parametrize("text", ["time vd vq i(vdd)\n0 0 0 0\n1e-12 0 x 0\n",
+                                  "time vd vq i(vdd)\n0 0 0 0\n1e-12 0 0\n",
+                                  "time vd i(vdd)\n0 0 0\n1e-12 0 0\n",
+                                  "time vd vq i(vdd)\n0 0 0 0\n0 0 0 0\n",
+                                  "time vd vq i(vdd)\n0 0 nan 0\n1e-12 0 0 0\n",
+                                  ""])
+def test_garbled_waves_fail(tmp_path, text):
+    (tmp_path / "bad.txt").write_text(text)
+    with pytest.raises(ValueError):
+        vcomeas.read_wave(tmp_path / "bad.txt")
+
+
+def test_garbled_wave_case_fails():
+    with pytest.raises(ValueError):
+        vcomeas.read_wave(CASES / "vco_wave_garbled.txt")
+
+
+def test_nearest_band_in_both_orders():
+    frequency = table("vco_known.csv")
+    # at MID: 5.2, 5.0, 4.75, 4.2
+    assert vcomeas.nearest(frequency, [1, 2, 3], MID, 4.4) == 3
+    assert vcomeas.nearest(frequency, [1, 2, 3], MID, 4.9) == 1
+    assert vcomeas.nearest(frequency, [3, 2, 1], MID, 4.8) == 2
+    with pytest.raises(ValueError):
+        vcomeas.nearest(frequency, [0, 1], MID, 4.5)
+
+
+# the sweep's schedule and windows
+
+def test_schedule_is_contiguous_and_sized():
+    segments = vco.schedule([(0, vco.LOW), (1, vco.LOW), (1, vco.HIGH)], lambda code, level: 200e-12 * (1 + code))
+    assert [segment[:2] for segment in segments] == [(0, vco.LOW), (1, vco.LOW), (1, vco.HIGH)]
+    assert segments[0][2] == 0 and segments[0][3] == near(vco.START)
+    for before, after in zip(segments, segments[1:]):
+        assert after[2] == near(before[4])
+    # a code change waits SETTLE and a period, a change of vc LEVEL_SETTLE and a period
+    assert segments[1][3] - segments[1][2] == near(vco.SETTLE + vco.SETTLE_PERIODS * 400e-12)
+    assert segments[2][3] - segments[2][2] == near(vco.LEVEL_SETTLE + vco.SETTLE_PERIODS * 400e-12)
+    assert segments[2][4] - segments[2][3] == near((vco.PERIODS + 0.5) * vco.SLACK * 400e-12)
+
+
+def test_sweep_visits_every_code_at_both_ends():
+    order = vco.sweep_order()
+    assert sorted(order) == sorted([(code, level) for code in range(vco.CODES) for level in (vco.LOW, vco.HIGH)])
+    assert sum(1 for one, two in zip(order, order[1:]) if one[1] != two[1]) == 1
+    assert vco.band_order(0) == [(0, 0), (1, 0), (2, 0), (2, 1), (1, 1), (0, 1), (0, 2), (1, 2), (2, 2)]
+    assert sorted({code for code, _ in vco.band_order(40)}) == [38, 39, 40, 41, 42]
+    assert len(vco.band_order(127)) == 9
+
+
+def test_deck_steps_bits_and_vc(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h.sp"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "n.sp"))
+    segments = vco.schedule([(0, vco.LOW), (1, vco.LOW), (1, vco.HIGH)], lambda code, level: 200e-12)
+    text = vco.deck(0.7, "vco test", segments, 2.5e-12)
+    change = segments[1][2]
+    assert f"Vb0 b0 0 pwl(0 0 {change:.6g} 0 {change + 20e-12:.6g} 0.7)" in text
+    assert "Vb1 b1 0 pwl(0 0)" in text
+    level = segments[2][2]
+    assert f"Vvc vc 0 pwl(0 0.231 {level:.6g} 0.231 {level + 20e-12:.6g} 0.469" in text
+
+
+def test_band_sources_refuse_a_late_start():
+    with pytest.raises(ValueError):
+        ring.band_sources(0.7, changes=[(1e-9, 3)])
+
+
+def test_measure_fills_the_table(tmp_path):
+    # one 250 ps ring through two segments: 4 GHz in both
+    wave = ring_wave(tmp_path / "ring.txt", 250e-12, stop=4e-9)
+    segments = [(5, vco.LOW, 0.0, 0.1e-9, 1.5e-9), (5, vco.HIGH, 1.5e-9, 1.6e-9, 3.9e-9)]
+    frequency, supply = vco.measure(wave, segments, 0.7)
+    assert frequency == {5: {0.231: pytest.approx(4.0, rel=1e-5), 0.469: pytest.approx(4.0, rel=1e-5)}}
+    assert supply[5][0.231] == pytest.approx(6.8, rel=1e-4)
+    with pytest.raises(SystemExit):
+        vco.measure(wave, segments + [(6, vco.LOW, 3.9e-9, 3.95e-9, 4.0e-9)], 0.7)
