@@ -1,193 +1,494 @@
 #!/usr/bin/env python3
-"""Closed-loop lock run of the whole PLL on transistors at N = 16, from preset codes and voltages."""
+"""Lock bench at N = 16: the specification's two-run form, or with --whole the whole loop on transistors."""
 import argparse
 import os
 import re
+import resource
 import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blockrun  # noqa: E402
 import lockmeas  # noqa: E402
+import ring  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FREF = 250e6
 PERIOD = 1 / FREF
-TARGET_GHZ = 4.0
+TARGET = 4.0e9
+DIVIDE = 16
 M0, M1 = 0, 1  # N = 2 * (6 + m0 + 2 m1) = 16
-T_VCO_ON = 0.2e-9
-T_SETTLE = 14e-9  # the ring and dividers run this long with the detector disabled
+
+# the whole deck runs at the ring's step limit; 5 and 4.5 ps stalled the divide-by-2 at ff_cold
+STEP = ring.step(1 / TARGET)
+
+# band probe and fit, one continuous ring run each
+PROBE_CODES = (0, 42, 85, 127)
+FIT_LEVELS = (0.33, 0.415, 0.5, 0.585, 0.67)
+START = 3e-9  # the bank's floating nodes settle from the op point
+SETTLE = 1e-9
+WINDOW = 3e-9
+VC_EDGE = 20e-12
+
+# settling run (behavioural ring and dividers)
+SETTLE_CYCLES = 200
+SETTLE_FIRST = 4e-9
 LEAD = 600e-12  # the first reference edge leads the feedback by this much
 ENABLE_LEAD = 1e-9  # detector enable and preset release, ahead of the first reference edge
-# Largest steps: 50 a cycle at 4 GHz. The whole deck's transient stalled now and then at ff_cold, at
-# points that move with the step, so a stalled run is made once more at a slightly smaller one.
-STEPS = (5e-12, 4.5e-12)
+SETTLE_STEP = 5e-12  # the detector's dynamic nodes stalled at 10 ps
+EDGE_GAIN = 50  # tanh gain of the feedback edge generator, about 28 ps 10 to 90 %
+
+# short transistor run, started in lock
+SHORT_CYCLES = 10
+SHORT_SETTLE = 8e-9  # the ring's period settles over its first 4 ns
+LEAD_EDGE = 8  # the reference steps ahead by SMALL_LEAD from this edge on
+SMALL_LEAD = 50e-12
+
+# whole transistor run
+WHOLE_SETTLE = 14e-9
 
 
-def bits(code):
-    return [(code >> bit) & 1 for bit in range(7)]
+class Run:
+    """Run folder, corner files and point counts of one bench invocation."""
+
+    def __init__(self, folder, header, netlist, vdd, cscale):
+        self.folder, self.header, self.netlist, self.vdd, self.cscale = folder, header, netlist, vdd, cscale
+        # the top level is copied so that a run sees one version of it from start to end
+        self.pll = folder / "pll.sp"
+        self.pll.write_text((ROOT / "spice" / "pll.sp").read_text())
+        self.points = {}
+
+    def simulate(self, text, name, minutes):
+        log = blockrun.ngspice(self.folder, text, name, minutes)
+        rows = re.findall(r"(?m)^\s*No\. of Data Rows\s*:\s*(\d+)", log)
+        if not rows:
+            raise SystemExit(f"lock bench: {name} gives no point count")
+        self.points[name] = int(rows[-1])
+        return log
 
 
-def sources(vdd, code, preset_until, enable_at, ref_first=None):
-    """Bench sources: every control through 1 kOhm, the reference through 200 Ohm with 20 ps edges."""
-    lines = [f"Vdd vdd 0 {vdd}"]
-    levels = dict(m0=M0, m1=M1, **{f"b{bit}": value for bit, value in enumerate(bits(code))})
-    for name, value in levels.items():
-        lines += [f"V{name} {name}_s 0 {vdd * value}", f"R{name} {name}_s {name} 1k"]
-    lines += [f"Vbias_en bias_en_s 0 {vdd}", "Rbias_en bias_en_s bias_en 1k",
-              f"Vvco_en vco_en_s 0 {vdd}", "Rvco_en vco_en_s vco_en 1k",
-              f"Vcp_en cp_en_s 0 pwl(0 0 {enable_at} 0 {enable_at + 20e-12} {vdd})", "Rcp_en cp_en_s cp_en 1k",
-              f"Vpreset preset_s 0 pwl(0 {vdd} {preset_until} {vdd} {preset_until + 20e-12} 0)", "Rpreset preset_s preset 1k",
-              f"Vpresetb presetb_s 0 pwl(0 0 {preset_until} 0 {preset_until + 20e-12} {vdd})", "Rpresetb presetb_s presetb 1k"]
+def setup(args):
+    if args.corner:
+        folder = Path(args.out or f"build/lock/{'whole' if args.whole else 'two_run'}_{args.corner}").resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        entry = blockrun.corner(args.corner)
+        (folder / "header.spice").write_text(blockrun.header(entry))
+        cells = [path.read_text() for path in sorted((ROOT / "spice").glob("*.sp")) if path.stem not in ("pll", "wires")]
+        (folder / "cells.spice").write_text("\n".join(cells))
+        blockrun.spiceinit(folder)
+        os.environ.update(SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
+                          SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(entry["vdd"]), SIGNOFF_CORNER=args.corner,
+                          SIGNOFF_CSCALE=str(entry["params"]["cscale"]), SPICE_USERINIT_DIR=str(folder))
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CSCALE"):
+        if not os.environ.get(name):
+            raise SystemExit(f"{name} is not set: run this bench through signoff (make lock) or with --corner")
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    return Run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]),
+               float(os.environ["SIGNOFF_CSCALE"]))
+
+
+def table(path):
+    return lockmeas.read_table(path)
+
+
+def record(names, file):
+    return ["set wr_singlescale", "set wr_vecnames", f"wrdata {file} {' '.join(names)}"]
+
+
+# ---- ring and dividers on transistors ---------------------------------------------------------
+
+def schedule(count):
+    """(change, start, stop) of `count` windows in one continuous run."""
+    windows, now = [], 0.0
+    for index in range(count):
+        settle = START if index == 0 else SETTLE
+        windows.append((now, now + settle, now + settle + WINDOW))
+        now += settle + WINDOW
+    return windows
+
+
+def ring_deck(run, title, **options):
+    """ring.circuit, with the divide-by-2's start levels moved 2 % inside the rails as in the loop decks."""
+    text = ring.circuit(run.vdd, title, header=run.header, netlist=run.netlist, **options)
+    high, low = f"{0.98 * run.vdd:.4f}", f"{0.02 * run.vdd:.4f}"
+    return re.sub(r"(?m)^\.ic v\(xdiv2\.state\)=.*$",
+                  f".ic v(xdiv2.state)={low} v(xdiv2.a)={high} v(xdiv2.b)={high}", text)
+
+
+def pick_band(run):
+    """Frequency at vc = vdd/2 over a few codes in one run, then the code whose period is nearest the target's."""
+    windows = schedule(len(PROBE_CODES))
+    changes = [(change, code) for (change, _, _), code in zip(windows, PROBE_CODES)]
+    text = ring_deck(run, "* lock band probe", changes=changes)
+    stop = windows[-1][2]
+    control = ["save v(out) v(outb)", f"tran 1p {stop:.6g} 0 {STEP:.4g}", "let vd = v(out) - v(outb)", *record(["vd"], "probe.txt")]
+    run.simulate(text + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n", "probe", 20)
+    wave = table(run.folder / "probe.txt")
+    moments, vd = lockmeas.column(wave, "time"), lockmeas.column(wave, "vd")
+    periods = [1 / lockmeas.window_frequency(moments, vd, start, stop) for _, start, stop in windows]
+    if np.any(np.diff(periods) <= 0):
+        raise SystemExit(f"lock bench: probe periods do not rise with the code: {periods}")
+    if not periods[0] <= 1 / TARGET <= periods[-1]:
+        raise SystemExit(f"lock bench: {TARGET / 1e9} GHz lies outside the bank ({1e-9 / periods[-1]:.3f} to {1e-9 / periods[0]:.3f} GHz)")
+    # the period is close to a straight line in the code, since the bank adds capacitance
+    code = int(round(float(np.interp(1 / TARGET, periods, PROBE_CODES))))
+    slope = float(np.interp(code, PROBE_CODES[1:], np.diff(periods) / np.diff(PROBE_CODES)))
+    return code, slope
+
+
+def band_fit(run):
+    """Probe, then fit at the picked code; a fit that misses the target by a band or more moves the code and runs again."""
+    code, slope = pick_band(run)
+    tried = {}
+    for _ in range(3):
+        tried[code] = fit_ring(run, code)
+        miss = 1 / TARGET - 1 / frequency_at(tried[code], run.vdd / 2)
+        step = int(round(miss / slope))
+        if step == 0 or code + step in tried or not 0 <= code + step <= 127:
+            break
+        code += step
+    code = min(tried, key=lambda one: abs(frequency_at(tried[one], run.vdd / 2) - TARGET))
+    fit = tried[code]
+    if not fit["frequency"][0] < TARGET < fit["frequency"][-1]:
+        raise SystemExit(f"lock bench: {TARGET / 1e9} GHz lies outside the window at code {code} "
+                         f"({fit['frequency'][0] / 1e9:.3f} to {fit['frequency'][-1] / 1e9:.3f} GHz)")
+    return code, fit, len(tried)
+
+
+def fit_ring(run, code):
+    """Frequency against vc over the window at one code, with div2 and div69 and the detector's input as loads."""
+    vdd = run.vdd
+    windows = schedule(len(FIT_LEVELS))
+    points = [(0.0, FIT_LEVELS[0] * vdd)]
+    for (change, _, _), before, level in zip(windows[1:], FIT_LEVELS, FIT_LEVELS[1:]):
+        points += [(change, before * vdd), (change + VC_EDGE, level * vdd)]
+    stop = windows[-1][2]
+    vc = "pwl(" + " ".join(f"{moment:.6g} {value:.6g}" for moment, value in points) + ")"
+    text = ring_deck(run, "* lock ring and divider fit", code=code, vc=vc)
+    text += f"""
+* the dividers, loaded by the detector's feedback input as in the loop
+Xdiv69 ck2 m0 m1 fb vdd 0 div69
+Vm0 m0_s 0 {vdd * M0}
+Rm0 m0_s m0 1k
+Vm1 m1_s 0 {vdd * M1}
+Rm1 m1_s m1 1k
+Cw_m0 m0 0 {{1f*wscale}}
+Cw_m1 m1 0 {{1f*wscale}}
+Cw_fb fb 0 {{5f*wscale}}
+Xpfd pfd_ref fb pfd_en up upb dn dnb vdd 0 pfd
+Vpfd_ref pfd_ref 0 0
+Vpfd_en pfd_en 0 0
+.ic v(xdiv69.a)={0.02 * vdd:.4f} v(xdiv69.bb)={0.98 * vdd:.4f} v(xdiv69.b)={0.02 * vdd:.4f} v(xdiv69.c)={0.02 * vdd:.4f} v(xdiv69.db)={0.98 * vdd:.4f} v(xdiv69.d)={0.02 * vdd:.4f}
+"""
+    control = ["save v(out) v(outb) v(fb) v(xvco.tail) v(vref)", f"tran 1p {stop:.6g} 0 {STEP:.4g}",
+               "let vd = v(out) - v(outb)", *record(["vd", "v(fb)", "v(xvco.tail)", "v(vref)"], f"fit{code}.txt")]
+    run.simulate(text + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n", f"fit{code}", 20)
+    wave = table(run.folder / f"fit{code}.txt")
+    moments, vd = lockmeas.column(wave, "time"), lockmeas.column(wave, "vd")
+    levels = [level * vdd for level in FIT_LEVELS]
+    frequency = [lockmeas.window_frequency(moments, vd, start, stop) for _, start, stop in windows]
+    if np.any(np.diff(frequency) <= 0):
+        raise SystemExit(f"lock bench: the ring's frequency does not rise with vc at code {code}: {frequency}")
+
+    # divider delay over the windows, modulo a ring period
+    out_edges = lockmeas.rising_edges(moments, vd, 0.0)
+    fb_edges = lockmeas.rising_edges(moments, lockmeas.column(wave, "v(fb)"), vdd / 2)
+    fb_edges = fb_edges[fb_edges > windows[0][1]]
+    counted = np.diff(np.searchsorted(out_edges, fb_edges))
+    if len(counted) < 3 or np.any(counted != DIVIDE):
+        raise SystemExit(f"lock bench: the transistor dividers count {sorted(set(counted.tolist()))} ring cycles, not {DIVIDE}")
+    delay = lockmeas.divider_delay(out_edges, fb_edges, 1 / frequency[len(levels) // 2])
+
+    middle = windows[len(levels) // 2]
+    tail = lockmeas.window_mean(moments, lockmeas.column(wave, "v(xvco.tail)"), middle[1], middle[2])
+    vref = lockmeas.window_mean(moments, lockmeas.column(wave, "v(vref)"), middle[1], middle[2])
+    return {"levels": levels, "frequency": frequency, "delay": delay, "tail": tail, "vref": vref}
+
+
+def frequency_at(fit, vc):
+    return float(np.interp(vc, fit["levels"], fit["frequency"]))
+
+
+def gain_at(fit, vc):
+    """Slope of the fitted curve at vc, from the segment that holds it."""
+    levels, frequency = fit["levels"], fit["frequency"]
+    index = int(np.clip(np.searchsorted(levels, vc) - 1, 0, len(levels) - 2))
+    return (frequency[index + 1] - frequency[index]) / (levels[index + 1] - levels[index])
+
+
+# ---- settling run: behavioural ring and dividers ------------------------------------------
+
+def ring_table(fit, vdd):
+    """pwl points of f/N against vc, the window's ends carried on to the rails by the end slopes."""
+    levels, frequency = list(fit["levels"]), list(fit["frequency"])
+    low_slope = (frequency[1] - frequency[0]) / (levels[1] - levels[0])
+    high_slope = (frequency[-1] - frequency[-2]) / (levels[-1] - levels[-2])
+    points = [(-0.1, frequency[0] + low_slope * (-0.1 - levels[0]))] + list(zip(levels, frequency))
+    points.append((vdd + 0.1, frequency[-1] + high_slope * (vdd + 0.1 - levels[-1])))
+    return ", ".join(f"{vc:.6g}, {max(hz, 1e8) / DIVIDE:.8g}" for vc, hz in points)
+
+
+def control_sources(vdd, enable_at, preset_until, ref_first, cp_en=True):
+    """Enables, preset and reference through real source impedances; the reference has 20 ps edges."""
+    lines = [f"Vdd vdd 0 {vdd}", f"Vbias_en bias_en_s 0 {vdd}", "Rbias_en bias_en_s bias_en 1k"]
+    if cp_en:
+        lines.append(f"Vcp_en cp_en_s 0 pwl(0 0 {enable_at:.12g} 0 {enable_at + 20e-12:.12g} {vdd})")
+    else:
+        lines.append("Vcp_en cp_en_s 0 0")
+    lines.append("Rcp_en cp_en_s cp_en 1k")
+    if preset_until is None:
+        lines += ["Vpreset preset_s 0 0", f"Vpresetb presetb_s 0 {vdd}"]
+    else:
+        lines += [f"Vpreset preset_s 0 pwl(0 {vdd} {preset_until:.12g} {vdd} {preset_until + 20e-12:.12g} 0)",
+                  f"Vpresetb presetb_s 0 pwl(0 0 {preset_until:.12g} 0 {preset_until + 20e-12:.12g} {vdd})"]
+    lines += ["Rpreset preset_s preset 1k", "Rpresetb presetb_s presetb 1k"]
     if ref_first is None:
         lines.append("Vref ref_s 0 0")
+    elif isinstance(ref_first, (list, tuple)):
+        points = []
+        for edge in ref_first:
+            points += [(edge - 10e-12, 0), (edge + 10e-12, vdd), (edge + PERIOD / 2 - 10e-12, vdd), (edge + PERIOD / 2 + 10e-12, 0)]
+        lines.append("Vref ref_s 0 pwl(" + " ".join(f"{moment:.12g} {level}" for moment, level in points) + ")")
     else:
-        lines.append(f"Vref ref_s 0 pulse(0 {vdd} {ref_first - 10e-12} 20p 20p {PERIOD / 2 - 20e-12} {PERIOD})")
-    lines += ["Rref ref_s ref 200",
-              "xpll ref m0 m1 b0 b1 b2 b3 b4 b5 b6 bias_en vco_en cp_en preset presetb fb clk_out vdd 0 pll",
-              "Cload clk_out 0 30f"]
-    # The dividers' dynamic nodes have no DC solution, so the operating point starts them in a legal state.
-    # The ring runs from the start: held off, its NMOS sources float and the operating point failed at
-    # ff_cold. A small difference on out starts it.
-    lines.append(f".ic v(xpll.out)={0.55 * vdd:.4f} v(xpll.outb)={0.45 * vdd:.4f}")
-    lines.append(f".ic v(xpll.xdiv2.state)=0 v(xpll.xdiv2.a)={vdd} v(xpll.xdiv2.b)={vdd}")
-    lines.append(f".ic v(xpll.xdiv69.a)=0 v(xpll.xdiv69.bb)={vdd} v(xpll.xdiv69.b)=0 "
-                 f"v(xpll.xdiv69.c)=0 v(xpll.xdiv69.db)={vdd} v(xpll.xdiv69.d)=0")
+        lines.append(f"Vref ref_s 0 pulse(0 {vdd} {ref_first - 10e-12:.12g} 20p 20p {PERIOD / 2 - 20e-12:.12g} {PERIOD:.12g})")
+    lines.append("Rref ref_s ref 200")
     return lines
 
 
-def deck(header, netlist, body, control):
-    return "\n".join(["* PLL lock bench", f".include {header}", f".include {netlist}", f".include {ROOT}/spice/pll.sp",
-                      *body, ".control", "set num_threads=1", *control, ".endc", ".end", ""])
+def settling_deck(run, fit):
+    vdd = run.vdd
+    ref_first = SETTLE_FIRST
+    enable = ref_first - ENABLE_LEAD
+    stop = ref_first + SETTLE_CYCLES * PERIOD + PERIOD / 2
+    # phase at the start, in reference cycles, so that the feedback edge lags the first reference edge by LEAD
+    free = frequency_at(fit, fit["vref"]) / DIVIDE
+    delay = fit["delay"] * TARGET / DIVIDE
+    start_phase = 1 + delay - (ref_first + LEAD) * free
+    wires = ["iint", "ilp", "iamp", "ivco", "vref", "up", "upb", "dn", "dnb", "vc", "vg", "vlp", "bias_en", "cp_en",
+             "preset", "presetb"]
+    body = control_sources(vdd, enable, enable, ref_first) + [
+        "xbias bias_en iint ilp iamp ivco vref vdd 0 bias",
+        "xpfd ref fb cp_en up upb dn dnb vdd 0 pfd",
+        "xcpint up upb dn dnb vc iint vdd 0 cp_int",
+        "xcplp up upb dn dnb vg ilp vdd 0 cp_lp",
+        "xamp vref vg vlp iamp vdd 0 opamp",
+        "xlpf vg vlp vc preset presetb vdd 0 lpf",
+        "* the ring's transistor loads on ivco and vc, its tail held at the fitted voltage",
+        "Ndio ivco ivco 0 0 nmos_lvt l=40n nfin=2",
+        "Nvc tail vc vcs 0 nmos_lvt l=40n nfin=300",
+        "Rdeg vcs 0 {180*rscale}",
+        f"Vtail tail 0 {fit['tail']:.6g}",
+        *[f"Cw_{node} {node} 0 {{1f*wscale}}" for node in wires],
+        "Cw_ref ref 0 {5f*wscale}", "Cw_fb fb 0 {5f*wscale}",
+        "* behavioural ring and dividers: phase in reference cycles, and a feedback edge at each whole cycle",
+        f"Bring 0 phase I = 1n*pwl(v(vc), {ring_table(fit, vdd)})",
+        "Cphase phase 0 1n",
+        "Rphase phase 0 1e15",
+        f"Bfb fb_s 0 V = {vdd / 2}*(1 + tanh({EDGE_GAIN}*sin(6.283185307*(v(phase) - {delay:.6g}))))",
+        "Rfb fb_s fb 300",
+        f".ic v(phase)={start_phase:.9g}",
+    ]
+    control = ["save v(ref) v(fb) v(vc) v(vlp) v(vg) i(vdd)", f"tran 5p {stop:.6g} 0 {SETTLE_STEP:.4g}",
+               *record(["v(ref)", "v(fb)", "v(vc)", "v(vlp)", "v(vg)", "i(vdd)"], "settle.txt")]
+    return "\n".join(["* lock settling run, behavioural ring and dividers", f".include {run.header}",
+                      f".include {run.netlist}", *body, ".options method=trap", ".control", "set num_threads=1",
+                      *control, ".endc", ".end", ""])
 
 
-def measured(log, name):
-    match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", log)
-    if not match:
-        raise SystemExit(f"no value of {name} in the log")
-    return float(match[1])
+def settle(run, fit):
+    run.simulate(settling_deck(run, fit), "settle", 40)
+    wave = table(run.folder / "settle.txt")
+    figures = lockmeas.measure(wave, vdd=run.vdd, period=PERIOD, kvco=gain_at(run_fit_guard(fit), fit["vref"]),
+                               ref="v(ref)", fb="v(fb)", vc="v(vc)", supply="i(vdd)")
+    # the end state, sampled half a nanosecond before the last reference edge, when the pumps are quiet
+    moments = lockmeas.column(wave, "time")
+    ref_edges = lockmeas.rising_edges(moments, lockmeas.column(wave, "v(ref)"), run.vdd / 2)
+    quiet = ref_edges[-1] - 0.5e-9
+    state = {name: float(np.interp(quiet, moments, lockmeas.column(wave, f"v({name})"))) for name in ("vc", "vlp", "vg")}
+    return figures, state
 
 
-def oscillator(folder, header, netlist, vdd, code, vc, tag):
-    """Frequency of the ring alone, with its real loads and bias, at one code and control voltage."""
-    body = [f"Vdd vdd 0 {vdd}", f"Vvc vc 0 {vc}", f"Ven en_s 0 pwl(0 0 {T_VCO_ON} 0 {T_VCO_ON + 20e-12} {vdd})", "Ren en_s en 1k",
-            f"Vbe be 0 {vdd}"]
-    body += [f"Vb{bit} b{bit} 0 {vdd * value}" for bit, value in enumerate(bits(code))]
-    body += ["xbias be iint ilp iamp ivco vref vdd 0 bias",
-             "Rint iint rint 1", "Nint rint rint 0 0 nmos_lvt l=20n nfin=4",
-             "Rlp ilp rlp 1", "Nlp rlp rlp 0 0 nmos_lvt l=20n nfin=4",
-             "Ramp iamp ramp 1", "Namp ramp ramp 0 0 nmos_lvt l=20n nfin=4",
-             "xvco vc ivco b0 b1 b2 b3 b4 b5 b6 en out outb outq outqb vdd 0 vco",
-             "xdiv2 out ck2 ck2b vdd 0 div2", "xbuf outq en clk vdd 0 outbuf", "Cclk clk 0 30f",
-             "Cw1 out 0 1f", "Cw2 outq 0 1f", "Cw3 ck2 0 1f", "Cw4 ivco 0 1f"]
-    # The ring's period settles over its first 4 ns, so the count starts at 8 ns. Steps above about
-    # 5 ps stalled slow codes at ibias, as in the oscillator bench.
-    for step in ("4p", "3.5p"):
-        control = [f"tran 1p 14.5n 0 {step}", f"meas tran ta when v(out)={vdd / 2} rise=1 td=8n",
-                   f"meas tran tb when v(out)={vdd / 2} rise=9 td=8n", "let fghz = 8e-9/(tb-ta)", "print fghz"]
-        try:
-            log = simulate(folder, deck(header, netlist, body, control), f"osc_{tag}", 10)
-            return measured(log, "fghz")
-        except Stalled:
-            continue
-    raise SystemExit(f"the oscillator run at code {code} stalled at every step tried")
+def run_fit_guard(fit):
+    if len(fit["levels"]) != len(fit["frequency"]) or len(fit["levels"]) < 2:
+        raise SystemExit("lock bench: the ring fit has too few points")
+    return fit
 
 
-def pick_band(folder, header, netlist, vdd):
-    """Binary search for the code whose frequency at vc = vdd/2 is nearest the target, as the band search would."""
-    memo = {}
+# ---- transistor decks -----------------------------------------------------------------------
 
-    def frequency(code):
-        if code not in memo:
-            memo[code] = oscillator(folder, header, netlist, vdd, code, vdd / 2, f"c{code}")
-        return memo[code]
-
-    low, high = 0, 127
-    while high - low > 1:
-        middle = (low + high) // 2
-        if frequency(middle) >= TARGET_GHZ:
-            low = middle
-        else:
-            high = middle
-    code = min((low, high), key=lambda one: abs(frequency(one) - TARGET_GHZ))
-    return code, frequency(code), memo
-
-
-def fb_edges(log_table, vdd):
-    table = lockmeas.read_table(log_table)
-    return lockmeas.rising_edges(lockmeas.column(table, "time"), lockmeas.column(table, "v(fb)"), vdd / 2)
-
-
-class Stalled(Exception):
-    pass
+def whole_sources(vdd, code, enable_at, preset_until, ref_first, cp_en=True):
+    lines = control_sources(vdd, enable_at, preset_until, ref_first, cp_en)
+    levels = dict(m0=M0, m1=M1, **{f"b{bit}": value for bit, value in enumerate(ring.bits(code))}, vco_en=1, out_en=1)
+    for name, value in levels.items():
+        lines += [f"V{name} {name}_s 0 {vdd * value}", f"R{name} {name}_s {name} 1k"]
+    lines += ["xpll ref m0 m1 b0 b1 b2 b3 b4 b5 b6 bias_en vco_en cp_en preset presetb out_en fb clk_out hi lo vdd 0 pll",
+              "Cload clk_out 0 30f"]
+    # The dividers' dynamic nodes have no DC solution, so the operating point starts them in a legal
+    # state. The levels sit 2 % inside the rails: a node held exactly at a rail leaves the device
+    # beside it at zero drain-source voltage, which made the operating point singular at ff_cold.
+    # The ring runs from the start with a small difference on out.
+    high, low = f"{0.98 * vdd:.4f}", f"{0.02 * vdd:.4f}"
+    lines.append(f".ic v(xpll.out)={0.55 * vdd:.4f} v(xpll.outb)={0.45 * vdd:.4f}")
+    lines.append(f".ic v(xpll.xdiv2.state)={low} v(xpll.xdiv2.a)={high} v(xpll.xdiv2.b)={high}")
+    lines.append(f".ic v(xpll.xdiv69.a)={low} v(xpll.xdiv69.bb)={high} v(xpll.xdiv69.b)={low} "
+                 f"v(xpll.xdiv69.c)={low} v(xpll.xdiv69.db)={high} v(xpll.xdiv69.d)={low}")
+    # the window comparators' set-reset latches start with both flags low; left to the operating
+    # point they failed it at ff_cold
+    lines.append(f".ic v(xpll.xvcwin.hq)={high} v(xpll.xvcwin.hqb)={low} v(xpll.xvcwin.lq)={low} v(xpll.xvcwin.lqb)={high}")
+    return lines
 
 
-def simulate(folder, text, name, minutes):
-    """One deck; a stall of the time step is told apart from other failures, which end the bench."""
-    try:
-        return blockrun.ngspice(folder, text, name, minutes)
-    except SystemExit as failure:
-        if "Timestep too small" in str(failure):
-            raise Stalled(f"{name} stalled (Timestep too small)") from None
-        raise
+def whole_deck(run, body, control, title):
+    return "\n".join([f"* {title}", f".include {run.header}", f".include {run.netlist}", f".include {run.pll}",
+                      *body, ".options method=trap", ".control", "set num_threads=1", *control, ".endc", ".end", ""])
 
 
-def settle_and_lock(folder, header, netlist, vdd, code, step, cycles):
-    """Prerun with the detector disabled to find the feedback edges, then the lock run, both at one step."""
-    body = sources(vdd, code, 1, 1)
-    control = [f"tran 2p {T_SETTLE + 10e-9} 0 {step}", "set wr_singlescale", "set wr_vecnames", "wrdata prerun.txt v(fb)"]
-    simulate(folder, deck(header, netlist, body, control), "prerun", 20)
-    edges = [edge for edge in fb_edges(folder / "prerun.txt", vdd) if edge > T_SETTLE]
-    if not edges:
-        raise SystemExit("the feedback clock has no edge after the settling time in the prerun")
-    ref_first = edges[0] - LEAD
+def first_fb_edge(run, name, after):
+    moments_table = table(run.folder / f"{name}.txt")
+    edges = lockmeas.rising_edges(lockmeas.column(moments_table, "time"), lockmeas.column(moments_table, "v(fb)"), run.vdd / 2)
+    edges = edges[edges > after]
+    if not len(edges):
+        raise SystemExit(f"lock bench: the feedback clock has no edge after {after * 1e9:g} ns in {name}")
+    return edges[0]
+
+
+def short_prerun(run, code, state, name):
+    """The whole deck with the detector disabled from the given state: the first feedback edge after
+    SHORT_SETTLE, and the ring's frequency from there to the end."""
+    start = f".ic v(xpll.vc)={state['vc']:.6g} v(xpll.vlp)={state['vlp']:.6g} v(xpll.vg)={state['vg']:.6g}"
+    body = whole_sources(run.vdd, code, None, None, None, cp_en=False) + [start]
+    stop = SHORT_SETTLE + PERIOD + 1e-9
+    control = ["save v(fb) v(xpll.out) v(xpll.outb)", f"tran 2p {stop:.6g} 0 {STEP:.4g}",
+               "let ring = v(xpll.out) - v(xpll.outb)", *record(["v(fb)", "ring"], f"{name}.txt")]
+    run.simulate(whole_deck(run, body, control, "lock short run, prerun with the detector disabled"), name, 20)
+    wave = table(run.folder / f"{name}.txt")
+    moments = lockmeas.column(wave, "time")
+    frequency = lockmeas.window_frequency(moments, lockmeas.column(wave, "ring"), SHORT_SETTLE, stop)
+    return first_fb_edge(run, name, SHORT_SETTLE), frequency
+
+
+def short_run(run, code, state, kvco):
+    """Ten reference cycles of the whole deck, started in lock, with a small reference step near the end."""
+    vdd = run.vdd
+    ref_first, frequency = short_prerun(run, code, state, "short_prerun")
+
+    # the first reference edge on the predicted feedback edge, and a small step ahead at LEAD_EDGE
+    edges = [ref_first + k * PERIOD - (SMALL_LEAD if k >= LEAD_EDGE else 0) for k in range(SHORT_CYCLES + 1)]
+    enable = ref_first - ENABLE_LEAD
+    stop = edges[-1] + 0.5e-9
+    start = f".ic v(xpll.vc)={state['vc']:.6g} v(xpll.vlp)={state['vlp']:.6g} v(xpll.vg)={state['vg']:.6g}"
+    body = whole_sources(vdd, code, enable, None, edges) + [start]
+    names = ["v(ref)", "v(fb)", "v(xpll.vc)", "ring", "c2", "i(vdd)"]
+    control = ["save v(ref) v(fb) v(xpll.vc) v(xpll.vlp) v(xpll.out) v(xpll.outb) i(vdd)",
+               f"tran 2p {stop:.6g} 0 {STEP:.4g}", "let ring = v(xpll.out) - v(xpll.outb)",
+               "let c2 = v(xpll.vc) - v(xpll.vlp)", *record(names, "short.txt")]
+    run.simulate(whole_deck(run, body, control, "lock short run, whole deck in lock"), "short", 30)
+    wave = table(run.folder / "short.txt")
+    figures = lockmeas.short_run(wave, vdd, PERIOD, kvco, SHORT_CYCLES, LEAD_EDGE, ref="v(ref)", fb="v(fb)",
+                                 vc="v(xpll.vc)", c2_voltage="c2", ring="ring", supply="i(vdd)")
+    c2 = 2.0e-12 * run.cscale
+    figures["lead_charge_fc"] = figures.pop("lead_charge_v") * c2 * 1e15
+    figures["prerun_ghz"] = frequency / 1e9
+    return figures
+
+
+def whole_run(run, code, cycles):
+    """The whole loop on transistors from vc preset to Vref: a prerun with the detector disabled, then the lock run."""
+    vdd = run.vdd
+    body = whole_sources(vdd, code, 1, 1, None)
+    control = ["save v(fb)", f"tran 2p {WHOLE_SETTLE + 10e-9:.6g} 0 {STEP:.4g}", *record(["v(fb)"], "prerun.txt")]
+    run.simulate(whole_deck(run, body, control, "lock whole run, prerun"), "prerun", 30)
+    ref_first = first_fb_edge(run, "prerun", WHOLE_SETTLE) - LEAD
     enable = ref_first - ENABLE_LEAD
     stop = ref_first + cycles * PERIOD + PERIOD / 2
 
     # The detector is enabled between a feedback edge and the first reference edge
-    body = sources(vdd, code, enable, enable, ref_first)
-    control = ["save v(ref) v(fb) v(xpll.vc) v(xpll.vlp) v(xpll.vref) i(vdd)", f"tran 2p {stop} 0 {step}",
-               "set wr_singlescale", "set wr_vecnames", "wrdata lock.txt v(ref) v(fb) v(xpll.vc) v(xpll.vref) i(vdd)"]
-    return simulate(folder, deck(header, netlist, body, control), "lock", 120)
+    body = whole_sources(vdd, code, enable, enable, ref_first)
+    control = ["save v(ref) v(fb) v(xpll.vc) v(xpll.vlp) v(xpll.vref) i(vdd)", f"tran 2p {stop:.6g} 0 {STEP:.4g}",
+               *record(["v(ref)", "v(fb)", "v(xpll.vc)", "v(xpll.vref)", "i(vdd)"], "lock.txt")]
+    run.simulate(whole_deck(run, body, control, "lock whole run"), "lock", 150)
+    return table(run.folder / "lock.txt")
+
+
+# ---- bench ----------------------------------------------------------------------------------
+
+def note(text):
+    print(f"note: {text}", file=sys.stderr)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cycles", type=int, default=200)
+    parser.add_argument("--whole", action="store_true", help="the whole loop on transistors for 200 cycles")
+    parser.add_argument("--corner", help="run outside signoff at this corner of the locked table")
+    parser.add_argument("--out", help="run folder outside signoff")
+    parser.add_argument("--cycles", type=int, default=200, help="reference cycles of the whole run")
     args = parser.parse_args()
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
-        if not os.environ.get(name):
-            raise SystemExit(f"{name} is not set: run this bench through signoff (make lock)")
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
-    started = time.time()
+    run = setup(args)
+    began = time.time()
+    try:
+        bench(run, args, began)
+    except lockmeas.MeasurementError as problem:
+        raise SystemExit(f"lock bench: {problem}")
 
-    code, fghz, tried = pick_band(folder, header, netlist, vdd)
-    upper = oscillator(folder, header, netlist, vdd, code, vdd / 2 + 0.05, "kvco_hi")
-    lower = oscillator(folder, header, netlist, vdd, code, vdd / 2 - 0.05, "kvco_lo")
-    kvco = (upper - lower) / 0.1 * 1e9
-    if kvco <= 0:
-        raise SystemExit(f"oscillator gain {kvco:.3g} Hz/V is not positive at code {code}")
 
-    log, step, tries = None, None, 0
-    for step in STEPS:
-        tries += 1
-        try:
-            log = settle_and_lock(folder, header, netlist, vdd, code, step, args.cycles)
-            break
-        except Stalled as stall:
-            print(f"note: {stall}; trying again with a {STEPS[-1] * 1e12:g} ps step", file=sys.stderr)
-    if log is None:
-        raise SystemExit(f"the lock run stalled at every step tried ({', '.join(f'{one * 1e12:g} ps' for one in STEPS)})")
-    points = re.search(r"(?m)^\s*No\. of Data Rows\s*:\s*(\d+)", log)
+def bench(run, args, began):
 
-    figures = lockmeas.measure(lockmeas.read_table(folder / "lock.txt"), vdd=vdd, period=PERIOD, kvco=kvco,
-                               ref="v(ref)", fb="v(fb)", vc="v(xpll.vc)", supply="i(vdd)")
-    figures |= {"band_code": code, "band_ghz": fghz, "kvco_ghz_per_v": kvco / 1e9,
-                "step_ps": step * 1e12, "tries": tries, "wall_s": time.time() - started,
-                "points": int(points[1]) if points else -1}
+    code, fit, fits = band_fit(run)
+    fitted = time.time()
+    vdd = run.vdd
+    figures = {"band_code": code, "band_ghz": frequency_at(fit, vdd / 2) / 1e9,
+               "kvco_ghz_per_v": gain_at(fit, vdd / 2) / 1e9, "div_delay_ps": fit["delay"] * 1e12, "fit_runs": fits}
+    note(f"band_code, band_ghz, kvco_ghz_per_v and div_delay_ps from the fit runs (transistors: ring, bias, div2, "
+         f"div69 and the detector's input; ring at vc = vdd/2 over codes {', '.join(map(str, PROBE_CODES))}, then "
+         f"code {code} at vc = {', '.join(f'{level:g}' for level in FIT_LEVELS)} of vdd)")
+
+    if args.whole:
+        kvco = gain_at(fit, fit["vref"])
+        wave = whole_run(run, code, args.cycles)
+        figures |= lockmeas.measure(wave, vdd=vdd, period=PERIOD, kvco=kvco, ref="v(ref)", fb="v(fb)", vc="v(xpll.vc)",
+                                    supply="i(vdd)")
+        note("final_error_ps, start_error_ps, drift_ps, power_mw and spur_dbc from the whole transistor run "
+             f"({args.cycles} reference cycles, every block on transistors)")
+        figures |= {"points": run.points["lock"], "step_ps": STEP * 1e12, "transistor_wall_s": time.time() - fitted}
+    else:
+        settle_figures, state = settle(run, fit)
+        settled = time.time()
+        kvco = gain_at(fit, state["vc"])
+        short = short_run(run, code, state, kvco)
+        done = time.time()
+        figures |= {name: settle_figures[name] for name in ("final_error_ps", "start_error_ps", "drift_ps")}
+        note("final_error_ps, start_error_ps and drift_ps from the settling run (behavioural ring and dividers fitted "
+             "above; pfd, both pumps, op-amp, filter and bias on transistors; "
+             f"{SETTLE_CYCLES} reference cycles)")
+        figures |= {name: short[name] for name in ("power_mw", "spur_dbc")}
+        figures |= {"fb_edges": short["fb_edges"], "ring_per_fb_min": short["ring_per_fb_min"],
+                    "ring_per_fb_max": short["ring_per_fb_max"], "lead_ps": short["lead_ps"],
+                    "lead_charge_fc": short["lead_charge_fc"], "short_lock_error_ps": short["lock_error_ps"],
+                    "prerun_ghz": short["prerun_ghz"],
+                    "settle_vc": state["vc"], "settle_power_mw": settle_figures["power_mw"]}
+        note(f"power_mw, spur_dbc, fb_edges, ring_per_fb_min/max, short_lock_error_ps, lead_ps and lead_charge_fc "
+             f"from the short transistor run ({SHORT_CYCLES} reference cycles of spice/pll.sp, every block on transistors, "
+             "started in lock from the settling run's vc, vlp and vg, the first reference edge on the predicted "
+             f"feedback edge); power and ripple over cycles 1 to {LEAD_EDGE} in lock")
+        note("prerun_ghz is the whole deck's ring at the settling run's vc with the detector disabled (transistors)")
+        note(f"the reference steps {SMALL_LEAD * 1e12:g} ps ahead at edge {LEAD_EDGE}; lead_ps is the phase error there "
+             "against the cycles before, and lead_charge_fc the charge the integration pump adds to C2 over that "
+             "cycle against the cycles before; both must be positive")
+        note("settle_power_mw is the settling run's supply power without ring and dividers, for comparison only")
+        figures |= {"settle_points": run.points["settle"],
+                    "transistor_points": sum(count for name, count in run.points.items() if name.startswith("short")),
+                    "settle_wall_s": settled - fitted, "transistor_wall_s": done - settled}
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures |= {"fit_points": sum(count for name, count in run.points.items() if name == "probe" or name.startswith("fit")),
+                "fit_wall_s": fitted - began,
+                "wall_s": time.time() - began, "cpu_s": children.ru_utime + children.ru_stime}
     for name, value in figures.items():
+        if not np.isfinite(value):
+            raise SystemExit(f"lock bench: {name} is not finite")
         print(f"{name} = {value:.6g}")
 
 

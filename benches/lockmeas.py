@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Phase error, power and reference spur of a transistor lock run from its wrdata table."""
+"""Phase error, power, spur and counts of the lock runs, and the ring and divider fit, from wrdata tables."""
 
 import argparse
 import math
@@ -162,6 +162,127 @@ def measure(table, vdd, period, kvco, ref="v(ref)", fb="v(fb)", vc="v(vc)",
         "power_mw": -vdd * mean_current * 1e3,
         "spur_dbc": 20 * math.log10(kvco * ripple * period / 2),
     }
+
+
+def cycle_ripple(time, signal, edges):
+    """Amplitude at the reference frequency after each cycle's own straight line is taken out.
+
+    A short run still drifts, and a drift over a few cycles would read as ripple.
+    """
+    if len(edges) < 2:
+        raise MeasurementError("ripple needs at least one whole cycle")
+    parts = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        grid, values = window_samples(time, signal, start, stop)
+        line = values[0] + (values[-1] - values[0]) * (grid - start) / (stop - start)
+        parts.append((grid, values - line))
+    grid = np.concatenate([part[0] if k == 0 else part[0][1:] for k, part in enumerate(parts)])
+    values = np.concatenate([part[1] if k == 0 else part[1][1:] for k, part in enumerate(parts)])
+    angle = 2 * np.pi * grid / np.mean(np.diff(edges))
+    in_phase = trapezoid_mean(grid, values * np.cos(angle))
+    quadrature = trapezoid_mean(grid, values * np.sin(angle))
+    return 2 * math.hypot(in_phase, quadrature)
+
+
+def window_frequency(time, signal, start, stop, threshold=0.0, min_edges=4):
+    """Frequency from the rising crossings of signal inside [start, stop]."""
+    edges = rising_edges(time, signal, threshold)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < min_edges:
+        raise MeasurementError(
+            f"{len(edges)} rising edges from {start * 1e9:.3f} to {stop * 1e9:.3f} ns, need {min_edges}")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def divider_delay(clock_edges, divided_edges, clock_period):
+    """Median time from the last clock edge to each divided edge, which is the delay modulo a clock period."""
+    if len(divided_edges) == 0:
+        raise MeasurementError("no divided edges")
+    before = np.searchsorted(clock_edges, divided_edges) - 1
+    if np.any(before < 0):
+        raise MeasurementError("a divided edge comes before the first clock edge")
+    delay = float(np.median(divided_edges - clock_edges[before]))
+    if not 0 <= delay <= 1.5 * clock_period:
+        raise MeasurementError(f"divider delay {delay * 1e12:.1f} ps against a {clock_period * 1e12:.1f} ps clock")
+    return delay
+
+
+def short_run(table, vdd, period, kvco, cycles, lead_edge, ref="v(ref)", fb="v(fb)", vc="v(vc)", c2_voltage="c2",
+              ring="ring", supply="i(vdd)", time_name="time"):
+    """Figures of a short transistor run started in lock, whose reference steps ahead at edge lead_edge.
+
+    The first reference edge and the `cycles` after it are used. Power and ripple come from the
+    whole cycles between the second edge and the lead edge, in lock, the ripple
+    with each cycle's drift taken out. lead_ps is the phase error at
+    the lead edge less the mean before it (positive when the reference leads), and lead_charge_v the
+    change of the integration capacitor's voltage over the cycle after it, less the mean change of
+    the cycles before it; the two must have the same sign.
+    """
+    for name, value in (("vdd", vdd), ("period", period), ("kvco", kvco)):
+        if not (math.isfinite(value) and value > 0):
+            raise MeasurementError(f"{name} must be positive, got {value}")
+    if not 2 < lead_edge <= cycles:
+        raise MeasurementError(f"lead edge {lead_edge} must lie after the second edge and within {cycles} cycles")
+    time = column(table, time_name)
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not increase")
+    ref_edges = rising_edges(time, column(table, ref), vdd / 2)
+    fb_edges = rising_edges(time, column(table, fb), vdd / 2)
+    ring_edges = rising_edges(time, column(table, ring), 0.0)
+    c2 = column(table, c2_voltage)
+    if len(ref_edges) < cycles + 1:
+        raise MeasurementError(f"{len(ref_edges)} reference edges, need {cycles + 1}")
+    ref_edges = ref_edges[:cycles + 1]
+    first, last = ref_edges[0], ref_edges[-1]
+
+    # counts over the cycles
+    window = (fb_edges >= first - period / 2) & (fb_edges < last - period / 2)
+    if np.count_nonzero(window) < 2:
+        raise MeasurementError("fewer than two feedback edges in the run")
+    # ring cycles per feedback cycle, which the reference step cannot disturb
+    per_cycle = np.diff(np.searchsorted(ring_edges, fb_edges[window]))
+    _, error = phase_errors_short(ref_edges, fb_edges, period)
+
+    # correction after the lead, against the cycles in lock before it
+    change = np.interp(ref_edges + 0.9 * period, time, c2) - np.interp(ref_edges - 0.1 * period, time, c2)
+    lead = error[lead_edge] - np.mean(error[1:lead_edge])
+    charge = float(change[lead_edge] - np.mean(change[1:lead_edge]))
+
+    # power and ripple over the whole cycles in lock
+    start, stop = ref_edges[1], ref_edges[lead_edge]
+    mean_current = window_mean(time, column(table, supply), start, stop)
+    if mean_current >= 0:
+        raise MeasurementError(f"supply current averages {mean_current:.4g} A: the supply delivers no power")
+    ripple = cycle_ripple(time, column(table, vc), ref_edges[1:lead_edge + 1])
+    if ripple <= 0:
+        raise MeasurementError("no control-voltage ripple at the reference frequency")
+    return {
+        "fb_edges": int(np.count_nonzero(window)),
+        "ring_per_fb_min": int(per_cycle.min()),
+        "ring_per_fb_max": int(per_cycle.max()),
+        "lock_error_ps": float(np.max(np.abs(error[:lead_edge]))) * 1e12,
+        "lead_ps": lead * 1e12,
+        "lead_charge_v": charge,
+        "power_mw": -vdd * mean_current * 1e3,
+        "spur_dbc": 20 * math.log10(kvco * ripple * period / 2),
+    }
+
+
+def phase_errors_short(ref_edges, fb_edges, period):
+    """t_fb - t_ref for every reference edge, each of which must have a feedback edge within half a period."""
+    if len(fb_edges) == 0:
+        raise MeasurementError("no feedback edges")
+    nearest = np.clip(np.searchsorted(fb_edges, ref_edges), 1, len(fb_edges) - 1) if len(fb_edges) > 1 else None
+    if nearest is None:
+        error = fb_edges[0] - ref_edges
+    else:
+        after, before = fb_edges[nearest] - ref_edges, fb_edges[nearest - 1] - ref_edges
+        error = np.where(np.abs(after) <= np.abs(before), after, before)
+    if np.any(np.abs(error) > period / 2):
+        k = int(np.argmax(np.abs(error) > period / 2))
+        raise MeasurementError(
+            f"reference edge at {ref_edges[k] * 1e9:.3f} ns has no feedback edge within half a period")
+    return ref_edges, error
 
 
 def print_figures(figures, stream=sys.stdout):

@@ -22,12 +22,14 @@ def slice_run(name, span, code):
     entry = blockrun.corner(name)
     (folder / "header.spice").write_text(blockrun.header(entry))
     (folder / "cells.spice").write_text("\n".join(path.read_text() for path in sorted((ROOT / "spice").glob("*.sp"))
-                                                  if path.stem not in ("pll", "wires")))
+                                                  if path.stem != "wires"))
     vdd = entry["vdd"]
-    body = lock.sources(vdd, code, 2e-9, 2e-9, 3e-9)
-    control = [f"tran 2p {span} 0 4p"]
+    body = lock.whole_sources(vdd, code, 2e-9, 2e-9, 3e-9)
+    text = "\n".join(["* whole deck slice", f".include {folder / 'header.spice'}", f".include {folder / 'cells.spice'}",
+                      *body, ".options method=trap", ".control", "set num_threads=1",
+                      f"tran 2p {span} 0 {lock.STEP:.4g}", ".endc", ".end", ""])
     started = time.time()
-    log = blockrun.ngspice(folder, lock.deck(folder / "header.spice", folder / "cells.spice", body, control), "slice", 60)
+    log = blockrun.ngspice(folder, text, "slice", 60)
     wall = time.time() - started
     points = re.search(r"(?m)^\s*No\. of Data Rows\s*:\s*(\d+)", log)
     if not points:

@@ -1,5 +1,5 @@
 * Fabric-clock PLL top level: block wiring and inter-block wire loads
-.subckt pll ref m0 m1 b0 b1 b2 b3 b4 b5 b6 bias_en vco_en cp_en preset presetb fb clk_out vdd vss
+.subckt pll ref m0 m1 b0 b1 b2 b3 b4 b5 b6 bias_en vco_en cp_en preset presetb out_en fb clk_out hi lo vdd vss
 
 * bias and references
 xbias bias_en iint ilp iamp ivco vref vdd vss bias
@@ -15,7 +15,10 @@ xlpf vg vlp vc preset presetb vdd vss lpf
 xvco vc ivco b0 b1 b2 b3 b4 b5 b6 vco_en out outb outq outqb vdd vss vco
 xdiv2 out ck2 ck2b vdd vss div2
 xdiv69 ck2 m0 m1 fb vdd vss div69
-xbuf outq vco_en clk_out vdd vss outbuf
+xbuf outq out_en clk_out vdd vss outbuf
+
+* window comparators on vc, sampled on the reference
+xvcwin ref vc hi lo vdd vss vcwin
 
 * wire loads between blocks
 Cw_iint iint vss {1f*wscale}
@@ -52,6 +55,9 @@ Cw_vco_en vco_en vss {1f*wscale}
 Cw_cp_en cp_en vss {1f*wscale}
 Cw_preset preset vss {1f*wscale}
 Cw_presetb presetb vss {1f*wscale}
+Cw_out_en out_en vss {1f*wscale}
+Cw_hi hi vss {1f*wscale}
+Cw_lo lo vss {1f*wscale}
 
 * reference, feedback and clock output
 Cw_ref ref vss {5f*wscale}

@@ -230,3 +230,140 @@ def test_command_line(tmp_path):
                                  "--kvco", "1e9", *extra], capture_output=True, text=True)
         assert result.returncode != 0
         assert result.stdout == ""
+
+
+# ---- ring and divider fit, and the short transistor run ----------------------------------
+
+RING = 4e9
+SHORT_NAMES = ["time", "v(ref)", "v(fb)", "v(vc)", "ring", "c2", "i(vdd)"]
+
+
+def sine_edges(frequency, start, stop, step=2e-12, phase=0.0):
+    time = np.arange(start, stop, step)
+    return time, np.sin(2 * np.pi * frequency * time + phase)
+
+
+def test_window_frequency_known_and_windowed():
+    time, wave = sine_edges(RING, 0, 5e-9)
+    assert lockmeas.window_frequency(time, wave, 0.5e-9, 4.5e-9) == near(RING, rel=1e-5)
+    # a slower second half is seen only by its own window
+    slow = np.where(time < 2.5e-9, wave, np.sin(2 * np.pi * 2e9 * time))
+    assert lockmeas.window_frequency(time, slow, 2.6e-9, 5e-9) == near(2e9, rel=1e-4)
+
+
+def test_window_frequency_needs_edges():
+    time, wave = sine_edges(RING, 0, 5e-9)
+    with pytest.raises(lockmeas.MeasurementError, match="rising edges"):
+        lockmeas.window_frequency(time, wave, 1e-9, 1.5e-9)
+    with pytest.raises(lockmeas.MeasurementError, match="0 rising edges"):
+        lockmeas.window_frequency(time, np.zeros_like(time) - 1, 0, 5e-9)
+
+
+@pytest.mark.parametrize("delay", [80e-12, 190e-12])
+def test_divider_delay_known(delay):
+    clock = 1e-9 + np.arange(200) * 250e-12
+    divided = clock[3::16] + delay
+    assert lockmeas.divider_delay(clock, divided, 250e-12) == near(delay)
+
+
+def test_divider_delay_garbled():
+    clock = 1e-9 + np.arange(200) * 250e-12
+    with pytest.raises(lockmeas.MeasurementError, match="no divided edges"):
+        lockmeas.divider_delay(clock, np.array([]), 250e-12)
+    with pytest.raises(lockmeas.MeasurementError, match="before the first clock edge"):
+        lockmeas.divider_delay(clock, np.array([0.5e-9, 2e-9]), 250e-12)
+
+
+def short_table(path, offsets_ps, ring_hz=None, steps_v=None, ripple=1e-3, current=-2e-3, drop=None):
+    """Eleven reference edges from 1 ns, fb offset by offsets_ps, a ring locked to the reference.
+
+    steps_v gives the change of c2 over each reference cycle, starting 0.5 ns after its edge.
+    """
+    ref_edges = 1e-9 + PERIOD * np.arange(len(offsets_ps))
+    fb_edges = ref_edges + np.asarray(offsets_ps) * 1e-12
+    if drop is not None:
+        fb_edges = np.delete(fb_edges, drop)
+    time = np.arange(0, ref_edges[-1] + 2e-9, 5e-12)
+    frequency = 16 / PERIOD if ring_hz is None else ring_hz
+    ring_wave = np.sin(2 * np.pi * frequency * (time - ref_edges[0]) + 0.3)
+    steps = np.zeros(len(ref_edges)) if steps_v is None else np.asarray(steps_v)
+    c2 = 0.05 + sum(step * (time > edge + 0.5e-9) for step, edge in zip(steps, ref_edges))
+    columns = [time, pulses(time, ref_edges, high=2e-9), pulses(time, fb_edges, high=1.2e-9),
+               0.35 + ripple * np.sin(2 * np.pi * 250e6 * time), ring_wave, c2, np.full_like(time, current)]
+    np.savetxt(path, np.column_stack(columns), fmt="%.12e", header=" ".join(SHORT_NAMES), comments="")
+    return lockmeas.read_table(path)
+
+
+def short(table, cycles=10, lead_edge=8):
+    return lockmeas.short_run(table, VDD, PERIOD, KVCO, cycles, lead_edge, vc="v(vc)")
+
+
+def test_short_run_known(tmp_path):
+    offsets = [3.0, 2.0, 1.0, 2.0, 1.0, 2.0, 1.0, 1.5, 51.5, 40.0, 30.0]
+    steps = [1e-5] * 8 + [3e-4, 2e-4, 1e-4]
+    figures = short(short_table(tmp_path / "short.txt", offsets, steps_v=steps))
+    assert figures["fb_edges"] == 10
+    assert figures["ring_per_fb_min"] == 16 and figures["ring_per_fb_max"] == 16
+    assert figures["lock_error_ps"] == near(3.0)
+    assert figures["lead_ps"] == near(50.0)
+    assert figures["lead_charge_v"] == near(2.9e-4)
+    assert figures["power_mw"] == near(1.4)
+    assert figures["spur_dbc"] == pytest.approx(-53.98, abs=0.01)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_short_run_lead_and_charge_signs(tmp_path, sign):
+    offsets = [0.0] * 8 + [sign * 50.0] * 3
+    steps = [0.0] * 8 + [sign * 2e-4] * 3
+    figures = short(short_table(tmp_path / "short.txt", offsets, steps_v=steps))
+    assert figures["lead_ps"] == near(sign * 50.0)
+    assert figures["lead_charge_v"] == near(sign * 2e-4)
+
+
+@pytest.mark.parametrize("first,later", [(20.0, 5.0), (5.0, 20.0)])
+def test_short_run_lock_error_in_either_order(tmp_path, first, later):
+    offsets = [first, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, later, 80.0, 0.0, 0.0]
+    figures = short(short_table(tmp_path / "short.txt", offsets))
+    assert figures["lock_error_ps"] == near(20.0)
+
+
+@pytest.mark.parametrize("ring_hz,low,high", [(15 / PERIOD, 15, 15), (17 / PERIOD, 17, 17)])
+def test_short_run_counts_a_wrong_divide_ratio(tmp_path, ring_hz, low, high):
+    figures = short(short_table(tmp_path / "short.txt", [0.0] * 11, ring_hz=ring_hz))
+    assert (figures["ring_per_fb_min"], figures["ring_per_fb_max"]) == (low, high)
+
+
+def test_short_run_missing_feedback_edge(tmp_path):
+    with pytest.raises(lockmeas.MeasurementError, match="no feedback edge within half a period"):
+        short(short_table(tmp_path / "short.txt", [0.0] * 11, drop=5))
+
+
+def test_short_run_garbled(tmp_path):
+    table = short_table(tmp_path / "short.txt", [0.0] * 11)
+    with pytest.raises(lockmeas.MeasurementError, match="need 12"):
+        short(table, cycles=11)
+    with pytest.raises(lockmeas.MeasurementError, match="lead edge"):
+        short(table, lead_edge=11)
+    without_ring = {name: values for name, values in table.items() if name != "ring"}
+    with pytest.raises(lockmeas.MeasurementError, match="no column 'ring'"):
+        short(without_ring)
+    with pytest.raises(lockmeas.MeasurementError, match="delivers no power"):
+        short(short_table(tmp_path / "up.txt", [0.0] * 11, current=1e-3))
+    with pytest.raises(lockmeas.MeasurementError, match="kvco must be positive"):
+        lockmeas.short_run(table, VDD, PERIOD, 0.0, 10, 8, vc="v(vc)")
+    text = (tmp_path / "short.txt").read_text().splitlines()
+    text[40] = text[40].replace("e", "x", 1)
+    (tmp_path / "bad.txt").write_text("\n".join(text))
+    with pytest.raises(lockmeas.MeasurementError, match="not a number"):
+        lockmeas.read_table(tmp_path / "bad.txt")
+
+
+@pytest.mark.parametrize("slope", [0.0, 2e5, -2e5])
+def test_cycle_ripple_ignores_drift(slope):
+    # 1 mV at the reference under a drift of 0.8 mV a cycle, either way
+    edges = 1e-9 + PERIOD * np.arange(8)
+    time = np.arange(0, 35e-9, 5e-12)
+    signal = 0.35 + slope * time + 1e-3 * np.sin(2 * np.pi * 250e6 * (time - 1e-9) + 0.4)
+    assert lockmeas.cycle_ripple(time, signal, edges) == pytest.approx(1e-3, rel=0.03)
+    with pytest.raises(lockmeas.MeasurementError, match="whole cycle"):
+        lockmeas.cycle_ripple(time, signal, edges[:1])

@@ -12,7 +12,9 @@ ROOT = HERE.parent.parent
 sys.path.insert(0, str(HERE.parent))
 import blockrun  # noqa: E402
 
-BLOCKS = ["pfd", "cp_int", "cp_lp", "opamp", "lpf", "bias", "vco", "div2", "div69", "outbuf"]
+BLOCKS = ["pfd", "cp_int", "cp_lp", "opamp", "lpf", "bias", "vco", "div2", "div69", "outbuf", "vcwin"]
+# the lock bench fits the ring and dividers on transistors before it runs the loop
+FITTED = {"pfd", "bias", "vco", "div2", "div69"}
 
 
 def subcircuits(text):
@@ -29,6 +31,8 @@ def main():
     chosen = BLOCKS if args.transistors == "all" else [name for name in args.transistors.split(",") if name]
     if unknown := set(chosen) - set(BLOCKS):
         raise SystemExit(f"unknown blocks {sorted(unknown)}")
+    if missing := FITTED - set(chosen):
+        raise SystemExit(f"the lock bench's fit needs {sorted(missing)} on transistors")
 
     folder = Path(args.out or f"build/dev/{args.corner}_{'_'.join(chosen) or 'behavioural'}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -45,8 +49,10 @@ def main():
     (folder / "cells.spice").write_text("* mixed netlist\n" + "\n".join(parts) + "\n")
     environment = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
                        SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(entry["vdd"]), SIGNOFF_CORNER=args.corner,
+                       SIGNOFF_CSCALE=str(entry["params"]["cscale"]),
                        SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run([sys.executable, str(HERE.parent / "lock.py"), "--cycles", str(args.cycles)], env=environment)
+    done = subprocess.run([sys.executable, str(HERE.parent / "lock.py"), "--whole", "--cycles", str(args.cycles)],
+                          env=environment)
     sys.exit(done.returncode)
 
 

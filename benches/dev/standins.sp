@@ -90,3 +90,8 @@ aout [dout] [out] sb_dac3
 .subckt outbuf in en out vdd vss
 Bbuf out vss V = v(in)*(v(en)>{vdd/2})
 .ends outbuf
+
+.subckt vcwin ck vc hi lo vdd vss
+Bhi hi vss V = {vdd}*(v(vc) > {0.67*vdd})
+Blo lo vss V = {vdd}*(v(vc) < {0.33*vdd})
+.ends vcwin
