@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test pytest signoff pending lock vco search budget blocks crossings runtime lock-corners reset logic-unit logic-lint clean
+.PHONY: test pytest signoff pending lock lock-whole vco vco-crossings vco-plot bank search pfdcp vcwin model agree logic budget blocks crossings runtime lock-corners reset logic-unit logic-lint clean
 
 test: pytest signoff pending
 
@@ -28,8 +28,37 @@ lock:
 lock-corners:
 	for corner in tt ss_hot ff_cold; do signoff sim signoff/pll.toml lock --corner $$corner || exit 1; done
 
+# Whole transistor lock run, 200 reference cycles, outside CI (about 33 minutes a corner)
+lock-whole:
+	$(PYTHON) benches/lock.py --whole --corner $(CORNER)
+
 vco:
 	signoff sim signoff/pll.toml vco --corner $(CORNER)
+
+vco-crossings:
+	$(PYTHON) benches/vco.py --corner ss_hot --temp -40 --out build/crossings/vco/ss_cold
+	$(PYTHON) benches/vco.py --corner ff_cold --temp 125 --vdd 0.665 --out build/crossings/vco/ff_hot_low
+
+vco-plot:
+	$(PYTHON) benches/vco.py --corner tt --plot doc/vco_tuning.png
+
+bank:
+	signoff sim signoff/pll.toml bank --corner $(CORNER)
+
+pfdcp:
+	signoff sim signoff/pll.toml pfdcp --corner $(CORNER)
+
+vcwin:
+	signoff sim signoff/pll.toml vcwin_mismatch --corner $(CORNER)
+
+model:
+	signoff sim signoff/pll.toml model --corner $(CORNER)
+
+agree:
+	signoff sim signoff/pll.toml agree --corner $(CORNER)
+
+logic:
+	$(PYTHON) benches/logic.py
 
 search:
 	signoff sim signoff/pll.toml search --corner $(CORNER)

@@ -34,7 +34,9 @@ WINDOW = 3e-9
 VC_EDGE = 20e-12
 
 # settling run (behavioural ring and dividers)
-SETTLE_CYCLES = 200
+# The zero sits near 0.8 MHz, so the last of the pull-in decays over about 55 cycles at ss_hot, where
+# 200 cycles left 6 ps of drift between the last two windows.
+SETTLE_CYCLES = 320
 SETTLE_FIRST = 4e-9
 LEAD = 600e-12  # the first reference edge leads the feedback by this much
 ENABLE_LEAD = 1e-9  # detector enable and preset release, ahead of the first reference edge

@@ -5,7 +5,7 @@ Each block testbench in benches/blocks/ was run once outside CI at the three cor
 crossings that the specification's ranges allow: ss at -40 °C and 0.665 V (``blockrun.py DECK ss_hot
 --temp -40``) and ff at 125 °C and 0.665 V (``blockrun.py DECK ff_cold --temp 125 --vdd 0.665``).
 ``make blocks`` and ``make crossings`` repeat them. The figures below are from those runs on the
-schematic netlists. The oscillator and the whole loop were not run at the crossings.
+schematic netlists. The whole loop was not run at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -79,3 +79,91 @@ The div2 row was taken before div2 got its clock receiver (doc/failures.rst). Wi
 div2_tb.sp was run again at all five conditions and divides by 2.00 at every frequency of its sweep
 (1.5 to 14 GHz), and div2_ring_tb.sp, which clocks it like the ring with a low level of 0.29 V,
 divides by 2.00 at all five. The div69 figures come from its own testbench, clocked at full swing.
+
+Later block runs
+----------------
+
+The window comparators and the gated output buffer were added after the table above. A changed ring
+start and bias start-up were also built and run at the same five conditions, but they are not in the
+design (doc/failures.rst, "Ring start and bias start-up not adopted"), so their rows describe that
+candidate, not spice/vco.sp and spice/bias.sp. All runs are ``python3 benches/blockrun.py DECK CORNER
+[--temp T] [--vdd V]`` on transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss -40 °C
+     - ff 125 °C 0.665 V
+   * - candidate ring start: mean frequency over the first search trial's count window against
+       the final frequency (%, ring_start_tb.sp, code 64; budget half a band step, about 0.7 %)
+     - -0.12
+     - -0.05
+     - -0.23
+     - -0.10
+     - -0.19
+   * - candidate bias start-up on a 10 µs supply ramp with en high: final current (µA) and vdd at
+       which it starts (bias_start_tb.sp)
+     - 5.06, 0.257 V
+     - 5.73, 0.215 V
+     - 4.98, 0.283 V
+     - 3.21, 0.303 V
+     - 8.65, 0.186 V
+   * - candidate bias start-up with en rising at 0.665 V: time to 1 µA (ps)
+     - 101
+     - 102
+     - 81
+     - 100
+     - 81
+   * - vcwin thresholds (× vdd) and window (mV, vcwin_tb.sp)
+     - 0.669, 0.331, 237
+     - 0.669, 0.331, 225
+     - 0.669, 0.331, 248
+     - 0.669, 0.331, 225
+     - 0.669, 0.332, 224
+   * - outbuf with en toggled at random phases against 4 GHz: narrowest high pulse (ps), runts
+       (outbuf_tb.sp)
+     - 121.5, 0
+     - 124.1, 0
+     - 125.2, 0
+     - 118.1, 0
+     - 121.9, 0
+
+Only the ff_cold ring-start run used the candidate's final deck exactly. The other four used earlier
+revisions of the same circuit (a 4 ps step, and at three of them no divider start state). The bias
+start runs at ss_hot, ss -40 °C and ff 125 °C used an earlier revision of the deck with one transient
+at a 100 ps step. The landed bias start-up, which is the one in spice/bias.sp, also started on the
+10 µs ramp at tt, ss -40 °C, ss_hot and ff 125 °C 0.665 V (a scratch deck of the same ramp), at
+0.257, 0.303, 0.215 and 0.186 V of supply.
+
+The oscillator bench (benches/vco.py, transistors) was run at both crossings on the ring before its
+start was changed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss -40 °C 0.665 V
+     - ff 125 °C 0.665 V
+   * - lowest frequency, code 127 (GHz, row ≤ 3.0)
+     - 1.27
+     - 3.26 (miss)
+   * - highest frequency, code 0 (GHz, row ≥ 4.5)
+     - 4.50
+     - 8.64
+   * - smallest adjacent-band overlap (%)
+     - 77.4
+     - 56.1
+   * - largest band step (%, budget 1.6)
+     - 1.67 (over budget)
+     - 1.16
+   * - gain at the band nearest 4 GHz (GHz/V, band)
+     - 1.28, 5
+     - 0.50, 92
+
+The deck now starts at ss -40 °C, once div2 starts from a legal state and the ring from a current
+pulse (doc/failures.rst). The ring speeds up when hot, so ff at 125 °C misses the 3.0 GHz row, and
+at ss -40 °C the fastest band sits on 4.5 GHz. The bank bench carries both as rows at both supplies.

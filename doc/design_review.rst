@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and a
-second set of cases came from another reading of the plan. Each case that held is kept here with the
-test or run that covers it. "Not built yet" means the covering part is on the pending list
-(signoff/pending), and the rule is written into that part's description.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. A
+second set of cases came from another reading of the plan, a third from a review of the first
+all-transistor loop, and a fourth from a review of the revised plan. Each case that held is kept here
+with its fix and the test or run that covers it. Where the cover is a row, it is judged by
+``signoff run signoff/pll.toml`` at every corner. Where a case is still open, its row in
+signoff/pending says what is missing.
 
 First review
 ------------
@@ -22,56 +24,60 @@ First review
      - A band search that accepts only ±1 count of 128 sets the error flag on 17 to 26 % of healthy
        start-ups at tt, N = 16, since one band step is 1.3 to 2.8 counts.
      - high
-     - Accept the code when it and its faster neighbour bracket the target, both measured. The loop
-       closes after every search.
-     - Not built yet: logic bench with the ring offset swept across one band step at each channel
-       (doc/logic.rst).
+     - The search accepts the code when it and its faster neighbour bracket the target, both
+       measured (rtl/band_search.sv). The loop closes after every search.
+     - Logic bench (tb/logic): the ring offset swept across one band step in eighths at each of the
+       four channels, lock within 20 µs and cal_err low in all 32 runs; row logic_bench.
    * - DR-2
-     - With the pumps always on, the lowpass path alone locks each trial band during the search, so the
-       search ends up to 7 % off.
+     - With the pumps always on, the lowpass path alone locks each trial band during the search, so
+       the search ends up to 7 % off.
      - high
-     - The PFD has an en input that holds both flip-flops in reset (spice/pfd.sp). The ring has its
-       own ibias input.
-     - search bench (transistors): preset on, en low, fb 5 % off for 160 cycles; rows search_charge and
-       search_vc. The RNM assertion is not built yet.
+     - The PFD has an en input that holds both flip-flops in reset, driven by cp_en.
+     - search bench (transistors, rows search_charge and search_vc); the pump model's assertion that
+       no charge flows while cp_en is low, which runs in every logic-bench case.
    * - DR-3
      - Phase margin 54.7 ° at ff_cold with 0.1 pF on vc and gain × 0.6.
      - high
      - C1 = 1.2 pF, C2 = 2.0 pF; pump reference from the beta multiplier so I·R1 holds.
-     - tests/test_loop.py sweeps the three rscale and cscale pairs, gain × 0.7 and × 1.7, and 0 and
-       0.1 pF on vc. The model bench rows are not built yet.
+     - tests/test_loop.py; the model bench's bandwidth_low, bandwidth_high and phase_margin rows from
+       the fitted blocks at every corner; the C1 fault (tests/faults/lpf_c1_tenfold.patch) fails
+       phase_margin.
    * - DR-4
      - A 2.4 to 5.8 GHz band plan misses coverage at ff_cold and ss_hot once cscale and supply act.
      - high
      - 2.1 to 6.1 GHz at tt, bank capacitors written {C*cscale}, 7-bit bank.
-     - vco bench at tt, ss_hot and ff_cold (coverage_low, coverage_high, band_overlap); crossing runs
-       (make crossings).
+     - vco bench at every corner (coverage_low, coverage_high, band_overlap); the bank bench's
+       crossing rows (below, L-6 and L-7).
    * - DR-5
      - A 2 mW ring cannot meet the jitter row at a realistic figure of merit.
      - medium
      - About 5 mW in the ring, starving devices at twice the minimum length.
-     - Ring power from the vco bench. The jitter row is not built yet.
+     - The jitter row of the model bench (model/noise.py, an estimate from simulated sensitivities
+       and device noise) at every corner, worst channel.
    * - DR-6
      - A frequency-only lock detector misses slow cycle slips.
      - medium
-     - Running sum of (count - 64) over contiguous windows.
-     - Not built yet: logic-bench case with the ring model 1 % off target.
+     - Running sum of (count - 64) over contiguous windows (rtl/lock_detect.sv).
+     - Logic bench case beyond_end: the ring 1 % beyond the end band, locked never sets and lol
+       asserts within 8 windows.
    * - DR-7
-     - A 140 mV tracking window barely holds one band step plus comparator offsets, so the band toggles.
+     - A 140 mV tracking window barely holds one band step plus comparator offsets, so the band
+       toggles.
      - medium
-     - Window 0.33 to 0.67 of vdd, centred on Vref.
-     - The vco bench judges coverage and overlap over this window. vcwin and its mismatch run are not
-       built yet.
+     - Window 0.33 to 0.67 of vdd, centred on Vref (spice/vcwin.sp).
+     - Logic bench case ramp_kv06 (Kvco × 0.6, the largest step, no reversal); the vcwin mismatch
+       bench (20 seeds), row vcwin_margin.
    * - DR-8
      - Only the ring moved with temperature in the ramp model, so the band-step peak read low.
      - medium
-     - Every temperature-dependent parameter is fitted at -40 and 125 °C.
-     - Not built yet: model bench.
+     - Every temperature-dependent parameter is fitted at -40 and 125 °C (model/fit.py).
+     - Model bench: bandwidth and margin at both temperature ends at every corner, and the ramp with
+       every fitted parameter interpolated.
    * - DR-9
      - With a 1 ps step the transistor lock run could take 50 to 100 minutes a corner.
      - medium
-     - Time a 20 ns slice at each corner before fixing run lengths.
-     - make runtime, recorded in doc/runtime.rst. The lock bench prints its wall time and point count.
+     - Time a slice at each corner before fixing run lengths; the two-run lock form.
+     - doc/runtime.rst, with the cost table that every bench was sized from.
 
 Second review
 -------------
@@ -86,35 +92,144 @@ Second review
      - Fix, or reason for none
      - Test or run
    * - R2-1
-     - The ring's current is scaled from a 5 µA reference. Bias noise within the loop bandwidth
-       moves the ring's frequency, and the jitter estimate counted only the ring, pumps, op-amp, R1,
-       dividers and PFD, so it could pass while the circuit misses 5 ps.
+     - Bias noise within the loop bandwidth moves the ring's frequency, and the jitter estimate did
+       not count it.
      - high
-     - The ring's bias line is filtered inside the vco block (160 kΩ and 10 pF, about 100 kHz), so
-       bias noise above that is cut before it reaches the tail. The bias block's own noise is
-       24 nA rms over 10 kHz to 100 MHz at tt (bias testbench, .noise). The estimate must add the
-       bias noise through ivco and the pump references (doc/model.rst).
-     - Not built yet: the jitter estimate. Pending row review_bias_noise.
+     - The ring's bias line is filtered inside the vco block, and the estimate carries the bias
+       block's noise into the ring, the pumps and the op-amp as sources of their own.
+     - The jitter estimate's table of sources at every corner (model/noise.py, doc/noise.rst).
    * - R2-2
      - A frequency counter started and stopped for each window reads 63, 64 or 65 in lock at random,
-       so the lock detector's running sum walks off and drops locked. A dead feedback clock leaves
-       locked high.
+       and a dead feedback clock leaves locked high.
      - high
      - A free-running Gray-code feedback counter sampled into the reference domain, with successive
-       samples subtracted (doc/logic.rst).
-     - Not built yet: the logic. Pending row review_counter_windows.
+       samples subtracted (rtl/fb_counter.sv).
+     - Logic bench cases aligned_jitter (200 windows, locked holds) and dead_fb (locked drops).
    * - R2-3
-     - Nothing restarts the band search after a write of msel or a loss of lock, so the PLL can stay
-       at the wrong frequency with cal_err clear.
+     - Nothing restarts the band search after a write of msel or a loss of lock.
      - high
-     - A full search on every write of msel and when lock has not returned in 64 windows after lol
-       or a search (doc/logic.rst).
-     - Not built yet: the logic. Pending row review_search_restart.
+     - A full search on every write of msel and when lock has not returned in 64 windows.
+     - Logic bench cases msel_write and relock.
    * - R2-4
-     - Bandwidth is judged near Vref, while drift tracking lets vc sit at either edge of the tracking
-       window, where the ring's gain differs.
+     - Bandwidth is judged near Vref, while drift tracking lets vc sit at either edge of the window.
      - medium
-     - The case holds on transistors. At the band nearest 4 GHz the ring's gain over the lower half of the window is 0.86 of its whole-window gain at tt and 0.84 at ff_cold, and the whole-window gain is 0.46 GHz/V at ss_hot against 1.01 at tt (oscillator bench, vco.py at each corner). At ss_hot the loop gain is then about × 0.5 of nominal, outside the × 0.7 to × 1.7 that the loop model was checked over. The ring needs more gain at the slow corner. The model must fit the gain across the window and
-       report the worst bandwidth and margin over it (doc/model.rst).
-     - Oscillator bench figures kvco_lower_half and kvco_upper_half at every corner. The model bench
-       is not built yet. Pending row review_bandwidth_window.
+     - The fit measures the ring's gain over both halves of the window at each channel's band.
+     - Model bench rows bandwidth_low, bandwidth_high and phase_margin over N = 12 to 18, both window
+       halves and both temperature ends.
+
+Review of the first loop
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - L-1
+     - At ff_cold the whole lock deck stopped with "Timestep too small" at 0.4 ns, and the bench
+       retried at a smaller step.
+     - high
+     - The cause was devices with drain tied to source (the pumps' tanks and dummies), divider
+       start levels exactly at the rails, and div2 stalling at steps above 4.5 ps. The tanks and
+       dummies are capacitors, the start levels sit 2 % inside the rails, and the deck takes the
+       ring's 2.5 ps step. The retry is gone. Open: pfd's reset capacitor still fails the operating
+       point at some start voltages at ff_cold (pending row lock_ff_cold_op).
+     - Lock bench at ff_cold with no retry; ``make lock-whole CORNER=ff_cold`` (doc/runtime.rst).
+   * - L-2
+     - The loop gain Icp·R1·Kvco/N fell to × 0.5 of nominal at ss_hot and about × 0.35 at ss and
+       -40 °C.
+     - high
+     - Open. The fitted gain is × 0.60 to × 1.46 over the corners, channels, window and
+       temperature ends; bandwidth and margin still meet their rows. Two levers were worked through
+       (doc/failures.rst) and neither is built (pending row loop_gain_budget).
+     - Model bench rows from the fitted gain over N, window and both temperature ends; its loop-gain
+       range is printed (gain_min, gain_max).
+   * - L-3
+     - CI took about 70 minutes on eight cores, mostly the whole-transistor lock run and the bank
+       sweep with two ngspice at once.
+     - high
+     - The two-run lock form, one ngspice at a time in every bench, a continuous oscillator sweep,
+       and the band-bit fault on the short bank bench.
+     - doc/runtime.rst: every bench's time at each corner and the sum.
+   * - L-4
+     - The ring with its bias and loads was written twice, with different step limits.
+     - medium
+     - One deck builder, benches/ring.py, with one step limit, used by the vco, bank, lock, fit,
+       noise and agree benches.
+     - The bench code.
+   * - L-5
+     - The bias starts from a single kick when en rises, and nothing tests a slow supply ramp.
+     - medium
+     - The landed kick started on a 10 µs supply ramp with en high at tt, ss -40 °C, ss_hot
+       and ff 125 °C 0.665 V. A start-up held on until the core conducts was built and shown at all
+       five conditions, but it is not adopted, because the fit's bias-start deck then stalls
+       (doc/failures.rst). Pending row bias_startup.
+     - Bias start-up testbench (benches/blocks/bias_start_tb.sp) with a 10 µs supply ramp and with en
+       rising at 0.665 V, at the three corners and both crossings (doc/crossings.rst).
+   * - L-6
+     - The oscillator deck did not start at ss -40 °C.
+     - high
+     - The deck failed because div2's dynamic nodes have no DC solution and the ring's start
+       kick broke the first step. benches/ring.py starts div2 from .ic and the ring with a current
+       pulse, and the deck starts at every condition tried.
+     - The oscillator bench at both crossings (doc/crossings.rst) and the bank bench's crossing rows.
+   * - L-7
+     - The ring speeds up when hot, so at ff 125 °C 0.665 V the slowest band is 3.27 GHz.
+     - high
+     - Open. The bias whose temperature law would hold the ring flatter is not built; code 127
+       at ff 125 °C is 3.26 GHz at 0.665 V and 3.41 GHz at 0.735 V (pending rows
+       crossing_fmin_665 and crossing_fmin_735).
+     - The bank bench's rows crossing_ff_hot (code 127 at ff 125 °C, both supplies) and
+       crossing_ss_cold (code 0 at ss -40 °C, both supplies); the model's ramp at every corner.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R3-1
+     - The ring's tail gate charges through the bias filter from 0 V, so the first search trials read
+       slow.
+     - high
+     - Open. A pre-mirror to 50 µA with the filter resistor bypassed while en is low was
+       built and put the ring within 0.05 to 0.24 % of its final frequency over the first trial at
+       all five conditions, but with it the fit's bias-start deck stalls at -40 °C at every corner, so
+       it is not adopted (doc/failures.rst). The model's cold start carries the filter's time
+       constant and misses (pending rows ring_start and pll:spec:cold_start).
+     - benches/blocks/ring_start_tb.sp at the three corners and both crossings; the model bench's
+       cold_start row.
+   * - R3-2
+     - The revised CI did not fit 200 core-minutes.
+     - high
+     - A cost table of every bench, benches sized within it, the oscillator's stall found.
+     - doc/runtime.rst.
+   * - R3-3
+     - A pump trim set once at a search cannot hold the loop gain as the die heats and cools.
+     - high
+     - No trim. The lever that holds over temperature in hardware is not built yet (L-2).
+     - Model bench rows at both temperature ends with the band set by the calibration.
+   * - R3-4
+     - Static phase error comes from the integration pump's balance, not the lowpass pump's.
+     - medium
+     - The pfdcp bench nulls the integration path's net charge, leakage on vc included.
+     - pfdcp bench (rows static_phase_error and mismatch_samples); the drawn pump pair's rows later.
+   * - R3-5
+     - A search runs the ring up to a third fast with clk_out enabled; a calibration that cannot
+       succeed restarts forever; a dead reference leaves locked high.
+     - medium
+     - clk_en from the logic gates the output buffer through a latch that is transparent only while
+       its input is low; a failed search is final until msel or a control bit is written; a
+       reference-loss detector in the feedback domain clears locked.
+     - Logic bench cases clk_gate, calfail and dead_ref; outbuf testbench with en toggled at random
+       phases.

@@ -36,18 +36,181 @@ Divide-by-2 passed the ring's clock through at ff_cold
     a second inverter in front of the TSPC, and benches/blocks/div2_ring_tb.sp clocks it like the
     ring: it divides by 2.00 at tt, ss_hot and ff_cold, where the old div2 gave 1.00 at ff_cold.
 
-Whole-deck transient stalls at ff_cold
-    At ff_cold the whole lock deck stops with "Timestep too small" in its first nanosecond at some
-    band codes and steps. The lock bench makes a stalled run once more at 4.5 ps, which carried the
-    first ff_cold run through. With the new div2 both steps stalled at 0.4 ns. This is open.
+Whole-deck operating point and transient failed at ff_cold
+    Every node of the failed solution was NaN, so the node that the log named (m0) was only the
+    first unknown. A kit device at exactly zero drain-source voltage leaves the operating point
+    singular on its thermal and internal drain nodes. The pumps' charge tanks and dummy switches
+    were always in that state, and the dividers' .ic levels sat exactly at the rails. The tanks and
+    dummies are now capacitors of their value at bias, and the start levels sit 2 % inside the
+    rails. The window comparators' latches are given a start state. The transient stall itself was
+    div2, which stalls at ff_cold with steps of 4.5 ps or more, so the lock deck now takes the ring's
+    2.5 ps limit, and the retry at a smaller step is gone. The whole transistor run then locks at all
+    three corners (doc/runtime.rst). The detector's reset capacitor keeps its MOS device, and some
+    start voltages still fail the operating point at ff_cold (pending row lock_ff_cold_op).
 
-Trapezoidal steps above 5 ps stalled at ibias
-    The oscillator bench with the real bias block stopped with "Timestep too small" at ibias on a few
-    slow codes, where the step limit of 50 points a period allowed up to 7 ps. Gear integration
-    stalled on other codes. Holding the largest step to 4 ps cleared every case tried at tt, with the
-    period within 0.02 % of a 2 ps run, but in the first clean-clone signoff run 26 of the 128 codes
-    still stalled at ff_cold. The largest step is now 2.5 ps, which cleared a code that had stalled
-    there.
+Oscillator steps above 2.5 ps stalled in the divider
+    The oscillator bench's stall was first blamed on the bias, because ngspice names the first node
+    of its list (ibias). With an ideal 5 µA reference in place of the bias block it stalled at the
+    same time point, and without div2 the ring, bias and buffer ran at 50 points a period at every
+    corner. The stall starts at a clock edge of div2, whose TSPC nodes carry 0.15 fF, where the
+    trapezoidal step rings and Newton fails. With 2 fF on a, b, state, x1, x2 and x3 every case ran
+    at 50 points a period (scratch copy). This is open in div2, and the step stays at 2.5 ps.
+
+Oscillator deck did not start at ss -40 °C
+    div2's dynamic nodes have no DC solution, and the out/outb .ic kick failed the first step at
+    0.665 V with vc at 0.67 vdd. benches/ring.py now sets div2's state with .ic and starts the ring
+    with a 30 ps current pulse from outb into out, which started it in all 56 cases tried.
+
+Ring start and bias start-up not adopted
+    The ring's tail gate is fed through the bias filter (160 kΩ, 10 pF) from 0 V, so the first search
+    trials read slow, and the model's cold start misses 20 µs (27.7 µs at tt). A candidate mirrored
+    the reference up to 50 µA inside the vco block, bypassed the filter resistor while en was low so
+    that the filter charged during the bias wait, and opened the bypass about 0.1 µs after en, once
+    the kick through the tail mirror's gate-drain capacitance had settled. A bypass opened at en had
+    left the ring 0.9 % fast for over a microsecond. The candidate put the ring within 0.05 to
+    0.24 % of its final frequency over the first trial's count window at all five conditions
+    (benches/blocks/ring_start_tb.sp). A second candidate held the bias start-up on through a 2 MΩ
+    pull-up until the core conducted, and started on a 10 µs supply ramp and on en at 0.665 V at all
+    five conditions (benches/blocks/bias_start_tb.sp). With both in the full configuration, every
+    transistor bench ran, but the fit's bias-start deck (the bias from en with the ring disabled)
+    stalled with "Timestep too small" at node en (tt at 25 °C and ss at -40 °C in the full run, and
+    -40 °C at all three corners with the ring candidate alone). Gear and trapezoidal integration, and
+    an enable edge slowed to 10 ns with a 0.2 ns step, each still failed at some corner. The jitter
+    estimate's ring noise deck also lost its operating point at ff_cold on the ring candidate's
+    enable delay until its nodes were given a nodeset. Neither change is in spice/ yet, and the cause
+    of the stall is open (pending rows ring_start and bias_startup). The landed start-up also
+    started on the ramp at the four conditions tried.
+
+Bias settling read as 30 µs in the fit
+    The fit's 30 µs bias transient at 20 ns steps alternated between two currents on every step
+    (1.82 and 4.48 µA at ss -40 °C) under the trapezoidal rule, so the bias read as unsettled. With
+    Gear integration and 2 ns steps it settles in 0.32 to 0.64 µs at its operating point.
+
+Model started the ring from vco_en
+    The ring's tail filter charged from bias_en, not from vco_en, and its current rose as an
+    S-curve. The fit now measures a copy of the tail mirror, and the real-number ring follows it
+    from bias_en. Before the bypass, the first search at tt ran while the tail rose from 2 to 75 %,
+    picked a band 51 % fast, and lock came only after a second search at 27.8 µs (model bench).
+
+Real-number runs at 25 °C at every corner
+    The model's cold-start and step runs used 25 °C at every corner, and interpolated the ring on a
+    straight line between -40 and 125 °C, which was 5.8 ps off at code 0 at tt. They now use the
+    corner's temperature and the fit's own-temperature point.
+
+Cold start counted a false lock
+    A lock flag that rose with the band at code 0 and cal_err set was taken as lock at 7.4 µs. Only
+    a lock flag that stays up for 20 µs with cal_err low now counts.
+
+Impulse sensitivity read against a straight-line edge train
+    The first ISF run fitted the ring's edges to a straight line plus one step for each kick. Kicks
+    of zero charge gave steps as large as 1 fC kicks (about 0.003 rad/fC), because the kick
+    breakpoints cut the time step and the ring's period still drifted slowly. model/noise.py now
+    reads each kick against a reference run with zero-charge kicks at the same times.
+
+Charge read from saved points wandered
+    The detector-and-pump bench first integrated the held vc source's current over the saved points.
+    The net charge moved by up to 0.1 fC a cycle and was not monotonic against the offset, because
+    the solver takes first-order steps after every clock breakpoint. The bench now integrates the
+    current inside the circuit.
+
+Window comparator had 32 mV of hysteresis
+    The set-reset latches loaded the two latch outputs differently in their two states. An inverter
+    on each output now gives both the same load.
+
+Clocked decks stalled after clock edges
+    The detector-and-pump and comparator decks stopped with "Timestep too small" a few ps after a
+    clock edge at largest steps of 10 to 20 ps. They run at 5 ps (pfdcp) and 2.5 ps (vcwin).
+
+C1 at a tenth of its value is not a fault the model can see
+    A C1 at a tenth only moves the R1·C1 pole upward, and the model's margin rises from 72 to 78 °.
+    The planted circuit fault is therefore C1 written ten times its value, which the phase_margin
+    row catches (35 ° at ff_cold).
+
+Loop gain over corners and temperature
+    The fitted loop gain Icp·R1·Kvco/N is × 0.60 of nominal at ss_hot (N = 18, 125 °C) against the
+    × 0.7 budget, because the ring's vc path is a weakly inverted NMOS at the slow corner and the
+    pump current is PTAT. The bandwidth still holds at 3.03 MHz there (model bench). Short ring runs
+    with vc stepped over the window at the band nearest 4 GHz (transistors, the ring before its
+    start was changed; G is the loop gain against nominal) show where the gain is lost:
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Condition
+         - Code
+         - f at vref (GHz)
+         - Kvco/f (1/V)
+         - Ibias (µA)
+         - G, whole window
+         - G, by window segment
+       * - tt 25 °C
+         - 39
+         - 3.98
+         - 0.257
+         - 4.99
+         - 1.03
+         - 0.72 to 1.19
+       * - tt -40 °C
+         - 39
+         - 3.48
+         - 0.371
+         - 3.87
+         - 1.15
+         - 0.65 to 1.42
+       * - tt 125 °C
+         - 39
+         - 4.52
+         - 0.142
+         - 6.84
+         - 0.78
+         - 0.66 to 0.88
+       * - ss 125 °C 0.665 V
+         - 22
+         - 3.99
+         - 0.122
+         - 5.59
+         - 0.65
+         - 0.52 to 0.77
+       * - ss -40 °C 0.665 V
+         - 22
+         - 3.12
+         - 0.341
+         - 3.17
+         - 1.04
+         - 0.42 to 1.40
+       * - ff -40 °C 0.735 V
+         - 63
+         - 3.99
+         - 0.376
+         - 4.92
+         - 1.18
+         - 0.81 to 1.38
+       * - ff 125 °C 0.665 V
+         - 63
+         - 4.89
+         - 0.126
+         - 8.45
+         - 0.68
+         - 0.55 to 0.81
+
+    Two levers were worked through and neither is built. A vc-against-vref differential pair whose
+    tail comes from the beta multiplier holds the gain in arithmetic (gm goes as ln K/(n·R), so
+    Kvco/f goes as 1/T while Icp·R1 goes as T), but a headroom probe left only 75 mV for the tail at
+    ss -40 °C 0.665 V even with 1000 fins a side, and holding the gain needs about 1.5 to 2 mA in the
+    pair and near 0.1 pF on vc. A tail current half PTAT and half CTAT would flatten the band plan
+    (about 16 % of current rise over the range holds f) but leaves the gain low at the slow, hot
+    end. Pending row loop_gain_budget.
+
+Ring speeds up when hot
+    The ring follows the PTAT bias current at about 0.6 % for 1 %, which outweighs the devices'
+    slowing, so at ff 125 °C the slowest band is 3.26 GHz at 0.665 V and 3.41 GHz at 0.735 V against
+    the 3.0 GHz row (bank bench). A bias whose temperature law holds the frequency flatter is the fix
+    at the cause. It is not built yet (pending rows crossing_fmin_665 and crossing_fmin_735).
+
+Leakage of the pumps at 125 °C
+    With the detector disabled, the pumps' off-state leakage puts 66 fC on the filter over 160
+    cycles at ss_hot against the project's 10 fC row. Longer devices with the same W/L leave it
+    unchanged (64.3 fC), because the off current follows W/L at 125 °C.
 
 Ring bias node without its wire load
     In the oscillator bench the reference nets had no wire load. They now carry the 1 fF that the top
@@ -95,10 +258,8 @@ The following are met but outside their first budget, and are tracked rather tha
 - The op-amp draws 237 µA with a 5 µA reference, but the beta multiplier's PTAT current raises it to
   about 268 µA at ss_hot and 400 µA at ff 125 °C 0.665 V, above the 250 µA budget (block testbench,
   scaled reference). Power is still far inside the 12 mW row.
-- The ring's gain over the tracking window at the band nearest 4 GHz is 1.01 GHz/V at tt, 0.46 at
-  ss_hot and 1.50 at ff_cold (oscillator bench with the real bias, vco.py at each corner). The ss_hot
-  value is × 0.46 of tt, below the × 0.7 that the loop budget assumed, which puts the loop bandwidth
-  there near 2.5 MHz (model/loop.py at rscale 1.2, cscale 1.15 and a gain of × 0.52, which counts
-  the bias current's 13 % rise at 125 °C). The loop still locks there on transistors, more slowly.
-  The model bench, when built, must use the fitted values, and the ring needs more gain at the slow
-  corner before bandwidth_low can be met.
+- The ring's gain over the tracking window at the band nearest 4 GHz is 1.03 GHz/V at tt, 0.50 at
+  ss_hot and 1.50 at ff_cold (oscillator bench). The fitted loop gain is therefore × 0.60 of
+  nominal at ss_hot, below the × 0.7 budget, while bandwidth_low still holds (model bench).
+- The ring's tail filter keeps its start state for microseconds, so oscillator figures move by up
+  to 0.45 % with the way the ring is started.

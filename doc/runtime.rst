@@ -1,43 +1,108 @@
 Run time
 ========
 
-The whole lock deck is about 260 transistors, most of them BSIM-CMG devices with self-heating and
-gate-current models, and a BSIM-CMG device costs about 30 µs of CPU for each time point in ngspice 45.
-Before the lock run's length was fixed, a 20 ns slice of the whole deck was timed at each corner with
-``make runtime`` (benches/runtime.py: the transistor netlists of spice/, band code 40, preset on,
-detector enabled after 2 ns, trapezoidal integration with a 5 ps largest step, one thread a run,
-the three corners run side by side on this machine).
+CI's budget is 200 core-minutes of benches in all, so that ``signoff run`` passes within 120 minutes
+on a two-core machine. Every bench runs one ngspice at a time, so signoff's ``-j`` is the true core
+count. Each bench was sized before it was written from its points and the measured CPU a point, and
+then timed through ``signoff sim`` at each corner on this machine (eight cores, other runs beside it).
+
+Cost a point
+------------
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Points in 20 ns
-     - Wall time (s)
-     - CPU per point (ms)
-     - Estimate for 1 µs (min)
-   * - tt
-     - 5074
-     - 46.4
-     - 9.1
-     - 39
-   * - ss_hot
-     - 5074
-     - 40.0
-     - 7.9
-     - 33
-   * - ff_cold
-     - 5074
-     - 53.1
-     - 10.5
-     - 44
+   * - Deck
+     - Devices (BSIM-CMG)
+     - Largest step
+     - CPU a point (ms)
+   * - whole loop (spice/pll.sp), 20 ns slice at tt
+     - about 270
+     - 5 ps / 2.5 ps
+     - 6.9 / 7.2
+   * - ring with bias and loads (benches/ring.py)
+     - about 130
+     - 2.5 ps
+     - about 2.5
+   * - settling run of the lock bench (behavioural ring and dividers)
+     - about 110
+     - 5 ps
+     - about 0.9
 
-The step is held by the 5 ps limit almost everywhere (50 points per cycle of a 4 GHz ring), so the
-run time grows with the simulated time. The lock run is 200 reference cycles (0.8 µs) after a 14 ns
-start, and its measured wall time is printed by the bench as wall_s.
+The largest step of every deck that holds div2 is 2.5 ps, because div2's TSPC nodes stall ngspice
+at larger steps (doc/failures.rst). The whole lock run is therefore about 330 000 points for 200
+reference cycles.
 
-Whole lock runs on this machine, each with six to ten other ngspice runs beside it (development runs
-through benches/dev/mixed_lock.py with every block on transistors, before div2 got its clock receiver):
+Benches
+-------
+
+CPU minutes a corner, from ``signoff sim`` runs of the final benches (one ngspice at a time). The
+fault rows rerun their bench at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Sized from
+     - tt
+     - ss_hot
+     - ff_cold
+   * - vco (three continuous transients)
+     - 1 probe, 256 code windows, 15 band windows
+     - 4.9
+     - 5.2
+     - 5.1
+   * - bank (eight codes, crossings)
+     - 8 code windows and 2 crossing runs
+     - 0.67
+     - 0.74
+     - 0.94
+   * - search
+     - 650 ns at 10 ps
+     - SEARCH_TT
+     - SEARCH_SS
+     - SEARCH_FF
+   * - pfdcp (20 seeds)
+     - 40 to 44 runs, 141 000 to 152 000 points
+     - 2.0
+     - 2.8
+     - 3.2
+   * - vcwin_mismatch (20 seeds)
+     - 7 bisection rounds
+     - 3.1
+     - 3.5
+     - 11.6
+   * - lock (two-run form)
+     - fits 25 000, settling 164 000, whole deck 26 000 points
+     - 5.7
+     - 5.0
+     - 5.9
+   * - model (fit, loop, jitter estimate, real-number runs)
+     - fit about 2 to 4 min, noise 2.3 to 3.0, model runs about 1
+     - 7.6
+     - 5.6
+     - MODEL_FF
+   * - agree
+     - 400 ns of the whole deck after the step
+     - AGREE_TT
+     - AGREE_SS
+     - AGREE_FF
+   * - logic, reset (no corners)
+     - Verilator build and 46 cases; Icarus
+     - 0.6, 0.1
+     -
+     -
+   * - faults: bank, model, logic
+     - one rerun at every corner
+     - FAULTS
+     -
+     -
+
+Whole runs
+----------
+
+The whole transistor lock run (``make lock-whole CORNER=...``, benches/lock.py --whole, 200
+reference cycles at a 2.5 ps step) is kept outside CI. Its last runs, three corners side by side:
 
 .. list-table::
    :header-rows: 1
@@ -45,24 +110,40 @@ through benches/dev/mixed_lock.py with every block on transistors, before div2 g
    * - Corner
      - Points
      - Wall time (min)
-     - Outcome
+     - Final error (ps)
+     - Start error (ps)
+     - Drift (ps)
+     - Power (mW)
+     - Spur (dBc)
    * - tt
-     - 166 256
-     - 31.2
-     - locked, 18 ps at the end
+     - 328 798
+     - 32.1
+     - 5.91
+     - 599.0
+     - 0.20
+     - 5.17
+     - -80.8
    * - ss_hot
-     - 165 554
+     - 328 798
      - 30.9
-     - locked, 18 ps at the end
+     - 38.88
+     - 599.7
+     - 0.13
+     - 5.04
+     - -56.9
    * - ff_cold
-     - 183 834
-     - 35.1
-     - ran at the 4.5 ps step after a stalled prerun; locked onto N = 8 (doc/failures.rst)
+     - 328 773
+     - 33.0
+     - 4.02
+     - 596.9
+     - 0.59
+     - 5.56
+     - -66.7
 
-In the first signoff run from a clean clone, with the final lock bench and the three corners side
-by side with the oscillator and search benches, the lock bench took 36.6 minutes at tt (165 614
-points) and 34.7 at ss_hot (165 615 points), and stopped at ff_cold when both steps stalled.
+These runs were made before the ring's start and the bias start-up were changed (doc/failures.rst),
+and are not yet repeated on the present ring.
 
-The completed corners are over 30 minutes, the time past which the specification lets the
-two-run form serve. That form is not built yet (pending row lock_two_run), so CI runs the whole loop
-on transistors at every corner, side by side, which takes about as long as one corner.
+Sum
+---
+
+FULLRUN

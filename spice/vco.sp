@@ -2,22 +2,10 @@
 .subckt vco vc ibias b0 b1 b2 b3 b4 b5 b6 en out outb outq outqb vdd vss
 
 * bias and control
-* The reference is mirrored up to 50 uA, so that the filter cap charges in about
-* 0.1 us through the bypass during the bias wait before en. The bypass opens about
-* 0.1 us after en rises, once the 50 uA diode has absorbed the kick through Nmir's
-* gate-drain capacitance. Opened with en, that kick left the ring 0.9 % fast for
-* over a microsecond. Cflt is large for the same kick. The pole sits near 100 kHz.
-Rdel en endel {1meg*rscale}
-Cdel endel vss {150f*cscale}
-Ninvp enb endel vdd vdd pmos_lvt l=20n nfin=1        ; 1 fin: drives only the bypass gate
-Ninvn enb endel vss vss nmos_lvt l=20n nfin=1        ; 1 fin: as Ninvp
+* The filter cap is large so that the kick through the mirror's gate-drain
+* capacitance stays small when en switches the tail. The pole sits near 100 kHz.
 Ndio ibias ibias vss vss nmos_lvt l=40n nfin=2        ; 2 fins: diode near 0.32 V at 5 uA
-Nup pup ibias vss vss nmos_lvt l=40n nfin=20          ; 20 fins: x10 of the reference
-Npd pup pup vdd vdd pmos_lvt l=40n nfin=16            ; 16 fins: 50 uA diode
-Npm nref pup vdd vdd pmos_lvt l=40n nfin=16           ; 16 fins: as Npd
-Nref nref nref vss vss nmos_lvt l=40n nfin=20         ; 20 fins: same fin current as Ndio
-Rflt nref nbias {160k*rscale}
-Nbypass nref enb nbias vss nmos_lvt l=20n nfin=32     ; 32 fins: the cap settles within the bias wait at ss -40 C and 0.665 V
+Rflt ibias nbias {160k*rscale}
 Cflt nbias vss {10p*cscale}
 Nmir tail nbias vss vss nmos_lvt l=40n nfin=2700      ; 2700 fins: most of the 6.8 mA ring current at 4 GHz
 
@@ -35,10 +23,6 @@ Xs3 outq outqb p3 n3 b0 b1 b2 b3 b4 b5 b6 vsr vdd vss vco_stage
 Xs4 p3 n3 out outb b0 b1 b2 b3 b4 b5 b6 vsr vdd vss vco_stage
 
 Cw_nbias nbias vss {0.15f*wscale}
-Cw_enb enb vss {0.15f*wscale}
-Cw_endel endel vss {0.15f*wscale}
-Cw_pup pup vss {0.15f*wscale}
-Cw_nref nref vss {0.15f*wscale}
 Cw_tail tail vss {0.15f*wscale}
 Cw_vcs vcs vss {0.15f*wscale}
 Cw_vsr vsr vss {0.15f*wscale}

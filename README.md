@@ -25,98 +25,191 @@ capacitors.
 
 ## Results
 
-Each figure names the run that made it. "Transistors" means the schematic netlists in spice/ with
-the kit's models; nothing here is extracted from a layout. The lock figures are from the whole loop
-on transistors, started out of lock from a preset band code with vc preset to Vref.
+Each figure names the run that made it and says whether it comes from transistors (the schematic
+netlists in spice/ with the kit's models, nothing extracted from a layout) or from the model (fitted
+to transistor runs at the same corner in the same bench). The figures below are from
+`signoff run signoff/pll.toml` in a clean clone (RUN_NAME), unless a row says otherwise.
 
-Oscillator bench (transistors: ring, bias, divide-by-2 and output buffer as loads;
-`python3 benches/vco.py --corner C`, the same script that CI runs through signoff, with its final
-2.5 ps step, three corners side by side). Frequencies are over the tracking window, vc from 0.33 to
-0.67 of vdd.
-
-| Figure | Limit | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| lowest frequency, code 127 (GHz) | ≤ 3.0 | 2.04 | 1.66 | 2.58 |
-| highest frequency, code 0 (GHz) | ≥ 4.5 | 6.46 | 5.21 | 7.92 |
-| smallest adjacent-band overlap (%) | ≥ 15 | 75.0 | 44.3 | 84.8 |
-| largest band step (%) | ≤ 1.6 (budget) | 1.39 | 1.34 | 1.37 |
-| gain at the band nearest 4 GHz (GHz/V) | about 1.0 (budget) | 1.01 | 0.46 | 1.50 |
-| band code nearest 4 GHz | | 39 | 22 | 63 |
-| power of ring, bias, divider and buffer at that band (mW) | | 4.89 | 4.78 | 5.28 |
-| wall time (min) | | 27.8 | 26.5 | 24.4 |
-
-With the band bits b5 and b6 swapped (tests/faults/vco_bank_bits_swapped.patch, the configuration's
-fault) the bench gives an overlap of -494 % at tt (run with a 4 ps step) and -247 % at ff_cold.
-
-Lock run (transistors, every block; N = 16, band code preset by a binary search on the ring alone,
-vc preset to Vref, the first reference edge 600 ps ahead of the feedback edge, 200 reference cycles).
-The figures are from `signoff run signoff/pll.toml` in a clean clone (bench lock, benches/lock.py),
-with the three corners run side by side and other benches beside them. At ff_cold the whole-deck
-transient stops with "Timestep too small" in its first nanosecond at both steps that the bench tries,
-so that corner has no figures (pending rows in signoff/pending, doc/failures.rst).
+Oscillator (transistors; bench vco: the ring on the real bias, loaded by div2 and the output buffer,
+one continuous sweep of every code at both ends of the tracking window, 0.33 and 0.67 of vdd)
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| largest phase error, last 40 cycles (ps) | ≤ 100 | 1.8 | 15.9 | no run |
-| phase error at the first reference edge (ps) | ≥ 500 | 599 | 600 | no run |
-| change of mean phase error, last two 20-cycle windows (ps) | ≤ 5 | 0.63 | 0.31 | no run |
-| supply power of the locked loop (mW) | ≤ 12 at tt | 5.17 | 5.05 | no run |
-| reference spur from vc ripple × gain (dBc) | ≤ -32 | -62.7 | -67.3 | no run |
-| band code picked, and its gain (GHz/V) | | 39, 1.12 | 22, 0.56 | |
-| wall time of the bench (min) | | 36.6 | 34.7 | |
+| lowest frequency, code 127 (GHz) | ≤ 3.0 | VCO_FMIN |
+| highest frequency, code 0 (GHz) | ≥ 4.5 | VCO_FMAX |
+| smallest adjacent-band overlap (%) | ≥ 15 | VCO_OVL |
+| largest band step (%) | ≤ 1.6 (budget) | VCO_STEP |
+| gain at the band nearest 4 GHz (GHz/V), band | about 1.0 (budget) | VCO_KV |
+| ring, bias, divider and buffer power at that band (mW) | | VCO_PWR |
 
-The transient of the tt run is in doc/lock_tt.png (drawn by benches/lockplot.py from the run's
-table), and the tuning curves at tt in doc/vco_tuning.png (drawn by `benches/vco.py --plot`).
+Bank order and the crossings (transistors; bench bank: the eight codes with at most one bit set at
+vc = vref, and the end codes at the crossings of the ranges, run from the corner's models with their
+own temperature and supply)
 
-Search bench (transistors: pfd, both pumps, op-amp, filter and bias; detector disabled, preset on,
-feedback 5 % fast for 160 reference cycles; `signoff sim signoff/pll.toml search` at each corner):
-the net pump charge is 0.40 fC at tt, 66 fC at ss_hot and 0.09 fC at ff_cold against the project's
-own row of 10 fC, so ss_hot misses it by the pumps' off-state leakage at 125 °C; vc stays within
-0.23, 1.00 and 0.13 mV of vref (row ≤ 5 mV).
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| largest deviation of a bit's step from its binary share (%) | ≤ 40 (own row) | BANK_ORDER |
+| code 0 at 0.67 vdd, ss, -40 °C, at 0.665 / 0.735 V (GHz) | ≥ 4.5 (own rows) | | BANK_SS | |
+| code 127 at 0.33 vdd, ff, 125 °C, at 0.665 / 0.735 V (GHz) | ≤ 3.0 (own rows) | | | BANK_FF |
+
+With the band bits b5 and b6 swapped (tests/faults/vco_bank_bits_swapped.patch) the order error is
+150 to 161 % at the three corners (bank bench in a patched copy), so bank_order catches it.
+
+Lock (bench lock, N = 16, the specification's two-run form). The band and the ring's gain are fitted
+on transistors in the bench. The settling run has behavioural oscillator and dividers with those
+parameters and every other block on transistors, starting 600 ps out of lock from a preset band code
+with vc preset to Vref, for 320 reference cycles. Then ten reference cycles of the whole transistor
+deck, started in lock, with the reference stepped 50 ps early at the eighth edge.
+
+| Figure | Run | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| largest phase error, last 40 cycles (ps) | settling | ≤ 100 | LOCK_FINAL |
+| phase error at the first reference edge (ps) | settling | ≥ 500 | LOCK_START |
+| change of mean phase error, last two 20-cycle windows (ps) | settling | ≤ 5 | LOCK_DRIFT |
+| supply power in lock (mW) | transistors | ≤ 12 at tt | LOCK_POWER |
+| reference spur from vc ripple × gain (dBc) | transistors | ≤ -32 | LOCK_SPUR |
+| ring cycles per feedback cycle, feedback edges in ten cycles | transistors | 16, 10 | LOCK_COUNT |
+| charge onto C2 after the 50 ps reference lead (fC) | transistors | > 0 | LOCK_LEAD |
+
+The whole transistor run (`make lock-whole CORNER=...`, every block on transistors for 200 reference
+cycles, about 33 minutes a corner) locks at all three corners: 5.9, 38.9 and 4.0 ps at the end at tt,
+ss_hot and ff_cold (doc/runtime.rst), on the ring before its start was changed.
+
+Detector and pumps (transistors; bench pfdcp: pfd, both pumps, op-amp, filter and bias, every device
+with its own threshold offset of 15 mV/sqrt(nfin) sigma over 20 fixed seeds; the offset at which the
+integration path delivers no net charge a cycle)
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| largest static phase error (ps) | ≤ 100 | PFDCP_SPE |
+| samples | ≥ 20 | 20 | 20 | 20 |
+
+Search mode (transistors; bench search: detector disabled, preset on, feedback 5 % fast for 160
+cycles)
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| net pump charge (fC) | ≤ 10 (own row) | SEARCH_Q |
+| vc distance from vref (mV) | ≤ 5 (own row) | SEARCH_V |
+
+Window comparators (transistors; bench vcwin_mismatch: 20 seeds)
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| narrowest window less the largest band step at 0.6 × gain (mV) | ≥ 0 (own row) | VCWIN |
+
+Loop model (model; bench model: model/fit.py fits the ring over the window at each channel's band at
+the corner's temperature and at -40 and 125 °C, both pumps, the op-amp, the filter, the detector, the
+dividers, the bias and the ring's start; model/loop.py judges N = 12 to 18, both halves of the
+window and both temperature ends; model/noise.py estimates the jitter; rnm/run.py runs the logic on
+the real-number models)
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| smallest bandwidth (MHz) | ≥ 3 | MODEL_BWMIN |
+| largest bandwidth (MHz) | ≤ 10 | MODEL_BWMAX |
+| smallest phase margin (°) | ≥ 55 | MODEL_PM |
+| integrated jitter, 10 kHz to 100 MHz, worst channel (ps rms, an estimate from simulated sensitivities and device noise) | ≤ 5 (stretch 4) | MODEL_JIT |
+| cold start, reset to lock, worst channel (µs) | ≤ 20 | MODEL_COLD |
+| lock-flag drops in a -40 to 125 °C ramp over 10 ms | 0 | MODEL_DROPS |
+| peak phase error in that ramp (ps) | ≤ 1500 | MODEL_RAMP |
+| peak phase error after a forced band step (ps) | ≤ 1500 | MODEL_STEP |
+| fitted loop gain Icp·R1·Kvco/N against nominal | × 0.7 to × 1.7 (budget) | MODEL_GAIN |
+
+The jitter estimate's sources and method are in doc/noise.rst, and doc/phase_noise.png shows the
+phase noise by source at tt. With C1 written ten times its value (tests/faults/lpf_c1_tenfold.patch)
+the fitted margin falls to 35 ° at ff_cold, so phase_margin catches it.
+
+Agreement (bench agree: the whole transistor deck started in lock, a 100 ps reference phase step,
+the first 400 ns compared with model/loop.py's response for the fitted parameters)
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| largest difference as a share of the transistors' peak (%) | ≤ 20 | AGREE |
+
+Logic (bench logic: rtl/ with the real-number models of rnm/ in Verilator, 46 self-checking cases at
+the typical parameters; bench reset: Icarus): 0 failures in 46 cases, the case where calibration
+cannot succeed ends with cal_err set, and 0 of 33 output bits are unknown after reset. With the
+tracking step reversed (tests/faults/logic_track_direction.patch) the ramp case fails.
 
 Filter budget (model arithmetic, `python3 model/budget.py`): R1 = 33 kΩ, C1 = 771.7 pF, C2 = 33.55 pF
-and 771.7/30 = 25.72 pF, inside the specification's rows. Linear loop (model, `python3 model/loop.py`
-and tests/test_loop.py): 4.78 MHz and 72° at the nominal design; 3.37 to 8.48 MHz and at least 66.8°
-over the three passive corners, gain × 0.7 and × 1.7, and 0 or 0.1 pF on vc.
-
-Not built yet: the detector-and-pump mismatch bench, the fitted model with its jitter estimate and
-temperature ramp, the agreement run, the window comparators, the logic and its flow.
+and 771.7/30 = 25.72 pF, inside the specification's rows.
 
 The rows that are not met yet, and the parts not yet built, are listed in signoff/pending, which CI
-prints at the end of every run.
+prints at the end of every run. The transient of the tt whole run is in doc/lock_tt.png, from an
+earlier whole run, and the tuning curves at tt in doc/vco_tuning.png.
 
 ## Running
 
 | Command | What it does |
 |---|---|
-| `make lock` | the transistor lock run at N = 16 at the typical corner (`CORNER=ss_hot` for another), printing its figures |
 | `make test` | the Python tests, then `signoff run` on every configuration in signoff/, then signoff/pending |
-| `make vco`, `make search`, `make budget` | one bench at the typical corner |
-| `make blocks`, `make crossings` | every block testbench at the three corners, and at ss -40 °C and ff 125 °C 0.665 V |
+| `make lock`, `make vco`, `make bank`, `make search`, `make pfdcp`, `make vcwin`, `make model`, `make agree` | one bench at the typical corner (`CORNER=ss_hot` for another) |
+| `make lock-whole CORNER=tt` | the whole transistor lock run, 200 reference cycles, outside CI |
+| `make logic`, `make reset`, `make logic-unit`, `make logic-lint` | the logic bench, the reset test, the logic's own unit check, lint and synthesis check |
+| `make budget` | the filter budget |
+| `make blocks`, `make crossings`, `make vco-crossings` | every block testbench at the three corners, and at ss -40 °C and ff 125 °C 0.665 V; the oscillator bench at both crossings |
 | `make runtime` | points and wall time of a 20 ns slice of the whole deck at each corner |
 
 `.ci/run` installs what CI uses and runs `make test`.
 
 The project needs these tools, which the machine provides: `signoff` (the sign-off command), ngspice 45
-with the OSDI BSIM-CMG model, and the ASAP7 kit under `$PDK_ROOT`. The last line of `signoff run`
-is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
-on the pending list.
+with the OSDI BSIM-CMG model, the ASAP7 kit under `$PDK_ROOT`, Verilator, Icarus Verilog and Yosys.
+The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed is on the pending list.
+
+## Logic
+
+The logic (rtl/, doc/logic.rst) runs on the reference clock. It enables the bias, waits 256 cycles,
+enables the ring, presets vc to Vref with the detector disabled, and runs a binary band search that
+accepts a code when it and its faster neighbour bracket the target count. It then closes the loop,
+watches a running sum of the feedback count over 64-cycle windows for lock, and tracks drift one band
+code at a time from the window comparators while locked.
+
+| Pin | Direction | Width | Level or domain | Reset |
+|---|---|---|---|---|
+| clk_ref | in | 1 | 250 MHz reference | |
+| rst_n | in | 1 | low resets; asserted asynchronously, released through two flops of each clock | |
+| clk_fb | in | 1 | feedback clock, up to 700 MHz | |
+| vc_hi, vc_lo | in | 1 each | clk_ref | |
+| reg_write, reg_addr, reg_wdata | in | 1, 3, 16 | clk_ref | |
+| reg_rdata | out | 16 | clk_ref, registered, one cycle after reg_addr | 0 |
+| band | out | 7 | clk_ref, a higher code is slower | 64 |
+| msel | out | 2 | clk_ref, N = 2(6 + msel) | 2 |
+| bias_en, vco_en, cp_en, preset, clk_en | out | 1 each | clk_ref, active high | 0 |
+| locked | out | 1 | clk_ref flag, cleared from clk_fb when the reference stops | 0 |
+| lol, cal_err | out | 1 each | clk_ref | 0 |
+
+| Address | Register | Field | Bits | Reset | Access |
+|---|---|---|---|---|---|
+| 0 | control | enable | 0 | 1 | rw |
+| 0 | control | msel | 2:1 | 2 | rw |
+| 0 | control | track_en | 3 | 1 | rw |
+| 0 | control | override_en | 4 | 0 | rw |
+| 1 | override | band | 6:0 | 64 | rw |
+| 2 | status | locked, lol, cal_err | 0, 1, 2 | 0 | ro |
+| 2 | status | state (0 off, 1 bias, 2 start, 3 search, 4 loop) | 6:4 | 0 | ro |
+| 3 | count | last window count | 9:0 | 0 | ro |
+| 4 | band | band in use | 6:0 | 64 | ro |
+
+Unused bits read 0. Writing msel or any control bit clears cal_err and starts a new search.
 
 ## Blocks
 
 | Block | File | Design |
 |---|---|---|
 | pfd | spice/pfd.sp | tristate PFD with dynamic flip-flops, a delayed reset of about 110 ps, and en that holds both in reset |
-| cp_int | spice/cp_int.sp | 5 µA pump switched at the mirror gates, charge-tank MOS capacitors on the bias gates, half-size dummy switches |
+| cp_int | spice/cp_int.sp | 5 µA pump switched at the mirror gates, charge tanks on the bias gates and dummy capacitance against the switches' feedthrough (capacitors in this schematic, see signoff/pending) |
 | cp_lp | spice/cp_lp.sp | 150 µA pump from a 30:1 fin ratio, gate-switched, output held at Vref by the op-amp |
 | opamp | spice/opamp.sp | two-stage Miller op-amp, NMOS input pair in weak inversion |
 | lpf | spice/lpf.sp | R1 = 3.3 kΩ ‖ C1 = 1.2 pF, C2 = 2.0 pF, transmission-gate preset across C2 |
 | vco | spice/vco.sp | four pseudo-differential stages with latch pairs, a 7-bit switched-capacitor bank on every node, tail set by ibias (filtered) and vc |
 | div2 | spice/div2.sp | TSPC divide-by-2 |
 | div69 | spice/div69.sp | 2/3 prescaler and 3/4 counter, N = 6 + m0 + 2·m1 |
-| outbuf | spice/outbuf.sp | NAND enable and a tapered inverter chain into 30 fF |
+| outbuf | spice/outbuf.sp | enable latched while the input is low (glitch-free gating), NAND and a tapered inverter chain into 30 fF |
 | bias | spice/bias.sp | weak-inversion beta multiplier (current goes as 1/R), start-up, four PMOS outputs, vref from a filtered divider |
-| pll | spice/pll.sp | the top level: wiring and the inter-block wire loads |
+| vcwin | spice/vcwin.sp | two clocked comparators on vc at 0.33 and 0.67 of vdd from a resistor ladder, sampled on the reference |
+| pll | spice/pll.sp | the top level: wiring and the inter-block wire loads; the output buffer has its own enable (out_en) |
 
 Each net inside a block carries 0.15 fF of wire, each net between blocks 1 fF, and ref, fb and clk_out
 5 fF, all scaled by wscale (spice/wires.sp sets it to 1). Resistors and capacitors are ideal and
@@ -135,5 +228,7 @@ model/loop.py gives 4.78 MHz and 72° of phase margin with these values, a 40 dB
 ## Layout of the project
 
 spice/ (blocks), benches/ (bench scripts and decks, benches/blocks/ for block testbenches,
-benches/dev/ for the behavioural stand-ins used while closing the loop), model/, signoff/
-(configuration, locked limits, pending list), tests/ (cases/, fixtures/, faults/), doc/.
+benches/dev/ for the behavioural stand-ins used while closing the loop), model/ (budget, loop, fit,
+jitter estimate), rnm/ (real-number models), rtl/ (logic), tb/ (logic bench, reset test, unit
+check), signoff/ (configuration, locked limits, pending list), tests/ (cases/, fixtures/, faults/),
+doc/.
