@@ -17,17 +17,17 @@ Cost a point
      - Largest step
      - CPU a point (ms)
    * - whole loop (spice/pll.sp), 20 ns slice at tt
-     - about 270
+     - about 300
      - 5 ps / 2.5 ps
      - 6.9 / 7.2
-   * - ring with bias and loads (benches/ring.py)
-     - about 130
+   * - ring with bias and loads (benches/ring.py; vco bench at tt, 175 805 points in 279 s)
+     - about 120
      - 2.5 ps
-     - about 2.5
-   * - settling run of the lock bench (behavioural ring and dividers)
-     - about 110
+     - 1.6
+   * - settling run of the lock bench (behavioural ring and dividers; 163 600 points in 125 to 163 s)
+     - about 90
      - 5 ps
-     - about 0.9
+     - 0.8 to 1.0
 
 The largest step of every deck that holds div2 is 2.5 ps, because div2's TSPC nodes stall ngspice
 at larger steps (doc/failures.rst). The whole lock run is therefore about 330 000 points for 200
@@ -36,8 +36,10 @@ reference cycles.
 Benches
 -------
 
-CPU minutes a corner, from ``signoff sim`` runs of the final benches (one ngspice at a time). The
-fault rows rerun their bench at every corner.
+CPU minutes a corner, from the clean-clone run of ``bash .ci/run`` on the final commit (eight cores,
+signoff's -j 8, one ngspice at a time in every bench). The search and model times are wall times of
+their run folders, since those benches print no CPU time. The fault rows rerun their bench at every
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -49,54 +51,58 @@ fault rows rerun their bench at every corner.
      - ff_cold
    * - vco (three continuous transients)
      - 1 probe, 256 code windows, 15 band windows
-     - 4.9
-     - 5.2
-     - 5.1
+     - 4.6
+     - 5.3
+     - 4.5
    * - bank (eight codes, crossings)
      - 8 code windows and 2 crossing runs
-     - 0.67
-     - 0.74
-     - 0.94
+     - 0.7
+     - 0.9
+     - 0.9
    * - search
      - 650 ns at 10 ps
-     - SEARCH_TT
-     - SEARCH_SS
-     - SEARCH_FF
+     - 0.9
+     - 1.0
+     - 0.9
    * - pfdcp (20 seeds)
      - 40 to 44 runs, 141 000 to 152 000 points
-     - 2.0
-     - 2.8
-     - 3.2
+     - 1.7
+     - 1.7
+     - 1.9
    * - vcwin_mismatch (20 seeds)
      - 7 bisection rounds
-     - 3.1
-     - 3.5
-     - 11.6
+     - 2.8
+     - 3.3
+     - 12.5
    * - lock (two-run form)
-     - fits 25 000, settling 164 000, whole deck 26 000 points
-     - 5.7
-     - 5.0
-     - 5.9
+     - fits 25 000, settling 261 000, whole deck 26 000 points
+     - 6.2
+     - 6.2
+     - 6.3
    * - model (fit, loop, jitter estimate, real-number runs)
-     - fit about 2 to 4 min, noise 2.3 to 3.0, model runs about 1
-     - 7.6
-     - 5.6
-     - MODEL_FF
-   * - agree
-     - 400 ns of the whole deck after the step
-     - AGREE_TT
-     - AGREE_SS
-     - AGREE_FF
+     - fit 2.3 to 3.8 min, jitter estimate 2.2 to 3.0, real-number runs about 1
+     - 7.1
+     - 5.2
+     - 5.9
+   * - agree (one step run)
+     - 400 ns of the whole deck after the step, 91 000 to 181 000 points
+     - 21.9
+     - 19.7
+     - 1.2 (operating point failed)
    * - logic, reset (no corners)
      - Verilator build and 46 cases; Icarus
-     - 0.6, 0.1
+     - 0.6, under 0.1
      -
      -
    * - faults: bank, model, logic
-     - one rerun at every corner
-     - FAULTS
+     - one rerun of the bench at every corner (logic once)
+     - about 21
      -
      -
+
+The ff_cold comparator bench spends most of its time in the operating point of its 40-instance deck.
+The agree bench's second run without the step, which removes the pull towards the static phase error
+at ss_hot, doubles its cost and is not in CI (signoff/pending).
 
 Whole runs
 ----------
@@ -140,10 +146,12 @@ reference cycles at a 2.5 ps step) is kept outside CI. Its last runs, three corn
      - 5.56
      - -66.7
 
-These runs were made before the ring's start and the bias start-up were changed (doc/failures.rst),
-and are not yet repeated on the present ring.
+These runs were made with every present block except the two-run bench's later settling length.
 
 Sum
 ---
 
-FULLRUN
+The benches above sum to about 147 core-minutes with the faults, against the 200 of the budget, and
+the whole clean-clone ``bash .ci/run`` used 151 minutes of user CPU (pytest and the Verilator builds
+included). On eight cores it took 40 minutes of wall time, most of it the agree bench at tt after the
+other benches had finished. On two cores the same CPU gives about 76 minutes.
