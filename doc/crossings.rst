@@ -75,6 +75,11 @@ The integration pump's up current misses its 10 % budget at ss -40 °C with out 
 output device leaves saturation with 0.165 V across it. Doubling its fins moved the ff 125 °C case to
 +11.7 %, so the single-device mirror stays and the case is listed (pending row cp_int_cold).
 
+After the pumps' charge tanks and dummy switches became capacitors (doc/failures.rst), cp_int_tb.sp
+and cp_lp_tb.sp were run again at both crossings. At ss -40 °C and ff 125 °C 0.665 V the integration
+pump's up current at out 0.50 V is 4.40 and 4.83 µA, its down current at out 0.15 V 4.54 and 4.67 µA,
+and the lowpass pump's up and down mismatch -3.0 and +3.2 %, as in the table above.
+
 The div2 row was taken before div2 got its clock receiver (doc/failures.rst). With the receiver,
 div2_tb.sp was run again at all five conditions and divides by 2.00 at every frequency of its sweep
 (1.5 to 14 GHz), and div2_ring_tb.sp, which clocks it like the ring with a low level of 0.29 V,
