@@ -212,6 +212,20 @@ Leakage of the pumps at 125 °C
     cycles at ss_hot against the project's 10 fC row. Longer devices with the same W/L leave it
     unchanged (64.3 fC), because the off current follows W/L at 125 °C.
 
+Lock bench still settling at ss_hot after 200 cycles
+    In the first full signoff run of the two-run lock bench, ss_hot gave 6.2 ps of drift between the
+    last two 20-cycle windows against the 5 ps row. The phase error overshot to -205 ps and then
+    decayed with a time constant of about 55 reference cycles, the filter zero near 0.8 MHz. The
+    settling run now lasts 320 cycles, which gave 0.75 ps in a rerun at ss_hot and 0.05 ps in the
+    clean-clone run.
+
+Agreement run read the pull-in as disagreement
+    The agree bench starts the whole deck at zero phase error, and at ss_hot it drifts towards its
+    static phase error (about -0.26 ps a cycle) through the 400 ns after the step. The linear model's
+    step response has no such drift, so a single run gave 30.4 % against 20 %. Subtracting a second
+    run from the same start without the step gave 3.53 %. That doubles a 20-minute bench, so CI keeps
+    the single run and the row is pending.
+
 Ring bias node without its wire load
     In the oscillator bench the reference nets had no wire load. They now carry the 1 fF that the top
     level gives them.
