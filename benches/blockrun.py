@@ -79,6 +79,39 @@ def run(deck, name, out, vdd=None, temp=None, wscale=1.0, minutes=30):
     return ngspice(folder, deck_text(deck, entry, wscale), "deck", minutes)
 
 
+def local_signoff(corner_name, folder, cells, vdd=None, temp=None):
+    """Write a header and netlist of our own and set signoff's variables, for a bench run outside signoff."""
+    entry = corner(corner_name, vdd, temp)
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.sp").write_text(header(entry))
+    (folder / "netlist.sp").write_text("".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in cells))
+    params = entry.get("params", {})
+    os.environ.update(SIGNOFF_HEADER=str(folder / "header.sp"), SIGNOFF_NETLIST=str(folder / "netlist.sp"),
+                      SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=corner_name, SIGNOFF_VDD=str(entry["vdd"]),
+                      SIGNOFF_TEMP=str(entry["temp"]), SIGNOFF_RSCALE=str(params.get("rscale", 1.0)),
+                      SIGNOFF_CSCALE=str(params.get("cscale", 1.0)))
+    return folder
+
+
+def signoff_folder(bench, names=("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")):
+    """The run folder named by signoff's variables, with its start-up file.
+
+    A missing variable, header or netlist stops the bench, so that it can never pass without a run.
+    """
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"{bench}: {', '.join(missing)} not set")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[name]).is_file():
+            raise SystemExit(f"{bench}: {name} {os.environ[name]} is not a file")
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    return folder
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck")
