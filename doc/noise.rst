@@ -68,6 +68,37 @@ pulse's share of the reference period (pfd_reset_ps from the fit). The op-amp dr
 in the loop, and we read the noise voltage on vc. Devices in the bias blocks are booked as bias
 sources (R2-1 of the design review) and the rest to their block.
 
+Dividers and detector
+---------------------
+
+Every fb rising edge starts at a rising ring edge and passes through thirteen switching nodes: six
+in div2 (ckn, ckr, b, state, qb, q), four in div69 (bb, b, c, out) and three in the detector (dnset,
+dnpass, dn). The reference edge passes three more in the detector (upset, uppass, up). Only the div2
+edge that clocks div69's output edge matters, because div69 retimes on it.
+
+One transient gives every crossing. The ring runs at the band of N = 16 at vc = vref into div2 and
+div69 (set to N = 16), whose output drives the detector. The detector drives both pumps, which sit on
+a bias block of their own with their outputs held at vref, and the reference comes through 1 kΩ.
+After 3 ns we take the last dn and up rising edges and walk back along each chain, taking each node's
+last crossing of vdd / 2 before the next node's, within 0.3 ns. A chain that does not switch in
+that order fails.
+
+For each crossing, a copy of the block is placed at the top level with every node held at its
+voltage at that moment. The current into the held switching node is the conduction current I that
+charges the node there, and .noise on that node gives its short-circuit noise current, white S and
+flicker K / f. We integrate the white current over the time the edge takes from its rail to
+vdd / 2, t = vdd / (2 × slope). The node's capacitance is C = I / slope, so
+
+    σ_v = √(S t / 2) / C,  σ_t = σ_v / slope.
+
+For example, 2e-24 A²/Hz on a node charged at 20 µA with a slope of 20 V/ns gives C = 1 fF,
+t = 17.5 ps, σ_v = 4.2 mV and σ_t = 0.21 ps. The edges are independent and add in power. Each edge
+is sampled once a reference cycle, so its white part has a one-sided timing density of
+2 σ_t² / 250 MHz. The flicker part is slow against the edge and gives (K / f) (t / I)². The sum is
+a timing error at the detector's input, which the loop treats as it treats reference phase noise:
+(2π × 250 MHz)² times the timing density, shaped by N L / (1 + L). The transient and the held deck
+take about 0.6 CPU minutes a corner.
+
 Loop shaping
 ------------
 
@@ -89,6 +120,9 @@ Loop shaping
    * - op-amp, R1, bias into op-amp
      - voltage on vc
      - input-referred, N L / (1 + L)
+   * - dividers and detector
+     - timing error at the detector's input
+     - input-referred, N L / (1 + L)
 
 A source on vc is referred to the detector's input by dividing by Kpd Z(s). With a fit.json the
 loops come from loop.fitted_loop at the corner's temperature for both halves of the tracking
@@ -101,10 +135,12 @@ Results
 These runs use the parameters in tests/cases/noise_params.json, made by hand from the README's
 oscillator and loop figures (band codes near 3.0 to 4.5 GHz, gain proportional to frequency, the
 pump current over temperature, the nominal filter at the corner's rscale and cscale), not from a
-fit. They ran through ``signoff sim`` at each corner as a command bench of its own that calls
+fit. They first ran through ``signoff sim`` at each corner as a command bench of its own that calls
 ``python3 model/noise.py --params tests/cases/noise_params.json`` (cells cp_int, cp_lp, opamp, lpf,
-bias, vco, div2 and outbuf). Every deck is on transistors and every figure is an estimate from
-simulated sensitivities and device noise, in ps rms from 10 kHz to 100 MHz.
+bias, vco, div2 and outbuf, and now div69 and pfd as well). With the dividers and the detector added,
+tt and ss_hot were rerun with ``--corner``, which builds the netlist from spice/. Every deck is on
+transistors and every figure is an estimate from simulated sensitivities and device noise, in ps
+rms from 10 kHz to 100 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -149,10 +185,18 @@ simulated sensitivities and device noise, in ps rms from 10 kHz to 100 MHz.
      - 0.41
      - 0.32
      - 0.49
+   * - dividers and detector
+     - 0.22
+     - 0.29
+     - 0.16
    * - total, worst channel
-     - 2.43
-     - 2.26
-     - 2.73
+     - 2.44
+     - 2.27
+     - 2.74
+   * - divider and detector edges at the detector's input (fs rms)
+     - 800
+     - 1360
+     - 537
    * - ring band simulated (code, GHz)
      - 73, 2.95
      - 54, 2.85
@@ -162,9 +206,19 @@ simulated sensitivities and device noise, in ps rms from 10 kHz to 100 MHz.
      - 0.00183, -0.00071
      - 0.00164, -0.00091
    * - CPU (min)
-     - 2.6
-     - 2.3
+     - 2.4
+     - 2.2
      - 3.0
+
+At ff_cold the ring's noise deck now fails its operating point, so that column keeps the figures of
+the earlier run. Its dividers and detector figure comes from the edge runs alone, with the same
+loop, and its total adds it in power to the earlier 2.73 ps.
+
+The dividers and the detector add 0.16 to 0.29 ps, inside their 0.5 ps budget. The detector makes
+most of it (730 of the 800 fs at its input at tt), and dnset and upset most of that, because each is
+pulled down by a stacked pair of two fins and crosses at only 24 to 30 V/ns. Within the loop's
+bandwidth the input timing error reaches the output unchanged, so only about a quarter of it remains
+once integrated.
 
 With gains proportional to frequency, Kvco/N is the same on every channel, so the four channels
 agree within 0.01 ps and the worst is picked by rounding. The ring's tail is the largest source at
@@ -192,8 +246,12 @@ Assumptions
 - Sources from different decks are added in power. The bias core is in every deck, so its
   contributions are in truth correlated. They are small against the ring's own.
 - The pumps' noise is white-gated by the reset pulse. Their off-state leakage noise is left out.
-- The dividers and the PFD's timing noise are not in the estimate yet (0.5 ps in the architecture's
-  budget).
+- The dividers' and the detector's edges are taken at N = 16 and the same timing density is used
+  for every channel. div2's AC-coupled input cin is left out, because almost no conduction current
+  charges it. Its noise is about kT/C on 20 fF, 0.45 mV or 30 fs on its 14 V/ns edge at tt.
+- Each edge integrates its node's noise current from the rail to vdd / 2 at the slope of the
+  crossing. This is the usual first-order form, and it leans to more jitter where the edge is not
+  a ramp.
 
 The figure doc/phase_noise.png shows the phase noise by source at tt for the worst channel, drawn by
 ``--plot`` from the run's noise.json.

@@ -62,7 +62,7 @@ COMPONENT = re.compile(r"_(1overf|corl|id|igb|igbd|igbs|igd|igs|rd|rg|rs|thermal
 TAIL_DEVICES = ("xvco.ndio", "xvco.rflt", "xvco.nmir", "xvco.nvc", "xvco.rdeg", "xvco.nen")
 
 SOURCES = ("ring devices", "ring tail", "bias into ring", "cp_int", "cp_lp", "bias into pumps",
-           "op-amp", "R1", "bias into op-amp")
+           "op-amp", "R1", "bias into op-amp", "dividers and detector")
 
 
 # parameters
@@ -596,6 +596,321 @@ def _operating_value(log, label):
     return float(match.group(1))
 
 
+# divider and detector timing
+
+# Switching nodes along the feedback edge, in order, with the direction of each crossing (+1 rising).
+# A fb rising edge starts at a rising ring edge: div2's q rises, div69's b and then its counter's c
+# switch, and the detector's dn follows. The reference edge's own path through the detector ends
+# at up. div2's AC-coupled input cin carries almost no conduction current, so its noise (about
+# kT/C on 20 fF) is left out.
+FEEDBACK_CHAIN = (("xdiv2", "ckn", -1), ("xdiv2", "ckr", 1), ("xdiv2", "b", -1), ("xdiv2", "state", 1),
+                  ("xdiv2", "qb", -1), ("xdiv2", "q", 1), ("xdiv69", "bb", -1), ("xdiv69", "b", 1),
+                  ("xdiv69", "c", -1), ("xdiv69", "out", 1), ("xpfd", "dnset", -1), ("xpfd", "dnpass", -1),
+                  ("xpfd", "dn", 1))
+REFERENCE_CHAIN = (("xpfd", "upset", -1), ("xpfd", "uppass", -1), ("xpfd", "up", 1))
+TIMING_PORTS = {
+    "xdiv2": ("div2", {"ck": "out", "q": "ck2", "qb": "ck2b", "vdd": "vdd", "vss": "0"}),
+    "xdiv69": ("div69", {"ck": "ck2", "m0": "m0", "m1": "m1", "out": "fb", "vdd": "vdd", "vss": "0"}),
+    "xpfd": ("pfd", {"ref": "ref", "fb": "fb", "en": "pfd_en", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb",
+                     "vdd": "vdd", "vss": "0"}),
+}
+TIMING_CHANNEL = 16
+TIMING_STOP = 12e-9
+TIMING_FROM = 3e-9  # divider edges before this are still leaving their start state
+STAGE_MAX = 0.3e-9  # longest gap between two crossings of one chain
+
+
+def edge_jitter(white, current, slope, vdd):
+    """rms timing error (s) of one edge and its voltage error (V).
+
+    A white noise current of one-sided density white (A^2/Hz) on a node charged by current
+    (A) is integrated over the time the edge takes from its rail to vdd / 2 at the given
+    slope (V/s). The node's capacitance is current / slope, so the voltage error at the
+    crossing is sqrt(white t / 2) / C, and the timing error that divided by the slope.
+    """
+    for value, name in ((white, "noise density"), (current, "current"), (slope, "slope"), (vdd, "vdd")):
+        if not math.isfinite(value) or value <= 0:
+            raise ValueError(f"noise: edge {name} must be positive, got {value!r}")
+    window = vdd / 2 / slope
+    capacitance = current / slope
+    sigma_v = math.sqrt(white * window / 2) / capacitance
+    return sigma_v / slope, sigma_v
+
+
+def edge_timing_density(f, white, flicker, current, slope, vdd, f_ref=F_REF):
+    """One-sided density (s^2/Hz) of one edge's timing error, sampled once a reference cycle.
+
+    The white part is the per-edge variance spread over the reference rate. The flicker
+    part K / f (A^2) is slow against the edge, so the timing error follows the current.
+    """
+    sigma_t, _ = edge_jitter(white, current, slope, vdd)
+    if not math.isfinite(flicker) or flicker < 0:
+        raise ValueError(f"noise: edge flicker {flicker!r} must be zero or positive")
+    window = vdd / 2 / slope
+    f = np.asarray(f, dtype=float)
+    return 2 * sigma_t ** 2 / f_ref + flicker / f * (window / current) ** 2
+
+
+def crossing(t, v, level, direction, after=-math.inf, before=math.inf):
+    """Time and slope of the first crossing of level in direction (+1 or -1) within (after, before)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if direction not in (1, -1):
+        raise ValueError("noise: direction must be +1 or -1")
+    if len(t) != len(v) or len(t) < 2 or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("noise: a waveform is empty, garbled or not finite")
+    sign = direction * (v - level)
+    index = np.nonzero((sign[:-1] < 0) & (sign[1:] >= 0))[0]
+    moments = t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+    for k, moment in zip(index, moments):
+        if after < moment < before:
+            return float(moment), float((v[k + 1] - v[k]) / (t[k + 1] - t[k]))
+    raise ValueError("noise: no crossing in the window")
+
+
+def chain_crossings(t, waves, chain, level, end_after):
+    """Crossings along a chain of (key, direction): the last node's first crossing after end_after,
+    then each earlier node's last crossing less than STAGE_MAX before the next one's.
+    Returns [(key, time, slope)] in chain order."""
+    key, direction = chain[-1]
+    moment, slope = crossing(t, waves[key], level, direction, after=end_after)
+    found = [(key, moment, slope)]
+    for key, direction in reversed(chain[:-1]):
+        later = found[0][1]
+        hits, start = [], later - STAGE_MAX
+        while True:
+            try:
+                hit = crossing(t, waves[key], level, direction, after=start, before=later)
+            except ValueError:
+                break
+            hits.append(hit)
+            start = hit[0]
+        if not hits:
+            raise ValueError(f"noise: {key} does not switch within {STAGE_MAX * 1e12:.0f} ps before {found[0][0]}")
+        found.insert(0, (key, *hits[-1]))
+    return found
+
+
+def flat_copy(cell_text, prefix, held):
+    """A subcircuit's devices at the top level with every node renamed, and a source holding each node.
+
+    held maps each node of the cell (ports and internal) to its voltage; vdd and vss stay the
+    deck's own. Returns the text and the name of each node's hold source.
+    """
+    import mismatch
+    cells = mismatch.read_cells(cell_text)
+    if len(cells) != 1:
+        raise ValueError("noise: give exactly one subcircuit to copy")
+    _, body = next(iter(cells.values()))
+    lines, nodes = [], set()
+
+    def rename(node):
+        if node == "vdd":
+            return "vdd"
+        if node in ("vss", "0"):
+            return "0"
+        nodes.add(node)
+        return f"{prefix}_{node}"
+
+    for line in body:
+        fields = line.split()
+        kind = fields[0][0].upper()
+        count = {"N": 4, "R": 2, "C": 2}.get(kind)
+        if count is None or len(fields) < count + 2:
+            raise ValueError(f"noise: cannot copy the line {line!r}")
+        lines.append(" ".join([f"{fields[0]}_{prefix}"] + [rename(node) for node in fields[1:count + 1]]
+                              + fields[count + 1:]))
+    missing = sorted(node for node in nodes if node not in held)
+    if missing:
+        raise ValueError(f"noise: no held voltage for {', '.join(missing)}")
+    sources = {node: f"Vh_{prefix}_{node}" for node in sorted(nodes)}
+    for node, name in sources.items():
+        value = _finite(held[node], f"held voltage of {node}")
+        lines.append(f"{name} {prefix}_{node} 0 dc {value:.6g}")
+    return "\n".join(lines) + "\n", sources
+
+
+def timing_deck(vdd, vref, code, header, netlist):
+    """The ring at the channel's band into div2, div69 and the detector, which drives both pumps."""
+    import ring
+    n = TIMING_CHANNEL // 2 - 6
+    # div69's dynamic nodes have no DC solution, so they start in a legal state 2 % inside the rails
+    high, low = f"{0.98 * vdd:.4f}", f"{0.02 * vdd:.4f}"
+    text = ring.circuit(vdd, "divider and detector edges", code=code, vc=f"{vref:.6g}", header=header,
+                        netlist=netlist)
+    text += f"""
+* feedback divider at N = {TIMING_CHANNEL}, and the detector on a reference with a 1 kOhm source
+* The detector starts disabled: with en high from the start the operating point was singular at
+* ff_cold on the reset capacitor Nrdcap.
+Xdiv69 ck2 m0 m1 fb vdd 0 div69
+.ic v(xdiv69.a)={low} v(xdiv69.bb)={high} v(xdiv69.b)={low} v(xdiv69.c)={low} v(xdiv69.db)={high} v(xdiv69.d)={low}
+Vm0 m0 0 {vdd * (n & 1):.6g}
+Vm1 m1 0 {vdd * (n >> 1 & 1):.6g}
+Vrefs refs 0 pulse(0 {vdd:.6g} 1n 20p 20p 1.98n 4n)
+Rref refs ref 1k
+Xpfd ref fb pfd_en up upb dn dnb vdd 0 pfd
+Vpfd_en pfd_en_s 0 pwl(0 0 0.5n 0 0.52n {vdd:.6g})
+Rpfd_en pfd_en_s pfd_en 1k
+Cw_fb fb 0 {{5f*wscale}}
+Cw_ref ref 0 {{5f*wscale}}
+Cw_up up 0 {{1f*wscale}}
+Cw_upb upb 0 {{1f*wscale}}
+Cw_dn dn 0 {{1f*wscale}}
+Cw_dnb dnb 0 {{1f*wscale}}
+
+* both pumps as the detector's load, outputs held at vref, on a bias block of their own
+Xbias_p be iint_p ilp_p iamp_p ivco_p vref_p vdd 0 bias
+Namp_p iamp_p iamp_p 0 0 nmos_lvt l=40n nfin=2
+Nvco_p ivco_p ivco_p 0 0 nmos_lvt l=40n nfin=2
+Xcpint up upb dn dnb cpout iint_p vdd 0 cp_int
+Xcplp up upb dn dnb lpout ilp_p vdd 0 cp_lp
+Vcpout cpout 0 {vref:.6g}
+Vlpout lpout 0 {vref:.6g}
+Cw_iint_p iint_p 0 {{1f*wscale}}
+Cw_ilp_p ilp_p 0 {{1f*wscale}}
+"""
+    return text
+
+
+def timing_vectors(netlist_text):
+    """ngspice names of every node of the three blocks in the timing deck, by (instance, node)."""
+    import mismatch
+    cells = mismatch.read_cells(netlist_text)
+    names = {}
+    for instance, (cell, ports) in TIMING_PORTS.items():
+        if cell not in cells:
+            raise ValueError(f"noise: {cell} is not in the netlist")
+        port_names = cells[cell][0].split()[2:]
+        for line in cells[cell][1]:
+            fields = line.split()
+            count = {"N": 4, "R": 2, "C": 2}.get(fields[0][0].upper(), 0)
+            for node in fields[1:count + 1]:
+                if node in ("vdd", "vss", "0"):
+                    continue
+                names[(instance, node)] = f"v({ports[node]})" if node in port_names else f"v({instance}.{node})"
+    return names
+
+
+def timing_hold_deck(vdd, header, netlist_text, edges):
+    """One held copy of the block for every edge, with the noise current into the switching node.
+
+    edges is a list of (instance, node, held voltages of the block's nodes)."""
+    import mismatch
+    cells = mismatch.read_cells(netlist_text)
+    text = ["divider and detector edges held at their crossings", f".include {header}", f"Vdd vdd 0 {vdd:.6g}"]
+    control = [".options sparse", ".control", "op"]
+    for index, (instance, node, held) in enumerate(edges):
+        cell = TIMING_PORTS[instance][0]
+        ports, body = cells[cell]
+        copy, sources = flat_copy("\n".join([ports] + body + [".ends"]), f"e{index}", held)
+        text += [f"* edge {index}: {instance} node {node}", copy, f"Hm{index} m{index} 0 {sources[node]} 1"]
+        control.append(f"print i({sources[node]})")
+    for index, (instance, node, _) in enumerate(edges):
+        source = f"Vh_e{index}_{node}"
+        control += [f"alter {source} ac=1", f"noise v(m{index}) {source} dec 10 1k 100g 1", "setplot noise1",
+                    "set wr_vecnames", "set wr_singlescale", f"wrdata noise_edge{index}.txt all", "destroy all"]
+    return "\n".join(text + control + [".endc", ".end", ""])
+
+
+def edge_currents(log, count):
+    """Conduction current into each held switching node at its crossing, from the printed op currents."""
+    currents = []
+    for index in range(count):
+        match = re.search(rf"^i\(vh_e{index}_\w+\)\s*=\s*(\S+)\s*$", log, re.M | re.I)
+        if not match:
+            raise ValueError(f"noise: no current printed for edge {index}")
+        try:
+            value = float(match.group(1))
+        except ValueError:
+            raise ValueError(f"noise: current of edge {index} is {match.group(1)!r}") from None
+        currents.append(_finite(value, f"current of edge {index}"))
+    return currents
+
+
+def timing_noise(folder, vdd, vref, code, header, netlist, failure):
+    """Timing noise of every divider and detector edge on the feedback and reference paths.
+
+    Returns a list of edges (block, node, time, slope, current, white, flicker, sigma_t) and
+    the summed one-sided timing density as a function of frequency.
+    """
+    import blockrun
+    import ring
+    netlist_text = Path(netlist).read_text()
+    vectors = timing_vectors(netlist_text)
+    text = timing_deck(vdd, vref, code, header, netlist)
+    step = ring.MAX_STEP
+    names = sorted(set(vectors.values()))
+    text += f"""
+.options method=trap
+.control
+tran {step / 4:.4g} {TIMING_STOP:.6g} 0 {step:.4g}
+set wr_vecnames
+set wr_singlescale
+wrdata noise_edges_waves.txt {' '.join(names)}
+.endc
+.end
+"""
+    blockrun.ngspice(folder, text, "noise_edges", minutes=10, failure=failure)
+    columns, waves = read_table(folder / "noise_edges_waves.txt")
+    t = waves[columns[0]]
+    missing = [name for name in names if name not in waves]
+    if missing:
+        raise ValueError(f"noise: the edge run wrote no {', '.join(missing[:3])}")
+
+    def wave(instance, node):
+        return waves[vectors[(instance, node)]]
+
+    # the last dn and up rising edges, each traced back along its chain
+    level = vdd / 2
+    chains = {}
+    for name, chain, output in (("feedback", FEEDBACK_CHAIN, "v(dn)"), ("reference", REFERENCE_CHAIN, "v(up)")):
+        rises = rising_edges(t, waves[output] - level)
+        rises = rises[rises > TIMING_FROM]
+        if len(rises) == 0:
+            raise ValueError(f"noise: {output} never rose in the edge run")
+        chain_waves = {(instance, node): wave(instance, node) for instance, node, _ in chain}
+        chains[name] = chain_crossings(t, chain_waves, [((instance, node), direction)
+                                                         for instance, node, direction in chain],
+                                       level, rises[-1] - 1e-13)
+
+    # every node of the block at each crossing, held for .noise
+    edges = []
+    for name, found in chains.items():
+        for (instance, node), moment, slope in found:
+            held = {key[1]: float(np.interp(moment, t, waves[vector])) for key, vector in vectors.items()
+                    if key[0] == instance}
+            edges.append(dict(path=name, block=TIMING_PORTS[instance][0], node=node, time=moment,
+                              slope=abs(slope), instance=instance, held=held))
+    log = blockrun.ngspice(folder, timing_hold_deck(vdd, header, netlist_text,
+                                                    [(edge["instance"], edge["node"], edge["held"]) for edge in edges]),
+                           "noise_edges_held", minutes=10, failure=failure)
+    currents = edge_currents(log, len(edges))
+    for index, (edge, current) in enumerate(zip(edges, currents)):
+        table = noise_table(folder / f"noise_edge{index}.txt")
+        frequency = table["frequency"]
+        flicker_power = sum(value ** 2 for value in table["flicker"].values())
+        band = (frequency >= 1e8) & (frequency <= 1e9)
+        low = frequency <= 1e5
+        if not band.any() or not low.any():
+            raise ValueError("noise: the edge sweep misses the white or the flicker band")
+        edge["white"] = float(np.median((table["total"] ** 2 - flicker_power)[band]))
+        edge["flicker"] = max(float(np.median((flicker_power * frequency)[low])), 0.0)
+        edge["current"] = abs(current)
+        edge["sigma_t"], edge["sigma_v"] = edge_jitter(edge["white"], edge["current"], edge["slope"], vdd)
+        del edge["held"], edge["instance"]
+
+    def density(f):
+        return sum(edge_timing_density(f, edge["white"], edge["flicker"], edge["current"], edge["slope"], vdd)
+                   for edge in edges)
+
+    return edges, density
+
+
+def timing_phase(f, loop, timing_density, f_ref=F_REF):
+    """Output phase noise (rad^2/Hz, one-sided) of a timing error at the detector's input."""
+    return (2 * math.pi * f_ref) ** 2 * timing_density * lowpass(loop, f)
+
+
 # estimate
 
 def estimate(params, folder):
@@ -722,6 +1037,12 @@ def estimate(params, folder):
         "bias into op-amp": split(filt, "the op-amp's bias", in_bias),
     }
 
+    # dividers and detector, from the edges of one fb cycle at N = 16
+    edges, timing_density = timing_noise(folder, vdd, vref, codes.get(TIMING_CHANNEL, ring_code), header, netlist,
+                                         failure)
+    timing_grid = timing_density(grid)
+    timing_input = math.sqrt(sum(edge["sigma_t"] ** 2 for edge in edges))
+
     ring_free = ring_phase_noise(grid, phases, sensitivity, point_phases, np.array(white), np.array(flicker))
     by_channel, spectra = {}, {}
     for n, options in loops.items():
@@ -729,6 +1050,7 @@ def estimate(params, folder):
         cases = []
         for loop in options:
             phase = output_phase(grid, loop, densities, ring_free * (f_out / f_ring) ** 2)
+            phase["dividers and detector"] = timing_phase(grid, loop, timing_grid)
             jitter = {name: rms_jitter(grid, value / 2, f_out) for name, value in phase.items()}
             jitter["total"] = rms_jitter(grid, sum(phase.values()) / 2, f_out)
             cases.append((jitter, phase))
@@ -755,6 +1077,8 @@ def estimate(params, folder):
         edge_fit_fs=residual * 1e15,
         tail_held_vsr=held_vsr,
         tail_running_vsr=running_vsr,
+        timing_input_fs=timing_input * 1e15,
+        timing_edges=edges,
         bandwidth_mhz={n: value / 1e6 for n, value in bandwidth.items()},
         cpu_minutes=cpu / 60,
     )
@@ -843,7 +1167,7 @@ def main():
         key = re.sub(r"[^a-z0-9]+", "_", name.lower()).strip("_")
         print(f"source_{key}_ps = {value:.4g}")
     for key in ("ring_channel", "ring_code", "ring_ghz", "isf_rms_rad_per_fc", "isf_dc_rad_per_fc", "edge_fit_fs",
-                "tail_held_vsr", "tail_running_vsr", "cpu_minutes"):
+                "tail_held_vsr", "tail_running_vsr", "timing_input_fs", "cpu_minutes"):
         print(f"{key} = {result[key]:.4g}")
     if args.plot:
         plot(folder / "noise.json", args.plot)

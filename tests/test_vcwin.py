@@ -65,24 +65,86 @@ def test_worst_offset_in_both_orders(values, expected):
 
 
 def test_margin_known_answer():
-    # widths 0.230 and 0.210 V: the narrower less the 93.3 mV step
-    assert vcwin.STEP_V == pytest.approx(0.09333, rel=1e-3)
-    assert vcwin.margin([0.45, 0.44], [0.22, 0.23]) == pytest.approx(0.210 - vcwin.STEP_V)
-    assert vcwin.margin([0.44, 0.45], [0.23, 0.22]) == pytest.approx(0.210 - vcwin.STEP_V)
+    # widths 0.230 and 0.210 V: the narrower less a 93.3 mV step
+    assert vcwin.margin([0.45, 0.44], [0.22, 0.23], 0.0933) == pytest.approx(0.210 - 0.0933)
+    assert vcwin.margin([0.44, 0.45], [0.23, 0.22], 0.0933) == pytest.approx(0.210 - 0.0933)
 
 
 def test_swapped_thresholds_give_a_negative_margin():
-    assert vcwin.margin([0.22], [0.45]) < 0
+    assert vcwin.margin([0.22], [0.45], 0.0933) < 0
 
 
 @pytest.mark.parametrize("uppers, lowers", [([], []), ([0.45], []), ([math.nan], [0.22])])
 def test_unusable_thresholds_fail(uppers, lowers):
     with pytest.raises(ValueError):
-        vcwin.margin(uppers, lowers)
+        vcwin.margin(uppers, lowers, 0.0933)
     if uppers and not lowers:
         return
     with pytest.raises(ValueError):
         vcwin.worst_offset(uppers, 0.45)
+
+
+# band step and gain
+
+def test_step_volts_known_answer():
+    # 1.4 % of 4 GHz is 56 MHz; at 0.6 of 1.0 GHz/V that is 93.3 mV, and twice that at half the gain
+    assert vcwin.step_volts(1.4, 1.0e9) == pytest.approx(0.09333, rel=1e-3)
+    assert vcwin.step_volts(1.4, 0.5e9) == pytest.approx(0.18667, rel=1e-3)
+
+
+@pytest.mark.parametrize("step, gain", [(0, 1e9), (1.4, 0), (1.4, -1e9), (math.nan, 1e9), (1.4, math.inf)])
+def test_step_volts_rejects_unusable_figures(step, gain):
+    with pytest.raises(ValueError):
+        vcwin.step_volts(step, gain)
+
+
+def _bank(frequencies):
+    # {code: GHz at both window ends}
+    return {code: {0.22: value, 0.45: value * 1.2} for code, value in frequencies.items()}
+
+
+def test_largest_step_known_answer_and_both_orders():
+    # steps 1 %, 2 % and 0.5 % of the slower band; codes 4 and 9 are not adjacent to anything
+    table = _bank({0: 5.05, 1: 5.0, 2: 4.9, 3: 4.8756, 9: 4.0})
+    step, code, vc = vcwin.largest_step(table, (0.22, 0.45))
+    assert step == pytest.approx(100 * (5.0 / 4.9 - 1))
+    assert code == 1
+    table = _bank({0: 5.0, 1: 4.9, 2: 4.8756, 3: 4.8512, 9: 4.0})
+    assert vcwin.largest_step(table, (0.22, 0.45))[1] == 0
+
+
+def test_largest_step_reads_both_window_ends():
+    table = {0: {0.22: 5.0, 0.45: 6.0}, 1: {0.22: 4.95, 0.45: 5.8}}
+    step, code, vc = vcwin.largest_step(table, (0.22, 0.45))
+    assert (code, vc) == (0, 0.45)
+    assert step == pytest.approx(100 * (6.0 / 5.8 - 1))
+
+
+@pytest.mark.parametrize("table", [{0: {0.22: 5.0}, 1: {0.22: 4.9, 0.45: 5.5}},
+                                   {0: {0.22: 5.0, 0.45: math.nan}, 1: {0.22: 4.9, 0.45: 5.5}},
+                                   {0: {0.22: 5.0, 0.45: 6.0}, 2: {0.22: 4.9, 0.45: 5.5}}])
+def test_largest_step_fails_on_missing_or_garbled_bands(table):
+    with pytest.raises(ValueError):
+        vcwin.largest_step(table, (0.22, 0.45))
+
+
+def test_band_guess_interpolates_the_period():
+    # 1 / mean frequency of the two ends: 0.2, 0.3 and 0.4 ns at codes 0, 50 and 127
+    table = {0: {0.22: 4.0, 0.45: 6.0}, 50: {0.22: 10 / 3, 0.45: 10 / 3}, 127: {0.22: 2.5, 0.45: 2.5}}
+    assert vcwin.band_guess(table, 0.22, 0.45, 4.0) == 25
+    assert vcwin.band_guess(table, 0.22, 0.45, 3.0) == 76
+
+
+@pytest.mark.parametrize("target", [6.0, 2.0])
+def test_band_guess_outside_the_bank_fails(target):
+    table = {0: {0.22: 4.0, 0.45: 6.0}, 127: {0.22: 2.5, 0.45: 2.5}}
+    with pytest.raises(ValueError):
+        vcwin.band_guess(table, 0.22, 0.45, target)
+
+
+def test_band_guess_fails_on_a_missing_end():
+    with pytest.raises(ValueError):
+        vcwin.band_guess({0: {0.22: 4.0}, 127: {0.22: 2.5, 0.45: 2.5}}, 0.22, 0.45, 3.0)
 
 
 # reading the runs
