@@ -97,7 +97,7 @@ is sampled once a reference cycle, so its white part has a one-sided timing dens
 2 σ_t² / 250 MHz. The flicker part is slow against the edge and gives (K / f) (t / I)². The sum is
 a timing error at the detector's input, which the loop treats as it treats reference phase noise:
 (2π × 250 MHz)² times the timing density, shaped by N L / (1 + L). The transient and the held deck
-take about 0.6 CPU minutes a corner.
+take 0.4 to 0.5 CPU minutes a corner.
 
 Loop shaping
 ------------
@@ -216,9 +216,9 @@ loop, and its total adds it in power to the earlier 2.73 ps.
 
 The dividers and the detector add 0.16 to 0.29 ps, inside their 0.5 ps budget. The detector makes
 most of it (730 of the 800 fs at its input at tt), and dnset and upset most of that, because each is
-pulled down by a stacked pair of two fins and crosses at only 24 to 30 V/ns. Within the loop's
-bandwidth the input timing error reaches the output unchanged, so only about a quarter of it remains
-once integrated.
+pulled down by a stacked pair of two fins and crosses at only 24 to 30 V/ns. The loop passes the
+input timing error to the output only within its bandwidth of a few MHz, while the error is spread
+up to 125 MHz, so about a quarter of it remains once integrated.
 
 With gains proportional to frequency, Kvco/N is the same on every channel, so the four channels
 agree within 0.01 ps and the worst is picked by rounding. The ring's tail is the largest source at
