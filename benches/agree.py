@@ -49,6 +49,15 @@ FREQUENCY_TOLERANCE = 5e-5
 PRERUNS = 4
 SHIFT_CYCLES = 3
 PRERUN_MEASURE = 8e-9
+C2_SAMPLE = 0.2e-9
+
+# The whole deck's operating point at ff_cold ran out of the default 100 Newton iterations for
+# some start voltages, and the gmin and source stepping after it ended in NaN on every node. With
+# 400 iterations 69 of 70 start voltages solved. A run whose operating point still fails is repeated
+# with vc moved by a few uV, which moves the ring by under 6 kHz (under 0.3 ps over the window).
+OP_LIMITS = ".options itl1=400 itl6=400"
+OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed|initial timepoint", re.I)
+NUDGES = (0.0, 2e-6, -2e-6, 4e-6, -4e-6)
 
 INPUTS = {"m0", "m1", "bias_en", "vco_en", "cp_en", "preset", "presetb", "out_en", "ref"} | {f"b{bit}" for bit in range(7)}
 OUTPUTS = {"fb", "clk_out", "hi", "lo"}
@@ -161,6 +170,47 @@ def less_hold(edges, errors, hold_edges, hold_errors, period=PERIOD):
     return np.asarray(errors) - np.asarray(hold_errors)[nearest]
 
 
+def static_error(time, ref, fb, c2_voltage, vdd, first, cycles, c2, icp, period=PERIOD, sample=C2_SAMPLE):
+    """Phase error at which the integration pump adds no net charge, from a short enabled run.
+
+    The reference edges sit at first + k period. Over edges 1 to cycles the mean phase error is e
+    and C2 gains q a cycle (read mid-cycle, with the pumps idle), so the loop comes to rest at
+    e - q / icp. Returns that error, e and q, in seconds and coulombs.
+    """
+    time, ref, fb, c2_voltage = (np.asarray(values, dtype=float) for values in (time, ref, fb, c2_voltage))
+    if not (time.ndim == 1 and time.shape == ref.shape == fb.shape == c2_voltage.shape and len(time) > 1):
+        raise AgreeError("the enabled run's columns must be vectors of one length")
+    if not all(np.all(np.isfinite(values)) for values in (time, ref, fb, c2_voltage)):
+        raise AgreeError("the enabled run holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise AgreeError("the enabled run's time is not in order")
+    if not (cycles >= 1 and c2 > 0 and icp > 0 and math.isfinite(c2) and math.isfinite(icp)):
+        raise AgreeError(f"static error needs cycles >= 1 and positive C2 and pump current, got {cycles}, {c2}, {icp}")
+    middles = [first + (k + 0.5) * period for k in range(cycles + 1)]
+    if middles[0] - sample < time[0] or middles[-1] + sample > time[-1]:
+        raise AgreeError(f"the enabled run covers {time[0] * 1e9:.2f} to {time[-1] * 1e9:.2f} ns, "
+                         f"the samples need {(middles[0] - sample) * 1e9:.2f} to {(middles[-1] + sample) * 1e9:.2f} ns")
+    levels = [lockmeas.window_mean(time, c2_voltage, middle - sample, middle + sample) for middle in middles]
+    charge = (levels[-1] - levels[0]) / cycles * c2
+
+    ref_edges = lockmeas.rising_edges(time, ref, vdd / 2)
+    fb_edges = lockmeas.rising_edges(time, fb, vdd / 2)
+    wanted = ref_edges[(ref_edges > middles[0]) & (ref_edges < middles[-1])]
+    if len(wanted) != cycles:
+        raise AgreeError(f"{len(wanted)} reference edges between the samples, expected {cycles}")
+    if len(fb_edges) == 0:
+        raise AgreeError("the enabled run has no feedback edge")
+    nearest = np.abs(fb_edges[None, :] - wanted[:, None]).argmin(axis=1)
+    errors = fb_edges[nearest] - wanted
+    if np.any(np.abs(errors) > period / 4):
+        raise AgreeError(f"a feedback edge is {np.max(np.abs(errors)) * 1e12:.0f} ps from its reference edge")
+    mean_error = float(np.mean(errors))
+    resting = mean_error - charge / icp
+    if abs(resting) > period / 4:
+        raise AgreeError(f"static phase error of {resting * 1e12:.0f} ps is beyond a quarter period")
+    return resting, mean_error, charge
+
+
 def measure(table, step_at, step, model_times, model_error, vdd, period=PERIOD, window=WINDOW, hold=None):
     """Figures of one transistor run's wrdata table against the model's response to the same step.
 
@@ -253,7 +303,7 @@ def sources(vdd, code, enable_at, vc_lock, ref_edges=None, held=None):
 
 def deck(header, netlist, body, control, title="PLL phase-step bench"):
     return "\n".join([f"* {title}", f".include {header}", f".include {netlist}", f".include {ROOT}/spice/pll.sp",
-                      ".options method=trap", *body, ".control", "set num_threads=1", *control, ".endc", ".end", ""])
+                      ".options method=trap", OP_LIMITS, *body, ".control", "set num_threads=1", *control, ".endc", ".end", ""])
 
 
 def points_of(log):
@@ -269,6 +319,7 @@ def ring_frequency(folder, header, netlist, vdd, code, vc_points, windows, name)
     """Ring alone on its bias and loads: mean frequency in each window, vc following vc_points."""
     vc = "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in vc_points) + ")"
     text = ring.circuit(vdd, f"* ring at code {code}", code=code, vc=vc, header=header, netlist=netlist)
+    text = re.sub(r"(?m)^\.options method=trap$", f".options method=trap\n{OP_LIMITS}", text)
     stop = windows[-1][1] + 0.1e-9
     text += "\n".join([".control", "set num_threads=1", f"tran 0.5p {stop:.6e} 0 {ring.step(1 / TARGET):.4g}",
                        "let vd = v(out) - v(outb)", "set wr_singlescale", "set wr_vecnames",
@@ -434,14 +485,31 @@ def netlist_filter(rscale, cscale, path=ROOT / "spice" / "lpf.sp"):
 
 # ---------------------------------------------------------------- whole deck
 
-def prerun(folder, header, netlist, vdd, code, vc_ic, name, ref_edges=None, enable_at=None, stop=None, held=None):
+def simulate(folder, name, minutes, text_at, vc_ic, retries):
+    """Run the deck that text_at(vc) writes, moving vc by the next nudge when the operating point fails."""
+    for nudge in NUDGES:
+        try:
+            return blockrun.ngspice(folder, text_at(vc_ic + nudge), name, minutes)
+        except SystemExit:
+            log = folder / f"{name}.log"
+            if nudge == NUDGES[-1] or not (log.exists() and OP_FAILED.search(log.read_text())):
+                raise
+            retries.append((name, nudge))
+            print(f"agree: {name}: operating point failed at vc = {vc_ic + nudge:.6f} V, moving vc", file=sys.stderr)
+
+
+def prerun(folder, header, netlist, vdd, code, vc_ic, name, ref_edges=None, enable_at=None, stop=None, held=None,
+           retries=None):
     """Whole deck from the locked start state, the detector disabled unless enable_at falls inside the run."""
     stop = stop or T_SETTLE + PRERUN_MEASURE
-    body = sources(vdd, code, enable_at, vc_ic, ref_edges, held)
-    control = ["save v(xpll.out) v(xpll.outb) v(fb) v(xpll.vlp) v(xpll.vg)", f"tran 2p {stop:.6e} 0 {MAX_STEP:.4g}",
-               "let vd = v(xpll.out) - v(xpll.outb)", "set wr_singlescale", "set wr_vecnames",
-               f"wrdata {name}.txt vd v(fb) v(xpll.vlp) v(xpll.vg)"]
-    log = blockrun.ngspice(folder, deck(header, netlist, body, control), name, 20)
+    control = ["save v(xpll.out) v(xpll.outb) v(fb) v(ref) v(xpll.vc) v(xpll.vlp) v(xpll.vg)",
+               f"tran 2p {stop:.6e} 0 {MAX_STEP:.4g}", "let vd = v(xpll.out) - v(xpll.outb)",
+               "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt vd v(fb) v(ref) v(xpll.vc) v(xpll.vlp) v(xpll.vg)"]
+
+    def text_at(vc):
+        return deck(header, netlist, sources(vdd, code, enable_at, vc, ref_edges, held), control)
+
+    log = simulate(folder, name, 20, text_at, vc_ic, [] if retries is None else retries)
     return lockmeas.read_table(folder / f"{name}.txt"), points_of(log)
 
 
@@ -463,18 +531,20 @@ def first_edge(fb):
     return edges[0]
 
 
-def lock_point(folder, header, netlist, vdd, code, vc_start, kvco):
-    """Start state of the step run: vc on C2, and the feedback edges of the deck started there.
+def lock_point(folder, header, netlist, vdd, code, vc_start, kvco, params):
+    """Start state of the step run: vc on C2, the static phase error, and the feedback edges of the deck started there.
 
     The ring's vc for N x fref is found by Newton steps on the whole deck with the detector
-    disabled. Enabling the detector then moves the mean of vlp by the lowpass pump's up-down
-    mismatch over the reset pulse (a few tenths of a mV at tt), which would start a slow pull-in
-    right before the step, so one short enabled run measures that shift and C2 starts without it.
+    disabled. In lock the loop rests at the static phase error, where the integration pump adds no
+    net charge, and there the lowpass pump's mean current moves vlp (about -2.5 mV at ss_hot). Started
+    at zero phase error the deck would pull in slowly towards that rest through the step's window,
+    so the short enabled run also gives the rest from C2's charge a cycle, the reference starts that
+    far from the feedback edges, and C2 starts without vlp's move.
     """
     stop = T_SETTLE + PRERUN_MEASURE
-    vc_lock, history = vc_start, []
+    vc_lock, history, retries = vc_start, [], []
     for attempt in range(PRERUNS):
-        table, points = prerun(folder, header, netlist, vdd, code, vc_lock, f"prerun{attempt}")
+        table, points = prerun(folder, header, netlist, vdd, code, vc_lock, f"prerun{attempt}", retries=retries)
         frequency, fb = ring_and_feedback(table, vdd, stop)
         history.append((vc_lock, frequency, points))
         if abs(frequency / TARGET - 1) <= FREQUENCY_TOLERANCE:
@@ -493,30 +563,43 @@ def lock_point(folder, header, netlist, vdd, code, vc_start, kvco):
     enable = first - ENABLE_LEAD
     table, _ = prerun(folder, header, netlist, vdd, code, vc_lock, "enabled",
                       [first + k * PERIOD for k in range(SHIFT_CYCLES + 2)], enable,
-                      first + (SHIFT_CYCLES + 1.5) * PERIOD, held)
+                      first + (SHIFT_CYCLES + 1.5) * PERIOD, held, retries)
     t, vlp = lockmeas.column(table, "time"), lockmeas.column(table, "v(xpll.vlp)")
     shift = (lockmeas.window_mean(t, vlp, first + PERIOD, first + (SHIFT_CYCLES + 1) * PERIOD)
              - lockmeas.window_mean(t, vlp, enable - 1e-9, enable))
+    resting, enabled_error, charge = static_error(t, lockmeas.column(table, "v(ref)"), lockmeas.column(table, "v(fb)"),
+                                                  lockmeas.column(table, "v(xpll.vc)") - vlp, vdd, first, SHIFT_CYCLES,
+                                                  params["c2"], params["icp_int"])
+    # vlp at rest: the shift at zero error plus the lowpass pump's mean current at the rest, through R1
+    resting_shift = shift + params["r1"] * params["icp_lp"] * resting / PERIOD
 
-    vc_ic = vc_lock - shift
-    table, points = prerun(folder, header, netlist, vdd, code, vc_ic, "shifted", held=held)
+    vc_ic = vc_lock - resting_shift
+    table, points = prerun(folder, header, netlist, vdd, code, vc_ic, "shifted", held=held, retries=retries)
     shifted, fb = ring_and_feedback(table, vdd, stop)
     history.append((vc_ic, shifted, points))
     return {"vc_ic": vc_ic, "vc_lock": vc_lock, "vlp_shift": shift, "frequency": frequency,
-            "shifted_frequency": shifted, "fb": fb, "preruns": len(history), "held": held}
+            "shifted_frequency": shifted, "fb": fb, "preruns": len(history), "held": held,
+            "static_error": resting, "enabled_error": enabled_error, "enabled_charge": charge,
+            "resting_shift": resting_shift, "retries": retries}
 
 
-def step_run(folder, header, netlist, vdd, code, vc_ic, fb, step, held, name="step"):
-    """Lock run: the first reference edge on a predicted feedback edge, then the phase step."""
+def step_run(folder, header, netlist, vdd, code, vc_ic, fb, step, held, name="step", offset=0.0, retries=None):
+    """Lock run: the first reference edge offset from a predicted feedback edge, then the phase step.
+
+    offset is the static phase error (t_fb - t_ref) the run starts at.
+    """
     first = first_edge(fb)
     count = PRE_CYCLES + int(round(WINDOW / PERIOD)) + 2
-    ref_edges = [first + k * PERIOD + (step if k >= PRE_CYCLES else 0.0) for k in range(count)]
+    ref_edges = [first - offset + k * PERIOD + (step if k >= PRE_CYCLES else 0.0) for k in range(count)]
     step_at = ref_edges[PRE_CYCLES]
     stop = step_at + WINDOW + PERIOD / 2
-    body = sources(vdd, code, first - ENABLE_LEAD, vc_ic, ref_edges, held)
     control = ["save v(ref) v(fb) v(xpll.vc)", f"tran 2p {stop:.6e} 0 {MAX_STEP:.4g}",
                "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt v(ref) v(fb) v(xpll.vc)"]
-    log = blockrun.ngspice(folder, deck(header, netlist, body, control), name, 60)
+
+    def text_at(vc):
+        return deck(header, netlist, sources(vdd, code, first - ENABLE_LEAD, vc, ref_edges, held), control)
+
+    log = simulate(folder, name, 60, text_at, vc_ic, [] if retries is None else retries)
     return step_at, points_of(log)
 
 
@@ -564,6 +647,8 @@ def main():
     parser.add_argument("--step-ps", type=float, default=PHASE_STEP * 1e12, help="reference phase step")
     parser.add_argument("--hold", action="store_true",
                         help="subtract a second run from the same start without the step")
+    parser.add_argument("--zero-start", action="store_true",
+                        help="start at zero phase error instead of the static phase error")
     args = parser.parse_args()
     header, netlist, folder, vdd, rscale, cscale = environment()
     if args.slice:
@@ -585,15 +670,18 @@ def main():
     fit_cpu = cpu_seconds() - began
 
     # whole deck: locked vc, then the step
-    start = lock_point(folder, header, netlist, vdd, code, vc_start, kvco)
+    start = lock_point(folder, header, netlist, vdd, code, vc_start, kvco, params)
+    offset = 0.0 if args.zero_start else start["static_error"]
+    if args.zero_start:
+        start["vc_ic"] += start["resting_shift"] - start["vlp_shift"]
     step = -args.step_ps * 1e-12  # later reference edges: fb now leads, a negative error
     step_at, points = step_run(folder, header, netlist, vdd, code, start["vc_ic"], start["fb"], args.step_ps * 1e-12,
-                               start["held"])
+                               start["held"], offset=offset, retries=start["retries"])
 
     hold = None
     if args.hold:
         _, hold_points = step_run(folder, header, netlist, vdd, code, start["vc_ic"], start["fb"], 0.0, start["held"],
-                                  "hold")
+                                  "hold", offset, start["retries"])
         hold = lockmeas.read_table(folder / "hold.txt")
         points += hold_points
 
@@ -615,6 +703,9 @@ def main():
         "vc_lock_v": start["vc_lock"], "vlp_shift_mv": start["vlp_shift"] * 1e3,
         "lock_frequency_ppm": (start["frequency"] / TARGET - 1) * 1e6,
         "shifted_frequency_ppm": (start["shifted_frequency"] / TARGET - 1) * 1e6, "preruns": start["preruns"],
+        "static_error_ps": start["static_error"] * 1e12, "enabled_error_ps": start["enabled_error"] * 1e12,
+        "enabled_charge_fc": start["enabled_charge"] * 1e15, "start_offset_ps": offset * 1e12,
+        "resting_shift_mv": start["resting_shift"] * 1e3, "op_retries": len(start["retries"]),
         "step_ps": args.step_ps, "hold_run": int(args.hold), "points": points, "fit_cpu_s": fit_cpu,
         "cpu_s": cpu_seconds() - began, "wall_s": time.time() - started,
     }

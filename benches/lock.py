@@ -52,6 +52,11 @@ SMALL_LEAD = 50e-12
 # whole transistor run
 WHOLE_SETTLE = 14e-9
 
+# The default 100 Newton iterations left some ff_cold start states without an operating point.
+OP_OPTIONS = ".options method=trap itl1=400 itl6=400"
+OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed|initial timepoint", re.I)
+NUDGES = (0.0, 2e-6, -2e-6, 4e-6, -4e-6)
+
 
 class Run:
     """Run folder, corner files and point counts of one bench invocation."""
@@ -62,6 +67,7 @@ class Run:
         self.pll = folder / "pll.sp"
         self.pll.write_text((ROOT / "spice" / "pll.sp").read_text())
         self.points = {}
+        self.retries = []
 
     def simulate(self, text, name, minutes):
         log = blockrun.ngspice(self.folder, text, name, minutes)
@@ -117,6 +123,7 @@ def ring_deck(run, title, **options):
     """ring.circuit, with the divide-by-2's start levels moved 2 % inside the rails as in the loop decks."""
     text = ring.circuit(run.vdd, title, header=run.header, netlist=run.netlist, **options)
     high, low = f"{0.98 * run.vdd:.4f}", f"{0.02 * run.vdd:.4f}"
+    text = re.sub(r"(?m)^\.options method=trap$", OP_OPTIONS, text)
     return re.sub(r"(?m)^\.ic v\(xdiv2\.state\)=.*$",
                   f".ic v(xdiv2.state)={low} v(xdiv2.a)={high} v(xdiv2.b)={high}", text)
 
@@ -346,7 +353,7 @@ def whole_sources(vdd, code, enable_at, preset_until, ref_first, cp_en=True):
 
 def whole_deck(run, body, control, title):
     return "\n".join([f"* {title}", f".include {run.header}", f".include {run.netlist}", f".include {run.pll}",
-                      *body, ".options method=trap", ".control", "set num_threads=1", *control, ".endc", ".end", ""])
+                      *body, OP_OPTIONS, ".control", "set num_threads=1", *control, ".endc", ".end", ""])
 
 
 def first_fb_edge(run, name, after):
@@ -358,15 +365,39 @@ def first_fb_edge(run, name, after):
     return edges[0]
 
 
+def simulate_started(run, name, minutes, text_at, vc):
+    """Run the deck that text_at(vc) writes, moving vc by the next nudge when the operating point fails.
+
+    A few ff_cold start states (about 1 in 70 tried) still end their operating point in NaN on every
+    node after 400 iterations, and a start a few uV away solves. 4 uV moves the ring by under 6 kHz.
+    """
+    for nudge in NUDGES:
+        try:
+            return run.simulate(text_at(vc + nudge), name, minutes)
+        except SystemExit:
+            log = run.folder / f"{name}.log"
+            if nudge == NUDGES[-1] or not (log.exists() and OP_FAILED.search(log.read_text())):
+                raise
+            run.retries.append((name, nudge))
+            print(f"lock bench: {name}: operating point failed at vc = {vc + nudge:.6f} V, moving vc", file=sys.stderr)
+
+
+def start_line(state, vc):
+    return f".ic v(xpll.vc)={vc:.7g} v(xpll.vlp)={state['vlp']:.6g} v(xpll.vg)={state['vg']:.6g}"
+
+
 def short_prerun(run, code, state, name):
     """The whole deck with the detector disabled from the given state: the first feedback edge after
     SHORT_SETTLE, and the ring's frequency from there to the end."""
-    start = f".ic v(xpll.vc)={state['vc']:.6g} v(xpll.vlp)={state['vlp']:.6g} v(xpll.vg)={state['vg']:.6g}"
-    body = whole_sources(run.vdd, code, None, None, None, cp_en=False) + [start]
     stop = SHORT_SETTLE + PERIOD + 1e-9
     control = ["save v(fb) v(xpll.out) v(xpll.outb)", f"tran 2p {stop:.6g} 0 {STEP:.4g}",
                "let ring = v(xpll.out) - v(xpll.outb)", *record(["v(fb)", "ring"], f"{name}.txt")]
-    run.simulate(whole_deck(run, body, control, "lock short run, prerun with the detector disabled"), name, 20)
+
+    def text_at(vc):
+        body = whole_sources(run.vdd, code, None, None, None, cp_en=False) + [start_line(state, vc)]
+        return whole_deck(run, body, control, "lock short run, prerun with the detector disabled")
+
+    simulate_started(run, name, 20, text_at, state["vc"])
     wave = table(run.folder / f"{name}.txt")
     moments = lockmeas.column(wave, "time")
     frequency = lockmeas.window_frequency(moments, lockmeas.column(wave, "ring"), SHORT_SETTLE, stop)
@@ -376,25 +407,37 @@ def short_prerun(run, code, state, name):
 def short_run(run, code, state, kvco):
     """Ten reference cycles of the whole deck, started in lock, with a small reference step near the end."""
     vdd = run.vdd
-    ref_first, frequency = short_prerun(run, code, state, "short_prerun")
+    _, frequency = short_prerun(run, code, state, "short_prerun")
+
+    # The whole deck's ring runs up to 0.5 % off the fitted ring at the settling run's vc (ff_cold),
+    # which drifts the short run by tens of ps, so vc is trimmed once from the prerun's frequency
+    # and a second prerun predicts the feedback edges.
+    settled = state
+    state = dict(state, vc=state["vc"] + (TARGET - frequency) / kvco)
+    ref_first, trimmed = short_prerun(run, code, state, "short_trim")
 
     # the first reference edge on the predicted feedback edge, and a small step ahead at LEAD_EDGE
     edges = [ref_first + k * PERIOD - (SMALL_LEAD if k >= LEAD_EDGE else 0) for k in range(SHORT_CYCLES + 1)]
     enable = ref_first - ENABLE_LEAD
     stop = edges[-1] + 0.5e-9
-    start = f".ic v(xpll.vc)={state['vc']:.6g} v(xpll.vlp)={state['vlp']:.6g} v(xpll.vg)={state['vg']:.6g}"
-    body = whole_sources(vdd, code, enable, None, edges) + [start]
     names = ["v(ref)", "v(fb)", "v(xpll.vc)", "ring", "c2", "i(vdd)"]
     control = ["save v(ref) v(fb) v(xpll.vc) v(xpll.vlp) v(xpll.out) v(xpll.outb) i(vdd)",
                f"tran 2p {stop:.6g} 0 {STEP:.4g}", "let ring = v(xpll.out) - v(xpll.outb)",
                "let c2 = v(xpll.vc) - v(xpll.vlp)", *record(names, "short.txt")]
-    run.simulate(whole_deck(run, body, control, "lock short run, whole deck in lock"), "short", 30)
+
+    def text_at(vc):
+        body = whole_sources(vdd, code, enable, None, edges) + [start_line(state, vc)]
+        return whole_deck(run, body, control, "lock short run, whole deck in lock")
+
+    simulate_started(run, "short", 30, text_at, state["vc"])
     wave = table(run.folder / "short.txt")
     figures = lockmeas.short_run(wave, vdd, PERIOD, kvco, SHORT_CYCLES, LEAD_EDGE, ref="v(ref)", fb="v(fb)",
                                  vc="v(xpll.vc)", c2_voltage="c2", ring="ring", supply="i(vdd)")
     c2 = 2.0e-12 * run.cscale
     figures["lead_charge_fc"] = figures.pop("lead_charge_v") * c2 * 1e15
     figures["prerun_ghz"] = frequency / 1e9
+    figures["trimmed_ghz"] = trimmed / 1e9
+    figures["trim_mv"] = (state["vc"] - settled["vc"]) * 1e3
     return figures
 
 
@@ -470,13 +513,16 @@ def bench(run, args, began):
         figures |= {"fb_edges": short["fb_edges"], "ring_per_fb_min": short["ring_per_fb_min"],
                     "ring_per_fb_max": short["ring_per_fb_max"], "lead_ps": short["lead_ps"],
                     "lead_charge_fc": short["lead_charge_fc"], "short_lock_error_ps": short["lock_error_ps"],
-                    "prerun_ghz": short["prerun_ghz"],
-                    "settle_vc": state["vc"], "settle_power_mw": settle_figures["power_mw"]}
+                    "prerun_ghz": short["prerun_ghz"], "trimmed_ghz": short["trimmed_ghz"], "trim_mv": short["trim_mv"],
+                    "settle_vc": state["vc"], "settle_power_mw": settle_figures["power_mw"],
+                    "op_retries": len(run.retries)}
         note(f"power_mw, spur_dbc, fb_edges, ring_per_fb_min/max, short_lock_error_ps, lead_ps and lead_charge_fc "
              f"from the short transistor run ({SHORT_CYCLES} reference cycles of spice/pll.sp, every block on transistors, "
              "started in lock from the settling run's vc, vlp and vg, the first reference edge on the predicted "
              f"feedback edge); power and ripple over cycles 1 to {LEAD_EDGE} in lock")
-        note("prerun_ghz is the whole deck's ring at the settling run's vc with the detector disabled (transistors)")
+        note("prerun_ghz is the whole deck's ring at the settling run's vc with the detector disabled (transistors); "
+             "the short run starts with vc moved by trim_mv towards 4 GHz at the fitted gain, where the ring "
+             "runs at trimmed_ghz")
         note(f"the reference steps {SMALL_LEAD * 1e12:g} ps ahead at edge {LEAD_EDGE}; lead_ps is the phase error there "
              "against the cycles before, and lead_charge_fc the charge the integration pump adds to C2 over that "
              "cycle against the cycles before; both must be positive")

@@ -46,11 +46,14 @@ Nrsp2 rsy upset vdd vdd pmos_lvt l=20n nfin=2    ; stacked pair, doubled to keep
 Nrsp3 rstraw dnset rsy vdd pmos_lvt l=20n nfin=2
 
 * reset delay
-* Most of the reset pulse is one fin discharging a gate capacitor. The gate charge and the drain
-* current both scale with the overdrive, so the delay moves little with process and temperature.
+* Most of the reset pulse is one fin discharging the gate of a long load inverter. The gate charge
+* and the drain current both scale with the overdrive, so the delay moves little with process and
+* temperature. The load is an inverter with its own output node rather than a MOS capacitor,
+* because a kit device with drain tied to source left the whole loop's operating point singular.
 Nrd1n rstdel rstraw vss vss nmos_lvt l=20n nfin=1
 Nrd1p rstdel rstraw vdd vdd pmos_lvt l=20n nfin=2 ; recharges rstdel before the next edge
-Nrdcap vss rstdel vss vss nmos_lvt l=200n nfin=20 ; about 75 ps with nrd1n at tt
+Nrdln rstload rstdel vss vss nmos_lvt l=200n nfin=20 ; gate load, about 75 ps with nrd1n at tt
+Nrdlp rstload rstdel vdd vdd pmos_lvt l=20n nfin=2 ; only holds rstload high between pulses
 Nrd2n rst rstdel vss vss nmos_lvt l=20n nfin=1
 Nrd2p rst rstdel vdd vdd pmos_lvt l=20n nfin=2   ; trips early on the slow falling rstdel
 
@@ -71,4 +74,5 @@ Cw_rsx rsx vss {0.15f*wscale}
 Cw_rsy rsy vss {0.15f*wscale}
 Cw_rstdel rstdel vss {0.15f*wscale}
 Cw_rst rst vss {0.15f*wscale}
+Cw_rstload rstload vss {0.15f*wscale}
 .ends pfd
