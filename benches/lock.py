@@ -48,6 +48,8 @@ SHORT_CYCLES = 10
 SHORT_SETTLE = 8e-9  # the ring's period settles over its first 4 ns
 LEAD_EDGE = 8  # the reference steps ahead by SMALL_LEAD from this edge on
 SMALL_LEAD = 50e-12
+TRIMS = 2
+TRIM_TOLERANCE = 1e-4  # 0.4 ps a cycle
 
 # whole transistor run
 WHOLE_SETTLE = 14e-9
@@ -408,13 +410,22 @@ def short_run(run, code, state, kvco):
     """Ten reference cycles of the whole deck, started in lock, with a small reference step near the end."""
     vdd = run.vdd
     _, frequency = short_prerun(run, code, state, "short_prerun")
+    untrimmed = frequency
 
     # The whole deck's ring runs up to 0.5 % off the fitted ring at the settling run's vc (ff_cold),
-    # which drifts the short run by tens of ps, so vc is trimmed once from the prerun's frequency
-    # and a second prerun predicts the feedback edges.
-    settled = state
-    state = dict(state, vc=state["vc"] + (TARGET - frequency) / kvco)
-    ref_first, trimmed = short_prerun(run, code, state, "short_trim")
+    # which drifts the short run by tens of ps, so vc is trimmed from the prerun's frequency, and the
+    # prerun at the trimmed vc predicts the feedback edges. When the ring is still more than 100 ppm
+    # off, a second trim takes the gain from the first (at ff_cold the fitted gain left it 525 ppm fast).
+    settled, gain, previous = state, kvco, state["vc"]
+    for trim in range(TRIMS):
+        state = dict(state, vc=previous + (TARGET - frequency) / gain)
+        ref_first, trimmed = short_prerun(run, code, state, f"short_trim{trim}")
+        if abs(trimmed / TARGET - 1) <= TRIM_TOLERANCE:
+            break
+        gain = (trimmed - frequency) / (state["vc"] - previous)
+        if not (np.isfinite(gain) and gain > 0):
+            raise SystemExit(f"lock bench: the whole deck's ring gain from the trim is {gain:.3g} Hz/V")
+        previous, frequency = state["vc"], trimmed
 
     # the first reference edge on the predicted feedback edge, and a small step ahead at LEAD_EDGE
     edges = [ref_first + k * PERIOD - (SMALL_LEAD if k >= LEAD_EDGE else 0) for k in range(SHORT_CYCLES + 1)]
@@ -435,9 +446,10 @@ def short_run(run, code, state, kvco):
                                  vc="v(xpll.vc)", c2_voltage="c2", ring="ring", supply="i(vdd)")
     c2 = 2.0e-12 * run.cscale
     figures["lead_charge_fc"] = figures.pop("lead_charge_v") * c2 * 1e15
-    figures["prerun_ghz"] = frequency / 1e9
+    figures["prerun_ghz"] = untrimmed / 1e9
     figures["trimmed_ghz"] = trimmed / 1e9
     figures["trim_mv"] = (state["vc"] - settled["vc"]) * 1e3
+    figures["trims"] = trim + 1
     return figures
 
 
@@ -514,6 +526,7 @@ def bench(run, args, began):
                     "ring_per_fb_max": short["ring_per_fb_max"], "lead_ps": short["lead_ps"],
                     "lead_charge_fc": short["lead_charge_fc"], "short_lock_error_ps": short["lock_error_ps"],
                     "prerun_ghz": short["prerun_ghz"], "trimmed_ghz": short["trimmed_ghz"], "trim_mv": short["trim_mv"],
+                    "trims": short["trims"],
                     "settle_vc": state["vc"], "settle_power_mw": settle_figures["power_mw"],
                     "op_retries": len(run.retries)}
         note(f"power_mw, spur_dbc, fb_edges, ring_per_fb_min/max, short_lock_error_ps, lead_ps and lead_charge_fc "
