@@ -42,6 +42,13 @@ FASTEST_CODE0 = 110e-12
 CONFIRM_TRIES = 4
 BIAS_RUN = 30e-6
 BIAS_EN = 10e-9
+BIAS_EDGE = 20e-12
+# The bias core starts within a few hundred ps of en. The kit's models have no Newton limiting
+# in ngspice, and a step across the edge or that start diverged to NaN on every node, from which
+# no smaller step recovered. The enable source therefore carries a point every START_STEP from
+# the start of its edge for START_SPAN, and each point is a breakpoint that holds the step there.
+START_STEP = 2e-12
+START_SPAN = 3e-9
 # a start-up's final value is the mean of its last tenth, which must hold within 0.1 %
 TAIL_SHARE = 0.1
 FLAT = 1e-3
@@ -683,6 +690,16 @@ def fit_timing(context):
     return {"pfd_reset": sum(pulses) / 2, "div_delay": chain_delay(t, [fb, b, ck2, ck], 4.5e-9)}
 
 
+def enable_source(high):
+    """en low until BIAS_EN, a BIAS_EDGE ramp, then high, with a point every START_STEP through START_SPAN."""
+    points = ["0 0"]
+    for index in range(round(START_SPAN / START_STEP) + 1):
+        moment = index * START_STEP
+        points.append(f"{BIAS_EN + moment:.6g} {high * min(1.0, moment / BIAS_EDGE):.6g}")
+    lines = [" ".join(points[start:start + 8]) for start in range(0, len(points), 8)]
+    return "pwl(" + "\n+ ".join(lines) + ")"
+
+
 def bias_deck(context, temp):
     """The bias from en, each output into a load like its own block's, and the ring's tail gate.
 
@@ -698,7 +715,7 @@ def bias_deck(context, temp):
 .include {context['netlist']}
 .options method=gear
 Vdd vdd 0 {high}
-Vens ens 0 pwl(0 0 {BIAS_EN:.6g} 0 {BIAS_EN + 20e-12:.6g} {high})
+Vens ens 0 {enable_source(vdd)}
 Ren ens en 1k
 Cw_en en 0 {{1f*wscale}}
 Xbias en iint ilp iamp ivco vref vdd 0 bias

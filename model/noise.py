@@ -495,11 +495,26 @@ def bias_points(t, waves, edges, period):
     return phases, points
 
 
+def enable_nodeset(vdd, netlist):
+    """Start levels for en and, where the ring has them, its delayed enable and bypass gate.
+
+    From 0 V on the ring's enable delay the operating point diverged at ff_cold.
+    """
+    body = re.search(r"(?ims)^\.subckt\s+vco\s.*?^\.ends", Path(netlist).read_text())
+    if not body:
+        raise ValueError(f"noise: {netlist} has no vco subcircuit")
+    levels = [f"v(en)={vdd:.6g}"]
+    if re.search(r"(?im)^\S+\s+enb\s+endel\s", body[0]):
+        levels += [f"v(xvco.endel)={vdd:.6g}", "v(xvco.enb)=0"]
+    return "\n.nodeset " + " ".join(levels) + "\n"
+
+
 def ring_noise_deck(vdd, vref, code, points, hold, header, netlist, f_stop):
     """The ring deck with its outputs held (tail and bias noise), and one stage per bias point."""
     import ring
     text = ring.circuit(vdd, "ring tail and stage noise", code=code, vc=f"{vref:.6g}", header=header, netlist=netlist)
     text = text.replace(".ic ", "* .ic ")
+    text += enable_nodeset(vdd, netlist)
     text += "\n* outputs held at one point of the cycle; the tail current is read at out\n"
     for node in ("out", "outb", "outq", "outqb"):
         text += f"Vhold_{node} {node} 0 dc {hold[f'v({node})']:.6g}\n"

@@ -23,13 +23,12 @@ Noffp vbp en vdd vdd pmos_lvt l=20n nfin=2           ; 2 fins: holds every PMOS 
 Noffn vbn enb vss vss nmos_lvt l=20n nfin=2          ; 2 fins: holds the NMOS core off while en is low
 
 * start-up
-* The kick node is precharged while en is low and left floating when en
-* rises, so the start-up device pulls vbp down once and draws nothing after
-* the core discharges it.
-Nprecharge kick en vdd vdd pmos_lvt l=20n nfin=1     ; 1 fin: only charges Ckick
-Nkick vbp kick enb vss nmos_lvt l=20n nfin=1         ; 1 fin: tens of uA into the core for a few ns
-Nsense kick vbn vss vss nmos_lvt l=20n nfin=2        ; 2 fins: discharges the kick node once current flows
-Ckick kick vss {5f*cscale}
+* The kick node is pulled up for as long as the core carries no current, and Nsense,
+* which sees the core's own gate voltage, pulls it down once current flows. The start
+* then does not depend on how en and the supply rise.
+Rstart vdd kick {2meg*rscale}
+Nkick vbp kick enb vss nmos_lvt l=20n nfin=1        ; 1 fin: tens of uA into the core until it runs
+Nsense kick vbn vss vss nmos_lvt l=40n nfin=8        ; 8 fins: 0.4 of the core's current, several times Rstart's
 
 * reference, vdd/2 through an RC filter
 Rtop vdd mid {150k*rscale}

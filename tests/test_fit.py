@@ -283,6 +283,25 @@ def test_bias_deck_integrates_with_gear_and_watches_the_tail():
     assert "wrdata bias_25.txt iint ilp iamp ivco vr itail" in deck
 
 
+
+def enable_points(text):
+    body = text[text.index("Vens ens 0 pwl(") + len("Vens ens 0 pwl("):]
+    body = body[:body.index(")")].replace("\n+", " ")
+    values = np.array([float(word) for word in body.split()])
+    return values[0::2], values[1::2]
+
+
+def test_bias_deck_enable_rises_once_and_holds_the_step_through_the_start():
+    context = {"vdd": 0.7, "headers": {25.0: "header.sp"}, "netlist": "cells.sp"}
+    t, v = enable_points(fit.bias_deck(context, 25.0))
+    assert np.all(np.diff(t) > 0) and np.all(np.diff(v) >= 0)
+    assert t[v == 0].max() == near(10e-9) and t[v == 0.7].min() == near(10.02e-9)
+    assert np.interp(10.01e-9, t, v) == near(0.35, rel=1e-3)
+    steps = np.diff(t[t >= 10e-9])
+    assert steps.max() == near(2e-12, rel=1e-3) and steps.min() == near(2e-12, rel=1e-3)
+    assert t.max() - 10e-9 == near(3e-9, rel=1e-3)
+
+
 # detector and dividers
 
 def pulse(t, rise, fall):

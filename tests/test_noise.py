@@ -245,3 +245,16 @@ def test_empty_group_fails():
     table = noise.noise_table(CASES / "noise_table_good.txt")
     with pytest.raises(ValueError):
         noise.group_power(table, lambda device: device.endswith("xvco.nmir"), "the ring's tail")
+
+
+def test_enable_nodeset_follows_the_ring_enable_delay():
+    delayed = noise.enable_nodeset(0.7, CASES / "noise_vco_delayed_enable.sp")
+    assert delayed.split() == [".nodeset", "v(en)=0.7", "v(xvco.endel)=0.7", "v(xvco.enb)=0"]
+    assert noise.enable_nodeset(0.665, CASES / "noise_vco_plain.sp").split() == [".nodeset", "v(en)=0.665"]
+
+
+def test_enable_nodeset_without_a_ring_fails():
+    with pytest.raises(ValueError):
+        noise.enable_nodeset(0.7, CASES / "fit_header.sp")
+    with pytest.raises(OSError):
+        noise.enable_nodeset(0.7, CASES / "no_such_netlist.sp")
