@@ -21,9 +21,9 @@ Rbias_en bias_en_s bias_en 1k
 xbias bias_en iint ilp iamp ivco vref vdd 0 bias
 Nivco ivco ivco 0 0 nmos_lvt l=20n nfin=4
 xpfd ref fb en up upb dn dnb vdd 0 pfd
-xcpint up upb dn dnb vc_pump iint vdd 0 cp_int
+xcpint up upb dn dnb en vc_pump iint vdd 0 cp_int
 Vq_int vc_pump vc 0
-xcplp up upb dn dnb vg_pump ilp vdd 0 cp_lp
+xcplp up upb dn dnb en vg_pump ilp vdd 0 cp_lp
 Vq_lp vg_pump vg 0
 xamp vref vg vlp iamp vdd 0 opamp
 xlpf vg vlp vc preset presetb vdd 0 lpf

@@ -6,8 +6,8 @@ xbias bias_en iint ilp iamp ivco vref vdd vss bias
 
 * detector, pumps and filter
 xpfd ref fb cp_en up upb dn dnb vdd vss pfd
-xcpint up upb dn dnb vc iint vdd vss cp_int
-xcplp up upb dn dnb vg ilp vdd vss cp_lp
+xcpint up upb dn dnb cp_en vc iint vdd vss cp_int
+xcplp up upb dn dnb cp_en vg ilp vdd vss cp_lp
 xamp vref vg vlp iamp vdd vss opamp
 xlpf vg vlp vc preset presetb vdd vss lpf
 

@@ -27,7 +27,7 @@ Cupb upb vss 4f
 Cdn dn vss 4f
 Cdnb dnb vss 4f
 Iref vdd iref 5u
-Xpump up upb dn dnb out iref vddp vss cp_int
+Xpump up upb dn dnb vdd out iref vddp vss cp_int
 .ends tb_pump_case
 
 Vdd vdd 0 {vdd}

@@ -32,7 +32,7 @@ Cdnb dnb 0 4f
 Vddp vddp 0 {vdd}
 Iref vdd iref 5u
 Vout vg 0 {vdd/2}
-Xpump up upb dn dnb vg iref vddp 0 cp_lp
+Xpump up upb dn dnb vdd vg iref vddp 0 cp_lp
 
 .control
 tran 0.5p 26n

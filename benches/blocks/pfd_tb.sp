@@ -35,8 +35,8 @@ Iint vddp iint 5u
 Ilp vddp ilp 5u
 Vvc vc 0 {vdd/2}
 Vvg vg 0 {vdd/2}
-Xint up upb dn dnb vc iint vddp 0 cp_int
-Xlp up upb dn dnb vg ilp vddp 0 cp_lp
+Xint up upb dn dnb en vc iint vddp 0 cp_int
+Xlp up upb dn dnb en vg ilp vddp 0 cp_lp
 
 .control
 save all @n.xint.nup[ids] @n.xint.ndn[ids] @n.xlp.nsink[ids] @n.xlp.nsrc[ids]

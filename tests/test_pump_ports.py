@@ -1,0 +1,83 @@
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+PUMPS = ("cp_int", "cp_lp")
+SOURCES = ["spice/*.sp", "benches/*.sp", "benches/blocks/*.sp", "benches/dev/*.sp", "benches/*.py", "model/*.py"]
+
+
+def subckt_ports(text, name):
+    """Port names of one .subckt in a netlist."""
+    found = re.findall(rf"^\.subckt\s+{name}\s+(.*)$", text, re.I | re.M)
+    if len(found) != 1:
+        raise ValueError(f"{name}: {len(found)} definitions")
+    ports = found[0].split()
+    if not ports or any("=" in port for port in ports):
+        raise ValueError(f"{name}: unreadable port list")
+    return ports
+
+
+def instances(text, name):
+    """(line number, node count) of every instance line of a subcircuit, in a deck or in a Python template.
+    Python templates may name the subcircuit through a lookup such as {names['xcplp']}."""
+    lookup = name.replace("_", "")
+    pattern = re.compile(rf"^\s*\"?[xX]\w*\s+(.*?)\s+({name}|\{{names\['x{lookup}'\]\}})\"?,?\s*$")
+    found = []
+    for number, line in enumerate(text.splitlines(), 1):
+        match = pattern.match(line)
+        if match:
+            found.append((number, len(match.group(1).split())))
+    return found
+
+
+def reference_ports():
+    text = "".join((ROOT / "spice" / f"{name}.sp").read_text() for name in PUMPS)
+    return {name: subckt_ports(text, name) for name in PUMPS}
+
+
+# the checks on small netlists
+
+def test_ports_read():
+    text = ".subckt cp_lp up upb dn dnb en out iref vdd vss\n.ends cp_lp\n"
+    assert subckt_ports(text, "cp_lp") == ["up", "upb", "dn", "dnb", "en", "out", "iref", "vdd", "vss"]
+
+
+def test_missing_or_doubled_subckt_fails():
+    with pytest.raises(ValueError):
+        subckt_ports("* nothing here\n", "cp_int")
+    with pytest.raises(ValueError):
+        subckt_ports(".subckt cp_int a b\n.subckt cp_int a b c\n", "cp_int")
+    with pytest.raises(ValueError):
+        subckt_ports(".subckt cp_int\n", "cp_int")
+
+
+def test_instances_counted_in_decks_and_templates():
+    deck = "xcplp up upb dn dnb en vg ilp vdd 0 cp_lp\nXold up upb dn dnb vg ilp vdd 0 cp_lp\n* xcplp cp_lp\n"
+    assert instances(deck, "cp_lp") == [(1, 9), (2, 8)]
+    template = "        \"xcpint up upb dn dnb cp_en vc iint vdd 0 cp_int\",\nxcpint a b c {names['xcpint']}\n"
+    assert instances(template, "cp_int") == [(1, 9), (2, 3)]
+
+
+# the project's files
+
+def test_project_has_pump_instances():
+    files = [path for pattern in SOURCES for path in ROOT.glob(pattern)]
+    assert sum(len(instances(path.read_text(), name)) for path in files for name in PUMPS) >= 10
+
+
+@pytest.mark.parametrize("name", PUMPS)
+def test_every_pump_instance_has_every_port(name):
+    ports = reference_ports()[name]
+    stale = []
+    for pattern in SOURCES:
+        for path in sorted(ROOT.glob(pattern)):
+            text = path.read_text()
+            for number, count in instances(text, name):
+                if count != len(ports):
+                    stale.append(f"{path.relative_to(ROOT)}:{number} has {count} nodes")
+            if path.parent.name == "dev" and re.search(rf"^\.subckt\s+{name}\b", text, re.I | re.M):
+                if subckt_ports(text, name) != ports:
+                    stale.append(f"{path.relative_to(ROOT)}: stand-in ports differ")
+    assert not stale, f"{name} takes {' '.join(ports)}: " + "; ".join(stale)
