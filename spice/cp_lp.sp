@@ -5,7 +5,7 @@
 * Tanks and dummies are capacitors, as in cp_int (a kit device with drain tied to source stalls
 * the whole loop's operating point).
 Nref iref iref vss vss nmos_lvt l=40n nfin=16    ; large and weakly inverted for matching with nmul
-Nmul pb iref vss vss nmos_lvt l=40n nfin=96      ; 96:16 gives 30 uA
+Nmul pb iref vss vss nmos_lvt l=40n nfin=98      ; 98:16 gives 30.6 uA, 2 % over to make up the drain stack's drop
 Nbp pb pb vdd vdd pmos_lvt l=20n nfin=6          ; 5 uA a fin, the density of nsrc
 Ctankp pb vdd {200f*cscale}                     ; charge tank and filter on pb
 Ncopy nb pb vdd vdd pmos_lvt l=20n nfin=6        ; same as nbp
