@@ -399,17 +399,17 @@ N2amp i2amp i2amp 0 0 nmos_lvt l=40n nfin=2
 N3lp i3lp i3lp 0 0 nmos_lvt l=40n nfin=2
 
 * pumps up and down, integration output at the locked vc, lowpass output at vref
-Xintup upon upbon upoff upboff hintup i1int vdd 0 cp_int
-Xlpup upon upbon upoff upboff hlpup i1lp vdd 0 cp_lp
-Xintdn upoff upboff upon upbon hintdn i2int vdd 0 cp_int
-Xlpdn upoff upboff upon upbon hlpdn i2lp vdd 0 cp_lp
+Xintup upon upbon upoff upboff son hintup i1int vdd 0 cp_int
+Xlpup upon upbon upoff upboff son hlpup i1lp vdd 0 cp_lp
+Xintdn upoff upboff upon upbon son hintdn i2int vdd 0 cp_int
+Xlpdn upoff upboff upon upbon son hlpdn i2lp vdd 0 cp_lp
 Vintup hintup 0 {vc_lock:.6g}
 Vintdn hintdn 0 {vc_lock:.6g}
 Vlpup hlpup 0 {half}
 Vlpdn hlpdn 0 {half}
 
 * vc node: pump off, the ring's input, C2 to an AC-grounded vlp, the wire
-Xintoff upoff upboff upoff upboff vcp i3int vdd 0 cp_int
+Xintoff upoff upboff upoff upboff son vcp i3int vdd 0 cp_int
 Vvcp vcp 0 dc {vc_lock:.6g} ac 1
 Xring vcp i3vco 0 0 0 0 0 0 0 son r_out r_outb r_outq r_outqb vdd 0 vco
 Xlpfp vgp vlpp vcp soff son vdd 0 lpf

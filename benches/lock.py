@@ -284,8 +284,8 @@ def settling_deck(run, fit):
     body = control_sources(vdd, enable, enable, ref_first) + [
         "xbias bias_en iint ilp iamp ivco vref vdd 0 bias",
         "xpfd ref fb cp_en up upb dn dnb vdd 0 pfd",
-        "xcpint up upb dn dnb vc iint vdd 0 cp_int",
-        "xcplp up upb dn dnb vg ilp vdd 0 cp_lp",
+        "xcpint up upb dn dnb cp_en vc iint vdd 0 cp_int",
+        "xcplp up upb dn dnb cp_en vg ilp vdd 0 cp_lp",
         "xamp vref vg vlp iamp vdd 0 opamp",
         "xlpf vg vlp vc preset presetb vdd 0 lpf",
         "* the ring's transistor loads on ivco and vc, its tail held at the fitted voltage",

@@ -155,8 +155,8 @@ Rbias_en bias_en_s bias_en 1k
 xbias bias_en iint ilp iamp ivco vref vdd 0 {names['xbias']}
 Nivco ivco ivco 0 0 nmos_lvt l=20n nfin=4
 xpfd ref fb en up upb dn dnb vdd 0 {names['xpfd']}
-xcpint up upb dn dnb vc iint vdd 0 {names['xcpint']}
-xcplp up upb dn dnb vg ilp vdd 0 {names['xcplp']}
+xcpint up upb dn dnb en vc iint vdd 0 {names['xcpint']}
+xcplp up upb dn dnb en vg ilp vdd 0 {names['xcplp']}
 xamp vref vg vlp iamp vdd 0 {names['xamp']}
 xlpf vg vlp vc preset presetb vdd 0 {names['xlpf']}
 

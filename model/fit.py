@@ -418,20 +418,20 @@ Rupb_on soff upbon 1k
 Rupb_off son upboff 1k
 
 * both pumps up, outputs held at vref
-Xintup upon upbon upoff upboff hintup i1int vdd 0 cp_int
-Xlpup upon upbon upoff upboff hlpup i1lp vdd 0 cp_lp
+Xintup upon upbon upoff upboff son hintup i1int vdd 0 cp_int
+Xlpup upon upbon upoff upboff son hlpup i1lp vdd 0 cp_lp
 Vintup hintup 0 {half}
 Vlpup hlpup 0 {half}
 
 * both pumps down
-Xintdn upoff upboff upon upbon hintdn i2int vdd 0 cp_int
-Xlpdn upoff upboff upon upbon hlpdn i2lp vdd 0 cp_lp
+Xintdn upoff upboff upon upbon son hintdn i2int vdd 0 cp_int
+Xlpdn upoff upboff upon upbon son hlpdn i2lp vdd 0 cp_lp
 Vintdn hintdn 0 {half}
 Vlpdn hlpdn 0 {half}
 
 * both pumps off; the integration pump on a vc node with the ring's input, the filter and its wire
-Xintoff upoff upboff upoff upboff vcp i3int vdd 0 cp_int
-Xlpoff upoff upboff upoff upboff hlpoff i3lp vdd 0 cp_lp
+Xintoff upoff upboff upoff upboff son vcp i3int vdd 0 cp_int
+Xlpoff upoff upboff upoff upboff son hlpoff i3lp vdd 0 cp_lp
 Vlpoff hlpoff 0 {half}
 Vvcp vcp 0 dc {half} ac 1
 Xvcop vcp i2vco 0 0 0 0 0 0 0 ven p_out p_outb p_outq p_outqb vdd 0 vco
@@ -592,8 +592,8 @@ Vens ens 0 pwl(0 0 1n 0 1.015n {high})
 Ren ens en 1k
 Cw_en en 0 {{1f*wscale}}
 Xpfd ref fb en up upb dn dnb vdd 0 pfd
-Xint up upb dn dnb vc iint vdd 0 cp_int
-Xlp up upb dn dnb vg ilp vdd 0 cp_lp
+Xint up upb dn dnb en vc iint vdd 0 cp_int
+Xlp up upb dn dnb en vg ilp vdd 0 cp_lp
 Vvc vc 0 {vdd / 2:.6g}
 Vvg vg 0 {vdd / 2:.6g}
 Cw_up up 0 {{1f*wscale}}

@@ -556,7 +556,7 @@ Xbias_a en iint_a ilp_a iamp_a ivco_a vref_a vdd 0 bias
 Nlp_a ilp_a ilp_a 0 0 nmos_lvt l=40n nfin=2
 Namp_a iamp_a iamp_a 0 0 nmos_lvt l=40n nfin=2
 Nvco_a ivco_a ivco_a 0 0 nmos_lvt l=40n nfin=2
-Xcpint_a hi lo hi lo outint iint_a vdd 0 cp_int
+Xcpint_a hi lo hi lo hi outint iint_a vdd 0 cp_int
 Vout_a outint 0 dc {vref:.6g} ac 1
 Hint mint 0 Vout_a 1
 
@@ -565,7 +565,7 @@ Xbias_b en iint_b ilp_b iamp_b ivco_b vref_b vdd 0 bias
 Nint_b iint_b iint_b 0 0 nmos_lvt l=40n nfin=2
 Namp_b iamp_b iamp_b 0 0 nmos_lvt l=40n nfin=2
 Nvco_b ivco_b ivco_b 0 0 nmos_lvt l=40n nfin=2
-Xcplp_b hi lo hi lo outlp ilp_b vdd 0 cp_lp
+Xcplp_b hi lo hi lo hi outlp ilp_b vdd 0 cp_lp
 Vout_b outlp 0 dc {vref:.6g} ac 1
 Hlp mlp 0 Vout_b 1
 
@@ -777,8 +777,8 @@ Cw_dnb dnb 0 {{1f*wscale}}
 Xbias_p be iint_p ilp_p iamp_p ivco_p vref_p vdd 0 bias
 Namp_p iamp_p iamp_p 0 0 nmos_lvt l=40n nfin=2
 Nvco_p ivco_p ivco_p 0 0 nmos_lvt l=40n nfin=2
-Xcpint up upb dn dnb cpout iint_p vdd 0 cp_int
-Xcplp up upb dn dnb lpout ilp_p vdd 0 cp_lp
+Xcpint up upb dn dnb pfd_en cpout iint_p vdd 0 cp_int
+Xcplp up upb dn dnb pfd_en lpout ilp_p vdd 0 cp_lp
 Vcpout cpout 0 {vref:.6g}
 Vlpout lpout 0 {vref:.6g}
 Cw_iint_p iint_p 0 {{1f*wscale}}

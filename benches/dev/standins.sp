@@ -19,12 +19,12 @@ aout [dup dupb ddn ddnb] [up upb dn dnb] sb_dac
 .model sb_dac dac_bridge(out_low=0 out_high={vdd} t_rise=15p t_fall=15p)
 .ends pfd
 
-.subckt cp_int up upb dn dnb out iref vdd vss
+.subckt cp_int up upb dn dnb en out iref vdd vss
 Bpump vdd out I = 5u*(v(up)-v(dn))/{vdd}
 Rref iref vss 60k
 .ends cp_int
 
-.subckt cp_lp up upb dn dnb out iref vdd vss
+.subckt cp_lp up upb dn dnb en out iref vdd vss
 Bpump out vss I = 150u*(v(up)-v(dn))/{vdd}
 Rref iref vss 60k
 .ends cp_lp
