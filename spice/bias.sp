@@ -12,11 +12,25 @@ Rcore src vss {12.2k*rscale}
 Nmirror vbn vbp vdd vdd pmos_lvt l=150n nfin=16      ; 16 fins, 150 nm: matches the output mirrors
 Ndiode vbp vbp vdd vdd pmos_lvt l=150n nfin=16       ; 16 fins, 150 nm: as Nmirror
 
-* outputs, 5 uA each
-Noutint iint vbp vdd vdd pmos_lvt l=150n nfin=16     ; 16 fins, 150 nm: low flicker, output resistance
-Noutlp ilp vbp vdd vdd pmos_lvt l=150n nfin=16       ; as Noutint
-Noutamp iamp vbp vdd vdd pmos_lvt l=150n nfin=16     ; as Noutint
-Noutvco ivco vbp vdd vdd pmos_lvt l=150n nfin=16     ; as Noutint
+* outputs
+* Both pump references take the same share of the Vgs/R current below, so B holds. That share lifts
+* the pump current when cold, where the ring's gain is lowest in the lower half of the window.
+Noutint iint vbp vdd vdd pmos_lvt l=150n nfin=9      ; 9 fins, 150 nm: 2.8 uA PTAT, low flicker
+Nintctat iint vd vdd vdd pmos_lvt l=150n nfin=16     ; 16 fins: 2.8 uA of Vgs/R at tt 25 C
+Noutlp ilp vbp vdd vdd pmos_lvt l=150n nfin=9        ; as Noutint
+Nlpctat ilp vd vdd vdd pmos_lvt l=150n nfin=16       ; as Nintctat
+Noutamp iamp vbp vdd vdd pmos_lvt l=150n nfin=16     ; 16 fins, 150 nm: 5 uA PTAT, output resistance
+
+* ring reference, half PTAT and half Vgs over a resistor
+* A PTAT reference alone makes the ring faster when hot, because the ring follows its tail current
+* more strongly than its devices slow down. The Vgs/R half falls with temperature and flattens it.
+Noutvco ivco vbp vdd vdd pmos_lvt l=150n nfin=8      ; 8 fins: 2.5 uA of PTAT current
+Nfeed vx vbp vdd vdd pmos_lvt l=150n nfin=3          ; 3 fins: 0.9 uA keeps Nvgs in weak inversion
+Nvgs vx vy vss vss nmos_lvt l=40n nfin=16            ; 16 fins: low density, so Vgs falls 0.45 mV/K
+Nfollow vd vx vy vss nmos_lvt l=40n nfin=12          ; 12 fins: low density, 0.1 V to spare at ss -40 C 0.665 V
+Rvgs vy vss {70k*rscale}
+Nctdiode vd vd vdd vdd pmos_lvt l=150n nfin=16       ; 16 fins, 150 nm: matches the output mirrors
+Noutctat ivco vd vdd vdd pmos_lvt l=150n nfin=13     ; 13 fins: 2.3 uA at tt 25 C, balances fmin and fmax
 
 * disable
 Noffp vbp en vdd vdd pmos_lvt l=20n nfin=2           ; 2 fins: holds every PMOS off while en is low
@@ -42,6 +56,11 @@ Cw_enb enb vss {0.15f*wscale}
 Cw_vbn vbn vss {0.15f*wscale}
 Cw_vbp vbp vss {0.15f*wscale}
 Cw_src src vss {0.15f*wscale}
+* The fit's bias start-up deck stalled at the en edge with several nearby sizes of Cvx, Nfeed and
+* Nfollow, so rerun it at every corner after any change to this branch.
+Cvx vx vss {10f*cscale}                              ; dominant pole of the Nvgs and Nfollow loop
+Cw_vy vy vss {0.15f*wscale}
+Cw_vd vd vss {0.15f*wscale}
 Cw_kick kick vss {0.15f*wscale}
 Cw_mid mid vss {0.15f*wscale}
 Cw_bottom bottom vss {0.15f*wscale}
