@@ -53,11 +53,8 @@ C2_SAMPLE = 0.2e-9
 
 # The whole deck's operating point at ff_cold ran out of the default 100 Newton iterations for
 # some start voltages, and the gmin and source stepping after it ended in NaN on every node. With
-# 400 iterations 69 of 70 start voltages solved. A run whose operating point still fails is repeated
-# with vc moved by a few uV, which moves the ring by under 6 kHz (under 0.3 ps over the window).
+# 400 iterations 69 of 70 start voltages solved.
 OP_LIMITS = ".options itl1=400 itl6=400"
-OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed|initial timepoint", re.I)
-NUDGES = (0.0, 2e-6, -2e-6, 4e-6, -4e-6)
 
 INPUTS = {"m0", "m1", "bias_en", "vco_en", "cp_en", "preset", "presetb", "out_en", "ref"} | {f"b{bit}" for bit in range(7)}
 OUTPUTS = {"fb", "clk_out", "hi", "lo"}
@@ -485,21 +482,12 @@ def netlist_filter(rscale, cscale, path=ROOT / "spice" / "lpf.sp"):
 
 # ---------------------------------------------------------------- whole deck
 
-def simulate(folder, name, minutes, text_at, vc_ic, retries):
-    """Run the deck that text_at(vc) writes, moving vc by the next nudge when the operating point fails."""
-    for nudge in NUDGES:
-        try:
-            return blockrun.ngspice(folder, text_at(vc_ic + nudge), name, minutes)
-        except SystemExit:
-            log = folder / f"{name}.log"
-            if nudge == NUDGES[-1] or not (log.exists() and OP_FAILED.search(log.read_text())):
-                raise
-            retries.append((name, nudge))
-            print(f"agree: {name}: operating point failed at vc = {vc_ic + nudge:.6f} V, moving vc", file=sys.stderr)
+def simulate(folder, name, minutes, text_at, vc_ic):
+    """Run the deck that text_at(vc) writes."""
+    return blockrun.ngspice(folder, text_at(vc_ic), name, minutes)
 
 
-def prerun(folder, header, netlist, vdd, code, vc_ic, name, ref_edges=None, enable_at=None, stop=None, held=None,
-           retries=None):
+def prerun(folder, header, netlist, vdd, code, vc_ic, name, ref_edges=None, enable_at=None, stop=None, held=None):
     """Whole deck from the locked start state, the detector disabled unless enable_at falls inside the run."""
     stop = stop or T_SETTLE + PRERUN_MEASURE
     control = ["save v(xpll.out) v(xpll.outb) v(fb) v(ref) v(xpll.vc) v(xpll.vlp) v(xpll.vg)",
@@ -509,7 +497,7 @@ def prerun(folder, header, netlist, vdd, code, vc_ic, name, ref_edges=None, enab
     def text_at(vc):
         return deck(header, netlist, sources(vdd, code, enable_at, vc, ref_edges, held), control)
 
-    log = simulate(folder, name, 20, text_at, vc_ic, [] if retries is None else retries)
+    log = simulate(folder, name, 20, text_at, vc_ic)
     return lockmeas.read_table(folder / f"{name}.txt"), points_of(log)
 
 
@@ -542,9 +530,9 @@ def lock_point(folder, header, netlist, vdd, code, vc_start, kvco, params):
     far from the feedback edges, and C2 starts without vlp's move.
     """
     stop = T_SETTLE + PRERUN_MEASURE
-    vc_lock, history, retries = vc_start, [], []
+    vc_lock, history = vc_start, []
     for attempt in range(PRERUNS):
-        table, points = prerun(folder, header, netlist, vdd, code, vc_lock, f"prerun{attempt}", retries=retries)
+        table, points = prerun(folder, header, netlist, vdd, code, vc_lock, f"prerun{attempt}")
         frequency, fb = ring_and_feedback(table, vdd, stop)
         history.append((vc_lock, frequency, points))
         if abs(frequency / TARGET - 1) <= FREQUENCY_TOLERANCE:
@@ -563,7 +551,7 @@ def lock_point(folder, header, netlist, vdd, code, vc_start, kvco, params):
     enable = first - ENABLE_LEAD
     table, _ = prerun(folder, header, netlist, vdd, code, vc_lock, "enabled",
                       [first + k * PERIOD for k in range(SHIFT_CYCLES + 2)], enable,
-                      first + (SHIFT_CYCLES + 1.5) * PERIOD, held, retries)
+                      first + (SHIFT_CYCLES + 1.5) * PERIOD, held)
     t, vlp = lockmeas.column(table, "time"), lockmeas.column(table, "v(xpll.vlp)")
     shift = (lockmeas.window_mean(t, vlp, first + PERIOD, first + (SHIFT_CYCLES + 1) * PERIOD)
              - lockmeas.window_mean(t, vlp, enable - 1e-9, enable))
@@ -574,16 +562,16 @@ def lock_point(folder, header, netlist, vdd, code, vc_start, kvco, params):
     resting_shift = shift + params["r1"] * params["icp_lp"] * resting / PERIOD
 
     vc_ic = vc_lock - resting_shift
-    table, points = prerun(folder, header, netlist, vdd, code, vc_ic, "shifted", held=held, retries=retries)
+    table, points = prerun(folder, header, netlist, vdd, code, vc_ic, "shifted", held=held)
     shifted, fb = ring_and_feedback(table, vdd, stop)
     history.append((vc_ic, shifted, points))
     return {"vc_ic": vc_ic, "vc_lock": vc_lock, "vlp_shift": shift, "frequency": frequency,
             "shifted_frequency": shifted, "fb": fb, "preruns": len(history), "held": held,
             "static_error": resting, "enabled_error": enabled_error, "enabled_charge": charge,
-            "resting_shift": resting_shift, "retries": retries}
+            "resting_shift": resting_shift}
 
 
-def step_run(folder, header, netlist, vdd, code, vc_ic, fb, step, held, name="step", offset=0.0, retries=None):
+def step_run(folder, header, netlist, vdd, code, vc_ic, fb, step, held, name="step", offset=0.0):
     """Lock run: the first reference edge offset from a predicted feedback edge, then the phase step.
 
     offset is the static phase error (t_fb - t_ref) the run starts at.
@@ -599,7 +587,7 @@ def step_run(folder, header, netlist, vdd, code, vc_ic, fb, step, held, name="st
     def text_at(vc):
         return deck(header, netlist, sources(vdd, code, first - ENABLE_LEAD, vc, ref_edges, held), control)
 
-    log = simulate(folder, name, 60, text_at, vc_ic, [] if retries is None else retries)
+    log = simulate(folder, name, 60, text_at, vc_ic)
     return step_at, points_of(log)
 
 
@@ -676,12 +664,12 @@ def main():
         start["vc_ic"] += start["resting_shift"] - start["vlp_shift"]
     step = -args.step_ps * 1e-12  # later reference edges: fb now leads, a negative error
     step_at, points = step_run(folder, header, netlist, vdd, code, start["vc_ic"], start["fb"], args.step_ps * 1e-12,
-                               start["held"], offset=offset, retries=start["retries"])
+                               start["held"], offset=offset)
 
     hold = None
     if args.hold:
         _, hold_points = step_run(folder, header, netlist, vdd, code, start["vc_ic"], start["fb"], 0.0, start["held"],
-                                  "hold", offset, start["retries"])
+                                  "hold", offset)
         hold = lockmeas.read_table(folder / "hold.txt")
         points += hold_points
 
@@ -705,7 +693,7 @@ def main():
         "shifted_frequency_ppm": (start["shifted_frequency"] / TARGET - 1) * 1e6, "preruns": start["preruns"],
         "static_error_ps": start["static_error"] * 1e12, "enabled_error_ps": start["enabled_error"] * 1e12,
         "enabled_charge_fc": start["enabled_charge"] * 1e15, "start_offset_ps": offset * 1e12,
-        "resting_shift_mv": start["resting_shift"] * 1e3, "op_retries": len(start["retries"]),
+        "resting_shift_mv": start["resting_shift"] * 1e3,
         "step_ps": args.step_ps, "hold_run": int(args.hold), "points": points, "fit_cpu_s": fit_cpu,
         "cpu_s": cpu_seconds() - began, "wall_s": time.time() - started,
     }

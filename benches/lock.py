@@ -56,8 +56,6 @@ WHOLE_SETTLE = 14e-9
 
 # The default 100 Newton iterations left some ff_cold start states without an operating point.
 OP_OPTIONS = ".options method=trap itl1=400 itl6=400"
-OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed|initial timepoint", re.I)
-NUDGES = (0.0, 2e-6, -2e-6, 4e-6, -4e-6)
 
 
 class Run:
@@ -69,7 +67,6 @@ class Run:
         self.pll = folder / "pll.sp"
         self.pll.write_text((ROOT / "spice" / "pll.sp").read_text())
         self.points = {}
-        self.retries = []
 
     def simulate(self, text, name, minutes):
         log = blockrun.ngspice(self.folder, text, name, minutes)
@@ -367,23 +364,6 @@ def first_fb_edge(run, name, after):
     return edges[0]
 
 
-def simulate_started(run, name, minutes, text_at, vc):
-    """Run the deck that text_at(vc) writes, moving vc by the next nudge when the operating point fails.
-
-    A few ff_cold start states (about 1 in 70 tried) still end their operating point in NaN on every
-    node after 400 iterations, and a start a few uV away solves. 4 uV moves the ring by under 6 kHz.
-    """
-    for nudge in NUDGES:
-        try:
-            return run.simulate(text_at(vc + nudge), name, minutes)
-        except SystemExit:
-            log = run.folder / f"{name}.log"
-            if nudge == NUDGES[-1] or not (log.exists() and OP_FAILED.search(log.read_text())):
-                raise
-            run.retries.append((name, nudge))
-            print(f"lock bench: {name}: operating point failed at vc = {vc + nudge:.6f} V, moving vc", file=sys.stderr)
-
-
 def start_line(state, vc):
     return f".ic v(xpll.vc)={vc:.7g} v(xpll.vlp)={state['vlp']:.6g} v(xpll.vg)={state['vg']:.6g}"
 
@@ -399,7 +379,7 @@ def short_prerun(run, code, state, name):
         body = whole_sources(run.vdd, code, None, None, None, cp_en=False) + [start_line(state, vc)]
         return whole_deck(run, body, control, "lock short run, prerun with the detector disabled")
 
-    simulate_started(run, name, 20, text_at, state["vc"])
+    run.simulate(text_at(state["vc"]), name, 20)
     wave = table(run.folder / f"{name}.txt")
     moments = lockmeas.column(wave, "time")
     frequency = lockmeas.window_frequency(moments, lockmeas.column(wave, "ring"), SHORT_SETTLE, stop)
@@ -440,7 +420,7 @@ def short_run(run, code, state, kvco):
         body = whole_sources(vdd, code, enable, None, edges) + [start_line(state, vc)]
         return whole_deck(run, body, control, "lock short run, whole deck in lock")
 
-    simulate_started(run, "short", 30, text_at, state["vc"])
+    run.simulate(text_at(state["vc"]), "short", 30)
     wave = table(run.folder / "short.txt")
     figures = lockmeas.short_run(wave, vdd, PERIOD, kvco, SHORT_CYCLES, LEAD_EDGE, ref="v(ref)", fb="v(fb)",
                                  vc="v(xpll.vc)", c2_voltage="c2", ring="ring", supply="i(vdd)")
@@ -527,8 +507,7 @@ def bench(run, args, began):
                     "lead_charge_fc": short["lead_charge_fc"], "short_lock_error_ps": short["lock_error_ps"],
                     "prerun_ghz": short["prerun_ghz"], "trimmed_ghz": short["trimmed_ghz"], "trim_mv": short["trim_mv"],
                     "trims": short["trims"],
-                    "settle_vc": state["vc"], "settle_power_mw": settle_figures["power_mw"],
-                    "op_retries": len(run.retries)}
+                    "settle_vc": state["vc"], "settle_power_mw": settle_figures["power_mw"]}
         note(f"power_mw, spur_dbc, fb_edges, ring_per_fb_min/max, short_lock_error_ps, lead_ps and lead_charge_fc "
              f"from the short transistor run ({SHORT_CYCLES} reference cycles of spice/pll.sp, every block on transistors, "
              "started in lock from the settling run's vc, vlp and vg, the first reference edge on the predicted "
