@@ -59,9 +59,11 @@ Start-up sequence
 -----------------
 
 After reset the control register has enable set, so a cold start needs no register write. The
-sequencer enables the bias with vc preset, waits 256 cycles (1.024 us) for the bias and the ring's
-bias filter, which the ring bypasses while vco_en is low, then enables the ring and waits 32 cycles for
-it to start. It then runs a band search with preset high and cp_en low. After every search, failed or
+sequencer enables the bias with vc preset, waits 512 cycles (2.048 us) for the bias and the ring's
+bias filter, then enables the ring and waits 32 cycles for it to start. The ring bypasses its filter
+resistor while vco_en is low, so the reference diode charges the filter cap directly. The slowest
+case (ss, 0.665 V, -40 °C) brings the ring's tail to 1 % of its final current 1.79 us after bias_en,
+so 256 cycles were too short. It then runs a band search with preset high and cp_en low. After every search, failed or
 not, it releases the preset and enables the detector in the same cycle, and the loop stays closed.
 
 ==== ====== ======= ====== ====== ===== ===================================================
