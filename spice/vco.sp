@@ -6,13 +6,15 @@
 * bias wait. It opens about 0.5 us after en rises, once the diode has absorbed the kick
 * through Nmir's gate-drain capacitance. A kick left in the filter decays with 1.6 us.
 * Cflt is large for the same kick and for its kT/C noise. The pole sits near 100 kHz.
-Rdel en endel {2meg*rscale}
-Cdel endel vss {400f*cscale}
-Ninvp enb endel vdd vdd pmos_lvt l=20n nfin=1        ; 1 fin: drives only the bypass gate
-Ninvn enb endel vss vss nmos_lvt l=20n nfin=1        ; 1 fin: as Ninvp
+* A nodeset on the delay nodes kept the ring noise deck's operating point from converging
+* at ff_cold, and the noise deck sets one on nodes named enb and endel, so these are not.
+Rdel en endelay {2meg*rscale}
+Cdel endelay vss {400f*cscale}
+Ninvp bypass endelay vdd vdd pmos_lvt l=20n nfin=1    ; 1 fin: drives only the bypass gate
+Ninvn bypass endelay vss vss nmos_lvt l=20n nfin=1    ; 1 fin: as Ninvp
 Ndio ibias ibias vss vss nmos_lvt l=40n nfin=2        ; 2 fins: diode near 0.32 V at 5 uA
 Rflt ibias nbias {160k*rscale}
-Nbypass ibias enb nbias vss nmos_lvt l=20n nfin=16    ; 16 fins: on-resistance well below the diode's 1/gm at ss -40 C and 0.665 V
+Nbypass ibias bypass nbias vss nmos_lvt l=20n nfin=16 ; 16 fins: on-resistance well below the diode's 1/gm at ss -40 C and 0.665 V
 Cflt nbias vss {10p*cscale}
 Nmir tail nbias vss vss nmos_lvt l=40n nfin=2700      ; 2700 fins: most of the 6.8 mA ring current at 4 GHz
 
@@ -30,8 +32,8 @@ Xs3 outq outqb p3 n3 b0 b1 b2 b3 b4 b5 b6 vsr vdd vss vco_stage
 Xs4 p3 n3 out outb b0 b1 b2 b3 b4 b5 b6 vsr vdd vss vco_stage
 
 Cw_nbias nbias vss {0.15f*wscale}
-Cw_enb enb vss {0.15f*wscale}
-Cw_endel endel vss {0.15f*wscale}
+Cw_bypass bypass vss {0.15f*wscale}
+Cw_endelay endelay vss {0.15f*wscale}
 Cw_tail tail vss {0.15f*wscale}
 Cw_vcs vcs vss {0.15f*wscale}
 Cw_vsr vsr vss {0.15f*wscale}
