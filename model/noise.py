@@ -496,17 +496,14 @@ def bias_points(t, waves, edges, period):
 
 
 def enable_nodeset(vdd, netlist):
-    """Start levels for en and, where the ring has them, its delayed enable and bypass gate.
+    """A start level for the ring's en, which the deck holds high.
 
-    From 0 V on the ring's enable delay the operating point diverged at ff_cold.
+    From 0 V on the ring's enable chain the operating point diverged at ff_cold. The ring's bypass
+    delay nodes are left free: a nodeset on them kept the operating point from converging there.
     """
-    body = re.search(r"(?ims)^\.subckt\s+vco\s.*?^\.ends", Path(netlist).read_text())
-    if not body:
+    if not re.search(r"(?ims)^\.subckt\s+vco\s.*?^\.ends", Path(netlist).read_text()):
         raise ValueError(f"noise: {netlist} has no vco subcircuit")
-    levels = [f"v(en)={vdd:.6g}"]
-    if re.search(r"(?im)^\S+\s+enb\s+endel\s", body[0]):
-        levels += [f"v(xvco.endel)={vdd:.6g}", "v(xvco.enb)=0"]
-    return "\n.nodeset " + " ".join(levels) + "\n"
+    return f"\n.nodeset v(en)={vdd:.6g}\n"
 
 
 def ring_noise_deck(vdd, vref, code, points, hold, header, netlist, f_stop):

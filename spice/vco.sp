@@ -6,8 +6,6 @@
 * bias wait. It opens about 0.5 us after en rises, once the diode has absorbed the kick
 * through Nmir's gate-drain capacitance. A kick left in the filter decays with 1.6 us.
 * Cflt is large for the same kick and for its kT/C noise. The pole sits near 100 kHz.
-* A nodeset on the delay nodes kept the ring noise deck's operating point from converging
-* at ff_cold, and the noise deck sets one on nodes named enb and endel, so these are not.
 Rdel en endelay {2meg*rscale}
 Cdel endelay vss {400f*cscale}
 Ninvp bypass endelay vdd vdd pmos_lvt l=20n nfin=1    ; 1 fin: drives only the bypass gate

@@ -247,9 +247,8 @@ def test_empty_group_fails():
         noise.group_power(table, lambda device: device.endswith("xvco.nmir"), "the ring's tail")
 
 
-def test_enable_nodeset_follows_the_ring_enable_delay():
-    delayed = noise.enable_nodeset(0.7, CASES / "noise_vco_delayed_enable.sp")
-    assert delayed.split() == [".nodeset", "v(en)=0.7", "v(xvco.endel)=0.7", "v(xvco.enb)=0"]
+def test_enable_nodeset_holds_en_at_the_supply():
+    assert noise.enable_nodeset(0.7, CASES / "noise_vco_plain.sp").split() == [".nodeset", "v(en)=0.7"]
     assert noise.enable_nodeset(0.665, CASES / "noise_vco_plain.sp").split() == [".nodeset", "v(en)=0.665"]
 
 
