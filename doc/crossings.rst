@@ -103,26 +103,26 @@ candidate, not spice/vco.sp and spice/bias.sp. All runs are ``python3 benches/bl
      - ff_cold
      - ss -40 °C
      - ff 125 °C 0.665 V
-   * - candidate ring start: mean frequency over the first search trial's count window against
-       the final frequency (%, ring_start_tb.sp, code 64; budget half a band step, about 0.7 %)
-     - -0.12
-     - -0.05
-     - -0.23
-     - -0.10
-     - -0.19
-   * - candidate bias start-up on a 10 µs supply ramp with en high: final current (µA) and vdd at
-       which it starts (bias_start_tb.sp)
-     - 5.06, 0.257 V
-     - 5.73, 0.215 V
-     - 4.98, 0.283 V
-     - 3.21, 0.303 V
-     - 8.65, 0.186 V
-   * - candidate bias start-up with en rising at 0.665 V: time to 1 µA (ps)
-     - 101
-     - 102
-     - 81
-     - 100
-     - 81
+   * - bias start-up, held on until the core conducts, on a 10 µs supply ramp with en high:
+       final ring reference current (µA) and vdd at which it starts (bias_start_tb.sp, with the
+       half-PTAT, half-Vgs/R outputs)
+     - 4.81, 0.264 V
+     - 4.44, 0.225 V
+     - 5.67, 0.288 V
+     - 3.81, 0.312 V
+     - Timestep too small at the en edge (pending row bias_crossing_trap)
+   * - the same start-up with en rising at 0.665 V: time to 1 µA (ps)
+     - 111
+     - 119
+     - 97
+     - 129
+     - as above
+   * - bias outputs iint, ilp, iamp, ivco (µA, bias_tb.sp)
+     - 5.59, 5.67, 5.02, 4.81
+     - 5.08, 5.18, 5.65, 4.44
+     - 6.65, 6.73, 4.94, 5.67
+     - 4.47, 4.53, 3.19, 3.81
+     - 7.42, 7.55, 8.53, 6.49 with Gear; the trapezoidal rule stops at the en edge
    * - vcwin thresholds (× vdd) and window (mV, vcwin_tb.sp)
      - 0.669, 0.331, 237
      - 0.669, 0.331, 225
@@ -137,12 +137,11 @@ candidate, not spice/vco.sp and spice/bias.sp. All runs are ``python3 benches/bl
      - 118.1, 0
      - 121.9, 0
 
-Only the ff_cold ring-start run used the candidate's final deck exactly. The other four used earlier
-revisions of the same circuit (a 4 ps step, and at three of them no divider start state). The bias
-start runs at ss_hot, ss -40 °C and ff 125 °C used an earlier revision of the deck with one transient
-at a 100 ps step. The landed bias start-up, which is the one in spice/bias.sp, also started on the
-10 µs ramp at tt, ss -40 °C, ss_hot and ff 125 °C 0.665 V (a scratch deck of the same ramp), at
-0.257, 0.303, 0.215 and 0.186 V of supply.
+The bias rows come from ``python3 benches/blockrun.py DECK CORNER [--temp T] [--vdd V]`` on the
+committed bias. At ff 125 °C 0.665 V both decks stop 0.7 ps into the en edge under the trapezoidal
+rule, and bias_tb runs there with Gear or with reltol 1e-4. The ring's start with its tail filter
+bypassed during the 512-cycle bias wait is judged by the model's cold start and a kick run at tt;
+ring_start_tb.sp has not been rerun at the new spacing (signoff/pending).
 
 The oscillator bench (benches/vco.py, transistors) was run at both crossings on the ring before its
 start was changed:

@@ -136,16 +136,19 @@ Review of the first loop
      - The cause was devices with drain tied to source (the pumps' tanks and dummies), divider
        start levels exactly at the rails, and div2 stalling at steps above 4.5 ps. The tanks and
        dummies are capacitors, the start levels sit 2 % inside the rails, and the deck takes the
-       ring's 2.5 ps step. The retry is gone. Open: pfd's reset capacitor still fails the operating
-       point at some start voltages at ff_cold (pending row lock_ff_cold_op).
+       ring's 2.5 ps step. The retry is gone. The detector's reset capacitor is now the gate of a long
+       inverter, and the agree and lock decks allow 400 Newton iterations for their operating
+       point, which solved 69 of 70 start states; a failed one is moved by a few µV (pending row
+       lock_ff_cold_op).
      - Lock bench at ff_cold with no retry; ``make lock-whole CORNER=ff_cold`` (doc/runtime.rst).
    * - L-2
      - The loop gain Icp·R1·Kvco/N fell to × 0.5 of nominal at ss_hot and about × 0.35 at ss and
        -40 °C.
      - high
-     - Open. The fitted gain is × 0.60 to × 1.46 over the corners, channels, window and
-       temperature ends; bandwidth and margin still meet their rows. Two levers were worked through
-       (doc/failures.rst) and neither is built (pending row loop_gain_budget).
+     - The ring's reference is half PTAT and half Vgs/R (L-7), and both pump references take 9 fins
+       of PTAT current and 16 fins of the same Vgs/R current, so the pump current rises where the
+       ring's gain falls and B holds. The fitted gain is × 0.74 to × 1.64 over the corners,
+       channels, window and temperature ends (model bench, doc/failures.rst).
      - Model bench rows from the fitted gain over N, window and both temperature ends; its loop-gain
        range is printed (gain_min, gain_max).
    * - L-3
@@ -164,10 +167,9 @@ Review of the first loop
    * - L-5
      - The bias starts from a single kick when en rises, and nothing tests a slow supply ramp.
      - medium
-     - The landed kick started on a 10 µs supply ramp with en high at tt, ss -40 °C, ss_hot
-       and ff 125 °C 0.665 V. A start-up held on until the core conducts was built and shown at all
-       five conditions, but it is not adopted, because the fit's bias-start deck then stalls
-       (doc/failures.rst). Pending row bias_startup.
+     - The start-up is held on through a 2 MΩ pull-up until the core conducts. The fit's
+       bias-start deck, which stalled with it, was a Newton runaway on a large step as the core
+       started, and the deck now holds a 2 ps step through the enable edge (doc/failures.rst).
      - Bias start-up testbench (benches/blocks/bias_start_tb.sp) with a 10 µs supply ramp and with en
        rising at 0.665 V, at the three corners and both crossings (doc/crossings.rst).
    * - L-6
@@ -180,9 +182,10 @@ Review of the first loop
    * - L-7
      - The ring speeds up when hot, so at ff 125 °C 0.665 V the slowest band is 3.27 GHz.
      - high
-     - Open. The bias whose temperature law would hold the ring flatter is not built; code 127
-       at ff 125 °C is 3.26 GHz at 0.665 V and 3.41 GHz at 0.735 V (pending rows
-       crossing_fmin_665 and crossing_fmin_735).
+     - The ring's reference is half PTAT and half Vgs/R and rises 15 % over the range at tt instead
+       of 77 %. Code 127 at ff 125 °C runs at 2.84 GHz at 0.665 V and 2.94 GHz at 0.735 V, code 0 at
+       ss -40 °C at 4.93 and 5.17 GHz (bank bench), and the model's ramp needs no band step. N = 12 at
+       ff 125 °C 0.735 V is still just out of reach (pending row model_band_reach).
      - The bank bench's rows crossing_ff_hot (code 127 at ff 125 °C, both supplies) and
        crossing_ss_cold (code 0 at ss -40 °C, both supplies); the model's ramp at every corner.
 
@@ -202,11 +205,11 @@ Review of the revised plan
      - The ring's tail gate charges through the bias filter from 0 V, so the first search trials read
        slow.
      - high
-     - Open. A pre-mirror to 50 µA with the filter resistor bypassed while en is low was
-       built and put the ring within 0.05 to 0.24 % of its final frequency over the first trial at
-       all five conditions, but with it the fit's bias-start deck stalls at -40 °C at every corner, so
-       it is not adopted (doc/failures.rst). The model's cold start carries the filter's time
-       constant and misses (pending rows ring_start and pll:spec:cold_start).
+     - A switch bypasses Rflt while the ring's en is low and for about 0.5 µs after, so the 5 µA
+       diode charges the landed 10 pF during the bias wait, which is now 512 reference cycles
+       (the tail is within 1 % 0.58 to 1.79 µs after bias_en). Three earlier bypasses moved the tail
+       with the supply or doubled its noise (doc/failures.rst). The model's cold start is 7.79 µs at
+       every corner.
      - benches/blocks/ring_start_tb.sp at the three corners and both crossings; the model bench's
        cold_start row.
    * - R3-2
@@ -217,7 +220,8 @@ Review of the revised plan
    * - R3-3
      - A pump trim set once at a search cannot hold the loop gain as the die heats and cools.
      - high
-     - No trim. The lever that holds over temperature in hardware is not built yet (L-2).
+     - No trim. The pump references take a share of the Vgs/R current that rises when cold, which
+       holds the gain in hardware over temperature (L-2).
      - Model bench rows at both temperature ends with the band set by the calibration.
    * - R3-4
      - Static phase error comes from the integration pump's balance, not the lowpass pump's.

@@ -45,41 +45,75 @@ Whole-deck operating point and transient failed at ff_cold
     rails. The window comparators' latches are given a start state. The transient stall itself was
     div2, which stalls at ff_cold with steps of 4.5 ps or more, so the lock deck now takes the ring's
     2.5 ps limit, and the retry at a smaller step is gone. The whole transistor run then locks at all
-    three corners (doc/runtime.rst). The detector's reset capacitor keeps its MOS device, and some
-    start voltages still fail the operating point at ff_cold (pending row lock_ff_cold_op).
+    three corners (doc/runtime.rst). The detector's reset capacitor was the last MOS device with drain
+    and source on one node, and its own entry below takes the story on.
 
 Oscillator steps above 2.5 ps stalled in the divider
     The oscillator bench's stall was first blamed on the bias, because ngspice names the first node
     of its list (ibias). With an ideal 5 µA reference in place of the bias block it stalled at the
     same time point, and without div2 the ring, bias and buffer ran at 50 points a period at every
     corner. The stall starts at a clock edge of div2, whose TSPC nodes carry 0.15 fF, where the
-    trapezoidal step rings and Newton fails. With 2 fF on a, b, state, x1, x2 and x3 every case ran
-    at 50 points a period (scratch copy). This is open in div2, and the step stays at 2.5 ps.
+    trapezoidal step rings and Newton fails. Saved node voltages at ff_cold and a 4.5 ps step show a
+    and x1 flipping against each other on every step, since they hold only gate, junction and wire
+    charge. A 1 fF hold capacitor on each of a, b, state, x1, x2 and x3 let the ring decks run at
+    5 ps at every corner and crossing, but it raised div2's delay at ss_hot from 53 to 102 ps, cut its
+    top frequency there from 14 to 10.5 GHz, saved only about 8 core-minutes over the vco, bank and
+    lock benches, and moved the lock bench's fragile ff_cold start. It was not adopted, and the step
+    stays at 2.5 ps (pending row div2_step).
 
 Oscillator deck did not start at ss -40 °C
     div2's dynamic nodes have no DC solution, and the out/outb .ic kick failed the first step at
     0.665 V with vc at 0.67 vdd. benches/ring.py now sets div2's state with .ic and starts the ring
     with a 30 ps current pulse from outb into out, which started it in all 56 cases tried.
 
-Ring start and bias start-up not adopted
+Ring start and bias start-up
     The ring's tail gate is fed through the bias filter (160 kΩ, 10 pF) from 0 V, so the first search
-    trials read slow, and the model's cold start misses 20 µs (27.7 µs at tt). A candidate mirrored
-    the reference up to 50 µA inside the vco block, bypassed the filter resistor while en was low so
-    that the filter charged during the bias wait, and opened the bypass about 0.1 µs after en, once
-    the kick through the tail mirror's gate-drain capacitance had settled. A bypass opened at en had
-    left the ring 0.9 % fast for over a microsecond. The candidate put the ring within 0.05 to
-    0.24 % of its final frequency over the first trial's count window at all five conditions
-    (benches/blocks/ring_start_tb.sp). A second candidate held the bias start-up on through a 2 MΩ
-    pull-up until the core conducted, and started on a 10 µs supply ramp and on en at 0.665 V at all
-    five conditions (benches/blocks/bias_start_tb.sp). With both in the full configuration, every
-    transistor bench ran, but the fit's bias-start deck (the bias from en with the ring disabled)
-    stalled with "Timestep too small" at node en (tt at 25 °C and ss at -40 °C in the full run, and
-    -40 °C at all three corners with the ring candidate alone). Gear and trapezoidal integration, and
-    an enable edge slowed to 10 ns with a 0.2 ns step, each still failed at some corner. The jitter
-    estimate's ring noise deck also lost its operating point at ff_cold on the ring candidate's
-    enable delay until its nodes were given a nodeset. Neither change is in spice/ yet, and the cause
-    of the stall is open (pending rows ring_start and bias_startup). The landed start-up also
-    started on the ramp at the four conditions tried.
+    trials read slow, and the model's cold start misses 20 µs (27.7 µs at tt). A first candidate
+    mirrored the reference up to 50 µA inside the vco block, bypassed the filter resistor while en
+    was low and opened the bypass about 0.1 µs after en, once the kick through the tail mirror's
+    gate-drain capacitance had settled. It put the ring within 0.05 to 0.24 % of its final frequency
+    over the first trial at all five conditions (benches/blocks/ring_start_tb.sp), and the model's
+    cold start fell to 6.77 µs. But the pre-mirror's drains follow vdd, so the tail moved by -3.4 to
+    +2.9 % between 0.665 and 0.735 V, the fastest band at ss -40 °C 0.665 V fell to 4.458 GHz, and a
+    band step at ss_hot stepped back once. The pre-mirror at 150 nm still moved +4.6 % at ff 125 °C.
+    A bypass straight from the 5 µA diode with the filter at 800 kΩ and 2 pF kept the band plan and
+    gave 6.77 µs at every corner, but the small capacitor's kT/C noise doubled the tail's share of
+    the jitter estimate (4.18 ps at tt). From 5 µA the filter capacitor sets both the charge time and
+    the noise, so none of the three was adopted.
+
+    The fourth keeps the landed filter and puts a 16-fin switch across Rflt, on while en is low and
+    for about 0.5 µs after it rises (2 MΩ and 400 fF into an inverter), so the 5 µA diode charges
+    Cflt directly during the bias wait and absorbs the kick at en before the bypass opens. The tail
+    then reaches 1 % of its final current 0.58 to 1.79 µs after bias_en (the fit's bias deck,
+    slowest at ss, 0.665 V, -40 °C), later than a 256-cycle wait allows, so the wait is now 512
+    cycles. The model's cold start is 7.79 µs at every corner, and a kick run at tt put the ring
+    -0.14 % off over the first trial. A nodeset on the delay nodes, which the ring noise deck had
+    for the first candidate, kept that deck's operating point from converging at ff_cold, and the
+    deck now sets only en.
+
+    The bias start-up is now held on through a 2 MΩ pull-up until the core conducts, and it starts on
+    a 10 µs supply ramp and on en at 0.665 V at all five conditions (bias_start_tb.sp).
+
+Bias-start deck stalled at node en
+    With either candidate in place, the fit's bias-start deck stopped with "Timestep too small" at
+    node en at -40 °C. Every node was NaN, so en was only the first of ngspice's list. A scratch
+    build of the kit's model that reports far terminal voltages showed the step growing to 102 ps as
+    the bias core started. On that step the Newton iterates of the ring's mirror diodes, which carry
+    no current while the bias is off, went to -8 V and then to 1e18 V. The kit's models have no
+    Newton limiting in ngspice, and every shorter retry began from those values. The landed ring and
+    bias stalled the same way with 20 fF on the ring's reference node. The enable source now has a
+    point every 2 ps from the start of its edge for 3 ns, which holds the step through the core's
+    start, and the deck runs at every corner at -40, 25 and 125 °C. With the real pumps and op-amp
+    as its loads it still stalled later (27 to 41 ns), so a deck that adds blocks must hold its step
+    through their starts too. The ring noise deck also lost its operating point at ff_cold on the
+    enable chain, and now starts from the levels that en held high gives.
+
+Bias start-up deck stalled on the ring reference branch
+    With the ring's reference half Vgs/R, the same deck stopped 70 ps after the en edge at -40 °C for
+    some sizes of the new branch (Nfeed, Cvx, Nfollow), and the landed bias did the same with
+    Noutvco halved. It passes with reltol 1e-4, so the deck sits on a convergence edge. The sizes in
+    spice/bias.sp were screened on all seven decks of the fit at the three corners (pending row
+    bias_start_deck).
 
 Bias settling read as 30 µs in the fit
     The fit's 30 µs bias transient at 20 ns steps alternated between two currents on every step
@@ -193,24 +227,45 @@ Loop gain over corners and temperature
          - 0.68
          - 0.55 to 0.81
 
-    Two levers were worked through and neither is built. A vc-against-vref differential pair whose
-    tail comes from the beta multiplier holds the gain in arithmetic (gm goes as ln K/(n·R), so
-    Kvco/f goes as 1/T while Icp·R1 goes as T), but a headroom probe left only 75 mV for the tail at
-    ss -40 °C 0.665 V even with 1000 fins a side, and holding the gain needs about 1.5 to 2 mA in the
-    pair and near 0.1 pF on vc. A tail current half PTAT and half CTAT would flatten the band plan
-    (about 16 % of current rise over the range holds f) but leaves the gain low at the slow, hot
-    end. Pending row loop_gain_budget.
+    Two levers were first worked through in arithmetic. A vc-against-vref differential pair whose
+    tail comes from the beta multiplier holds the gain (gm goes as ln K/(n·R), so Kvco/f goes as 1/T
+    while Icp·R1 goes as T), but a headroom probe left only 75 mV for the tail at ss -40 °C 0.665 V
+    even with 1000 fins a side. A tail current half PTAT and half CTAT flattens the band plan but
+    leaves the gain low at the slow, hot end.
+
+    The third, built, keeps the half-PTAT ring reference of the next entry and gives both pump
+    references 9 fins of PTAT current and 16 fins of the same Vgs/R current, so B holds and the pump
+    current rises when cold, where the flatter ring's gain is lowest. On its own the flatter ring
+    moved the low gain to the cold end (× 0.55 at ss -40 °C, N = 18, lower half). With the pump
+    shares the model bench gives × 1.02 to × 1.61, × 0.74 to × 1.51 and × 1.13 to × 1.64 at tt,
+    ss_hot and ff_cold over N, the window and both temperature ends.
 
 Ring speeds up when hot
-    The ring follows the PTAT bias current at about 0.6 % for 1 %, which outweighs the devices'
-    slowing, so at ff 125 °C the slowest band is 3.26 GHz at 0.665 V and 3.41 GHz at 0.735 V against
-    the 3.0 GHz row (bank bench). A bias whose temperature law holds the frequency flatter is the fix
-    at the cause. It is not built yet (pending rows crossing_fmin_665 and crossing_fmin_735).
+    With a PTAT reference the ring followed its tail current at about 0.6 % for 1 %, which outweighs
+    the devices' slowing, so the slowest band at ff 125 °C was 3.26 GHz at 0.665 V and 3.41 GHz at
+    0.735 V against the 3.0 GHz row. The ring's reference is now half PTAT and half Vgs/R (Nvgs at
+    low density, held by Nfollow across 70 kΩ), and rises 15 % from -40 to 125 °C at tt instead of
+    77 %. The bank bench gives 2.84 and 2.94 GHz there, and 4.93 and 5.17 GHz for the fastest band at
+    ss -40 °C. The model's ramp now needs no band step from -40 to 125 °C.
 
-Leakage of the pumps at 125 °C
-    With the detector disabled, the pumps' off-state leakage puts 66 fC on the filter over 160
-    cycles at ss_hot against the project's 10 fC row. Longer devices with the same W/L leave it
-    unchanged (64.3 fC), because the off current follows W/L at 125 °C.
+Pumps leaked onto the filter during the band search
+    With the detector disabled the pumps put 66 fC onto the filter over the 160 cycles of the search
+    bench at ss_hot, against the specification's 10 fC. No pulse reaches them in search, so this was
+    off-state leakage at 125 °C. An operating point of each pump at vdd/2 split it by device. In
+    cp_lp the PMOS source device leaked 141 nA against 55 nA in the NMOS sink device, and in cp_int
+    nup leaked 35 nA against 18.5 nA in ndn. The mirror gates sat within 0.1 mV of their rails, and
+    the switches reach only the gates. Longer devices at the same W/L leaked the same, and balancing
+    the sides by device choice could not hold, because the PMOS to NMOS leakage ratio runs from 2.6
+    at ss_hot to 0.5 at ff_cold. A plain off device in series with each cp_lp output device only took
+    cp_lp from 86 to 50 nA, since its inner node settled 42 mV from the rail.
+
+    Each output device now has a stack device that is off while the pumps' en is low, and the node
+    between them is pulled to the far rail, so the device facing out sees about 0.33 V of reverse
+    gate drive. In cp_lp the stack sits on the drains, where the virtual ground leaves room for its
+    22 to 28 mV, and the reference ratio went from 96:16 to 98:16 to make up the 1.2 % it cost. In
+    cp_int it sits on the sources with always-on copies in the references, so the output keeps its
+    headroom. The search bench gives 0.057 fC at ss_hot. The source nodes' swing when en rises
+    stalled the pfdcp bench at its 5 ps step, and 2 fF on each source node stopped it.
 
 Lock bench still settling at ss_hot after 200 cycles
     In the first full signoff run of the two-run lock bench, ss_hot gave 6.2 ps of drift between the
@@ -220,11 +275,33 @@ Lock bench still settling at ss_hot after 200 cycles
     clean-clone run.
 
 Agreement run read the pull-in as disagreement
-    The agree bench starts the whole deck at zero phase error, and at ss_hot it drifts towards its
-    static phase error (about -0.26 ps a cycle) through the 400 ns after the step. The linear model's
-    step response has no such drift, so a single run gave 30.4 % against 20 %. Subtracting a second
-    run from the same start without the step gave 3.53 %. That doubles a 20-minute bench, so CI keeps
-    the single run and the row is pending.
+    The agree bench started the whole deck at zero phase error, and at ss_hot it drifted towards its
+    static phase error (about -0.26 ps a cycle) through the 400 ns after the step, so a single run
+    gave 30.4 % against 20 %. Subtracting a second run without the step gave 3.53 %, but doubled a
+    20-minute bench. The deck now starts at its static phase error, found from C2's charge a cycle
+    in the short enabled run the bench already makes, with C2 preset for the lowpass path's share of
+    vc there. One run gave 13.5 % at ss_hot. A slow drift of about -0.12 ps a cycle remains, which the
+    start's arithmetic (within 1.4 ps and 0.09 mV of the rest) does not explain.
+
+Reset-delay capacitor blamed for the ff_cold operating point
+    When the whole deck's operating point failed at ff_cold, ngspice named the thermal and internal
+    drain nodes of the detector's reset-delay MOS capacitor (drain and source on vss). The load is
+    now the gate of a long inverter with its own output node, which keeps the reset pulse within
+    0.4 ps of the old one at every condition (104.1 to 120.8 ps). The failures stayed, now with every
+    node NaN and no node named (4 of 12 start voltages). Newton ran out of its default 100
+    iterations, and the gmin and source stepping after it ended in NaN. With itl1=400 and itl6=400,
+    69 of 70 start states solved. The agree and lock benches use these limits and move vc by a few
+    µV if one still fails (pending row lock_ff_cold_op).
+
+Short lock run drifted at ff_cold
+    The whole deck's ring ran 0.5 % below the fitted ring at the settling run's vc, so the ten-cycle
+    run drifted 83 ps. vc is now trimmed from the prerun's frequency, a second time with the measured
+    gain if the ring is still 100 ppm off, which leaves at most 5.0 ps at every corner.
+
+Window comparator bench judged every corner at the tt gain
+    The window margin took the ring's gain at tt (1.0 GHz/V) at every corner, which gave 105 mV at
+    ss_hot. Measured at the corner's own gain (0.50 GHz/V) and largest step (1.38 %) inside the
+    bench, the margin was 14 mV with the PTAT ring. The flatter ring raises the slow corner's gain.
 
 Ring bias node without its wire load
     In the oscillator bench the reference nets had no wire load. They now carry the 1 fF that the top
@@ -272,8 +349,5 @@ The following are met but outside their first budget, and are tracked rather tha
 - The op-amp draws 237 µA with a 5 µA reference, but the beta multiplier's PTAT current raises it to
   about 268 µA at ss_hot and 400 µA at ff 125 °C 0.665 V, above the 250 µA budget (block testbench,
   scaled reference). Power is still far inside the 12 mW row.
-- The ring's gain over the tracking window at the band nearest 4 GHz is 1.03 GHz/V at tt, 0.50 at
-  ss_hot and 1.50 at ff_cold (oscillator bench). The fitted loop gain is therefore × 0.60 of
-  nominal at ss_hot, below the × 0.7 budget, while bandwidth_low still holds (model bench).
 - The ring's tail filter keeps its start state for microseconds, so oscillator figures move by up
   to 0.45 % with the way the ring is started.

@@ -27,20 +27,23 @@ capacitors.
 
 Each figure names the run that made it and says whether it comes from transistors (the schematic
 netlists in spice/ with the kit's models, nothing extracted from a layout) or from the model (fitted
-to transistor runs at the same corner in the same bench). The figures below are from
-`signoff run signoff/pll.toml` in a clean clone (`bash .ci/run` on this project's final commit, eight cores), unless a row says otherwise.
+to transistor runs at the same corner in the same bench). Unless a table says otherwise, the figures
+are from `signoff run signoff/pll.toml -j 8` on this machine with the design as committed, except
+the tail-filter bypass of the ring's start, which changes no operating point of these benches. The
+model and agree figures are from `signoff sim signoff/pll.toml model|agree --corner ...` on the
+committed design. CI's clean-clone run repeats all of them.
 
 Oscillator (transistors; bench vco: the ring on the real bias, loaded by div2 and the output buffer,
 one continuous sweep of every code at both ends of the tracking window, 0.33 and 0.67 of vdd)
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| lowest frequency, code 127 (GHz) | ≤ 3.0 | 2.04 | 1.66 | 2.59 |
-| highest frequency, code 0 (GHz) | ≥ 4.5 | 6.47 | 5.21 | 7.94 |
-| smallest adjacent-band overlap (%) | ≥ 15 | 75.1 | 48.8 | 84.6 |
-| largest band step (%) | ≤ 1.6 (budget) | 1.43 | 1.35 | 1.39 |
-| gain at the band nearest 4 GHz (GHz/V), band | about 1.0 (budget) | 1.03, 39 | 0.50, 22 | 1.50, 63 |
-| ring, bias, divider and buffer power at that band (mW) | | 4.90 | 4.77 | 5.32 |
+| lowest frequency, code 127 (GHz) | ≤ 3.0 | 1.98 | 1.46 | 2.82 |
+| highest frequency, code 0 (GHz) | ≥ 4.5 | 6.32 | 4.76 | 8.47 |
+| smallest adjacent-band overlap (%) | ≥ 15 | 76.6 | 65.1 | 82.3 |
+| largest band step (%) | ≤ 1.6 (budget) | 1.43 | 1.44 | 1.35 |
+| gain at the band nearest 4 GHz (GHz/V), band | about 1.0 (budget) | 1.09, 36 | 0.74, 12 | 1.29, 74 |
+| ring, bias, divider and buffer power at that band (mW) | | 4.70 | 3.95 | 5.96 |
 
 Bank order and the crossings (transistors; bench bank: the eight codes with at most one bit set at
 vc = vref, and the end codes at the crossings of the ranges, run from the corner's models with their
@@ -48,33 +51,35 @@ own temperature and supply)
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| largest deviation of a bit's step from its binary share (%) | ≤ 40 (own row) | 18.5 | 26.8 | 13.0 |
-| code 0 at 0.67 vdd, ss, -40 °C, at 0.665 / 0.735 V (GHz) | ≥ 4.5 (own rows) | | 4.51 / 4.75 | |
-| code 127 at 0.33 vdd, ff, 125 °C, at 0.665 / 0.735 V (GHz) | ≤ 3.0 (own rows) | | | 3.26 / 3.41 (missed) |
+| largest deviation of a bit's step from its binary share (%) | ≤ 40 (own row) | 17.6 | 22.6 | 14.5 |
+| code 0 at 0.67 vdd, ss, -40 °C, at 0.665 / 0.735 V (GHz) | ≥ 4.5 (own rows) | | 4.93 / 5.17 | |
+| code 127 at 0.33 vdd, ff, 125 °C, at 0.665 / 0.735 V (GHz) | ≤ 3.0 (own rows) | | | 2.84 / 2.94 |
 
-With the band bits b5 and b6 swapped (tests/faults/vco_bank_bits_swapped.patch) the order error is
-150 to 161 % at the three corners (bank bench in a patched copy, outside CI), so bank_order catches it;
-the clean-clone run's fault check confirms the catch.
+The ring's reference is half PTAT and half Vgs/R, so the band plan holds at both crossings
+(doc/failures.rst, "Ring speeds up when hot"). With the band bits b5 and b6 swapped
+(tests/faults/vco_bank_bits_swapped.patch) bank_order fails, which CI's fault check confirms.
 
 Lock (bench lock, N = 16, the specification's two-run form). The band and the ring's gain are fitted
 on transistors in the bench. The settling run has behavioural oscillator and dividers with those
 parameters and every other block on transistors, starting 600 ps out of lock from a preset band code
 with vc preset to Vref, for 320 reference cycles. Then ten reference cycles of the whole transistor
-deck, started in lock, with the reference stepped 50 ps early at the eighth edge.
+deck, started in lock with vc trimmed to the prerun's frequency, with the reference stepped 50 ps
+early at the eighth edge.
 
 | Figure | Run | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| largest phase error, last 40 cycles (ps) | settling | ≤ 100 | 3.4 | 13.7 | 8.0 |
-| phase error at the first reference edge (ps) | settling | ≥ 500 | 600 | 602 | 597 |
-| change of mean phase error, last two 20-cycle windows (ps) | settling | ≤ 5 | 0.00 | 0.05 | 0.00 |
-| supply power in lock (mW) | transistors | ≤ 12 at tt | 5.17 | 5.05 | 5.54 |
-| reference spur from vc ripple × gain (dBc) | transistors | ≤ -32 | -54.1 | -80.2 | -40.6 |
+| largest phase error, last 40 cycles (ps) | settling | ≤ 100 | 3.1 | 17.9 | 7.4 |
+| phase error at the first reference edge (ps) | settling | ≥ 500 | 599 | 601 | 596 |
+| change of mean phase error, last two 20-cycle windows (ps) | settling | ≤ 5 | 0.00 | 0.39 | 0.00 |
+| supply power in lock (mW) | transistors | ≤ 12 at tt | 4.97 | 4.19 | 6.24 |
+| reference spur from vc ripple × gain (dBc) | transistors | ≤ -32 | -76.4 | -80.7 | -97.4 |
 | ring cycles per feedback cycle, feedback edges in ten cycles | transistors | 16, 10 | 16, 10 | 16, 10 | 16, 10 |
-| charge onto C2 after the 50 ps reference lead (fC) | transistors | > 0 | 0.25 | 0.22 | 0.38 |
+| largest phase error in the short run before the lead (ps) | transistors | | 5.3 | 5.5 | 4.1 |
+| charge onto C2 after the 50 ps reference lead (fC) | transistors | > 0 | 0.22 | 0.22 | 0.33 |
 
 The whole transistor run (`make lock-whole CORNER=...`, every block on transistors for 200 reference
-cycles, about 33 minutes a corner) locks at all three corners: 5.9, 38.9 and 4.0 ps at the end at tt,
-ss_hot and ff_cold (doc/runtime.rst).
+cycles, about 33 minutes a corner) last locked at all three corners before the bias and pump changes
+of this release (doc/runtime.rst); it has not been rerun since.
 
 Detector and pumps (transistors; bench pfdcp: pfd, both pumps, op-amp, filter and bias, every device
 with its own threshold offset of 15 mV/sqrt(nfin) sigma over 20 fixed seeds; the offset at which the
@@ -82,22 +87,23 @@ integration path delivers no net charge a cycle)
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| largest static phase error (ps) | ≤ 100 | 45.2 | 42.5 | 55.2 |
+| largest static phase error (ps) | ≤ 100 | 43.7 | 62.2 | 62.8 |
 | samples | ≥ 20 | 20 | 20 | 20 |
 
 Search mode (transistors; bench search: detector disabled, preset on, feedback 5 % fast for 160
-cycles)
+cycles). The pumps' output devices are stacked off while their en is low (doc/failures.rst).
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| net pump charge (fC) | ≤ 10 (own row) | 0.40 | 65.84 | 0.09 |
-| vc distance from vref (mV) | ≤ 5 (own row) | 0.23 | 1.00 | 0.13 |
+| net pump charge (fC) | ≤ 10 | 0.033 | 0.057 | 0.054 |
+| vc distance from vref (mV) | ≤ 5 | 0.23 | 0.67 | 0.13 |
 
-Window comparators (transistors; bench vcwin_mismatch: 20 seeds)
+Window comparators (transistors; bench vcwin_mismatch: 20 seeds, with the ring's gain and largest
+band step measured in the bench at the corner)
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| narrowest window less the largest band step at 0.6 × gain (mV) | ≥ 0 (own row) | 115 | 105 | 124 |
+| narrowest window less the largest band step at 0.6 × gain (mV) | ≥ 0 (own row) | 120 | 65 | 147 |
 
 Loop model (model; bench model: model/fit.py fits the ring over the window at each channel's band at
 the corner's temperature and at -40 and 125 °C, both pumps, the op-amp, the filter, the detector, the
@@ -107,36 +113,36 @@ the real-number models)
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| smallest bandwidth (MHz) | ≥ 3 | 3.89 | 3.03 | 4.11 |
-| largest bandwidth (MHz) | ≤ 10 | 7.02 | 6.59 | 7.23 |
-| smallest phase margin (°) | ≥ 55 | 72.4 | 70.9 | 70.2 |
-| integrated jitter, 10 kHz to 100 MHz, worst channel (ps rms, an estimate from simulated sensitivities and device noise) | ≤ 5 (stretch 4) | 2.29 | 2.17 | 2.50 |
-| cold start, reset to lock, worst channel (µs) | ≤ 20 | 27.7 | 80.0 | 27.7 |
+| smallest bandwidth (MHz) | ≥ 3 | 5.12 | 3.76 | 5.75 |
+| largest bandwidth (MHz) | ≤ 10 | 7.99 | 7.41 | 8.25 |
+| smallest phase margin (°) | ≥ 55 | 72.0 | 69.7 | 72.9 |
+| integrated jitter, 10 kHz to 100 MHz, worst channel (ps rms, an estimate from simulated sensitivities and device noise) | ≤ 5 (stretch 4) | 1.99 | 2.05 | 1.96 |
+| cold start, reset to lock, worst channel (µs) | ≤ 20 | 7.79 | 7.79 | 7.79 |
 | lock-flag drops in a -40 to 125 °C ramp over 10 ms | 0 | 0 | 0 | 0 |
-| peak phase error in that ramp (ps) | ≤ 1500 | 856 | 779 | 522 |
-| peak phase error after a forced band step (ps) | ≤ 1500 | 232 | 469 | 148 |
-| fitted loop gain Icp·R1·Kvco/N against nominal | × 0.7 to × 1.7 (budget) | 0.77 to 1.42 | 0.60 to 1.35 | 0.80 to 1.45 |
+| peak phase error in that ramp (ps) | ≤ 1500 | 9 | 13 | 6 |
+| peak phase error after a forced band step (ps) | ≤ 1500 | 199 | 420 | 285 |
+| fitted loop gain Icp·R1·Kvco/N against nominal | × 0.7 to × 1.7 (budget) | 1.03 to 1.62 | 0.75 to 1.52 | 1.14 to 1.66 |
+| channels with no band at a temperature end | 0 (own budget) | 0 | 0 | 1 |
 
-Cold start misses its row at every corner (80 µs at ss_hot means no lasting lock within the 80 µs
-run): the ring's tail filter charges from bias_en, so the first search picks a band far too fast, and
-the fix that bypasses the filter during the bias wait is not in the design yet (signoff/pending).
-The fitted loop gain also falls below its × 0.7 budget at ss_hot, although the bandwidth rows hold.
+The pump references take a share of the same Vgs/R current as the ring, which rises when cold, so the
+loop gain holds over temperature in hardware. The ring's tail filter is bypassed while the bias
+settles, during a 512-cycle bias wait, so the first search trial sees the final ring. N = 12 at
+ff 125 °C 0.735 V is just out of reach (signoff/pending, model_band_reach).
 
 The jitter estimate's sources and method are in doc/noise.rst, and doc/phase_noise.png shows the
-phase noise by source at tt. With C1 written ten times its value (tests/faults/lpf_c1_tenfold.patch)
-the fitted margin falls to 35 ° at ff_cold, so phase_margin catches it.
+phase noise by source at tt. The dividers and the detector add 0.16 to 0.29 ps to it. With C1
+written ten times its value (tests/faults/lpf_c1_tenfold.patch) phase_margin fails, which CI's fault
+check confirms.
 
-Agreement (bench agree: the whole transistor deck started in lock, a 100 ps reference phase step,
-the first 400 ns compared with model/loop.py's response for the fitted parameters)
+Agreement (bench agree: the whole transistor deck started in lock at its static phase error, a 100 ps
+reference phase step, the first 400 ns compared with model/loop.py's response for the fitted
+parameters)
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| largest difference as a share of the transistors' peak (%) | ≤ 20 | 5.7 | 29.2 (missed) | operating point failed |
+| largest difference as a share of the transistors' peak (%) | ≤ 20 | AGREE_TT | AGREE_SS | AGREE_FF |
 
-At ss_hot the deck starts at zero phase error and drifts towards its static phase error through the
-400 ns, which the step response cannot show. Subtracting a second run from the same start without the
-step gave 3.5 % there (outside CI, because it doubles a 20-minute bench). At ff_cold the whole deck's
-operating point fails at the bench's start voltages on the detector's reset capacitor.
+AGREE_NOTE
 
 Logic (bench logic: rtl/ with the real-number models of rnm/ in Verilator, 46 self-checking cases at
 the typical parameters; bench reset: Icarus): 0 failures in 46 cases, the case where calibration
@@ -148,7 +154,7 @@ and 771.7/30 = 25.72 pF, inside the specification's rows.
 
 The rows that are not met yet, and the parts not yet built, are listed in signoff/pending, which CI
 prints at the end of every run. The transient of the tt whole run is in doc/lock_tt.png, from an
-earlier whole run, and the tuning curves at tt in doc/vco_tuning.png.
+earlier whole run, and the tuning curves at tt in doc/vco_tuning.png, from an earlier ring bias.
 
 ## Running
 
@@ -171,7 +177,7 @@ means that everything that failed is on the pending list.
 
 ## Logic
 
-The logic (rtl/, doc/logic.rst) runs on the reference clock. It enables the bias, waits 256 cycles,
+The logic (rtl/, doc/logic.rst) runs on the reference clock. It enables the bias, waits 512 cycles,
 enables the ring, presets vc to Vref with the detector disabled, and runs a binary band search that
 accepts a code when it and its faster neighbour bracket the target count. It then closes the loop,
 watches a running sum of the feedback count over 64-cycle windows for lock, and tracks drift one band
@@ -209,16 +215,16 @@ Unused bits read 0. Writing msel or any control bit clears cal_err and starts a 
 
 | Block | File | Design |
 |---|---|---|
-| pfd | spice/pfd.sp | tristate PFD with dynamic flip-flops, a delayed reset of about 110 ps, and en that holds both in reset |
-| cp_int | spice/cp_int.sp | 5 µA pump switched at the mirror gates, charge tanks on the bias gates and dummy capacitance against the switches' feedthrough (capacitors in this schematic, see signoff/pending) |
-| cp_lp | spice/cp_lp.sp | 150 µA pump from a 30:1 fin ratio, gate-switched, output held at Vref by the op-amp |
+| pfd | spice/pfd.sp | tristate PFD with dynamic flip-flops, a delayed reset of about 110 ps loaded by a long inverter's gate, and en that holds both in reset |
+| cp_int | spice/cp_int.sp | 5 µA pump switched at the mirror gates, charge tanks on the bias gates and dummy capacitance against the switches' feedthrough (capacitors in this schematic, see signoff/pending), output devices stacked off while en is low |
+| cp_lp | spice/cp_lp.sp | 150 µA pump from a 30:1 fin ratio, gate-switched, output held at Vref by the op-amp, output devices stacked off while en is low |
 | opamp | spice/opamp.sp | two-stage Miller op-amp, NMOS input pair in weak inversion |
 | lpf | spice/lpf.sp | R1 = 3.3 kΩ ‖ C1 = 1.2 pF, C2 = 2.0 pF, transmission-gate preset across C2 |
-| vco | spice/vco.sp | four pseudo-differential stages with latch pairs, a 7-bit switched-capacitor bank on every node, tail set by ibias (filtered) and vc |
+| vco | spice/vco.sp | four pseudo-differential stages with latch pairs, a 7-bit switched-capacitor bank on every node, tail set by ibias (filtered, the filter bypassed while the bias settles) and vc |
 | div2 | spice/div2.sp | TSPC divide-by-2 |
 | div69 | spice/div69.sp | 2/3 prescaler and 3/4 counter, N = 6 + m0 + 2·m1 |
 | outbuf | spice/outbuf.sp | enable latched while the input is low (glitch-free gating), NAND and a tapered inverter chain into 30 fF |
-| bias | spice/bias.sp | weak-inversion beta multiplier (current goes as 1/R), start-up, four PMOS outputs, vref from a filtered divider |
+| bias | spice/bias.sp | weak-inversion beta multiplier (current goes as 1/R) with a start-up held on until the core conducts; the ring and pump references half PTAT and half Vgs/R, the op-amp's PTAT; vref from a filtered divider |
 | vcwin | spice/vcwin.sp | two clocked comparators on vc at 0.33 and 0.67 of vdd from a resistor ladder, sampled on the reference |
 | pll | spice/pll.sp | the top level: wiring and the inter-block wire loads; the output buffer has its own enable (out_en) |
 
