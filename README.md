@@ -177,7 +177,7 @@ means that everything that failed is on the pending list.
 
 ## Logic
 
-The logic (rtl/, doc/logic.rst) runs on the reference clock. It enables the bias, waits 512 cycles,
+The logic (rtl/, doc/logic.rst) runs on the reference clock. It enables the bias, waits 256 cycles,
 enables the ring, presets vc to Vref with the detector disabled, and runs a binary band search that
 accepts a code when it and its faster neighbour bracket the target count. It then closes the loop,
 watches a running sum of the feedback count over 64-cycle windows for lock, and tracks drift one band
