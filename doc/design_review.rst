@@ -205,11 +205,11 @@ Review of the revised plan
      - The ring's tail gate charges through the bias filter from 0 V, so the first search trials read
        slow.
      - high
-     - A switch bypasses Rflt while the ring's en is low and for about 0.5 µs after, so the 5 µA
-       diode charges the landed 10 pF during the bias wait, which is now 512 reference cycles
-       (the tail is within 1 % 0.58 to 1.79 µs after bias_en). Three earlier bypasses moved the tail
-       with the supply or doubled its noise (doc/failures.rst). The model's cold start is 7.79 µs at
-       every corner.
+     - Open. Four bypasses were built (doc/failures.rst). Three moved the tail with the supply or
+       doubled its noise. The fourth, a switch across Rflt during a 512-cycle bias wait, gave a
+       cold start of 7.79 µs at every corner in the model, but the whole deck then lost its
+       operating point at ss_hot and ff_cold, so it is not in the design (pending rows ring_start and
+       pll:spec:cold_start).
      - benches/blocks/ring_start_tb.sp at the three corners and both crossings; the model bench's
        cold_start row.
    * - R3-2

@@ -89,7 +89,10 @@ Ring start and bias start-up
     cycles. The model's cold start is 7.79 µs at every corner, and a kick run at tt put the ring
     -0.14 % off over the first trial. A nodeset on the delay nodes, which the ring noise deck had
     for the first candidate, kept that deck's operating point from converging at ff_cold, and the
-    deck now sets only en.
+    deck now sets only en. In the clean-clone run, though, the lock bench's whole-deck short runs
+    then failed their operating point at ss_hot and ff_cold ("initial timepoint"), where the same
+    runs had solved without the bypass, so the ring is back to the landed filter and the cold start
+    stays pending. The bypass's delay inverter and its 2 MΩ node are the first suspects.
 
     The bias start-up is now held on through a 2 MΩ pull-up until the core conducts, and it starts on
     a 10 µs supply ramp and on en at 0.665 V at all five conditions (bias_start_tb.sp).

@@ -27,11 +27,9 @@ capacitors.
 
 Each figure names the run that made it and says whether it comes from transistors (the schematic
 netlists in spice/ with the kit's models, nothing extracted from a layout) or from the model (fitted
-to transistor runs at the same corner in the same bench). Unless a table says otherwise, the figures
-are from `signoff run signoff/pll.toml -j 8` on this machine with the design as committed, except
-the tail-filter bypass of the ring's start, which changes no operating point of these benches. The
-model and agree figures are from `signoff sim signoff/pll.toml model|agree --corner ...` on the
-committed design. CI's clean-clone run repeats all of them.
+to transistor runs at the same corner in the same bench). The figures are from
+`signoff run signoff/pll.toml -j 8` on this machine with the design as committed, and CI's
+clean-clone run repeats all of them.
 
 Oscillator (transistors; bench vco: the ring on the real bias, loaded by div2 and the output buffer,
 one continuous sweep of every code at both ends of the tracking window, 0.33 and 0.67 of vdd)
@@ -117,7 +115,7 @@ the real-number models)
 | largest bandwidth (MHz) | ≤ 10 | 7.99 | 7.41 | 8.25 |
 | smallest phase margin (°) | ≥ 55 | 72.0 | 69.7 | 72.9 |
 | integrated jitter, 10 kHz to 100 MHz, worst channel (ps rms, an estimate from simulated sensitivities and device noise) | ≤ 5 (stretch 4) | 1.99 | 2.05 | 1.96 |
-| cold start, reset to lock, worst channel (µs) | ≤ 20 | 7.79 | 7.79 | 7.79 |
+| cold start, reset to lock, worst channel (µs) | ≤ 20 | 27.73 | 80.00 | 27.73 |
 | lock-flag drops in a -40 to 125 °C ramp over 10 ms | 0 | 0 | 0 | 0 |
 | peak phase error in that ramp (ps) | ≤ 1500 | 9 | 13 | 6 |
 | peak phase error after a forced band step (ps) | ≤ 1500 | 199 | 420 | 285 |
@@ -125,9 +123,12 @@ the real-number models)
 | channels with no band at a temperature end | 0 (own budget) | 0 | 0 | 1 |
 
 The pump references take a share of the same Vgs/R current as the ring, which rises when cold, so the
-loop gain holds over temperature in hardware. The ring's tail filter is bypassed while the bias
-settles, during a 512-cycle bias wait, so the first search trial sees the final ring. N = 12 at
-ff 125 °C 0.735 V is just out of reach (signoff/pending, model_band_reach).
+loop gain holds over temperature in hardware. N = 12 at ff 125 °C 0.735 V is just out of reach
+(signoff/pending, model_band_reach). Cold start misses its row (80 µs at ss_hot means no lasting
+lock within the 80 µs run): the ring's tail filter charges from bias_en, so the first search picks a
+band far too fast. A bypass of the filter during a 512-cycle bias wait gave 7.79 µs at every corner
+in the model bench, but with it the whole deck lost its operating point at ss_hot and ff_cold in the
+lock bench, so it is not in the design (signoff/pending).
 
 The jitter estimate's sources and method are in doc/noise.rst, and doc/phase_noise.png shows the
 phase noise by source at tt. The dividers and the detector add 0.16 to 0.29 ps to it. With C1
@@ -140,9 +141,12 @@ parameters)
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| largest difference as a share of the transistors' peak (%) | ≤ 20 | AGREE_TT | AGREE_SS | AGREE_FF |
+| largest difference as a share of the transistors' peak (%) | ≤ 20 | 8.1 | operating point failed | operating point failed |
 
-AGREE_NOTE
+The deck now starts at its static phase error, so the slow pull-in that read as disagreement at
+ss_hot is gone. At ss_hot and ff_cold the whole deck's operating point fails at the bench's first
+start voltages even with 400 Newton iterations. Moved by 2 to 4 µV, the same runs gave 5.4 % at
+ss_hot and 9.0 % at ff_cold, but the bench keeps no such retry (signoff/pending).
 
 Logic (bench logic: rtl/ with the real-number models of rnm/ in Verilator, 46 self-checking cases at
 the typical parameters; bench reset: Icarus): 0 failures in 46 cases, the case where calibration
@@ -220,7 +224,7 @@ Unused bits read 0. Writing msel or any control bit clears cal_err and starts a 
 | cp_lp | spice/cp_lp.sp | 150 µA pump from a 30:1 fin ratio, gate-switched, output held at Vref by the op-amp, output devices stacked off while en is low |
 | opamp | spice/opamp.sp | two-stage Miller op-amp, NMOS input pair in weak inversion |
 | lpf | spice/lpf.sp | R1 = 3.3 kΩ ‖ C1 = 1.2 pF, C2 = 2.0 pF, transmission-gate preset across C2 |
-| vco | spice/vco.sp | four pseudo-differential stages with latch pairs, a 7-bit switched-capacitor bank on every node, tail set by ibias (filtered, the filter bypassed while the bias settles) and vc |
+| vco | spice/vco.sp | four pseudo-differential stages with latch pairs, a 7-bit switched-capacitor bank on every node, tail set by ibias (filtered) and vc |
 | div2 | spice/div2.sp | TSPC divide-by-2 |
 | div69 | spice/div69.sp | 2/3 prescaler and 3/4 counter, N = 6 + m0 + 2·m1 |
 | outbuf | spice/outbuf.sp | enable latched while the input is low (glitch-free gating), NAND and a tapered inverter chain into 30 fF |
