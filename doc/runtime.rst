@@ -37,9 +37,12 @@ Benches
 -------
 
 CPU minutes a corner, from the clean-clone run of ``bash .ci/run`` on the final commit (eight cores,
-signoff's -j 8, one ngspice at a time in every bench). The search and model times are wall times of
-their run folders, since those benches print no CPU time. The fault rows rerun their bench at every
-corner.
+signoff's -j 8, one ngspice at a time in every bench). The search, pfdcp, vcwin_mismatch and model
+times are wall times of their run folders, since those benches print no CPU time. The agree figure
+at tt is from the first clean-clone run of this release, whose design differed only in the ring's
+tail-filter bypass, because the final run had not reached its end when this table was written; the fault figure is estimated from
+the bench times. The sum is about 185 core-minutes against the budget of 200, so there is little
+room left, and the agree bench alone is a third of it.
 
 .. list-table::
    :header-rows: 1
@@ -51,58 +54,58 @@ corner.
      - ff_cold
    * - vco (three continuous transients)
      - 1 probe, 256 code windows, 15 band windows
-     - 4.6
-     - 5.3
-     - 4.5
+     - 6.9
+     - 8.2
+     - 6.8
    * - bank (eight codes, crossings)
      - 8 code windows and 2 crossing runs
-     - 0.7
      - 0.9
-     - 0.9
+     - 1.1
+     - 1.1
    * - search
      - 650 ns at 10 ps
-     - 0.9
-     - 1.0
-     - 0.9
+     - 1.5
+     - 1.3
+     - 1.3
    * - pfdcp (20 seeds)
      - 40 to 44 runs, 141 000 to 152 000 points
-     - 1.7
-     - 1.7
-     - 1.9
+     - 3.2
+     - 3.1
+     - 3.7
    * - vcwin_mismatch (20 seeds)
-     - 7 bisection rounds
-     - 2.8
-     - 3.3
-     - 12.5
+     - about 45 ring windows for the gain and step, then 7 bisection rounds
+     - 4.2
+     - 4.6
+     - 10.5
    * - lock (two-run form)
-     - fits 25 000, settling 261 000, whole deck 26 000 points
-     - 6.2
-     - 6.2
-     - 6.3
+     - fits 25 000, settling 261 000, whole deck 26 000 points and one or two vc trims
+     - 11.3
+     - 11.3
+     - 11.3
    * - model (fit, loop, jitter estimate, real-number runs)
-     - fit 2.3 to 3.8 min, jitter estimate 2.2 to 3.0, real-number runs about 1
-     - 7.1
-     - 5.2
-     - 5.9
-   * - agree (one step run)
-     - 400 ns of the whole deck after the step, 91 000 to 181 000 points
-     - 21.9
-     - 19.7
-     - 1.2 (operating point failed)
+     - fit 3 to 6 min, jitter estimate with the divider and detector edges, real-number runs about 1
+     - 11.1
+     - 7.8
+     - 9.1
+   * - agree (one step run from the static phase error)
+     - 400 ns of the whole deck after the step, about 180 000 points
+     - 28.6
+     - 2.6 (operating point failed)
+     - 5.0 (operating point failed)
    * - logic, reset (no corners)
      - Verilator build and 46 cases; Icarus
-     - 0.6, under 0.1
-     -
-     -
+     - 0.8, under 0.1
+     - 
+     - 
    * - faults: bank, model, logic
      - one rerun of the bench at every corner (logic once)
-     - about 21
-     -
-     -
+     - about 30
+     - 
+     - 
 
 The ff_cold comparator bench spends most of its time in the operating point of its 40-instance deck.
-The agree bench's second run without the step, which removes the pull towards the static phase error
-at ss_hot, doubles its cost and is not in CI (signoff/pending).
+The agree bench starts the deck at its static phase error, so it needs no second run without the
+step.
 
 Whole runs
 ----------
