@@ -89,7 +89,7 @@ room left, and the agree bench alone is a third of it.
      - 9.1
    * - agree (one step run from the static phase error)
      - 400 ns of the whole deck after the step, about 180 000 points
-     - 28.6
+     - 25.2
      - 2.6 (operating point failed)
      - 5.0 (operating point failed)
    * - logic, reset (no corners)
