@@ -38,11 +38,9 @@ Benches
 
 CPU minutes a corner, from the clean-clone run of ``bash .ci/run`` on the final commit (eight cores,
 signoff's -j 8, one ngspice at a time in every bench). The search, pfdcp, vcwin_mismatch and model
-times are wall times of their run folders, since those benches print no CPU time. The agree figure
-at tt is from the first clean-clone run of this release, whose design differed only in the ring's
-tail-filter bypass, because the final run had not reached its end when this table was written; the fault figure is estimated from
-the bench times. The sum is about 185 core-minutes against the budget of 200, so there is little
-room left, and the agree bench alone is a third of it.
+times are wall times of their run folders, since those benches print no CPU time. The fault figure
+is estimated from the bench times, because the run had not reached its end when this table was
+written. The sum is about 180 core-minutes against the budget of 200, so there is little room left.
 
 .. list-table::
    :header-rows: 1
