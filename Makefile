@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test pytest signoff pending lock lock-whole vco vco-crossings vco-plot bank search pfdcp vcwin model agree logic budget blocks crossings runtime lock-corners reset logic-unit logic-lint clean
+.PHONY: test pytest signoff pending lock lock-whole vco vco-crossings vco-plot bank search pfdcp vcwin model agree logic budget blocks crossings runtime wires lock-corners reset logic-unit logic-lint clean
 
 test: pytest signoff pending
 
@@ -65,6 +65,20 @@ search:
 
 budget:
 	$(PYTHON) model/budget.py
+
+# The doubled-wire study, outside CI: the committed design at wscale 1 and 2, then the table in doc/
+WIRES := build/wires
+wires:
+	rm -rf $(WIRES) && mkdir -p $(WIRES)/single $(WIRES)/double
+	git archive HEAD | tar -x -C $(WIRES)/single
+	git archive HEAD | tar -x -C $(WIRES)/double
+	sed -i 's/^\.param wscale=1$$/.param wscale=2/' $(WIRES)/double/spice/wires.sp
+	grep -q '^\.param wscale=2$$' $(WIRES)/double/spice/wires.sp
+	-cd $(WIRES)/single && signoff run signoff/pll.toml -j $(JOBS) > run.log 2>&1
+	-cd $(WIRES)/double && signoff run signoff/pll.toml -j $(JOBS) > run.log 2>&1
+	tail -n 1 $(WIRES)/single/run.log $(WIRES)/double/run.log
+	$(PYTHON) benches/wires.py $(WIRES)/single/spec/values.csv $(WIRES)/double/spec/values.csv signoff/pll.toml > $(WIRES)/table.rst
+	cp $(WIRES)/table.rst doc/wires_table.rst
 
 # Block testbenches at the three corners and the crossings, outside CI
 BLOCK_BENCHES := $(wildcard benches/blocks/*_tb.sp)
