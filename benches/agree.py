@@ -605,13 +605,8 @@ def cpu_seconds():
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_RSCALE", "SIGNOFF_CSCALE")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SystemExit(f"{', '.join(missing)} not set: run this bench through signoff")
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    blockrun.spiceinit(folder)
+    folder = blockrun.signoff_folder("agree bench", ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+                                                     "SIGNOFF_RSCALE", "SIGNOFF_CSCALE"))
     return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder, float(os.environ["SIGNOFF_VDD"]),
             float(os.environ["SIGNOFF_RSCALE"]), float(os.environ["SIGNOFF_CSCALE"]))
 

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import mismatch  # noqa: E402
-from blockrun import corner, header, ngspice, spiceinit  # noqa: E402
+from blockrun import local_signoff, ngspice, signoff_folder  # noqa: E402
 
 CELLS = ("pfd", "cp_int", "cp_lp", "opamp", "lpf", "bias")
 INSTANCES = (("xbias", "bias"), ("xpfd", "pfd"), ("xcpint", "cp_int"), ("xcplp", "cp_lp"),
@@ -256,22 +256,9 @@ class Sample:
 def environment(args):
     """Signoff's variables, or a header and netlist of our own for a run outside signoff."""
     if args.corner:
-        folder = Path(args.out or f"build/pfdcp/{args.corner}").resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        entry = corner(args.corner)
-        (folder / "header.sp").write_text(header(entry))
-        (folder / "netlist.sp").write_text("".join((ROOT / "spice" / f"{name}.sp").read_text() for name in CELLS))
-        os.environ.update(SIGNOFF_HEADER=str(folder / "header.sp"), SIGNOFF_NETLIST=str(folder / "netlist.sp"),
-                          SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(entry["vdd"]),
-                          SIGNOFF_CSCALE=str(entry["params"]["cscale"]))
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CSCALE")
-               if not os.environ.get(name)]
-    if missing:
-        raise SystemExit(f"pfdcp bench: {', '.join(missing)} not set")
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
-    return folder
+        local_signoff(args.corner, args.out or f"build/pfdcp/{args.corner}", CELLS)
+    return signoff_folder("pfdcp bench", ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+                                           "SIGNOFF_CSCALE"))
 
 
 def main():

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import ring  # noqa: E402
 import vcomeas  # noqa: E402
-from blockrun import FAILURE, corner, header, ngspice, spiceinit  # noqa: E402
+from blockrun import FAILURE, local_signoff, ngspice, signoff_folder  # noqa: E402
 
 CODES = 128
 LEVELS = (0.33, 0.5, 0.67)
@@ -40,28 +40,9 @@ FAILED = re.compile(FAILURE.pattern + r"|no such (variable|vector)|out of interv
 def environment(args):
     """Signoff's variables, or a header and netlist of our own for a run outside signoff."""
     if args.corner:
-        folder = Path(args.out or f"build/vco/{args.corner}").resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        entry = corner(args.corner, args.vdd, args.temp)
-        (folder / "header.sp").write_text(header(entry))
-        (folder / "netlist.sp").write_text("".join((ROOT / "spice" / f"{name}.sp").read_text() for name in ("vco", "bias", "div2", "outbuf")))
-        spiceinit(folder)
-        os.environ.update(SIGNOFF_HEADER=str(folder / "header.sp"), SIGNOFF_NETLIST=str(folder / "netlist.sp"),
-                          SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=args.corner, SIGNOFF_VDD=str(entry["vdd"]),
-                          SPICE_USERINIT_DIR=str(folder))
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SystemExit(f"vco bench: {', '.join(missing)} not set")
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    if not os.environ.get("SPICE_USERINIT_DIR"):
-        spiceinit(folder)
-        os.environ["SPICE_USERINIT_DIR"] = str(folder)
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(os.environ[name]).is_file():
-            raise SystemExit(f"vco bench: {name} {os.environ[name]} is not a file")
-    return folder, float(os.environ["SIGNOFF_VDD"])
+        local_signoff(args.corner, args.out or f"build/vco/{args.corner}", ("vco", "bias", "div2", "outbuf"),
+                      args.vdd, args.temp)
+    return signoff_folder("vco bench"), float(os.environ["SIGNOFF_VDD"])
 
 
 def schedule(order, estimate):

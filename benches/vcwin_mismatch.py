@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import mismatch  # noqa: E402
-from blockrun import corner, header, ngspice, spiceinit  # noqa: E402
+from blockrun import local_signoff, ngspice, signoff_folder  # noqa: E402
 
 UPPER, LOWER = 0.67, 0.33
 # Architecture, tracking window: the window must hold the largest band step at 0.6 of the ring's gain.
@@ -221,21 +221,9 @@ def deck(header_path, cells_path, names, vdd, probes):
 
 def environment(args):
     if args.corner:
-        folder = Path(args.out or f"build/vcwin_mismatch/{args.corner}").resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        entry = corner(args.corner, args.vdd, args.temp)
-        (folder / "header.sp").write_text(header(entry))
-        (folder / "netlist.sp").write_text("".join((ROOT / "spice" / f"{name}.sp").read_text()
-                                                   for name in ("vcwin", "vco", "bias", "div2", "outbuf")))
-        os.environ.update(SIGNOFF_HEADER=str(folder / "header.sp"), SIGNOFF_NETLIST=str(folder / "netlist.sp"),
-                          SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(entry["vdd"]), SIGNOFF_CORNER=args.corner)
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not os.environ.get(name)]
-    if missing:
-        raise SystemExit(f"vcwin mismatch bench: {', '.join(missing)} not set")
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
-    return folder
+        local_signoff(args.corner, args.out or f"build/vcwin_mismatch/{args.corner}",
+                      ("vcwin", "vco", "bias", "div2", "outbuf"), args.vdd, args.temp)
+    return signoff_folder("vcwin mismatch bench")
 
 
 def main():
