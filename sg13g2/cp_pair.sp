@@ -2,7 +2,7 @@
 .subckt cp_pair up upb dn dnb en iref outint outlp vdd vss
 
 * shared reference, 400 uA into iref
-* Every switching of gn takes xdn's gate charge (about 60 fC) from this node, 15 uA at 250 MHz.
+* Every switching of gn takes xdn's gate charge (about 70 fC) from this node, 18 uA at 250 MHz.
 * The reference runs at 80 times the pump current to hold that droop to a few percent.
 * The nmos mirror devices use 2.3 um by 6 um fingers, so the ratios are finger counts.
 Xbn iref iref refn vss sg13_lv_nmos w=368u l=6u ng=160     ; 2.5 uA a finger, the density of xdn
