@@ -50,7 +50,7 @@ Vhold hold 0 pwl(0 1 0.4n 1 0.45n 0)
 Shold c2top force hold 0 swhold
 .model swhold sw vt=0.5 vh=0.1 ron=1 roff=1e13
 
-* C2's voltage against Vref, which keeps the measured steps to many digits
+* meas keeps about seven digits, so C2's voltage is read against Vref to resolve its microvolt steps
 Ec2 c2rel 0 c2top vrefn 1
 
 .control
