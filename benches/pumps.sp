@@ -117,9 +117,14 @@ end
 let offset_abs = abs(offset)
 let lp_mismatch = 200 * abs(ilpu - ilpd) / (ilpu + ilpd)
 
-* lowpass pump's charge slope in the same pulse pairs, as a share of its DC current (no row)
+* lowpass pump's charge slope in the same pulse pairs, as a share of its DC current
 let lp_pulsed_up = 100 * (lp0 - lpp2) / 200e-12 / ilpu
 let lp_pulsed_dn = 100 * (lpm2 - lp0) / 200e-12 / ilpd
+if lp_pulsed_up < lp_pulsed_dn
+  let lp_pulsed_min = lp_pulsed_up
+else
+  let lp_pulsed_min = lp_pulsed_dn
+end
 
 let iint_up_ua = 1e6 * iup
 let iint_dn_ua = 1e6 * idn
@@ -140,5 +145,6 @@ echo "ilp_up_ua = $&ilp_up_ua"
 echo "ilp_dn_ua = $&ilp_dn_ua"
 echo "lp_pulsed_up_pct = $&lp_pulsed_up"
 echo "lp_pulsed_dn_pct = $&lp_pulsed_dn"
+echo "lp_pulsed_min_pct = $&lp_pulsed_min"
 .endc
 .end
