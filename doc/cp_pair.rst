@@ -38,12 +38,15 @@ Branch                 Current    Set by
 iref (xbn)             400 µA     the bench's ideal source
 up reference (xbp)     147.5 µA   xcopy, 59 fingers against xbn's 160
 integration up, down   5 µA       xup 2 of xbp's 60 fingers; xdn 2 of xbn's 160
-lowpass reference      30 µA      xmul, 12 fingers against xbn's 160
-lowpass up, down       150 µA     xsink 20 of xlbn's 4 fingers; xsrc 30 of xlbp's 6
+lowpass reference      157.5 µA   xmul, 63 fingers against xbn's 160
+lowpass up, down       157.5 µA   xsink 1:1 with xlbn; xsrc 1:1 with xlbp
 ====================== ========== ==========================================================
 
-With both outputs off the pair draws about 0.61 mA (0.73 mW at 1.2 V), two thirds of it in the
-reference. That is the price of switching at the gates on this kit, explained next.
+With both outputs off the pair draws about 0.87 mA (1.05 mW at 1.2 V): 0.40 mA in the reference,
+0.15 mA in the up reference and 0.32 mA in the two lowpass branches. That is the price of switching
+at the gates on this kit, explained next for the integration pump and in the section on the lowpass
+pump for that one. The figure is the supply current before the first pulse in a plain ngspice run of
+the bench at tt, plus iref.
 
 Why the reference is 400 µA
 ---------------------------
@@ -78,10 +81,46 @@ xfootn           2 × 4 µm                 xdn's gate edge kicks dnsrc; with a 
 tanks            8 × 5 µm × 5 µm          20 fingers instead of 8 changed the gain error by 0.3 %
 ================ ======================== =====================================================
 
-The lowpass pump's mirrors run in strong inversion (nb at 0.54 V, pb 0.59 V below vdd at tt) so
-that the diodes sit near the drain voltages of xsink and xsrc, about 0.57 V. With weakly inverted mirrors the
-up and down currents differed by 12 % at tt. Its up and down currents match within 1.1 % at tt and
-ss_hot and 3.5 % at ff_cold, and over 20 mismatch samples within 2.4 %.
+The lowpass pump
+----------------
+
+The lowpass pump must deliver its current in pulses as well as at DC, because its pulsed charge is
+the proportional path that makes the loop's zero. Every pulse charges the gate of xsink from nb (or
+of xsrc from pb) through a transmission gate, and the pull-down (pull-up) then dumps that charge.
+At 250 MHz the diode loses the gate charge times the rate from its branch current, so the pulsed
+current falls short of the DC one by about Q·f/I. The first sizes had 30 µA branches against
+gates of 40 and 60 µm² (xsink 160 fC), and delivered 30 % of the DC current for UP and under 3 % for
+DN.
+
+We keep the gate charge small and the branch current large:
+
+- The mirrors are 1:1 at 157.5 µA, so the diode branches carry the full output current.
+- For a given current and overdrive the gate charge goes as L², while the current mismatch goes as
+  1/L and barely depends on the overdrive. So xsink and xsrc are short and run at a large overdrive,
+  with just the gate area that lp_mismatch needs.
+- The tanks on nb and pb keep the step that each pulse leaves on them small, and the switches are
+  wide enough that the gates settle well inside the 300 ps pulse. Wider switches inject more charge
+  and did worse.
+
+========================== ==================== =====================================================
+Device                     Size                 Reason
+========================== ==================== =====================================================
+xmul                       63 × 2.3 µm × 6 µm   157.5 µA; 63 centres B over the corners
+xlbp, xlcopy, xsrc         13 × 1 µm × 0.5 µm   short for a small gate (6.5 µm²), Vsg about 0.75 V
+xlbn, xsink                9 × 1 µm × 1 µm      9 µm² for lp_mismatch; the width puts nb near sinkd
+                                                (0.58 V at tt), so xsink and xlbn see alike drains
+xswnn, xswnp, xswpn, xswpp 8 × 1 µm × 0.13 µm   gln and glp settle in about 150 ps; up and dn carry
+                                                the same load, which keeps the integration pump's
+                                                offset where it was
+dummies                    4 × 1 µm × 0.13 µm   half of each switch
+xtankln, xtanklp           40 × 5 µm × 5 µm     2 to 3 points of pulsed slope over 24 fingers
+========================== ==================== =====================================================
+
+The pmos diode's Vsg need not match anything, because xlcopy and xsrc both have their drains near
+vdd/2 and xlbp cancels from the ratio of up to down. The nmos diode's voltage does matter: nb is
+0.53 V at ff_cold and 0.65 V at ss_hot while sinkd stays near vdd/2, so the up current moves
+against the down current, by about 3 % at ss_hot and ff_cold. Longer pmos or nmos devices and wider
+stack switches did not narrow that spread.
 
 Bench
 -----
@@ -104,8 +143,10 @@ mismatch sample is judged on a single draw.
   against the down current, each printed.
 - ``int_offset_ps``: the offset of zero charge, interpolated between the zero-offset pair and the
   ±100 ps pair on the side where the charge changes sign. ``int_offset_signed_ps`` keeps the sign.
-- ``lp_pulsed_up_pct`` and ``lp_pulsed_dn_pct`` (no row): the lowpass pump's charge slope in the
-  same pairs as a share of its DC current.
+- ``lp_pulsed_up_pct`` and ``lp_pulsed_dn_pct``: the lowpass pump's charge slope in the same
+  pairs as a share of its DC current, from the charge through the Vref source over each window.
+  ``lp_pulsed_min_pct``, the smaller of the two, is computed in the deck and judged by the
+  project's row lp_pulsed (at least 80 %, in signoff/cp_pair.toml beside the locked rows).
 
 A step of 10 ps gave offsets within 2 ps of a 2 ps step on the first sizes. The mismatch rows draw 20
 samples through signoff at tt.
@@ -114,49 +155,91 @@ Results
 -------
 
 From the schematic, in ``signoff run signoff/cp_pair.toml -j 2`` (build/signoff/cp_pair) with the
-netlist of the commit that added this note. The three corners are nominal runs, the sample column
-the worst of the 20 mismatch samples at tt. Where two values are given, the first is up and the
-second down.
+netlist of the commit that sized the lowpass pump for pulsed operation. The three corners are
+nominal runs, the sample column the worst of the 20 mismatch samples at tt. Where two values are
+given, the first is up and the second down.
 
 ======================== ============ ============ ============ ================ =========
 Figure                   tt           ss_hot       ff_cold      20 samples, tt   Limit
 ======================== ============ ============ ============ ================ =========
-ratio                    30.25, 29.61 29.62, 29.25 30.89, 30.18                  28.5–31.5
-int_dev_pct              6.52, 7.50   6.63, 8.44   7.07, 8.64                    10
-int_gain_err_pct         5.45, 3.32   5.84, 2.86   4.58, 3.33                    10
-int_offset_ps (signed)   -10.2        0.0          -15.3        22.0             50
-lp_mismatch_pct          1.14         1.11         3.47         2.40             5
-lp_pulsed_up_pct         29.5         36.5         21.8                          none
-lp_pulsed_dn_pct         0.3          2.7          2.8                           none
+ratio                    30.25, 29.75 29.12, 29.19 31.15, 30.45                  28.5–31.5
+int_dev_pct              6.52, 7.50   6.63, 8.45   7.07, 8.63                    10
+int_gain_err_pct         5.37, 2.58   5.63, 1.39   4.22, 3.37                    10
+int_offset_ps (signed)   -12.2        -6.2         -15.1        24.3             50
+lp_mismatch_pct          0.28         2.93         3.03         3.35             5
+lp_pulsed_up_pct         89.9         102.9        87.6                          none
+lp_pulsed_dn_pct         96.2         99.4         93.4                          none
+lp_pulsed_min_pct        89.9         99.4         87.6                          80
 ======================== ============ ============ ============ ================ =========
+
+lp_pulsed is the project's row and holds at the three corners. In ``signoff sim
+signoff/cp_pair.toml pumps --corner tt --samples 20 -j 2`` the pulsed slopes stayed within 89.4 to
+90.5 % (up) and 95.5 to 96.9 % (down) over the samples. B is not a sampled row. Over the same
+samples it spans 28.9 to 32.0, against 29.0 to 31.7 with the first sizes, because the smaller
+xsink and xlbn spread the up current more.
 
 The DC rows do not change with the layout's wiring capacitance. To gauge the others we ran the same
 deck, outside signoff, on a copy of the netlist with a capacitor to vss on each inner net (gn 10 fF,
-gp 5, iref 20, bp 20, dnsrc 10, upsrc 5, outint 10, enb 5 and 10 fF on each lowpass net). The up
-gain error rose to 7.0, 7.3 and 6.1 % (tt, ss_hot, ff_cold) and the signed offset moved to -4.5,
-9.3 and -12.3 ps. gp is the sensitive net: 5 fF there alone moved the offset by about 10 ps.
+gp 5, iref 20, bp 20, dnsrc 10, upsrc 5, outint 10, enb 5 and 10 fF on each of nb, pb, gln, glp,
+sinkd and srcd). The up gain error rose to 6.9, 7.0 and 6.2 % (tt, ss_hot, ff_cold), the signed
+offset moved to -5.9, 3.5 and -11.9 ps, and the lowpass pump's smaller pulsed slope was 89.1, 103.1
+and 85.9 %. gp is the sensitive net: 5 fF there alone moved the offset by about 10 ps on the first
+sizes.
 
-Half of each limit is met for B, for the offset over the samples and for the lowpass mismatch. It is
-not met for the flatness, where the long sink reaches 8.6 % at best, or for the gain error. At
-ss_hot the up gain error was 6.9 % with a 300 µA reference and 5.8 % with 400 µA. That fits a floor
-near 2.6 % plus a part that falls as 1/iref, so 5 % on the schematic would take about 550 µA, and
-half the limit with the wiring above would take well over 1 mA.
+Half of each limit is met for the offset over the samples (24.3 of 50 ps). It is not met for B
+(3.8 % off 30 at ff_cold), for the lowpass mismatch over the samples (3.35 %), for the flatness,
+where the long sink reaches 8.6 % at best, or for the gain error. On the first sizes the up gain
+error at ss_hot was 6.9 % with a 300 µA reference and 5.8 % with 400 µA. That fits a floor near
+2.6 % plus a part that falls as 1/iref, so 5 % on the schematic would take about 550 µA, and half
+the limit with the wiring above would take well over 1 mA.
 
-The lowpass pump in pulsed operation
-------------------------------------
+Lowpass sizes that were tried
+-----------------------------
 
-The locked rows hold the lowpass pump at DC only. In the pulse pairs its gates draw far more charge
-from pb and nb than the 30 µA branches resupply: at tt nb settles 92 mV low and pb 48 mV high, and
-the charge slope is 30 % of the DC current for UP and under 3 % for DN (table above). So B holds at
-DC but not at 250 MHz. Switching at the gates on this kit needs a reference branch far above the
-gate charge times the reference rate; for xsink (40 µm², about 160 fC) that is well over 1 mA, and
-smaller devices break the mismatch row. No locked row checks this.
+Each row is a plain ngspice run of the bench, outside signoff, with signoff's corner headers on a
+copy of the netlist. Rows 3 to 5 change row 2, and later rows say what they start from. Slopes are
+up, down in %.
+
+=== ====================================================== ========================== =============
+Row Netlist                                                Pulsed slope               Other
+=== ====================================================== ========================== =============
+1   first sizes (30 µA branches, 40 and 60 µm² gates)      tt 29.5, 0.3
+2   150 µA branches (xmul 60), 1:1 mirrors, pmos           tt 85, 89; ss_hot 92, 90   B 28.0 at tt;
+    10 × 1 × 0.5 µm, nmos 6 × 1 × 1 µm, switches 8                                    ss_hot
+                                                                                      mismatch 6.4 %
+3   tanks 24 fingers instead of 8                          tt 88, 93
+4   switches 16 fingers instead of 8                       tt 80, 86
+5   xmul doubled (300 µA outputs)                          tt 92, 93                  mismatch 8.1 %
+6   row 2 with pmos 7 × 1 × 0.3 µm, nmos 5 × 1 × 0.5 µm,   tt 91, 95; ss_hot 94, 96;  20 samples
+    tanks 24, switches 6                                   ff_cold 92, 94             5.3 %
+7   row 6 with nmos 9 × 1 × 1 µm, pmos 10 × 1 × 0.5 µm,    tt 90, 94; ff_cold 87, 93  20 samples
+    xmul 64, xstackn 40 fingers                                                       3.1 %
+8   row 7 with nmos 14 fingers, xmul 60, xstackn 20,       tt 87, 94 to 91, 95        +0.18 mW
+    then xlbn and xlcopy doubled (a 300 µA nb branch)
+9   row 7 with nmos 8 fingers, xmul 60 and pmos            tt 83, 161; ss_hot 95, 236
+    20 × 1 × 1 µm
+10  as row 9 with nmos 13 × 1 × 2 µm, pmos as row 7        tt 94, 94; ff_cold 84, 91  ss_hot 3.7,
+                                                                                      ff_cold 2.2 %
+11  row 7 with nmos 8 fingers: xstackn 20 or 40 fingers,   no change                  ss_hot
+    xstackp 40 or 80                                                                  mismatch 4.1,
+                                                                                      3.7, 4.0 %
+12  row 7 with pmos 16 fingers, dn switches 10, tanks 40,  tt 91, 100; ss_hot 101,    offset over
+    xmul 62                                                108                        samples 31 ps
+13  row 12 with all switches 8, xstackn 20 fingers         tt 89, 102; ss_hot 102,
+                                                           113
+14  row 13 with pmos 13 fingers, xmul 63 (committed)       see Results                see Results
+=== ====================================================== ========================== =============
+
+A slope above 100 % means the gate is still settling at 300 ps, so the extra 200 ps of pulse
+deliver more than their share. The long pmos devices of row 9 showed this badly, and row 14 trades
+pmos width for it. We did not keep the doubled nb branch of row 8, which cost 0.18 mW for 3 to 4
+points.
 
 Run time
 --------
 
-One run of the bench costs 4 to 5 s of CPU (4.4 s at tt in a plain ngspice run of the same deck).
-The whole configuration on the schematic, three corners and 20 samples, took 116 s of CPU and 62 s of
-wall time with ``-j 2``. The extracted netlist has not been run. If its runs cost about the same,
-the schematic and extracted runs and one layout fault rerun at three corners come to about
-4 core-minutes, inside the 10 of the budget.
+One run of the bench costs 4 to 6 s of CPU. The whole configuration on the schematic, three
+corners and 20 samples, took 130 s of CPU and 74 s of wall time with ``-j 2`` in the run of the
+Results table. The extracted netlist has not been run. If its runs cost about the same, the
+schematic and extracted runs and one layout fault rerun at three corners come to about 5
+core-minutes, inside the 10 of the budget.
