@@ -17,27 +17,39 @@ Xdut up upb dn dnb en iref outint outlp vdd 0 cp_pair
 * A hold source forces a state for the DC sweeps, and the pulse source drives the transient.
 Vholdup holdup 0 0
 Vholddn holddn 0 0
-Bup upd 0 V={vdd}*max(v(pup), v(holdup))
+Bup upd 0 V={vdd}*max(max(v(pup), v(settle)), v(holdup))
 Bupb upbd 0 V={vdd}-v(upd)
-Bdn dnd 0 V={vdd}*max(v(pdn), v(holddn))
+Bdn dnd 0 V={vdd}*max(max(v(pdn), v(settle)), v(holddn))
 Bdnb dnbd 0 V={vdd}-v(dnd)
 Rup upd up 1k
 Rupb upbd upb 1k
 Rdn dnd dn 1k
 Rdnb dnbd dnb 1k
 
-* pulse pairs every 4 ns (250 MHz): three at zero offset to settle the tanks, then
-* offsets of -200, -100, 0, 100 and 200 ps; the later pulse is 300 ps long at 50 %
-Vpup pup 0 pwl(0 0 1.00n 0 1.05n 1 1.30n 1 1.35n 0 5.00n 0 5.05n 1 5.30n 1 5.35n 0 9.00n 0 9.05n 1 9.30n 1 9.35n 0
-+ 13.00n 0 13.05n 1 13.30n 1 13.35n 0 17.00n 0 17.05n 1 17.30n 1 17.35n 0 21.00n 0 21.05n 1 21.30n 1 21.35n 0
-+ 24.90n 0 24.95n 1 25.30n 1 25.35n 0 28.80n 0 28.85n 1 29.30n 1 29.35n 0)
-Vpdn pdn 0 pwl(0 0 1.00n 0 1.05n 1 1.30n 1 1.35n 0 5.00n 0 5.05n 1 5.30n 1 5.35n 0 9.00n 0 9.05n 1 9.30n 1 9.35n 0
-+ 12.80n 0 12.85n 1 13.30n 1 13.35n 0 16.90n 0 16.95n 1 17.30n 1 17.35n 0 21.00n 0 21.05n 1 21.30n 1 21.35n 0
-+ 25.00n 0 25.05n 1 25.30n 1 25.35n 0 29.00n 0 29.05n 1 29.30n 1 29.35n 0)
+* pulse pairs every 4 ns (250 MHz), the later pulse 300 ps long at 50 %
+* The tanks on nb and pb settle with a time constant of 15 to 20 ns, so 12 pairs at zero offset
+* come first; with three the lowpass pump's slope read about 4 points high.
+Vsettle settle 0 pulse(0 1 1n 50p 50p 250p 4n 12)
+
+* then offsets of -200, -100, 0, 100 and 200 ps, positive when UP leads
+Vpup pup 0 pwl(0 0 49.00n 0 49.05n 1 49.30n 1 49.35n 0 53.00n 0 53.05n 1 53.30n 1 53.35n 0
++ 57.00n 0 57.05n 1 57.30n 1 57.35n 0 60.90n 0 60.95n 1 61.30n 1 61.35n 0
++ 64.80n 0 64.85n 1 65.30n 1 65.35n 0)
+Vpdn pdn 0 pwl(0 0 48.80n 0 48.85n 1 49.30n 1 49.35n 0 52.90n 0 52.95n 1 53.30n 1 53.35n 0
++ 57.00n 0 57.05n 1 57.30n 1 57.35n 0 61.00n 0 61.05n 1 61.30n 1 61.35n 0
++ 65.00n 0 65.05n 1 65.30n 1 65.35n 0)
 
 * lowpass output held at Vref, as by the op-amp's virtual ground
 Vref vrefn 0 {vref}
 Vslp outlp vrefn 0
+
+* lowpass charge on a 1 pF integrator
+* meas integ on the sparse points of a long step read the slope up to a point low.
+.param cq=1p
+.csparam cq={cq}
+Flp 0 qlp vslp 1
+Cq qlp 0 {cq}
+Sq qlp 0 hold 0 swhold
 
 * integration output on C2
 * The switch holds outint at a fraction of vdd for the DC sweeps and for the transient's operating
@@ -75,16 +87,25 @@ meas dc ilpdn find i(vslp) at=0.5
 
 * pulse pairs, charge on C2 over each 4 ns window
 alter vholddn dc=0
-tran 10p 32.5n
-meas tran v0 find v(c2rel) at=12.5n
-meas tran v1 find v(c2rel) at=16.5n
-meas tran v2 find v(c2rel) at=20.5n
-meas tran v3 find v(c2rel) at=24.5n
-meas tran v4 find v(c2rel) at=28.5n
-meas tran v5 find v(c2rel) at=32.5n
-meas tran lpm2 integ i(vslp) from=12.5n to=16.5n
-meas tran lp0 integ i(vslp) from=20.5n to=24.5n
-meas tran lpp2 integ i(vslp) from=28.5n to=32.5n
+* A tight reltol with a 200 ps step limit reads every figure within 0.2 of a 5 ps step, for a
+* sixth of its cost. The run ends after the last read, since a read at the stop time can fail.
+option reltol=5e-5
+tran 200p 69n
+meas tran v0 find v(c2rel) at=48.5n
+meas tran v1 find v(c2rel) at=52.5n
+meas tran v2 find v(c2rel) at=56.5n
+meas tran v3 find v(c2rel) at=60.5n
+meas tran v4 find v(c2rel) at=64.5n
+meas tran v5 find v(c2rel) at=68.5n
+meas tran lq0 find v(qlp) at=48.5n
+meas tran lq1 find v(qlp) at=52.5n
+meas tran lq2 find v(qlp) at=56.5n
+meas tran lq3 find v(qlp) at=60.5n
+meas tran lq4 find v(qlp) at=64.5n
+meas tran lq5 find v(qlp) at=68.5n
+let lpm2 = cq * (lq1 - lq0)
+let lp0 = cq * (lq3 - lq2)
+let lpp2 = cq * (lq5 - lq4)
 let qm2 = c2 * (v1 - v0)
 let qm1 = c2 * (v2 - v1)
 let q0 = c2 * (v3 - v2)
