@@ -9,8 +9,8 @@ and from bp, each with a charge tank and a half-size dummy switch. The lowpass p
 through transmission gates from pb and nb, and its up path sinks from outlp because outlp feeds the
 op-amp's inverting input. The stack switches at the sources are on while en is high and pull the
 inner nodes to the far rail while it is low. The tanks are MOS capacitors (drain and source tied) and
-the dummies are real devices with drain tied to source. The cell has 43 devices, no ideal element
-and no wire load.
+the dummies are real devices with drain tied to source. The cell has 43 devices in 283 fingers, no
+ideal element and no wire load.
 
 Ports
 -----
@@ -36,13 +36,13 @@ One input sets every current, so B comes from finger counts alone.
 Branch                 Current    Set by
 ====================== ========== ==========================================================
 iref (xbn)             400 µA     the bench's ideal source
-up reference (xbp)     147.5 µA   xcopy, 59 fingers against xbn's 160
-integration up, down   5 µA       xup 2 of xbp's 60 fingers; xdn 2 of xbn's 160
-lowpass reference      157.5 µA   xmul, 63 fingers against xbn's 160
-lowpass up, down       157.5 µA   xsink 1:1 with xlbn; xsrc 1:1 with xlbp
+up reference (xbp)     150 µA     xcopy, 30 fingers against xbn's 80
+integration up, down   5 µA       xup 1 of xbp's 30 fingers; xdn 1 of xbn's 80
+lowpass reference      160 µA     xmul, 32 fingers against xbn's 80
+lowpass up, down       160 µA     xsink 1:1 with xlbn; xsrc 1:1 with xlbp
 ====================== ========== ==========================================================
 
-With both outputs off the pair draws about 0.87 mA (1.05 mW at 1.2 V): 0.40 mA in the reference,
+With both outputs off the pair draws about 0.88 mA (1.05 mW at 1.2 V): 0.40 mA in the reference,
 0.15 mA in the up reference and 0.32 mA in the two lowpass branches. That is the price of switching
 at the gates on this kit, explained next for the integration pump and in the section on the lowpass
 pump for that one. The figure is the supply current before the first pulse in a plain ngspice run of
@@ -55,7 +55,7 @@ The integration pump's sink xdn must stay within 10 % of its mid-rail current do
 (0.23 V at ss_hot). On sg13_lv_nmos that takes a long, moderately inverted device. DC sweeps of a
 5 µA mirror gave a worst deviation over the three corners of 11.4 % for 3 by 3 µm, 10.6 % for 4 by
 4 µm and 9.1 % for 4 by 6 µm, and a more strongly inverted device lost its current at ss_hot's low
-end. We use 4.6 by 6 µm (2 fingers), whose gate holds about 70 fC at its operating point. Every
+end. We use 4.6 by 6 µm (one finger), whose gate holds about 70 fC at its operating point. Every
 DN pulse charges that gate from iref and the pull-down then dumps the charge to vss, so at 250 MHz
 the pulses draw about 18 µA from iref on average. The node settles lower by that current over xbn's
 transconductance, and every copy on iref (xdn, and through xcopy the up side too) runs low in pulsed
@@ -68,9 +68,10 @@ The same trade sets the other integration-pump sizes:
 ================ ======================== =====================================================
 Device           Size                     Reason
 ================ ======================== =====================================================
-xdn              2 × 2.3 µm × 6 µm        flatness at ss_hot and ff_cold, 0.9 % current sigma
-xbn, xcopy, xmul 160, 59, 12 fingers      same finger as xdn, so each ratio is a count
-xup              2 × 1 µm × 0.5 µm        small gate, so bp droops little; within 8 % to 0.8 vdd
+xdn              1 × 4.6 µm × 6 µm        flatness at ss_hot and ff_cold, 0.9 % current sigma
+xbn, xcopy, xmul 80, 30, 32 fingers       same finger as xdn, so each ratio is a count
+xup              1 × 2 µm × 0.5 µm        small gate, so bp droops little; within 8 % to 0.8 vdd;
+                                          xbp has 30 of the same finger
 xswp             8 × 1 µm × 0.13 µm       bp sits 0.53 V below vdd, so the switch is weak; a
                                           narrower one left the offset 25 ps per 5 fF on gp
 xswn             6 × 1 µm × 0.13 µm       sets gn inside the 300 ps pulse
@@ -78,7 +79,10 @@ xpd, xpu         1.1 µm and 1 µm          weak, so the gates fall about as slo
                                           the UP-DN offset stays within 15 ps over the corners
 xfootn           2 × 4 µm                 xdn's gate edge kicks dnsrc; with a 1 µm footer it rose
                                           to 80 mV and took 200 ps to settle
-tanks            8 × 5 µm × 5 µm          20 fingers instead of 8 changed the gain error by 0.3 %
+xrefn, xrefp     8 × 29 µm, 4 × 15 µm     the current density of xfootn and xheadp, whose drop
+                                          they copy; the drop is under a mV, so the finger
+                                          width need not match
+tanks            1 × 40 µm × 5 µm         2.5 times the area changed the gain error by 0.3 %
 ================ ======================== =====================================================
 
 The lowpass pump
@@ -94,7 +98,7 @@ DN.
 
 We keep the gate charge small and the branch current large:
 
-- The mirrors are 1:1 at 157.5 µA, so the diode branches carry the full output current.
+- The mirrors are 1:1 at 160 µA, so the diode branches carry the full output current.
 - For a given current and overdrive the gate charge goes as L², while the current mismatch goes as
   1/L and barely depends on the overdrive. So xsink and xsrc are short and run at a large overdrive,
   with just the gate area that lp_mismatch needs.
@@ -105,15 +109,16 @@ We keep the gate charge small and the branch current large:
 ========================== ==================== =====================================================
 Device                     Size                 Reason
 ========================== ==================== =====================================================
-xmul                       63 × 2.3 µm × 6 µm   157.5 µA; 63 centres B over the corners
-xlbp, xlcopy, xsrc         13 × 1 µm × 0.5 µm   short for a small gate (6.5 µm²), Vsg about 0.75 V
+xmul                       32 × 4.6 µm × 6 µm   160 µA; 32 with xcopy's 30 centres B over the corners
+xlbp, xlcopy, xsrc         2 × 6.5 µm × 0.5 µm  short for a small gate (6.5 µm²), Vsg about 0.75 V
 xlbn, xsink                9 × 1 µm × 1 µm      9 µm² for lp_mismatch; the width puts nb near sinkd
                                                 (0.58 V at tt), so xsink and xlbn see alike drains
-xswnn, xswnp, xswpn, xswpp 8 × 1 µm × 0.13 µm   gln and glp settle in about 150 ps; up and dn carry
+xswnn, xswnp, xswpn, xswpp 2 × 4 µm × 0.13 µm   gln and glp settle in about 150 ps; up and dn carry
                                                 the same load, which keeps the integration pump's
                                                 offset where it was
-dummies                    4 × 1 µm × 0.13 µm   half of each switch
-xtankln, xtanklp           40 × 5 µm × 5 µm     2 to 3 points of pulsed slope over 24 fingers
+dummies                    1 × 4 µm × 0.13 µm   half of each switch
+xtankln, xtanklp           5 × 40 µm × 5 µm     2.3 points of settled pulsed slope over a fifth
+                                                of the area
 ========================== ==================== =====================================================
 
 The pmos diode's Vsg need not match anything, because xlcopy and xsrc both have their drains near
@@ -134,8 +139,8 @@ mismatch sample is judged on a single draw.
   0.025. The current at 0.5 gives the pump currents and B (``ratio``, up and down printed apart),
   the largest step from it gives ``int_dev_pct`` (up and down apart), and the lowpass currents at
   Vref give ``lp_mismatch_pct``, their difference over their mean.
-- Transient: the switch opens and eight pulse pairs follow every 4 ns, as the detector gives them at
-  250 MHz. The later pulse of each pair is 300 ps long and both end together. Three pairs at zero
+- Transient: the switch opens and 17 pulse pairs follow every 4 ns, as the detector gives them at
+  250 MHz. The later pulse of each pair is 300 ps long and both end together. Twelve pairs at zero
   offset let the tanks and the reference settle, and then come offsets of -200, -100, 0, 100 and
   200 ps (positive when UP leads). The charge of each pair is C2 times the step of C2's voltage over
   its 4 ns window, read where the pumps are off.
@@ -145,50 +150,71 @@ mismatch sample is judged on a single draw.
   ±100 ps pair on the side where the charge changes sign. ``int_offset_signed_ps`` keeps the sign.
 - ``lp_pulsed_up_pct`` and ``lp_pulsed_dn_pct``: the lowpass pump's charge slope in the same
   pairs as a share of its DC current, from the charge through the Vref source over each window.
+  A current-controlled source copies that current into a 1 pF capacitor, so the simulator
+  integrates the charge at every step.
   ``lp_pulsed_min_pct``, the smaller of the two, is computed in the deck and judged by the
   project's row lp_pulsed (at least 80 %, in signoff/cp_pair.toml beside the locked rows).
 
-A step of 10 ps gave offsets within 2 ps of a 2 ps step on the first sizes. The mismatch rows draw 20
-samples through signoff at tt.
+The tanks on nb and pb are what sets the length of the run. nb settles 25 mV lower under the pulses,
+with a time constant of 15 to 20 ns, and a pulse that finds nb too high delivers too much charge.
+With three settling pairs, as the bench had before, the lowpass pump's slope read 89.9 % at tt on the
+earlier netlist against 86.2 % after 20 pairs. Twelve pairs leave it 0.2 points high. The
+integration pump's figures settle within three pairs.
+
+The transient runs with reltol = 5e-5 and a step of at most 200 ps. At tt every figure came within
+0.15 of its unit of a run with a 5 ps step and the default reltol, at a sixth of its cost. A plain
+50 ps step was cheaper per point but read the down gain error 0.4 % high and the lowpass slope 0.7
+points low, and reading the lowpass charge with ``meas integ`` on such sparse points lost up to
+another point. The mismatch rows draw 20 samples through signoff at tt.
 
 Results
 -------
 
-From the schematic, in ``signoff run signoff/cp_pair.toml -j 2`` (build/signoff/cp_pair) with the
-netlist of the commit that sized the lowpass pump for pulsed operation. The three corners are
-nominal runs, the sample column the worst of the 20 mismatch samples at tt. Where two values are
-given, the first is up and the second down.
+From the schematic, with the netlist and bench of the commit that cut the fingers to 283. Each
+corner column is a nominal run of ``signoff sim signoff/cp_pair.toml pumps --corner CORNER --samples 0
+--schematic -j 1`` and the sample column is the worst of ``signoff sim signoff/cp_pair.toml pumps
+--corner tt --samples 20 --schematic -j 2``. Where two values are given, the first is up and the
+second down.
 
 ======================== ============ ============ ============ ================ =========
 Figure                   tt           ss_hot       ff_cold      20 samples, tt   Limit
 ======================== ============ ============ ============ ================ =========
-ratio                    30.25, 29.75 29.12, 29.19 31.15, 30.45                  28.5–31.5
-int_dev_pct              6.52, 7.50   6.63, 8.45   7.07, 8.63                    10
-int_gain_err_pct         5.37, 2.58   5.63, 1.39   4.22, 3.37                    10
-int_offset_ps (signed)   -12.2        -6.2         -15.1        24.3             50
-lp_mismatch_pct          0.28         2.93         3.03         3.35             5
-lp_pulsed_up_pct         89.9         102.9        87.6                          none
-lp_pulsed_dn_pct         96.2         99.4         93.4                          none
-lp_pulsed_min_pct        89.9         99.4         87.6                          80
+ratio                    29.97, 30.02 28.80, 29.41 30.87, 30.73                  28.5–31.5
+int_dev_pct              6.82, 7.57   7.00, 8.49   7.36, 8.75                    10
+int_gain_err_pct         5.48, 2.54   5.74, 0.62   4.75, 2.97                    10
+int_offset_ps (signed)   -9.1         4.5          -16.3        21.3             50
+lp_mismatch_pct          0.47         2.82         3.17         2.87             5
+lp_pulsed_up_pct         84.8         93.9         85.4                          none
+lp_pulsed_dn_pct         89.7         89.5         90.2                          none
+lp_pulsed_min_pct        84.8         89.5         85.4                          80
 ======================== ============ ============ ============ ================ =========
 
-lp_pulsed is the project's row and holds at the three corners. In ``signoff sim
-signoff/cp_pair.toml pumps --corner tt --samples 20 -j 2`` the pulsed slopes stayed within 89.4 to
-90.5 % (up) and 95.5 to 96.9 % (down) over the samples. B is not a sampled row. Over the same
-samples it spans 28.9 to 32.0, against 29.0 to 31.7 with the first sizes, because the smaller
-xsink and xlbn spread the up current more.
+lp_pulsed is the project's row and holds at the three corners. Over the 20 samples the pulsed slopes
+stayed within 84.6 to 85.3 % (up) and 89.5 to 90.0 % (down). B is not a sampled row. Over the same
+samples it spans 29.3 to 31.8.
+
+Against the run before the fingers were cut, most of the change in lp_pulsed comes from the bench,
+whose three settling pairs read it 3 to 5 points high (89.9, 99.4 and 87.6 % at the three corners).
+On the new bench the earlier netlist read 86.5 % at tt, so the wider fingers cost 1.7 points, most
+of it in the lowpass switches. The up ratio at ss_hot moved from 29.12 to 28.80, which is now
+the smallest margin to a B limit (1.1 %, as ff_cold's 31.15 was before). The offset over the
+corners moved from -15.1 to -6.2 ps to -16.3 to 4.5 ps, while its worst over the samples fell from
+24.3 to 21.3 ps and the lowpass mismatch from 3.35 to 2.87 %. Two-finger versions of the integration
+pump's switches moved the offset at ss_hot by 16 ps, and nmos lowpass mirrors in 3 µm fingers raised
+the lowpass mismatch at tt from 0.4 to 0.75 %, so those devices keep their 1 µm fingers.
 
 The DC rows do not change with the layout's wiring capacitance. To gauge the others we ran the same
-deck, outside signoff, on a copy of the netlist with a capacitor to vss on each inner net (gn 10 fF,
-gp 5, iref 20, bp 20, dnsrc 10, upsrc 5, outint 10, enb 5 and 10 fF on each of nb, pb, gln, glp,
-sinkd and srcd). The up gain error rose to 6.9, 7.0 and 6.2 % (tt, ss_hot, ff_cold), the signed
-offset moved to -5.9, 3.5 and -11.9 ps, and the lowpass pump's smaller pulsed slope was 89.1, 103.1
-and 85.9 %. gp is the sensitive net: 5 fF there alone moved the offset by about 10 ps on the first
-sizes.
+deck, outside signoff and on the netlist before the fingers were cut, with three settling pairs, on a
+copy of the netlist with a capacitor to vss on each inner net (gn 10 fF, gp 5, iref 20, bp 20,
+dnsrc 10, upsrc 5, outint 10, enb 5 and 10 fF on each of nb, pb, gln, glp, sinkd and srcd). The up
+gain error rose to 6.9, 7.0 and 6.2 % (tt, ss_hot, ff_cold), the signed offset moved to -5.9, 3.5
+and -11.9 ps, and the lowpass pump's smaller pulsed slope was 89.1, 103.1 and 85.9 %. That run has
+not been repeated on the present netlist and bench. gp is the sensitive net: 5 fF there alone moved
+the offset by about 10 ps on the first sizes.
 
-Half of each limit is met for the offset over the samples (24.3 of 50 ps). It is not met for B
-(3.8 % off 30 at ff_cold), for the lowpass mismatch over the samples (3.35 %), for the flatness,
-where the long sink reaches 8.6 % at best, or for the gain error. On the first sizes the up gain
+Half of each limit is met for the offset over the samples (21.3 of 50 ps). It is not met for B
+(4.0 % off 30 at ss_hot), for the lowpass mismatch over the samples (2.87 %), for the flatness,
+where the long sink reaches 8.8 % at best, or for the gain error. On the first sizes the up gain
 error at ss_hot was 6.9 % with a 300 µA reference and 5.8 % with 400 µA. That fits a floor near
 2.6 % plus a part that falls as 1/iref, so 5 % on the schematic would take about 550 µA, and half
 the limit with the wiring above would take well over 1 mA.
@@ -196,9 +222,9 @@ the limit with the wiring above would take well over 1 mA.
 Lowpass sizes that were tried
 -----------------------------
 
-Each row is a plain ngspice run of the bench, outside signoff, with signoff's corner headers on a
-copy of the netlist. Rows 3 to 5 change row 2, and later rows say what they start from. Slopes are
-up, down in %.
+Each row is a plain ngspice run of the bench as it was then (three settling pairs, which read the
+slopes a few points high), outside signoff, with signoff's corner headers on a copy of the netlist.
+Rows 3 to 5 change row 2, and later rows say what they start from. Slopes are up, down in %.
 
 === ====================================================== ========================== =============
 Row Netlist                                                Pulsed slope               Other
@@ -227,7 +253,9 @@ Row Netlist                                                Pulsed slope         
     xmul 62                                                108                        samples 31 ps
 13  row 12 with all switches 8, xstackn 20 fingers         tt 89, 102; ss_hot 102,
                                                            113
-14  row 13 with pmos 13 fingers, xmul 63 (committed)       see Results                see Results
+14  row 13 with pmos 13 fingers, xmul 63, later cut to     tt 89.9, 96.2; ss_hot      20 samples
+    wider fingers (see Results)                            102.9, 99.4; ff_cold 87.6, 3.35 %, offset
+                                                           93.4                       24.3 ps
 === ====================================================== ========================== =============
 
 A slope above 100 % means the gate is still settling at 300 ps, so the extra 200 ps of pulse
@@ -238,8 +266,21 @@ points.
 Run time
 --------
 
-One run of the bench costs 4 to 6 s of CPU. The whole configuration on the schematic, three
-corners and 20 samples, took 130 s of CPU and 74 s of wall time with ``-j 2`` in the run of the
-Results table. The extracted netlist has not been run. If its runs cost about the same, the
-schematic and extracted runs and one layout fault rerun at three corners come to about 5
-core-minutes, inside the 10 of the budget.
+The extracted netlist holds every finger as its own device, so its cost goes with the finger count,
+not with the 43 instances of the schematic. We timed that by running the tt deck of signoff's run
+by hand on a copy of the schematic with every finger as its own instance, without wiring
+capacitance:
+
+=========================================== =========== ============
+Run                                         CPU         Fingers
+=========================================== =========== ============
+earlier netlist and bench, 10 ps step       85 s        761
+this netlist and bench                      26 s        283
+schematic run through signoff, either       about 5.6 s 43 instances
+=========================================== =========== ============
+
+Signoff's extracted runs of the earlier layout cost about 100 s each, so an extracted run should
+now cost about 30 s and the configuration's 23 extracted runs (three corners and 20 samples) about
+12 core-minutes. The extracted netlist of the present sizes has not been run, because the layout
+has not been redrawn for them. The 20 schematic samples took 87 s of CPU
+and 48 s of wall time with ``-j 2``.
