@@ -4,14 +4,22 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test pytest signoff pending lock lock-whole vco vco-crossings vco-plot bank search pfdcp vcwin model agree logic budget blocks crossings runtime lock-corners reset logic-unit logic-lint clean
+.PHONY: test pytest layout layout-plot signoff pending lock lock-whole vco vco-crossings vco-plot bank search pfdcp vcwin model agree logic budget blocks crossings runtime lock-corners reset logic-unit logic-lint clean
 
 test: pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# Pump pair on SG13G2, drawn by Magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cp_pair.tcl < /dev/null
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/cp_pair_png.py build/layout/cp_pair.gds doc/cp_pair_layout.png
+
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config -j $(JOBS) || exit 1; \

@@ -1,0 +1,487 @@
+# Pump pair cp_pair on SG13G2, drawn by Magic in batch mode
+
+# Devices as in sg13g2/cp_pair.sp: type, drain gate source, w (um, all fingers), l (um), fingers
+array set device {
+    xbn      {n iref   iref  refn   10   2    10}
+    xrefn    {n refn   vdd   vss    32   0.13 32}
+    xtankn   {n vss    iref  vss    20   5    4}
+    xcopy    {n bp     iref  refn   10   2    10}
+    xbp      {p bp     bp    refp   20   1    20}
+    xrefp    {p refp   vss   vdd    10   0.13 10}
+    xtankp   {p vdd    bp    vdd    20   5    4}
+    xinvn    {n enb    en    vss    0.5  0.13 1}
+    xinvp    {p enb    en    vdd    1    0.13 1}
+    xheadp   {p upsrc  enb   vdd    2    0.13 2}
+    xlowerp  {n upsrc  enb   vss    0.3  0.13 1}
+    xfootn   {n dnsrc  en    vss    2    0.13 2}
+    xliftn   {p dnsrc  en    vdd    0.3  0.13 1}
+    xup      {p outint gp    upsrc  4    1    4}
+    xswp     {p gp     upb   bp     1    0.13 2}
+    xpu      {p gp     up    vdd    0.3  0.13 1}
+    xdump    {p gp     up    gp     0.5  0.13 1}
+    xdn      {n outint gn    dnsrc  2    2    2}
+    xswn     {n gn     dn    iref   1    0.13 2}
+    xpd      {n gn     dnb   vss    0.3  0.13 1}
+    xdumn    {n gn     dnb   gn     0.5  0.13 1}
+    xmul     {n pb     iref  refn   12   2    12}
+    xlbp     {p pb     pb    vdd    4    1    2}
+    xtanklp  {p vdd    pb    vdd    20   5    4}
+    xlcopy   {p nb     pb    vdd    4    1    2}
+    xlbn     {n nb     nb    vss    4    1    2}
+    xtankln  {n vss    nb    vss    20   5    4}
+    xstackn  {n outlp  en    sinkd  40   0.13 20}
+    xstackp  {p outlp  enb   srcd   80   0.13 40}
+    xlliftn  {p sinkd  en    vdd    0.3  0.13 1}
+    xllowerp {n srcd   enb   vss    0.3  0.13 1}
+    xsink    {n sinkd  gln   vss    20   1    10}
+    xswnn    {n gln    up    nb     2    0.13 2}
+    xswnp    {p gln    upb   nb     2    0.13 2}
+    xlpd     {n gln    upb   vss    0.3  0.13 1}
+    xdumnn   {n gln    upb   gln    1    0.13 1}
+    xdumnp   {p gln    up    gln    1    0.13 1}
+    xsrc     {p srcd   glp   vdd    20   1    10}
+    xswpn    {n glp    dn    pb     2    0.13 2}
+    xswpp    {p glp    dnb   pb     2    0.13 2}
+    xlpu     {p glp    dn    vdd    0.3  0.13 1}
+    xdumpn   {n glp    dnb   glp    1    0.13 1}
+    xdumpp   {p glp    dn    glp    1    0.13 1}
+}
+
+# Rows bottom to top: the side the gates face, then devices left to right.
+# A braced group is a matched array: finger pairs interleaved about its centre, a dummy at each end.
+set rows {
+    {up   {xtankn xtankln {xlbn xsink} xstackn}}
+    {up   {{xbn xcopy xmul xdn}}}
+    {up   {xrefn xinvn xlowerp xfootn xswn xdumn xpd xlpd xdumnn xswnn xswpn xdumpn xllowerp}}
+    {down {xinvp xheadp xliftn xswp xdump xpu xlpu xdumpp xswpp xswnp xdumnp xlliftn xrefp
+           {xlbp xlcopy xsrc} xstackp}}
+    {down {{xbp xup} xtankp xtanklp}}
+}
+
+set ports {up upb dn dnb en iref outint outlp vdd vss}
+set output build/layout/cp_pair.gds
+
+# Rules and pitches (nm)
+set contact 160
+set contact_to_gate 110
+set diff_enclosure 70
+set diff_space 210
+set track_pitch 500
+set track_width 260
+set bus_pitch 440
+set stub_y -600
+set ring_gap 400
+
+proc um {nm} {
+    return [format %.3fum [expr {$nm / 1000.0}]]
+}
+
+proc nm {um} {
+    set value [expr {5 * round($um * 200.0)}]
+    if {abs($value - $um * 1000.0) > 0.01} {error "$um um is off the 5 nm grid"}
+    return $value
+}
+
+proc paint_rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc square {x y half} {
+    return [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+}
+
+# Row shapes are kept in row coordinates, with y growing from the source-drain side toward
+# the gates, and placed once every row and channel height is known.
+proc add {layer x1 y1 x2 y2} {
+    global shapes
+    lappend shapes [list $layer $x1 $y1 $x2 $y2]
+}
+
+proc terminal {net x y side} {
+    global terminals
+    lappend terminals [list $net $x $y $side]
+}
+
+# Finger pairs spread evenly: each slot goes to the device furthest behind its share
+proc spread {counts} {
+    set total 0
+    foreach {name count} $counts {incr total $count; set used($name) 0}
+    set order {}
+    for {set k 0} {$k < $total} {incr k} {
+        set best ""
+        foreach {name count} $counts {
+            set lag [expr {($k + 0.5) * $count / $total - $used($name)}]
+            if {$best eq "" || $lag > $best_lag + 1e-9} {
+                set best $name
+                set best_lag $lag
+            }
+        }
+        incr used($best)
+        lappend order $best
+    }
+    return $order
+}
+
+# Mirror half of the pairs about the centre; odd pairs sit in the middle, fewest first
+proc centred {names} {
+    global device
+    set half {}
+    set odd {}
+    foreach name $names {
+        set pairs [expr {[lindex $device($name) 6] / 2}]
+        if {[lindex $device($name) 6] % 2} {error "$name: a matched array needs an even finger count"}
+        if {$pairs / 2 > 0} {lappend half $name [expr {$pairs / 2}]}
+        if {$pairs % 2} {lappend odd [list $name $pairs]}
+    }
+    set middle {}
+    set k 0
+    foreach item [lsort -integer -index 1 $odd] {
+        set name [lindex $item 0]
+        if {$k % 2} {lappend middle $name} else {set middle [linsert $middle 0 $name]}
+        incr k
+    }
+    set first [spread $half]
+    return [concat $first $middle [lreverse $first]]
+}
+
+# Finger records {name drain gate source width length} of one row
+proc expand {type entries} {
+    global device drawn
+    set fingers {}
+    foreach entry $entries {
+        if {[llength $entry] == 1} {
+            set names [lrepeat [lindex $device($entry) 6] $entry]
+            set array 0
+        } else {
+            set names {}
+            foreach name [centred $entry] {lappend names $name $name}
+            set array 1
+        }
+        set first [llength $fingers]
+        foreach name $names {
+            lassign $device($name) dtype drain gate source w l count
+            if {$dtype ne $type} {error "$name is not type $type"}
+            lappend fingers [list $name $drain $gate $source [expr {double($w) / $count}] $l]
+            incr drawn($name)
+        }
+        if {$array} {
+            lassign [lindex $fingers $first] name drain gate source w l
+            set fingers [linsert $fingers $first [list dummy $source $source $source $w $l]]
+            lassign [lindex $fingers end] name drain gate source w l
+            lappend fingers [list dummy $source $source $source $w $l]
+        }
+    }
+    return $fingers
+}
+
+proc build_row {type fingers} {
+    global contact contact_to_gate diff_enclosure diff_space track_pitch track_width
+    global shapes terminals
+    set shapes {}
+    set terminals {}
+    set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
+    set fet [expr {$type eq "n" ? "nfet" : "pfet"}]
+
+    # gate tracks in order of first use
+    set gates {}
+    set widest 0
+    foreach finger $fingers {
+        lassign $finger name drain gate source w l
+        if {$w < 0.3} {error "$name: a finger under 0.3 um leaves no room for contacts"}
+        if {[lsearch $gates $gate] < 0} {lappend gates $gate}
+        set widest [expr {max($widest, [nm $w])}]
+    }
+    set track_base [expr {$widest + 500}]
+
+    # fingers share a diffusion while the nets at their ends and their widths agree
+    set x 0
+    set last_net ""
+    set last_w 0
+    set half [expr {$contact / 2}]
+    foreach finger $fingers {
+        lassign $finger name drain gate source w l
+        set w [nm $w]
+        set l [nm $l]
+        if {$w == $last_w && $last_net eq $source} {
+            set right $drain
+        } elseif {$w == $last_w && $last_net eq $drain} {
+            set right $source
+        } else {
+            if {$last_net ne ""} {
+                add $diff $start 0 [expr {$x + $half + $diff_enclosure}] $last_w
+                incr x [expr {$contact + 2 * $diff_enclosure + $diff_space}]
+            }
+            set start [expr {$x - $half - $diff_enclosure}]
+            set right $drain
+            contact_column $type $x $w $source
+        }
+        set gate_x [expr {$x + $half + $contact_to_gate + $l / 2}]
+        set next_x [expr {$x + $contact + 2 * $contact_to_gate + $l}]
+
+        # gate, and its contact on the net's track
+        set track [expr {$track_base + $track_pitch * [lsearch $gates $gate]}]
+        set pad [expr {max($l, 300) / 2}]
+        add $fet [expr {$gate_x - $l / 2}] 0 [expr {$gate_x + $l / 2}] $w
+        add poly [expr {$gate_x - $l / 2}] -180 [expr {$gate_x + $l / 2}] 0
+        add poly [expr {$gate_x - $l / 2}] $w [expr {$gate_x + $l / 2}] $track
+        add poly [expr {$gate_x - $pad}] [expr {$track - 150}] [expr {$gate_x + $pad}] [expr {$track + 150}]
+        add pc {*}[square $gate_x $track 80]
+        lappend span($gate) [expr {$gate_x - $pad}] [expr {$gate_x + $pad}]
+        if {![info exists via_x($gate)]} {set via_x($gate) $next_x}
+
+        contact_column $type $next_x $w $right
+        set x $next_x
+        set last_net $right
+        set last_w $w
+    }
+    add $diff $start 0 [expr {$x + $half + $diff_enclosure}] $last_w
+
+    # one via on each track leads its gate net out
+    foreach gate $gates {
+        set track [expr {$track_base + $track_pitch * [lsearch $gates $gate]}]
+        set xs [concat $span($gate) [expr {$via_x($gate) - 150}] [expr {$via_x($gate) + 150}]]
+        add m1 [tcl::mathfunc::min {*}$xs] [expr {$track - $track_width / 2}] \
+            [tcl::mathfunc::max {*}$xs] [expr {$track + $track_width / 2}]
+        terminal $gate $via_x($gate) $track gate
+    }
+    set top [expr {$track_base + $track_pitch * ([llength $gates] - 1) + $track_width / 2}]
+    return [list $x $top]
+}
+
+proc contact_column {type x w net} {
+    global contact diff_enclosure stub_y
+    set half [expr {$contact / 2}]
+    add [expr {$type eq "n" ? "ndc" : "pdc"}] [expr {$x - $half}] $diff_enclosure \
+        [expr {$x + $half}] [expr {$w - $diff_enclosure}]
+    add m1 [expr {$x - $half}] [expr {$stub_y + 150}] [expr {$x + $half}] [expr {$w - 20}]
+    add m1 [expr {$x - 130}] [expr {$stub_y - 150}] [expr {$x + 130}] [expr {$stub_y + 150}]
+    terminal $net $x $stub_y drain
+}
+
+# Guard ring centred on the rectangle x1 y1 x2 y2: substrate taps round nmos, n-well taps
+# round pmos. The n-well ring is 1 um wide, which the kit's deck needs of an ntap (NBL.a).
+proc build_ring {type x1 y1 x2 y2} {
+    if {$type eq "n"} {
+        lassign {340 psd psc vss 0} w tap tap_contact rail well_margin
+    } else {
+        lassign {1000 nsd nsc vdd 300} w tap tap_contact rail well_margin
+    }
+    set a [expr {$x1 - $w / 2}]
+    set b [expr {$y1 - $w / 2}]
+    set c [expr {$x2 + $w / 2}]
+    set d [expr {$y2 + $w / 2}]
+    if {$type eq "p"} {
+        add nwell [expr {$a - $well_margin}] [expr {$b - $well_margin}] \
+            [expr {$c + $well_margin}] [expr {$d + $well_margin}]
+    }
+    foreach {p q r s} [list $a $b $c [expr {$b + $w}]  $a [expr {$d - $w}] $c $d \
+                           $a $b [expr {$a + $w}] $d  [expr {$c - $w}] $b $c $d] {
+        add $tap $p $q $r $s
+    }
+    foreach {p q r s} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        add $tap_contact [expr {$p - 80}] [expr {$q - 80}] [expr {$r + 80}] [expr {$s + 80}]
+        add m1 [expr {$p - 130}] [expr {$q - 130}] [expr {$r + 130}] [expr {$s + 130}]
+    }
+
+    # rail taps at the two corners on the source-drain side
+    foreach x [list $x1 $x2] {
+        add m1 [expr {$x - 130}] [expr {$y1 - 250}] [expr {$x + 130}] [expr {$y1 + 250}]
+        terminal $rail $x $y1 drain
+    }
+    return [list [expr {$a - $well_margin}] [expr {$b - $well_margin}] \
+                [expr {$c + $well_margin}] [expr {$d + $well_margin}]]
+}
+
+# Channel below row i is i, above it i + 1
+proc channel_of {row side} {
+    global row_flip
+    set toward_gate [expr {$side eq "gate" ? 1 : -1}]
+    return [expr {$row_flip($row) * $toward_gate > 0 ? $row + 1 : $row}]
+}
+
+# Links on metal5 join a net's buses in different channels. Each sits near the middle of its
+# net's terminals, clear of other links and of the metal4 stubs where it lands.
+proc link_clear {net x} {
+    global channels_of down_stubs link
+    foreach other [array names link] {
+        if {abs($link($other) - $x) < 500} {return 0}
+    }
+    foreach c $channels_of($net) {
+        foreach stub $down_stubs($c) {
+            lassign $stub stub_x stub_net
+            if {$stub_net ne $net && abs($stub_x - $x) < 500} {return 0}
+        }
+    }
+    return 1
+}
+
+proc draw {} {
+    uplevel #0 {
+        tech unlock *
+        load cp_pair
+        select top cell
+        erase *
+
+        # rows in row coordinates
+        set row_count [llength $rows]
+        for {set i 0} {$i < $row_count} {incr i} {
+            lassign [lindex $rows $i] facing entries
+            set type [lindex $device([lindex $entries 0 0]) 0]
+            set fingers [expand $type $entries]
+            puts "row $i: [lmap f $fingers {lindex $f 0}]"
+            lassign [build_row $type $fingers] width top
+            set ring [expr {$type eq "n" ? 170 : 500}]
+            set row_extent($i) [build_ring $type [expr {-700 - $ring}] \
+                [expr {$stub_y - 150 - $ring_gap - $ring}] \
+                [expr {$width + 700 + $ring}] [expr {$top + $ring_gap + $ring}]]
+            set row_shapes($i) $shapes
+            set row_terminals($i) $terminals
+            set row_flip($i) [expr {$facing eq "up" ? 1 : -1}]
+        }
+        foreach name [lsort [array names device]] {
+            if {![info exists drawn($name)] || $drawn($name) != [lindex $device($name) 6]} {
+                error "$name: the fingers drawn differ from the table"
+            }
+        }
+
+        # nets of each channel
+        for {set c 0} {$c <= $row_count} {incr c} {
+            set nets($c) {}
+            set down_stubs($c) {}
+        }
+        for {set i 0} {$i < $row_count} {incr i} {
+            foreach t $row_terminals($i) {
+                lassign $t net x y side
+                set c [channel_of $i $side]
+                if {[lsearch $nets($c) $net] < 0} {lappend nets($c) $net}
+                lappend channels_of($net) $c
+                lappend xs_of($net) $x
+                if {$c == $i} {lappend down_stubs($c) [list $x $net]}
+            }
+        }
+        for {set c 0} {$c <= $row_count} {incr c} {
+            set nets($c) [lsort $nets($c)]
+        }
+        foreach net $ports {
+            if {![info exists channels_of($net)]} {error "port $net has no terminal"}
+        }
+
+        # link places
+        foreach net [lsort [array names channels_of]] {
+            set channels_of($net) [lsort -integer -unique $channels_of($net)]
+            if {[llength $channels_of($net)] < 2} continue
+            set xs [lsort -integer $xs_of($net)]
+            set middle [lindex $xs [expr {[llength $xs] / 2}]]
+            for {set step 0} {![info exists link($net)]} {incr step 50} {
+                foreach x [list [expr {$middle + $step}] [expr {$middle - $step}]] {
+                    if {![info exists link($net)] && [link_clear $net $x]} {set link($net) $x}
+                }
+            }
+        }
+
+        # channels and rows bottom to top
+        set y 0
+        for {set i 0} {$i <= $row_count} {incr i} {
+            set count [llength $nets($i)]
+            for {set k 0} {$k < $count} {incr k} {
+                set bus_y($i,[lindex $nets($i) $k]) [expr {$y + 500 + $k * $bus_pitch}]
+            }
+            set y [expr {$y + 1000 + max(0, $count - 1) * $bus_pitch}]
+            if {$i == $row_count} break
+            lassign $row_extent($i) a b c d
+            set row_offset($i) [expr {$row_flip($i) > 0 ? $y - $b : $y + $d}]
+            set y [expr {$y + $d - $b}]
+        }
+
+        for {set i 0} {$i < $row_count} {incr i} {
+            set f $row_flip($i)
+            set o $row_offset($i)
+            foreach s $row_shapes($i) {
+                lassign $s layer x1 y1 x2 y2
+                set ya [expr {$o + $f * $y1}]
+                set yb [expr {$o + $f * $y2}]
+                paint_rect $layer $x1 [expr {min($ya, $yb)}] $x2 [expr {max($ya, $yb)}]
+            }
+        }
+
+        # stubs: upward on metal2, downward on metal4 over a via stack
+        for {set i 0} {$i < $row_count} {incr i} {
+            foreach t $row_terminals($i) {
+                lassign $t net x y side
+                set c [channel_of $i $side]
+                set y0 [expr {$row_offset($i) + $row_flip($i) * $y}]
+                set y1 $bus_y($c,$net)
+                lappend bus_x($c,$net) $x
+                paint_rect via1 {*}[square $x $y0 100]
+                if {$y1 > $y0} {
+                    paint_rect m2 [expr {$x - 100}] [expr {$y0 - 150}] [expr {$x + 100}] [expr {$y1 + 150}]
+                    paint_rect via2 {*}[square $x $y1 100]
+                } else {
+                    paint_rect m2 [expr {$x - 140}] [expr {$y0 - 260}] [expr {$x + 140}] [expr {$y0 + 260}]
+                    paint_rect m3 [expr {$x - 140}] [expr {$y0 - 260}] [expr {$x + 140}] [expr {$y0 + 260}]
+                    paint_rect via2 {*}[square $x $y0 100]
+                    paint_rect via3 {*}[square $x $y0 100]
+                    paint_rect m4 [expr {$x - 100}] [expr {$y1 - 150}] [expr {$x + 100}] [expr {$y0 + 150}]
+                    paint_rect via3 {*}[square $x $y1 100]
+                }
+            }
+        }
+
+        # buses on metal3, with the link landings and room for a port label at the left end
+        for {set c 0} {$c <= $row_count} {incr c} {
+            foreach net $nets($c) {
+                set xs $bus_x($c,$net)
+                set y $bus_y($c,$net)
+                if {[info exists link($net)]} {
+                    set x $link($net)
+                    lappend xs $x
+                    paint_rect m4 [expr {$x - 140}] [expr {$y - 260}] [expr {$x + 140}] [expr {$y + 260}]
+                    paint_rect via3 {*}[square $x $y 100]
+                    paint_rect via4 {*}[square $x $y 100]
+                    lappend link_y($net) $y
+                }
+                if {[lsearch $ports $net] >= 0} {
+                    set x [expr {[tcl::mathfunc::min {*}$xs] - 500}]
+                    lappend xs $x
+                    set label_at($net) [list $x $y]
+                }
+                set x1 [expr {[tcl::mathfunc::min {*}$xs] - 150}]
+                set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 150, $x1 + 800)}]
+                paint_rect m3 $x1 [expr {$y - 100}] $x2 [expr {$y + 100}]
+            }
+        }
+        foreach net [array names link] {
+            paint_rect m5 [expr {$link($net) - 100}] [expr {[tcl::mathfunc::min {*}$link_y($net)] - 150}] \
+                [expr {$link($net) + 100}] [expr {[tcl::mathfunc::max {*}$link_y($net)] + 150}]
+        }
+
+        # ports
+        foreach net $ports {
+            lassign $label_at($net) x y
+            box values [um [expr {$x - 150}]] [um [expr {$y - 100}]] [um [expr {$x + 50}]] [um [expr {$y + 100}]]
+            label $net c m3
+            port make
+        }
+
+        # Magic's own rules, a quick look before the kit's deck
+        select top cell
+        drc check
+        drc catchup
+        set errors [drc listall why]
+        puts "Magic DRC: [expr {[llength $errors] / 2}] kinds of error"
+        foreach {why boxes} $errors {
+            puts "  $why: [llength $boxes], first at [lindex $boxes 0]"
+        }
+
+        file mkdir [file dirname $output]
+        file delete -force $output
+        gds write $output
+    }
+}
+
+if {[catch draw message]} {
+    puts stderr "cp_pair: $message"
+    exit 1
+}
+quit -noprompt
