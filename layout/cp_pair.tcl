@@ -1,50 +1,50 @@
 # Pump pair cp_pair on SG13G2, drawn by Magic in batch mode
 
-# Devices as in sg13g2/cp_pair.sp: type, drain gate source, w (um, all fingers), l (um), fingers
+# Devices as in sg13g2/cp_pair.sp: type, drain gate source, w and l (um), ng, m
 array set device {
-    xbn      {n iref   iref  refn   10   2    10}
-    xrefn    {n refn   vdd   vss    32   0.13 32}
-    xtankn   {n vss    iref  vss    20   5    4}
-    xcopy    {n bp     iref  refn   10   2    10}
-    xbp      {p bp     bp    refp   20   1    20}
-    xrefp    {p refp   vss   vdd    10   0.13 10}
-    xtankp   {p vdd    bp    vdd    20   5    4}
-    xinvn    {n enb    en    vss    0.5  0.13 1}
-    xinvp    {p enb    en    vdd    1    0.13 1}
-    xheadp   {p upsrc  enb   vdd    2    0.13 2}
-    xlowerp  {n upsrc  enb   vss    0.3  0.13 1}
-    xfootn   {n dnsrc  en    vss    2    0.13 2}
-    xliftn   {p dnsrc  en    vdd    0.3  0.13 1}
-    xup      {p outint gp    upsrc  4    1    4}
-    xswp     {p gp     upb   bp     1    0.13 2}
-    xpu      {p gp     up    vdd    0.3  0.13 1}
-    xdump    {p gp     up    gp     0.5  0.13 1}
-    xdn      {n outint gn    dnsrc  2    2    2}
-    xswn     {n gn     dn    iref   1    0.13 2}
-    xpd      {n gn     dnb   vss    0.3  0.13 1}
-    xdumn    {n gn     dnb   gn     0.5  0.13 1}
-    xmul     {n pb     iref  refn   12   2    12}
-    xlbp     {p pb     pb    vdd    4    1    2}
-    xtanklp  {p vdd    pb    vdd    20   5    4}
-    xlcopy   {p nb     pb    vdd    4    1    2}
-    xlbn     {n nb     nb    vss    4    1    2}
-    xtankln  {n vss    nb    vss    20   5    4}
-    xstackn  {n outlp  en    sinkd  40   0.13 20}
-    xstackp  {p outlp  enb   srcd   80   0.13 40}
-    xlliftn  {p sinkd  en    vdd    0.3  0.13 1}
-    xllowerp {n srcd   enb   vss    0.3  0.13 1}
-    xsink    {n sinkd  gln   vss    20   1    10}
-    xswnn    {n gln    up    nb     2    0.13 2}
-    xswnp    {p gln    upb   nb     2    0.13 2}
-    xlpd     {n gln    upb   vss    0.3  0.13 1}
-    xdumnn   {n gln    upb   gln    1    0.13 1}
-    xdumnp   {p gln    up    gln    1    0.13 1}
-    xsrc     {p srcd   glp   vdd    20   1    10}
-    xswpn    {n glp    dn    pb     2    0.13 2}
-    xswpp    {p glp    dnb   pb     2    0.13 2}
-    xlpu     {p glp    dn    vdd    0.3  0.13 1}
-    xdumpn   {n glp    dnb   glp    1    0.13 1}
-    xdumpp   {p glp    dn    glp    1    0.13 1}
+    xbn      {n iref   iref  refn   10   2    10  1}
+    xrefn    {n refn   vdd   vss    32   0.13 32  1}
+    xtankn   {n vss    iref  vss    20   5    4   1}
+    xcopy    {n bp     iref  refn   10   2    10  1}
+    xbp      {p bp     bp    refp   20   1    20  1}
+    xrefp    {p refp   vss   vdd    10   0.13 10  1}
+    xtankp   {p vdd    bp    vdd    20   5    4   1}
+    xinvn    {n enb    en    vss    0.5  0.13 1   1}
+    xinvp    {p enb    en    vdd    1    0.13 1   1}
+    xheadp   {p upsrc  enb   vdd    2    0.13 2   1}
+    xlowerp  {n upsrc  enb   vss    0.3  0.13 1   1}
+    xfootn   {n dnsrc  en    vss    2    0.13 2   1}
+    xliftn   {p dnsrc  en    vdd    0.3  0.13 1   1}
+    xup      {p outint gp    upsrc  4    1    4   1}
+    xswp     {p gp     upb   bp     1    0.13 2   1}
+    xpu      {p gp     up    vdd    0.3  0.13 1   1}
+    xdump    {p gp     up    gp     0.5  0.13 1   1}
+    xdn      {n outint gn    dnsrc  2    2    2   1}
+    xswn     {n gn     dn    iref   1    0.13 2   1}
+    xpd      {n gn     dnb   vss    0.3  0.13 1   1}
+    xdumn    {n gn     dnb   gn     0.5  0.13 1   1}
+    xmul     {n pb     iref  refn   12   2    12  1}
+    xlbp     {p pb     pb    vdd    4    1    2   1}
+    xtanklp  {p vdd    pb    vdd    20   5    4   1}
+    xlcopy   {p nb     pb    vdd    4    1    2   1}
+    xlbn     {n nb     nb    vss    4    1    2   1}
+    xtankln  {n vss    nb    vss    20   5    4   1}
+    xstackn  {n outlp  en    sinkd  40   0.13 20  1}
+    xstackp  {p outlp  enb   srcd   80   0.13 40  1}
+    xlliftn  {p sinkd  en    vdd    0.3  0.13 1   1}
+    xllowerp {n srcd   enb   vss    0.3  0.13 1   1}
+    xsink    {n sinkd  gln   vss    20   1    10  1}
+    xswnn    {n gln    up    nb     2    0.13 2   1}
+    xswnp    {p gln    upb   nb     2    0.13 2   1}
+    xlpd     {n gln    upb   vss    0.3  0.13 1   1}
+    xdumnn   {n gln    upb   gln    1    0.13 1   1}
+    xdumnp   {p gln    up    gln    1    0.13 1   1}
+    xsrc     {p srcd   glp   vdd    20   1    10  1}
+    xswpn    {n glp    dn    pb     2    0.13 2   1}
+    xswpp    {p glp    dnb   pb     2    0.13 2   1}
+    xlpu     {p glp    dn    vdd    0.3  0.13 1   1}
+    xdumpn   {n glp    dnb   glp    1    0.13 1   1}
+    xdumpp   {p glp    dn    glp    1    0.13 1   1}
 }
 
 # Rows bottom to top: the side the gates face, then devices left to right.
@@ -103,6 +103,12 @@ proc terminal {net x y side} {
     lappend terminals [list $net $x $y $side]
 }
 
+proc finger_count {name} {
+    global device
+    lassign $device($name) type drain gate source w l ng m
+    return [expr {$ng * $m}]
+}
+
 # Finger pairs spread evenly: each slot goes to the device furthest behind its share
 proc spread {counts} {
     set total 0
@@ -129,8 +135,8 @@ proc centred {names} {
     set half {}
     set odd {}
     foreach name $names {
-        set pairs [expr {[lindex $device($name) 6] / 2}]
-        if {[lindex $device($name) 6] % 2} {error "$name: a matched array needs an even finger count"}
+        set pairs [expr {[finger_count $name] / 2}]
+        if {[finger_count $name] % 2} {error "$name: a matched array needs an even finger count"}
         if {$pairs / 2 > 0} {lappend half $name [expr {$pairs / 2}]}
         if {$pairs % 2} {lappend odd [list $name $pairs]}
     }
@@ -151,7 +157,7 @@ proc expand {type entries} {
     set fingers {}
     foreach entry $entries {
         if {[llength $entry] == 1} {
-            set names [lrepeat [lindex $device($entry) 6] $entry]
+            set names [lrepeat [finger_count $entry] $entry]
             set array 0
         } else {
             set names {}
@@ -160,9 +166,9 @@ proc expand {type entries} {
         }
         set first [llength $fingers]
         foreach name $names {
-            lassign $device($name) dtype drain gate source w l count
+            lassign $device($name) dtype drain gate source w l ng
             if {$dtype ne $type} {error "$name is not type $type"}
-            lappend fingers [list $name $drain $gate $source [expr {double($w) / $count}] $l]
+            lappend fingers [list $name $drain $gate $source [expr {double($w) / $ng}] $l]
             incr drawn($name)
         }
         if {$array} {
@@ -340,7 +346,7 @@ proc draw {} {
             set row_flip($i) [expr {$facing eq "up" ? 1 : -1}]
         }
         foreach name [lsort [array names device]] {
-            if {![info exists drawn($name)] || $drawn($name) != [lindex $device($name) 6]} {
+            if {![info exists drawn($name)] || $drawn($name) != [finger_count $name]} {
                 error "$name: the fingers drawn differ from the table"
             }
         }
