@@ -34,7 +34,8 @@ fingers, where every poly finger of that net is contacted, and one via.
 
 From these vias a stub runs straight to a metal3 bus of its net in the channel that the row
 side faces, upward on metal2 and downward on metal4 over a via stack. Stubs from the row below
-a channel and from the row above it are on different metals, so they can share an x position.
+a channel and from the row above it are on different metals, so they can share an x position,
+and buses whose extents do not overlap share a track.
 A net with buses in more than one channel is joined by a vertical metal5 link, placed near the
 middle of the net's terminals and kept 0.5 um from other links and from the metal4 stubs where
 it lands. Every port is labelled on its metal3 bus, at the bus's left end, in the top cell.
@@ -107,9 +108,9 @@ Check                         Result
 ============================= =====================================================
 drc (the kit's KLayout deck)  0 errors
 lvs                           43 devices and 10 ports match
-pex                           660.9 fF of wiring
+pex                           684.3 fF of wiring
 faults                        cp_pair_rings_untied caught by lvs
-area                          6393.4 um² (89.8 um by 71.2 um)
+area                          5958.9 um² (89.8 um by 66.4 um)
 ============================= =====================================================
 
 Density and antenna rules were not run, and the spec rows were not run on the extracted

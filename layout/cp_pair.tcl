@@ -363,6 +363,7 @@ proc draw {} {
                 if {[lsearch $nets($c) $net] < 0} {lappend nets($c) $net}
                 lappend channels_of($net) $c
                 lappend xs_of($net) $x
+                lappend bus_x($c,$net) $x
                 if {$c == $i} {lappend down_stubs($c) [list $x $net]}
             }
         }
@@ -386,14 +387,45 @@ proc draw {} {
             }
         }
 
+        # bus extents, with room for a port label at the left end
+        for {set c 0} {$c <= $row_count} {incr c} {
+            foreach net $nets($c) {
+                set xs $bus_x($c,$net)
+                if {[info exists link($net)]} {lappend xs $link($net)}
+                if {[lsearch $ports $net] >= 0} {
+                    set label_x($net) [expr {[tcl::mathfunc::min {*}$xs] - 500}]
+                    set label_channel($net) $c
+                    lappend xs $label_x($net)
+                }
+                set x1 [expr {[tcl::mathfunc::min {*}$xs] - 150}]
+                set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 150, $x1 + 800)}]
+                set bus_span($c,$net) [list $x1 $x2]
+            }
+        }
+
+        # Buses that do not overlap share a track. Every vertical in a channel is on another
+        # metal than the buses, so any order of tracks will do.
+        for {set c 0} {$c <= $row_count} {incr c} {
+            set order {}
+            foreach net $nets($c) {lappend order [list $net {*}$bus_span($c,$net)]}
+            set track_end {}
+            foreach item [lsort -integer -index 1 $order] {
+                lassign $item net x1 x2
+                set k 0
+                while {$k < [llength $track_end] && [lindex $track_end $k] + 300 > $x1} {incr k}
+                if {$k == [llength $track_end]} {lappend track_end $x2} else {lset track_end $k $x2}
+                set bus_track($c,$net) $k
+            }
+            set track_count($c) [llength $track_end]
+        }
+
         # channels and rows bottom to top
         set y 0
         for {set i 0} {$i <= $row_count} {incr i} {
-            set count [llength $nets($i)]
-            for {set k 0} {$k < $count} {incr k} {
-                set bus_y($i,[lindex $nets($i) $k]) [expr {$y + 500 + $k * $bus_pitch}]
+            foreach net $nets($i) {
+                set bus_y($i,$net) [expr {$y + 500 + $bus_track($i,$net) * $bus_pitch}]
             }
-            set y [expr {$y + 1000 + max(0, $count - 1) * $bus_pitch}]
+            set y [expr {$y + 1000 + max(0, $track_count($i) - 1) * $bus_pitch}]
             if {$i == $row_count} break
             lassign $row_extent($i) a b c d
             set row_offset($i) [expr {$row_flip($i) > 0 ? $y - $b : $y + $d}]
@@ -418,7 +450,6 @@ proc draw {} {
                 set c [channel_of $i $side]
                 set y0 [expr {$row_offset($i) + $row_flip($i) * $y}]
                 set y1 $bus_y($c,$net)
-                lappend bus_x($c,$net) $x
                 paint_rect via1 {*}[square $x $y0 100]
                 if {$y1 > $y0} {
                     paint_rect m2 [expr {$x - 100}] [expr {$y0 - 150}] [expr {$x + 100}] [expr {$y1 + 150}]
@@ -434,27 +465,19 @@ proc draw {} {
             }
         }
 
-        # buses on metal3, with the link landings and room for a port label at the left end
+        # buses on metal3 and the link landings
         for {set c 0} {$c <= $row_count} {incr c} {
             foreach net $nets($c) {
-                set xs $bus_x($c,$net)
                 set y $bus_y($c,$net)
+                lassign $bus_span($c,$net) x1 x2
+                paint_rect m3 $x1 [expr {$y - 100}] $x2 [expr {$y + 100}]
                 if {[info exists link($net)]} {
                     set x $link($net)
-                    lappend xs $x
                     paint_rect m4 [expr {$x - 140}] [expr {$y - 260}] [expr {$x + 140}] [expr {$y + 260}]
                     paint_rect via3 {*}[square $x $y 100]
                     paint_rect via4 {*}[square $x $y 100]
                     lappend link_y($net) $y
                 }
-                if {[lsearch $ports $net] >= 0} {
-                    set x [expr {[tcl::mathfunc::min {*}$xs] - 500}]
-                    lappend xs $x
-                    set label_at($net) [list $x $y]
-                }
-                set x1 [expr {[tcl::mathfunc::min {*}$xs] - 150}]
-                set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 150, $x1 + 800)}]
-                paint_rect m3 $x1 [expr {$y - 100}] $x2 [expr {$y + 100}]
             }
         }
         foreach net [array names link] {
@@ -464,7 +487,8 @@ proc draw {} {
 
         # ports
         foreach net $ports {
-            lassign $label_at($net) x y
+            set x $label_x($net)
+            set y $bus_y($label_channel($net),$net)
             box values [um [expr {$x - 150}]] [um [expr {$y - 100}]] [um [expr {$x + 50}]] [um [expr {$y + 100}]]
             label $net c m3
             port make
