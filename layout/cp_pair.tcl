@@ -2,44 +2,44 @@
 
 # Devices as in sg13g2/cp_pair.sp: type, drain gate source, w and l (um), ng, m
 array set device {
-    xbn      {n iref   iref  refn   10   2    10  1}
-    xrefn    {n refn   vdd   vss    32   0.13 32  1}
-    xtankn   {n vss    iref  vss    20   5    4   1}
-    xcopy    {n bp     iref  refn   10   2    10  1}
-    xbp      {p bp     bp    refp   20   1    20  1}
-    xrefp    {p refp   vss   vdd    10   0.13 10  1}
-    xtankp   {p vdd    bp    vdd    20   5    4   1}
+    xbn      {n iref   iref  refn   240  6    120 1}
+    xrefn    {n refn   vdd   vss    172  0.13 43  1}
+    xtankn   {n vss    iref  vss    100  5    20  1}
+    xcopy    {n bp     iref  refn   78   6    39  1}
+    xbp      {p bp     bp    refp   40   0.5  40  1}
+    xrefp    {p refp   vss   vdd    40   0.13 40  1}
+    xtankp   {p vdd    bp    vdd    100  5    20  1}
     xinvn    {n enb    en    vss    0.5  0.13 1   1}
     xinvp    {p enb    en    vdd    1    0.13 1   1}
     xheadp   {p upsrc  enb   vdd    2    0.13 2   1}
     xlowerp  {n upsrc  enb   vss    0.3  0.13 1   1}
-    xfootn   {n dnsrc  en    vss    2    0.13 2   1}
+    xfootn   {n dnsrc  en    vss    8    0.13 2   1}
     xliftn   {p dnsrc  en    vdd    0.3  0.13 1   1}
-    xup      {p outint gp    upsrc  4    1    4   1}
-    xswp     {p gp     upb   bp     1    0.13 2   1}
-    xpu      {p gp     up    vdd    0.3  0.13 1   1}
-    xdump    {p gp     up    gp     0.5  0.13 1   1}
-    xdn      {n outint gn    dnsrc  2    2    2   1}
-    xswn     {n gn     dn    iref   1    0.13 2   1}
-    xpd      {n gn     dnb   vss    0.3  0.13 1   1}
-    xdumn    {n gn     dnb   gn     0.5  0.13 1   1}
-    xmul     {n pb     iref  refn   12   2    12  1}
-    xlbp     {p pb     pb    vdd    4    1    2   1}
-    xtanklp  {p vdd    pb    vdd    20   5    4   1}
-    xlcopy   {p nb     pb    vdd    4    1    2   1}
-    xlbn     {n nb     nb    vss    4    1    2   1}
-    xtankln  {n vss    nb    vss    20   5    4   1}
+    xup      {p outint gp    upsrc  2    0.5  2   1}
+    xswp     {p gp     upb   bp     4    0.13 4   1}
+    xpu      {p gp     up    vdd    1    0.13 1   1}
+    xdump    {p gp     up    gp     2    0.13 2   1}
+    xdn      {n outint gn    dnsrc  4    6    2   1}
+    xswn     {n gn     dn    iref   6    0.13 6   1}
+    xpd      {n gn     dnb   vss    1.4  0.13 2   1}
+    xdumn    {n gn     dnb   gn     3    0.13 3   1}
+    xmul     {n pb     iref  refn   24   6    12  1}
+    xlbp     {p pb     pb    vdd    12   1    6   1}
+    xtanklp  {p vdd    pb    vdd    100  5    20  1}
+    xlcopy   {p nb     pb    vdd    12   1    6   1}
+    xlbn     {n nb     nb    vss    4    2    4   1}
+    xtankln  {n vss    nb    vss    100  5    20  1}
     xstackn  {n outlp  en    sinkd  40   0.13 20  1}
     xstackp  {p outlp  enb   srcd   80   0.13 40  1}
     xlliftn  {p sinkd  en    vdd    0.3  0.13 1   1}
     xllowerp {n srcd   enb   vss    0.3  0.13 1   1}
-    xsink    {n sinkd  gln   vss    20   1    10  1}
+    xsink    {n sinkd  gln   vss    20   2    20  1}
     xswnn    {n gln    up    nb     2    0.13 2   1}
     xswnp    {p gln    upb   nb     2    0.13 2   1}
     xlpd     {n gln    upb   vss    0.3  0.13 1   1}
     xdumnn   {n gln    upb   gln    1    0.13 1   1}
     xdumnp   {p gln    up    gln    1    0.13 1   1}
-    xsrc     {p srcd   glp   vdd    20   1    10  1}
+    xsrc     {p srcd   glp   vdd    60   1    30  1}
     xswpn    {n glp    dn    pb     2    0.13 2   1}
     xswpp    {p glp    dnb   pb     2    0.13 2   1}
     xlpu     {p glp    dn    vdd    0.3  0.13 1   1}
@@ -47,15 +47,29 @@ array set device {
     xdumpp   {p glp    dn    glp    1    0.13 1   1}
 }
 
-# Rows bottom to top: the side the gates face, then devices left to right.
-# A braced group is a matched array: finger pairs interleaved about its centre, a dummy at each end.
+# Matched arrays, each split over the rows that name it
+array set arrays {
+    reference {xbn xcopy xmul xdn}
+    int_source {xbp xup}
+    lp_source {xlbp xlcopy xsrc}
+    lp_sink {xlbn xsink}
+}
+
+# Rows bottom to top: the side the gates face, then arrays and devices left to right
 set rows {
-    {up   {xtankn xtankln {xlbn xsink} xstackn}}
-    {up   {{xbn xcopy xmul xdn}}}
-    {up   {xrefn xinvn xlowerp xfootn xswn xdumn xpd xlpd xdumnn xswnn xswpn xdumpn xllowerp}}
-    {down {xinvp xheadp xliftn xswp xdump xpu xlpu xdumpp xswpp xswnp xdumnp xlliftn xrefp
-           {xlbp xlcopy xsrc} xstackp}}
-    {down {{xbp xup} xtankp xtanklp}}
+    {up   {reference}}
+    {down {reference}}
+    {up   {reference}}
+    {down {reference}}
+    {up   {reference}}
+    {down {reference}}
+    {up   {reference}}
+    {down {xtankn lp_sink}}
+    {up   {xtankln xrefn xstackn xinvn xlowerp xfootn xswn xdumn xpd xlpd xdumnn xswnn xswpn xdumpn
+           xllowerp}}
+    {down {xinvp xheadp xliftn xswp xdump xpu xlpu xdumpp xswpp xswnp xdumnp xlliftn xstackp}}
+    {up   {xtankp lp_source}}
+    {down {xtanklp int_source xrefp}}
 }
 
 set ports {up upb dn dnb en iref outint outlp vdd vss}
@@ -129,40 +143,81 @@ proc spread {counts} {
     return $order
 }
 
-# Mirror half of the pairs about the centre; odd pairs sit in the middle, fewest first
-proc centred {names} {
-    global device
-    set half {}
-    set odd {}
-    foreach name $names {
-        set pairs [expr {[finger_count $name] / 2}]
-        if {[finger_count $name] % 2} {error "$name: a matched array needs an even finger count"}
-        if {$pairs / 2 > 0} {lappend half $name [expr {$pairs / 2}]}
-        if {$pairs % 2} {lappend odd [list $name $pairs]}
+# Each device's finger pairs are shared out over the k rows of its array symmetrically, from
+# the middle row outward. A pair that cannot be placed symmetrically becomes two single fingers
+# in mirrored rows, and an odd finger goes to the middle row.
+proc array_rows {devices k} {
+    set middle [expr {($k - 1) / 2}]
+    set rings {}
+    for {set i [expr {$k / 2 - 1 + $k % 2}]} {$i >= 0} {incr i -1} {
+        lappend rings [list $i [expr {$k - 1 - $i}]]
     }
-    set middle {}
-    set k 0
-    foreach item [lsort -integer -index 1 $odd] {
-        set name [lindex $item 0]
-        if {$k % 2} {lappend middle $name} else {set middle [linsert $middle 0 $name]}
-        incr k
+    foreach name $devices {
+        set fingers [finger_count $name]
+        set pairs [expr {$fingers / 2}]
+        set left [expr {$pairs % $k}]
+        for {set i 0} {$i < $k} {incr i} {
+            set pair_count($i,$name) [expr {$pairs / $k}]
+            set single_count($i,$name) 0
+        }
+        if {$k % 2 && $left % 2} {
+            incr pair_count($middle,$name)
+            incr left -1
+        }
+        foreach ring $rings {
+            lassign $ring i j
+            if {$left == 0 || $i == $j} continue
+            if {$left >= 2} {
+                incr pair_count($i,$name)
+                incr pair_count($j,$name)
+                incr left -2
+            } else {
+                incr single_count($i,$name)
+                incr single_count($j,$name)
+                set left 0
+            }
+        }
+        if {$fingers % 2} {incr single_count($middle,$name)}
     }
-    set first [spread $half]
-    return [concat $first $middle [lreverse $first]]
+
+    # in each row half the pairs spread evenly and mirrored, the odd ones about the centre
+    set result {}
+    for {set i 0} {$i < $k} {incr i} {
+        set half {}
+        set odd {}
+        foreach name $devices {
+            set pairs $pair_count($i,$name)
+            if {$pairs / 2 > 0} {lappend half $name [expr {$pairs / 2}]}
+            if {$pairs % 2} {lappend odd [list $name 2 $pairs]}
+            if {$single_count($i,$name)} {lappend odd [list $name 1 $pairs]}
+        }
+        set centre {}
+        set n 0
+        foreach item [lsort -integer -index 2 $odd] {
+            set unit [lrepeat [lindex $item 1] [lindex $item 0]]
+            if {$n % 2} {set centre [concat $centre $unit]} else {set centre [concat $unit $centre]}
+            incr n
+        }
+        set first {}
+        foreach name [spread $half] {lappend first $name $name}
+        lappend result [concat $first $centre [lreverse $first]]
+    }
+    return $result
 }
 
-# Finger records {name drain gate source width length} of one row
+# Finger records {name drain gate source width length} of one row. An entry is an array (its
+# next row), a device, or a device and the number of its fingers drawn here (xtank/10).
 proc expand {type entries} {
-    global device drawn
+    global device drawn arrays array_next array_fingers
     set fingers {}
     foreach entry $entries {
-        if {[llength $entry] == 1} {
-            set names [lrepeat [finger_count $entry] $entry]
-            set array 0
+        if {[info exists arrays($entry)]} {
+            set names [lindex $array_fingers($entry) $array_next($entry)]
+            incr array_next($entry)
         } else {
-            set names {}
-            foreach name [centred $entry] {lappend names $name $name}
-            set array 1
+            lassign [split $entry /] name count
+            if {$count eq ""} {set count [finger_count $name]}
+            set names [lrepeat $count $name]
         }
         set first [llength $fingers]
         foreach name $names {
@@ -171,11 +226,12 @@ proc expand {type entries} {
             lappend fingers [list $name $drain $gate $source [expr {double($w) / $ng}] $l]
             incr drawn($name)
         }
-        if {$array} {
+
+        # a dummy at each end takes the net of the contact beside it
+        if {[info exists arrays($entry)]} {
             lassign [lindex $fingers $first] name drain gate source w l
             set fingers [linsert $fingers $first [list dummy $source $source $source $w $l]]
-            lassign [lindex $fingers end] name drain gate source w l
-            lappend fingers [list dummy $source $source $source $w $l]
+            lappend fingers [list dummy "" "" "" $w $l]
         }
     }
     return $fingers
@@ -188,6 +244,23 @@ proc build_row {type fingers} {
     set terminals {}
     set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
     set fet [expr {$type eq "n" ? "nfet" : "pfet"}]
+
+    # the nets of a dummy at the end of a row of contacts
+    set resolved {}
+    set last_net ""
+    set last_w 0
+    foreach finger $fingers {
+        lassign $finger name drain gate source w l
+        if {$drain eq ""} {lassign [list $last_net $last_net $last_net] drain gate source}
+        if {[nm $w] == $last_w && $last_net eq $drain} {
+            set last_net $source
+        } else {
+            set last_net $drain
+        }
+        set last_w [nm $w]
+        lappend resolved [list $name $drain $gate $source $w $l]
+    }
+    set fingers $resolved
 
     # gate tracks in order of first use
     set gates {}
@@ -329,11 +402,21 @@ proc draw {} {
         select top cell
         erase *
 
+        # rows of each array
+        foreach name [array names arrays] {
+            set k 0
+            foreach row $rows {incr k [llength [lsearch -all -exact [lindex $row 1] $name]]}
+            set array_fingers($name) [array_rows $arrays($name) $k]
+            set array_next($name) 0
+        }
+
         # rows in row coordinates
         set row_count [llength $rows]
         for {set i 0} {$i < $row_count} {incr i} {
             lassign [lindex $rows $i] facing entries
-            set type [lindex $device([lindex $entries 0 0]) 0]
+            set first [lindex [split [lindex $entries 0] /] 0]
+            if {[info exists arrays($first)]} {set first [lindex $arrays($first) 0]}
+            set type [lindex $device($first) 0]
             set fingers [expand $type $entries]
             puts "row $i: [lmap f $fingers {lindex $f 0}]"
             lassign [build_row $type $fingers] width top
@@ -349,6 +432,25 @@ proc draw {} {
             if {![info exists drawn($name)] || $drawn($name) != [finger_count $name]} {
                 error "$name: the fingers drawn differ from the table"
             }
+        }
+
+        # rows centred on one axis
+        set widest 0
+        for {set i 0} {$i < $row_count} {incr i} {
+            lassign $row_extent($i) a b c d
+            set widest [expr {max($widest, $c - $a)}]
+        }
+        for {set i 0} {$i < $row_count} {incr i} {
+            lassign $row_extent($i) a b c d
+            set shift [expr {5 * (($widest - $c + $a) / 10) - $a}]
+            set row_shapes($i) [lmap s $row_shapes($i) {
+                lassign $s layer x1 y1 x2 y2
+                list $layer [expr {$x1 + $shift}] $y1 [expr {$x2 + $shift}] $y2
+            }]
+            set row_terminals($i) [lmap t $row_terminals($i) {
+                lassign $t net x y side
+                list $net [expr {$x + $shift}] $y $side
+            }]
         }
 
         # nets of each channel
