@@ -3,8 +3,8 @@ Pump pair layout on SG13G2
 
 The cell cp_pair holds both charge pumps and their shared reference on SG13G2's 1.2 V devices.
 It is drawn by one Magic script, layout/cp_pair.tcl, run in batch mode. The script paints every
-transistor itself, finger by finger, places the devices in five rows, each inside its own guard
-ring, and wires them through metal buses in the channels between the rows. It writes
+transistor itself, finger by finger, places the devices in twelve rows, each inside its own
+guard ring, and wires them through metal buses in the channels between the rows. It writes
 build/layout/cp_pair.gds, which signoff checks against the schematic sg13g2/cp_pair.sp.
 
 .. image:: cp_pair_layout.png
@@ -15,56 +15,74 @@ layout/cp_pair_png.py with the kit's KLayout colours.
 Floorplan
 ---------
 
-=== ==== ==================================================================== ===========
-Row Type Devices, left to right                                               Gates face
-=== ==== ==================================================================== ===========
-4   pmos integration source mirror (xbp, xup), tanks xtankp and xtanklp        down
-3   pmos enable and switch devices, xrefp, lowpass source mirror (xlbp,        down
-         xlcopy, xsrc), xstackp
-2   nmos xrefn, enable and switch devices                                     up
-1   nmos reference array (xbn, xcopy, xmul, xdn)                               up
-0   nmos tanks xtankn and xtankln, lowpass sink mirror (xlbn, xsink), xstackn  up
-=== ==== ==================================================================== ===========
+======= ==== ================================================================= ==========
+Row     Type Arrays and devices, left to right                                 Gates face
+======= ==== ================================================================= ==========
+11      pmos tank xtanklp, integration source array (xbp, xup), xrefp           down
+10      pmos tank xtankp, lowpass source array (xlbp, xlcopy, xsrc)             up
+9       pmos enable and switch devices, xstackp                                down
+8       nmos xtankln in two halves about xrefn, switch devices and xstackn     up
+7       nmos tank xtankn, lowpass sink array (xlbn, xsink)                      down
+0 to 6  nmos reference array (xbn, xcopy, xmul, xdn), one seventh in each row   up, down
+======= ==== ================================================================= ==========
 
-Rows are numbered from the bottom. Within a row the fingers of consecutive devices share a
-diffusion wherever the nets at their ends and their finger widths agree, and the switch and
-dummy devices are ordered so that most of them do. Every source or drain contact column ends in
-a via on the row's source-drain side. Each gate net of a row has one metal1 track beyond the
-fingers, where every poly finger of that net is contacted, and one via.
+Rows are numbered from the bottom and centred on one vertical axis. They face alternately up
+and down, so that a channel holds either the gate nets of the two rows beside it or their
+source and drain nets. The switch devices of both pumps sit in rows 8 and 9, near the axis and on
+either side of one channel, which carries up, dn, their complements and the enable, each over
+less than 25 um. The wire between up and dn is 2.6 fF in the extracted netlist.
+
+Within a row the fingers of consecutive devices share a diffusion wherever the nets at their
+ends and their finger widths agree, and the switch and dummy devices are ordered so that most
+of them do. Every source or drain contact column ends in a via on the row's source-drain side.
+Each gate net of a row has one metal1 track beyond the fingers, where every poly finger of that
+net is contacted, and one via.
 
 From these vias a stub runs straight to a metal3 bus of its net in the channel that the row
 side faces, upward on metal2 and downward on metal4 over a via stack. Stubs from the row below
 a channel and from the row above it are on different metals, so they can share an x position,
-and buses whose extents do not overlap share a track.
-A net with buses in more than one channel is joined by a vertical metal5 link, placed near the
-middle of the net's terminals and kept 0.5 um from other links and from the metal4 stubs where
-it lands. Every port is labelled on its metal3 bus, at the bus's left end, in the top cell.
+and buses whose extents do not overlap share a track. A net with buses in more than one
+channel is joined by a vertical metal5 link, placed near the middle of the net's terminals and
+kept 0.5 um from other links and from the metal4 stubs where it lands. Every port is labelled
+on its metal3 bus, at the bus's left end, in the top cell.
 
 Matching
 --------
 
-Each ratioed mirror is one array of finger pairs that share a drain contact. Half of each
-device's pairs are spread evenly along the half-array (each slot goes to the device furthest
-behind its share) and the other half is mirrored about the centre. Devices with an odd number
-of pairs put one pair in the middle, the smallest device nearest the centre. A dummy finger ends
-the array on each side, with gate, drain and source on the net of the end contact, so it is off
-and LVS drops it. Where a device has its own source (xdn, xup), its pairs stand on their own
-diffusion, with a break on each side.
+Each ratioed mirror is one array of finger pairs that share a drain contact. An array may span
+several rows. Each device's pairs are shared out over those rows symmetrically, from the middle
+row outward, so that every device has its centroid on the middle row. A pair that cannot be
+placed symmetrically becomes two single fingers in mirrored rows, and a device with an odd
+number of fingers puts the odd one in the middle row. Within a row, half of each device's pairs
+are spread evenly along the half-row (each slot goes to the device furthest behind its share)
+and the other half is mirrored about the centre. What is left over sits in the middle, the
+smallest device nearest the centre. A dummy finger ends every row of an array on each side,
+with gate, drain and source on the net of the contact beside it, so it is off and LVS drops it.
+Where the outer contact of a device's fingers carries a net its neighbour lacks (the sources
+of xdn and xup, the drain of xcopy's odd finger), the diffusion is broken there.
 
-============ ====================================== ========================== ================
-Array        Pairs, left to right                   Centroid offset (pairs)    Pair pitch (um)
-============ ====================================== ========================== ================
-reference    M B C M B C M C D B M C B M C B M      B +0.2, C -0.2, M 0, D 0   4.76
-int. source  P P U P P P P P P U P P                P 0, U 0                   2.76
-lp. source   S S S R K S S                          R 0, K +1, S -0.2          2.76
-lp. sink     N N L N N N                            L -0.5, N +0.1             2.76
-============ ====================================== ========================== ================
+The rows of the arrays, from the bottom up, with one letter a finger and the dummies left out::
+
+    reference   row 0    BBCCBBBBBBMMBBBBBBCCBB
+                row 1    BBCCBBBBBBBBMMCCBBBBBBCCBB
+                row 2    BBCCBBBBBBBBMMCCBBBBBBCCBB
+                row 3    BBCCBBBBBBCDDCCBBBBBBCCBB
+                row 4    BBCCBBBBBBBBMMCCBBBBBBCCBB
+                row 5    BBCCBBBBBBBBMMCCBBBBBBCCBB
+                row 6    BBCCBBBBBBMMBBBBBBCCBB
+    lp_sink     row 7    NNLLNNNNNNNNNNNNNNNNLLNN
+    lp_source   row 10   SSRRSSSSKKSSSSSSSSSSRRKKSSSSSSSSKKSSSSRRSS
+    int_source  row 11   PPPPPPPPPPPPPPPPPPPPUUPPPPPPPPPPPPPPPPPPPP
 
 The letters are B xbn, C xcopy, M xmul, D xdn, P xbp, U xup, R xlbp, K xlcopy, S xsrc, L xlbn
-and N xsink. The ratio B = 30 comes from mirror ratios alone. The lowpass currents are set by
-xmul:xbn and then xsrc:xlbp, or xlcopy:xlbp and xsink:xlbn, and the integration currents by
-xcopy:xbn and xup:xbp, or xdn:xbn. Both devices of every one of these ratios lie in one array,
-so a linear gradient along a row reaches a ratio only through the centroid offsets above.
+and N xsink. Every device's centroid lies on its array's middle row. Along the rows the
+centroids of xbn, xcopy and xdn sit about 0.13, 0.44 and 0.50 finger pitches (6.38 um) from the
+centre, those of xlcopy and xsrc 0.67 and 0.13 pitches (1.38 um), and all others on it.
+
+The ratio B = 30 comes from mirror ratios alone. The lowpass currents are set by xmul:xbn and
+then xsrc:xlbp, or xlcopy:xlbp and xsink:xlbn, and the integration currents by xcopy:xbn and
+xup:xbp, or xdn:xbn. Both devices of every one of these ratios lie in one array, so a linear
+gradient reaches a ratio only through the centroid offsets above.
 
 Guard rings
 -----------
@@ -101,16 +119,16 @@ and LVS must fail on it (signoff run signoff/cp_pair.toml --only lvs,faults).
 Results
 -------
 
-Against the schematic at commit 5da6b1a, with signoff 1.6c:
+Against the schematic at commit dbaf276, with signoff 1.6c:
 
 ============================= =====================================================
 Check                         Result
 ============================= =====================================================
 drc (the kit's KLayout deck)  0 errors
 lvs                           43 devices and 10 ports match
-pex                           684.3 fF of wiring
+pex                           2460 fF of wiring
 faults                        cp_pair_rings_untied caught by lvs
-area                          5958.9 um² (89.8 um by 66.4 um)
+area                          23081 um² (181.2 um by 127.4 um)
 ============================= =====================================================
 
 Density and antenna rules were not run, and the spec rows were not run on the extracted

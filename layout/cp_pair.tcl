@@ -65,8 +65,8 @@ set rows {
     {down {reference}}
     {up   {reference}}
     {down {xtankn lp_sink}}
-    {up   {xtankln xrefn xstackn xinvn xlowerp xfootn xswn xdumn xpd xlpd xdumnn xswnn xswpn xdumpn
-           xllowerp}}
+    {up   {xtankln/10 xrefn xinvn xlowerp xfootn xswn xdumn xpd xlpd xdumnn xswnn xswpn xdumpn
+           xllowerp xstackn xtankln/10}}
     {down {xinvp xheadp xliftn xswp xdump xpu xlpu xdumpp xswpp xswnp xdumnp xlliftn xstackp}}
     {up   {xtankp lp_source}}
     {down {xtanklp int_source xrefp}}
@@ -380,7 +380,8 @@ proc channel_of {row side} {
 }
 
 # Links on metal5 join a net's buses in different channels. Each sits near the middle of its
-# net's terminals, clear of other links and of the metal4 stubs where it lands.
+# net's terminals, clear of other links and of the metal4 stubs where it lands (or right on a
+# stub of its own net).
 proc link_clear {net x} {
     global channels_of down_stubs link
     foreach other [array names link] {
@@ -389,7 +390,8 @@ proc link_clear {net x} {
     foreach c $channels_of($net) {
         foreach stub $down_stubs($c) {
             lassign $stub stub_x stub_net
-            if {$stub_net ne $net && abs($stub_x - $x) < 500} {return 0}
+            set gap [expr {abs($stub_x - $x)}]
+            if {$gap < 500 && ($gap > 0 || $stub_net ne $net)} {return 0}
         }
     }
     return 1
