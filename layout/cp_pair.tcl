@@ -2,49 +2,49 @@
 
 # Devices as in sg13g2/cp_pair.sp: type, drain gate source, w and l (um), ng, m
 array set device {
-    xbn      {n iref   iref  refn   240  6    120 1}
-    xrefn    {n refn   vdd   vss    172  0.13 43  1}
-    xtankn   {n vss    iref  vss    100  5    20  1}
-    xcopy    {n bp     iref  refn   78   6    39  1}
-    xbp      {p bp     bp    refp   40   0.5  40  1}
-    xrefp    {p refp   vss   vdd    40   0.13 40  1}
-    xtankp   {p vdd    bp    vdd    100  5    20  1}
-    xinvn    {n enb    en    vss    0.5  0.13 1   1}
-    xinvp    {p enb    en    vdd    1    0.13 1   1}
-    xheadp   {p upsrc  enb   vdd    2    0.13 2   1}
-    xlowerp  {n upsrc  enb   vss    0.3  0.13 1   1}
-    xfootn   {n dnsrc  en    vss    8    0.13 2   1}
-    xliftn   {p dnsrc  en    vdd    0.3  0.13 1   1}
-    xup      {p outint gp    upsrc  2    0.5  2   1}
-    xswp     {p gp     upb   bp     4    0.13 4   1}
-    xpu      {p gp     up    vdd    1    0.13 1   1}
-    xdump    {p gp     up    gp     2    0.13 2   1}
-    xdn      {n outint gn    dnsrc  4    6    2   1}
-    xswn     {n gn     dn    iref   6    0.13 6   1}
-    xpd      {n gn     dnb   vss    1.4  0.13 2   1}
-    xdumn    {n gn     dnb   gn     3    0.13 3   1}
-    xmul     {n pb     iref  refn   24   6    12  1}
-    xlbp     {p pb     pb    vdd    12   1    6   1}
-    xtanklp  {p vdd    pb    vdd    100  5    20  1}
-    xlcopy   {p nb     pb    vdd    12   1    6   1}
-    xlbn     {n nb     nb    vss    4    2    4   1}
-    xtankln  {n vss    nb    vss    100  5    20  1}
-    xstackn  {n outlp  en    sinkd  40   0.13 20  1}
-    xstackp  {p outlp  enb   srcd   80   0.13 40  1}
-    xlliftn  {p sinkd  en    vdd    0.3  0.13 1   1}
-    xllowerp {n srcd   enb   vss    0.3  0.13 1   1}
-    xsink    {n sinkd  gln   vss    20   2    20  1}
-    xswnn    {n gln    up    nb     2    0.13 2   1}
-    xswnp    {p gln    upb   nb     2    0.13 2   1}
-    xlpd     {n gln    upb   vss    0.3  0.13 1   1}
-    xdumnn   {n gln    upb   gln    1    0.13 1   1}
-    xdumnp   {p gln    up    gln    1    0.13 1   1}
-    xsrc     {p srcd   glp   vdd    60   1    30  1}
-    xswpn    {n glp    dn    pb     2    0.13 2   1}
-    xswpp    {p glp    dnb   pb     2    0.13 2   1}
-    xlpu     {p glp    dn    vdd    0.3  0.13 1   1}
-    xdumpn   {n glp    dnb   glp    1    0.13 1   1}
-    xdumpp   {p glp    dn    glp    1    0.13 1   1}
+    xbn      {n iref   iref  refn   240   6    120 1}
+    xrefn    {n refn   vdd   vss    172   0.13 43  1}
+    xtankn   {n vss    iref  vss    100   5    20  1}
+    xcopy    {n bp     iref  refn   78    6    39  1}
+    xbp      {p bp     bp    refp   40    0.5  40  1}
+    xrefp    {p refp   vss   vdd    40    0.13 40  1}
+    xtankp   {p vdd    bp    vdd    100   5    20  1}
+    xinvn    {n enb    en    vss    0.5   0.13 1   1}
+    xinvp    {p enb    en    vdd    1     0.13 1   1}
+    xheadp   {p upsrc  enb   vdd    2     0.13 2   1}
+    xlowerp  {n upsrc  enb   vss    0.3   0.13 1   1}
+    xfootn   {n dnsrc  en    vss    8     0.13 2   1}
+    xliftn   {p dnsrc  en    vdd    0.3   0.13 1   1}
+    xup      {p outint gp    upsrc  2     0.5  2   1}
+    xswp     {p gp     upb   bp     4     0.13 4   1}
+    xpu      {p gp     up    vdd    1     0.13 1   1}
+    xdump    {p gp     up    gp     2     0.13 2   1}
+    xdn      {n outint gn    dnsrc  4     6    2   1}
+    xswn     {n gn     dn    iref   6     0.13 6   1}
+    xpd      {n gn     dnb   vss    1.4   0.13 2   1}
+    xdumn    {n gn     dnb   gn     3     0.13 3   1}
+    xmul     {n pb     iref  refn   24    6    12  1}
+    xlbp     {p pb     pb    vdd    12    1    6   1}
+    xtanklp  {p vdd    pb    vdd    100   5    20  1}
+    xlcopy   {p nb     pb    vdd    12    1    6   1}
+    xlbn     {n nb     nb    vss    4     2    4   1}
+    xtankln  {n vss    nb    vss    100   5    20  1}
+    xstackn  {n outlp  en    sinkd  40    0.13 20  1}
+    xstackp  {p outlp  enb   srcd   80    0.13 40  1}
+    xlliftn  {p sinkd  en    vdd    0.3   0.13 1   1}
+    xllowerp {n srcd   enb   vss    0.3   0.13 1   1}
+    xsink    {n sinkd  gln   vss    20    2    20  1}
+    xswnn    {n gln    up    nb     2     0.13 2   1}
+    xswnp    {p gln    upb   nb     2     0.13 2   1}
+    xlpd     {n gln    upb   vss    0.3   0.13 1   1}
+    xdumnn   {n gln    upb   gln    1     0.13 1   1}
+    xdumnp   {p gln    up    gln    1     0.13 1   1}
+    xsrc     {p srcd   glp   vdd    60    1    30  1}
+    xswpn    {n glp    dn    pb     2     0.13 2   1}
+    xswpp    {p glp    dnb   pb     2     0.13 2   1}
+    xlpu     {p glp    dn    vdd    0.3   0.13 1   1}
+    xdumpn   {n glp    dnb   glp    1     0.13 1   1}
+    xdumpp   {p glp    dn    glp    1     0.13 1   1}
 }
 
 # Matched arrays, each split over the rows that name it
@@ -65,8 +65,8 @@ set rows {
     {down {reference}}
     {up   {reference}}
     {down {xtankn lp_sink}}
-    {up   {xtankln/10 xrefn xinvn xlowerp xfootn xswn xdumn xpd xlpd xdumnn xswnn xswpn xdumpn
-           xllowerp xstackn xtankln/10}}
+    {up   {xtankln xrefn xinvn xlowerp xfootn xswn xdumn xpd xlpd xdumnn xswnn xswpn xdumpn
+           xllowerp xstackn xtankln}}
     {down {xinvp xheadp xliftn xswp xdump xpu xlpu xdumpp xswpp xswnp xdumnp xlliftn xstackp}}
     {up   {xtankp lp_source}}
     {down {xtanklp int_source xrefp}}
@@ -205,19 +205,20 @@ proc array_rows {devices k} {
     return $result
 }
 
-# Finger records {name drain gate source width length} of one row. An entry is an array (its
-# next row), a device, or a device and the number of its fingers drawn here (xtank/10).
+# Finger records {name drain gate source width length} of one row. An entry is an array or a
+# device, and one named in several places has its fingers shared out evenly among them.
 proc expand {type entries} {
-    global device drawn arrays array_next array_fingers
+    global device drawn arrays places next_place array_fingers
     set fingers {}
     foreach entry $entries {
+        set place $next_place($entry)
+        incr next_place($entry)
         if {[info exists arrays($entry)]} {
-            set names [lindex $array_fingers($entry) $array_next($entry)]
-            incr array_next($entry)
+            set names [lindex $array_fingers($entry) $place]
         } else {
-            lassign [split $entry /] name count
-            if {$count eq ""} {set count [finger_count $name]}
-            set names [lrepeat $count $name]
+            set total [finger_count $entry]
+            set count [expr {$total / $places($entry) + ($place < $total % $places($entry))}]
+            set names [lrepeat $count $entry]
         }
         set first [llength $fingers]
         foreach name $names {
@@ -404,19 +405,24 @@ proc draw {} {
         select top cell
         erase *
 
-        # rows of each array
-        foreach name [array names arrays] {
-            set k 0
-            foreach row $rows {incr k [llength [lsearch -all -exact [lindex $row 1] $name]]}
-            set array_fingers($name) [array_rows $arrays($name) $k]
-            set array_next($name) 0
+        # places of each array and device
+        foreach row $rows {
+            foreach entry [lindex $row 1] {incr places($entry)}
+        }
+        foreach entry [array names places] {
+            set next_place($entry) 0
+            if {[info exists arrays($entry)]} {
+                set array_fingers($entry) [array_rows $arrays($entry) $places($entry)]
+            } elseif {![info exists device($entry)]} {
+                error "$entry is neither a device nor an array"
+            }
         }
 
         # rows in row coordinates
         set row_count [llength $rows]
         for {set i 0} {$i < $row_count} {incr i} {
             lassign [lindex $rows $i] facing entries
-            set first [lindex [split [lindex $entries 0] /] 0]
+            set first [lindex $entries 0]
             if {[info exists arrays($first)]} {set first [lindex $arrays($first) 0]}
             set type [lindex $device($first) 0]
             set fingers [expand $type $entries]
