@@ -98,9 +98,12 @@ Sizes
 
 The device table at the top of layout/cp_pair.tcl repeats the schematic's type, nets, w, l, ng
 and m for every device, so a size change in the schematic is a change to one line. The arrays
-are recomputed from the finger counts. The script stops with an error (and make layout fails)
-when the fingers drawn differ from the table, when a finger would be narrower than 0.3 um, or
-when a finger width is off the 5 nm grid.
+are recomputed from the finger counts, and a device named in several rows (xtankln) has its
+fingers shared out evenly among them. A new finger count therefore leaves the layout correct,
+though rows may then differ more in length, and the row plan below the table is where they are
+rebalanced. The script stops with an error (and make layout fails) when the fingers drawn
+differ from the table, when a finger would be narrower than 0.3 um, or when a finger width is
+off the 5 nm grid.
 
 Rebuilding and checking
 -----------------------
