@@ -1,20 +1,20 @@
-* Copy of sg13g2/cp_pair.sp at commit dbaf276, for checking the layout until the two are merged
+* Copy of sg13g2/cp_pair.sp at commit 4e5a927, for checking the layout until the two are merged
 * Pump pair on SG13G2: integration pump and lowpass pump, one reference, 1.2 V
 .subckt cp_pair up upb dn dnb en iref outint outlp vdd vss
 
-* shared reference, 300 uA into iref
-* Every switching of gn takes xdn's gate charge (about 60 fC) from this node, 15 uA at 250 MHz.
-* The reference runs at 60 times the pump current to hold that droop to a few percent.
-* The nmos mirror devices use 2 um by 6 um fingers, so the ratios are finger counts.
-Xbn iref iref refn vss sg13_lv_nmos w=240u l=6u ng=120     ; 2.5 uA a finger, the density of xdn
-Xrefn refn vdd vss vss sg13_lv_nmos w=172u l=0.13u ng=43   ; 10 uA a finger, a drop near xfootn's
-Xtankn vss iref vss vss sg13_lv_nmos w=100u l=5u ng=20     ; charge tank, holds iref while gn is connected
+* shared reference, 400 uA into iref
+* Every switching of gn takes xdn's gate charge (about 70 fC) from this node, 18 uA at 250 MHz.
+* The reference runs at 80 times the pump current to hold that droop to a few percent.
+* The nmos mirror devices use 2.3 um by 6 um fingers, so the ratios are finger counts.
+Xbn iref iref refn vss sg13_lv_nmos w=368u l=6u ng=160     ; 2.5 uA a finger, the density of xdn
+Xrefn refn vdd vss vss sg13_lv_nmos w=232u l=0.13u ng=58   ; 10 uA a finger, within a mV of xfootn's drop
+Xtankn vss iref vss vss sg13_lv_nmos w=40u l=5u ng=8       ; charge tank, holds iref while gn is connected
 
 * integration pump, up reference
-Xcopy bp iref refn vss sg13_lv_nmos w=78u l=6u ng=39       ; 97.5 uA, 39 rather than 40 centres the UP-DN offset
-Xbp bp bp refp vdd sg13_lv_pmos w=40u l=0.5u ng=40         ; 2.5 uA a finger, the density of xup
-Xrefp refp vss vdd vdd sg13_lv_pmos w=40u l=0.13u ng=40    ; 2.5 uA a finger, the density of xheadp
-Xtankp vdd bp vdd vdd sg13_lv_pmos w=100u l=5u ng=20       ; charge tank, holds bp while gp is connected
+Xcopy bp iref refn vss sg13_lv_nmos w=135.7u l=6u ng=59      ; 147.5 uA, 59 rather than 60 centres B over the corners
+Xbp bp bp refp vdd sg13_lv_pmos w=60u l=0.5u ng=60         ; 2.5 uA a finger, the density of xup
+Xrefp refp vss vdd vdd sg13_lv_pmos w=60u l=0.13u ng=60    ; 2.5 uA a finger, the density of xheadp
+Xtankp vdd bp vdd vdd sg13_lv_pmos w=40u l=5u ng=8         ; charge tank, holds bp while gp is connected
 
 * enable
 Xinvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -29,23 +29,23 @@ Xliftn dnsrc en vdd vdd sg13_lv_pmos w=0.3u l=0.13u        ; holds dnsrc at vdd 
 
 * integration pump up: source into outint
 Xup outint gp upsrc vdd sg13_lv_pmos w=2u l=0.5u ng=2       ; 5 uA, within 8 % down to 0.23 V across it
-Xswp gp upb bp vdd sg13_lv_pmos w=4u l=0.13u ng=4           ; sets gp inside the 300 ps pulse
+Xswp gp upb bp vdd sg13_lv_pmos w=8u l=0.13u ng=8           ; sets gp inside the 300 ps pulse
 Xpu gp up vdd vdd sg13_lv_pmos w=1u l=0.13u                 ; off state, holds gp at vdd
-Xdump gp up gp vdd sg13_lv_pmos w=2u l=0.13u ng=2           ; half of xswp, switched the other way
+Xdump gp up gp vdd sg13_lv_pmos w=4u l=0.13u ng=4           ; half of xswp, switched the other way
 
 * integration pump down: sink from outint
-Xdn outint gn dnsrc vss sg13_lv_nmos w=4u l=6u ng=2         ; 5 uA, long for flatness down to 0.23 V
+Xdn outint gn dnsrc vss sg13_lv_nmos w=4.6u l=6u ng=2         ; 5 uA, long for flatness down to 0.23 V
 Xswn gn dn iref vss sg13_lv_nmos w=6u l=0.13u ng=6          ; sets gn inside the 300 ps pulse
-Xpd gn dnb vss vss sg13_lv_nmos w=1.4u l=0.13u ng=2         ; off state, weak so that gn falls as slowly as it rose
+Xpd gn dnb vss vss sg13_lv_nmos w=1.1u l=0.13u ng=2         ; off state, weak so that gn falls as slowly as it rose
 Xdumn gn dnb gn vss sg13_lv_nmos w=3u l=0.13u ng=3          ; half of xswn, switched the other way
 
 * lowpass pump reference, 30 uA
-Xmul pb iref refn vss sg13_lv_nmos w=24u l=6u ng=12        ; 12:120 with xbn gives 30 uA
+Xmul pb iref refn vss sg13_lv_nmos w=27.6u l=6u ng=12        ; 12:160 with xbn gives 30 uA
 Xlbp pb pb vdd vdd sg13_lv_pmos w=12u l=1u ng=6            ; 5 uA a finger, the density of xsrc
-Xtanklp vdd pb vdd vdd sg13_lv_pmos w=100u l=5u ng=20      ; charge tank on pb
+Xtanklp vdd pb vdd vdd sg13_lv_pmos w=40u l=5u ng=8        ; charge tank on pb
 Xlcopy nb pb vdd vdd sg13_lv_pmos w=12u l=1u ng=6          ; as xlbp
 Xlbn nb nb vss vss sg13_lv_nmos w=4u l=2u ng=4             ; 7.5 uA a finger, strong inversion puts nb near sinkd
-Xtankln vss nb vss vss sg13_lv_nmos w=100u l=5u ng=20      ; charge tank on nb
+Xtankln vss nb vss vss sg13_lv_nmos w=40u l=5u ng=8        ; charge tank on nb
 
 * lowpass pump stack switches
 * outlp sits at vdd/2, so the stack devices have only half the supply of gate drive.

@@ -2,13 +2,13 @@
 
 # Devices as in sg13g2/cp_pair.sp: type, drain gate source, w and l (um), ng, m
 array set device {
-    xbn      {n iref   iref  refn   240   6    120 1}
-    xrefn    {n refn   vdd   vss    172   0.13 43  1}
-    xtankn   {n vss    iref  vss    100   5    20  1}
-    xcopy    {n bp     iref  refn   78    6    39  1}
-    xbp      {p bp     bp    refp   40    0.5  40  1}
-    xrefp    {p refp   vss   vdd    40    0.13 40  1}
-    xtankp   {p vdd    bp    vdd    100   5    20  1}
+    xbn      {n iref   iref  refn   368   6    160 1}
+    xrefn    {n refn   vdd   vss    232   0.13 58  1}
+    xtankn   {n vss    iref  vss    40    5    8   1}
+    xcopy    {n bp     iref  refn   135.7 6    59  1}
+    xbp      {p bp     bp    refp   60    0.5  60  1}
+    xrefp    {p refp   vss   vdd    60    0.13 60  1}
+    xtankp   {p vdd    bp    vdd    40    5    8   1}
     xinvn    {n enb    en    vss    0.5   0.13 1   1}
     xinvp    {p enb    en    vdd    1     0.13 1   1}
     xheadp   {p upsrc  enb   vdd    2     0.13 2   1}
@@ -16,19 +16,19 @@ array set device {
     xfootn   {n dnsrc  en    vss    8     0.13 2   1}
     xliftn   {p dnsrc  en    vdd    0.3   0.13 1   1}
     xup      {p outint gp    upsrc  2     0.5  2   1}
-    xswp     {p gp     upb   bp     4     0.13 4   1}
+    xswp     {p gp     upb   bp     8     0.13 8   1}
     xpu      {p gp     up    vdd    1     0.13 1   1}
-    xdump    {p gp     up    gp     2     0.13 2   1}
-    xdn      {n outint gn    dnsrc  4     6    2   1}
+    xdump    {p gp     up    gp     4     0.13 4   1}
+    xdn      {n outint gn    dnsrc  4.6   6    2   1}
     xswn     {n gn     dn    iref   6     0.13 6   1}
-    xpd      {n gn     dnb   vss    1.4   0.13 2   1}
+    xpd      {n gn     dnb   vss    1.1   0.13 2   1}
     xdumn    {n gn     dnb   gn     3     0.13 3   1}
-    xmul     {n pb     iref  refn   24    6    12  1}
+    xmul     {n pb     iref  refn   27.6  6    12  1}
     xlbp     {p pb     pb    vdd    12    1    6   1}
-    xtanklp  {p vdd    pb    vdd    100   5    20  1}
+    xtanklp  {p vdd    pb    vdd    40    5    8   1}
     xlcopy   {p nb     pb    vdd    12    1    6   1}
     xlbn     {n nb     nb    vss    4     2    4   1}
-    xtankln  {n vss    nb    vss    100   5    20  1}
+    xtankln  {n vss    nb    vss    40    5    8   1}
     xstackn  {n outlp  en    sinkd  40    0.13 20  1}
     xstackp  {p outlp  enb   srcd   80    0.13 40  1}
     xlliftn  {p sinkd  en    vdd    0.3   0.13 1   1}
@@ -64,15 +64,18 @@ set rows {
     {up   {reference}}
     {down {reference}}
     {up   {reference}}
+    {down {reference}}
+    {up   {reference}}
     {down {xtankn lp_sink}}
-    {up   {xtankln xrefn xinvn xlowerp xfootn xswn xdumn xpd xlpd xdumnn xswnn xswpn xdumpn
-           xllowerp xstackn xtankln}}
-    {down {xinvp xheadp xliftn xswp xdump xpu xlpu xdumpp xswpp xswnp xdumnp xlliftn xstackp}}
-    {up   {xtankp lp_source}}
-    {down {xtanklp int_source xrefp}}
+    {up   {xtankln xrefn xinvn xlowerp xfootn xswn xdumn xpd xlpd xdumnn xswnn xswpn xdumpn xllowerp
+           xstackn xtankln}}
+    {down {xstackp xinvp xheadp xliftn xlpu xdumpp xswpp xdump xswp xpu xswnp xdumnp xlliftn xstackp}}
+    {down {xtankp int_source xtankp}}
+    {up   {xtanklp lp_source xrefp}}
 }
 
 set ports {up upb dn dnb en iref outint outlp vdd vss}
+set short_nets {gp gn outint}
 set output build/layout/cp_pair.gds
 
 # Rules and pitches (nm)
@@ -240,9 +243,10 @@ proc expand {type entries} {
 
 proc build_row {type fingers} {
     global contact contact_to_gate diff_enclosure diff_space track_pitch track_width
-    global shapes terminals
+    global shapes terminals columns stub_y
     set shapes {}
     set terminals {}
+    set columns {}
     set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
     set fet [expr {$type eq "n" ? "nfet" : "pfet"}]
 
@@ -317,6 +321,20 @@ proc build_row {type fingers} {
     }
     add $diff $start 0 [expr {$x + $half + $diff_enclosure}] $last_w
 
+    # neighbouring columns of one net are strapped on metal1 and share one via
+    lappend columns {0 ""}
+    set group {}
+    foreach column $columns {
+        if {$group ne "" && [lindex $column 1] ne [lindex $group 0 1]} {
+            set first [lindex $group 0 0]
+            set last [lindex $group end 0]
+            add m1 [expr {$first - 130}] [expr {$stub_y - 130}] [expr {$last + 130}] [expr {$stub_y + 130}]
+            terminal [lindex $group 0 1] [lindex $group [expr {[llength $group] / 2}] 0] $stub_y drain
+            set group {}
+        }
+        lappend group $column
+    }
+
     # one via on each track leads its gate net out
     foreach gate $gates {
         set track [expr {$track_base + $track_pitch * [lsearch $gates $gate]}]
@@ -330,13 +348,13 @@ proc build_row {type fingers} {
 }
 
 proc contact_column {type x w net} {
-    global contact diff_enclosure stub_y
+    global contact diff_enclosure stub_y columns
     set half [expr {$contact / 2}]
     add [expr {$type eq "n" ? "ndc" : "pdc"}] [expr {$x - $half}] $diff_enclosure \
         [expr {$x + $half}] [expr {$w - $diff_enclosure}]
     add m1 [expr {$x - $half}] [expr {$stub_y + 150}] [expr {$x + $half}] [expr {$w - 20}]
     add m1 [expr {$x - 130}] [expr {$stub_y - 150}] [expr {$x + 130}] [expr {$stub_y + 150}]
-    terminal $net $x $stub_y drain
+    lappend columns [list $x $net]
 }
 
 # Guard ring centred on the rectangle x1 y1 x2 y2: substrate taps round nmos, n-well taps
@@ -381,12 +399,14 @@ proc channel_of {row side} {
 }
 
 # Links on metal5 join a net's buses in different channels. Each sits near the middle of its
-# net's terminals, clear of other links and of the metal4 stubs where it lands (or right on a
-# stub of its own net).
+# net's terminals, clear of the metal4 stubs where it lands (or right on a stub of its own net)
+# and 2 um from any link beside it, which keeps the coupling between long links small.
 proc link_clear {net x} {
     global channels_of down_stubs link
     foreach other [array names link] {
-        if {abs($link($other) - $x) < 500} {return 0}
+        set apart [expr {[lindex $channels_of($other) 0] > [lindex $channels_of($net) end] ||
+                         [lindex $channels_of($other) end] < [lindex $channels_of($net) 0]}]
+        if {abs($link($other) - $x) < ($apart ? 500 : 2000)} {return 0}
     }
     foreach c $channels_of($net) {
         foreach stub $down_stubs($c) {
@@ -474,7 +494,12 @@ proc draw {} {
                 lappend channels_of($net) $c
                 lappend xs_of($net) $x
                 lappend bus_x($c,$net) $x
-                if {$c == $i} {lappend down_stubs($c) [list $x $net]}
+                if {$c == $i} {
+                    lappend down_stubs($c) [list $x $net]
+                    incr from_above($c,$net)
+                } else {
+                    incr from_below($c,$net)
+                }
             }
         }
         for {set c 0} {$c <= $row_count} {incr c} {
@@ -514,17 +539,34 @@ proc draw {} {
         }
 
         # Buses that do not overlap share a track. Every vertical in a channel is on another
-        # metal than the buses, so any order of tracks will do.
+        # metal than the buses, so any order of tracks will do; the nets to keep short get
+        # their own track next to the row that holds most of their stubs.
         for {set c 0} {$c <= $row_count} {incr c} {
+            set below {}
+            set above {}
             set order {}
-            foreach net $nets($c) {lappend order [list $net {*}$bus_span($c,$net)]}
-            set track_end {}
+            foreach net $nets($c) {
+                if {[lsearch $short_nets $net] < 0} {
+                    lappend order [list $net {*}$bus_span($c,$net)]
+                } elseif {[info exists from_above($c,$net)] &&
+                          (![info exists from_below($c,$net)] || $from_above($c,$net) > $from_below($c,$net))} {
+                    lappend above $net
+                } else {
+                    lappend below $net
+                }
+            }
+            set track_end [lrepeat [llength $below] inf]
+            foreach net $below {set bus_track($c,$net) [lsearch $below $net]}
             foreach item [lsort -integer -index 1 $order] {
                 lassign $item net x1 x2
                 set k 0
                 while {$k < [llength $track_end] && [lindex $track_end $k] + 300 > $x1} {incr k}
                 if {$k == [llength $track_end]} {lappend track_end $x2} else {lset track_end $k $x2}
                 set bus_track($c,$net) $k
+            }
+            foreach net $above {
+                set bus_track($c,$net) [llength $track_end]
+                lappend track_end inf
             }
             set track_count($c) [llength $track_end]
         }
