@@ -146,15 +146,13 @@ proc spread {counts} {
     return $order
 }
 
-# Each device's finger pairs are shared out over the k rows of its array symmetrically, from
-# the middle row outward. A pair that cannot be placed symmetrically becomes two single fingers
-# in mirrored rows, and an odd finger goes to the middle row.
+# Each device's finger pairs are shared out over the k rows of its array symmetrically about
+# the middle row, the pairs left over going to the least loaded pair of mirrored rows. A pair
+# that cannot be placed symmetrically becomes two single fingers in mirrored rows, and an odd
+# finger goes to the middle row.
 proc array_rows {devices k} {
     set middle [expr {($k - 1) / 2}]
-    set rings {}
-    for {set i [expr {$k / 2 - 1 + $k % 2}]} {$i >= 0} {incr i -1} {
-        lappend rings [list $i [expr {$k - 1 - $i}]]
-    }
+    for {set i 0} {$i < $k} {incr i} {set load($i) 0}
     foreach name $devices {
         set fingers [finger_count $name]
         set pairs [expr {$fingers / 2}]
@@ -167,20 +165,28 @@ proc array_rows {devices k} {
             incr pair_count($middle,$name)
             incr left -1
         }
-        foreach ring $rings {
-            lassign $ring i j
-            if {$left == 0 || $i == $j} continue
-            if {$left >= 2} {
-                incr pair_count($i,$name)
-                incr pair_count($j,$name)
-                incr left -2
-            } else {
-                incr single_count($i,$name)
-                incr single_count($j,$name)
-                set left 0
-            }
-        }
         if {$fingers % 2} {incr single_count($middle,$name)}
+        set free {}
+        for {set i [expr {$k / 2 - 1}]} {$i >= 0} {incr i -1} {lappend free $i}
+        while {$left > 0} {
+            set best [lindex $free 0]
+            foreach i $free {
+                if {$load($i) < $load($best)} {set best $i}
+            }
+            set free [lsearch -all -inline -not -exact $free $best]
+            set mirror [expr {$k - 1 - $best}]
+            if {$left >= 2} {
+                incr pair_count($best,$name)
+                incr pair_count($mirror,$name)
+            } else {
+                incr single_count($best,$name)
+                incr single_count($mirror,$name)
+            }
+            incr left -2
+        }
+        for {set i 0} {$i < $k} {incr i} {
+            incr load($i) [expr {2 * $pair_count($i,$name) + $single_count($i,$name)}]
+        }
     }
 
     # in each row half the pairs spread evenly and mirrored, the odd ones about the centre
@@ -204,6 +210,12 @@ proc array_rows {devices k} {
         set first {}
         foreach name [spread $half] {lappend first $name $name}
         lappend result [concat $first $centre [lreverse $first]]
+    }
+
+    # the upper rows mirror the lower ones left to right, so that what one row leaves off
+    # centre its mirror takes back
+    for {set i [expr {$k - 1}]} {$i > $middle} {incr i -1} {
+        lset result $i [lreverse [lindex $result [expr {$k - 1 - $i}]]]
     }
     return $result
 }
