@@ -1,4 +1,4 @@
-* Copy of sg13g2/cp_pair.sp at commit 4e5a927, for checking the layout until the two are merged
+* Copy of sg13g2/cp_pair.sp at commit 1fe820d, for checking the layout until the two are merged
 * Pump pair on SG13G2: integration pump and lowpass pump, one reference, 1.2 V
 .subckt cp_pair up upb dn dnb en iref outint outlp vdd vss
 
@@ -39,13 +39,15 @@ Xswn gn dn iref vss sg13_lv_nmos w=6u l=0.13u ng=6          ; sets gn inside the
 Xpd gn dnb vss vss sg13_lv_nmos w=1.1u l=0.13u ng=2         ; off state, weak so that gn falls as slowly as it rose
 Xdumn gn dnb gn vss sg13_lv_nmos w=3u l=0.13u ng=3          ; half of xswn, switched the other way
 
-* lowpass pump reference, 30 uA
-Xmul pb iref refn vss sg13_lv_nmos w=27.6u l=6u ng=12        ; 12:160 with xbn gives 30 uA
-Xlbp pb pb vdd vdd sg13_lv_pmos w=12u l=1u ng=6            ; 5 uA a finger, the density of xsrc
-Xtanklp vdd pb vdd vdd sg13_lv_pmos w=40u l=5u ng=8        ; charge tank on pb
-Xlcopy nb pb vdd vdd sg13_lv_pmos w=12u l=1u ng=6          ; as xlbp
-Xlbn nb nb vss vss sg13_lv_nmos w=4u l=2u ng=4             ; 7.5 uA a finger, strong inversion puts nb near sinkd
-Xtankln vss nb vss vss sg13_lv_nmos w=40u l=5u ng=8        ; charge tank on nb
+* lowpass pump reference, 157.5 uA, 1:1 into both outputs
+* Every pulse charges the gates of xsink and xsrc from nb and pb, and the branch current must
+* be large against that charge times 250 MHz, or the pulsed current falls short of the DC one.
+Xmul pb iref refn vss sg13_lv_nmos w=144.9u l=6u ng=63       ; 63:160 with xbn, 63 centres B over the corners
+Xlbp pb pb vdd vdd sg13_lv_pmos w=13u l=0.5u ng=13         ; same finger as xsrc; its Vsg may differ, xlcopy and xsrc have alike drains
+Xtanklp vdd pb vdd vdd sg13_lv_pmos w=200u l=5u ng=40      ; charge tank, keeps each pulse's step on pb small
+Xlcopy nb pb vdd vdd sg13_lv_pmos w=13u l=0.5u ng=13       ; as xlbp
+Xlbn nb nb vss vss sg13_lv_nmos w=9u l=1u ng=9             ; 9 fingers put nb near sinkd at tt
+Xtankln vss nb vss vss sg13_lv_nmos w=200u l=5u ng=40      ; charge tank, keeps each pulse's step on nb small
 
 * lowpass pump stack switches
 * outlp sits at vdd/2, so the stack devices have only half the supply of gate drive.
@@ -55,18 +57,18 @@ Xlliftn sinkd en vdd vdd sg13_lv_pmos w=0.3u l=0.13u      ; holds sinkd at vdd i
 Xllowerp srcd enb vss vss sg13_lv_nmos w=0.3u l=0.13u     ; holds srcd at vss in search
 
 * lowpass pump up: sink from outlp
-Xsink sinkd gln vss vss sg13_lv_nmos w=20u l=2u ng=20     ; 20:4 with xlbn gives 150 uA
-Xswnn gln up nb vss sg13_lv_nmos w=2u l=0.13u ng=2        ; transmission gate, nb sits near mid-supply
-Xswnp gln upb nb vdd sg13_lv_pmos w=2u l=0.13u ng=2
+Xsink sinkd gln vss vss sg13_lv_nmos w=9u l=1u ng=9       ; 1:1 with xlbn; a quarter of the old gate, area enough for lp_mismatch
+Xswnn gln up nb vss sg13_lv_nmos w=8u l=0.13u ng=8        ; transmission gate, gln settles in 150 ps; wider injects more
+Xswnp gln upb nb vdd sg13_lv_pmos w=8u l=0.13u ng=8
 Xlpd gln upb vss vss sg13_lv_nmos w=0.3u l=0.13u          ; off state, holds gln at vss
-Xdumnn gln upb gln vss sg13_lv_nmos w=1u l=0.13u          ; half of xswnn, switched the other way
-Xdumnp gln up gln vdd sg13_lv_pmos w=1u l=0.13u           ; half of xswnp, switched the other way
+Xdumnn gln upb gln vss sg13_lv_nmos w=4u l=0.13u ng=4     ; half of xswnn, switched the other way
+Xdumnp gln up gln vdd sg13_lv_pmos w=4u l=0.13u ng=4      ; half of xswnp, switched the other way
 
 * lowpass pump down: source into outlp
-Xsrc srcd glp vdd vdd sg13_lv_pmos w=60u l=1u ng=30       ; 30:6 with xlbp gives 150 uA
-Xswpn glp dn pb vss sg13_lv_nmos w=2u l=0.13u ng=2        ; transmission gate, pb sits near mid-supply
-Xswpp glp dnb pb vdd sg13_lv_pmos w=2u l=0.13u ng=2
+Xsrc srcd glp vdd vdd sg13_lv_pmos w=13u l=0.5u ng=13     ; 1:1 with xlbp; short and strongly inverted for a small gate
+Xswpn glp dn pb vss sg13_lv_nmos w=8u l=0.13u ng=8        ; as xswnn, so dn loads its driver as up does
+Xswpp glp dnb pb vdd sg13_lv_pmos w=8u l=0.13u ng=8
 Xlpu glp dn vdd vdd sg13_lv_pmos w=0.3u l=0.13u           ; off state, holds glp at vdd
-Xdumpn glp dnb glp vss sg13_lv_nmos w=1u l=0.13u          ; half of xswpn, switched the other way
-Xdumpp glp dn glp vdd sg13_lv_pmos w=1u l=0.13u           ; half of xswpp, switched the other way
+Xdumpn glp dnb glp vss sg13_lv_nmos w=4u l=0.13u ng=4     ; half of xswpn, switched the other way
+Xdumpp glp dn glp vdd sg13_lv_pmos w=4u l=0.13u ng=4      ; half of xswpp, switched the other way
 .ends cp_pair

@@ -23,33 +23,33 @@ array set device {
     xswn     {n gn     dn    iref   6     0.13 6   1}
     xpd      {n gn     dnb   vss    1.1   0.13 2   1}
     xdumn    {n gn     dnb   gn     3     0.13 3   1}
-    xmul     {n pb     iref  refn   27.6  6    12  1}
-    xlbp     {p pb     pb    vdd    12    1    6   1}
-    xtanklp  {p vdd    pb    vdd    40    5    8   1}
-    xlcopy   {p nb     pb    vdd    12    1    6   1}
-    xlbn     {n nb     nb    vss    4     2    4   1}
-    xtankln  {n vss    nb    vss    40    5    8   1}
+    xmul     {n pb     iref  refn   144.9 6    63  1}
+    xlbp     {p pb     pb    vdd    13    0.5  13  1}
+    xtanklp  {p vdd    pb    vdd    200   5    40  1}
+    xlcopy   {p nb     pb    vdd    13    0.5  13  1}
+    xlbn     {n nb     nb    vss    9     1    9   1}
+    xtankln  {n vss    nb    vss    200   5    40  1}
     xstackn  {n outlp  en    sinkd  40    0.13 20  1}
     xstackp  {p outlp  enb   srcd   80    0.13 40  1}
     xlliftn  {p sinkd  en    vdd    0.3   0.13 1   1}
     xllowerp {n srcd   enb   vss    0.3   0.13 1   1}
-    xsink    {n sinkd  gln   vss    20    2    20  1}
-    xswnn    {n gln    up    nb     2     0.13 2   1}
-    xswnp    {p gln    upb   nb     2     0.13 2   1}
+    xsink    {n sinkd  gln   vss    9     1    9   1}
+    xswnn    {n gln    up    nb     8     0.13 8   1}
+    xswnp    {p gln    upb   nb     8     0.13 8   1}
     xlpd     {n gln    upb   vss    0.3   0.13 1   1}
-    xdumnn   {n gln    upb   gln    1     0.13 1   1}
-    xdumnp   {p gln    up    gln    1     0.13 1   1}
-    xsrc     {p srcd   glp   vdd    60    1    30  1}
-    xswpn    {n glp    dn    pb     2     0.13 2   1}
-    xswpp    {p glp    dnb   pb     2     0.13 2   1}
+    xdumnn   {n gln    upb   gln    4     0.13 4   1}
+    xdumnp   {p gln    up    gln    4     0.13 4   1}
+    xsrc     {p srcd   glp   vdd    13    0.5  13  1}
+    xswpn    {n glp    dn    pb     8     0.13 8   1}
+    xswpp    {p glp    dnb   pb     8     0.13 8   1}
     xlpu     {p glp    dn    vdd    0.3   0.13 1   1}
-    xdumpn   {n glp    dnb   glp    1     0.13 1   1}
-    xdumpp   {p glp    dn    glp    1     0.13 1   1}
+    xdumpn   {n glp    dnb   glp    4     0.13 4   1}
+    xdumpp   {p glp    dn    glp    4     0.13 4   1}
 }
 
 # Matched arrays, each split over the rows that name it
 array set arrays {
-    reference {xbn xcopy xmul xdn}
+    reference {xdn xbn xcopy xmul}
     int_source {xbp xup}
     lp_source {xlbp xlcopy xsrc}
     lp_sink {xlbn xsink}
@@ -66,16 +66,19 @@ set rows {
     {up   {reference}}
     {down {reference}}
     {up   {reference}}
-    {down {xtankn lp_sink}}
-    {up   {xtankln xrefn xinvn xlowerp xfootn xswn xdumn xpd xlpd xdumnn xswnn xswpn xdumpn xllowerp
-           xstackn xtankln}}
-    {down {xstackp xinvp xheadp xliftn xlpu xdumpp xswpp xdump xswp xpu xswnp xdumnp xlliftn xstackp}}
-    {down {xtankp int_source xtankp}}
-    {up   {xtanklp lp_source xrefp}}
+    {down {reference}}
+    {up   {reference}}
+    {down {xtankln xtankn xrefn}}
+    {up   {xtankln lp_sink xstackn xtankln}}
+    {up   {xinvn xlowerp xfootn xswn xdumn xpd xswpn xdumpn xllowerp xlpd xdumnn xswnn}}
+    {down {xinvp xheadp xliftn xlpu xdumpp xswpp xswnp xdumnp xlliftn xdump xswp xpu}}
+    {down {lp_source int_source}}
+    {up   {xtanklp xstackp xtankp}}
+    {down {xtanklp xrefp}}
 }
 
 set ports {up upb dn dnb en iref outint outlp vdd vss}
-set short_nets {gp gn outint}
+set short_nets {gp gln glp gn outint}
 set output build/layout/cp_pair.gds
 
 # Rules and pitches (nm)
@@ -148,8 +151,9 @@ proc spread {counts} {
 
 # Each device's finger pairs are shared out over the k rows of its array symmetrically about
 # the middle row, the pairs left over going to the least loaded pair of mirrored rows. A pair
-# that cannot be placed symmetrically becomes two single fingers in mirrored rows, and an odd
-# finger goes to the middle row.
+# that cannot be placed symmetrically goes to the middle row or, where that row is the fuller,
+# becomes two single fingers in mirrored rows, so small devices come first. An odd finger goes
+# to the middle row.
 proc array_rows {devices k} {
     set middle [expr {($k - 1) / 2}]
     for {set i 0} {$i < $k} {incr i} {set load($i) 0}
@@ -160,12 +164,12 @@ proc array_rows {devices k} {
         for {set i 0} {$i < $k} {incr i} {
             set pair_count($i,$name) [expr {$pairs / $k}]
             set single_count($i,$name) 0
+            incr load($i) [expr {2 * ($pairs / $k)}]
         }
-        if {$k % 2 && $left % 2} {
-            incr pair_count($middle,$name)
-            incr left -1
+        if {$fingers % 2} {
+            incr single_count($middle,$name)
+            incr load($middle)
         }
-        if {$fingers % 2} {incr single_count($middle,$name)}
         set free {}
         for {set i [expr {$k / 2 - 1}]} {$i >= 0} {incr i -1} {lappend free $i}
         while {$left > 0} {
@@ -173,23 +177,32 @@ proc array_rows {devices k} {
             foreach i $free {
                 if {$load($i) < $load($best)} {set best $i}
             }
-            set free [lsearch -all -inline -not -exact $free $best]
             set mirror [expr {$k - 1 - $best}]
-            if {$left >= 2} {
-                incr pair_count($best,$name)
-                incr pair_count($mirror,$name)
-            } else {
+            if {$left % 2 && $k % 2 && $load($middle) <= $load($best)} {
+                incr pair_count($middle,$name)
+                incr load($middle) 2
+                incr left -1
+                continue
+            }
+            set free [lsearch -all -inline -not -exact $free $best]
+            if {$left % 2} {
                 incr single_count($best,$name)
                 incr single_count($mirror,$name)
+                set step 1
+                incr left -1
+            } else {
+                incr pair_count($best,$name)
+                incr pair_count($mirror,$name)
+                set step 2
+                incr left -2
             }
-            incr left -2
-        }
-        for {set i 0} {$i < $k} {incr i} {
-            incr load($i) [expr {2 * $pair_count($i,$name) + $single_count($i,$name)}]
+            incr load($best) $step
+            incr load($mirror) $step
         }
     }
 
-    # in each row half the pairs spread evenly and mirrored, the odd ones about the centre
+    # In each row half the pairs are spread evenly and mirrored. What is left sits in the
+    # middle, the smallest device at the centre and the rest on whichever side is shorter.
     set result {}
     for {set i 0} {$i < $k} {incr i} {
         set half {}
@@ -200,13 +213,20 @@ proc array_rows {devices k} {
             if {$pairs % 2} {lappend odd [list $name 2 $pairs]}
             if {$single_count($i,$name)} {lappend odd [list $name 1 $pairs]}
         }
+        set odd [lsort -integer -index 2 $odd]
         set centre {}
-        set n 0
-        foreach item [lsort -integer -index 2 $odd] {
+        if {[llength $odd]} {set centre [lrepeat [lindex $odd 0 1] [lindex $odd 0 0]]}
+        set left {}
+        set right {}
+        foreach item [lsort -integer -decreasing -index 1 [lrange $odd 1 end]] {
             set unit [lrepeat [lindex $item 1] [lindex $item 0]]
-            if {$n % 2} {set centre [concat $centre $unit]} else {set centre [concat $unit $centre]}
-            incr n
+            if {[llength $left] <= [llength $right]} {
+                set left [concat $unit $left]
+            } else {
+                lappend right {*}$unit
+            }
         }
+        set centre [concat $left $centre $right]
         set first {}
         foreach name [spread $half] {lappend first $name $name}
         lappend result [concat $first $centre [lreverse $first]]
