@@ -3,7 +3,7 @@ Pump pair layout on SG13G2
 
 The cell cp_pair holds both charge pumps and their shared reference on SG13G2's 1.2 V devices.
 It is drawn by one Magic script, layout/cp_pair.tcl, run in batch mode. The script paints every
-transistor itself, finger by finger, places the devices in fourteen rows, each inside its own
+transistor itself, finger by finger, places the devices in eighteen rows, each inside its own
 guard ring, and wires them through metal buses in the channels between the rows. It writes
 build/layout/cp_pair.gds, which signoff checks against the schematic sg13g2/cp_pair.sp.
 
@@ -15,24 +15,30 @@ layout/cp_pair_png.py with the kit's KLayout colours.
 Floorplan
 ---------
 
-======= ==== ================================================================== ==========
-Row     Type Arrays and devices, left to right                                  Gates face
-======= ==== ================================================================== ==========
-13      pmos tank xtanklp, lowpass source array (xlbp, xlcopy, xsrc), xrefp       up
-12      pmos integration source array (xbp, xup) between the halves of xtankp     down
-11      pmos xstackp in two halves about the enable and switch devices          down
-10      nmos xtankln in two halves about xrefn, switch devices and xstackn      up
-9       nmos tank xtankn, lowpass sink array (xlbn, xsink)                       down
-0 to 8  nmos reference array (xbn, xcopy, xmul, xdn), a ninth in each row       up, down
-======= ==== ================================================================== ==========
+======== ==== ================================================================ ==========
+Row      Type Arrays and devices, left to right                                Gates face
+======== ==== ================================================================ ==========
+17       pmos a half of tank xtanklp, xrefp                                     down
+16       pmos a half of xtanklp, xstackp, tank xtankp                           up
+15       pmos lowpass source array (xlbp, xlcopy, xsrc), integration source     down
+              array (xbp, xup)
+14       pmos enable and switch devices                                        down
+13       nmos enable and switch devices                                        up
+12       nmos a third of tank xtankln, lowpass sink array (xlbn, xsink),        up
+              xstackn, a third of xtankln
+11       nmos a third of xtankln, tank xtankn, xrefn                            down
+0 to 10  nmos reference array (xdn, xbn, xcopy, xmul), an eleventh in each row  up, down
+======== ==== ================================================================ ==========
 
 Rows are numbered from the bottom and centred on one vertical axis. They face alternately up
 and down, so that a channel holds either the gate nets of the two rows beside it or their
-source and drain nets. The switch devices of both pumps sit in rows 10 and 11, near the axis
-and on either side of one channel, which carries up, dn, their complements and the enable, each
-over less than 25 um. The up switch of the integration pump and its dummy drive gp, whose wire
-capacitance moves the pump's UP-DN offset, so they sit in row 11 just below xup, which is in
-the middle of the integration source array in row 12, with gp's bus between the two rows.
+source and drain nets, with two exceptions where a mirror must face its switches. The switch
+devices of both pumps sit in rows 13 and 14, about the axis and on either side of one channel,
+which carries up, dn, their complements and the enable, each over less than 25 um. The drains
+of row 13 face the channel where xsink's gate arrives from row 12, and those of row 14 the
+channel where the gates of xup and xsrc arrive from row 15. gp, whose wire capacitance moves
+the integration pump's UP-DN offset, then needs no link at all, and gln and glp need one link
+each, across rows 13 and 14, for the half of their switches on the other side.
 
 Within a row the fingers of consecutive devices share a diffusion wherever the nets at their
 ends and their finger widths agree, and the switch and dummy devices are ordered so that most
@@ -44,8 +50,8 @@ and one via.
 From these vias a stub runs straight to a metal3 bus of its net in the channel that the row
 side faces, upward on metal2 and downward on metal4 over a via stack. Stubs from the row below
 a channel and from the row above it are on different metals, so they can share an x position,
-and buses whose extents do not overlap share a track. The nets kept short (gp, gn and outint)
-get a track of their own next to the row that holds most of their stubs. A net with buses in
+and buses whose extents do not overlap share a track. The nets kept short (gp, gln, glp, gn and
+outint) get a track of their own next to the row that holds most of their stubs. A net with buses in
 more than one channel is joined by a vertical metal5 link, placed near the middle of the net's
 terminals, 0.5 um from the metal4 stubs where it lands and 2 um from any link that runs beside
 it. Every port is labelled on its metal3 bus, at the bus's left end, in the top cell.
@@ -57,32 +63,39 @@ Each ratioed mirror is one array of finger pairs that share a drain contact. An 
 several rows. Each device's pairs are shared out over those rows symmetrically about the middle
 row, the pairs left over going to the least loaded pair of mirrored rows, so that the rows come
 out nearly equal in length and every device has its centroid on the middle row. A pair that
-cannot be placed symmetrically becomes two single fingers in mirrored rows, and a device with
-an odd number of fingers puts the odd one in the middle row. Within a row, half of each
-device's pairs are spread evenly along the half-row (each slot goes to the device furthest
-behind its share) and the other half is mirrored about the centre. What is left over sits in
-the middle, the smallest device nearest the centre. The rows above the middle one repeat those
-below it in mirror image. A dummy finger ends every row of an array on each side, with gate,
-drain and source on the net of the contact beside it, so it is off and LVS drops it. Where the
-outer contact of a device's fingers carries a net its neighbour lacks (the sources of xdn and
-xup, the drain of xcopy's odd finger), the diffusion is broken there.
+cannot be placed symmetrically goes to the middle row, or becomes two single fingers in
+mirrored rows where the middle row is the fuller, and an odd finger goes to the middle row.
+Small devices are shared out first, so xdn keeps both its fingers at the array's centre.
+
+Within a row, half of each device's pairs are spread evenly along the half-row (each slot goes
+to the device furthest behind its share) and the other half is mirrored about the centre. What
+is left over sits in the middle, the smallest device at the centre and the rest on whichever
+side is shorter. The rows above the middle one repeat those below it in mirror image. A dummy
+finger ends every row of an array on each side, with gate, drain and source on the net of the
+contact beside it, so it is off and LVS drops it. Where the outer contact of a device's fingers
+carries a net its neighbour lacks (the sources of xdn and xup, the drains of single fingers),
+the diffusion is broken there.
 
 The rows of the arrays, from the bottom up, with one letter a finger and the dummies left out::
 
-    reference   rows 0 to 2   BBCCBBBBBBBBMMCCBBBBBBCCBB
-                row 3         BBCCBBBBCCBBBBBBCCBBBBCCBB
-                row 4         BBCCBBBBBBCDDCCBBBBBBCCBB
-                row 5         BBCCBBBBCCBBBBBBCCBBBBCCBB
-                rows 6 to 8   BBCCBBBBBBCCMMBBBBBBBBCCBB
-    lp_sink     row 9         NNLLNNNNNNNNNNNNNNNNLLNN
-    int_source  row 12        PPPPPPPPPPPPPPPPPPPPPPPPPPPPPPUUPPPPPPPPPPPPPPPPPPPPPPPPPPPPPP
-    lp_source   row 13        SSRRSSSSKKSSSSSSSSSSRRKKSSSSSSSSKKSSSSRRSS
+    reference   rows 0, 1   BBCCBBMMBBMMCCBBBBMMBBCCBB
+                row 2       BBCCBBMMBBBBCMBBMMBBCCBB
+                row 3       BBCCBBMMBBBBMMBBBBMMBBCCBB
+                row 4       BBCCBBMMBBBMMCCBBBBMMBBCCBB
+                row 5       BBCCBBMMBBBBDDCMBBMMBBCCBB
+                row 6       BBCCBBMMBBBBCCMMBBBMMBBCCBB
+                row 7       BBCCBBMMBBBBMMBBBBMMBBCCBB
+                row 8       BBCCBBMMBBMCBBBBMMBBCCBB
+                rows 9, 10  BBCCBBMMBBBBCCMMBBMMBBCCBB
+    lp_sink     row 12      LLNNLLNNNLNNLLNNLL
+    lp_source   row 15      RRKKSSRRKKSSRRKKSSKRSSSKKRRSSKKRRSSKKRR
+    int_source  row 15      PPPPPPPPPPPPPPPPPPPPPPPPPPPPPPUUPPPPPPPPPPPPPPPPPPPPPPPPPPPPPP
 
 The letters are B xbn, C xcopy, M xmul, D xdn, P xbp, U xup, R xlbp, K xlcopy, S xsrc, L xlbn
 and N xsink. Every device's centroid lies on its array's middle row, and the rows above it
-mirror those below left to right. Along the rows the centroid of xdn sits half a finger pitch
-(3.2 um) from the centre and that of xcopy 0.02 pitches, those of xlcopy and xsrc 0.67 and 0.13
-pitches (1.38 um), and all others on it.
+mirror those below left to right. Along the rows every centroid lies within 0.04 finger
+pitches (0.3 um) of the centre in the reference array and within 0.08 pitches (0.1 um) in the
+others.
 
 The ratio B = 30 comes from mirror ratios alone. The lowpass currents are set by xmul:xbn and
 then xsrc:xlbp, or xlcopy:xlbp and xsink:xlbn, and the integration currents by xcopy:xbn and
@@ -103,8 +116,8 @@ Sizes
 
 The device table at the top of layout/cp_pair.tcl repeats the schematic's type, nets, w, l, ng
 and m for every device, so a size change in the schematic is a change to one line. The arrays
-are recomputed from the finger counts, and a device named in several rows (xtankln) has its
-fingers shared out evenly among them. A new finger count therefore leaves the layout correct,
+are recomputed from the finger counts, and a device named in several rows (xtankln, xtanklp)
+has its fingers shared out evenly among them. A new finger count therefore leaves the layout correct,
 though rows may then differ more in length, and the row plan below the table is where they are
 rebalanced. The script stops with an error (and make layout fails) when the fingers drawn
 differ from the table, when a finger would be narrower than 0.3 um, or when a finger width is

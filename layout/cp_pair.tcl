@@ -344,7 +344,7 @@ proc build_row {type fingers} {
         add poly [expr {$gate_x - $pad}] [expr {$track - 150}] [expr {$gate_x + $pad}] [expr {$track + 150}]
         add pc {*}[square $gate_x $track 80]
         lappend span($gate) [expr {$gate_x - $pad}] [expr {$gate_x + $pad}]
-        if {![info exists via_x($gate)]} {set via_x($gate) $next_x}
+        lappend via_places($gate) $next_x
 
         contact_column $type $next_x $w $right
         set x $next_x
@@ -367,8 +367,12 @@ proc build_row {type fingers} {
         lappend group $column
     }
 
-    # one via on each track leads its gate net out
+    # One via on each track leads its gate net out, beside the finger nearest the middle of
+    # the net's fingers. A contact column beside a finger of that net is free above the row.
     foreach gate $gates {
+        set places $via_places($gate)
+        set middle [expr {([tcl::mathfunc::min {*}$places] + [tcl::mathfunc::max {*}$places]) / 2}]
+        set via_x($gate) [lindex [lsort -integer -command [list nearer $middle] $places] 0]
         set track [expr {$track_base + $track_pitch * [lsearch $gates $gate]}]
         set xs [concat $span($gate) [expr {$via_x($gate) - 150}] [expr {$via_x($gate) + 150}]]
         add m1 [tcl::mathfunc::min {*}$xs] [expr {$track - $track_width / 2}] \
@@ -377,6 +381,10 @@ proc build_row {type fingers} {
     }
     set top [expr {$track_base + $track_pitch * ([llength $gates] - 1) + $track_width / 2}]
     return [list $x $top]
+}
+
+proc nearer {middle a b} {
+    return [expr {abs($a - $middle) - abs($b - $middle)}]
 }
 
 proc contact_column {type x w net} {
