@@ -117,9 +117,9 @@ Sizes
 The device table at the top of layout/cp_pair.tcl repeats the schematic's type, nets, w, l, ng
 and m for every device, so a size change in the schematic is a change to one line. The arrays
 are recomputed from the finger counts, and a device named in several rows (xtankln, xtanklp)
-has its fingers shared out evenly among them. A new finger count therefore leaves the layout correct,
-though rows may then differ more in length, and the row plan below the table is where they are
-rebalanced. The script stops with an error (and make layout fails) when the fingers drawn
+has its fingers shared out evenly among them. A new finger count therefore leaves the layout
+correct, though rows may then differ more in length, and the row plan below the table is where
+they are rebalanced. The script stops with an error (and make layout fails) when the fingers drawn
 differ from the table, when a finger would be narrower than 0.3 um, or when a finger width is
 off the 5 nm grid.
 
@@ -140,17 +140,55 @@ and LVS must fail on it (signoff run signoff/cp_pair.toml --only lvs,faults).
 Results
 -------
 
-Against the schematic at commit dbaf276, with signoff 1.6c:
+Against the schematic of commit 1fe820d, with signoff 1.6c:
 
 ============================= =====================================================
 Check                         Result
 ============================= =====================================================
 drc (the kit's KLayout deck)  0 errors
 lvs                           43 devices and 10 ports match
-pex                           2460 fF of wiring
+pex                           3301 fF of wiring
 faults                        cp_pair_rings_untied caught by lvs
-area                          23081 um² (181.2 um by 127.4 um)
+area                          32439 um² (188.1 um by 172.4 um)
 ============================= =====================================================
 
-Density and antenna rules were not run, and the spec rows were not run on the extracted
-netlist here.
+The wiring of the nets that the pumps' timing depends on, from the extracted netlist, is below.
+It counts the wire and its coupling to every other net, and leaves out the devices' own
+junction and gate capacitance.
+
+========== ========== ====================================================
+Net        Wiring     Ends
+========== ========== ====================================================
+gp         11.5 fF    xup's gate, xswp, xpu and xdump
+gn         26.7 fF    xdn's gate, xswn, xpd and xdumn
+gln        37.3 fF    xsink's gate and its transmission gate and dummies
+glp        32.8 fF    xsrc's gate and its transmission gate and dummies
+outint     12.4 fF    the drains of xup and xdn
+up         9.2 fF     the gates of the switches and dummies it drives
+dn         10.7 fF    as up
+upb        9.2 fF     as up
+dnb        8.6 fF     as up
+========== ========== ====================================================
+
+The specification's rows were also run on the extracted netlist of this layout, with the pumps
+bench (benches/pumps.sp) and the project's lp_pulsed row of the same commit added to this
+configuration, at the three corners and over 20 mismatch samples at tt (signoff run --only
+spec, 21 minutes with two jobs):
+
+============== ============================== =======================
+Row            Result on the extracted layout Limit
+============== ============================== =======================
+pump_ratio     29.12 to 31.15 (ff_cold)       28.5 to 31.5
+int_flatness   8.63 % (ff_cold)               at most 10 %
+int_gain       7.51 % (tt)                    at most 10 %
+int_offset     11.1 ps (tt, a sample)         at most 50 ps
+lp_mismatch    2.14 % (tt, a sample)          at most 5 %
+lp_pulsed      80.03 % (ff_cold)              at least 80 %
+============== ============================== =======================
+
+All rows pass, but lp_pulsed does so by 0.03 points at ff_cold (87.5 % at tt, 108.0 % at
+ss_hot). The wiring on gln and glp slows the lowpass pump's output gates, and the pulsed charge
+at ff_cold falls with it, so any change that adds wire or gate on gln or glp must be checked
+against this row.
+
+Density and antenna rules were not run.
