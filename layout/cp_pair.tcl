@@ -79,6 +79,7 @@ set rows {
 
 set ports {up upb dn dnb en iref outint outlp vdd vss}
 set short_nets {gp gln glp gn outint}
+set strapped_nets {bp nb pb}
 set output build/layout/cp_pair.gds
 
 # Rules and pitches (nm)
@@ -275,7 +276,7 @@ proc expand {type entries} {
 
 proc build_row {type fingers} {
     global contact contact_to_gate diff_enclosure diff_space track_pitch track_width
-    global shapes terminals columns stub_y
+    global shapes terminals columns stub_y strapped_nets
     set shapes {}
     set terminals {}
     set columns {}
@@ -353,18 +354,54 @@ proc build_row {type fingers} {
     }
     add $diff $start 0 [expr {$x + $half + $diff_enclosure}] $last_w
 
-    # neighbouring columns of one net are strapped on metal1 and share one via
+    # Neighbouring columns of one net are strapped on metal1 and share one via. The columns of
+    # a strapped net run on to a second strap below the vias, which keeps their stubs from
+    # running beside those of the net they alternate with; where two such straps would
+    # overlap, the second net keeps its stubs.
     lappend columns {0 ""}
     set group {}
+    set bottom $stub_y
     foreach column $columns {
         if {$group ne "" && [lindex $column 1] ne [lindex $group 0 1]} {
+            set net [lindex $group 0 1]
             set first [lindex $group 0 0]
             set last [lindex $group end 0]
             add m1 [expr {$first - 130}] [expr {$stub_y - 130}] [expr {$last + 130}] [expr {$stub_y + 130}]
-            terminal [lindex $group 0 1] [lindex $group [expr {[llength $group] / 2}] 0] $stub_y drain
+            set middle_x [lindex $group [expr {[llength $group] / 2}] 0]
+            if {[lsearch $strapped_nets $net] >= 0} {
+                lappend below($net) {*}[lmap c $group {lindex $c 0}]
+                lappend middles($net) $middle_x
+            } else {
+                terminal $net $middle_x $stub_y drain
+            }
             set group {}
         }
         lappend group $column
+    }
+    set claimed {}
+    foreach net [lsort [array names below]] {
+        set xs [lsort -integer $below($net)]
+        set strap_y [expr {$stub_y - 500}]
+        set clash 0
+        foreach range $claimed {
+            if {[lindex $xs 0] < [lindex $range 1] + 500 && [lindex $xs end] > [lindex $range 0] - 500} {
+                set clash 1
+            }
+        }
+        if {$clash} {
+            foreach middle_x $middles($net) {terminal $net $middle_x $stub_y drain}
+            continue
+        }
+        lappend claimed [list [lindex $xs 0] [lindex $xs end]]
+        foreach column_x $xs {
+            add m1 [expr {$column_x - 80}] [expr {$strap_y - 130}] [expr {$column_x + 80}] $stub_y
+        }
+        add m1 [expr {[lindex $xs 0] - 130}] [expr {$strap_y - 130}] \
+            [expr {[lindex $xs end] + 130}] [expr {$strap_y + 130}]
+        set via [lindex $xs [expr {[llength $xs] / 2}]]
+        add m1 [expr {$via - 130}] [expr {$strap_y - 150}] [expr {$via + 130}] [expr {$strap_y + 150}]
+        terminal $net $via $strap_y drain
+        set bottom $strap_y
     }
 
     # One via on each track leads its gate net out, beside the finger nearest the middle of
@@ -380,7 +417,7 @@ proc build_row {type fingers} {
         terminal $gate $via_x($gate) $track gate
     }
     set top [expr {$track_base + $track_pitch * ([llength $gates] - 1) + $track_width / 2}]
-    return [list $x $top]
+    return [list $x $top $bottom]
 }
 
 proc nearer {middle a b} {
@@ -487,10 +524,10 @@ proc draw {} {
             set type [lindex $device($first) 0]
             set fingers [expand $type $entries]
             puts "row $i: [lmap f $fingers {lindex $f 0}]"
-            lassign [build_row $type $fingers] width top
+            lassign [build_row $type $fingers] width top bottom
             set ring [expr {$type eq "n" ? 170 : 500}]
             set row_extent($i) [build_ring $type [expr {-700 - $ring}] \
-                [expr {$stub_y - 150 - $ring_gap - $ring}] \
+                [expr {$bottom - 150 - $ring_gap - $ring}] \
                 [expr {$width + 700 + $ring}] [expr {$top + $ring_gap + $ring}]]
             set row_shapes($i) $shapes
             set row_terminals($i) $terminals
