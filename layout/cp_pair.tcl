@@ -2,49 +2,49 @@
 
 # Devices as in sg13g2/cp_pair.sp: type, drain gate source, w and l (um), ng, m
 array set device {
-    xbn      {n iref   iref  refn   368   6    160 1}
-    xrefn    {n refn   vdd   vss    232   0.13 58  1}
-    xtankn   {n vss    iref  vss    40    5    8   1}
-    xcopy    {n bp     iref  refn   135.7 6    59  1}
-    xbp      {p bp     bp    refp   60    0.5  60  1}
-    xrefp    {p refp   vss   vdd    60    0.13 60  1}
-    xtankp   {p vdd    bp    vdd    40    5    8   1}
+    xbn      {n iref   iref  refn   368   6    80  1}
+    xrefn    {n refn   vdd   vss    232   0.13 8   1}
+    xtankn   {n vss    iref  vss    40    5    1   1}
+    xcopy    {n bp     iref  refn   138   6    30  1}
+    xbp      {p bp     bp    refp   60    0.5  30  1}
+    xrefp    {p refp   vss   vdd    60    0.13 4   1}
+    xtankp   {p vdd    bp    vdd    40    5    1   1}
     xinvn    {n enb    en    vss    0.5   0.13 1   1}
     xinvp    {p enb    en    vdd    1     0.13 1   1}
-    xheadp   {p upsrc  enb   vdd    2     0.13 2   1}
+    xheadp   {p upsrc  enb   vdd    2     0.13 1   1}
     xlowerp  {n upsrc  enb   vss    0.3   0.13 1   1}
-    xfootn   {n dnsrc  en    vss    8     0.13 2   1}
+    xfootn   {n dnsrc  en    vss    8     0.13 1   1}
     xliftn   {p dnsrc  en    vdd    0.3   0.13 1   1}
-    xup      {p outint gp    upsrc  2     0.5  2   1}
+    xup      {p outint gp    upsrc  2     0.5  1   1}
     xswp     {p gp     upb   bp     8     0.13 8   1}
     xpu      {p gp     up    vdd    1     0.13 1   1}
     xdump    {p gp     up    gp     4     0.13 4   1}
-    xdn      {n outint gn    dnsrc  4.6   6    2   1}
+    xdn      {n outint gn    dnsrc  4.6   6    1   1}
     xswn     {n gn     dn    iref   6     0.13 6   1}
     xpd      {n gn     dnb   vss    1.1   0.13 2   1}
     xdumn    {n gn     dnb   gn     3     0.13 3   1}
-    xmul     {n pb     iref  refn   144.9 6    63  1}
-    xlbp     {p pb     pb    vdd    13    0.5  13  1}
-    xtanklp  {p vdd    pb    vdd    200   5    40  1}
-    xlcopy   {p nb     pb    vdd    13    0.5  13  1}
+    xmul     {n pb     iref  refn   147.2 6    32  1}
+    xlbp     {p pb     pb    vdd    13    0.5  2   1}
+    xtanklp  {p vdd    pb    vdd    200   5    5   1}
+    xlcopy   {p nb     pb    vdd    13    0.5  2   1}
     xlbn     {n nb     nb    vss    9     1    9   1}
-    xtankln  {n vss    nb    vss    200   5    40  1}
-    xstackn  {n outlp  en    sinkd  40    0.13 20  1}
-    xstackp  {p outlp  enb   srcd   80    0.13 40  1}
+    xtankln  {n vss    nb    vss    200   5    5   1}
+    xstackn  {n outlp  en    sinkd  40    0.13 5   1}
+    xstackp  {p outlp  enb   srcd   80    0.13 10  1}
     xlliftn  {p sinkd  en    vdd    0.3   0.13 1   1}
     xllowerp {n srcd   enb   vss    0.3   0.13 1   1}
     xsink    {n sinkd  gln   vss    9     1    9   1}
-    xswnn    {n gln    up    nb     8     0.13 8   1}
-    xswnp    {p gln    upb   nb     8     0.13 8   1}
+    xswnn    {n gln    up    nb     8     0.13 2   1}
+    xswnp    {p gln    upb   nb     8     0.13 2   1}
     xlpd     {n gln    upb   vss    0.3   0.13 1   1}
-    xdumnn   {n gln    upb   gln    4     0.13 4   1}
-    xdumnp   {p gln    up    gln    4     0.13 4   1}
-    xsrc     {p srcd   glp   vdd    13    0.5  13  1}
-    xswpn    {n glp    dn    pb     8     0.13 8   1}
-    xswpp    {p glp    dnb   pb     8     0.13 8   1}
+    xdumnn   {n gln    upb   gln    4     0.13 1   1}
+    xdumnp   {p gln    up    gln    4     0.13 1   1}
+    xsrc     {p srcd   glp   vdd    13    0.5  2   1}
+    xswpn    {n glp    dn    pb     8     0.13 2   1}
+    xswpp    {p glp    dnb   pb     8     0.13 2   1}
     xlpu     {p glp    dn    vdd    0.3   0.13 1   1}
-    xdumpn   {n glp    dnb   glp    4     0.13 4   1}
-    xdumpp   {p glp    dn    glp    4     0.13 4   1}
+    xdumpn   {n glp    dnb   glp    4     0.13 1   1}
+    xdumpp   {p glp    dn    glp    4     0.13 1   1}
 }
 
 # Matched arrays, each split over the rows that name it
@@ -69,12 +69,11 @@ set rows {
     {down {reference}}
     {up   {reference}}
     {down {xtankln xtankn xrefn}}
-    {up   {xtankln lp_sink xstackn xtankln}}
+    {up   {lp_sink xstackn}}
     {up   {xinvn xlowerp xfootn xswn xdumn xpd xswpn xdumpn xllowerp xlpd xdumnn xswnn}}
     {down {xinvp xheadp xliftn xlpu xdumpp xswpp xswnp xdumnp xlliftn xdump xswp xpu}}
-    {down {lp_source int_source}}
-    {up   {xtanklp xstackp xtankp}}
-    {down {xtanklp xrefp}}
+    {down {xstackp lp_source int_source xrefp}}
+    {up   {xtanklp xtankp}}
 }
 
 set ports {up upb dn dnb en iref outint outlp vdd vss}
