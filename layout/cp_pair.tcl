@@ -202,7 +202,8 @@ proc array_rows {devices k} {
     }
 
     # In each row half the pairs are spread evenly and mirrored. What is left sits in the
-    # middle, the smallest device at the centre and the rest on whichever side is shorter.
+    # middle: the smallest device at the centre, then a finger of every other odd pair on
+    # each side, and single fingers on whichever side is shorter.
     set result {}
     for {set i 0} {$i < $k} {incr i} {
         set half {}
@@ -219,11 +220,14 @@ proc array_rows {devices k} {
         set left {}
         set right {}
         foreach item [lsort -integer -decreasing -index 1 [lrange $odd 1 end]] {
-            set unit [lrepeat [lindex $item 1] [lindex $item 0]]
-            if {[llength $left] <= [llength $right]} {
-                set left [concat $unit $left]
+            set name [lindex $item 0]
+            if {[lindex $item 1] == 2} {
+                set left [linsert $left 0 $name]
+                lappend right $name
+            } elseif {[llength $left] <= [llength $right]} {
+                set left [linsert $left 0 $name]
             } else {
-                lappend right {*}$unit
+                lappend right $name
             }
         }
         set centre [concat $left $centre $right]
