@@ -3,7 +3,7 @@ Pump pair layout on SG13G2
 
 The cell cp_pair holds both charge pumps and their shared reference on SG13G2's 1.2 V devices.
 It is drawn by one Magic script, layout/cp_pair.tcl, run in batch mode. The script paints every
-transistor itself, finger by finger, places the devices in eighteen rows, each inside its own
+transistor itself, finger by finger, places the devices in seventeen rows, each inside its own
 guard ring, and wires them through metal buses in the channels between the rows. It writes
 build/layout/cp_pair.gds, which signoff checks against the schematic sg13g2/cp_pair.sp.
 
@@ -18,23 +18,25 @@ Floorplan
 ======== ==== ================================================================ ==========
 Row      Type Arrays and devices, left to right                                Gates face
 ======== ==== ================================================================ ==========
-17       pmos a half of tank xtanklp, xrefp                                     down
-16       pmos a half of xtanklp, xstackp, tank xtankp                           up
-15       pmos lowpass source array (xlbp, xlcopy, xsrc), integration source     down
-              array (xbp, xup)
+16       pmos tanks xtanklp and xtankp                                         up
+15       pmos xstackp, lowpass source array (xlbp, xlcopy, xsrc), integration   down
+              source array (xbp, xup), xrefp
 14       pmos enable and switch devices                                        down
 13       nmos enable and switch devices                                        up
-12       nmos a third of tank xtankln, lowpass sink array (xlbn, xsink),        up
-              xstackn, a third of xtankln
-11       nmos a third of xtankln, tank xtankn, xrefn                            down
+12       nmos lowpass sink array (xlbn, xsink), xstackn                         up
+11       nmos tanks xtankln and xtankn, xrefn                                   down
 0 to 10  nmos reference array (xdn, xbn, xcopy, xmul), an eleventh in each row  up, down
 ======== ==== ================================================================ ==========
+
+The tanks have 40 um fingers. They sit in rows 11 and 16, which are kept narrow enough that
+every point of their diffusion lies within 20 um of the guard ring, as the kit's latch-up rule
+(LU.a) asks of p+ diffusion in an n-well.
 
 Rows are numbered from the bottom and centred on one vertical axis. They face alternately up
 and down, so that a channel holds either the gate nets of the two rows beside it or their
 source and drain nets, with two exceptions where a mirror must face its switches. The switch
 devices of both pumps sit in rows 13 and 14, about the axis and on either side of one channel,
-which carries up, dn, their complements and the enable, each over less than 25 um. The drains
+which carries up, dn, their complements and the enable. The drains
 of row 13 face the channel where xsink's gate arrives from row 12, and those of row 14 the
 channel where the gates of xup and xsrc arrive from row 15. gp, whose wire capacitance moves
 the integration pump's UP-DN offset, then needs no link at all, and gln and glp need one link
@@ -43,7 +45,11 @@ each, across rows 13 and 14, for the half of their switches on the other side.
 Within a row the fingers of consecutive devices share a diffusion wherever the nets at their
 ends and their finger widths agree, and the switch and dummy devices are ordered so that most
 of them do. Every source or drain contact column runs to the row's source-drain side, where
-neighbouring columns of one net are strapped on metal1 and share one via. Each gate net of a
+neighbouring columns of one net are strapped on metal1 and share one via. The columns of bp, nb
+and pb, the quiet sources of the switches that drive gp, gln and glp, run on to a second
+metal1 strap 0.5 um further out and leave the row by a single via, so the switched nets' stubs
+do not run beside theirs. Where two such straps would overlap in one row, the second net keeps
+a via on each group of columns. Each gate net of a
 row has one metal1 track beyond the fingers, where every poly finger of that net is contacted,
 and one via.
 
@@ -69,8 +75,8 @@ Small devices are shared out first, so xdn keeps both its fingers at the array's
 
 Within a row, half of each device's pairs are spread evenly along the half-row (each slot goes
 to the device furthest behind its share) and the other half is mirrored about the centre. What
-is left over sits in the middle, the smallest device at the centre and the rest on whichever
-side is shorter. The rows above the middle one repeat those below it in mirror image. A dummy
+is left over sits in the middle: the smallest device at the centre, then one finger of every
+other odd pair on each side of it, and single fingers on whichever side is shorter. The rows above the middle one repeat those below it in mirror image. A dummy
 finger ends every row of an array on each side, with gate, drain and source on the net of the
 contact beside it, so it is off and LVS drops it. Where the outer contact of a device's fingers
 carries a net its neighbour lacks (the sources of xdn and xup, the drains of single fingers),
@@ -78,24 +84,21 @@ the diffusion is broken there.
 
 The rows of the arrays, from the bottom up, with one letter a finger and the dummies left out::
 
-    reference   rows 0, 1   BBCCBBMMBBMMCCBBBBMMBBCCBB
-                row 2       BBCCBBMMBBBBCMBBMMBBCCBB
-                row 3       BBCCBBMMBBBBMMBBBBMMBBCCBB
-                row 4       BBCCBBMMBBBMMCCBBBBMMBBCCBB
-                row 5       BBCCBBMMBBBBDDCMBBMMBBCCBB
-                row 6       BBCCBBMMBBBBCCMMBBBMMBBCCBB
-                row 7       BBCCBBMMBBBBMMBBBBMMBBCCBB
-                row 8       BBCCBBMMBBMCBBBBMMBBCCBB
-                rows 9, 10  BBCCBBMMBBBBCCMMBBMMBBCCBB
+    reference   rows 0, 10  BBCCBMMBCCBB
+                rows 1, 9   BBBBMCCMBBBB
+                rows 2, 3   BBMMBBCCBBMMBB
+                row 4       BBCCBBMMBCCBB
+                row 5       BBMMBCDCBMMBB
+                row 6       BBCCBMMBBCCBB
+                rows 7, 8   BBMMBBCCBBMMBB
     lp_sink     row 12      LLNNLLNNNLNNLLNNLL
-    lp_source   row 15      RRKKSSRRKKSSRRKKSSKRSSSKKRRSSKKRRSSKKRR
-    int_source  row 15      PPPPPPPPPPPPPPPPPPPPPPPPPPPPPPUUPPPPPPPPPPPPPPPPPPPPPPPPPPPPPP
+    lp_source   row 15      SKRRKS
+    int_source  row 15      PPPPPPPPPPPPPPPUPPPPPPPPPPPPPPP
 
 The letters are B xbn, C xcopy, M xmul, D xdn, P xbp, U xup, R xlbp, K xlcopy, S xsrc, L xlbn
 and N xsink. Every device's centroid lies on its array's middle row, and the rows above it
-mirror those below left to right. Along the rows every centroid lies within 0.04 finger
-pitches (0.3 um) of the centre in the reference array and within 0.08 pitches (0.1 um) in the
-others.
+mirror those below left to right. Along the rows every centroid lies on the array's centre,
+except in lp_sink, where xlbn and xsink sit 0.06 finger pitches (0.08 um) either side of it.
 
 The ratio B = 30 comes from mirror ratios alone. The lowpass currents are set by xmul:xbn and
 then xsrc:xlbp, or xlcopy:xlbp and xsink:xlbn, and the integration currents by xcopy:xbn and
@@ -116,8 +119,8 @@ Sizes
 
 The device table at the top of layout/cp_pair.tcl repeats the schematic's type, nets, w, l, ng
 and m for every device, so a size change in the schematic is a change to one line. The arrays
-are recomputed from the finger counts, and a device named in several rows (xtankln, xtanklp)
-has its fingers shared out evenly among them. A new finger count therefore leaves the layout
+are recomputed from the finger counts, and a device named in several rows has its fingers
+shared out evenly among them. A new finger count therefore leaves the layout
 correct, though rows may then differ more in length, and the row plan below the table is where
 they are rebalanced. The script stops with an error (and make layout fails) when the fingers drawn
 differ from the table, when a finger would be narrower than 0.3 um, or when a finger width is
@@ -140,16 +143,16 @@ and LVS must fail on it (signoff run signoff/cp_pair.toml --only lvs,faults).
 Results
 -------
 
-Against the schematic of commit 1fe820d, with signoff 1.6c:
+Against the schematic of commit 82a688b, with signoff 1.6c:
 
 ============================= =====================================================
 Check                         Result
 ============================= =====================================================
 drc (the kit's KLayout deck)  0 errors
 lvs                           43 devices and 10 ports match
-pex                           3301 fF of wiring
+pex                           2114 fF of wiring
 faults                        cp_pair_rings_untied caught by lvs
-area                          32439 um² (188.1 um by 172.4 um)
+area                          30384 um² (104.7 um by 290.3 um)
 ============================= =====================================================
 
 The wiring of the nets that the pumps' timing depends on, from the extracted netlist, is below.
@@ -159,15 +162,15 @@ junction and gate capacitance.
 ========== ========== ====================================================
 Net        Wiring     Ends
 ========== ========== ====================================================
-gp         11.5 fF    xup's gate, xswp, xpu and xdump
-gn         26.7 fF    xdn's gate, xswn, xpd and xdumn
-gln        37.3 fF    xsink's gate and its transmission gate and dummies
-glp        32.8 fF    xsrc's gate and its transmission gate and dummies
-outint     12.4 fF    the drains of xup and xdn
-up         9.2 fF     the gates of the switches and dummies it drives
-dn         10.7 fF    as up
-upb        9.2 fF     as up
-dnb        8.6 fF     as up
+gp         9.6 fF     xup's gate, xswp, xpu and xdump
+gn         26.3 fF    xdn's gate, xswn, xpd and xdumn
+gln        33.1 fF    xsink's gate and its transmission gate and dummies
+glp        18.3 fF    xsrc's gate and its transmission gate and dummies
+outint     15.9 fF    the drains of xup and xdn
+up         8.1 fF     the gates of the switches and dummies it drives
+dn         9.0 fF     as up
+upb        8.9 fF     as up
+dnb        7.2 fF     as up
 ========== ========== ====================================================
 
 The specification's rows were also run on the extracted netlist of this layout, with the pumps
