@@ -176,22 +176,23 @@ dnb        7.2 fF     as up
 The specification's rows were also run on the extracted netlist of this layout, with the pumps
 bench (benches/pumps.sp) and the project's lp_pulsed row of the same commit added to this
 configuration, at the three corners and over 20 mismatch samples at tt (signoff run --only
-spec, 21 minutes with two jobs):
+spec, 5 minutes with two jobs):
 
 ============== ============================== =======================
 Row            Result on the extracted layout Limit
 ============== ============================== =======================
-pump_ratio     29.12 to 31.15 (ff_cold)       28.5 to 31.5
-int_flatness   8.63 % (ff_cold)               at most 10 %
-int_gain       7.51 % (tt)                    at most 10 %
-int_offset     11.1 ps (tt, a sample)         at most 50 ps
-lp_mismatch    2.14 % (tt, a sample)          at most 5 %
-lp_pulsed      80.03 % (ff_cold)              at least 80 %
+pump_ratio     28.80 to 30.87 (ss_hot)        28.5 to 31.5
+int_flatness   8.75 % (ff_cold)               at most 10 %
+int_gain       7.98 % (ss_hot)                at most 10 %
+int_offset     21.3 ps (tt, a sample)         at most 50 ps
+lp_mismatch    3.10 % (tt, a sample)          at most 5 %
+lp_pulsed      79.74 % (ff_cold), fails       at least 80 %
 ============== ============================== =======================
 
-All rows pass, but lp_pulsed does so by 0.03 points at ff_cold (87.5 % at tt, 108.0 % at
-ss_hot). The wiring on gln and glp slows the lowpass pump's output gates, and the pulsed charge
-at ff_cold falls with it, so any change that adds wire or gate on gln or glp must be checked
-against this row.
+lp_pulsed fails at ff_cold and passes at tt by 0.24 points (80.24 %, 90.87 % at ss_hot). In
+both the weaker direction is up, the sink through xsink, whose gate gln carries the most wire
+of the switched nets (33.1 fF against 18.3 fF on glp). The wiring slows the lowpass pump's
+output gates, and the pulsed charge falls with it, so the row needs more margin in the
+schematic or less capacitance on gln.
 
 Density and antenna rules were not run.
