@@ -15,10 +15,10 @@ pytest:
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout:
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cp_pair.tcl < /dev/null
+	magic -dnull -noconsole -rcfile $(MAGICRC) sg13g2/cp_pair.tcl < /dev/null
 
 layout-plot: layout
-	$(PYTHON_EXE) layout/cp_pair_png.py build/layout/cp_pair.gds doc/cp_pair_layout.png
+	$(PYTHON_EXE) sg13g2/cp_pair_png.py build/layout/cp_pair.gds doc/cp_pair_layout.png
 
 signoff: layout
 	@for config in $(CONFIGS); do \

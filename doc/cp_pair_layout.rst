@@ -2,7 +2,7 @@ Pump pair layout on SG13G2
 ==========================
 
 The cell cp_pair holds both charge pumps and their shared reference on SG13G2's 1.2 V devices.
-It is drawn by one Magic script, layout/cp_pair.tcl, run in batch mode. The script paints every
+It is drawn by one Magic script, sg13g2/cp_pair.tcl, run in batch mode. The script paints every
 transistor itself, finger by finger, places the devices in seventeen rows, each inside its own
 guard ring, and wires them through metal buses in the channels between the rows. It writes
 build/layout/cp_pair.gds, which signoff checks against the schematic sg13g2/cp_pair.sp.
@@ -10,7 +10,7 @@ build/layout/cp_pair.gds, which signoff checks against the schematic sg13g2/cp_p
 .. image:: cp_pair_layout.png
 
 The figure is the drawn layout (build/layout/cp_pair.gds, not a simulation), rendered by
-layout/cp_pair_png.py with the kit's KLayout colours.
+sg13g2/cp_pair_png.py with the kit's KLayout colours.
 
 Floorplan
 ---------
@@ -117,7 +117,7 @@ source-drain side. The stubs cross the rings on metal2 and metal4.
 Sizes
 -----
 
-The device table at the top of layout/cp_pair.tcl repeats the schematic's type, nets, w, l, ng
+The device table at the top of sg13g2/cp_pair.tcl repeats the schematic's type, nets, w, l, ng
 and m for every device, so a size change in the schematic is a change to one line. The arrays
 are recomputed from the finger counts, and a device named in several rows has its fingers
 shared out evenly among them. A new finger count therefore leaves the layout

@@ -46,8 +46,8 @@ Xdumn gn dnb gn vss sg13_lv_nmos w=3u l=0.13u ng=3          ; half of xswn, swit
 Xmul pb iref refn vss sg13_lv_nmos w=147.2u l=6u ng=32       ; 32:80 with xbn, 32 centres B over the corners
 Xlbp pb pb vdd vdd sg13_lv_pmos w=13u l=0.5u ng=2          ; same finger as xsrc; its Vsg may differ, xlcopy and xsrc have alike drains
 Xtanklp vdd pb vdd vdd sg13_lv_pmos w=200u l=5u ng=5       ; charge tank, keeps each pulse's step on pb small
-Xlcopy nb pb vdd vdd sg13_lv_pmos w=13u l=0.5u ng=2        ; as xlbp
-Xlbn nb nb vss vss sg13_lv_nmos w=9u l=1u ng=9             ; 9 fingers put nb near sinkd at tt
+Xlcopy nb pb vdd vdd sg13_lv_pmos w=26u l=0.5u ng=4        ; twice xlbp, so the nb branch restores the gate charge each pulse takes
+Xlbn nb nb vss vss sg13_lv_nmos w=18u l=1u ng=18          ; 2:1 with xsink at the density that puts nb near sinkd at tt
 Xtankln vss nb vss vss sg13_lv_nmos w=200u l=5u ng=5       ; charge tank, keeps each pulse's step on nb small
 
 * lowpass pump stack switches

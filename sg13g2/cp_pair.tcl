@@ -26,8 +26,8 @@ array set device {
     xmul     {n pb     iref  refn   147.2 6    32  1}
     xlbp     {p pb     pb    vdd    13    0.5  2   1}
     xtanklp  {p vdd    pb    vdd    200   5    5   1}
-    xlcopy   {p nb     pb    vdd    13    0.5  2   1}
-    xlbn     {n nb     nb    vss    9     1    9   1}
+    xlcopy   {p nb     pb    vdd    26    0.5  4   1}
+    xlbn     {n nb     nb    vss    18    1    18  1}
     xtankln  {n vss    nb    vss    200   5    5   1}
     xstackn  {n outlp  en    sinkd  40    0.13 5   1}
     xstackp  {p outlp  enb   srcd   80    0.13 10  1}
