@@ -39,14 +39,15 @@ iref (xbn)             400 µA     the bench's ideal source
 up reference (xbp)     150 µA     xcopy, 30 fingers against xbn's 80
 integration up, down   5 µA       xup 1 of xbp's 30 fingers; xdn 1 of xbn's 80
 lowpass reference      160 µA     xmul, 32 fingers against xbn's 80
-lowpass up, down       160 µA     xsink 1:1 with xlbn; xsrc 1:1 with xlbp
+nb branch (xlcopy)     320 µA     xlcopy, 4 fingers against xlbp's 2
+lowpass up, down       160 µA     xsink 9 of xlbn's 18 fingers; xsrc 1:1 with xlbp
 ====================== ========== ==========================================================
 
-With both outputs off the pair draws about 0.88 mA (1.05 mW at 1.2 V): 0.40 mA in the reference,
-0.15 mA in the up reference and 0.32 mA in the two lowpass branches. That is the price of switching
+With both outputs off the pair draws about 1.04 mA (1.25 mW at 1.2 V): 0.40 mA in the reference,
+0.15 mA in the up reference and 0.48 mA in the two lowpass branches. That is the price of switching
 at the gates on this kit, explained next for the integration pump and in the section on the lowpass
 pump for that one. The figure is the supply current before the first pulse in a plain ngspice run of
-the bench at tt, plus iref.
+the bench at tt, plus iref (0.88 mA), with the 160 µA that the nb branch later gained added by hand.
 
 Why the reference is 400 µA
 ---------------------------
@@ -98,7 +99,9 @@ DN.
 
 We keep the gate charge small and the branch current large:
 
-- The mirrors are 1:1 at 160 µA, so the diode branches carry the full output current.
+- The pb mirror is 1:1 at 160 µA, and the nb branch carries twice the sink current, so the diode
+  branches restore each pulse's gate charge quickly. The wire on gln in the drawn layout (33 fF)
+  adds to that charge, and the up side is the weaker one.
 - For a given current and overdrive the gate charge goes as L², while the current mismatch goes as
   1/L and barely depends on the overdrive. So xsink and xsrc are short and run at a large overdrive,
   with just the gate area that lp_mismatch needs.
@@ -110,9 +113,11 @@ We keep the gate charge small and the branch current large:
 Device                     Size                 Reason
 ========================== ==================== =====================================================
 xmul                       32 × 4.6 µm × 6 µm   160 µA; 32 with xcopy's 30 centres B over the corners
-xlbp, xlcopy, xsrc         2 × 6.5 µm × 0.5 µm  short for a small gate (6.5 µm²), Vsg about 0.75 V
-xlbn, xsink                9 × 1 µm × 1 µm      9 µm² for lp_mismatch; the width puts nb near sinkd
-                                                (0.58 V at tt), so xsink and xlbn see alike drains
+xlbp, xsrc, xlcopy         2, 2, 4 × 6.5 µm     short fingers (0.5 µm) for a small gate, Vsg about
+                                                0.75 V; xlcopy is twice xlbp for the nb branch
+xlbn, xsink                18, 9 × 1 µm × 1 µm  9 µm² for lp_mismatch; the density puts nb near
+                                                sinkd (0.58 V at tt), so xsink and xlbn see alike
+                                                drains; xlbn's 18 fingers halve nb's droop
 xswnn, xswnp, xswpn, xswpp 2 × 4 µm × 0.13 µm   gln and glp settle in about 150 ps; up and dn carry
                                                 the same load, which keeps the integration pump's
                                                 offset where it was
@@ -170,7 +175,33 @@ another point. The mismatch rows draw 20 samples through signoff at tt.
 Results
 -------
 
-From the schematic, with the netlist and bench of the commit that cut the fingers to 283. Each
+On the extracted layout (sg13g2/cp_pair.tcl drawn by Magic, extracted by signoff with wiring
+capacitance), from ``signoff run signoff/cp_pair.toml -j 2`` with the netlist and bench as committed
+(SIGNOFF PASS, about 11 minutes of CPU). The corner columns are the nominal runs and the sample column
+is the worst of the 20 mismatch samples at tt. Where two values are given, the first is up and the
+second down.
+
+======================== ============ ============ ============ ================ =========
+Figure                   tt           ss_hot       ff_cold      20 samples, tt   Limit
+======================== ============ ============ ============ ================ =========
+ratio                    29.97, 30.02 28.80, 29.41 30.87, 30.73                  28.5–31.5
+int_dev_pct              6.82, 7.57   7.00, 8.49   7.35, 8.75                    10
+int_gain_err_pct         7.99, 3.21   8.01, 0.43   7.25, 4.28                    10
+int_offset_ps (signed)   4.8          27.7         -9.3         11.8             50
+lp_mismatch_pct          0.47         2.82         3.17         2.73             5
+lp_pulsed_up_pct         85.7         102.4        83.8                          none
+lp_pulsed_dn_pct         89.3         91.5         88.4                          none
+lp_pulsed_min_pct        85.7         91.5         83.8                          80
+======================== ============ ============ ============ ================ =========
+
+The wiring moves the charge rows only: the up gain error rises by 2 to 2.5 points, and the zero-charge
+offset at ss_hot moves from 4.5 to 27.7 ps. gp, with 9.6 fF of wire, is the net the offset was most
+sensitive to on the schematic, but the nets' shares were not separated. The samples run at tt
+only, as the locked rows ask, so ss_hot's offset with mismatch is not measured; at tt the samples
+spread it by about ±12 ps.
+
+The figures below are from the schematic, before the nb branch was doubled, with the netlist and
+bench of the commit that cut the fingers to 283. Each
 corner column is a nominal run of ``signoff sim signoff/cp_pair.toml pumps --corner CORNER --samples 0
 --schematic -j 1`` and the sample column is the worst of ``signoff sim signoff/cp_pair.toml pumps
 --corner tt --samples 20 --schematic -j 2``. Where two values are given, the first is up and the

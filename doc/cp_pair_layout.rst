@@ -91,14 +91,14 @@ The rows of the arrays, from the bottom up, with one letter a finger and the dum
                 row 5       BBMMBCDCBMMBB
                 row 6       BBCCBMMBBCCBB
                 rows 7, 8   BBMMBBCCBBMMBB
-    lp_sink     row 12      LLNNLLNNNLNNLLNNLL
-    lp_source   row 15      SKRRKS
+    lp_sink     row 12      LLNNLLLLNNLLLNLLLNNLLLLNNLL
+    lp_source   row 15      KKSRRSKK
     int_source  row 15      PPPPPPPPPPPPPPPUPPPPPPPPPPPPPPP
 
 The letters are B xbn, C xcopy, M xmul, D xdn, P xbp, U xup, R xlbp, K xlcopy, S xsrc, L xlbn
 and N xsink. Every device's centroid lies on its array's middle row, and the rows above it
 mirror those below left to right. Along the rows every centroid lies on the array's centre,
-except in lp_sink, where xlbn and xsink sit 0.06 finger pitches (0.08 um) either side of it.
+lp_sink included.
 
 The ratio B = 30 comes from mirror ratios alone. The lowpass currents are set by xmul:xbn and
 then xsrc:xlbp, or xlcopy:xlbp and xsink:xlbn, and the integration currents by xcopy:xbn and
@@ -143,56 +143,40 @@ and LVS must fail on it (signoff run signoff/cp_pair.toml --only lvs,faults).
 Results
 -------
 
-Against the schematic of commit 82a688b, with signoff 1.6c:
+From ``signoff run signoff/cp_pair.toml -j 2`` on the layout and schematic as committed
+(SIGNOFF PASS):
 
 ============================= =====================================================
 Check                         Result
 ============================= =====================================================
 drc (the kit's KLayout deck)  0 errors
 lvs                           43 devices and 10 ports match
-pex                           2114 fF of wiring
+pex                           2142 fF of wiring
 faults                        cp_pair_rings_untied caught by lvs
-area                          30384 um² (104.7 um by 290.3 um)
+area                          30193 um²
 ============================= =====================================================
 
-The wiring of the nets that the pumps' timing depends on, from the extracted netlist, is below.
-It counts the wire and its coupling to every other net, and leaves out the devices' own
-junction and gate capacitance.
+The wiring of the nets that the pumps' timing depends on, summed from the capacitors of the
+extracted netlist, is below. It counts the wire and its coupling to every other net, and leaves
+out the devices' own junction and gate capacitance.
 
 ========== ========== ====================================================
 Net        Wiring     Ends
 ========== ========== ====================================================
-gp         9.6 fF     xup's gate, xswp, xpu and xdump
-gn         26.3 fF    xdn's gate, xswn, xpd and xdumn
-gln        33.1 fF    xsink's gate and its transmission gate and dummies
-glp        18.3 fF    xsrc's gate and its transmission gate and dummies
-outint     15.9 fF    the drains of xup and xdn
+gp         9.5 fF     xup's gate, xswp, xpu and xdump
+gn         27.0 fF    xdn's gate, xswn, xpd and xdumn
+gln        36.0 fF    xsink's gate and its transmission gate and dummies
+glp        17.9 fF    xsrc's gate and its transmission gate and dummies
+outint     16.0 fF    the drains of xup and xdn
 up         8.1 fF     the gates of the switches and dummies it drives
 dn         9.0 fF     as up
 upb        8.9 fF     as up
 dnb        7.2 fF     as up
 ========== ========== ====================================================
 
-The specification's rows were also run on the extracted netlist of this layout, with the pumps
-bench (benches/pumps.sp) and the project's lp_pulsed row of the same commit added to this
-configuration, at the three corners and over 20 mismatch samples at tt (signoff run --only
-spec, 5 minutes with two jobs):
-
-============== ============================== =======================
-Row            Result on the extracted layout Limit
-============== ============================== =======================
-pump_ratio     28.80 to 30.87 (ss_hot)        28.5 to 31.5
-int_flatness   8.75 % (ff_cold)               at most 10 %
-int_gain       7.98 % (ss_hot)                at most 10 %
-int_offset     21.3 ps (tt, a sample)         at most 50 ps
-lp_mismatch    3.10 % (tt, a sample)          at most 5 %
-lp_pulsed      79.74 % (ff_cold), fails       at least 80 %
-============== ============================== =======================
-
-lp_pulsed fails at ff_cold and passes at tt by 0.24 points (80.24 %, 90.87 % at ss_hot). In
-both the weaker direction is up, the sink through xsink, whose gate gln carries the most wire
-of the switched nets (33.1 fF against 18.3 fF on glp). The wiring slows the lowpass pump's
-output gates, and the pulsed charge falls with it, so the row needs more margin in the
-schematic or less capacitance on gln.
+The rows on the extracted netlist are in doc/cp_pair.rst. gln carries the most wire of the
+switched nets, and the lowpass pump's up side, whose gate it is, has the smallest pulsed slope
+(83.8 % at ff_cold against the project's 80 %), so a change that adds wire or gate on gln must be
+checked against that row.
 
 Density and antenna rules were not run.
