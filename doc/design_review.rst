@@ -226,8 +226,10 @@ Review of the revised plan
    * - R3-4
      - Static phase error comes from the integration pump's balance, not the lowpass pump's.
      - medium
-     - The pfdcp bench nulls the integration path's net charge, leakage on vc included.
-     - pfdcp bench (rows static_phase_error and mismatch_samples); the drawn pump pair's rows later.
+     - The pfdcp bench nulls the integration path's net charge, leakage on vc included. The drawn
+       SG13G2 pump pair is judged on its integration pump's zero-charge offset and charge slope.
+     - pfdcp bench (rows static_phase_error and mismatch_samples); signoff/cp_pair.toml's rows
+       int_gain and int_offset (20 samples) on the extracted layout.
    * - R3-5
      - A search runs the ring up to a third fast with clk_out enabled; a calibration that cannot
        succeed restarts forever; a dead reference leaves locked high.

@@ -344,6 +344,44 @@ Doubled-wire runs ran at the normal wire load
     benches/blockrun.py included spice/wires.sp after its own header, and ngspice keeps the last
     ``.param``, so ``--wscale 2`` ran with wscale = 1. The runner now leaves wires.sp out.
 
+Pump pair reference drooped with each pulse (SG13G2)
+    The first sizes of the drawn pump pair (25 µA reference) gave 37 % and 8 % gain error and a
+    216 ps zero-charge offset on the schematic (pumps bench at tt). The integration pump's sink must
+    be long (6 µm) to stay flat down to 0.23 V at ss_hot, and its gate takes about 70 fC each time
+    the switch connects it, which at 250 MHz draws about 18 µA from the reference node. The tanks only
+    smooth that droop. The reference now carries 400 µA, 80 times the pump current.
+
+Slow turn-on of the integration pump's down side (SG13G2)
+    The edge on xdn's gate kicked dnsrc to 80 mV for 200 ps through a 1 µm footer, so the down
+    current lagged. The footer is now 8 µm wide.
+
+Integration offset moved with the wire on gp (SG13G2)
+    bp sits only 0.53 V below vdd, so the up switch xswp was weak, and 5 fF on gp moved the
+    zero-charge offset by 25 ps. xswp is now eight fingers, and the same load moves it by about 10 ps.
+
+Lowpass pump mismatch in weak inversion (SG13G2)
+    With weakly inverted mirrors the lowpass pump's up and down currents differed by 12.6 % at tt.
+    The mirrors now run in strong inversion, so nb sits near sinkd and the two agree within 3 %.
+
+Lowpass pump barely followed short pulses (SG13G2)
+    With all locked rows met, the lowpass pump's pulsed charge followed the UP-DN offset at only 30 %
+    (up) and 0.3 % (down) of its DC current at tt. Its output devices (20 µm by 2 µm and 60 µm by
+    1 µm) had gates of a few hundred fF behind 2 µm switches, near 1 ns against a 300 ps pulse, and
+    each pulse's gate charge drooped nb and pb. No locked row measures it, but the lowpass pump is
+    the loop's proportional path, so the project row lp_pulsed (at least 80 %) was added with the
+    fix. The lowpass branches now carry the full 157.5 µA and the output devices copy them 1:1 with
+    short gates, the switches are eight fingers, and the tanks on nb and pb are 1000 µm² each. The
+    schematic gave 87.6 to 99.4 %, at 0.31 mW more.
+
+Lowpass pulsed charge lost to wire on its gate (SG13G2, extracted layout)
+    On the extracted layout lp_pulsed fell to 80.0 % at ff_cold with the sizes above, and to 79.7 %
+    once the pair was redrawn in fewer, wider fingers to cut the extracted runs' cost (signoff run
+    signoff/cp_pair.toml). The up side is the weak one. Each pulse connects xsink's gate and the
+    33 fF of wire on gln to nb, and the charge it takes (about 16 µA at 250 MHz against a 157 µA
+    branch) droops nb between pulses. Eight 1 µm switch fingers in place of two 4 µm ones gave
+    79.7 % again. The nb branch now runs at twice the sink current (xlcopy four fingers, xlbn 18),
+    which halves the droop: 83.8 % at ff_cold on the extracted layout, for 0.19 mW more.
+
 Open
 ----
 

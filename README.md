@@ -4,6 +4,8 @@ This is the fabric clock of a network-on-chip switch die. It is an integer-N cha
 multiplies a 250 MHz reference to 3.0, 3.5, 4.0 or 4.5 GHz (N = 12, 14, 16, 18). It is built on ASAP7
 low-threshold FinFETs (nmos_lvt, pmos_lvt) at 0.7 V ±5 % from -40 to 125 °C, and is a pre-layout design
 on the kit's predictive models. Every analog block is a hand-written SPICE subcircuit in spice/.
+The pump pair is also redesigned on IHP SG13G2 at 1.2 V and drawn in Magic, the project's one
+layout (see "Drawn pump pair" below).
 
 The loop filter is the area-saving dual-path filter of "An area-saving dual-path loop filter for
 low-voltage integrated phase-locked loops" (section 2, Fig. 3(d)). A lowpass-path pump delivers
@@ -164,18 +166,21 @@ earlier whole run, and the tuning curves at tt in doc/vco_tuning.png, from an ea
 
 | Command | What it does |
 |---|---|
-| `make test` | the Python tests, then `signoff run` on every configuration in signoff/, then signoff/pending |
+| `make test` | the Python tests, the pump pair's layout, then `signoff run` on every configuration in signoff/ (pll and cp_pair), then signoff/pending |
 | `make lock`, `make vco`, `make bank`, `make search`, `make pfdcp`, `make vcwin`, `make model`, `make agree` | one bench at the typical corner (`CORNER=ss_hot` for another) |
 | `make lock-whole CORNER=tt` | the whole transistor lock run, 200 reference cycles, outside CI |
 | `make logic`, `make reset`, `make logic-unit`, `make logic-lint` | the logic bench, the reset test, the logic's own unit check, lint and synthesis check |
 | `make budget` | the filter budget |
 | `make blocks`, `make crossings`, `make vco-crossings` | every block testbench at the three corners, and at ss -40 °C and ff 125 °C 0.665 V; the oscillator bench at both crossings |
 | `make runtime` | points and wall time of a 20 ns slice of the whole deck at each corner |
+| `make layout`, `make layout-plot` | the pump pair's layout (build/layout/cp_pair.gds) and its plot in doc/ |
+| `make wires` | the doubled-wire study: the committed design at wscale 1 and 2, then doc/wires_table.rst (outside CI) |
 
 `.ci/run` installs what CI uses and runs `make test`.
 
 The project needs these tools, which the machine provides: `signoff` (the sign-off command), ngspice 45
-with the OSDI BSIM-CMG model, the ASAP7 kit under `$PDK_ROOT`, Verilator, Icarus Verilog and Yosys.
+with the OSDI BSIM-CMG and PSP models, the ASAP7 and SG13G2 kits under `$PDK_ROOT`, Magic, KLayout,
+Verilator, Icarus Verilog and Yosys.
 The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is on the pending list.
 
@@ -246,9 +251,47 @@ it give R1 = 3.2 kΩ, C1 = 1.3 pF and C2 = 2.0 pF, which the circuits round to 3
 model/loop.py gives 4.78 MHz and 72° of phase margin with these values, a 40 dB op-amp of 300 MHz,
 0.1 pF on vc and 0.5 ns of loop delay (model, `python3 model/loop.py`).
 
+## Drawn pump pair (SG13G2)
+
+The two pumps are also drawn, as one cell cp_pair on SG13G2's 1.2 V devices (sg13_lv_nmos,
+sg13_lv_pmos), since they are what sets this loop apart. The schematic sg13g2/cp_pair.sp keeps the
+topology of cp_int and cp_lp with sizes chosen for this kit: one 400 µA reference feeds a 5 µA
+integration pump and a 160 µA lowpass pump, so B comes from finger counts alone, and the tanks and
+dummy switches are MOS devices with drain tied to source. The Magic script sg13g2/cp_pair.tcl draws
+it (`make layout`): every ratioed mirror is a common-centroid array with dummies at its row ends,
+each row sits in its own guard ring, and every port is labelled on metal3 in the top cell. Its
+configuration, signoff/cp_pair.toml, includes the locked rows of signoff/cp_pair.limits.toml. The
+design note is doc/cp_pair.rst and the layout note doc/cp_pair_layout.rst.
+
+![cp_pair layout](doc/cp_pair_layout.png)
+
+The plot is the drawn cell (the GDS that `make layout` writes, rendered by `make layout-plot`): the
+reference mirror's eleven rows at the bottom, the tanks, enable and switch rows above them, and the
+lowpass and integration source arrays near the top.
+
+Rows on the extracted layout (signoff's Magic extraction with wiring capacitance, bench pumps, from
+`signoff run signoff/cp_pair.toml -j 2` on this machine, SIGNOFF PASS; 20 mismatch samples at tt).
+Where two values are given, the first is up and the second down.
+
+| Figure | Limit | tt | ss_hot | ff_cold | 20 samples, tt |
+|---|---|---|---|---|---|
+| lowpass over integration current, B | 28.5 to 31.5 | 29.97, 30.02 | 28.80, 29.41 | 30.87, 30.73 | |
+| integration current deviation over 0.2 to 0.8 vdd (%) | ≤ 10 | 6.82, 7.57 | 7.00, 8.49 | 7.35, 8.75 | |
+| integration charge slope error against the UP-DN offset (%) | ≤ 10 | 7.99, 3.21 | 8.01, 0.43 | 7.25, 4.28 | |
+| zero-charge UP-DN offset (ps) | ≤ 50 | 4.8 | 27.7 | 9.3 | 11.8 |
+| lowpass up-down mismatch (%) | ≤ 5 | 0.47 | 2.82 | 3.17 | 2.73 |
+| lowpass pulsed charge slope, the smaller of up and down (%) | ≥ 80 (own row) | 85.7 | 91.5 | 83.8 | |
+| area (µm²) | | 30 193 | | | |
+
+DRC (the kit's KLayout deck) finds no error and LVS matches all 43 devices and 10 ports. With the
+guard rings' taps to the rails left out (tests/faults/cp_pair_rings_untied.patch) LVS fails, which
+CI's fault check confirms. The pair draws about 1.25 mW, most of it in the 400 µA reference and
+the lowpass branches, which must restore the gate charge that every pulse takes from them
+(doc/failures.rst).
+
 ## Layout of the project
 
-spice/ (blocks), benches/ (bench scripts and decks, benches/blocks/ for block testbenches,
+spice/ (blocks), sg13g2/ (the drawn pump pair's schematic, layout script and plot script), benches/ (bench scripts and decks, benches/blocks/ for block testbenches,
 benches/dev/ for the behavioural stand-ins used while closing the loop), model/ (budget, loop, fit,
 jitter estimate), rnm/ (real-number models), rtl/ (logic), tb/ (logic bench, reset test, unit
 check), signoff/ (configuration, locked limits, pending list), tests/ (cases/, fixtures/, faults/),
