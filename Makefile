@@ -86,7 +86,7 @@ wires:
 	-cd $(WIRES)/single && signoff run signoff/pll.toml -j $(JOBS) > run.log 2>&1
 	-cd $(WIRES)/double && signoff run signoff/pll.toml -j $(JOBS) > run.log 2>&1
 	tail -n 1 $(WIRES)/single/run.log $(WIRES)/double/run.log
-	$(PYTHON) benches/wires.py $(WIRES)/single/build/signoff/pll/spec/values.csv $(WIRES)/double/build/signoff/pll/spec/values.csv signoff/pll.toml > $(WIRES)/table.rst
+	$(PYTHON) benches/wires.py signoff/pll.toml --single $(WIRES)/single/build/signoff/pll/spec/values.csv --double $(WIRES)/double/build/signoff/pll/spec/values.csv > $(WIRES)/table.rst
 	cp $(WIRES)/table.rst doc/wires_table.rst
 
 # Block testbenches at the three corners and the crossings, outside CI

@@ -1,4 +1,4 @@
-"""Table of every row at wscale 1 and 2 from two signoff runs' spec/values.csv."""
+"""Table of every row at wscale 1 and 2 from the spec/values.csv of signoff runs at each scale."""
 import argparse
 import csv
 import math
@@ -109,13 +109,17 @@ def table(single, double, specs):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("single", help="values.csv of the run at wscale 1")
-    parser.add_argument("double", help="values.csv of the run at wscale 2")
+    parser.add_argument("--single", nargs="+", required=True,
+                        help="values.csv of the runs at wscale 1; a later file's figure replaces an earlier one's")
+    parser.add_argument("--double", nargs="+", required=True, help="the same at wscale 2")
     parser.add_argument("config", help="the configuration both runs used")
     args = parser.parse_args(argv)
     try:
-        single = read_values(args.single)
-        double = read_values(args.double)
+        single, double = {}, {}
+        for path in args.single:
+            single.update(read_values(path))
+        for path in args.double:
+            double.update(read_values(path))
         specs = read_limits(args.config)
     except (OSError, ValueError, tomllib.TOMLDecodeError) as error:
         print(f"wires: {error}", file=sys.stderr)

@@ -17,7 +17,7 @@ def rows(text):
 
 
 def test_margins_known_answer(capsys):
-    assert wires.main([str(CASES / "wires_single.csv"), str(CASES / "wires_double.csv"), str(LIMITS)]) == 0
+    assert wires.main([str(LIMITS), "--single", str(CASES / "wires_single.csv"), "--double", str(CASES / "wires_double.csv")]) == 0
     table = rows(capsys.readouterr().out)
     assert table[("power", "tt")][3:] == ["4", "7", "3 mW"]
     assert table[("power", "ss_hot")][5] == "-1 mW (missed)"
@@ -27,18 +27,25 @@ def test_margins_known_answer(capsys):
 
 
 def test_runs_in_both_orders(capsys):
-    assert wires.main([str(CASES / "wires_double.csv"), str(CASES / "wires_single.csv"), str(LIMITS)]) == 0
+    assert wires.main([str(LIMITS), "--single", str(CASES / "wires_double.csv"), "--double", str(CASES / "wires_single.csv")]) == 0
     table = rows(capsys.readouterr().out)
     assert table[("power", "tt")][3:] == ["7", "4", "6 mW"]
     assert table[("reach", "tt")][5] == "1.5 GHz"
 
 
+def test_later_file_replaces(capsys):
+    single, double = str(CASES / "wires_single.csv"), str(CASES / "wires_double.csv")
+    assert wires.main([str(LIMITS), "--single", double, single, "--double", single, double]) == 0
+    table = rows(capsys.readouterr().out)
+    assert table[("power", "tt")][3:] == ["4", "7", "3 mW"]
+
+
 def test_bad_inputs_fail():
     good = str(CASES / "wires_single.csv")
-    assert wires.main([good, str(CASES / "wires_garbled.csv"), str(LIMITS)]) == 1
-    assert wires.main([str(CASES / "wires_header.csv"), good, str(LIMITS)]) == 1
-    assert wires.main([good, str(CASES / "no_such.csv"), str(LIMITS)]) == 1
-    assert wires.main([good, good, str(CASES / "no_such.toml")]) == 1
+    assert wires.main([str(LIMITS), "--single", good, "--double", str(CASES / "wires_garbled.csv")]) == 1
+    assert wires.main([str(LIMITS), "--single", str(CASES / "wires_header.csv"), "--double", good]) == 1
+    assert wires.main([str(LIMITS), "--single", good, "--double", good, str(CASES / "no_such.csv")]) == 1
+    assert wires.main([str(CASES / "no_such.toml"), "--single", good, "--double", good]) == 1
 
 
 def test_project_limits_read():
