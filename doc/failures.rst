@@ -382,6 +382,23 @@ Lowpass pulsed charge lost to wire on its gate (SG13G2, extracted layout)
     79.7 % again. The nb branch now runs at twice the sink current (xlcopy four fingers, xlbn 18),
     which halves the droop: 83.8 % at ff_cold on the extracted layout, for 0.19 mW more.
 
+Ring headroom against a drawn ring
+    The doubled-wire study (doc/wires.rst) moved the ring's fastest band by only 0.5 %, because the
+    estimated wire loads are small beside the ring's own band capacitors, latches and div2. A drawn
+    ring commonly runs at 0.45 to 0.8 of its bare schematic, and the fastest band at ss_hot
+    (4.755 GHz) clears the 4.5 GHz row by 5.7 %, so this schematic would lose coverage_high at ss_hot
+    once drawn. Nothing analog is drawn on ASAP7, so there is no fix yet. When the ring is drawn, its
+    fixed loads and the bank's unit capacitor must shrink by the layout's share, or the ring must
+    gain speed, before the band plan holds.
+
+Ring noise deck without an operating point under doubled wires
+    With every wire load doubled (doc/wires.rst) the model bench stopped at ff_cold: the jitter
+    estimate's .noise deck of the ring (model/noise.py) found no operating point, with gmin and
+    source stepping failing and "trouble with node ibias", and in the first whole run it ran past its
+    10 minutes. It passes at wscale 1 at every corner and at wscale 2 at tt and ss_hot. The cause is
+    not found and no attempt has been made; it is the same family as the whole deck's operating
+    point failures (signoff/pending, lock_ff_cold_op and model_agreement).
+
 Open
 ----
 

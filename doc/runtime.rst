@@ -149,6 +149,36 @@ reference cycles at a 2.5 ps step) is kept outside CI. Its last runs, three corn
 
 These runs were made with every present block except the two-run bench's later settling length.
 
+Drawn pump pair
+---------------
+
+The cp_pair configuration (signoff/cp_pair.toml) runs the kit's KLayout DRC deck, Magic's LVS and
+extraction, the pumps bench on the extracted netlist at three corners and 20 mismatch samples, the
+same 23 runs on the schematic, and the layout fault's LVS. Signoff simulates every finger of the
+extracted layout as its own PSP device, so the first drawing (761 fingers, 789 devices) cost about
+100 s of CPU a run and 45 CPU minutes for the configuration. The pair was redrawn in 283 wider fingers
+and the bench's transient given a 200 ps step limit and reltol = 5e-5. One extracted run now takes
+about 26 s of CPU and a schematic run 6 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Runs
+     - Time
+   * - drc (KLayout deck)
+     - 1
+     - 61 s
+   * - lvs, pex, fault (make layout and LVS)
+     - 3
+     - under 20 s
+   * - pumps bench, extracted and schematic
+     - 46
+     - 339 s wall at -j 2
+   * - whole configuration
+     -
+     - 10.9 CPU minutes (``time signoff run signoff/cp_pair.toml -j 2``)
+
 Sum
 ---
 

@@ -38,7 +38,7 @@ Xswn gn dn iref vss sg13_lv_nmos w=6u l=0.13u ng=6          ; sets gn inside the
 Xpd gn dnb vss vss sg13_lv_nmos w=1.1u l=0.13u ng=2         ; off state, weak so that gn falls as slowly as it rose
 Xdumn gn dnb gn vss sg13_lv_nmos w=3u l=0.13u ng=3          ; half of xswn, switched the other way
 
-* lowpass pump reference, 160 uA, 1:1 into both outputs
+* lowpass pump reference, 160 uA into xlbp and 320 uA into xlbn, 160 uA into each output
 * Every pulse charges the gates of xsink and xsrc from nb and pb, and the branch current must
 * be large against that charge times 250 MHz, or the pulsed current falls short of the DC one.
 * The tanks keep 5 um channels and take their area in 40 um fingers, since a 10 um channel
@@ -58,7 +58,7 @@ Xlliftn sinkd en vdd vdd sg13_lv_pmos w=0.3u l=0.13u      ; holds sinkd at vdd i
 Xllowerp srcd enb vss vss sg13_lv_nmos w=0.3u l=0.13u     ; holds srcd at vss in search
 
 * lowpass pump up: sink from outlp
-Xsink sinkd gln vss vss sg13_lv_nmos w=9u l=1u ng=9       ; 1:1 with xlbn; a quarter of the old gate, area enough for lp_mismatch
+Xsink sinkd gln vss vss sg13_lv_nmos w=9u l=1u ng=9       ; 9:18 with xlbn; a small gate with area enough for lp_mismatch
 Xswnn gln up nb vss sg13_lv_nmos w=8u l=0.13u ng=2        ; transmission gate, gln settles in 150 ps; wider injects more
 Xswnp gln upb nb vdd sg13_lv_pmos w=8u l=0.13u ng=2
 Xlpd gln upb vss vss sg13_lv_nmos w=0.3u l=0.13u          ; off state, holds gln at vss
