@@ -17,10 +17,13 @@ beside them. That load made some benches overrun their time limits (vco at ss_ho
 vcwin_mismatch at ff_cold in both copies, and agree at tt at wscale 1), and signoff leaves a row out
 of its value file when one corner of it is missing. Those benches were rerun with ``signoff sim
 signoff/pll.toml BENCH --corner CORNER`` in the same copy, and their value files are given to
-benches/wires.py after the whole run's, so they stand in for the overrun ones: vco and
-vcwin_mismatch at all three corners in both copies, and the model bench at all three corners at
-wscale 2. The agree bench's tt run at wscale 1 was not rerun; CI's clean-clone run of the same
-design gives 8.1 % there.
+benches/wires.py after the whole run's, so they stand in for the overrun ones: vco at all three
+corners and vcwin_mismatch at tt and ss_hot in both copies, and the model bench at tt and ss_hot at
+wscale 2. vcwin_mismatch at ff_cold ran past its 20 minutes again in both copies, with only the two
+reruns on the machine (it took 10.5 minutes on the machine where doc/runtime.rst was measured), so
+the comparator row has no ff_cold figure here. The agree bench's tt run at wscale 1 was not rerun;
+CI's clean-clone run of the same design gives 8.1 % there. The value files given to
+benches/wires.py were those of the two whole runs and of each rerun that finished.
 
 All figures are from transistor netlists (schematic with estimated wire loads) or from the model
 fitted to them, as the README's results say for each bench. None is from an extracted layout.
@@ -52,10 +55,11 @@ speed (doc/failures.rst, "Ring headroom against a drawn ring").
 
 The loop itself moves little. The wire on the pumps' outputs and on vc adds to the ripple: the
 reference spur rises from -76 to -65 dBc at tt and from -97 to -62 dBc at ff_cold, still 30 dB
-inside its row. The static phase error moves by 2 to 3 ps, and the model's bandwidth and phase margin
+inside its row. The static phase error moves by 2 to 3.5 ps, and the model's bandwidth and phase margin
 by under 1 %, since the wire loads touch neither the pump currents nor the filter. The agreement
 bench's whole deck failed its operating point at tt (trouble with node m0 at the initial timepoint,
-as at ss_hot and ff_cold with wscale 1), so that row has no figure at wscale 2.
+as at ss_hot and ff_cold with wscale 1), so model_agreement has no figure at wscale 2 and is left
+out of the table.
 
 Table
 -----
