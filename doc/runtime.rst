@@ -182,7 +182,61 @@ about 26 s of CPU and a schematic run 6 s.
 Sum
 ---
 
-The benches above sum to about 147 core-minutes with the faults, against the 200 of the budget, and
-the whole clean-clone ``bash .ci/run`` used 151 minutes of user CPU (pytest and the Verilator builds
-included). On eight cores it took 40 minutes of wall time, most of it the agree bench at tt after the
-other benches had finished. On two cores the same CPU gives about 76 minutes.
+On the machine where the table above was measured, the benches summed to about 180 core-minutes with
+the faults (the table's figures), and the whole clean-clone ``bash .ci/run`` used 151 minutes of user
+CPU, since the table's wall times of busy folders run above their CPU.
+
+The clean-clone run of the present commit ran on a slower machine (eight cores of a 2.0 GHz Xeon),
+where every bench took 1.5 to 2 times as long. Its run folders give, in minutes of wall time with
+one ngspice a folder:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ff_cold
+   * - vco
+     - 13.7
+     - 16.5
+     - 12.9
+   * - bank
+     - 1.7
+     - 2.1
+     - 2.4
+   * - search
+     - 2.1
+     - 2.2
+     - 2.2
+   * - pfdcp
+     - 6.3
+     - 6.3
+     - 7.0
+   * - vcwin_mismatch
+     - 8.2
+     - 9.4
+     - over 17
+   * - lock
+     - 20.5
+     - 20.0
+     - 19.1
+   * - model
+     - 18.8
+     - 13.9
+     - 15.2
+   * - agree
+     - over 12
+     - 8.3 (operating point failed)
+     - 4.0 (operating point failed)
+   * - logic, reset, budget
+     - 1.0
+     -
+     -
+
+That is about 245 core-minutes of benches before the agree bench's tt run and the comparator bench's
+ff_cold run had ended, and with the faults (about 55 more) and the drawn pump pair (11) the run
+comes to about 330 core-minutes or more on that machine, over the budget of 200 (signoff/pending,
+ci_budget). The vco bench at ss_hot took 16.5 minutes there against its limit of 15, and the
+comparator bench at ff_cold ran past its 20 in the doubled-wire study, so the pll configuration now
+doubles every bench's time limit (patience = 2).
