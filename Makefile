@@ -18,6 +18,7 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) sg13g2/cp_pair.tcl < /dev/null
 
 layout-plot: layout
+	@test -n "$(PYTHON_EXE)" || { echo "layout-plot: PYTHON_EXE (a Python with the klayout module) is not set"; exit 1; }
 	$(PYTHON_EXE) sg13g2/cp_pair_png.py build/layout/cp_pair.gds doc/cp_pair_layout.png
 
 signoff: layout
