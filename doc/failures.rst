@@ -399,6 +399,21 @@ Ring noise deck without an operating point under doubled wires
     not found and no attempt has been made; it is the same family as the whole deck's operating
     point failures (signoff/pending, lock_ff_cold_op and model_agreement).
 
+Extracted pump pair too slow to simulate (SG13G2)
+    The first drawing of the pump pair (761 fingers) cost 45 CPU minutes in signoff's run, about
+    100 s a bench run, because signoff simulates every drawn finger as its own PSP device (789 of
+    them against 43 schematic instances). The pair was redrawn in 283 wider fingers with each
+    device's total width kept, and the bench's transient given a 200 ps step limit and reltol =
+    5e-5. The configuration now takes about 11 CPU minutes (doc/runtime.rst).
+
+Bench time limits overrun on a slower machine
+    On the 2.0 GHz machine of the last clean-clone run and the doubled-wire study, every bench took
+    1.5 to 2 times its earlier time. The vco bench at ss_hot took 16.5 minutes against its limit of
+    15 and vcwin_mismatch at ff_cold ran past its 20, so signoff would fail those rows as not
+    measured. The limits had been sized on a faster machine. The pll configuration now doubles every
+    limit (patience = 2). The run time itself is over CI's budget there (signoff/pending,
+    ci_budget).
+
 Open
 ----
 
