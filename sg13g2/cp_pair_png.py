@@ -5,7 +5,6 @@ import struct
 import sys
 import zlib
 
-import klayout.db as db
 import klayout.lay as lay
 
 
