@@ -186,9 +186,10 @@ On the machine where the table above was measured, the benches summed to about 1
 the faults (the table's figures), and the whole clean-clone ``bash .ci/run`` used 151 minutes of user
 CPU, since the table's wall times of busy folders run above their CPU.
 
-The clean-clone run of the present commit ran on a slower machine (eight cores of a 2.0 GHz Xeon),
-where every bench took 1.5 to 2 times as long. Its run folders give, in minutes of wall time with
-one ngspice a folder:
+The clean-clone run of this release (``bash .ci/run`` on commit 8c52b41 in a fresh clone, eight
+cores, signoff's -j 8, exit 0) ran on a slower machine (a 2.0 GHz Xeon), where every bench took 1.5
+to 2 times as long. Its run folders give, in minutes of wall time with one ngspice a folder, which is
+within a few percent of their CPU time where a bench prints both:
 
 .. list-table::
    :header-rows: 1
@@ -197,46 +198,71 @@ one ngspice a folder:
      - tt
      - ss_hot
      - ff_cold
+     - Sum
    * - vco
      - 13.7
      - 16.5
      - 12.9
+     - 43.1
    * - bank
      - 1.7
      - 2.1
      - 2.4
+     - 6.2
    * - search
      - 2.1
      - 2.2
      - 2.2
+     - 6.5
    * - pfdcp
      - 6.3
      - 6.3
      - 7.0
+     - 19.6
    * - vcwin_mismatch
      - 8.2
      - 9.4
-     - over 17
+     - 24.1
+     - 41.7
    * - lock
      - 20.5
      - 20.0
      - 19.1
+     - 59.6
    * - model
      - 18.8
      - 13.9
      - 15.2
+     - 47.9
    * - agree
-     - over 12
+     - 49.2
      - 8.3 (operating point failed)
      - 4.0 (operating point failed)
+     - 61.5
    * - logic, reset, budget
      - 1.0
      -
      -
+     - 1.0
+   * - faults: model (C1 tenfold)
+     - 19.8
+     - 14.4
+     - 14.8
+     - 49.0
+   * - faults: bank, logic
+     - 3.6
+     - 2.4
+     - 2.3
+     - 8.3
+   * - cp_pair (drc, lvs, pex, 46 pumps runs, fault)
+     - 11
+     -
+     -
+     - 11
 
-That is about 245 core-minutes of benches before the agree bench's tt run and the comparator bench's
-ff_cold run had ended, and with the faults (about 55 more) and the drawn pump pair (11) the run
-comes to about 330 core-minutes or more on that machine, over the budget of 200 (signoff/pending,
-ci_budget). The vco bench at ss_hot took 16.5 minutes there against its limit of 15, and the
-comparator bench at ff_cold ran past its 20 in the doubled-wire study, so the pll configuration now
-doubles every bench's time limit (patience = 2).
+The benches sum to about 355 core-minutes, against the budget of 200 (signoff/pending, ci_budget),
+and the whole run used 349 minutes of user CPU (``time`` of ``bash .ci/run``, pytest and the
+Verilator build included; the last fault runs shared the machine with another run for a few minutes)
+and 96 minutes of wall time on eight cores. On two such cores it would take about three hours. The
+vco bench at ss_hot took 16.5 minutes against its limit of 15, and the comparator bench at ff_cold
+24.1 against its 20, so the pll configuration now doubles every bench's time limit (patience = 2).
