@@ -51,10 +51,6 @@ SHIFT_CYCLES = 3
 PRERUN_MEASURE = 8e-9
 C2_SAMPLE = 0.2e-9
 
-# The whole deck's operating point at ff_cold ran out of the default 100 Newton iterations for
-# some start voltages, and the gmin and source stepping after it ended in NaN on every node. With
-# 400 iterations 69 of 70 start voltages solved.
-OP_LIMITS = ".options itl1=400 itl6=400"
 
 INPUTS = {"m0", "m1", "bias_en", "vco_en", "cp_en", "preset", "presetb", "out_en", "ref"} | {f"b{bit}" for bit in range(7)}
 OUTPUTS = {"fb", "clk_out", "hi", "lo"}
@@ -280,27 +276,18 @@ def sources(vdd, code, enable_at, vc_lock, ref_edges=None, held=None):
     lines += ["Rref ref_s ref 200", line, "Cload clk_out 0 30f"]
 
     # Start in lock: preset released from the start and C2 charged to the locked vc, so the operating
-    # point holds vc there. The dividers' dynamic nodes have no DC solution and the window comparators'
-    # latches failed the operating point at ff_cold, so both start in a legal state, 2 % inside the
-    # rails as in the lock bench (a node exactly at a rail made the operating point singular at ff_cold).
-    # A small difference on out starts the ring.
-    high, low = f"{0.98 * vdd:.4f}", f"{0.02 * vdd:.4f}"
+    # point holds vc there. The ring, dividers and comparators start as every whole deck does.
     lines.append(f".ic v(xpll.vc)={vc_lock:.6f}")
     if held:
         lines.append(".ic " + " ".join(f"v(xpll.{node})={value:.6f}" for node, value in held.items()))
-    lines.append(f".ic v(xpll.out)={0.55 * vdd:.4f} v(xpll.outb)={0.45 * vdd:.4f}")
-    lines.append(f".ic v(xpll.xdiv2.state)={low} v(xpll.xdiv2.a)={high} v(xpll.xdiv2.b)={high}")
-    lines.append(f".ic v(xpll.xdiv69.a)={low} v(xpll.xdiv69.bb)={high} v(xpll.xdiv69.b)={low} "
-                 f"v(xpll.xdiv69.c)={low} v(xpll.xdiv69.db)={high} v(xpll.xdiv69.d)={low}")
-    if "hi" in ports:
-        lines.append(f".ic v(xpll.xvcwin.hq)={high} v(xpll.xvcwin.hqb)={low} "
-                     f"v(xpll.xvcwin.lq)={low} v(xpll.xvcwin.lqb)={high}")
+    blocks = ("xdiv2", "xdiv69", "xvcwin") if "hi" in ports else ("xdiv2", "xdiv69")
+    lines.append(ring.start(vdd, "xpll.", blocks))
     return lines
 
 
 def deck(header, netlist, body, control, title="PLL phase-step bench"):
     return "\n".join([f"* {title}", f".include {header}", f".include {netlist}", f".include {ROOT}/spice/pll.sp",
-                      ".options method=trap", OP_LIMITS, *body, ".control", "set num_threads=1", *control, ".endc", ".end", ""])
+                      ".options method=trap", *body, ".control", "set num_threads=1", *control, ".endc", ".end", ""])
 
 
 def points_of(log):
@@ -316,7 +303,6 @@ def ring_frequency(folder, header, netlist, vdd, code, vc_points, windows, name)
     """Ring alone on its bias and loads: mean frequency in each window, vc following vc_points."""
     vc = "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in vc_points) + ")"
     text = ring.circuit(vdd, f"* ring at code {code}", code=code, vc=vc, header=header, netlist=netlist)
-    text = re.sub(r"(?m)^\.options method=trap$", f".options method=trap\n{OP_LIMITS}", text)
     stop = windows[-1][1] + 0.1e-9
     text += "\n".join([".control", "set num_threads=1", f"tran 0.5p {stop:.6e} 0 {ring.step(1 / TARGET):.4g}",
                        "let vd = v(out) - v(outb)", "set wr_singlescale", "set wr_vecnames",

@@ -54,8 +54,9 @@ TRIM_TOLERANCE = 1e-4  # 0.4 ps a cycle
 # whole transistor run
 WHOLE_SETTLE = 14e-9
 
-# The default 100 Newton iterations left some ff_cold start states without an operating point.
-OP_OPTIONS = ".options method=trap itl1=400 itl6=400"
+OP_OPTIONS = ".options method=trap"
+# blocks of the whole deck that need a start state (ring.start)
+WHOLE_BLOCKS = ("xdiv2", "xdiv69", "xvcwin")
 
 
 class Run:
@@ -119,12 +120,7 @@ def schedule(count):
 
 
 def ring_deck(run, title, **options):
-    """ring.circuit, with the divide-by-2's start levels moved 2 % inside the rails as in the loop decks."""
-    text = ring.circuit(run.vdd, title, header=run.header, netlist=run.netlist, **options)
-    high, low = f"{0.98 * run.vdd:.4f}", f"{0.02 * run.vdd:.4f}"
-    text = re.sub(r"(?m)^\.options method=trap$", OP_OPTIONS, text)
-    return re.sub(r"(?m)^\.ic v\(xdiv2\.state\)=.*$",
-                  f".ic v(xdiv2.state)={low} v(xdiv2.a)={high} v(xdiv2.b)={high}", text)
+    return ring.circuit(run.vdd, title, header=run.header, netlist=run.netlist, **options)
 
 
 def pick_band(run):
@@ -190,8 +186,7 @@ Cw_fb fb 0 {{5f*wscale}}
 Xpfd pfd_ref fb pfd_en up upb dn dnb vdd 0 pfd
 Vpfd_ref pfd_ref 0 0
 Vpfd_en pfd_en 0 0
-.ic v(xdiv69.a)={0.02 * vdd:.4f} v(xdiv69.bb)={0.98 * vdd:.4f} v(xdiv69.b)={0.02 * vdd:.4f} v(xdiv69.c)={0.02 * vdd:.4f} v(xdiv69.db)={0.98 * vdd:.4f} v(xdiv69.d)={0.02 * vdd:.4f}
-"""
+{ring.states(vdd, blocks=("xdiv69",))}"""
     control = ["save v(out) v(outb) v(fb) v(xvco.tail) v(vref)", f"tran 1p {stop:.6g} 0 {STEP:.4g}",
                "let vd = v(out) - v(outb)", *record(["vd", "v(fb)", "v(xvco.tail)", "v(vref)"], f"fit{code}.txt")]
     run.simulate(text + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n", f"fit{code}", 20)
@@ -335,18 +330,7 @@ def whole_sources(vdd, code, enable_at, preset_until, ref_first, cp_en=True):
         lines += [f"V{name} {name}_s 0 {vdd * value}", f"R{name} {name}_s {name} 1k"]
     lines += ["xpll ref m0 m1 b0 b1 b2 b3 b4 b5 b6 bias_en vco_en cp_en preset presetb out_en fb clk_out hi lo vdd 0 pll",
               "Cload clk_out 0 30f"]
-    # The dividers' dynamic nodes have no DC solution, so the operating point starts them in a legal
-    # state. The levels sit 2 % inside the rails: a node held exactly at a rail leaves the device
-    # beside it at zero drain-source voltage, which made the operating point singular at ff_cold.
-    # The ring runs from the start with a small difference on out.
-    high, low = f"{0.98 * vdd:.4f}", f"{0.02 * vdd:.4f}"
-    lines.append(f".ic v(xpll.out)={0.55 * vdd:.4f} v(xpll.outb)={0.45 * vdd:.4f}")
-    lines.append(f".ic v(xpll.xdiv2.state)={low} v(xpll.xdiv2.a)={high} v(xpll.xdiv2.b)={high}")
-    lines.append(f".ic v(xpll.xdiv69.a)={low} v(xpll.xdiv69.bb)={high} v(xpll.xdiv69.b)={low} "
-                 f"v(xpll.xdiv69.c)={low} v(xpll.xdiv69.db)={high} v(xpll.xdiv69.d)={low}")
-    # the window comparators' set-reset latches start with both flags low; left to the operating
-    # point they failed it at ff_cold
-    lines.append(f".ic v(xpll.xvcwin.hq)={high} v(xpll.xvcwin.hqb)={low} v(xpll.xvcwin.lq)={low} v(xpll.xvcwin.lqb)={high}")
+    lines.append(ring.start(vdd, "xpll.", WHOLE_BLOCKS))
     return lines
 
 

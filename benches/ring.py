@@ -10,6 +10,15 @@ LOADS = {"out": "1f", "outq": "1f", "ck2": "1f"}
 BIT_EDGE = 20e-12
 KICK = 200e-6
 
+# Legal start states of the dynamic and latching nodes, as a share of vdd, kept 2 % inside the rails:
+# a node exactly at a rail leaves the device beside it at zero drain-source voltage, which made the
+# whole deck's operating point singular at ff_cold.
+LEGAL = {
+    "xdiv2": {"state": 0.02, "a": 0.98, "b": 0.98},
+    "xdiv69": {"a": 0.02, "bb": 0.98, "b": 0.02, "c": 0.02, "db": 0.98, "d": 0.02},
+    "xvcwin": {"hq": 0.98, "hqb": 0.02, "lq": 0.02, "lqb": 0.98},
+}
+
 
 def bits(code):
     return [(code >> bit) & 1 for bit in range(7)]
@@ -40,6 +49,31 @@ def band_sources(vdd, code=0, changes=None):
                 level = new
         pwl = " ".join(f"{time:.6g} {vdd * value:.6g}" for time, value in points)
         lines.append(f"Vb{bit} b{bit} 0 pwl({pwl})\n")
+    return "".join(lines)
+
+
+def start(vdd, prefix="", blocks=("xdiv2",), at=0.0):
+    """The start of every deck that holds the ring and the dividers.
+
+    The ring's balanced state is metastable, so a 30 ps pulse of 200 uA from outb into out starts
+    it, and no node is held near mid-supply. The dividers' dynamic nodes and the comparators'
+    latches have no DC solution of their own, so they start in a legal state. rshunt gives every
+    node a DC path (1 pA at 1 V). `prefix` names the instance that holds the ring ("xpll." in the
+    whole deck), `blocks` the instances under it that need a start state, and `at` the kick's time.
+    """
+    points = [(0.0, 0.0), (at + 10e-12, 0.0), (at + 20e-12, KICK), (at + 40e-12, KICK), (at + 50e-12, 0.0)]
+    pulse = " ".join(f"{moment:.6g} {value:.6g}" for moment, value in points)
+    return f"Ikick {prefix}outb {prefix}out pwl({pulse})\n" + states(vdd, prefix, blocks) + ".options rshunt=1e12\n"
+
+
+def states(vdd, prefix="", blocks=("xdiv2",)):
+    """.ic lines that put each named block's dynamic or latching nodes in their legal start state."""
+    lines = []
+    for block in blocks:
+        if block not in LEGAL:
+            raise ValueError(f"no start state for {block}")
+        levels = " ".join(f"v({prefix}{block}.{node})={share * vdd:.4f}" for node, share in LEGAL[block].items())
+        lines.append(f".ic {levels}\n")
     return "".join(lines)
 
 
@@ -83,13 +117,8 @@ Ven en_s 0 {en}
 Ren en_s en 1k
 Vvc vc 0 {vc}
 {sources}{loads}
-* The op point alone is the ring's metastable state, so a 30 ps pulse of current from outb into out
-* starts it. An .ic on out and outb instead made the op point or the first time step fail at
-* ss -40 C 0.665 V with vc at 0.67 vdd, at 10 % of vdd with one output buffer and at 2 % with another.
-Ikick outb out pwl(0 0 10p 0 20p {KICK} 40p {KICK} 50p 0)
-* The divider's dynamic nodes have no DC solution. Without a legal start state the operating
-* point gave NaN on every node at ss -40 C.
-.ic v(xdiv2.state)=0 v(xdiv2.a)={vdd:.4f} v(xdiv2.b)={vdd:.4f}
-
+* An .ic on out and outb in place of the kick made the op point or the first time step fail at
+* ss -40 C 0.665 V with vc at 0.67 vdd, and without div2's start state the op point was NaN there.
+{start(vdd)}
 .options method=trap
 """

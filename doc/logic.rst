@@ -59,16 +59,19 @@ Start-up sequence
 -----------------
 
 After reset the control register has enable set, so a cold start needs no register write. The
-sequencer enables the bias with vc preset, waits 256 cycles (1.024 us) for the bias and the ring's
-bias filter, which the ring bypasses while vco_en is low, then enables the ring and waits 32 cycles for
-it to start. It then runs a band search with preset high and cp_en low. After every search, failed or
+sequencer enables the bias with vc preset, waits 512 cycles (2.048 us) for the bias and the ring's
+bias filter, then enables the ring and waits 32 cycles for it to start. The ring bypasses its filter
+resistor while vco_en is low and for about 0.5 us after, so the reference diode charges the filter
+cap directly. The slowest case (ss, 0.665 V, -40 °C) brings the ring's tail to 1 % of its final
+current 1.79 us after bias_en, so 256 cycles were too short. It then runs a band search with preset
+high and cp_en low. After every search, failed or
 not, it releases the preset and enables the detector in the same cycle, and the loop stays closed.
 
 ==== ====== ======= ====== ====== ===== ===================================================
 Code State  bias_en preset vco_en cp_en Next
 ==== ====== ======= ====== ====== ===== ===================================================
 0    off    0       0      0      0     bias, when enable is set
-1    bias   1       1      0      0     start, after 256 cycles
+1    bias   1       1      0      0     start, after 512 cycles
 2    start  1       1      1      0     search, after 32 cycles
 3    search 1       1      1      0     loop, when the search ends
 4    loop   1       0      1      1     search, on a restart (see below)

@@ -4,7 +4,7 @@
 // detector, which run on the feedback clock. Each clock domain has its own reset, asserted
 // asynchronously by rst_n and released through two flops of its own clock.
 module pll_logic #(
-  parameter int BIAS_CYCLES    = 256,
+  parameter int BIAS_CYCLES    = 512,
   parameter int START_CYCLES   = 32,
   parameter int SETTLE_CYCLES  = 32,
   parameter int TRIAL_CYCLES   = 128,

@@ -6,7 +6,7 @@
 // return during a search, or when lock has not come within RELOCK_WINDOWS lock windows. cal_err
 // stops those automatic restarts, so a failed search is final until the next control write.
 module sequencer #(
-  parameter int BIAS_CYCLES    = 256,
+  parameter int BIAS_CYCLES    = 512,
   parameter int START_CYCLES   = 32,
   parameter int RELOCK_WINDOWS = 64
 ) (

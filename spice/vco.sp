@@ -2,10 +2,17 @@
 .subckt vco vc ibias b0 b1 b2 b3 b4 b5 b6 en out outb outq outqb vdd vss
 
 * bias and control
-* The filter cap is large so that the kick through the mirror's gate-drain
-* capacitance stays small when en switches the tail. The pole sits near 100 kHz.
+* The bypass shorts Rflt while en is low, so the reference diode charges Cflt during the
+* bias wait. It opens about 0.5 us after en rises, once the diode has absorbed the kick
+* through Nmir's gate-drain capacitance. A kick left in the filter decays with 1.6 us.
+* Cflt is large for the same kick and for its kT/C noise. The pole sits near 100 kHz.
+Rdel en endelay {2meg*rscale}
+Cdel endelay vss {400f*cscale}
+Ninvp bypass endelay vdd vdd pmos_lvt l=20n nfin=1    ; 1 fin: drives only the bypass gate
+Ninvn bypass endelay vss vss nmos_lvt l=20n nfin=1    ; 1 fin: as Ninvp
 Ndio ibias ibias vss vss nmos_lvt l=40n nfin=2        ; 2 fins: diode near 0.32 V at 5 uA
 Rflt ibias nbias {160k*rscale}
+Nbypass ibias bypass nbias vss nmos_lvt l=20n nfin=16 ; 16 fins: on-resistance well below the diode's 1/gm at ss -40 C and 0.665 V
 Cflt nbias vss {10p*cscale}
 Nmir tail nbias vss vss nmos_lvt l=40n nfin=2700      ; 2700 fins: most of the 6.8 mA ring current at 4 GHz
 
@@ -23,6 +30,8 @@ Xs3 outq outqb p3 n3 b0 b1 b2 b3 b4 b5 b6 vsr vdd vss vco_stage
 Xs4 p3 n3 out outb b0 b1 b2 b3 b4 b5 b6 vsr vdd vss vco_stage
 
 Cw_nbias nbias vss {0.15f*wscale}
+Cw_bypass bypass vss {0.15f*wscale}
+Cw_endelay endelay vss {0.15f*wscale}
 Cw_tail tail vss {0.15f*wscale}
 Cw_vcs vcs vss {0.15f*wscale}
 Cw_vsr vsr vss {0.15f*wscale}

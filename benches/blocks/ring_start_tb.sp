@@ -1,11 +1,11 @@
 Ring start from the sequencer's enables: frequency against time from vco_en at band code 64
 Vdd vdd 0 {vdd}
 
-* bias_en at 10 ns, vco_en 256 reference cycles later, each through 1 kOhm with 1 fF of wire
+* bias_en at 10 ns, vco_en 512 reference cycles later, each through 1 kOhm with 1 fF of wire
 Vbe be_s 0 pwl(0 0 10n 0 10.02n {vdd})
 Rbe be_s bias_en 1k
 Cbe bias_en 0 1f
-Ven en_s 0 pwl(0 0 1.034u 0 1.03402u {vdd})
+Ven en_s 0 pwl(0 0 2.058u 0 2.05802u {vdd})
 Ren en_s vco_en 1k
 Cen vco_en 0 1f
 
@@ -39,12 +39,13 @@ Cload_out out 0 1f
 Cload_outq outq 0 1f
 Cload_ck2 ck2 0 1f
 
-* small differential start, and div2 in a legal state, since neither has a DC solution of its own
-.ic v(out)={0.55*vdd} v(outb)={0.45*vdd}
-.ic v(xdiv2.state)=0 v(xdiv2.a)={vdd} v(xdiv2.b)={vdd}
+* The ring starts from a 30 ps current kick from outb into out, never from outputs held near
+* mid-supply, and div2 from a legal state 2 % inside the rails. rshunt gives every node a DC path.
+Ikick outb out pwl(0 0 10p 0 20p 200u 40p 200u 50p 0)
+.ic v(xdiv2.state)={0.02*vdd} v(xdiv2.a)={0.98*vdd} v(xdiv2.b)={0.98*vdd}
 .nodeset v(xbias.vbn)=0.23 v(xbias.vbp)={vdd-0.3}
 
-.options method=trap
+.options method=trap rshunt=1e12
 .control
 let vsup = @vdd[dc]
 save out outb outq outqb xvco.nbias
@@ -68,64 +69,65 @@ destroy all
 
 * start as the sequencer drives it
 alter @vbe[pwl] = [ 0 0 10n 0 10.02n $&vsup ]
-alter @ven[pwl] = [ 0 0 1.034u 0 1.03402u $&vsup ]
-tran 0.5p 1.806u 0 2.5p
+alter @ven[pwl] = [ 0 0 2.058u 0 2.05802u $&vsup ]
+alter @ikick[pwl] = [ 0 0 2.05803u 0 2.05804u 200u 2.05806u 200u 2.05807u 0 ]
+tran 0.5p 2.83u 0 2.5p
 let f_final = $ffinal
 let vd = v(out) - v(outb)
-meas tran nbias_en find v(xvco.nbias) at=1.034u
-meas tran nbias_end find v(xvco.nbias) at=1.8u
+meas tran nbias_en find v(xvco.nbias) at=2.058u
+meas tran nbias_end find v(xvco.nbias) at=2.824u
 
 * rising edges counted over the first trial's window, 256 to 768 ns after vco_en
 let high = vd gt 0
 let n = length(high)
-let inside = (time[1,n-1] ge 1.29u) * (time[1,n-1] lt 1.802u)
+let inside = (time[1,n-1] ge 2.314u) * (time[1,n-1] lt 2.826u)
 let edges = (high[1,n-1] - high[0,n-2] gt 0.5) * inside
 let count = mean(edges)*length(edges)
 let count_final = 512n*f_final
 let window_dev_pct = 100*(count/count_final - 1)
 
 * 32-cycle frequencies after vco_en (ns)
-meas tran ta20 when vd=0 rise=1 td=1.054e-06
-meas tran tb20 when vd=0 rise=33 td=1.054e-06
+meas tran ta20 when vd=0 rise=1 td=2.078e-06
+meas tran tb20 when vd=0 rise=33 td=2.078e-06
 let dev20 = 100*(32/(tb20 - ta20)/f_final - 1)
-meas tran ta50 when vd=0 rise=1 td=1.084e-06
-meas tran tb50 when vd=0 rise=33 td=1.084e-06
+meas tran ta50 when vd=0 rise=1 td=2.108e-06
+meas tran tb50 when vd=0 rise=33 td=2.108e-06
 let dev50 = 100*(32/(tb50 - ta50)/f_final - 1)
-meas tran ta100 when vd=0 rise=1 td=1.134e-06
-meas tran tb100 when vd=0 rise=33 td=1.134e-06
+meas tran ta100 when vd=0 rise=1 td=2.158e-06
+meas tran tb100 when vd=0 rise=33 td=2.158e-06
 let dev100 = 100*(32/(tb100 - ta100)/f_final - 1)
-meas tran ta150 when vd=0 rise=1 td=1.184e-06
-meas tran tb150 when vd=0 rise=33 td=1.184e-06
+meas tran ta150 when vd=0 rise=1 td=2.208e-06
+meas tran tb150 when vd=0 rise=33 td=2.208e-06
 let dev150 = 100*(32/(tb150 - ta150)/f_final - 1)
-meas tran ta200 when vd=0 rise=1 td=1.234e-06
-meas tran tb200 when vd=0 rise=33 td=1.234e-06
+meas tran ta200 when vd=0 rise=1 td=2.258e-06
+meas tran tb200 when vd=0 rise=33 td=2.258e-06
 let dev200 = 100*(32/(tb200 - ta200)/f_final - 1)
-meas tran ta256 when vd=0 rise=1 td=1.29e-06
-meas tran tb256 when vd=0 rise=33 td=1.29e-06
+meas tran ta256 when vd=0 rise=1 td=2.314e-06
+meas tran tb256 when vd=0 rise=33 td=2.314e-06
 let dev256 = 100*(32/(tb256 - ta256)/f_final - 1)
-meas tran ta320 when vd=0 rise=1 td=1.354e-06
-meas tran tb320 when vd=0 rise=33 td=1.354e-06
+meas tran ta320 when vd=0 rise=1 td=2.378e-06
+meas tran tb320 when vd=0 rise=33 td=2.378e-06
 let dev320 = 100*(32/(tb320 - ta320)/f_final - 1)
-meas tran ta384 when vd=0 rise=1 td=1.418e-06
-meas tran tb384 when vd=0 rise=33 td=1.418e-06
+meas tran ta384 when vd=0 rise=1 td=2.442e-06
+meas tran tb384 when vd=0 rise=33 td=2.442e-06
 let dev384 = 100*(32/(tb384 - ta384)/f_final - 1)
-meas tran ta448 when vd=0 rise=1 td=1.482e-06
-meas tran tb448 when vd=0 rise=33 td=1.482e-06
+meas tran ta448 when vd=0 rise=1 td=2.506e-06
+meas tran tb448 when vd=0 rise=33 td=2.506e-06
 let dev448 = 100*(32/(tb448 - ta448)/f_final - 1)
-meas tran ta512 when vd=0 rise=1 td=1.546e-06
-meas tran tb512 when vd=0 rise=33 td=1.546e-06
+meas tran ta512 when vd=0 rise=1 td=2.57e-06
+meas tran tb512 when vd=0 rise=33 td=2.57e-06
 let dev512 = 100*(32/(tb512 - ta512)/f_final - 1)
-meas tran ta576 when vd=0 rise=1 td=1.61e-06
-meas tran tb576 when vd=0 rise=33 td=1.61e-06
+meas tran ta576 when vd=0 rise=1 td=2.634e-06
+meas tran tb576 when vd=0 rise=33 td=2.634e-06
 let dev576 = 100*(32/(tb576 - ta576)/f_final - 1)
-meas tran ta640 when vd=0 rise=1 td=1.674e-06
-meas tran tb640 when vd=0 rise=33 td=1.674e-06
+meas tran ta640 when vd=0 rise=1 td=2.698e-06
+meas tran tb640 when vd=0 rise=33 td=2.698e-06
 let dev640 = 100*(32/(tb640 - ta640)/f_final - 1)
-meas tran ta704 when vd=0 rise=1 td=1.738e-06
-meas tran tb704 when vd=0 rise=33 td=1.738e-06
+meas tran ta704 when vd=0 rise=1 td=2.762e-06
+meas tran tb704 when vd=0 rise=33 td=2.762e-06
 let dev704 = 100*(32/(tb704 - ta704)/f_final - 1)
-meas tran ta736 when vd=0 rise=1 td=1.77e-06
-meas tran tb736 when vd=0 rise=33 td=1.77e-06
+meas tran ta736 when vd=0 rise=1 td=2.794e-06
+meas tran tb736 when vd=0 rise=33 td=2.794e-06
 let dev736 = 100*(32/(tb736 - ta736)/f_final - 1)
 print count count_final window_dev_pct nbias_en nbias_end
 print dev20 dev50 dev100 dev150 dev200 dev256 dev320 dev384 dev448 dev512 dev576 dev640 dev704 dev736
