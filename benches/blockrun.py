@@ -120,9 +120,10 @@ def main():
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
     parser.add_argument("--wscale", type=float, default=1.0)
+    parser.add_argument("--minutes", type=float, default=30, help="time limit of the ngspice run")
     args = parser.parse_args()
     out = args.out or f"build/blocks/{Path(args.deck).stem}/{args.corner}"
-    print(run(args.deck, args.corner, out, args.vdd, args.temp, args.wscale))
+    print(run(args.deck, args.corner, out, args.vdd, args.temp, args.wscale, args.minutes))
 
 
 if __name__ == "__main__":

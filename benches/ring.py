@@ -18,6 +18,14 @@ LEGAL = {
     "xdiv69": {"a": 0.02, "bb": 0.98, "b": 0.02, "c": 0.02, "db": 0.98, "d": 0.02},
     "xvcwin": {"hq": 0.98, "hqb": 0.02, "lq": 0.02, "lqb": 0.98},
 }
+# div2's outputs follow its state (q low, qb high), under the names every deck gives them. Left free,
+# the operating point of the ring deck converged at ss_hot to a false solution with ck2 near -1e18 V.
+OUTPUTS = {"xdiv2": {"ck2": 0.02, "ck2b": 0.98}}
+# A DC path on every node. At -40 C the off devices leak well under 1 pA, so with 1e12 the nodes behind
+# them were nearly floating, and the whole deck's operating point failed at every start state tried at
+# ss -40 C 0.665 V (10 of 12 at 1e11, none at 1e10 or 1e9). 1e10 draws 35 pA from vc, a static phase
+# offset of 0.03 ps against the 5 uA integration pump.
+RSHUNT = 1e10
 
 
 def bits(code):
@@ -52,18 +60,16 @@ def band_sources(vdd, code=0, changes=None):
     return "".join(lines)
 
 
-def start(vdd, prefix="", blocks=("xdiv2",), at=0.0):
+def start(vdd, prefix="", blocks=("xdiv2",)):
     """The start of every deck that holds the ring and the dividers.
 
     The ring's balanced state is metastable, so a 30 ps pulse of 200 uA from outb into out starts
     it, and no node is held near mid-supply. The dividers' dynamic nodes and the comparators'
     latches have no DC solution of their own, so they start in a legal state. rshunt gives every
-    node a DC path (1 pA at 1 V). `prefix` names the instance that holds the ring ("xpll." in the
-    whole deck), `blocks` the instances under it that need a start state, and `at` the kick's time.
+    node a DC path. `prefix` names the instance that holds the ring ("xpll." in the whole deck), and
+    `blocks` the instances under it that need a start state.
     """
-    points = [(0.0, 0.0), (at + 10e-12, 0.0), (at + 20e-12, KICK), (at + 40e-12, KICK), (at + 50e-12, 0.0)]
-    pulse = " ".join(f"{moment:.6g} {value:.6g}" for moment, value in points)
-    return f"Ikick {prefix}outb {prefix}out pwl({pulse})\n" + states(vdd, prefix, blocks) + ".options rshunt=1e12\n"
+    return f"Ikick {prefix}outb {prefix}out pwl(0 0 10p 0 20p {KICK:g} 40p {KICK:g} 50p 0)\n" + states(vdd, prefix, blocks) + f".options rshunt={RSHUNT:g}\n"
 
 
 def states(vdd, prefix="", blocks=("xdiv2",)):
@@ -72,7 +78,8 @@ def states(vdd, prefix="", blocks=("xdiv2",)):
     for block in blocks:
         if block not in LEGAL:
             raise ValueError(f"no start state for {block}")
-        levels = " ".join(f"v({prefix}{block}.{node})={share * vdd:.4f}" for node, share in LEGAL[block].items())
+        levels = " ".join([f"v({prefix}{block}.{node})={share * vdd:.4f}" for node, share in LEGAL[block].items()]
+                          + [f"v({prefix}{node})={share * vdd:.4f}" for node, share in OUTPUTS.get(block, {}).items()])
         lines.append(f".ic {levels}\n")
     return "".join(lines)
 
