@@ -73,7 +73,8 @@ class SweepError(ValueError):
 def error_lines(log, count=ERROR_LINES):
     """The first lines of the log that name a fault, the most telling kind first, without repeats."""
     lines = [line.strip() for line in log.splitlines()]
-    lines = [line for line in lines if line and not (NODE_LINE.match(line) and "failed" not in line.lower())]
+    lines = [line for line in lines if line and not line.startswith("Circuit:")
+             and not (NODE_LINE.match(line) and "failed" not in line.lower())]
     chosen = []
     for pattern in TROUBLE:
         for line in lines:
@@ -313,6 +314,7 @@ def main():
     prepared = prepare(args.out, conditions)
     tasks = [(name, code, vc, *prepared[name]) for name, code, vc in states(conditions, codes, shares, recorded)]
 
+    commit = commit_name()
     began = time.time()
     rows = []
     with ProcessPoolExecutor(args.jobs) as pool:
@@ -325,7 +327,7 @@ def main():
                 print(f"    {error}", flush=True)
     wall = time.time() - began
 
-    text = table_text(rows, commit_name(), args.jobs, wall, conditions)
+    text = table_text(rows, commit, args.jobs, wall, conditions)
     Path(args.table).write_text(text)
     failed = [row for row in rows if row["result"] != STARTED]
     print(f"{len(rows)} states, {len(failed)} failed, {wall / 60:.1f} min wall, "
