@@ -31,7 +31,7 @@ CONDITIONS = (
     ("ss -40 C 0.665 V", "ss_cold", "ss_hot", 0.665, -40),
     ("ff 125 C 0.665 V", "ff_hot_low", "ff_cold", 0.665, 125),
 )
-# A state costs about 8 s of CPU (820 points), so 421 states come to about an hour.
+# A state is 820 points and 6 to 25 s of CPU, so the 421 states come to about 75 CPU minutes.
 CODES = (0, 10, 20, 31, 42, 53, 64, 74, 85, 100, 113, 127)
 SHARES = (0.30, 0.33, 0.415, 0.5, 0.585, 0.67, 0.70)
 # the state whose operating point failed with the ring held at 0.55 and 0.45 vdd (vc in volts)
@@ -56,6 +56,7 @@ RESULTS = (STARTED, OP_FAILED, TRANSIENT_FAILED, NO_OSCILLATION, NO_RESULT)
 
 SOLUTION = re.compile(r"^Initial Transient Solution[ \t]*\n-+[ \t]*\n[ \t]*\n(.*?)(?:\n[ \t]*\n|\Z)", re.M | re.S)
 ROWS = re.compile(r"(?m)^\s*No\. of Data Rows\s*:\s*(\d+)")
+OP_TRIED = re.compile(r"Transient solution failed|Transient op failed|initial timepoint|stepping failed", re.I)
 NODE_LINE = re.compile(r"^\S+(\s+\S+){1,2}$")
 # fault lines of a log, the most telling first
 TROUBLE = (re.compile(r"Timestep too small|trouble with node", re.I),
@@ -87,13 +88,16 @@ def classify(log):
     """Result of one ngspice log of a transient: (result, error lines, data rows).
 
     The operating point solved when the log prints the initial transient solution with every node
-    finite. A log that is empty or not ngspice's raises SweepError, since nothing can be judged from it.
+    finite. A log that is empty or not ngspice's, or one where the analysis never began (a deck
+    error), raises SweepError, since nothing can be judged from it.
     """
     if not log.strip() or not re.search(r"(?m)^Circuit:", log):
         raise SweepError("the log is empty or not an ngspice log")
     rows = ROWS.findall(log)
     points = int(rows[-1]) if rows else 0
     solution = SOLUTION.search(log)
+    if solution is None and not OP_TRIED.search(log):
+        raise SweepError("the transient never started: " + "; ".join(error_lines(log)[:2] or ["no error named"]))
     if solution is None or "initial timepoint" in log:
         return OP_FAILED, error_lines(log) or ["no initial transient solution"], points
     values = []

@@ -92,6 +92,11 @@ def test_timestep_too_small_log():
     assert points == 262
 
 
+def test_deck_error_is_not_an_op_failure():
+    with pytest.raises(start_sweep.SweepError, match="never started.*syntax error"):
+        start_sweep.classify(log("start_sweep_deck_error.log"))
+
+
 @pytest.mark.parametrize("name", ["start_sweep_empty.log", "start_sweep_garbled.log", "start_sweep_garbled_solution.log"])
 def test_unreadable_log_fails(name):
     with pytest.raises(start_sweep.SweepError):
