@@ -414,6 +414,16 @@ Bench time limits overrun on a slower machine
     limit (patience = 2). The run time itself is over CI's budget there (signoff/pending,
     ci_budget).
 
+Whole deck's kick start failed at ss -40 °C and at ff_cold
+    The start sweep (doc/start_sweep.rst) ran the whole deck with the kick start from 421 states.
+    The operating point failed at all 84 states at ss -40 °C and 0.665 V and at 14 of 85 at ff_cold,
+    the recorded code 64 at 0.365 V among them, with every node NaN. Scratch runs with blocks
+    removed traced the cold crossing to the detector, which has no start state at all, and to
+    div69, whose start state covers only six of its 34 internal nodes, since both keep nodes held
+    only by leakage while in reset or stopped. A reset state for the detector and a level on every
+    div69 node started 31 of 31 states tried, every ff_cold failure among them. That start belongs
+    in ring.LEGAL and is not in the design yet (signoff/pending).
+
 Open
 ----
 
