@@ -160,7 +160,7 @@ def test_deck_is_the_lock_benchs_start(tmp_path):
     run = start_sweep.lock.Run(tmp_path, "header.spice", "cells.spice", 0.7, 1.0)
     text = start_sweep.deck(run, 64, 0.35)
     assert "Ikick xpll.outb xpll.out" in text
-    assert ".options rshunt=1e12" in text
+    assert f".options rshunt={start_sweep.lock.ring.RSHUNT:g}" in text
     assert ".ic v(xpll.vc)=0.35 v(xpll.vlp)=0.35 v(xpll.vg)=0.35" in text
     assert "Vcp_en cp_en_s 0 0" in text and "Vpreset preset_s 0 0" in text
     assert "Vb6 b6_s 0 0.7" in text and "Vb5 b5_s 0 0.0" in text
