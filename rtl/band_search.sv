@@ -1,19 +1,22 @@
-// Band code register, binary band search and tracking steps.
+// Band code register, settle check, binary band search and tracking steps.
 //
-// A search tries seven codes MSB first. Each trial waits for the ring to settle, then counts feedback
-// edges over TRIAL_CYCLES reference cycles, and keeps the bit while the ring is still fast (count above
-// TARGET). The search ends on the slowest fast code plus one, so the chosen code and its faster
-// neighbour both have a measured count that brackets the target; code 0 is measured as an eighth
-// trial when no bit was kept.
+// Unless told to skip it, a search first counts the ring at the start code over contiguous windows of
+// TRIAL_CYCLES until two successive counts agree within one, with at most CHECK_EXTRA counts beyond
+// the first two, and reports a check that ran out as unsettled. It then tries seven codes MSB first,
+// each after a settling wait, and keeps the bit while the ring is still fast (count above TARGET). The
+// chosen code is the slowest fast code plus one, so it and its faster neighbour both have a measured
+// count that brackets the target; code 0 is measured as an eighth trial when no bit was kept.
 module band_search #(
   parameter int COUNT_WIDTH   = 10,
   parameter int SETTLE_CYCLES = 32,
   parameter int TRIAL_CYCLES  = 128,
-  parameter int TARGET        = 128
+  parameter int TARGET        = 128,
+  parameter int CHECK_EXTRA   = 4
 ) (
   input  logic                   clk,
   input  logic                   rst_n,
   input  logic                   start,
+  input  logic                   check,
   input  logic                   searching,
   input  logic                   override_en,
   input  logic [6:0]             override_band,
@@ -24,7 +27,8 @@ module band_search #(
   output logic [6:0]             band,
   output logic                   trial_done,
   output logic                   done,
-  output logic                   fail
+  output logic                   fail,
+  output logic                   unsettled
 );
 
   // A strobe takes the feedback counter as it stood two cycles earlier, behind the synchroniser, so
@@ -32,6 +36,7 @@ module band_search #(
   localparam int SETTLE_END = SETTLE_CYCLES + 1;
   localparam logic [6:0] FIRST_TRIAL = 7'd64;
   localparam int TIMER_WIDTH = $clog2((SETTLE_END > TRIAL_CYCLES ? SETTLE_END : TRIAL_CYCLES) + 1);
+  localparam int EXTRA_WIDTH = $clog2(CHECK_EXTRA + 2);
 
   typedef enum logic [1:0] {IDLE, SETTLE, COUNT, DECIDE} phase_t;
 
@@ -39,15 +44,18 @@ module band_search #(
   logic [TIMER_WIDTH-1:0] timer;
   logic [6:0]             code, kept;
   logic [2:0]             bit_index;
-  logic                   checking_zero, overriding;
-  logic                   fast, on_or_above;
+  logic                   checking_zero, checking, have_previous;
+  logic [EXTRA_WIDTH-1:0] extra;
+  logic [COUNT_WIDTH-1:0] previous;
+  logic                   fast, on_or_above, agree;
 
-  assign sample = (phase == SETTLE && !overriding && timer == TIMER_WIDTH'(SETTLE_END))
+  assign sample = (phase == SETTLE && timer == TIMER_WIDTH'(SETTLE_END))
                || (phase == COUNT && timer == TIMER_WIDTH'(TRIAL_CYCLES - 1));
-  assign trial_done  = phase == DECIDE;
+  assign trial_done  = phase == DECIDE && !checking;
   assign fast        = count > COUNT_WIDTH'(TARGET);
   assign on_or_above = count >= COUNT_WIDTH'(TARGET);
   assign kept        = fast ? band : code;
+  assign agree       = (count >= previous ? count - previous : previous - count) <= COUNT_WIDTH'(1);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -57,9 +65,13 @@ module band_search #(
       code          <= '0;
       bit_index     <= 3'd6;
       checking_zero <= 1'b0;
-      overriding    <= 1'b0;
+      checking      <= 1'b0;
+      have_previous <= 1'b0;
+      extra         <= '0;
+      previous      <= '0;
       done          <= 1'b0;
       fail          <= 1'b0;
+      unsettled     <= 1'b0;
     end else begin
       done <= 1'b0;
       fail <= 1'b0;
@@ -70,8 +82,11 @@ module band_search #(
         code          <= '0;
         bit_index     <= 3'd6;
         checking_zero <= 1'b0;
-        overriding    <= override_en;
-        band          <= override_en ? override_band : FIRST_TRIAL;
+        checking      <= check;
+        have_previous <= 1'b0;
+        extra         <= '0;
+        unsettled     <= 1'b0;
+        band          <= FIRST_TRIAL;
       end else if (!searching && phase != IDLE) begin
         phase <= IDLE;
       end else begin
@@ -89,12 +104,7 @@ module band_search #(
             timer <= timer + 1'b1;
             if (timer == TIMER_WIDTH'(SETTLE_END)) begin
               timer <= '0;
-              if (overriding) begin
-                phase <= IDLE;
-                done  <= 1'b1;
-              end else begin
-                phase <= COUNT;
-              end
+              phase <= COUNT;
             end
           end
 
@@ -108,8 +118,22 @@ module band_search #(
             timer <= '0;
             phase <= SETTLE;
 
+            // settle check at the start code, windows back to back
+            if (checking) begin
+              previous      <= count;
+              have_previous <= 1'b1;
+              if (have_previous && (agree || extra == EXTRA_WIDTH'(CHECK_EXTRA))) begin
+                checking  <= 1'b0;
+                unsettled <= !agree;
+              end else begin
+                phase <= COUNT;
+                timer <= TIMER_WIDTH'(1);
+                if (have_previous)
+                  extra <= extra + 1'b1;
+              end
+
             // code 0, measured only when no bit was kept
-            if (checking_zero) begin
+            end else if (checking_zero) begin
               phase <= IDLE;
               done  <= 1'b1;
               fail  <= !on_or_above;

@@ -9,6 +9,7 @@ module pll_logic #(
   parameter int SETTLE_CYCLES  = 32,
   parameter int TRIAL_CYCLES   = 128,
   parameter int TARGET         = 128,
+  parameter int CHECK_EXTRA    = 4,
   parameter int COUNT_WIDTH    = 10,
   parameter int WINDOW_CYCLES  = 64,
   parameter int LOCK_WINDOWS   = 4,
@@ -69,16 +70,17 @@ module pll_logic #(
   );
 
   // sequencer
-  logic search_start, search_done, search_fail, trial_done;
+  logic search_start, search_check, search_done, search_fail, search_unsettled, trial_done;
   logic bank_end, loss, window_done, returned, ref_lost;
 
   sequencer #(
     .BIAS_CYCLES(BIAS_CYCLES), .START_CYCLES(START_CYCLES), .RELOCK_WINDOWS(RELOCK_WINDOWS)
   ) control (
     .clk(clk_ref), .rst_n(rst_ref_n),
-    .enable, .control_written, .search_done, .search_fail, .bank_end,
+    .enable, .control_written, .search_done, .search_fail, .search_unsettled, .override_en, .bank_end,
     .locked(locked_ref), .loss, .window_done, .returned,
-    .state, .searching, .loop_closed, .bias_en, .vco_en, .preset, .cp_en, .clk_en, .search_start, .lol, .cal_err
+    .state, .searching, .loop_closed, .bias_en, .vco_en, .preset, .cp_en, .clk_en, .search_start,
+    .search_check, .lol, .cal_err
   );
 
   // band
@@ -86,12 +88,13 @@ module pll_logic #(
 
   band_search #(
     .COUNT_WIDTH(COUNT_WIDTH), .SETTLE_CYCLES(SETTLE_CYCLES),
-    .TRIAL_CYCLES(TRIAL_CYCLES), .TARGET(TARGET)
+    .TRIAL_CYCLES(TRIAL_CYCLES), .TARGET(TARGET), .CHECK_EXTRA(CHECK_EXTRA)
   ) search (
     .clk(clk_ref), .rst_n(rst_ref_n),
-    .start(search_start), .searching, .override_en, .override_band,
+    .start(search_start), .check(search_check), .searching, .override_en, .override_band,
     .step_faster, .step_slower, .count,
-    .sample(search_sample), .band, .trial_done, .done(search_done), .fail(search_fail)
+    .sample(search_sample), .band, .trial_done, .done(search_done), .fail(search_fail),
+    .unsettled(search_unsettled)
   );
 
   // lock

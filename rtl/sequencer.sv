@@ -1,10 +1,13 @@
 // Start-up and restart sequencer.
 //
 // After reset, with enable set, the bias is enabled for BIAS_CYCLES with vc preset, then the ring for
-// START_CYCLES, then a band search runs with the detector disabled. After every search the preset is
-// released and the detector enabled, and a new search starts on a control write, on the reference's
-// return during a search, or when lock has not come within RELOCK_WINDOWS lock windows. cal_err
-// stops those automatic restarts, so a failed search is final until the next control write.
+// START_CYCLES, then a band search runs with the detector disabled. The first search after bias_en
+// that fails, or whose settle check ran out, is repeated at once without the check and without
+// releasing the preset. After every other search the preset is released and the detector enabled,
+// and a new search starts on a control write, on the reference's return during a search, or when lock
+// has not come within RELOCK_WINDOWS lock windows. cal_err stops those automatic restarts, so a failed
+// search is final until the next control write. While the band override is set nothing searches or
+// restarts, and the loop runs at the override band.
 module sequencer #(
   parameter int BIAS_CYCLES    = 512,
   parameter int START_CYCLES   = 32,
@@ -16,6 +19,8 @@ module sequencer #(
   input  logic       control_written,
   input  logic       search_done,
   input  logic       search_fail,
+  input  logic       search_unsettled,
+  input  logic       override_en,
   input  logic       bank_end,
   input  logic       locked,
   input  logic       loss,
@@ -31,6 +36,7 @@ module sequencer #(
   output logic       cp_en,
   output logic       clk_en,
   output logic       search_start,
+  output logic       search_check,
   output logic       lol,
   output logic       cal_err
 );
@@ -47,30 +53,38 @@ module sequencer #(
   logic [2:0]              state_next;
   logic [TIMER_WIDTH-1:0]  timer;
   logic [RELOCK_WIDTH-1:0] relock;
-  logic                    restart, relock_due;
+  logic                    restart, relock_due, repeat_search, first_search, final_fail;
 
   assign searching   = state == SEARCH;
   assign loop_closed = state == LOOP;
-  assign relock_due  = state == LOOP && relock == RELOCK_WIDTH'(RELOCK_WINDOWS) && !locked && !cal_err;
+  assign relock_due  = state == LOOP && relock == RELOCK_WIDTH'(RELOCK_WINDOWS) && !locked && !cal_err
+                    && !override_en;
 
   // next state
   always_comb begin
-    state_next = state;
-    restart    = 1'b0;
+    state_next    = state;
+    restart       = 1'b0;
+    repeat_search = 1'b0;
+    final_fail    = 1'b0;
 
     case (state)
       OFF:    if (enable) state_next = BIAS;
       BIAS:   if (timer == TIMER_WIDTH'(BIAS_CYCLES - 1)) state_next = START;
-      START:  if (timer == TIMER_WIDTH'(START_CYCLES - 1)) state_next = SEARCH;
-      SEARCH: if (returned) restart = 1'b1;
-              else if (search_done) state_next = LOOP;
+      START:  if (timer == TIMER_WIDTH'(START_CYCLES - 1)) state_next = override_en ? LOOP : SEARCH;
+      SEARCH: if (override_en) state_next = LOOP;
+              else if (returned) restart = 1'b1;
+              else if (search_done && first_search && (search_fail || search_unsettled)) repeat_search = 1'b1;
+              else if (search_done) begin
+                state_next = LOOP;
+                final_fail = search_fail;
+              end
       LOOP:   if (relock_due) restart = 1'b1;
       default: state_next = OFF;
     endcase
 
-    if (control_written && (state == SEARCH || state == LOOP))
+    if (control_written && !override_en && (state == SEARCH || state == LOOP))
       restart = 1'b1;
-    if (restart)
+    if (restart || repeat_search)
       state_next = SEARCH;
     if (!enable)
       state_next = OFF;
@@ -88,6 +102,8 @@ module sequencer #(
       cp_en        <= 1'b0;
       clk_en       <= 1'b0;
       search_start <= 1'b0;
+      search_check <= 1'b0;
+      first_search <= 1'b0;
       lol          <= 1'b0;
       cal_err      <= 1'b0;
     end else begin
@@ -99,7 +115,14 @@ module sequencer #(
       preset       <= state_next == BIAS || state_next == START || state_next == SEARCH;
       cp_en        <= state_next == LOOP;
       clk_en       <= state_next == LOOP && (clk_en || locked);
-      search_start <= state_next == SEARCH && (state != SEARCH || restart);
+      search_start <= state_next == SEARCH && (state != SEARCH || restart || repeat_search);
+      search_check <= restart || !repeat_search;
+
+      // the first search after bias_en gets one repeat
+      if (state == OFF)
+        first_search <= 1'b1;
+      else if (state == SEARCH && search_done && !returned)
+        first_search <= 1'b0;
 
       // windows without lock in the closed loop
       if (state_next != LOOP || state != LOOP || locked)
@@ -117,7 +140,7 @@ module sequencer #(
 
       if (control_written)
         cal_err <= 1'b0;
-      else if ((state == SEARCH && search_done && search_fail) || bank_end)
+      else if (final_fail || bank_end)
         cal_err <= 1'b1;
     end
 

@@ -5,7 +5,8 @@ module reset_tb;
 
   localparam int WIDTH = 33;
   localparam int RESET_CYCLES = 16;
-  localparam int RUN_CYCLES = 400;
+  // through the bias wait, the settle check, a search and its repeat, into the closed loop
+  localparam int RUN_CYCLES = 4000;
 
   logic        clk_ref = 1'b0, clk_fb = 1'b0, rst_n = 1'b0;
   logic        vc_hi = 1'b0, vc_lo = 1'b0;

@@ -38,17 +38,28 @@ module pll_logic_tb;
 
   // Idealised ring: in a search the feedback runs at exp(STEP * (crossing - band)) of the reference.
   // With the detector on it runs at lock_ratio of the reference, started on a reference edge, when
-  // the band is within reach of the crossing.
+  // the band is within reach of the crossing. With tail_tau set (ns) its speed in a search is
+  // exp(-tail_k exp(-t / tail_tau)) of that, t from bias_en, as the real-number ring's start.
   localparam real STEP = 0.0125;
   real crossing = 39.5;
   real lock_ratio = 1.0;
   real reach = 3.0;
   real jitter = 0.0;
+  real tail_tau = 0.0;
+  real tail_k = 0.0;
+  real bias_time = 0.0;
   bit  fb_dead = 1'b0;
   int  seed = 7;
 
+  always @(posedge bias_en) bias_time = $realtime;
+
+  function automatic real tail_share();
+    if (tail_tau <= 0.0) return 1.0;
+    return $exp(-tail_k * $exp(-($realtime - bias_time) / (tail_tau * 1000.0)));
+  endfunction
+
   function automatic real ring_ratio(input int code);
-    return $exp(STEP * (crossing - code));
+    return $exp(STEP * (crossing - code)) * tail_share();
   endfunction
 
   function automatic bit in_reach();
@@ -95,6 +106,24 @@ module pll_logic_tb;
   always @(posedge clk_ref)
     if (dut.search_start) searches++;
 
+  // counts of the settle check, in order
+  int check_counts[$];
+
+  always @(posedge clk_ref)
+    if (dut.search.phase == 2'd3 && dut.search.checking) check_counts.push_back(dut.count);
+
+  function automatic string counts_text();
+    string text = "";
+    foreach (check_counts[i]) text = {text, $sformatf(" %0d", check_counts[i])};
+    return text;
+  endfunction
+
+  // the preset must hold and the detector stay off from one search into its repeat
+  int preset_falls = 0, preset_rises = 0;
+
+  always @(negedge preset) if (rst_n) preset_falls++;
+  always @(posedge preset) if (rst_n) preset_rises++;
+
   // no loss of the reference while it runs
   int false_losses = 0;
 
@@ -130,9 +159,14 @@ module pll_logic_tb;
     vc_hi = 1'b0;
     vc_lo = 1'b0;
     ref_running = 1'b1;
+    tail_tau = 0.0;
+    tail_k = 0.0;
     foreach (trial_count[i]) trial_count[i] = -1;
     searches = 0;
     gated_violations = 0;
+    check_counts.delete();
+    preset_falls = 0;
+    preset_rises = 0;
     cycles(4);
     @(negedge clk_ref) rst_n = 1'b1;
   endtask
@@ -140,6 +174,20 @@ module pll_logic_tb;
   task automatic wait_search(output int elapsed);
     elapsed = 0;
     while (!dut.search_done && elapsed < 5000) begin
+      @(posedge clk_ref);
+      elapsed++;
+    end
+    @(posedge clk_ref);
+  endtask
+
+  // until the loop closes after the next search, through its repeat
+  task automatic wait_closed(output int elapsed);
+    elapsed = 0;
+    while (dut.state != 3'd3 && elapsed < 20000) begin
+      @(posedge clk_ref);
+      elapsed++;
+    end
+    while (dut.state != 3'd4 && elapsed < 20000) begin
       @(posedge clk_ref);
       elapsed++;
     end
@@ -157,33 +205,41 @@ module pll_logic_tb;
 
   real positions[6] = '{39.2, 39.8, 0.6, 63.5, 64.5, 126.4};
   int release_edge, edge_number;
-  int at_bias, at_preset, at_vco, at_search, at_window, at_done, at_close, at_lock, at_clock;
+  int at_bias, at_preset, at_vco, at_search, at_window, at_trial, at_done, at_close, at_lock, at_clock;
 
   always @(posedge clk_ref) edge_number++;
 
+  // Edge after which a flop's output is first high, seen at the following falling edge, so that
+  // the reading does not race the flop. A strobe is taken at the edge after that.
+  `define EDGE_OF(signal, into) \
+    begin @(negedge clk_ref); while (!(signal)) @(negedge clk_ref); into = edge_number - release_edge; end
+
   initial begin
-    int elapsed, band_before, step_edge, windows;
+    int elapsed, band_before, step_edge, windows, first_done, repeat_start, last;
 
     // cold start and its timing
     restart(39.5);
     release_edge = edge_number;
-    at_bias = -1; at_preset = -1; at_vco = -1; at_search = -1; at_window = -1; at_done = -1; at_close = -1; at_lock = -1; at_clock = -1;
     fork
-      begin @(posedge bias_en); at_bias = edge_number - release_edge; end
-      begin @(posedge preset); at_preset = edge_number - release_edge; end
-      begin @(posedge vco_en); at_vco = edge_number - release_edge; end
-      begin wait (dut.state == 3'd3); at_search = edge_number - release_edge; end
-      begin @(posedge cp_en); at_close = edge_number - release_edge; end
-      begin @(posedge clk_en); at_clock = edge_number - release_edge; end
-      begin @(posedge clk_ref); while (!dut.search_sample) @(posedge clk_ref); at_window = edge_number - release_edge; end
-      begin @(posedge clk_ref); while (!dut.search_done) @(posedge clk_ref); at_done = edge_number - release_edge; end
-      begin @(posedge locked); at_lock = edge_number - release_edge; end
+      `EDGE_OF(bias_en, at_bias)
+      `EDGE_OF(preset, at_preset)
+      `EDGE_OF(vco_en, at_vco)
+      `EDGE_OF(dut.state == 3'd3, at_search)
+      `EDGE_OF(dut.search_sample, at_window)
+      `EDGE_OF(dut.state == 3'd3 && !dut.search.checking && dut.search.phase == 2'd1, at_trial)
+      `EDGE_OF(dut.search_done, at_done)
+      `EDGE_OF(cp_en, at_close)
+      `EDGE_OF(locked, at_lock)
+      `EDGE_OF(clk_en, at_clock)
     join
+    at_window++;
     $display({"timing, clk_ref edges after rst_n rises: bias_en %0d, preset %0d, vco_en %0d, search %0d, ",
-              "first baseline sample %0d, search done %0d, cp_en %0d, locked %0d, clk_en %0d"},
-             at_bias, at_preset, at_vco, at_search, at_window, at_done, at_close, at_lock, at_clock);
-    check(at_bias == 3 && at_preset == 3 && at_vco == 259 && at_search == 291 && at_window == 326
-          && at_done == 1434 && at_close == 1434 && at_lock == 1692 && at_clock == 1693, "sequencer timing");
+              "first baseline sample %0d, first trial %0d, search done %0d, cp_en %0d, locked %0d, clk_en %0d"},
+             at_bias, at_preset, at_vco, at_search, at_window, at_trial, at_done, at_close, at_lock, at_clock);
+    check(at_bias == 3 && at_preset == 3 && at_vco == 515 && at_search == 547 && at_window == 582
+          && at_trial == 839 && at_done == 1980 && at_close == 1981 && at_lock == 2239
+          && at_clock == 2240, "sequencer timing");
+    check(check_counts.size() == 2 && searches == 1, "settle check of two counts on a settled ring");
     check(cp_en && !preset, "loop closed after the search");
     check_bracket("cold start, crossing 39.5");
     cycles(4);
@@ -213,24 +269,61 @@ module pll_logic_tb;
       check_bracket($sformatf("crossing %0.3f", crossing));
     end
 
-    // cannot succeed: too slow at every code
+    // a ring that settles within the check's four extra counts
+    restart(39.5);
+    tail_tau = 600.0;
+    tail_k = 6.0;
+    wait_closed(elapsed);
+    last = check_counts.size() - 1;
+    check(last >= 2 && last <= 5 && check_counts[last] - check_counts[last - 1] <= 1
+          && check_counts[last - 1] - check_counts[last] <= 1
+          && check_counts[last - 1] - check_counts[last - 2] > 1,
+          $sformatf("settle check runs until two counts agree (%s)", counts_text()));
+    check(searches == 1 && !cal_err, "one search after a passed check");
+    check_bracket("after the settle check");
+
+    // a ring still settling after four extra counts: the search is repeated at once
+    restart(39.5);
+    tail_tau = 2200.0;
+    tail_k = 7.7;
+    wait (dut.search_done);
+    first_done = edge_number;
+    wait (dut.search_start);
+    repeat_start = edge_number;
+    check(check_counts.size() == 6 && dut.search_unsettled,
+          $sformatf("settle check gives up after four extra counts (%s)", counts_text()));
+    check(repeat_start - first_done <= 2 && preset && !cp_en,
+          $sformatf("repeat starts %0d cycles after the first search, preset held", repeat_start - first_done));
+    wait_closed(elapsed);
+    check(searches == 2 && check_counts.size() == 6 && preset_falls == 1 && !cal_err,
+          "repeat without a settle check, preset released once after it");
+    check_bracket("after the repeat");
+
+    // cannot succeed: too slow at every code, in the first search and its repeat
     restart(-3.0);
-    wait_search(elapsed);
-    check(cal_err && band == 0, "slow at code 0 sets cal_err at band 0");
+    wait_closed(elapsed);
+    check(cal_err && band == 0 && searches == 2 && preset_falls == 1,
+          "slow at code 0 twice sets cal_err at band 0");
     cycles(80 * 64);
-    check(searches == 1 && cal_err && cp_en && !preset, "failed search is final, loop stays closed");
+    check(searches == 2 && cal_err && cp_en && !preset, "failed search is final, loop stays closed");
 
     // cannot succeed: too fast at every code
     restart(130.0);
-    wait_search(elapsed);
-    check(cal_err && band == 127, "fast at code 127 sets cal_err at band 127");
+    wait_closed(elapsed);
+    check(cal_err && band == 127 && searches == 2, "fast at code 127 twice sets cal_err at band 127");
 
     // a control write clears cal_err and searches again
     crossing = 50.5;
     write(3'd0, 16'b0_1_10_1);
-    wait_search(elapsed);
-    check(!cal_err && searches == 2, "control write clears cal_err and searches");
+    wait_closed(elapsed);
+    check(!cal_err && searches == 3, "control write clears cal_err and searches");
     check_bracket("after the control write");
+
+    // only the first search after bias_en is repeated
+    crossing = 130.0;
+    write(3'd0, 16'b0_1_10_1);
+    wait_closed(elapsed);
+    check(cal_err && band == 127 && searches == 4, "a failed search after a write is final at once");
 
     // msel write in lock
     restart(39.5);
@@ -315,6 +408,36 @@ module pll_logic_tb;
     write(3'd0, 16'b1_1_10_1);
     cycles(100);
     check(band == 77 && cp_en, "override sets the band and closes the loop");
+
+    // override where the loop cannot lock: no search and no preset while it is set
+    restart(39.5);
+    wait (locked);
+    write(3'd1, 16'd100);
+    write(3'd0, 16'b1_1_10_1);
+    searches = 0;
+    preset_rises = 0;
+    windows = 0;
+    while (windows < 80 * 64) begin
+      @(posedge clk_ref);
+      windows++;
+      if (dut.state != 3'd4) break;
+    end
+    check(windows == 80 * 64 && searches == 0 && preset_rises == 0 && band == 100,
+          $sformatf("override: %0d searches, %0d preset pulses in 80 windows", searches, preset_rises));
+    check(lol && !locked && !cal_err && cp_en, "override out of reach: lol, no cal_err, loop closed");
+    write(3'd0, 16'b0_1_10_1);
+    wait_closed(elapsed);
+    wait (locked);
+    check(searches == 1 && !cal_err && band != 100, "override cleared: search and lock");
+    check_bracket("after the override");
+
+    // override set during the bias wait: no search at all
+    restart(39.5);
+    cycles(10);
+    write(3'd1, 16'd40);
+    write(3'd0, 16'b1_1_10_1);
+    wait (locked);
+    check(searches == 0 && band == 40 && preset_falls == 1, "override from the start locks without a search");
 
     // loss of the reference
     restart(39.5);
