@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test pytest layout layout-plot signoff pending lock lock-whole vco vco-crossings vco-plot bank search pfdcp vcwin model agree logic budget blocks crossings runtime wires lock-corners reset logic-unit logic-lint clean
+.PHONY: test pytest layout layout-plot signoff pending lock lock-whole vco vco-crossings vco-plot bank search pfdcp vcwin model agree logic budget blocks crossings runtime wires lock-corners reset logic-unit logic-lint rnm-typical clean
 
 test: pytest signoff pending
 
@@ -69,6 +69,11 @@ agree:
 
 logic:
 	$(PYTHON) benches/logic.py
+
+# The logic bench's parameters, written from the model bench's fit at tt
+rnm-typical:
+	signoff sim signoff/pll.toml model --corner tt
+	$(PYTHON) rnm/typical.py build/signoff/pll.sim.model/spec/model/tt/fit.json rnm/params_typical.json
 
 search:
 	signoff sim signoff/pll.toml search --corner $(CORNER)

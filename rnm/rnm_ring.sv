@@ -126,6 +126,8 @@ module rnm_ring (
     settle_to(now);
     if (en === 1'b1 && !st.on) begin
       if (!bias_on) $error("rnm_ring: enabled at %0t ps with the bias off", $realtime);
+      // taken again here, so that a bench can set the start times after load()
+      start_fit(st);
       st.on = 1;
       st.t_vco = now;
       phase = 0;

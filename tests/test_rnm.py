@@ -12,6 +12,8 @@ from rnm import measure, params  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 TYPICAL = ROOT / "rnm" / "params_typical.json"
+# a hand-made set without the own-temperature table, on which the loader's own tests run
+HAND = CASES / "rnm_params_hand.json"
 
 
 def window(time, high, low):
@@ -149,16 +151,93 @@ def test_missing_event_fails():
 def test_typical_parameters_load():
     loaded = params.load(TYPICAL)
     args = params.plusargs(loaded)
-    assert "+corner=typical" in args
+    assert "+corner=tt" in args
     assert any(arg.startswith("+ring_bit_ps_hot_6=") for arg in args)
     # every value is passed once: 15 scalars, the leakage's two ends, 8 pairs with their value
     # at the corner's own temperature, 3 x 7 bits and the two ends' temperatures
     assert len(args) == 1 + 2 + 15 + 2 + 3 * 8 + 21
-    assert loaded["c2_f"] == pytest.approx(2.0e-12)
+    assert loaded["c2_f"] == pytest.approx(2.0e-12, rel=0.05)
+
+
+def test_typical_parameters_name_their_generator():
+    data = json.loads(TYPICAL.read_text())
+    assert data["generated_by"].startswith("rnm/typical.py from ")
+    assert "model --corner tt" in data["generated_by"]
+    assert data["corner"] == "tt"
+
+
+# the generator of the typical set
+
+FIT_CASE = CASES / "rnm_fit_tt.json"
+
+
+def fit_case(tmp_path, changes=None, drop=None):
+    data = json.loads(FIT_CASE.read_text())
+    data.update(changes or {})
+    if drop:
+        del data[drop]
+    path = tmp_path / "fit.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_typical_from_a_fit_known_answer(tmp_path):
+    from rnm import typical
+
+    out = tmp_path / "params.json"
+    typical.write(FIT_CASE, out)
+    data = json.loads(out.read_text())
+    assert data["generated_by"].startswith("rnm/typical.py from tests/cases/rnm_fit_tt.json")
+    loaded = params.load(out)
+    assert loaded["corner"] == "tt"
+    assert loaded["ring_start_us"] == pytest.approx(1.0388)
+    assert loaded["ring_start_half_us"] == pytest.approx(0.510611)
+    # the own-temperature table comes along, so the ring runs at its fitted 25 C period
+    assert loaded["own"]["ring_period0_ps"] == pytest.approx(163.091, abs=1e-3)
+    assert loaded["ring_period0_ps"] == pytest.approx([161.651, 164.736], abs=1e-3)
+
+
+@pytest.mark.parametrize("changes, drop, message", [
+    ({"corner": "ss_hot"}, None, "not at tt"),
+    ({"ring_started": False}, None, "ring_started"),
+    ({"bias_settled": False}, None, "bias_settled"),
+    (None, "ring_started", "ring_started"),
+    (None, "ring_start_us", "ring_start_us"),
+    (None, "at_temp", "at_temp"),
+    ({"at_temp": {"-40": {}}}, None, "own temperature"),
+    ({"c2_f": "2p"}, None, "c2_f"),
+])
+def test_typical_refuses_a_bad_fit(tmp_path, changes, drop, message):
+    from rnm import typical
+
+    out = tmp_path / "params.json"
+    out.write_text("old")
+    with pytest.raises(params.ParamError, match=message):
+        typical.write(fit_case(tmp_path, changes, drop), out)
+    # the old file stays as it was
+    assert out.read_text() == "old"
+    assert not (tmp_path / "params.json.new").exists()
+
+
+@pytest.mark.parametrize("text", ["", "{corner: tt", "[1, 2]"])
+def test_typical_refuses_a_garbled_fit(tmp_path, text):
+    from rnm import typical
+
+    path = tmp_path / "fit.json"
+    path.write_text(text)
+    with pytest.raises(params.ParamError):
+        typical.write(path, tmp_path / "params.json")
+
+
+def test_typical_refuses_a_missing_fit(tmp_path):
+    from rnm import typical
+
+    assert typical.main(["typical.py", str(tmp_path / "none.json"), str(tmp_path / "out.json")]) == 1
+    assert not (tmp_path / "out.json").exists()
 
 
 def write(tmp_path, changes=None, drop=None):
-    data = json.loads(TYPICAL.read_text())
+    data = json.loads(HAND.read_text())
     data.update(changes or {})
     if drop:
         del data[drop]
@@ -184,7 +263,9 @@ def test_garbled_values_fail(tmp_path, changes):
 
 def test_nan_fails(tmp_path):
     path = tmp_path / "params.json"
-    path.write_text(TYPICAL.read_text().replace('"leak_vc_na": -0.5', '"leak_vc_na": NaN'))
+    text = HAND.read_text()
+    assert '"leak_vc_na": -0.5' in text
+    path.write_text(text.replace('"leak_vc_na": -0.5', '"leak_vc_na": NaN'))
     with pytest.raises(params.ParamError):
         params.load(path)
 
@@ -197,7 +278,7 @@ def test_not_json_fails(tmp_path):
 
 
 def fitted(tmp_path, **changes):
-    data = json.loads(TYPICAL.read_text())
+    data = json.loads(HAND.read_text())
     own = {key: data[key][1] for key in params.PAIRS}
     own.update(icp_int_ua=7.65, ring_period0_ps=150.0,
                ring_bit_ps=[bit + 0.5 for bit in data["ring_bit_ps"][1]])
@@ -221,7 +302,7 @@ def test_own_temperature_values_come_from_the_fit(tmp_path):
 
 
 def test_own_temperature_values_on_the_line_without_a_fit():
-    loaded = params.load(TYPICAL)
+    loaded = params.load(HAND)
     share = 65 / 165
     assert loaded["own"]["icp_int_ua"] == pytest.approx(3.8 + share * (6.65 - 3.8))
     assert loaded["own"]["ring_period0_ps"] == pytest.approx(172.691 + share * (139.259 - 172.691))
@@ -269,7 +350,7 @@ def test_start_share_and_temperature_in_the_models(tmp_path):
 
 
 def test_plusargs_round_trip():
-    loaded = params.load(TYPICAL)
+    loaded = params.load(HAND)
     args = dict(arg[1:].split("=", 1) for arg in params.plusargs(loaded))
     assert float(args["ring_period0_ps_cold"]) == loaded["ring_period0_ps"][0]
     assert float(args["ring_period0_ps_hot"]) == loaded["ring_period0_ps"][1]
@@ -305,9 +386,10 @@ def test_case_without_a_clean_pass_fails(code, output):
 
 def test_every_channel_and_eighth_is_a_case():
     names = logic_bench.case_names()
-    assert len(names) == len(set(names)) == 46
+    assert len(names) == len(set(names)) == 52
     assert {f"offset_n{n}_{k}" for n in (12, 14, 16, 18) for k in range(8)} <= set(names)
-    assert "calfail" in names
+    assert {f"slow_tail_n{n}" for n in (12, 14, 16, 18)} <= set(names)
+    assert {"calfail", "override_far"} <= set(names)
 
 
 # the closed loop of the real-number models against the linear loop model
@@ -319,12 +401,12 @@ def test_phase_step_matches_linear_model(tmp_path):
     from rnm import run
 
     lag = 200.0
-    response = run.phase_step(TYPICAL, tmp_path, lag, 16)
+    response = run.phase_step(HAND, tmp_path, lag, 16)
     time_ns = np.array([row[0] for row in response])
     error = np.array([row[1] for row in response]) / -lag
 
     # the typical parameters at 25 C, and the ring's gain at the vc where it locked
-    values = params.load(TYPICAL)
+    values = params.load(HAND)
     share = (25 + 40) / 165
 
     def at(pair):
@@ -358,7 +440,7 @@ def test_pump_check_stops_a_run_with_cp_en_low(tmp_path):
                     "-Wno-lint", "-Wno-style", "--top-module", "rnm_pump_misuse",
                     "-Mdir", str(tmp_path / "obj_dir"), "-o", "misuse", *map(str, sources)],
                    check=True, capture_output=True)
-    args = params.plusargs(params.load(TYPICAL))
+    args = params.plusargs(params.load(HAND))
     run = subprocess.run([str(tmp_path / "obj_dir" / "misuse"), *args], capture_output=True,
                          text=True)
     assert run.returncode != 0
