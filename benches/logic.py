@@ -21,8 +21,9 @@ CASE_LINE = re.compile(r"^CASE (\S+) (PASS|FAIL)(?: (.*))?$")
 def case_names():
     names = [f"cold_n{n}" for n in CHANNELS]
     names += [f"offset_n{n}_{k}" for n in CHANNELS for k in range(8)]
+    names += [f"slow_tail_n{n}" for n in CHANNELS]
     names += ["beyond_end", "msel_write", "dead_fb", "dead_ref", "relock", "band_step",
-              "aligned_jitter", "ramp_kv06", "calfail", "clk_gate"]
+              "aligned_jitter", "ramp_kv06", "ramp_kv06_drift", "calfail", "clk_gate", "override_far"]
     return names
 
 

@@ -29,7 +29,11 @@ module tb_logic;
   endtask
 
   // searches, drops and the output gate, watched in every case
+  int search_starts = 0, preset_rises = 0;
+
   always @(posedge (loop.vco_en && loop.preset)) searches++;
+  always @(posedge loop.clk_ref) if (loop.logic_block.search_start) search_starts++;
+  always @(posedge loop.preset) preset_rises++;
   always @(negedge loop.locked) if ($realtime > 0) drops++;
   always @(posedge loop.lol) lol_rises++;
 
@@ -57,14 +61,25 @@ module tb_logic;
     end
   end
 
-  // control register: enable, msel, track_en
-  task automatic write_control(int m);
+  task automatic write_register(int address, int data);
     @(negedge loop.clk_ref);
-    reg_addr = 3'd0;
-    reg_wdata = 16'(1 | (m << 1) | (1 << 3));
+    reg_addr = 3'(address);
+    reg_wdata = 16'(data);
     reg_write = 1;
     @(negedge loop.clk_ref);
     reg_write = 0;
+  endtask
+
+  // control register: enable, msel, track_en
+  task automatic write_control(int m);
+    write_register(0, 1 | (m << 1) | (1 << 3));
+  endtask
+
+  // The ring's tail share exp(-k exp(-t/tau)) from bias_en, given to the ring as its times to half
+  // and to 1 % of the final current.
+  task automatic tail_start(real tau_us, real k);
+    rnm_pkg::ring_start_half_us = tau_us * $ln(k / $ln(2.0));
+    rnm_pkg::ring_start_us = rnm_pkg::ring_start_half_us + tau_us * $ln($ln(2.0) / -$ln(0.99));
   endtask
 
   task automatic start(int m);
@@ -135,6 +150,46 @@ module tb_logic;
     if (took >= 0) $display("lock_us = %0.3f", took);
   endtask
 
+  // every band bit twice the one below it, with no interaction
+  task automatic binary_bank();
+    for (int b = 1; b < 7; b++) begin
+      rnm_pkg::ring_bit_ps[0][b] = rnm_pkg::ring_bit_ps[0][0] * (1 << b);
+      rnm_pkg::ring_bit_ps[1][b] = rnm_pkg::ring_bit_ps[1][0] * (1 << b);
+      rnm_pkg::ring_bit_ps_own[b] = rnm_pkg::ring_bit_ps_own[0] * (1 << b);
+    end
+    rnm_pkg::ring_bit_curve_per_ps[0] = 0;
+    rnm_pkg::ring_bit_curve_per_ps[1] = 0;
+    rnm_pkg::ring_bit_curve_per_ps_own = 0;
+  endtask
+
+  // Kvco x 0.6, a 1.6 % bank step at the target and both comparators 32 mV (3 sigma) inside the
+  // window; -40 to 125 C in 1 ms, with the ring's frequency scaled by 1 + drift over the ramp
+  task automatic ramp(real drift);
+    real took;
+    temp = -40;
+    kv_scale = 0.6;
+    offset_lo = 0.032;
+    offset_hi = -0.032;
+    step_scale = 0.016 / band_step(2);
+    start(2);
+    wait_lock(20, took);
+    if (took < 0) fail("no lock");
+    hold(5);
+    drops = 0;
+    lol_rises = 0;
+    measure = 1;
+    for (int i = 0; i <= 1650; i++) begin
+      temp = -40 + 0.1 * i;
+      freq_scale = 1 + drift * i / 1650.0;
+      #(606061);
+    end
+    $display("ramp_steps = %0d", steps);
+    $display("ramp_peak_ps = %0.1f", loop.err_max > -loop.err_min ? loop.err_max : -loop.err_min);
+    if (reversals != 0) fail($sformatf("band reversed %0d times", reversals));
+    if (steps < 2) fail($sformatf("only %0d band steps", steps));
+    if (drops != 0 || lol_rises != 0) fail($sformatf("%0d drops, %0d lol", drops, lol_rises));
+  endtask
+
   int    m, k;
   real   took;
 
@@ -154,6 +209,45 @@ module tb_logic;
       k = name.substr(11, 11).atoi();
       freq_scale = 1 + band_step(m) * k / 8.0;
       cold(m, 20);
+
+    end else if ($sscanf(name, "slow_tail_n%d", m) == 1) begin
+      // The tail gate charging from 0 V through the landed filter, as at ss_hot without the
+      // bypass: tau = 2.2 us, and k = 7.7 as the filter gave at tt (2 % of the final current
+      // 1.2 us after bias_en, 75 % at 5.8 us). Half the current comes 5.3 us after bias_en.
+      m = m / 2 - 6;
+      tail_start(2.2, 7.7);
+      cold(m, 20);
+      $display("search_starts = %0d", search_starts);
+      if (search_starts > 2) fail($sformatf("%0d searches started", search_starts));
+
+    end else if (name == "override_far") begin
+      // override 30 codes slower than the lock, where vc cannot reach: the logic must not
+      // search or restart while it is set, and lol must report the loop
+      int far;
+      start(2);
+      wait_lock(20, took);
+      if (took < 0) fail("no first lock");
+      hold(2);
+      far = loop.band < 97 ? loop.band + 30 : loop.band - 30;
+      write_register(1, far);
+      write_register(0, 1 | (2 << 1) | (1 << 3) | (1 << 4));
+      search_starts = 0;
+      preset_rises = 0;
+      hold(80 * WINDOW_PS / 1e6);
+      if (search_starts != 0 || preset_rises != 0)
+        fail($sformatf("%0d searches and %0d preset pulses with the override set", search_starts, preset_rises));
+      if (loop.band != far) fail($sformatf("band %0d with the override at %0d", loop.band, far));
+      if (!loop.lol) fail("lol not asserted with the override out of reach");
+      if (loop.locked) fail("locked with the override out of reach");
+      if (loop.cal_err) fail("cal_err set by the override");
+      write_control(2);
+      wait_lock(20, took);
+      if (took < 0) fail("no lock within 20 us of clearing the override");
+      hold(3);
+      if (search_starts != 1) fail($sformatf("%0d searches after clearing the override", search_starts));
+      if (loop.cal_err) fail("cal_err set");
+      if (loop.f_ring < 0.999 * target_hz(2) || loop.f_ring > 1.001 * target_hz(2))
+        fail($sformatf("ring at %0.4g Hz after the override", loop.f_ring));
 
     end else if (name == "beyond_end") begin
       // slowest reach of the bank 1 % above 3.0 GHz: code 127 with vc at ground
@@ -268,29 +362,15 @@ module tb_logic;
       $display("aligned_err_ps = %0.2f %0.2f", loop.err_min, loop.err_max);
 
     end else if (name == "ramp_kv06") begin
-      // Kvco x 0.6, a 1.6 % bank step at the target and both comparators 32 mV (3 sigma)
-      // inside the window; -40 to 125 C in 1 ms
-      temp = -40;
-      kv_scale = 0.6;
-      offset_lo = 0.032;
-      offset_hi = -0.032;
-      step_scale = 0.016 / band_step(2);
-      start(2);
-      wait_lock(20, took);
-      if (took < 0) fail("no lock");
-      hold(5);
-      drops = 0;
-      lol_rises = 0;
-      measure = 1;
-      for (int i = 0; i <= 1650; i++) begin
-        temp = -40 + 0.1 * i;
-        #(606061);
-      end
-      $display("ramp_steps = %0d", steps);
-      $display("ramp_peak_ps = %0.1f", loop.err_max > -loop.err_min ? loop.err_max : -loop.err_min);
-      if (reversals != 0) fail($sformatf("band reversed %0d times", reversals));
-      if (steps < 2) fail($sformatf("only %0d band steps", steps));
-      if (drops != 0 || lol_rises != 0) fail($sformatf("%0d drops, %0d lol", drops, lol_rises));
+      ramp(0.0);
+
+    end else if (name == "ramp_kv06_drift") begin
+      // The fitted ring moves little with temperature, so here it is made 20 % faster over the
+      // ramp, about what the earlier PTAT-biased ring did, to make the tracker step. Its bank is
+      // made binary from the fitted LSB, so that every step is the 1.6 % that the case scales it
+      // to; the fitted bank's carries (up to 3.4 LSB at 31 to 32) would be scaled with it.
+      binary_bank();
+      ramp(0.2);
 
     end else if (name == "calfail") begin
       // half speed: even code 0 at the top of vc stays below 4 GHz
@@ -299,7 +379,9 @@ module tb_logic;
       wait (loop.cp_en === 1'b1);
       hold(40);
       if (!loop.cal_err) fail("cal_err not set");
-      if (searches != 1) fail($sformatf("%0d searches", searches));
+      // the first search after bias_en and its repeat, under one preset
+      if (searches != 1 || search_starts != 2)
+        fail($sformatf("%0d presets, %0d searches", searches, search_starts));
       if (!loop.cp_en || loop.preset) fail("loop not closed after cal_err");
       $display("calfail_flagged = %0d", loop.cal_err ? 1 : 0);
 
