@@ -11,7 +11,7 @@ File           Contents
 ============== ===========================================================================
 pll_logic.sv   top level: reset synchronisers, wiring, the locked output gate
 sequencer.sv   start-up and restart state machine, clk_en, lol and cal_err
-band_search.sv band register, binary search and tracking steps
+band_search.sv band register, settle check, binary search and tracking steps
 fb_counter.sv  Gray-code feedback counter and its window count in the reference domain
 lock_detect.sv running-sum lock detector
 drift_track.sv band steps from the vc window comparators
@@ -64,44 +64,101 @@ bias filter, then enables the ring and waits 32 cycles for it to start. The ring
 resistor while vco_en is low and for about 0.5 us after, so the reference diode charges the filter
 cap directly. The slowest case (ss, 0.665 V, -40 °C) brings the ring's tail to 1 % of its final
 current 1.79 us after bias_en, so 256 cycles were too short. It then runs a band search with preset
-high and cp_en low. After every search, failed or
-not, it releases the preset and enables the detector in the same cycle, and the loop stays closed.
+high and cp_en low. After the search it releases the preset and enables the detector in the same
+cycle, and the loop stays closed, whether the search succeeded or not. The one exception is the
+first search after bias_en, which is repeated at once if it fails (see below).
 
 ==== ====== ======= ====== ====== ===== ===================================================
 Code State  bias_en preset vco_en cp_en Next
 ==== ====== ======= ====== ====== ===== ===================================================
 0    off    0       0      0      0     bias, when enable is set
 1    bias   1       1      0      0     start, after 512 cycles
-2    start  1       1      1      0     search, after 32 cycles
-3    search 1       1      1      0     loop, when the search ends
+2    start  1       1      1      0     search, after 32 cycles (loop with override_en)
+3    search 1       1      1      0     loop, when the search and any repeat end
 4    loop   1       0      1      1     search, on a restart (see below)
 ==== ====== ======= ====== ====== ===== ===================================================
 
 bias_en is 1 in every state but off. Clearing enable sends any state to off at the next edge.
 
 The timing from reset, counted in clk_ref rising edges after rst_n rises (edge 1 is the first), as
-the unit testbench measures it:
+the unit testbench measures it on a ring that runs at its final speed from the start. An output is
+listed at the edge where its flop changes.
 
-======================================================= ===========
-Event                                                   Edge
-======================================================= ===========
-internal reset released                                 2
-bias_en and preset rise                                 3
-vco_en rises                                            259
-search state entered                                    291
-first trial starts, at code 64                          292
-first count window (feedback edges between these edges) 324 to 452
-preset falls and cp_en rises                            1434
-locked rises, for a loop that is in lock at once        1692
-clk_en rises                                            1693
-======================================================= ===========
+======================================================== ===========
+Event                                                    Edge
+======================================================== ===========
+internal reset released                                  2
+bias_en and preset rise                                  3
+vco_en rises                                             515
+search state entered                                     547
+settle check starts, at code 64                          548
+settle check's strobes (baseline and two counts)         582, 710, 838
+first trial starts, at code 64                           839
+search ends                                              1980
+preset falls and cp_en rises                             1981
+locked rises, for a loop that is in lock at once         2239
+clk_en rises                                             2240
+======================================================== ===========
 
-The first window's strobes are at edges 326 and 454. They read the feedback counter two cycles
-late, behind the synchroniser, so the window itself covers edges 324 to 452. A trial takes 163
-cycles (32 to settle, 128 to count, 2 for the synchroniser and 1 to decide), so a search of seven
-trials takes 1143 cycles (4.57 us) from the search state to the loop closing, and 1306 cycles when
-code 0 needs its own trial. A cold start therefore reaches locked no earlier than 1692 cycles
-(6.77 us) after reset, plus the loop's acquisition.
+A strobe reads the feedback counter two cycles late, behind the synchroniser, so the settle check's
+first count covers the feedback edges between edges 580 and 708. The check takes 291 cycles
+(1.16 us) when its first two counts agree, and 128 cycles (0.51 us) more for each extra count. A
+trial takes 163 cycles (32 to settle, 128 to count, 2 for the synchroniser and 1 to decide), so seven
+trials take 1141 cycles (4.56 us), and 1304 cycles when code 0 needs its own trial. The lock
+detector needs its baseline strobe and four windows, 258 cycles (1.03 us), after the loop closes.
+
+The cold-start budget, from reset release to locked:
+
+================================================ ============= ==============
+Step                                             Cycles        Time (us)
+================================================ ============= ==============
+reset release, bias wait and ring start          548           2.19
+settle check, two counts                         291           1.16
+extra counts of the settle check, at most four   0 to 512      0 to 2.05
+search, seven or eight trials                    1141 or 1304  4.56 or 5.22
+repeated search, only after a failed first one   0 to 1305     0 to 5.22
+four lock windows                                259           1.04
+loop acquisition                                                about 1
+================================================ ============= ==============
+
+A healthy start therefore locks about 10 us after reset (8.96 us on the unit testbench's ideal ring
+plus the acquisition), and the worst case of the logic, with every extra count, an eighth trial in
+both searches and the repeat, is 4219 cycles (16.9 us) plus the acquisition, inside the
+specification's 20 us.
+
+Settle check
+------------
+
+The search never runs on a ring that is still settling. Before its first trial it counts feedback
+edges at the start code (64) over windows of 128 reference cycles, back to back, until two
+successive counts agree within one. A settled ring reads the same count to within one, because
+the free-running counter carries a missed edge into the next window. A ring still speeding up
+reads more in each window. The check gives up after four counts beyond the first two (about
+3.2 us in all) and marks the search unsettled, so that a ring that never settles cannot hold off
+the search for ever. Every search starts with the check except the repeat below.
+
+For example, a tail that rises as exp(-6 exp(-t / 0.6 us)) from bias_en, on the unit testbench's
+ring at code 64, reads 86, 91, 93 and 93 counts, so the check passes after two extra counts. With
+a 2.2 us tail it reads 8, 14, 21, 28, 36 and 45, gives up, and the search runs on.
+
+Repeated first search
+---------------------
+
+The first search after bias_en is repeated at once when it fails (no code brackets the target) or
+when its settle check gave up. The repeat starts on the cycle after the search ends, with the
+preset still high and cp_en still low, and without a settle check, because the check has already
+waited as long as the budget allows. It sets cal_err only if it fails too. Repeating at once
+matters: a repeat that waited for the 64-window restart would lock about 31.6 us after reset.
+
+Only the first search after bias_en gets the repeat. A search after a restart (a control write,
+the 64-window rule, or the reference's return) is final when it fails, as before. A search that a
+restart cuts short does not count, so the repeat goes to the first search that ends.
+
+The case the repeat is for is a ring whose tail is still charging when the search starts, as at
+ss_hot without the filter bypass (the tail's gate charges through 160 kΩ and 10 pF, 2.2 us). Its
+first search picks a band far too fast, or ends at code 0 still slow, and its repeat runs 10 to
+14.6 us after reset on a tail at 92 to 99 % of its final current. The logic bench's slow_tail
+cases lock there at 15.6 us at every channel.
 
 Band search
 -----------
@@ -123,8 +180,17 @@ stays at 127. When no trial is fast, k = 0 and code 0 has not been measured, so 
 measures it. If count(0) >= 128 the search picks code 1, and otherwise code 0 is still slow, the band
 stays at 0 and cal_err is set. Code 0 itself is never picked, because it has no faster neighbour.
 
-With override_en set, the search does not run. The band follows the override register, and the
-search state only holds the preset for 34 cycles before closing the loop.
+Band override
+-------------
+
+While override_en is set nothing searches or restarts. The band follows the override register at
+once, the preset stays low and the loop stays closed at that band. Setting override_en in a search
+ends the search and closes the loop, and setting it in the bias or start state takes the sequence
+from start straight to the loop. Writes of the control register with override_en set change msel
+and track_en but start no search, and the 64-window restart does not run. The lock detector still
+watches the loop, so a band from which the loop cannot lock shows as lol with locked low, and
+cal_err stays clear. Drift tracking is off while the override is set. Clearing override_en is a
+control write, so it starts a search with its settle check, and the loop locks again.
 
 Feedback counter
 ----------------
@@ -162,8 +228,10 @@ Restarting the search
 A new full search, with the detector disabled and vc preset, starts
 
 * on every write of the control register, which holds msel, while in the search or loop state
-  (in the bias and start states the sequence simply continues into its search),
-* when lock has not returned within 64 windows of closing the loop, or of losing lock,
+  with override_en clear (in the bias and start states the sequence simply continues into its
+  search),
+* when lock has not returned within 64 windows of closing the loop, or of losing lock, unless
+  override_en is set,
 * when the reference stops and returns during a search, since the trial that spans the gap reads
   garbage.
 
@@ -171,10 +239,11 @@ One band spans about 8 %, so a channel change cannot be reached by drift trackin
 runs while locked. The 64-window timer counts windows without lock in the loop state and is cleared
 while locked, so a loop that keeps slipping still reaches it.
 
-cal_err stops the automatic restarts. A failed search is final: the loop stays closed at the end
-code with cal_err held, and no search starts until the control register is written. A calibration
-that cannot succeed therefore runs exactly one search. A write of the control register clears
-cal_err.
+cal_err stops the automatic restarts. A failed search is final, apart from the repeat of the first
+one after bias_en: the loop stays closed at the end code with cal_err held, and no search starts
+until the control register is written. A calibration that cannot succeed therefore runs one search
+and its repeat under a single preset, and sets cal_err at the end of the repeat. A write of the
+control register clears cal_err.
 
 Drift tracking
 --------------
@@ -208,6 +277,7 @@ Address Register Field       Bits Reset Access Meaning
 0       control  msel        2:1  2     rw     divide select, N = 2 (6 + msel)
 0       control  track_en    3    1     rw     drift tracking while locked
 0       control  override_en 4    0     rw     band from the override register, no search
+                                                     and no restart
 1       override band        6:0  64    rw     band used while override_en is set
 2       status   locked      0    0     ro     lock detector's flag
 2       status   lol         1    0     ro     lock lost and not yet back
@@ -218,8 +288,8 @@ Address Register Field       Bits Reset Access Meaning
 ======= ======== =========== ==== ===== ====== =============================================
 
 Any write of the control register, even of the same value, clears cal_err and starts a search (or
-turns the logic off when enable is 0). A write of the override register while override_en is set
-moves the band at once, without a search.
+turns the logic off when enable is 0, or keeps the loop closed when override_en is 1). A write of
+the override register while override_en is set moves the band at once, without a search.
 
 Clock domains and crossings
 ---------------------------
@@ -281,18 +351,35 @@ The RTL is checked with:
 * ``verilator --lint-only -Wall rtl/*.sv --top-module pll_logic``, clean with one waiver: the
   register block ignores reg_wdata bits 15 to 7, which no register uses.
 * ``yosys -p "read_slang rtl/*.sv; hierarchy -top pll_logic; proc; opt; check -assert; synth -top
-  pll_logic; stat"``, which passes with 205 flip-flops, no latches and 969 generic cells.
+  pll_logic; stat"``, which passes with 223 flip-flops, no latches and 1153 generic cells.
 * The unit testbench tb/unit/pll_logic_tb.sv in Icarus (``iverilog -g2012 -s pll_logic_tb
   tb/unit/pll_logic_tb.sv rtl/*.sv``, then ``vvp -n``), a directed check against an idealised ring.
-  In a search the ring runs at exp(0.0125 (crossing - band)) of the reference, and with the detector
-  on and the band within three codes of the crossing it runs at the reference, aligned to it. The
-  bench checks the timing above, the bracket at 16 crossings across the bank (nine of them one band
-  step in eighths), both cannot-succeed cases, the single search after a failure, an msel write, a
-  dead feedback clock, a 1 % slip, 200 windows of aligned edges with 30 ps of jitter, tracking steps
-  and their hold-off, the bank end, the registers, the override, a stopped reference in lock and in a
+  In a search the ring runs at exp(0.0125 (crossing - band)) of the reference, times an optional
+  tail share that rises from bias_en, and with the detector on and the band within three codes of
+  the crossing it runs at the reference, aligned to it. The bench checks the timing above, the
+  settle check on a settled ring, on a ring that settles after two extra counts and on one that is
+  still settling after four, the immediate repeat with the preset held, the bracket at 16 crossings
+  across the bank (nine of them one band step in eighths), both cannot-succeed cases with their
+  repeat, the single search after a failure and the missing repeat after a control write, an msel
+  write, a dead feedback clock, a 1 % slip, 200 windows of aligned edges with 30 ps of jitter,
+  tracking steps and their hold-off, the bank end, the registers, the override (in lock out of reach
+  for 80 windows, cleared, and set during the bias wait), a stopped reference in lock and in a
   search, both clocks stopped, and a disable. It is not the closed-loop bench, which runs the logic
   with the ring and loop models.
+* The closed-loop logic bench, tb/logic/tb_logic.sv, run by ``python3 benches/logic.py``. It runs the
+  RTL with the real-number models of rnm/ in Verilator, one case a run, on rnm/params_typical.json.
+  That file is written by rnm/typical.py from the model bench's fit at tt (``make rnm-typical``),
+  and its generated_by key says so. The slow_tail cases give the ring a tail that rises as
+  exp(-7.7 exp(-t / 2.2 us)) from bias_en and must lock within 20 us with no register write. The
+  override_far case sets the override 30 codes from the lock, checks that no search starts and the
+  preset does not rise for 80 windows, that lol is high and cal_err low, and then clears it and
+  waits for lock. ramp_kv06 needs at least two tracking steps over its -40 to 125 °C ramp, which
+  the fitted ring does not give, because its period moves by only 2 % over that range (161.7 to
+  164.7 ps at code 0). It stays in the bench as a listed miss, and ramp_kv06_drift runs the same
+  ramp on a binary bank with the ring made 20 % faster over it.
 * The reset test, tb/reset/reset_tb.sv, run by ``python3 benches/reset.py``. It holds rst_n low for
   16 reference cycles with both clocks running, releases it, and checks every output bit at each of
-  the next 400 reference cycles. It prints unknown_outputs, the number of the 33 output bits that were
-  X or Z at any of them, and outputs_checked.
+  the next 4000 reference cycles. With its free-running 345 MHz feedback clock that covers the bias
+  wait, the settle check, a search that ends fast at code 127, its repeat, and the closed loop with
+  cal_err set. It prints unknown_outputs, the number of the 33 output bits that were X or Z at any
+  of them, and outputs_checked.
