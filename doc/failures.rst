@@ -138,6 +138,32 @@ Cold start counted a false lock
     A lock flag that rose with the band at code 0 and cal_err set was taken as lock at 7.4 µs. Only
     a lock flag that stays up for 20 µs with cal_err low now counts.
 
+Band search on a settling ring was final
+    Without the filter bypass, the first search ran while the ring's tail was still charging. At
+    ss_hot it ended at code 0 still slow with cal_err set, and a failed search was final, so the
+    part never locked without a register write (model bench). The logic's own bench could not
+    show it, because its hand-made parameters started the ring at its final current (6.77 µs). The
+    search now waits until two successive counts at code 64 agree within one, with at most four
+    extra counts, and the first search after bias_en is repeated at once, preset held, when it
+    fails or the check gave up. The logic bench runs on parameters written from the tt fit, and its
+    slow_tail cases (tail time constant 2.2 µs) lock at 15.6 µs, where the old logic did not lock
+    within 20 µs.
+
+Band override restarted the search without end
+    With the override set to a band where the loop could not lock, the 64-window rule sent the
+    sequencer back to the search state every 16.5 µs, which pulsed the preset, and cal_err never
+    rose. Nothing now searches or restarts while override_en is set, and lol reports the loop
+    (logic bench, override_far, which the old logic failed with two preset pulses in 80 windows).
+
+Drift ramp case without drift on the fitted ring
+    On the parameters written from the tt fit the ramp case (Kvco × 0.6, -40 to 125 °C) took one
+    band step against its floor of two, because the fitted ring's code-0 period moves only from
+    161.7 to 164.7 ps over the ramp, where the hand-made set moved from 172.7 to 139.3 ps. The case
+    stays as it is, as a listed miss. A second case runs the same ramp with the ring made 20 %
+    faster over it, on a binary bank. With the fitted bank scaled to a 1.6 % LSB instead, it toggled
+    between codes 31 and 32 (68 reversals), since the fitted bank's carry from 31 to 32 is 3.4 LSB
+    and scaled with it to 5.5 %, beyond the window.
+
 Impulse sensitivity read against a straight-line edge train
     The first ISF run fitted the ring's edges to a straight line plus one step for each kick. Kicks
     of zero charge gave steps as large as 1 fC kicks (about 0.003 rad/fC), because the kick

@@ -1,13 +1,11 @@
 // Start-up and restart sequencer.
 //
-// After reset, with enable set, the bias is enabled for BIAS_CYCLES with vc preset, then the ring for
-// START_CYCLES, then a band search runs with the detector disabled. The first search after bias_en
-// that fails, or whose settle check ran out, is repeated at once without the check and without
-// releasing the preset. After every other search the preset is released and the detector enabled,
-// and a new search starts on a control write, on the reference's return during a search, or when lock
-// has not come within RELOCK_WINDOWS lock windows. cal_err stops those automatic restarts, so a failed
-// search is final until the next control write. While the band override is set nothing searches or
-// restarts, and the loop runs at the override band.
+// After reset the bias runs for BIAS_CYCLES with vc preset, then the ring for START_CYCLES, then a
+// band search with the detector disabled; the first search after bias_en that fails, or whose settle
+// check ran out, is repeated at once under the same preset. After that the loop closes, and a new
+// search starts on a control write, on the reference's return during a search, or when lock has not
+// come within RELOCK_WINDOWS windows, unless cal_err is set. While the band override is set nothing
+// searches or restarts.
 module sequencer #(
   parameter int BIAS_CYCLES    = 512,
   parameter int START_CYCLES   = 32,
