@@ -14,6 +14,8 @@ sys.path.insert(0, str(ROOT))
 from rnm import build, params  # noqa: E402
 
 PARAMS = ROOT / "rnm" / "params_typical.json"
+PENDING = ROOT / "signoff" / "pending"
+LISTED_ROW = re.compile(r"^logic_case_(\S+)\s+(\S.*)$")
 CHANNELS = (12, 14, 16, 18)
 CASE_LINE = re.compile(r"^CASE (\S+) (PASS|FAIL)(?: (.*))?$")
 
@@ -41,12 +43,35 @@ def parse_case(name, returncode, output):
     return passed, found[0].group(3) or "", flag
 
 
+def listed_misses(path=PENDING, names=None):
+    """Cases that signoff/pending lists as known misses, by rows `logic_case_NAME  reason`.
+
+    They still run and are reported, but are not counted as failures. A row that names no case of
+    the bench, or a missing list, stops the bench.
+    """
+    names = case_names() if names is None else names
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise SystemExit(f"logic bench: {error}")
+    listed = {}
+    for line in lines:
+        if not line.startswith("logic_case"):
+            continue
+        found = LISTED_ROW.match(line)
+        if not found or found.group(1) not in names:
+            raise SystemExit(f"logic bench: {path}: no case of the bench in row {line!r}")
+        listed[found.group(1)] = found.group(2).strip()
+    return listed
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "rnm" / "logic"))
     folder.mkdir(parents=True, exist_ok=True)
     start = time.process_time()
     children = os.times()
     args = params.plusargs(params.load(PARAMS))
+    listed = listed_misses()
     binary = build.verilate(folder, "tb_logic", [ROOT / "tb" / "logic" / "tb_logic.sv"])
 
     failures, cases, calfail = [], 0, None
@@ -67,9 +92,13 @@ def main():
         print("logic bench: the calfail case printed no flag", file=sys.stderr)
         return 1
     for name, reason in failures:
-        print(f"failed case {name}: {reason}")
+        print(f"{'listed miss' if name in listed else 'failed case'} {name}: {reason}")
+    for name in sorted(set(listed) - {name for name, _ in failures}):
+        print(f"logic bench: listed case {name} passed, so its row in signoff/pending can go", file=sys.stderr)
+    counted = [name for name, _ in failures if name not in listed]
     cpu = time.process_time() - start + sum(os.times()[2:4]) - sum(children[2:4])
-    print(f"failures = {len(failures)}")
+    print(f"failures = {len(counted)}")
+    print(f"listed_misses = {len(failures) - len(counted)}")
     print(f"cases = {cases}")
     print(f"calfail_flagged = {calfail}")
     print(f"cpu_s = {cpu:.1f}")

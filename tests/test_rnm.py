@@ -384,6 +384,17 @@ def test_case_without_a_clean_pass_fails(code, output):
     assert reason.startswith("simulation stopped")
 
 
+def test_listed_misses_come_from_the_pending_rows():
+    listed = logic_bench.listed_misses(ROOT / "tests" / "cases" / "logic_pending.txt")
+    assert listed == {"ramp_kv06": "one band step over the ramp against the case's floor of two"}
+
+
+@pytest.mark.parametrize("name", ["logic_pending_unknown.txt", "logic_pending_no_reason.txt", "missing.txt"])
+def test_a_bad_or_missing_list_stops_the_bench(name):
+    with pytest.raises(SystemExit):
+        logic_bench.listed_misses(ROOT / "tests" / "cases" / name)
+
+
 def test_every_channel_and_eighth_is_a_case():
     names = logic_bench.case_names()
     assert len(names) == len(set(names)) == 52
