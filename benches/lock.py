@@ -298,7 +298,7 @@ def settling_deck(run, fit):
     control = ["save v(ref) v(fb) v(vc) v(vlp) v(vg) i(vdd)", f"tran 5p {stop:.6g} 0 {SETTLE_STEP:.4g}",
                *record(["v(ref)", "v(fb)", "v(vc)", "v(vlp)", "v(vg)", "i(vdd)"], "settle.txt")]
     return "\n".join(["* lock settling run, behavioural ring and dividers", f".include {run.header}",
-                      f".include {run.netlist}", *body, ".options method=trap", ".control", "set num_threads=1",
+                      f".include {run.netlist}", *body, ".options method=trap rshunt=1e12", ".control", "set num_threads=1",
                       *control, ".endc", ".end", ""])
 
 

@@ -132,7 +132,7 @@ def deck(header_path, cells_path, names, vdd, offsets, measured, max_step=MAX_ST
     return f"""* detector and pumps with mismatch
 .include {header_path}
 .include {cells_path}
-.options method=trap
+.options method=trap rshunt=1e12
 
 Vdd vdd 0 {vdd}
 

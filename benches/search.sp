@@ -45,6 +45,9 @@ Cw_ilp ilp 0 {1f*wscale}
 Cw_iamp iamp 0 {1f*wscale}
 Cw_ivco ivco 0 {1f*wscale}
 
+* a DC path on every node (1 pA at 1 V), for the nodes that only MOS capacitors touch
+.options rshunt=1e12
+
 .control
 set num_threads=1
 tran 2p 650n 0 10p
