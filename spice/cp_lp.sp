@@ -2,15 +2,13 @@
 .subckt cp_lp up upb dn dnb en out iref vdd vss
 
 * reference, multiplied by 6 to 30 uA
-* Tanks and dummies are capacitors, as in cp_int (a kit device with drain tied to source stalls
-* the whole loop's operating point).
 Nref iref iref vss vss nmos_lvt l=40n nfin=16    ; large and weakly inverted for matching with nmul
 Nmul pb iref vss vss nmos_lvt l=40n nfin=98      ; 98:16 gives 30.6 uA, 2 % over to make up the drain stack's drop
 Nbp pb pb vdd vdd pmos_lvt l=20n nfin=6          ; 5 uA a fin, the density of nsrc
-Ctankp pb vdd {200f*cscale}                     ; charge tank and filter on pb
+Ntankp vdd pb vdd vdd pmos_lvt l=1u nfin=124     ; charge tank and filter, 200 fF at pb (vdd - 0.37 V at tt)
 Ncopy nb pb vdd vdd pmos_lvt l=20n nfin=6        ; same as nbp
 Nbn nb nb vss vss nmos_lvt l=20n nfin=6          ; 5 uA a fin, the density of nsink
-Ctankn nb vss {200f*cscale}                     ; charge tank and filter on nb
+Ntankn vss nb vss vss nmos_lvt l=1u nfin=144     ; charge tank and filter, 200 fF at nb (0.34 V at tt)
 
 * output stack, off while the detector is disabled
 * In search the inner nodes are pulled to the far rail, so both stack devices see 0.33 V of
@@ -27,16 +25,16 @@ Nsink sinkd gn vss vss nmos_lvt l=20n nfin=30    ; 30:6 with nbn gives 150 uA
 Nswnn gn up nb vss nmos_lvt l=20n nfin=4         ; transmission gate, because nb sits near mid-supply
 Nswnp gn upb nb vdd pmos_lvt l=20n nfin=4
 Npd gn upb vss vss nmos_lvt l=20n nfin=2         ; off state, holds gn at vss
-Cdumnn gn upb {0.08f*cscale}                    ; gate capacitance of half of nswnn, switched the other way
-Cdumnp gn up {0.08f*cscale}                     ; as cdumnn, for nswnp
+Ndumnn gn upb gn vss nmos_lvt l=20n nfin=2       ; half of nswnn, switched the other way
+Ndumnp gn up gn vdd pmos_lvt l=20n nfin=2        ; half of nswnp, switched the other way
 
 * down: source into out
 Nsrc srcd gp vdd vdd pmos_lvt l=20n nfin=30     ; 30:6 with nbp gives 150 uA
 Nswpn gp dn pb vss nmos_lvt l=20n nfin=4         ; transmission gate, because pb sits near mid-supply
 Nswpp gp dnb pb vdd pmos_lvt l=20n nfin=4
 Npu gp dn vdd vdd pmos_lvt l=20n nfin=2          ; off state, holds gp at vdd
-Cdumpn gp dnb {0.08f*cscale}                    ; gate capacitance of half of nswpn, switched the other way
-Cdumpp gp dn {0.08f*cscale}                     ; as cdumpn, for nswpp
+Ndumpn gp dnb gp vss nmos_lvt l=20n nfin=2       ; half of nswpn, switched the other way
+Ndumpp gp dn gp vdd pmos_lvt l=20n nfin=2        ; half of nswpp, switched the other way
 
 Cw_pb pb vss {0.15f*wscale}
 Cw_nb nb vss {0.15f*wscale}
