@@ -1,9 +1,17 @@
 import re
+import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import lock  # noqa: E402
+import mismatch  # noqa: E402
+import pfdcp  # noqa: E402
+
 PUMPS = ("cp_int", "cp_lp")
 SOURCES = ["spice/*.sp", "benches/*.sp", "benches/blocks/*.sp", "benches/dev/*.sp", "benches/*.py", "model/*.py"]
 
@@ -32,6 +40,11 @@ def instances(text, name):
     return found
 
 
+def dc_path(text):
+    """True when a deck's options give every node a DC path (rshunt)."""
+    return re.search(r"(?mi)^\s*\.options\b[^\n]*\brshunt\s*=\s*\S", text) is not None
+
+
 def reference_ports():
     text = "".join((ROOT / "spice" / f"{name}.sp").read_text() for name in PUMPS)
     return {name: subckt_ports(text, name) for name in PUMPS}
@@ -51,6 +64,14 @@ def test_missing_or_doubled_subckt_fails():
         subckt_ports(".subckt cp_int a b\n.subckt cp_int a b c\n", "cp_int")
     with pytest.raises(ValueError):
         subckt_ports(".subckt cp_int\n", "cp_int")
+
+
+def test_dc_path_read():
+    assert dc_path("* deck\n.options method=trap rshunt=1e12\n")
+    assert dc_path(".OPTIONS RSHUNT = 1e12\n")
+    assert not dc_path("* deck\n.options method=trap\n")
+    assert not dc_path("* .options rshunt=1e12\n")
+    assert not dc_path(".options method=trap\n* rshunt=1e12\n")
 
 
 def test_instances_counted_in_decks_and_templates():
@@ -81,3 +102,29 @@ def test_every_pump_instance_has_every_port(name):
                 if subckt_ports(text, name) != ports:
                     stale.append(f"{path.relative_to(ROOT)}: stand-in ports differ")
     assert not stale, f"{name} takes {' '.join(ports)}: " + "; ".join(stale)
+
+
+# The pumps' charge tanks and dummy switches have drain tied to source. Without a DC path on every
+# node such a device left the whole loop's operating point singular.
+
+@pytest.mark.parametrize("deck", ["benches/search.sp", "benches/blocks/cp_int_tb.sp", "benches/blocks/cp_lp_tb.sp",
+                                  "benches/blocks/pfd_tb.sp"])
+def test_pump_decks_have_a_dc_path(deck):
+    text = (ROOT / deck).read_text()
+    assert any(instances(text, name) for name in PUMPS)
+    assert dc_path(text)
+
+
+def test_pfdcp_deck_has_a_dc_path():
+    found = mismatch.read_cells("".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in pfdcp.CELLS))
+    _, names, _ = mismatch.draw(found, pfdcp.INSTANCES, seed=1)
+    assert dc_path(pfdcp.deck("h.sp", "c.sp", names, 0.7, [0.0] * 4, [3]))
+
+
+def test_settling_deck_has_a_dc_path():
+    run = SimpleNamespace(vdd=0.7, header="h.sp", netlist="c.sp")
+    fit = {"levels": [0.231, 0.2905, 0.35, 0.4095, 0.469], "frequency": [3.6e9, 3.8e9, 4.0e9, 4.2e9, 4.4e9],
+           "delay": 150e-12, "tail": 0.29, "vref": 0.35}
+    text = lock.settling_deck(run, fit)
+    assert "xcpint " in text and "xcplp " in text
+    assert dc_path(text)
