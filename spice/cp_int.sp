@@ -4,7 +4,8 @@
 * reference, charge tanks and the stack's copies
 * Every tank and dummy takes its source through 100 Ohm. With drain and source on one node the
 * device sits at exactly zero Vds in every Newton step, where the kit's gate current goes wrong at
-* the large gate voltages of an operating-point search.
+* the large gate voltages of an operating-point search. The resistor is no drawn wire, so its node
+* carries no wire load.
 Nbn iref iref refn vss nmos_lvt l=40n nfin=24    ; 0.2 uA a fin keeps it weakly inverted, so ndn saturates at 0.15 V
 Ntankn vss iref tankns vss nmos_lvt l=1u nfin=250 ; 100 fF at iref (0.23 V at tt), holds it within a few mV when gn is connected
 Rtankn tankns vss {100*rscale}
@@ -50,8 +51,4 @@ Cw_gn gn vss {0.15f*wscale}
 Cw_enb enb vss {0.15f*wscale}
 Cw_upsrc upsrc vss {0.15f*wscale}
 Cw_dnsrc dnsrc vss {0.15f*wscale}
-Cw_tankns tankns vss {0.15f*wscale}
-Cw_tankps tankps vss {0.15f*wscale}
-Cw_dumps dumps vss {0.15f*wscale}
-Cw_dumns dumns vss {0.15f*wscale}
 .ends cp_int

@@ -51,10 +51,4 @@ Cw_gp gp vss {0.15f*wscale}
 Cw_enb enb vss {0.15f*wscale}
 Cw_sinkd sinkd vss {0.15f*wscale}
 Cw_srcd srcd vss {0.15f*wscale}
-Cw_tankps tankps vss {0.15f*wscale}
-Cw_tankns tankns vss {0.15f*wscale}
-Cw_dumnns dumnns vss {0.15f*wscale}
-Cw_dumnps dumnps vss {0.15f*wscale}
-Cw_dumpns dumpns vss {0.15f*wscale}
-Cw_dumpps dumpps vss {0.15f*wscale}
 .ends cp_lp
