@@ -132,7 +132,9 @@ def deck(header_path, cells_path, names, vdd, offsets, measured, max_step=MAX_ST
     return f"""* detector and pumps with mismatch
 .include {header_path}
 .include {cells_path}
-.options method=trap rshunt=1e12
+* With Sparse the operating point failed at 6 of 60 seeds at ff_cold, singular at the internal nodes of
+* the pumps' tanks and dummies. KLU solved all of them.
+.options method=trap rshunt=1e12 klu
 
 Vdd vdd 0 {vdd}
 

@@ -45,8 +45,9 @@ Cw_ilp ilp 0 {1f*wscale}
 Cw_iamp iamp 0 {1f*wscale}
 Cw_ivco ivco 0 {1f*wscale}
 
-* a DC path on every node (1 pA at 1 V), for the nodes that only MOS capacitors touch
-.options rshunt=1e12
+* A DC path on every node (1 pA at 1 V). KLU, because Sparse called the matrix singular at the
+* internal nodes of the pumps' tanks and dummies and lost the operating point.
+.options rshunt=1e12 klu
 
 .control
 set num_threads=1

@@ -2,18 +2,12 @@
 .subckt cp_int up upb dn dnb en out iref vdd vss
 
 * reference, charge tanks and the stack's copies
-* Every tank and dummy takes its source through 100 Ohm. With drain and source on one node the
-* device sits at exactly zero Vds in every Newton step, where the kit's gate current goes wrong at
-* the large gate voltages of an operating-point search. The resistor is no drawn wire, so its node
-* carries no wire load.
 Nbn iref iref refn vss nmos_lvt l=40n nfin=24    ; 0.2 uA a fin keeps it weakly inverted, so ndn saturates at 0.15 V
-Ntankn vss iref tankns vss nmos_lvt l=1u nfin=250 ; 100 fF at iref (0.23 V at tt), holds it within a few mV when gn is connected
-Rtankn tankns vss {100*rscale}
+Ntankn vss iref vss vss nmos_lvt l=1u nfin=250   ; 100 fF at iref (0.23 V at tt), holds it within a few mV when gn is connected
 Ncopy bp iref refn vss nmos_lvt l=40n nfin=24    ; same as nbn
 Nrefn refn vdd vss vss nmos_lvt l=20n nfin=64    ; always on, copies nfootn's drop at twice its current
 Nbp bp bp refp vdd pmos_lvt l=40n nfin=18        ; 18:16 with nup centres the up current at vdd/2 against the drain-voltage gain of ncopy
-Ntankp vdd bp tankps vdd pmos_lvt l=1u nfin=218   ; 180 fF at bp (vdd - 0.24 V at tt), holds it when gp is connected
-Rtankp tankps vdd {100*rscale}
+Ntankp vdd bp vdd vdd pmos_lvt l=1u nfin=218     ; 180 fF at bp (vdd - 0.24 V at tt), holds it when gp is connected
 Nrefp refp vss vdd vdd pmos_lvt l=20n nfin=36    ; always on, copies nheadp's drop, 9:8 as nbp to nup
 
 * source stack, off while the detector is disabled
@@ -35,15 +29,13 @@ Cdnsrc dnsrc vss {2f*cscale}                    ; slows dnsrc's swing at en
 Nup out gp upsrc vdd pmos_lvt l=40n nfin=16      ; saturated down to 0.165 V across it
 Nswp gp upb bp vdd pmos_lvt l=20n nfin=4         ; sets gp within 25 ps at ss_hot
 Npu gp up vdd vdd pmos_lvt l=20n nfin=2          ; off state, holds gp at vdd
-Ndump gp up dumps vdd pmos_lvt l=20n nfin=2      ; half of nswp, cancels its feedthrough
-Rdump dumps gp {100*rscale}
+Ndump gp up gp vdd pmos_lvt l=20n nfin=2         ; half of nswp, cancels its feedthrough
 
 * down: sink from out
 Ndn out gn dnsrc vss nmos_lvt l=40n nfin=23      ; 23:24 with nbn centres the down current at vdd/2
 Nswn gn dn iref vss nmos_lvt l=20n nfin=4        ; sets gn within 25 ps at ss_hot
 Npd gn dnb vss vss nmos_lvt l=20n nfin=2         ; off state, holds gn at vss
-Ndumn gn dnb dumns vss nmos_lvt l=20n nfin=2     ; half of nswn, cancels its feedthrough
-Rdumn dumns gn {100*rscale}
+Ndumn gn dnb gn vss nmos_lvt l=20n nfin=2        ; half of nswn, cancels its feedthrough
 
 Cw_bp bp vss {0.15f*wscale}
 Cw_gp gp vss {0.15f*wscale}

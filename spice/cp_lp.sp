@@ -2,17 +2,13 @@
 .subckt cp_lp up upb dn dnb en out iref vdd vss
 
 * reference, multiplied by 6 to 30 uA
-* Every tank and dummy takes its source through 100 Ohm, as in cp_int, so that no Newton step holds
-* it at exactly zero Vds.
 Nref iref iref vss vss nmos_lvt l=40n nfin=16    ; large and weakly inverted for matching with nmul
 Nmul pb iref vss vss nmos_lvt l=40n nfin=98      ; 98:16 gives 30.6 uA, 2 % over to make up the drain stack's drop
 Nbp pb pb vdd vdd pmos_lvt l=20n nfin=6          ; 5 uA a fin, the density of nsrc
-Ntankp vdd pb tankps vdd pmos_lvt l=1u nfin=124   ; charge tank and filter, 200 fF at pb (vdd - 0.37 V at tt)
-Rtankp tankps vdd {100*rscale}
+Ntankp vdd pb vdd vdd pmos_lvt l=1u nfin=124     ; charge tank and filter, 200 fF at pb (vdd - 0.37 V at tt)
 Ncopy nb pb vdd vdd pmos_lvt l=20n nfin=6        ; same as nbp
 Nbn nb nb vss vss nmos_lvt l=20n nfin=6          ; 5 uA a fin, the density of nsink
-Ntankn vss nb tankns vss nmos_lvt l=1u nfin=144   ; charge tank and filter, 200 fF at nb (0.34 V at tt)
-Rtankn tankns vss {100*rscale}
+Ntankn vss nb vss vss nmos_lvt l=1u nfin=144     ; charge tank and filter, 200 fF at nb (0.34 V at tt)
 
 * output stack, off while the detector is disabled
 * In search the inner nodes are pulled to the far rail, so both stack devices see 0.33 V of
@@ -29,20 +25,16 @@ Nsink sinkd gn vss vss nmos_lvt l=20n nfin=30    ; 30:6 with nbn gives 150 uA
 Nswnn gn up nb vss nmos_lvt l=20n nfin=4         ; transmission gate, because nb sits near mid-supply
 Nswnp gn upb nb vdd pmos_lvt l=20n nfin=4
 Npd gn upb vss vss nmos_lvt l=20n nfin=2         ; off state, holds gn at vss
-Ndumnn gn upb dumnns vss nmos_lvt l=20n nfin=2   ; half of nswnn, switched the other way
-Rdumnn dumnns gn {100*rscale}
-Ndumnp gn up dumnps vdd pmos_lvt l=20n nfin=2    ; half of nswnp, switched the other way
-Rdumnp dumnps gn {100*rscale}
+Ndumnn gn upb gn vss nmos_lvt l=20n nfin=2       ; half of nswnn, switched the other way
+Ndumnp gn up gn vdd pmos_lvt l=20n nfin=2        ; half of nswnp, switched the other way
 
 * down: source into out
 Nsrc srcd gp vdd vdd pmos_lvt l=20n nfin=30     ; 30:6 with nbp gives 150 uA
 Nswpn gp dn pb vss nmos_lvt l=20n nfin=4         ; transmission gate, because pb sits near mid-supply
 Nswpp gp dnb pb vdd pmos_lvt l=20n nfin=4
 Npu gp dn vdd vdd pmos_lvt l=20n nfin=2          ; off state, holds gp at vdd
-Ndumpn gp dnb dumpns vss nmos_lvt l=20n nfin=2   ; half of nswpn, switched the other way
-Rdumpn dumpns gp {100*rscale}
-Ndumpp gp dn dumpps vdd pmos_lvt l=20n nfin=2    ; half of nswpp, switched the other way
-Rdumpp dumpps gp {100*rscale}
+Ndumpn gp dnb gp vss nmos_lvt l=20n nfin=2       ; half of nswpn, switched the other way
+Ndumpp gp dn gp vdd pmos_lvt l=20n nfin=2        ; half of nswpp, switched the other way
 
 Cw_pb pb vss {0.15f*wscale}
 Cw_nb nb vss {0.15f*wscale}

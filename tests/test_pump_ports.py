@@ -40,6 +40,13 @@ def instances(text, name):
     return found
 
 
+def solver(text):
+    """The linear solver a deck's options ask for: klu, or sparse when none is named."""
+    words = re.findall(r"(?mi)^\s*\.options\b([^\n]*)", text)
+    named = [word.lower() for line in words for word in line.split() if word.lower() in ("klu", "sparse")]
+    return named[-1] if named else "sparse"
+
+
 def dc_path(text):
     """True when a deck's options give every node a DC path (rshunt)."""
     return re.search(r"(?mi)^\s*\.options\b[^\n]*\brshunt\s*=\s*\S", text) is not None
@@ -74,6 +81,13 @@ def test_dc_path_read():
     assert not dc_path(".options method=trap\n* rshunt=1e12\n")
 
 
+def test_solver_read():
+    assert solver(".options method=trap rshunt=1e12 klu\n") == "klu"
+    assert solver(".options method=trap\n") == "sparse"
+    assert solver("* .options klu\n.options method=trap\n") == "sparse"
+    assert solver(".options klu\n.options sparse\n") == "sparse"
+
+
 def test_instances_counted_in_decks_and_templates():
     deck = "xcplp up upb dn dnb en vg ilp vdd 0 cp_lp\nXold up upb dn dnb vg ilp vdd 0 cp_lp\n* xcplp cp_lp\n"
     assert instances(deck, "cp_lp") == [(1, 9), (2, 8)]
@@ -105,7 +119,8 @@ def test_every_pump_instance_has_every_port(name):
 
 
 # The pumps' charge tanks and dummy switches have drain tied to source. Without a DC path on every
-# node such a device left the whole loop's operating point singular.
+# node such a device left the whole loop's operating point singular, and with Sparse the pfdcp deck
+# lost its operating point at ff_cold.
 
 @pytest.mark.parametrize("deck", ["benches/search.sp", "benches/blocks/cp_int_tb.sp", "benches/blocks/cp_lp_tb.sp",
                                   "benches/blocks/pfd_tb.sp"])
@@ -113,12 +128,15 @@ def test_pump_decks_have_a_dc_path(deck):
     text = (ROOT / deck).read_text()
     assert any(instances(text, name) for name in PUMPS)
     assert dc_path(text)
+    assert solver(text) == "klu"
 
 
 def test_pfdcp_deck_has_a_dc_path():
     found = mismatch.read_cells("".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in pfdcp.CELLS))
     _, names, _ = mismatch.draw(found, pfdcp.INSTANCES, seed=1)
-    assert dc_path(pfdcp.deck("h.sp", "c.sp", names, 0.7, [0.0] * 4, [3]))
+    text = pfdcp.deck("h.sp", "c.sp", names, 0.7, [0.0] * 4, [3])
+    assert dc_path(text)
+    assert solver(text) == "klu"
 
 
 def test_settling_deck_has_a_dc_path():

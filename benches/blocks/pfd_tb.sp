@@ -1,5 +1,5 @@
 pfd testbench: reset pulse, 200 ps lead and lag, enable, loaded by both pumps
-.options method=trap rshunt=1e12
+.options method=trap rshunt=1e12 klu
 
 * ref and fb through 1 kOhm with the top-level 5 fF
 Vrefs refs 0 pwl(0 0 2.000n 0 2.015n {vdd} 4.000n {vdd} 4.015n 0 6.000n 0 6.015n {vdd} 8.000n {vdd} 8.015n 0
