@@ -41,10 +41,11 @@ Whole-deck operating point and transient failed at ff_cold
     first unknown. A kit device at exactly zero drain-source voltage leaves the operating point
     singular on its thermal and internal drain nodes. The pumps' charge tanks and dummy switches
     were always in that state, and the dividers' .ic levels sat exactly at the rails. The tanks and
-    dummies are now capacitors of their value at bias, and the start levels sit 2 % inside the
-    rails. The window comparators' latches are given a start state. The transient stall itself was
-    div2, which stalls at ff_cold with steps of 4.5 ps or more, so the lock deck now takes the ring's
-    2.5 ps limit, and the retry at a smaller step is gone. The whole transistor run then locks at all
+    dummies became capacitors of their value at bias (they are kit devices again, see "Pump tanks
+    and dummies back as kit devices"), and the start levels sit 2 % inside the rails. The window
+    comparators' latches are given a start state. The transient stall itself was div2, which
+    stalls at ff_cold with steps of 4.5 ps or more, so the lock deck now takes the ring's 2.5 ps
+    limit, and the retry at a smaller step is gone. The whole transistor run then locks at all
     three corners (doc/runtime.rst). The detector's reset capacitor was the last MOS device with drain
     and source on one node, and its own entry below takes the story on.
 
@@ -413,6 +414,34 @@ Bench time limits overrun on a slower machine
     measured. The limits had been sized on a faster machine. The pll configuration now doubles every
     limit (patience = 2). The run time itself is over CI's budget there (signoff/pending,
     ci_budget).
+
+Pump tanks and dummies back as kit devices
+    Once every deck that holds the pumps gave every node a DC path (rshunt = 1e12), the charge
+    tanks and dummy switches went back to nmos_lvt and pmos_lvt devices with drain tied to source.
+    The block testbenches, search and the lock bench at tt and ff_cold ran, but the pfdcp bench at
+    ff_cold lost its operating point at seeds 9 and 10 ("trouble with node ref"). A sweep of the
+    deck's first operating point over seeds 1 to 60 at ff_cold failed 6 times, against none with
+    capacitors in the same places and the same draws. Every failed log named the thermal or
+    internal drain node of a tank or dummy as singular during gmin stepping. Each case solved when
+    any one of the ten devices was put back as a capacitor, so no single device was at fault.
+    Attempts:
+
+    1. A nodeset on the pumps' bias nodes solved seeds 9 and 10 but failed seeds 6 and 16.
+    2. The fifth (thermal) terminal tied to vss failed the same two seeds, and the singular nodes
+       moved to the internal source and drain.
+    3. The source of every tank and dummy taken to its node through 100 Ω gave no failure over
+       seeds 1 to 60 at tt, ss_hot and ff_cold (1 Ω and 1 kΩ each left one in 60 at ff_cold), but
+       pfd_tb.sp then failed its operating point at ff_cold, which it had passed without the
+       resistor.
+    4. KLU in place of Sparse, with drain and source on one node as before: no failure over seeds
+       1 to 60 at tt, ss_hot and ff_cold, and eleven decks that had failed in the sweeps and
+       attempts above all solved. Sparse with its relative pivot threshold lowered from 1e-3 to 1e-6 solved the
+       pfd_tb case as well, so those rows are badly scaled for Sparse's pivoting rather than
+       singular.
+
+    The fourth is built: the search deck, the pfdcp deck and the pump and detector testbenches
+    solve with KLU. The lock and agree decks still use Sparse, and the lock bench's decks solved at
+    tt and ff_cold with the kit devices.
 
 Open
 ----
