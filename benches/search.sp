@@ -45,8 +45,8 @@ Cw_ilp ilp 0 {1f*wscale}
 Cw_iamp iamp 0 {1f*wscale}
 Cw_ivco ivco 0 {1f*wscale}
 
-* A DC path on every node (1 pA at 1 V). KLU, because Sparse called the matrix singular at the
-* internal nodes of the pumps' tanks and dummies and lost the operating point.
+* A DC path on every node (1 pA at 1 V), and KLU, with which every deck that holds the pumps' MOS
+* tanks and dummies finds its operating point (doc/failures.rst).
 .options rshunt=1e12 klu
 
 .control
