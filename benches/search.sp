@@ -45,8 +45,8 @@ Cw_ilp ilp 0 {1f*wscale}
 Cw_iamp iamp 0 {1f*wscale}
 Cw_ivco ivco 0 {1f*wscale}
 
-* A DC path on every node (1 pA at 1 V), and KLU, with which every deck that holds the pumps' MOS
-* tanks and dummies finds its operating point (doc/failures.rst).
+* A DC path on every node (1 pA at 1 V), and KLU, since Sparse lost the operating point of the
+* pfdcp deck with the pumps' MOS tanks and dummies at ff_cold (doc/failures.rst).
 .options rshunt=1e12 klu
 
 .control
