@@ -2,6 +2,7 @@
 .subckt cp_lp up upb dn dnb en out iref vdd vss
 
 * reference, multiplied by 6 to 30 uA
+* Tanks and dummies with drain tied to source, as in cp_int.
 Nref iref iref vss vss nmos_lvt l=40n nfin=16    ; large and weakly inverted for matching with nmul
 Nmul pb iref vss vss nmos_lvt l=40n nfin=98      ; 98:16 gives 30.6 uA, 2 % over to make up the drain stack's drop
 Nbp pb pb vdd vdd pmos_lvt l=20n nfin=6          ; 5 uA a fin, the density of nsrc
