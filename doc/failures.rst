@@ -437,7 +437,8 @@ Pump tanks and dummies back as kit devices
        1 to 60 at tt, ss_hot and ff_cold, and eleven decks that had failed in the sweeps and
        attempts above all solved. Sparse with its relative pivot threshold lowered from 1e-3 to 1e-6 solved the
        pfd_tb case as well, so those rows are badly scaled for Sparse's pivoting rather than
-       singular.
+       singular. The DC path is not what carries it: without rshunt, KLU solved seeds 1 to 20 and
+       Sparse failed 7 of 60.
 
     The fourth is built: the search deck, the pfdcp deck and the pump and detector testbenches
     solve with KLU. The lock and agree decks still use Sparse, and the lock bench's decks solved at

@@ -2,8 +2,8 @@
 .subckt cp_int up upb dn dnb en out iref vdd vss
 
 * reference, charge tanks and the stack's copies
-* The tanks and dummies have drain tied to source. A deck that holds them needs rshunt, and with
-* Sparse its operating point can fail at their internal nodes, so the pump decks use KLU.
+* The tanks and dummies have drain tied to source. With Sparse a deck that holds them can lose its
+* operating point at their internal nodes, so the pump decks solve with KLU.
 Nbn iref iref refn vss nmos_lvt l=40n nfin=24    ; 0.2 uA a fin keeps it weakly inverted, so ndn saturates at 0.15 V
 Ntankn vss iref vss vss nmos_lvt l=1u nfin=250   ; 100 fF at iref (0.23 V at tt), holds it within a few mV when gn is connected
 Ncopy bp iref refn vss nmos_lvt l=40n nfin=24    ; same as nbn
