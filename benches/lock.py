@@ -54,7 +54,9 @@ TRIM_TOLERANCE = 1e-4  # 0.4 ps a cycle
 # whole transistor run
 WHOLE_SETTLE = 14e-9
 
-OP_OPTIONS = ".options method=trap"
+# KLU: with the pumps' MOS tanks and dummies, Sparse lost the whole deck's operating point at one
+# start state of the start sweep (ss -40 C 0.665 V), as it had the pfdcp deck's at ff_cold
+OP_OPTIONS = ".options method=trap klu"
 # blocks of the whole deck that need a start state (ring.start)
 WHOLE_BLOCKS = ("xdiv2", "xdiv69", "xvcwin")
 
