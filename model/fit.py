@@ -26,6 +26,8 @@ TOP = (1 << BITS) - 1
 # the whole bank as well, for the bits' interaction
 BIT_RUN_CODES = ONE_BIT_CODES + (TOP,)
 FAILED = re.compile(FAILURE.pattern + r"|no such (variable|vector)|bad syntax", re.I | re.M)
+# a DC path on every node, as ring.start gives the ring decks (1 pA at 1 V)
+DC_PATH = ".options rshunt=1e12\n"
 
 # ring runs
 # The bank's floating nodes settle from the operating point with a time constant near 1 ns,
@@ -195,7 +197,7 @@ def pwl(points):
     return "pwl(" + " ".join(f"{value:.6g}" for value in points) + ")"
 
 
-def ring_deck(vdd, title, header, netlist, schedule, step, name, start):
+def ring_deck(vdd, title, header, netlist, schedule, step, name):
     """The shared ring deck with its band code and vc stepped through a schedule of (start, code, vc)."""
     stop = schedule[-1][0]
     vc_points = [0.0, schedule[0][2]]
@@ -204,36 +206,32 @@ def ring_deck(vdd, title, header, netlist, schedule, step, name, start):
     vc_points += [stop, schedule[-2][2]]
     changes = [(begin, code) for begin, code, _ in schedule[:-1]]
     text = ring.circuit(vdd, title, vc=pwl(vc_points), header=header, netlist=netlist, changes=changes)
-    text += start
     control = [".control", f"tran 0.5p {stop:.6g} 0 {step:.4g}", "let vd = v(out) - v(outb)",
                "let vq = v(outq) - v(outqb)", f"wrdata {name}.txt vd vq", ".endc", ".end", ""]
     return text + "\n".join(control)
 
 
-def start_conditions(bias_nodes):
-    """Start values for the ring's operating point, tried in turn.
+def run_deck(context, text, name, minutes=10):
+    """One ngspice run in the fit's folder, with its CPU and wall time kept for the profile."""
+    before, wall = os.times(), time.time()
+    try:
+        log = ngspice(context["folder"], text, name, minutes=minutes, failure=FAILED)
+    except SystemExit as failure:
+        raise FitError(str(failure)) from None
+    after = os.times()
+    cpu = after.children_user + after.children_system - before.children_user - before.children_system
+    context.setdefault("runs", []).append({"name": name, "cpu_s": round(cpu, 2), "wall_s": round(time.time() - wall, 2),
+                                           "points": table_rows(context["folder"] / f"{name}.txt")})
+    return log
 
-    With only the ring's own start condition the operating point stuck at ibias at -40 C, and
-    with the filtered tail gate set as well it still fails for some values and not for others
-    a few tens of microvolts away. The tail gate therefore starts from its DC value in the blocks
-    deck, then from values up to 40 uV off, which move the ring's frequency by under 0.1 %.
-    """
-    ibias, nbias = bias_nodes
-    yield f".ic v(xvco.nbias)={nbias:.7g}\n"
-    for offset in (0.0, 2e-5, -2e-5, 4e-5, -4e-5):
-        yield f".ic v(ibias)={ibias:.7g} v(xvco.nbias)={nbias + offset:.7g}\n"
 
-
-def run_ring(context, temp, name, build):
-    """Run a ring deck, trying the start conditions until its operating point is found."""
-    for start in start_conditions(context["bias_nodes"][temp]):
-        try:
-            return ngspice(context["folder"], build(start), name, minutes=10, failure=FAILED)
-        except SystemExit as failure:
-            log = context["folder"] / f"{name}.log"
-            if not (log.is_file() and "Transient op failed" in log.read_text()):
-                raise FitError(str(failure)) from None
-    raise FitError(f"{name}: no operating point from any start condition")
+def table_rows(path):
+    """Rows of a wrdata table, one for each accepted time point, or None for a deck that writes none."""
+    try:
+        with open(path) as handle:
+            return sum(1 for line in handle if line.strip())
+    except OSError:
+        return None
 
 
 def ring_windows(folder, name, windows):
@@ -274,8 +272,8 @@ def bit_schedule_run(context, temp, code0, attempt):
     schedule.append((time_now, 0, vdd / 2))
     name = f"bits_{temp:g}_{attempt}"
     step = ring.step(FASTEST_CODE0)
-    run_ring(context, temp, name, lambda start: ring_deck(
-        vdd, f"ring band bits at {temp:g} C", context["headers"][temp], context["netlist"], schedule, step, name, start))
+    run_deck(context, ring_deck(vdd, f"ring band bits at {temp:g} C", context["headers"][temp], context["netlist"],
+                                schedule, step, name), name)
     periods = dict(zip(BIT_RUN_CODES, ring_windows(context["folder"], name, windows)))
     if periods[0] < FASTEST_CODE0:
         raise FitError(f"code 0 runs at {periods[0] * 1e12:.1f} ps, under the {FASTEST_CODE0 * 1e12:.0f} ps "
@@ -302,9 +300,8 @@ def confirm_run(context, temp, picks, tag):
     schedule.append((time_now, 0, vdd / 2))
     fastest = min(1 / (channel * FREF) for channel in picks) / 1.4
     name = f"confirm_{temp:g}_{tag}"
-    run_ring(context, temp, name, lambda start: ring_deck(
-        vdd, f"ring channel bands at {temp:g} C", context["headers"][temp], context["netlist"], schedule,
-        ring.step(fastest), name, start))
+    run_deck(context, ring_deck(vdd, f"ring channel bands at {temp:g} C", context["headers"][temp],
+                                context["netlist"], schedule, ring.step(fastest), name), name)
     periods = ring_windows(context["folder"], name, windows)
     result = {}
     for index, channel in enumerate(picks):
@@ -398,7 +395,7 @@ def blocks_deck(context, temp):
     text = f"""blocks at {temp:g} C: pumps at vc = vref, op-amp loop, filter, parasitics
 .include {context['headers'][temp]}
 .include {context['netlist']}
-Vdd vdd 0 {high}
+{DC_PATH}Vdd vdd 0 {high}
 Vbe be 0 {high}
 
 * three bias blocks, each output into its own block
@@ -485,10 +482,6 @@ let fit_ibias = i(vmeas)
 echo FIT ibias $&fit_ibias
 let fit_vref = v(vref3)
 echo FIT vref $&fit_vref
-let fit_ibias_v = v(i1vco)
-echo FIT ibias_v $&fit_ibias_v
-let fit_nbias_v = v(xvcot.nbias)
-echo FIT nbias_v $&fit_nbias_v
 ac dec 20 1k 10g
 let a = -v(vlpa)/v(inna)
 let yf = 1/(v(vgf) - v(vlpf))
@@ -511,8 +504,8 @@ wrdata ac_{temp:g}.txt ar ai yfr yfi ygi ypi htm
 
 def fit_blocks(context, temp):
     name = f"blocks_{temp:g}"
-    log = ngspice(context["folder"], blocks_deck(context, temp), name, minutes=5, failure=FAILED)
-    op = log_values(log, ["int_up", "int_dn", "lp_up", "lp_dn", "leak", "ibias", "vref", "ibias_v", "nbias_v"])
+    log = run_deck(context, blocks_deck(context, temp), name, minutes=5)
+    op = log_values(log, ["int_up", "int_dn", "lp_up", "lp_dn", "leak", "ibias", "vref"])
     # i(V) is the current into the source's positive node: the up pump sources into vc,
     # the lowpass pump sinks on up
     currents = {"int_up": op["int_up"], "int_dn": -op["int_dn"], "lp_up": -op["lp_up"], "lp_dn": op["lp_dn"]}
@@ -527,8 +520,7 @@ def fit_blocks(context, temp):
     column = {label: data[:, 1 + 2 * index] for index, label in
               enumerate(("ar", "ai", "yfr", "yfi", "ygi", "ypi", "htm"))}
     gain = np.hypot(column["ar"], column["ai"])
-    result = {"currents": currents, "leak": op["leak"], "ibias": op["ibias"], "vref": op["vref"],
-              "bias_nodes": (op["ibias_v"], op["nbias_v"])}
+    result = {"currents": currents, "leak": op["leak"], "ibias": op["ibias"], "vref": op["vref"]}
     result["opamp_gain_db"] = 20 * math.log10(gain[0])
     result["opamp_ugf_hz"] = falling_through(f, gain, 1.0)
     result.update(filter_values(f, column))
@@ -574,7 +566,7 @@ def timing_deck(context):
 .include {context['headers'][context['temp']]}
 .include {context['netlist']}
 .options method=trap
-Vdd vdd 0 {high}
+{DC_PATH}Vdd vdd 0 {high}
 Vbe be 0 {high}
 Xbias be iint ilp iamp ivco vref vdd 0 bias
 Nd_amp iamp iamp 0 0 nmos_lvt l=40n nfin=2
@@ -615,10 +607,8 @@ Rm1 m1s m1 1k
 Cw_ck2 ck2 0 {{1f*wscale}}
 Cw_ck2b ck2b 0 {{1f*wscale}}
 Cw_dfb dfb 0 {{5f*wscale}}
-* the dividers' dynamic nodes start in a legal state
-.ic v(xdiv2.state)=0 v(xdiv2.a)={high} v(xdiv2.b)={high}
-.ic v(xdiv69.a)=0 v(xdiv69.bb)={high} v(xdiv69.b)=0 v(xdiv69.c)=0 v(xdiv69.db)={high} v(xdiv69.d)=0
-
+* divider start states
+{ring.states(vdd, blocks=("xdiv2", "xdiv69"))}
 .control
 set num_threads=1
 tran 1p 9.5n 0 2p
@@ -680,7 +670,7 @@ def chain_delay(t, stages, after):
 
 
 def fit_timing(context):
-    ngspice(context["folder"], timing_deck(context), "timing", minutes=5, failure=FAILED)
+    run_deck(context, timing_deck(context), "timing", minutes=5)
     data = read_columns(context["folder"] / "timing.txt", 12)
     t = data[:, 0]
     up, dn, ck, ck2, b, fb = (data[:, 2 * index + 1] for index in range(6))
@@ -714,7 +704,7 @@ def bias_deck(context, temp):
 .include {context['headers'][temp]}
 .include {context['netlist']}
 .options method=gear
-Vdd vdd 0 {high}
+{DC_PATH}Vdd vdd 0 {high}
 Vens ens 0 {enable_source(vdd)}
 Ren ens en 1k
 Cw_en en 0 {{1f*wscale}}
@@ -798,7 +788,7 @@ def start_times(t, columns, start):
 def fit_bias(context, temp):
     """Bias outputs and the ring's tail current from en: time to 1 % of each one's final value."""
     name = f"bias_{temp:g}"
-    ngspice(context["folder"], bias_deck(context, temp), name, minutes=5, failure=FAILED)
+    run_deck(context, bias_deck(context, temp), name, minutes=5)
     data = read_columns(context["folder"] / f"{name}.txt", 12)
     t = data[:, 0]
     iint, ilp, iamp, ivco, vref, itail = (data[:, 2 * index + 1] for index in range(6))
@@ -860,7 +850,6 @@ def fit(context):
     table = {}
     for temp in temps:
         blocks = fit_blocks(context, temp)
-        context.setdefault("bias_nodes", {})[temp] = blocks["bias_nodes"]
         periods, zero, weights, curvature, channels = fit_ring(context, temp)
         reference = channels[16]
         whole = reference["kvco_window_ghz_per_v"]
@@ -923,6 +912,7 @@ def fit(context):
         "channels_at": {f"{temp:g}": table[temp]["channels"] for temp in temps},
         "at_temp": {f"{temp:g}": {key: value for key, value in table[temp].items() if key != "channels"}
                     for temp in temps},
+        "runs": context.get("runs", []),
     }
     return params
 

@@ -25,6 +25,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import loop as loopmodel  # noqa: E402
+from model.fit import DC_PATH  # noqa: E402
 
 # after the model package, because benches/ holds a model.py of its own
 sys.path.append(str(ROOT / "benches"))
@@ -495,23 +496,10 @@ def bias_points(t, waves, edges, period):
     return phases, points
 
 
-def enable_nodeset(vdd, netlist):
-    """A start level for the ring's en, which the deck holds high.
-
-    From 0 V on the ring's enable chain the operating point diverged at ff_cold. The ring's bypass
-    delay nodes are left free: a nodeset on them kept the operating point from converging there.
-    """
-    if not re.search(r"(?ims)^\.subckt\s+vco\s.*?^\.ends", Path(netlist).read_text()):
-        raise ValueError(f"noise: {netlist} has no vco subcircuit")
-    return f"\n.nodeset v(en)={vdd:.6g}\n"
-
-
 def ring_noise_deck(vdd, vref, code, points, hold, header, netlist, f_stop):
     """The ring deck with its outputs held (tail and bias noise), and one stage per bias point."""
     import ring
     text = ring.circuit(vdd, "ring tail and stage noise", code=code, vc=f"{vref:.6g}", header=header, netlist=netlist)
-    text = text.replace(".ic ", "* .ic ")
-    text += enable_nodeset(vdd, netlist)
     text += "\n* outputs held at one point of the cycle; the tail current is read at out\n"
     for node in ("out", "outb", "outq", "outqb"):
         text += f"Vhold_{node} {node} 0 dc {hold[f'v({node})']:.6g}\n"
@@ -577,7 +565,7 @@ Gleak vc 0 vc 0 1e-12
 Cw_vg vg 0 {{1f*wscale}}
 Cw_vlp vlp 0 {{1f*wscale}}
 Cw_vc vc 0 {{1f*wscale}}
-{wires}
+{wires}{DC_PATH}
 .options sparse
 .control
 op
@@ -746,8 +734,6 @@ def timing_deck(vdd, vref, code, header, netlist):
     """The ring at the channel's band into div2, div69 and the detector, which drives both pumps."""
     import ring
     n = TIMING_CHANNEL // 2 - 6
-    # div69's dynamic nodes have no DC solution, so they start in a legal state 2 % inside the rails
-    high, low = f"{0.98 * vdd:.4f}", f"{0.02 * vdd:.4f}"
     text = ring.circuit(vdd, "divider and detector edges", code=code, vc=f"{vref:.6g}", header=header,
                         netlist=netlist)
     text += f"""
@@ -755,8 +741,7 @@ def timing_deck(vdd, vref, code, header, netlist):
 * The detector starts disabled: with en high from the start the operating point was singular at
 * ff_cold on the reset capacitor Nrdcap.
 Xdiv69 ck2 m0 m1 fb vdd 0 div69
-.ic v(xdiv69.a)={low} v(xdiv69.bb)={high} v(xdiv69.b)={low} v(xdiv69.c)={low} v(xdiv69.db)={high} v(xdiv69.d)={low}
-Vm0 m0 0 {vdd * (n & 1):.6g}
+{ring.states(vdd, blocks=("xdiv69",))}Vm0 m0 0 {vdd * (n & 1):.6g}
 Vm1 m1 0 {vdd * (n >> 1 & 1):.6g}
 Vrefs refs 0 pulse(0 {vdd:.6g} 1n 20p 20p 1.98n 4n)
 Rref refs ref 1k
@@ -809,7 +794,8 @@ def timing_hold_deck(vdd, header, netlist_text, edges):
     edges is a list of (instance, node, held voltages of the block's nodes)."""
     import mismatch
     cells = mismatch.read_cells(netlist_text)
-    text = ["divider and detector edges held at their crossings", f".include {header}", f"Vdd vdd 0 {vdd:.6g}"]
+    text = ["divider and detector edges held at their crossings", f".include {header}", DC_PATH.strip(),
+            f"Vdd vdd 0 {vdd:.6g}"]
     control = [".options sparse", ".control", "op"]
     for index, (instance, node, held) in enumerate(edges):
         cell = TIMING_PORTS[instance][0]

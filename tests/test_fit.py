@@ -284,6 +284,38 @@ def test_bias_deck_integrates_with_gear_and_watches_the_tail():
 
 
 
+def deck_context():
+    return {"vdd": 0.7, "temp": 25.0, "headers": {25.0: "header.sp"}, "netlist": "cells.sp"}
+
+
+def test_every_deck_of_the_fit_has_a_dc_path():
+    context = deck_context()
+    for deck in (fit.blocks_deck(context, 25.0), fit.bias_deck(context, 25.0), fit.timing_deck(context),
+                 fit.ring_deck(0.7, "ring", "header.sp", "cells.sp", [(0.0, 0, 0.35), (1e-9, 0, 0.35)], 2.5e-12, "r")):
+        assert deck.count(".options rshunt=1e12") == 1
+
+
+def test_ring_deck_starts_from_the_kick_alone():
+    deck = fit.ring_deck(0.7, "ring", "header.sp", "cells.sp", [(0.0, 0, 0.35), (1e-9, 5, 0.3), (2e-9, 0, 0.35)],
+                         2.5e-12, "r")
+    assert "Ikick outb out pwl(" in deck
+    assert [line for line in deck.splitlines() if line.startswith(".ic ")] == [
+        ".ic v(xdiv2.state)=0.0140 v(xdiv2.a)=0.6860 v(xdiv2.b)=0.6860"]
+
+
+def test_timing_deck_starts_the_dividers_inside_the_rails():
+    states = [line for line in fit.timing_deck(deck_context()).splitlines() if line.startswith(".ic ")]
+    assert states == [".ic v(xdiv2.state)=0.0140 v(xdiv2.a)=0.6860 v(xdiv2.b)=0.6860",
+                      ".ic v(xdiv69.a)=0.0140 v(xdiv69.bb)=0.6860 v(xdiv69.b)=0.0140 v(xdiv69.c)=0.0140 "
+                      "v(xdiv69.db)=0.6860 v(xdiv69.d)=0.0140"]
+
+
+def test_run_profile_counts_the_table_rows(tmp_path):
+    (tmp_path / "run.txt").write_text("0 1\n1 2\n\n2 3\n")
+    assert fit.table_rows(tmp_path / "run.txt") == 3
+    assert fit.table_rows(tmp_path / "missing.txt") is None
+
+
 def enable_points(text):
     body = text[text.index("Vens ens 0 pwl(") + len("Vens ens 0 pwl("):]
     body = body[:body.index(")")].replace("\n+", " ")

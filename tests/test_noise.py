@@ -247,13 +247,33 @@ def test_empty_group_fails():
         noise.group_power(table, lambda device: device.endswith("xvco.nmir"), "the ring's tail")
 
 
-def test_enable_nodeset_holds_en_at_the_supply():
-    assert noise.enable_nodeset(0.7, CASES / "noise_vco_plain.sp").split() == [".nodeset", "v(en)=0.7"]
-    assert noise.enable_nodeset(0.665, CASES / "noise_vco_plain.sp").split() == [".nodeset", "v(en)=0.665"]
+# decks
+
+def held_points():
+    point = {name: 0.35 for name in noise.WAVES}
+    return [point, dict(point)], point
 
 
-def test_enable_nodeset_without_a_ring_fails():
-    with pytest.raises(ValueError):
-        noise.enable_nodeset(0.7, CASES / "fit_header.sp")
-    with pytest.raises(OSError):
-        noise.enable_nodeset(0.7, CASES / "no_such_netlist.sp")
+def test_ring_noise_deck_starts_like_every_ring_deck():
+    points, hold = held_points()
+    deck = noise.ring_noise_deck(0.7, 0.35, 39, points, hold, "h.sp", "n.sp", 1e10)
+    assert "Ikick outb out pwl(" in deck
+    assert ".ic v(xdiv2.state)=0.0140 v(xdiv2.a)=0.6860 v(xdiv2.b)=0.6860" in deck
+    assert "* .ic" not in deck and ".nodeset" not in deck
+    assert deck.count(".options rshunt=1e12") == 1
+
+
+def test_timing_deck_takes_the_shared_divider_states():
+    import ring
+    deck = noise.timing_deck(0.665, 0.3325, 39, "h.sp", "n.sp")
+    assert ring.states(0.665, blocks=("xdiv69",)) in deck
+    assert ".ic v(xdiv69.a)=0.0133 v(xdiv69.bb)=0.6517" in deck
+    assert sum(line.startswith(".ic ") for line in deck.splitlines()) == 2
+    assert deck.count(".options rshunt=1e12") == 1
+
+
+def test_block_and_hold_decks_have_a_dc_path():
+    assert ".options rshunt=1e12" in noise.block_noise_deck(0.7, 0.35, "h.sp", "n.sp")
+    netlist = (ROOT / "spice" / "div2.sp").read_text()
+    held = {node: 0.35 for node in ("ck", "q", "qb", "cin", "ckn", "ckr", "a", "b", "state", "x1", "x2", "x3")}
+    assert ".options rshunt=1e12" in noise.timing_hold_deck(0.7, "h.sp", netlist, [("xdiv2", "ckn", held)])
