@@ -80,17 +80,26 @@ range the deck keeps the corner's header and replaces its .temp line.
        kit inverter. The divider delay is taken stage by stage from the clock edge that starts a
        feedback edge.
    * - bias_settle_us, ibias_ua
-     - A 30 µs transient of the bias block from en, with each output into a diode like its block's
+     - A 10 µs transient of the bias block from en, with each output into a diode like its block's
        input. Settling is the time after which the four output currents and vref all stay within 1 %
        of their final values, each taken as the mean of the run's last tenth. A trace that still
-       moves by more than 0.1 % there has not settled, and the time is then given as 30 µs with
+       moves by more than 0.1 % there has not settled, and the time is then given as 10 µs with
        bias_settled (or ring_started) false. The run uses Gear integration, because with the
        trapezoidal rule the core's current rang from point to point at the 20 ns steps and never
        settled. Both start times are taken at the corner's own temperature.
 
+Every deck of the fit and of the jitter estimate that holds the ring or the dividers starts the way
+benches/ring.py starts them (``ring.start`` and ``ring.states``): a 30 ps current kick from outb into
+out, the dividers' dynamic nodes and the comparators' latches in a legal state 2 % inside the rails,
+and no node held near mid-supply. Every deck also carries ``.options rshunt=1e12``, a DC path of
+1 pA at 1 V on every node. On vc at vdd/2 it adds 0.35 pA to the pump leakage that the fit reads,
+which is 20 to 40 pA at -40 °C and 15 to 17 nA at 125 °C. A deck whose operating point fails stops
+the fit, and nothing is retried with other start values.
+
 The keys of fit.json that the real-number models read are listed in the architecture's model
 section. Pairs are [cold, hot], and temp_c is the corner's own temperature. The file also holds,
-under at_temp, every measured parameter at each temperature, and the fit's CPU time. The
+under at_temp, every measured parameter at each temperature, the fit's CPU time, and under runs the
+CPU time, wall time and time points of each ngspice run. The
 real-number models interpolate each pair through its value at temp_c as well, since the ring's
 period is far from straight in temperature (at tt its code-0 period is 159.1 ps at 25 °C against
 164.9 ps on the line between -40 and 125 °C, three to five band codes). The integration pump's

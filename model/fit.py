@@ -42,7 +42,9 @@ SLACK = 1.3
 CODE0_GUESSES = (230e-12, 380e-12)
 FASTEST_CODE0 = 110e-12
 CONFIRM_TRIES = 4
-BIAS_RUN = 30e-6
+# The bias settles within 0.7 us of en and the ring's tail, through its bypass, within 1.5 us. The
+# 30 us runs we had gave the same times to the step when cut at 5 us, so 10 us keeps a margin.
+BIAS_RUN = 10e-6
 BIAS_EN = 10e-9
 BIAS_EDGE = 20e-12
 # The bias core starts within a few hundred ps of en. The kit's models have no Newton limiting

@@ -35,7 +35,9 @@ F_LOW = 10e3
 F_HIGH = 100e6
 
 # ring kicks
-KICKS = 30
+# 15 kicks put the ISF's cycle mean within 0.3 % of the 30 we had (every other kick of a 30-kick run at tt
+# and ss_hot), at half the run.
+KICKS = 15
 KICK_CHARGE = 2e-15  # about 1 % of the node's charge swing: 1 and 2 fC gave the same ISF at tt
 KICK_FLAT = 1e-12
 KICK_RAMP = 0.5e-12
@@ -416,6 +418,13 @@ def group_power(table, pick, name):
     return sum(chosen)
 
 
+def group_parts(table, pick, name):
+    """Total and flicker power density of the devices that pick selects, for a run that sums the
+    outputs of several copies that share no device."""
+    flicker = sum(value ** 2 for device, value in table["flicker"].items() if pick(device))
+    return group_power(table, pick, name), flicker
+
+
 def on_grid(f, source_f, density):
     """A density moved onto f by log-log interpolation; f must lie inside the run's range."""
     source_f = np.asarray(source_f, dtype=float)
@@ -497,14 +506,19 @@ def bias_points(t, waves, edges, period):
 
 
 def ring_noise_deck(vdd, vref, code, points, hold, header, netlist, f_stop):
-    """The ring deck with its outputs held (tail and bias noise), and one stage per bias point."""
+    """The ring deck with its outputs held (tail and bias noise), and one stage per bias point.
+
+    The stage copies are held at every port, so they share nothing but ideal sources. One .noise run
+    reads them all, on the sum of their currents, and each stage is picked out by its devices' names.
+    """
     import ring
     text = ring.circuit(vdd, "ring tail and stage noise", code=code, vc=f"{vref:.6g}", header=header, netlist=netlist)
     text += "\n* outputs held at one point of the cycle; the tail current is read at out\n"
     for node in ("out", "outb", "outq", "outqb"):
         text += f"Vhold_{node} {node} 0 dc {hold[f'v({node})']:.6g}\n"
     text += "Htail mtail 0 Vhold_out 1\n"
-    text += "\n* stage 4 at each point of the cycle, noise current read at its outp\n"
+    text += "\n* stage 4 at each point of the cycle, noise currents at outp summed into the last mstage\n"
+    previous = "0"
     for index, point in enumerate(points):
         text += (f"Vip{index} ip{index} 0 dc {point['v(xvco.p3)']:.6g} ac 1\n"
                  f"Vin{index} in{index} 0 dc {point['v(xvco.n3)']:.6g}\n"
@@ -513,15 +527,33 @@ def ring_noise_deck(vdd, vref, code, points, hold, header, netlist, f_stop):
                  f"Vsr{index} sr{index} 0 dc {point['v(xvco.vsr)']:.6g}\n"
                  f"Xstage{index} ip{index} in{index} op{index} on{index} b0 b1 b2 b3 b4 b5 b6 sr{index} vdd 0 "
                  "vco_stage\n"
-                 f"Hstage{index} mstage{index} 0 Vop{index} 1\n")
+                 f"Hstage{index} mstage{index} {previous} Vop{index} 1\n")
+        previous = f"mstage{index}"
     control = [".options sparse", ".control", "op", "echo OP ibias $&v(ibias) vsr $&v(xvco.vsr)",
                "alter Vvc ac=1", "noise v(mtail) Vvc dec 10 1k 1g 1", "setplot noise1",
-               "set wr_vecnames", "set wr_singlescale", "wrdata noise_tail.txt all", "destroy all"]
-    for index in range(len(points)):
-        control += [f"noise v(mstage{index}) Vip{index} dec 10 1k {f_stop:.4g} 1", "setplot noise1",
-                    f"wrdata noise_stage{index}.txt all", "destroy all"]
-    control += [".endc", ".end", ""]
+               "set wr_vecnames", "set wr_singlescale", "wrdata noise_tail.txt all", "destroy all",
+               f"noise v({previous}) Vip0 dec 10 1k {f_stop:.4g} 1", "setplot noise1", "wrdata noise_stages.txt all",
+               ".endc", ".end", ""]
     return text + "\n" + "\n".join(control)
+
+
+def stage_noise(path, f_ring, count):
+    """White density (A^2/Hz) and flicker coefficient (A^2) of the stage at each bias point."""
+    stages = noise_table(path)
+    f_stage = stages["frequency"]
+    band = (f_stage >= f_ring / 4) & (f_stage <= f_ring)
+    low = f_stage <= 1e5
+    if not band.any() or not low.any():
+        raise ValueError("noise: the stage sweep misses the white or the flicker band")
+    white, flicker = [], []
+    for index in range(count):
+        power, flicker_power = group_parts(stages, lambda device, index=index: f".xstage{index}." in device,
+                                           f"stage {index}")
+        white.append(float(np.median((power - flicker_power)[band])))
+        flicker.append(float(np.median((flicker_power * f_stage)[low])))
+        if not white[-1] > 0:
+            raise ValueError(f"noise: no white noise at bias point {index} of the stage")
+    return white, flicker
 
 
 def block_noise_deck(vdd, vref, header, netlist):
@@ -587,6 +619,20 @@ wrdata noise_filter.txt all
 .endc
 .end
 """
+
+
+RUNS = []
+
+
+def run_deck(folder, text, name, failure):
+    """One ngspice run of the estimate, its CPU time kept in RUNS for noise.json."""
+    import blockrun
+    before = os.times()
+    log = blockrun.ngspice(folder, text, name, minutes=10, failure=failure)
+    after = os.times()
+    RUNS.append({"name": name, "cpu_s": round(after.children_user + after.children_system - before.children_user
+                                              - before.children_system, 2)})
+    return log
 
 
 def _operating_value(log, label):
@@ -791,22 +837,25 @@ def timing_vectors(netlist_text):
 def timing_hold_deck(vdd, header, netlist_text, edges):
     """One held copy of the block for every edge, with the noise current into the switching node.
 
-    edges is a list of (instance, node, held voltages of the block's nodes)."""
+    edges is a list of (instance, node, held voltages of the block's nodes). As in the ring's stage
+    deck, one .noise run reads every copy on the sum of their currents.
+    """
     import mismatch
     cells = mismatch.read_cells(netlist_text)
     text = ["divider and detector edges held at their crossings", f".include {header}", DC_PATH.strip(),
             f"Vdd vdd 0 {vdd:.6g}"]
     control = [".options sparse", ".control", "op"]
+    previous = "0"
     for index, (instance, node, held) in enumerate(edges):
         cell = TIMING_PORTS[instance][0]
         ports, body = cells[cell]
         copy, sources = flat_copy("\n".join([ports] + body + [".ends"]), f"e{index}", held)
-        text += [f"* edge {index}: {instance} node {node}", copy, f"Hm{index} m{index} 0 {sources[node]} 1"]
+        text += [f"* edge {index}: {instance} node {node}", copy, f"Hm{index} m{index} {previous} {sources[node]} 1"]
         control.append(f"print i({sources[node]})")
-    for index, (instance, node, _) in enumerate(edges):
-        source = f"Vh_e{index}_{node}"
-        control += [f"alter {source} ac=1", f"noise v(m{index}) {source} dec 10 1k 100g 1", "setplot noise1",
-                    "set wr_vecnames", "set wr_singlescale", f"wrdata noise_edge{index}.txt all", "destroy all"]
+        previous = f"m{index}"
+    source = f"Vh_e0_{edges[0][1]}"
+    control += [f"alter {source} ac=1", f"noise v({previous}) {source} dec 10 1k 100g 1", "setplot noise1",
+                "set wr_vecnames", "set wr_singlescale", "wrdata noise_edges.txt all"]
     return "\n".join(text + control + [".endc", ".end", ""])
 
 
@@ -848,7 +897,7 @@ wrdata noise_edges_waves.txt {' '.join(names)}
 .endc
 .end
 """
-    blockrun.ngspice(folder, text, "noise_edges", minutes=10, failure=failure)
+    run_deck(folder, text, "noise_edges", failure)
     columns, waves = read_table(folder / "noise_edges_waves.txt")
     t = waves[columns[0]]
     missing = [name for name in names if name not in waves]
@@ -879,19 +928,20 @@ wrdata noise_edges_waves.txt {' '.join(names)}
                     if key[0] == instance}
             edges.append(dict(path=name, block=TIMING_PORTS[instance][0], node=node, time=moment,
                               slope=abs(slope), instance=instance, held=held))
-    log = blockrun.ngspice(folder, timing_hold_deck(vdd, header, netlist_text,
-                                                    [(edge["instance"], edge["node"], edge["held"]) for edge in edges]),
-                           "noise_edges_held", minutes=10, failure=failure)
+    log = run_deck(folder, timing_hold_deck(vdd, header, netlist_text,
+                                            [(edge["instance"], edge["node"], edge["held"]) for edge in edges]),
+                   "noise_edges_held", failure)
     currents = edge_currents(log, len(edges))
+    table = noise_table(folder / "noise_edges.txt")
+    frequency = table["frequency"]
+    band = (frequency >= 1e8) & (frequency <= 1e9)
+    low = frequency <= 1e5
+    if not band.any() or not low.any():
+        raise ValueError("noise: the edge sweep misses the white or the flicker band")
     for index, (edge, current) in enumerate(zip(edges, currents)):
-        table = noise_table(folder / f"noise_edge{index}.txt")
-        frequency = table["frequency"]
-        flicker_power = sum(value ** 2 for value in table["flicker"].values())
-        band = (frequency >= 1e8) & (frequency <= 1e9)
-        low = frequency <= 1e5
-        if not band.any() or not low.any():
-            raise ValueError("noise: the edge sweep misses the white or the flicker band")
-        edge["white"] = float(np.median((table["total"] ** 2 - flicker_power)[band]))
+        power, flicker_power = group_parts(table, lambda device, index=index: device.endswith(f"_e{index}"),
+                                           f"edge {index}")
+        edge["white"] = float(np.median((power - flicker_power)[band]))
         edge["flicker"] = max(float(np.median((flicker_power * frequency)[low])), 0.0)
         edge["current"] = abs(current)
         edge["sigma_t"], edge["sigma_v"] = edge_jitter(edge["white"], edge["current"], edge["slope"], vdd)
@@ -931,6 +981,7 @@ def estimate(params, folder):
     # tables left by an earlier run must never stand in for this run's
     for stale in folder.glob("noise_*.txt"):
         stale.unlink()
+    RUNS.clear()
     failure = re.compile(blockrun.FAILURE.pattern + r"|no such (variable|vector)|bad syntax", re.I | re.M)
 
     # The ring's noise is simulated at one band: the channel with the lowest
@@ -945,14 +996,14 @@ def estimate(params, folder):
 
     # impulse sensitivity: a probe for the period, then the reference and the kicked run
     text, _ = isf_deck(vdd, vref, ring_code, period_guess, header, netlist, 0.0, stop=PROBE, name="noise_probe")
-    blockrun.ngspice(folder, text, "noise_probe", minutes=10, failure=failure)
+    run_deck(folder, text, "noise_probe", failure)
     _, _, edges = edge_train(folder / "noise_probe_waves.txt")
     if len(edges) < 8:
         raise ValueError("noise: the ring did not start in the probe run")
     period = float(np.mean(np.diff(edges[-5:])))
     for name, charge in (("noise_reference", 0.0), ("noise_kicked", KICK_CHARGE)):
         text, times = isf_deck(vdd, vref, ring_code, period, header, netlist, charge, name=name)
-        blockrun.ngspice(folder, text, name, minutes=10, failure=failure)
+        run_deck(folder, text, name, failure)
     t, waves, reference = edge_train(folder / "noise_reference_waves.txt")
     _, _, kicked = edge_train(folder / "noise_kicked_waves.txt")
     start = SETTLE - 12 * period
@@ -971,8 +1022,8 @@ def estimate(params, folder):
 
     # ring tail, bias into the ring and stage noise
     f_stop = 10 ** math.ceil(math.log10(2 * f_ring))
-    log = blockrun.ngspice(folder, ring_noise_deck(vdd, vref, ring_code, points, hold, header, netlist, f_stop),
-                           "noise_ring", minutes=10, failure=failure)
+    log = run_deck(folder, ring_noise_deck(vdd, vref, ring_code, points, hold, header, netlist, f_stop),
+                   "noise_ring", failure)
     if _operating_value(log, "ibias") < 0.1 * vdd:
         raise ValueError("noise: the bias block did not start in the ring's noise deck")
     held_vsr = _operating_value(log, "vsr")
@@ -986,23 +1037,10 @@ def estimate(params, folder):
     tail_vc = group_power(tail, lambda d: d.endswith(TAIL_DEVICES), "the ring's tail") / tail["gain"] ** 2
     bias_vc = group_power(tail, lambda d: ".xbias." in d, "the ring's bias") / tail["gain"] ** 2
 
-    white, flicker = [], []
-    for index in range(len(points)):
-        stage = noise_table(folder / f"noise_stage{index}.txt")
-        f_stage = stage["frequency"]
-        flicker_power = sum(value ** 2 for value in stage["flicker"].values())
-        band = (f_stage >= f_ring / 4) & (f_stage <= f_ring)
-        low = f_stage <= 1e5
-        if not band.any() or not low.any():
-            raise ValueError("noise: the stage sweep misses the white or the flicker band")
-        white.append(float(np.median((stage["total"] ** 2 - flicker_power)[band])))
-        flicker.append(float(np.median((flicker_power * f_stage)[low])))
-        if not white[-1] > 0:
-            raise ValueError(f"noise: no white noise at bias point {index} of the stage")
+    white, flicker = stage_noise(folder / "noise_stages.txt", f_ring, len(points))
 
     # pumps, op-amp, R1 and their bias
-    log = blockrun.ngspice(folder, block_noise_deck(vdd, vref, header, netlist), "noise_blocks", minutes=10,
-                           failure=failure)
+    log = run_deck(folder, block_noise_deck(vdd, vref, header, netlist), "noise_blocks", failure)
     if abs(_operating_value(log, "vlp") - _operating_value(log, "vref")) > 0.05 * vdd:
         raise ValueError("noise: the op-amp's output is not at vref in the filter deck")
     cp_int = noise_table(folder / "noise_cp_int.txt")
@@ -1083,7 +1121,7 @@ def estimate(params, folder):
     record = dict(result, frequency=list(grid), spectra={str(n): {k: list(v) for k, v in s.items()}
                                                           for n, s in spectra.items()},
                   kicks=dict(phase=list(phases), sensitivity=list(sensitivity)),
-                  points=dict(phase=list(point_phases), white=white, flicker=flicker))
+                  points=dict(phase=list(point_phases), white=white, flicker=flicker), runs=list(RUNS))
     (folder / "noise.json").write_text(json.dumps(record, indent=1, default=str))
     return result
 

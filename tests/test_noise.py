@@ -205,6 +205,16 @@ def test_noise_table_groups_devices():
     assert np.allclose(table["gain"], 2.0, rtol=1e-9)
 
 
+def test_summed_copies_split_by_name():
+    table = noise.noise_table(CASES / "noise_table_copies.txt")
+    first, first_flicker = noise.group_parts(table, lambda device: device.endswith("_e1"), "edge 1")
+    second, second_flicker = noise.group_parts(table, lambda device: device.endswith("_e11"), "edge 11")
+    assert np.allclose(first, 10e-24, rtol=1e-9) and np.allclose(first_flicker, 4e-24, rtol=1e-9)
+    assert np.allclose(second, 16e-24, rtol=1e-9) and np.all(second_flicker == 0)
+    with pytest.raises(ValueError):
+        noise.group_parts(table, lambda device: device.endswith("_e2"), "edge 2")
+
+
 @pytest.mark.parametrize("name", ["noise_table_garbled.txt", "noise_table_nan.txt", "noise_table_no_total.txt",
                                   "noise_table_short_row.txt", "noise_table_unbalanced.txt", "noise_absent.txt"])
 def test_bad_noise_tables_fail(name):
@@ -261,6 +271,14 @@ def test_ring_noise_deck_starts_like_every_ring_deck():
     assert ".ic v(xdiv2.state)=0.0140 v(xdiv2.a)=0.6860 v(xdiv2.b)=0.6860" in deck
     assert "* .ic" not in deck and ".nodeset" not in deck
     assert deck.count(".options rshunt=1e12") == 1
+
+
+def test_ring_noise_deck_reads_every_stage_in_one_run():
+    points, hold = held_points()
+    deck = noise.ring_noise_deck(0.7, 0.35, 39, points, hold, "h.sp", "n.sp", 1e10)
+    assert "Hstage0 mstage0 0 Vop0 1" in deck and "Hstage1 mstage1 mstage0 Vop1 1" in deck
+    assert [line for line in deck.splitlines() if line.startswith("noise ")] == [
+        "noise v(mtail) Vvc dec 10 1k 1g 1", "noise v(mstage1) Vip0 dec 10 1k 1e+10 1"]
 
 
 def test_timing_deck_takes_the_shared_divider_states():
