@@ -91,10 +91,18 @@ range the deck keeps the corner's header and replaces its .temp line.
 Every deck of the fit and of the jitter estimate that holds the ring or the dividers starts the way
 benches/ring.py starts them (``ring.start`` and ``ring.states``): a 30 ps current kick from outb into
 out, the dividers' dynamic nodes and the comparators' latches in a legal state 2 % inside the rails,
-and no node held near mid-supply. Every deck also carries ``.options rshunt=1e12``, a DC path of
-1 pA at 1 V on every node. On vc at vdd/2 it adds 0.35 pA to the pump leakage that the fit reads,
-which is 20 to 40 pA at -40 °C and 15 to 17 nA at 125 °C. A deck whose operating point fails stops
-the fit, and nothing is retried with other start values.
+and no node held near mid-supply. A deck whose operating point fails stops the fit, and nothing is
+retried with other start values.
+
+Every deck other than the ring deck itself carries ``.options rshunt=1e12``, a DC path of 1 pA at
+1 V on every node. On vc at vdd/2 it adds 0.35 pA to the pump leakage that the fit reads, which is
+20 to 40 pA at -40 °C and 15 to 17 nA at 125 °C. The ring deck (the ring on its bias with div2 and
+the buffer) leaves out the rshunt that ``ring.start`` writes, because it made that deck's operating
+point fail. We swept the deck's start at vc = 0.30 to 0.70 of vdd in steps of 0.01 at tt, ss_hot
+and ff_cold, each at -40 and 125 °C: with rshunt 8 of the 246 starts failed (every node NaN, or
+div2's outputs solved at 1e17 V), among them the bit run's own start at ss_hot and 125 °C, and
+without it none did. That deck needs no shunt, since the bank's pull-downs, the ring's filter and
+div2's self-bias give every node a DC path.
 
 The keys of fit.json that the real-number models read are listed in the architecture's model
 section. Pairs are [cold, hot], and temp_c is the corner's own temperature. The file also holds,

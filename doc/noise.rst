@@ -33,11 +33,14 @@ where S_white is the white noise current at the node and K / f its flicker part,
 point of the cycle, and the means run over one cycle. This is the paper's Γ_rms and Γ_dc form,
 with the noise modulating function folded into the means, and it needs no separate value of q_max.
 
-The ISF comes from 30 charge kicks of 2 fC into node out (about 1 % of the node's charge swing, and
+The ISF comes from 15 charge kicks of 2 fC into node out (about 1 % of the node's charge swing, and
 1 fC gave the same ISF at tt) in one transient of the ring deck that benches/ring.py builds, at
-vc = vref and at the band of the channel with the lowest loop bandwidth. Each kick lands 4 + 1/30
-periods after the one before, so the kicks step once through the cycle. A short probe run gives the
-period first. Each kick's phase shift is read from the edges of outq against a reference run with
+vc = vref and at the band of the channel with the lowest loop bandwidth. That deck starts the ring
+with its current kick and div2 in a legal state, as every ring deck does, and leaves out rshunt as
+the fit's ring decks do (doc/model.rst). Each kick lands 4 + 1/15 periods after the one before, so the kicks step once through
+the cycle. A short probe run gives the period first. We used 30 kicks before, and every other kick
+of those runs gave the ring devices' share within 2.2 % and the total within 0.4 % at tt, ss_hot and
+ff_cold, at half the run's length. Each kick's phase shift is read from the edges of outq against a reference run with
 kicks of zero charge at the same times. The reference is needed, because the time step's own phase
 errors at the kick breakpoints and the ring's slow drift were as large as the kicks' effect when
 the edges were fitted to a straight line. Edges within 1.5 periods of a kick are left out while the
@@ -47,6 +50,10 @@ The noise currents come from .noise of the last stage at eight points of the cyc
 reference run: its inputs, outputs and tail node are held by sources at the voltages of that point,
 and the current into the source on outp is the node's short-circuit noise current. ngspice reports
 each device's flicker part separately, so the white part is the rest, read between f0/4 and f0.
+The eight copies share nothing but ideal sources, so one .noise run on the sum of their eight
+currents gives each device the same density as a run of its own, and each copy is read from its
+devices' names. Every .noise run solves its own operating point, and the eight runs we had took
+most of the deck's time.
 
 Sources through vc and the tail
 -------------------------------
@@ -86,7 +93,8 @@ that order fails.
 For each crossing, a copy of the block is placed at the top level with every node held at its
 voltage at that moment. The current into the held switching node is the conduction current I that
 charges the node there, and .noise on that node gives its short-circuit noise current, white S and
-flicker K / f. We integrate the white current over the time the edge takes from its rail to
+flicker K / f. As for the ring's stages, one .noise run reads every copy on the sum of the held
+currents. We integrate the white current over the time the edge takes from its rail to
 vdd / 2, t = vdd / (2 × slope). The node's capacitance is C = I / slope, so
 
     σ_v = √(S t / 2) / C,  σ_t = σ_v / slope.

@@ -288,11 +288,19 @@ def deck_context():
     return {"vdd": 0.7, "temp": 25.0, "headers": {25.0: "header.sp"}, "netlist": "cells.sp"}
 
 
-def test_every_deck_of_the_fit_has_a_dc_path():
+def test_every_deck_but_the_ring_has_a_dc_path():
     context = deck_context()
-    for deck in (fit.blocks_deck(context, 25.0), fit.bias_deck(context, 25.0), fit.timing_deck(context),
-                 fit.ring_deck(0.7, "ring", "header.sp", "cells.sp", [(0.0, 0, 0.35), (1e-9, 0, 0.35)], 2.5e-12, "r")):
+    for deck in (fit.blocks_deck(context, 25.0), fit.bias_deck(context, 25.0), fit.timing_deck(context)):
         assert deck.count(".options rshunt=1e12") == 1
+    ring_deck = fit.ring_deck(0.7, "ring", "header.sp", "cells.sp", [(0.0, 0, 0.35), (1e-9, 0, 0.35)], 2.5e-12, "r")
+    assert "rshunt" not in ring_deck
+
+
+def test_dc_path_is_taken_out_once():
+    assert fit.without_dc_path("a\n.options rshunt=1e12\nb\n") == "a\nb\n"
+    for text in ("a\nb\n", ".options rshunt=1e12\n.options rshunt=1e12\n"):
+        with pytest.raises(fit.FitError):
+            fit.without_dc_path(text)
 
 
 def test_ring_deck_starts_from_the_kick_alone():

@@ -281,6 +281,12 @@ def test_ring_noise_deck_reads_every_stage_in_one_run():
         "noise v(mtail) Vvc dec 10 1k 1g 1", "noise v(mstage1) Vip0 dec 10 1k 1e+10 1"]
 
 
+def test_isf_deck_starts_from_the_kick_without_rshunt():
+    deck, times = noise.isf_deck(0.7, 0.35, 39, 250e-12, "h.sp", "n.sp", 2e-15)
+    assert "Ikick outb out pwl(" in deck and "Iisf 0 out pwl(" in deck
+    assert "rshunt" not in deck and len(times) == noise.KICKS
+
+
 def test_timing_deck_takes_the_shared_divider_states():
     import ring
     deck = noise.timing_deck(0.665, 0.3325, 39, "h.sp", "n.sp")
