@@ -101,8 +101,8 @@ the buffer) leaves out the rshunt that ``ring.start`` writes, because it made th
 point fail. We swept the deck's start at vc = 0.30 to 0.70 of vdd in steps of 0.01 at tt, ss_hot
 and ff_cold, each at -40 and 125 °C: with rshunt 8 of the 246 starts failed (every node NaN, or
 div2's outputs solved at 1e17 V), among them the bit run's own start at ss_hot and 125 °C, and
-without it none did. That deck needs no shunt, since the bank's pull-downs, the ring's filter and
-div2's self-bias give every node a DC path.
+without it none did. In that deck only div2's dynamic nodes lack a DC path, and their legal start
+state sets them at the operating point.
 
 The keys of fit.json that the real-number models read are listed in the architecture's model
 section. Pairs are [cold, hot], and temp_c is the corner's own temperature. The file also holds,

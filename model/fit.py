@@ -204,8 +204,7 @@ def without_dc_path(text):
 
     With rshunt the ring deck's operating point failed at 8 of 246 start states (vc from 0.30 to 0.70
     of vdd at tt, ss_hot and ff_cold, -40 and 125 C: NaN on every node, or div2's outputs at 1e17 V)
-    and without it at none. The bank's pull-downs, the filter and div2's self-bias already give every
-    node of this deck a DC path.
+    and without it at none. Only div2's dynamic nodes lack a DC path here, and ring.states sets them.
     """
     if text.count(DC_PATH) != 1:
         raise FitError("the ring deck does not carry ring.start's rshunt line exactly once")
