@@ -118,6 +118,12 @@ Bias start-up deck stalled on the ring reference branch
     spice/bias.sp were screened on all seven decks of the fit at the three corners (pending row
     bias_start_deck).
 
+    The deck was rerun at -40 °C with its 2 ps enable points, the ring's bypass and a 10 µs run,
+    for the committed sizes and seven nearby ones (Cvx 5 and 20 fF, Nfeed 2 and 4 fins, Nfollow 8
+    and 16 fins, Noutvco 4 fins) at tt, ss_hot and ff_cold, each with and without rshunt. All 48
+    runs reached the end, and rshunt moved the start times by at most one 2 ns step. The sizes that
+    stalled were never written down, so the edge could not be reproduced and its cause is not known.
+
 Bias settling read as 30 µs in the fit
     The fit's 30 µs bias transient at 20 ns steps alternated between two currents on every step
     (1.82 and 4.48 µA at ss -40 °C) under the trapezoidal rule, so the bias read as unsettled. With
@@ -398,6 +404,20 @@ Ring noise deck without an operating point under doubled wires
     10 minutes. It passes at wscale 1 at every corner and at wscale 2 at tt and ss_hot. The cause is
     not found and no attempt has been made; it is the same family as the whole deck's operating
     point failures (signoff/pending, lock_ff_cold_op and model_agreement).
+
+Ring deck without an operating point once rshunt was added
+    With the shared start (the current kick, div2's start state and rshunt), the fit's bit run at
+    ss_hot and 125 °C stopped at its first time point ("trouble with node en"), after an operating
+    point that put div2's outputs at 1.8e17 V. The fit used to start that deck with an .ic on the
+    ring's filtered tail gate and, when that failed, with tail-gate values up to 40 µV away, which
+    is gone. We swept the ring deck's start over vc = 0.30 to 0.70 of vdd in steps of 0.01 at tt,
+    ss_hot and ff_cold, each at -40 and 125 °C. With rshunt 8 of the 246 starts failed (every node
+    NaN, or div2's outputs at 1e17 V), and without it none did. On the 8, a start level on div2's
+    outputs and ngspice's noopiter option each cured all 8 but failed one other start of the 246,
+    and 400 Newton iterations cured one. The fit's ring decks and the ISF decks now leave rshunt
+    out, while every other model deck keeps it, and the ring noise deck no longer needs its nodeset
+    on en. With the kit's models lacking Newton limiting in ngspice, a start has to be judged by a
+    sweep of this kind, since a single run passes or fails by chance.
 
 Extracted pump pair too slow to simulate (SG13G2)
     The first drawing of the pump pair (761 fingers) cost 45 CPU minutes in signoff's run, about

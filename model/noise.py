@@ -508,6 +508,21 @@ def bias_points(t, waves, edges, period):
     return phases, points
 
 
+def without_divider(text):
+    """The ring deck without div2 and its start state.
+
+    With its clock held still, div2's dynamic nodes left this deck's operating point singular (on
+    Np2's internal drain). Over 18 vc values at ff_cold, at one and two times the wire load, it failed
+    at 2 to 5 of them with rshunt, without it, with a nodeset on en or on every node of the running
+    ring, and at none without div2. The held outputs keep div2 away from the ring's tail and stages.
+    """
+    lines = text.splitlines(keepends=True)
+    kept = [line for line in lines if not line.startswith(("Xdiv2 ", ".ic v(xdiv2."))]
+    if len(lines) - len(kept) != 2:
+        raise ValueError("noise: the ring deck does not hold div2 and its start state once each")
+    return "".join(kept)
+
+
 def ring_noise_deck(vdd, vref, code, points, hold, header, netlist, f_stop):
     """The ring deck with its outputs held (tail and bias noise), and one stage per bias point.
 
@@ -515,7 +530,8 @@ def ring_noise_deck(vdd, vref, code, points, hold, header, netlist, f_stop):
     reads them all, on the sum of their currents, and each stage is picked out by its devices' names.
     """
     import ring
-    text = ring.circuit(vdd, "ring tail and stage noise", code=code, vc=f"{vref:.6g}", header=header, netlist=netlist)
+    text = without_divider(ring.circuit(vdd, "ring tail and stage noise", code=code, vc=f"{vref:.6g}", header=header,
+                                        netlist=netlist))
     text += "\n* outputs held at one point of the cycle; the tail current is read at out\n"
     for node in ("out", "outb", "outq", "outqb"):
         text += f"Vhold_{node} {node} 0 dc {hold[f'v({node})']:.6g}\n"

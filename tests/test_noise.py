@@ -264,13 +264,20 @@ def held_points():
     return [point, dict(point)], point
 
 
-def test_ring_noise_deck_starts_like_every_ring_deck():
+def test_ring_noise_deck_starts_like_every_ring_deck_but_div2():
     points, hold = held_points()
     deck = noise.ring_noise_deck(0.7, 0.35, 39, points, hold, "h.sp", "n.sp", 1e10)
     assert "Ikick outb out pwl(" in deck
-    assert ".ic v(xdiv2.state)=0.0140 v(xdiv2.a)=0.6860 v(xdiv2.b)=0.6860" in deck
+    assert "Xvco vc ibias" in deck and "Xbuf outq en clk" in deck
+    assert "Xdiv2" not in deck and "xdiv2" not in deck
     assert "* .ic" not in deck and ".nodeset" not in deck
     assert deck.count(".options rshunt=1e12") == 1
+
+
+def test_divider_is_taken_out_once():
+    with pytest.raises(ValueError):
+        noise.without_divider("Xvco vc ibias\n.ic v(xdiv2.state)=0.014\n")
+    assert noise.without_divider("a\nXdiv2 out ck2 ck2b vdd 0 div2\n.ic v(xdiv2.a)=0.6\nb\n") == "a\nb\n"
 
 
 def test_ring_noise_deck_reads_every_stage_in_one_run():
