@@ -415,9 +415,17 @@ Ring deck without an operating point once rshunt was added
     NaN, or div2's outputs at 1e17 V), and without it none did. On the 8, a start level on div2's
     outputs and ngspice's noopiter option each cured all 8 but failed one other start of the 246,
     and 400 Newton iterations cured one. The fit's ring decks and the ISF decks now leave rshunt
-    out, while every other model deck keeps it, and the ring noise deck no longer needs its nodeset
-    on en. With the kit's models lacking Newton limiting in ngspice, a start has to be judged by a
-    sweep of this kind, since a single run passes or fails by chance.
+    out, while every other model deck keeps it. With the kit's models lacking Newton limiting in
+    ngspice, a start has to be judged by a sweep of this kind, since a single run passes or fails
+    by chance.
+
+    The jitter estimate's ring noise deck (an operating point with the ring's outputs held) then
+    failed at ff_cold once its nodeset on en was gone, singular on div2's Np2. With div2's clock held
+    still its dynamic nodes have no DC solution. Over 18 vc values near vref at ff_cold, at one and
+    two times the wire load, the deck failed at 2 to 5 of them with rshunt, without it, with the
+    nodeset on en, or with every node of the running ring as a nodeset, and at none once div2 was
+    left out. The held outputs keep div2 away from the ring's tail and stages, and the deck gave the
+    same densities to 1e-7 at tt and ff_cold, so it now leaves div2 out.
 
 Extracted pump pair too slow to simulate (SG13G2)
     The first drawing of the pump pair (761 fingers) cost 45 CPU minutes in signoff's run, about

@@ -61,7 +61,9 @@ Sources through vc and the tail
 The ring's tail (the filtered mirror from ibias, the vc device and its degeneration, and the enable
 switch) and the bias block act on the frequency only through the tail current. We run .noise on the
 ring deck with the ring's outputs held, read the noise current at out, and refer each of these
-devices to vc by dividing by the gain from vc to that current. The ring's filter on ibias
+devices to vc by dividing by the gain from vc to that current. div2 is left out of this deck. With
+its clock held still its dynamic nodes have no DC solution, which made the operating point fail at
+ff_cold, and the held outputs keep it away from the tail in any case. The ring's filter on ibias
 (160 kΩ, 10 pF) is in that deck, so the bias noise reaching the ring is filtered as in the circuit.
 Each is then free-running phase noise Kvco² S_v / f².
 
@@ -105,7 +107,7 @@ is sampled once a reference cycle, so its white part has a one-sided timing dens
 2 σ_t² / 250 MHz. The flicker part is slow against the edge and gives (K / f) (t / I)². The sum is
 a timing error at the detector's input, which the loop treats as it treats reference phase noise:
 (2π × 250 MHz)² times the timing density, shaped by N L / (1 + L). The transient and the held deck
-take 0.4 to 0.5 CPU minutes a corner.
+take 0.4 to 0.6 CPU minutes a corner.
 
 Loop shaping
 ------------
