@@ -153,9 +153,9 @@ Every figure of the bench is from the model, fitted to transistor runs made in t
 Results
 -------
 
-Model bench, ``signoff sim`` at each corner on a scratch configuration with the project's cells
-(model, fitted on transistors in the same run). Each worst case is over N, both halves of the window
-and the fitted temperatures at the corner's process and supply.
+Model bench, ``signoff sim signoff/pll.toml model`` at each corner with the design as committed
+here (model, fitted on transistors in the same run). Each worst case is over N, both halves of the
+window and the fitted temperatures at the corner's process and supply.
 
 .. list-table::
    :header-rows: 1
@@ -167,68 +167,49 @@ and the fitted temperatures at the corner's process and supply.
      - ff_cold
    * - smallest bandwidth (MHz)
      - ≥ 3
-     - 3.88 (N = 12, 125 °C, upper half)
-     - 3.04 (N = 18, 125 °C, upper half)
-     - 4.07 (N = 14, 125 °C, upper half)
+     - 5.12 (N = 18, 125 °C, lower half)
+     - 3.76 (N = 18, -40 °C, lower half)
+     - 5.75 (N = 14, 125 °C, lower half)
    * - largest bandwidth (MHz)
      - ≤ 10
-     - 7.10 (N = 12, -40 °C, upper half)
-     - 6.61 (N = 12, -40 °C, upper half)
-     - 7.30 (N = 18, -40 °C, upper half)
+     - 7.99 (N = 14, -40 °C, upper half)
+     - 7.41 (N = 12, -40 °C, upper half)
+     - 8.25 (N = 16, -40 °C, upper half)
    * - smallest phase margin (°)
      - ≥ 55
-     - 72.4 (N = 12, 125 °C)
-     - 70.9 (N = 12, -40 °C)
-     - 70.0 (N = 14, 125 °C)
+     - 72.0 (N = 14, -40 °C, upper half)
+     - 69.7 (N = 12, -40 °C, upper half)
+     - 72.9 (N = 14, 125 °C, lower half)
    * - loop gain against nominal
      - × 0.7 to × 1.7 (budget)
-     - 0.77 to 1.44
-     - 0.60 to 1.35
-     - 0.79 to 1.46
+     - 1.03 to 1.62
+     - 0.75 to 1.52
+     - 1.14 to 1.66
    * - channels the bank cannot reach
      -
      - 0
-     - N = 18 at -40 °C (code 0 at 4.29 GHz)
-     - N = 12 at 125 °C (code 127 at 3.48 GHz)
-   * - CPU time of the fit (s)
-     -
-     - 248
-     - 134
-     - 131
-
-The ring's gain sets the spread. At tt its local gain at the N = 16 band is 1.13 and 1.76 GHz/V over
-the lower and upper halves at -40 °C, and 0.58 and 0.55 GHz/V at 125 °C, while the pump current
-rises from 3.8 to 7.1 µA. At ss_hot the loop gain is below × 0.7 over most of the 125 °C cases and
-in the lower half at -40 °C. With C1 written as 12 pF (the fault) the smallest margin at ff_cold is
-35.0 ° and the fitted C1 is 10.2 pF.
-
-The real-number runs on the same fits give the figures below (model, fitted on transistors). At
-tt and ss_hot they come from the bench through ``signoff sim``. At ff_cold the bench stopped in the
-jitter estimate, so they come from ``python3 rnm/run.py`` on that run's fit.json.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Row
-     - tt
-     - ss_hot
-     - ff_cold
+     - 0
+     - 1 (N = 12 at 125 °C)
+   * - integrated jitter, worst channel (ps rms, estimate)
+     - ≤ 5
+     - 1.98
+     - 2.04
+     - 1.97
    * - bias outputs and vref within 1 % (µs)
      -
      - 0.46
      - 0.64
-     - 0.32
+     - 0.31
    * - ring's tail current within 1 % (µs)
      -
-     - 10.8
-     - 13.9
-     - 7.8
+     - 1.04
+     - 1.36
+     - 0.69
    * - cold start, worst channel (µs)
      - ≤ 20
-     - 27.7
-     - no lasting lock in 80 µs (N = 16, 18)
-     - 27.7
+     - 7.79
+     - 7.79
+     - 7.79
    * - lock-flag drops in the ramp
      - 0
      - 0
@@ -236,20 +217,65 @@ jitter estimate, so they come from ``python3 rnm/run.py`` on that run's fit.json
      - 0
    * - peak phase error in the ramp (ps)
      - ≤ 1500
-     - 856
-     - 751
-     - 522
+     - 9.3
+     - 12.8
+     - 5.6
    * - peak phase error after a band step (ps)
      - ≤ 1500
-     - 230
-     - 452
-     - 148
+     - 199
+     - 420
+     - 285
 
-The cold start misses because the ring's tail gate charges through its 160 kΩ and 10 pF filter
-from bias_en, and the vco block does not yet bypass that filter while vco_en is low. At tt the
-first search runs from 1.2 to 5.8 µs, while the tail current rises from 2 % to about 75 % of its
-final value, so for N = 16 it picks code 4, where the started ring runs 51 % fast against code 40.
-The loop cannot lock there, and a second search starts 64 windows later, at 22.2 µs, and locks at
-27.7 µs. At ss_hot the first
-search for N = 16 and 18 ends at code 0 still slow, so cal_err is set and no search follows. With
-the tail settled at vco_en (ring_start_us = 0.5 µs in the tt fit) the model locks in 6.77 µs.
+The ring's tail now charges through its bypass during the 512-cycle bias wait, so it is settled
+when the first search starts and the cold start is the same at every corner. In an earlier run of
+the fault (C1 written as 12 pF) the smallest margin at ff_cold was 35.0 °. The fault was not rerun
+with this version of the bench.
+
+Cost
+----
+
+The bench was timed on this machine (eight cores, shared with other runs) with one ngspice at a
+time. Every part but the real-number runs is an ngspice deck, and the fit and the jitter estimate
+record each deck's CPU time in fit.json and noise.json (runs). CPU time a run rises by up to half
+when the machine is loaded, so the figures below come from one pass of the three corners. The fit
+makes three ring decks at each temperature, more when a band is not confirmed at the first try, so
+tt, with its own temperature besides the two ends, costs the most.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Decks
+     - tt (s)
+     - ss_hot (s)
+     - ff_cold (s)
+   * - fit: band bits and channel bands
+     - 2 to 3 bit runs, 2 to 8 band runs
+     - 208
+     - 94
+     - 127
+   * - fit: bias start-up, blocks, detector and divider timing
+     - 5 to 7
+     - 42
+     - 30
+     - 31
+   * - jitter estimate: ISF probe, reference and kicked runs
+     - 3
+     - 68
+     - 64
+     - 58
+   * - jitter estimate: ring, pump and held-edge noise, edge transient
+     - 4
+     - 24
+     - 24
+     - 26
+   * - real-number runs (Verilator build and nine runs) and Python
+     -
+     - 63
+     - 63
+     - 65
+   * - whole bench
+     -
+     - 406
+     - 276
+     - 306
