@@ -405,11 +405,11 @@ Ring noise deck without an operating point under doubled wires
     not found and no attempt has been made; it is the same family as the whole deck's operating
     point failures (signoff/pending, lock_ff_cold_op and model_agreement).
 
-    The same deck later failed at wscale 1 at ff_cold too, and the cause was div2's dynamic nodes
-    with the ring's outputs held (entry "Ring deck without an operating point once rshunt was
-    added"). With div2 left out of that deck, the model bench at ff_cold with every wire load doubled
-    (a scratch copy of the tree with wscale 2) ran to the end, with 1.97 ps of jitter and 5.73 to
-    8.23 MHz of bandwidth.
+    Without its nodeset on en the same deck also failed at wscale 1 at ff_cold, and the cause was
+    div2's dynamic nodes with the ring's outputs held (entry "Ring deck without an operating point
+    once rshunt was added"). With div2 left out of that deck, the model bench at ff_cold with every
+    wire load doubled (a scratch copy of the tree with wscale 2) ran to the end, with 1.97 ps of
+    jitter and 5.73 to 8.23 MHz of bandwidth.
 
 Ring deck without an operating point once rshunt was added
     With the shared start (the current kick, div2's start state and rshunt), the fit's bit run at
