@@ -109,7 +109,8 @@ Bias-start deck stalled at node en
     start, and the deck runs at every corner at -40, 25 and 125 °C. With the real pumps and op-amp
     as its loads it still stalled later (27 to 41 ns), so a deck that adds blocks must hold its step
     through their starts too. The ring noise deck also lost its operating point at ff_cold on the
-    enable chain, and now starts from the levels that en held high gives.
+    enable chain, and was started from the levels that en held high gives until div2 was taken out
+    of it (entry "Ring deck without an operating point once rshunt was added").
 
 Bias start-up deck stalled on the ring reference branch
     With the ring's reference half Vgs/R, the same deck stopped 70 ps after the en edge at -40 °C for
