@@ -279,3 +279,36 @@ tt, with its own temperature besides the two ends, costs the most.
      - 406
      - 276
      - 306
+
+Run side by side with the bench as it was before its cuts, on the same load, the bench took 6.6
+instead of 8.1 CPU minutes at tt, 4.5 instead of 5.6 at ss_hot and 5.1 instead of 6.6 at ff_cold.
+The C1 fault reruns the whole bench at every corner, so it saves as much again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cut
+     - Before
+     - After
+     - Saved over three corners (CPU s)
+   * - ISF kicks
+     - 30, 4 + 1/30 periods apart
+     - 15, 4 + 1/15 periods apart
+     - 110
+   * - the ring's stage noise
+     - eight .noise runs, div2 in the deck
+     - one .noise run on the summed currents, div2 out
+     - 62
+   * - bias start-up run
+     - 30 µs
+     - 10 µs
+     - 55
+   * - held-edge noise
+     - sixteen .noise runs
+     - one .noise run on the summed currents
+     - 13
+
+Every .noise run solves its own operating point, which is what the merged runs save. The printed
+figures moved by at most 1e-4 of their value, except jitter_ps, which moved by -0.2 %, -0.4 % and
++0.2 % at tt, ss_hot and ff_cold with the halved kicks.
+
