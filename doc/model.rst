@@ -308,7 +308,8 @@ The C1 fault reruns the whole bench at every corner, so it saves as much again.
      - one .noise run on the summed currents
      - 13
 
-Every .noise run solves its own operating point, which is what the merged runs save. The printed
-figures moved by at most 1e-4 of their value, except jitter_ps, which moved by -0.2 %, -0.4 % and
-+0.2 % at tt, ss_hot and ff_cold with the halved kicks.
+Every .noise run solves its own operating point, which is what the merged runs save. Against the
+bench before its cuts and its new start, the printed figures moved by at most 2e-4 of their value
+(the ring decks' start), except jitter_ps, which moved by -0.2 %, -0.4 % and +0.2 % at tt, ss_hot
+and ff_cold with the halved kicks.
 
