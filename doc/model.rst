@@ -107,8 +107,8 @@ state sets them at the operating point.
 The keys of fit.json that the real-number models read are listed in the architecture's model
 section. Pairs are [cold, hot], and temp_c is the corner's own temperature. The file also holds,
 under at_temp, every measured parameter at each temperature, the fit's CPU time, and under runs the
-CPU time, wall time and time points of each ngspice run. The
-real-number models interpolate each pair through its value at temp_c as well, since the ring's
+CPU time, wall time and time points of each ngspice run. The real-number models interpolate each
+pair through its value at temp_c as well, since the ring's
 period is far from straight in temperature (at tt its code-0 period is 159.1 ps at 25 °C against
 164.9 ps on the line between -40 and 125 °C, three to five band codes). The integration pump's
 leakage is interpolated the same way between leak_vc_na_ends and leak_vc_na.
