@@ -166,6 +166,7 @@ def test_hold_deck_has_a_copy_and_a_sweep_for_every_edge():
     held = {node: 0.35 for node in ("ck", "q", "qb", "cin", "ckn", "ckr", "a", "b", "state", "x1", "x2", "x3")}
     deck = noise.timing_hold_deck(0.7, "h.sp", netlist, [("xdiv2", "ckn", held), ("xdiv2", "state", held)])
     assert "Hm0 m0 0 Vh_e0_ckn 1" in deck and "Hm1 m1 m0 Vh_e1_state 1" in deck
-    assert [line for line in deck.splitlines() if line.startswith("noise ")] == ["noise v(m1) Vh_e0_ckn dec 10 1k 100g 1"]
+    sweeps = [line for line in deck.splitlines() if line.startswith("noise ")]
+    assert sweeps == ["noise v(m1) Vh_e0_ckn dec 10 1k 100g 1"]
     assert "print i(Vh_e0_ckn)" in deck and "print i(Vh_e1_state)" in deck
     assert deck.count("nmos_lvt") == 2 * sum(1 for line in netlist.splitlines() if "nmos_lvt" in line)
