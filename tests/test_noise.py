@@ -205,6 +205,16 @@ def test_noise_table_groups_devices():
     assert np.allclose(table["gain"], 2.0, rtol=1e-9)
 
 
+def test_summed_copies_split_by_name():
+    table = noise.noise_table(CASES / "noise_table_copies.txt")
+    first, first_flicker = noise.group_parts(table, lambda device: device.endswith("_e1"), "edge 1")
+    second, second_flicker = noise.group_parts(table, lambda device: device.endswith("_e11"), "edge 11")
+    assert np.allclose(first, 10e-24, rtol=1e-9) and np.allclose(first_flicker, 4e-24, rtol=1e-9)
+    assert np.allclose(second, 16e-24, rtol=1e-9) and np.all(second_flicker == 0)
+    with pytest.raises(ValueError):
+        noise.group_parts(table, lambda device: device.endswith("_e2"), "edge 2")
+
+
 @pytest.mark.parametrize("name", ["noise_table_garbled.txt", "noise_table_nan.txt", "noise_table_no_total.txt",
                                   "noise_table_short_row.txt", "noise_table_unbalanced.txt", "noise_absent.txt"])
 def test_bad_noise_tables_fail(name):
@@ -247,13 +257,54 @@ def test_empty_group_fails():
         noise.group_power(table, lambda device: device.endswith("xvco.nmir"), "the ring's tail")
 
 
-def test_enable_nodeset_holds_en_at_the_supply():
-    assert noise.enable_nodeset(0.7, CASES / "noise_vco_plain.sp").split() == [".nodeset", "v(en)=0.7"]
-    assert noise.enable_nodeset(0.665, CASES / "noise_vco_plain.sp").split() == [".nodeset", "v(en)=0.665"]
+# decks
+
+def held_points():
+    point = {name: 0.35 for name in noise.WAVES}
+    return [point, dict(point)], point
 
 
-def test_enable_nodeset_without_a_ring_fails():
+def test_ring_noise_deck_starts_like_every_ring_deck_but_div2():
+    points, hold = held_points()
+    deck = noise.ring_noise_deck(0.7, 0.35, 39, points, hold, "h.sp", "n.sp", 1e10)
+    assert "Ikick outb out pwl(" in deck
+    assert "Xvco vc ibias" in deck and "Xbuf outq en clk" in deck
+    assert "Xdiv2" not in deck and "xdiv2" not in deck
+    assert "* .ic" not in deck and ".nodeset" not in deck
+    assert deck.count(".options rshunt=1e12") == 1
+
+
+def test_divider_is_taken_out_once():
     with pytest.raises(ValueError):
-        noise.enable_nodeset(0.7, CASES / "fit_header.sp")
-    with pytest.raises(OSError):
-        noise.enable_nodeset(0.7, CASES / "no_such_netlist.sp")
+        noise.without_divider("Xvco vc ibias\n.ic v(xdiv2.state)=0.014\n")
+    assert noise.without_divider("a\nXdiv2 out ck2 ck2b vdd 0 div2\n.ic v(xdiv2.a)=0.6\nb\n") == "a\nb\n"
+
+
+def test_ring_noise_deck_reads_every_stage_in_one_run():
+    points, hold = held_points()
+    deck = noise.ring_noise_deck(0.7, 0.35, 39, points, hold, "h.sp", "n.sp", 1e10)
+    assert "Hstage0 mstage0 0 Vop0 1" in deck and "Hstage1 mstage1 mstage0 Vop1 1" in deck
+    assert [line for line in deck.splitlines() if line.startswith("noise ")] == [
+        "noise v(mtail) Vvc dec 10 1k 1g 1", "noise v(mstage1) Vip0 dec 10 1k 1e+10 1"]
+
+
+def test_isf_deck_starts_from_the_kick_without_rshunt():
+    deck, times = noise.isf_deck(0.7, 0.35, 39, 250e-12, "h.sp", "n.sp", 2e-15)
+    assert "Ikick outb out pwl(" in deck and "Iisf 0 out pwl(" in deck
+    assert "rshunt" not in deck and len(times) == noise.KICKS
+
+
+def test_timing_deck_takes_the_shared_divider_states():
+    import ring
+    deck = noise.timing_deck(0.665, 0.3325, 39, "h.sp", "n.sp")
+    assert ring.states(0.665, blocks=("xdiv69",)) in deck
+    assert ".ic v(xdiv69.a)=0.0133 v(xdiv69.bb)=0.6517" in deck
+    assert sum(line.startswith(".ic ") for line in deck.splitlines()) == 2
+    assert deck.count(".options rshunt=1e12") == 1
+
+
+def test_block_and_hold_decks_have_a_dc_path():
+    assert ".options rshunt=1e12" in noise.block_noise_deck(0.7, 0.35, "h.sp", "n.sp")
+    netlist = (ROOT / "spice" / "div2.sp").read_text()
+    held = {node: 0.35 for node in ("ck", "q", "qb", "cin", "ckn", "ckr", "a", "b", "state", "x1", "x2", "x3")}
+    assert ".options rshunt=1e12" in noise.timing_hold_deck(0.7, "h.sp", netlist, [("xdiv2", "ckn", held)])
