@@ -448,10 +448,11 @@ Ring deck without an operating point once rshunt was added
     ss_hot and ff_cold, each at -40 and 125 °C. With rshunt 8 of the 246 starts failed (every node
     NaN, or div2's outputs at 1e17 V), and without it none did. On the 8, a start level on div2's
     outputs and ngspice's noopiter option each cured all 8 but failed one other start of the 246,
-    and 400 Newton iterations cured one. The fit's ring decks and the ISF decks now leave rshunt
-    out, while every other model deck keeps it. With the kit's models lacking Newton limiting in
-    ngspice, a start has to be judged by a sweep of this kind, since a single run passes or fails
-    by chance.
+    and 400 Newton iterations cured one. With the shared start's shunt at 1e10 and div2's outputs
+    in its start state (entry "Whole deck's kick start failed at ss -40 °C and at ff_cold") the same
+    246 starts all solved, so the fit's ring decks and the ISF decks take the shared start unchanged.
+    With the kit's models lacking Newton limiting in ngspice, a start has to be judged by a sweep
+    of this kind, since a single run passes or fails by chance.
 
     The jitter estimate's ring noise deck (an operating point with the ring's outputs held) then
     failed at ff_cold once its nodeset on en was gone, singular on div2's Np2. With div2's clock held

@@ -26,7 +26,8 @@ TOP = (1 << BITS) - 1
 # the whole bank as well, for the bits' interaction
 BIT_RUN_CODES = ONE_BIT_CODES + (TOP,)
 FAILED = re.compile(FAILURE.pattern + r"|no such (variable|vector)|bad syntax", re.I | re.M)
-# a DC path on every node (1 pA at 1 V), as ring.start writes it
+# A DC path on every node (1 pA at 1 V) in the decks without the ring, as the pump decks have it. The
+# ring decks take ring.start's stronger shunt, which the leakage read on vc here would include.
 DC_PATH = ".options rshunt=1e12\n"
 
 # ring runs
@@ -199,18 +200,6 @@ def pwl(points):
     return "pwl(" + " ".join(f"{value:.6g}" for value in points) + ")"
 
 
-def without_dc_path(text):
-    """A ring deck from ring.circuit with ring.start's rshunt taken out.
-
-    With rshunt the ring deck's operating point failed at 8 of 246 start states (vc from 0.30 to 0.70
-    of vdd at tt, ss_hot and ff_cold, -40 and 125 C: NaN on every node, or div2's outputs at 1e17 V)
-    and without it at none. Only div2's dynamic nodes lack a DC path here, and ring.states sets them.
-    """
-    if text.count(DC_PATH) != 1:
-        raise FitError("the ring deck does not carry ring.start's rshunt line exactly once")
-    return text.replace(DC_PATH, "")
-
-
 def ring_deck(vdd, title, header, netlist, schedule, step, name):
     """The shared ring deck with its band code and vc stepped through a schedule of (start, code, vc)."""
     stop = schedule[-1][0]
@@ -219,8 +208,7 @@ def ring_deck(vdd, title, header, netlist, schedule, step, name):
         vc_points += [begin, before, begin + ring.BIT_EDGE, vc]
     vc_points += [stop, schedule[-2][2]]
     changes = [(begin, code) for begin, code, _ in schedule[:-1]]
-    text = without_dc_path(ring.circuit(vdd, title, vc=pwl(vc_points), header=header, netlist=netlist,
-                                        changes=changes))
+    text = ring.circuit(vdd, title, vc=pwl(vc_points), header=header, netlist=netlist, changes=changes)
     control = [".control", f"tran 0.5p {stop:.6g} 0 {step:.4g}", "let vd = v(out) - v(outb)",
                "let vq = v(outq) - v(outqb)", f"wrdata {name}.txt vd vq", ".endc", ".end", ""]
     return text + "\n".join(control)

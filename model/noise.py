@@ -25,7 +25,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import loop as loopmodel  # noqa: E402
-from model.fit import DC_PATH, FitError, without_dc_path  # noqa: E402
+from model.fit import DC_PATH  # noqa: E402
 
 # after the model package, because benches/ holds a model.py of its own
 sys.path.append(str(ROOT / "benches"))
@@ -470,11 +470,8 @@ def isf_deck(vdd, vref, code, period, header, netlist, charge, stop=None, name="
     times = kick_times(period)
     stop = stop or times[-1] + 4 * period
     step = min(period / STEPS_PER_PERIOD, ring.MAX_STEP)
-    try:
-        text = without_dc_path(ring.circuit(vdd, "ring impulse sensitivity from charge kicks", code=code,
-                                            vc=f"{vref:.6g}", header=header, netlist=netlist))
-    except FitError as error:
-        raise ValueError(f"noise: {error}") from None
+    text = ring.circuit(vdd, "ring impulse sensitivity from charge kicks", code=code, vc=f"{vref:.6g}",
+                        header=header, netlist=netlist)
     text += kick_source(times, charge)
     text += f"""
 .control

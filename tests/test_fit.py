@@ -10,6 +10,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT))
 
 from model import fit  # noqa: E402
+import ring  # noqa: E402  (model.fit puts benches/ on the path)
 
 
 def near(expected, rel=1e-6):
@@ -293,14 +294,8 @@ def test_every_deck_but_the_ring_has_a_dc_path():
     for deck in (fit.blocks_deck(context, 25.0), fit.bias_deck(context, 25.0), fit.timing_deck(context)):
         assert deck.count(".options rshunt=1e12") == 1
     ring_deck = fit.ring_deck(0.7, "ring", "header.sp", "cells.sp", [(0.0, 0, 0.35), (1e-9, 0, 0.35)], 2.5e-12, "r")
-    assert "rshunt" not in ring_deck
-
-
-def test_dc_path_is_taken_out_once():
-    assert fit.without_dc_path("a\n.options rshunt=1e12\nb\n") == "a\nb\n"
-    for text in ("a\nb\n", ".options rshunt=1e12\n.options rshunt=1e12\n"):
-        with pytest.raises(fit.FitError):
-            fit.without_dc_path(text)
+    assert ring.start(0.7) in ring_deck
+    assert ring_deck.count("rshunt") == 1
 
 
 def test_ring_deck_starts_from_the_kick_alone():
@@ -308,12 +303,12 @@ def test_ring_deck_starts_from_the_kick_alone():
                          2.5e-12, "r")
     assert "Ikick outb out pwl(" in deck
     assert [line for line in deck.splitlines() if line.startswith(".ic ")] == [
-        ".ic v(xdiv2.state)=0.0140 v(xdiv2.a)=0.6860 v(xdiv2.b)=0.6860"]
+        ".ic v(xdiv2.state)=0.0140 v(xdiv2.a)=0.6860 v(xdiv2.b)=0.6860 v(ck2)=0.0140 v(ck2b)=0.6860"]
 
 
 def test_timing_deck_starts_the_dividers_inside_the_rails():
     states = [line for line in fit.timing_deck(deck_context()).splitlines() if line.startswith(".ic ")]
-    assert states == [".ic v(xdiv2.state)=0.0140 v(xdiv2.a)=0.6860 v(xdiv2.b)=0.6860",
+    assert states == [".ic v(xdiv2.state)=0.0140 v(xdiv2.a)=0.6860 v(xdiv2.b)=0.6860 v(ck2)=0.0140 v(ck2b)=0.6860",
                       ".ic v(xdiv69.a)=0.0140 v(xdiv69.bb)=0.6860 v(xdiv69.b)=0.0140 v(xdiv69.c)=0.0140 "
                       "v(xdiv69.db)=0.6860 v(xdiv69.d)=0.0140"]
 

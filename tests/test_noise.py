@@ -271,7 +271,7 @@ def test_ring_noise_deck_starts_like_every_ring_deck_but_div2():
     assert "Xvco vc ibias" in deck and "Xbuf outq en clk" in deck
     assert "Xdiv2" not in deck and "xdiv2" not in deck
     assert "* .ic" not in deck and ".nodeset" not in deck
-    assert deck.count(".options rshunt=1e12") == 1
+    assert deck.count(".options rshunt=") == 1
 
 
 def test_divider_is_taken_out_once():
@@ -288,10 +288,11 @@ def test_ring_noise_deck_reads_every_stage_in_one_run():
         "noise v(mtail) Vvc dec 10 1k 1g 1", "noise v(mstage1) Vip0 dec 10 1k 1e+10 1"]
 
 
-def test_isf_deck_starts_from_the_kick_without_rshunt():
+def test_isf_deck_starts_like_every_ring_deck():
+    import ring
     deck, times = noise.isf_deck(0.7, 0.35, 39, 250e-12, "h.sp", "n.sp", 2e-15)
-    assert "Ikick outb out pwl(" in deck and "Iisf 0 out pwl(" in deck
-    assert "rshunt" not in deck and len(times) == noise.KICKS
+    assert ring.start(0.7) in deck and "Iisf 0 out pwl(" in deck
+    assert deck.count("rshunt") == 1 and len(times) == noise.KICKS
 
 
 def test_timing_deck_takes_the_shared_divider_states():
@@ -300,7 +301,7 @@ def test_timing_deck_takes_the_shared_divider_states():
     assert ring.states(0.665, blocks=("xdiv69",)) in deck
     assert ".ic v(xdiv69.a)=0.0133 v(xdiv69.bb)=0.6517" in deck
     assert sum(line.startswith(".ic ") for line in deck.splitlines()) == 2
-    assert deck.count(".options rshunt=1e12") == 1
+    assert deck.count(".options rshunt=") == 1
 
 
 def test_block_and_hold_decks_have_a_dc_path():
