@@ -43,6 +43,10 @@ KVCO_FIRST = 6e-9
 KVCO_HOLD = 3.6e-9
 KVCO_WINDOW = 2.4e-9
 
+# div2's output inverters start on the side its state node sets. Left free, they solved to about
+# 1e17 V in the ring deck's operating point at ss_hot, at every code, and the first time step failed.
+DIVIDER_OUTPUTS = {"ck2": 0.02, "ck2b": 0.98}
+
 # The locked control voltage is found from whole-deck preruns with the detector disabled, so the
 # ring starts at N x fref and the pre-step cycles show no pull-in.
 FREQUENCY_TOLERANCE = 5e-5
@@ -303,6 +307,7 @@ def ring_frequency(folder, header, netlist, vdd, code, vc_points, windows, name)
     """Ring alone on its bias and loads: mean frequency in each window, vc following vc_points."""
     vc = "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in vc_points) + ")"
     text = ring.circuit(vdd, f"* ring at code {code}", code=code, vc=vc, header=header, netlist=netlist)
+    text += ".ic " + " ".join(f"v({node})={share * vdd:.4f}" for node, share in DIVIDER_OUTPUTS.items()) + "\n"
     stop = windows[-1][1] + 0.1e-9
     text += "\n".join([".control", "set num_threads=1", f"tran 0.5p {stop:.6e} 0 {ring.step(1 / TARGET):.4g}",
                        "let vd = v(out) - v(outb)", "set wr_singlescale", "set wr_vecnames",

@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import agree  # noqa: E402
 import lockmeas  # noqa: E402
+import ring  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 STEP = 100e-12
@@ -267,3 +268,9 @@ def test_static_error_bad_input_fails():
         agree.static_error(time, np.zeros_like(ref), fb, c2_voltage, VDD, 15e-9, 3, 2.3e-12, 5e-6)
     with pytest.raises(agree.AgreeError, match="beyond a quarter"):
         agree.static_error(*enabled_run(0.0, 10e-15), VDD, 15e-9, 3, 2.3e-12, 5e-6)
+
+
+def test_divider_outputs_follow_the_state_node():
+    state = ring.LEGAL["xdiv2"]["state"]
+    assert agree.DIVIDER_OUTPUTS["ck2"] == pytest.approx(state)
+    assert agree.DIVIDER_OUTPUTS["ck2b"] == pytest.approx(1 - state)
