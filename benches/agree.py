@@ -29,7 +29,9 @@ PHASE_STEP = 100e-12  # every reference edge after the step comes this much late
 PRE_CYCLES = 8
 BASELINE_CYCLES = 4
 WINDOW = 400e-9
-T_SETTLE = 14e-9  # ring and dividers run this long from the start state, detector disabled
+# Ring and dividers run this long from the start state with the detector disabled. The prerun's
+# frequency after 8 ns was within 26 ppm of its value after 14 ns at every corner.
+T_SETTLE = 8e-9
 ENABLE_LEAD = 1e-9
 # the whole deck runs at the ring's step limit: 5 and 4.5 ps stalled the divide-by-2 at ff_cold
 MAX_STEP = ring.step(1 / TARGET)
@@ -55,6 +57,11 @@ SHIFT_CYCLES = 3
 PRERUN_MEASURE = 8e-9
 C2_SAMPLE = 0.2e-9
 
+
+# The whole deck's direct Newton solve fails at ff_cold, and ngspice ends dynamic gmin stepping with
+# one more solve limited to itl1 iterations. At the default 100 that solve failed at 7 of 21 start
+# states (codes 20, 74 and 100, vc 0.33 to 0.39 V), at 400 at none.
+OPERATING_POINT = ".options itl1=400"
 
 INPUTS = {"m0", "m1", "bias_en", "vco_en", "cp_en", "preset", "presetb", "out_en", "ref"} | {f"b{bit}" for bit in range(7)}
 OUTPUTS = {"fb", "clk_out", "hi", "lo"}
@@ -291,7 +298,8 @@ def sources(vdd, code, enable_at, vc_lock, ref_edges=None, held=None):
 
 def deck(header, netlist, body, control, title="PLL phase-step bench"):
     return "\n".join([f"* {title}", f".include {header}", f".include {netlist}", f".include {ROOT}/spice/pll.sp",
-                      ".options method=trap", *body, ".control", "set num_threads=1", *control, ".endc", ".end", ""])
+                      ".options method=trap", OPERATING_POINT, *body, ".control", "set num_threads=1", *control,
+                      ".endc", ".end", ""])
 
 
 def points_of(log):
@@ -504,10 +512,28 @@ def ring_and_feedback(table, vdd, stop):
 
 
 def first_edge(fb):
-    edges = [edge for edge in fb if edge > T_SETTLE]
-    if not edges:
+    """Index of the first feedback edge after the settling time."""
+    later = np.nonzero(np.asarray(fb) > T_SETTLE)[0]
+    if not len(later):
         raise SystemExit("the prerun has no feedback edge after the settling time")
-    return edges[0]
+    return int(later[0])
+
+
+def edge_at(vc, runs, index, period=PERIOD):
+    """Time of feedback edge `index` in a deck started at vc, linear in vc through two runs.
+
+    runs holds two (vc, feedback edges) pairs from decks that differ only in their start vc.
+    """
+    (vc_a, fb_a), (vc_b, fb_b) = runs
+    if not all(math.isfinite(value) for value in (vc, vc_a, vc_b)) or vc_a == vc_b:
+        raise AgreeError(f"edges at {vc_a} and {vc_b} V cannot be interpolated to {vc} V")
+    if not (len(fb_a) > index and len(fb_b) > index):
+        raise AgreeError(f"feedback edge {index} is missing from a prerun")
+    edge_a, edge_b = float(fb_a[index]), float(fb_b[index])
+    if not (math.isfinite(edge_a) and math.isfinite(edge_b)) or abs(edge_a - edge_b) > period / 4:
+        raise AgreeError(f"feedback edge {index} is at {edge_a * 1e9:.4f} and {edge_b * 1e9:.4f} ns "
+                         "in the two preruns, not the same edge")
+    return edge_b + (edge_b - edge_a) / (vc_b - vc_a) * (vc - vc_b)
 
 
 def lock_point(folder, header, netlist, vdd, code, vc_start, kvco, params):
@@ -525,7 +551,7 @@ def lock_point(folder, header, netlist, vdd, code, vc_start, kvco, params):
     for attempt in range(PRERUNS):
         table, points = prerun(folder, header, netlist, vdd, code, vc_lock, f"prerun{attempt}")
         frequency, fb = ring_and_feedback(table, vdd, stop)
-        history.append((vc_lock, frequency, points))
+        history.append((vc_lock, fb))
         if abs(frequency / TARGET - 1) <= FREQUENCY_TOLERANCE:
             break
         vc_lock += (TARGET - frequency) / kvco
@@ -538,7 +564,8 @@ def lock_point(folder, header, netlist, vdd, code, vc_start, kvco, params):
     held = {node: lockmeas.window_mean(t, lockmeas.column(table, f"v(xpll.{node})"), stop - 1e-9, stop)
             for node in ("vlp", "vg")}
 
-    first = first_edge(fb)
+    index = first_edge(fb)
+    first = fb[index]
     enable = first - ENABLE_LEAD
     table, _ = prerun(folder, header, netlist, vdd, code, vc_lock, "enabled",
                       [first + k * PERIOD for k in range(SHIFT_CYCLES + 2)], enable,
@@ -552,26 +579,32 @@ def lock_point(folder, header, netlist, vdd, code, vc_start, kvco, params):
     # vlp at rest: the shift at zero error plus the lowpass pump's mean current at the rest, through R1
     resting_shift = shift + params["r1"] * params["icp_lp"] * resting / PERIOD
 
+    # The feedback edge moves with the start vc by a few ps a mV, which the last two preruns give
+    # within 0.1 ps. A deck started within tolerance at once has one prerun, so it runs again at vc_ic.
     vc_ic = vc_lock - resting_shift
-    table, points = prerun(folder, header, netlist, vdd, code, vc_ic, "shifted", held=held)
-    shifted, fb = ring_and_feedback(table, vdd, stop)
-    history.append((vc_ic, shifted, points))
+    if len(history) >= 2:
+        start = edge_at(vc_ic, history[-2:], index)
+    else:
+        table, _ = prerun(folder, header, netlist, vdd, code, vc_ic, "shifted", held=held)
+        fb = ring_and_feedback(table, vdd, stop)[1]
+        start = fb[first_edge(fb)]
+        history.append((vc_ic, fb))
     return {"vc_ic": vc_ic, "vc_lock": vc_lock, "vlp_shift": shift, "frequency": frequency,
-            "shifted_frequency": shifted, "fb": fb, "preruns": len(history), "held": held,
+            "first": start, "edge_shift": start - first, "preruns": len(history), "held": held,
             "static_error": resting, "enabled_error": enabled_error, "enabled_charge": charge,
             "resting_shift": resting_shift}
 
 
-def step_run(folder, header, netlist, vdd, code, vc_ic, fb, step, held, name="step", offset=0.0):
+def step_run(folder, header, netlist, vdd, code, vc_ic, first, step, held, name="step", offset=0.0):
     """Lock run: the first reference edge offset from a predicted feedback edge, then the phase step.
 
     offset is the static phase error (t_fb - t_ref) the run starts at.
     """
-    first = first_edge(fb)
     count = PRE_CYCLES + int(round(WINDOW / PERIOD)) + 2
     ref_edges = [first - offset + k * PERIOD + (step if k >= PRE_CYCLES else 0.0) for k in range(count)]
     step_at = ref_edges[PRE_CYCLES]
-    stop = step_at + WINDOW + PERIOD / 2
+    # half a period past the window's last reference edge, which leaves its feedback edge inside
+    stop = step_at + WINDOW - PERIOD / 2
     control = ["save v(ref) v(fb) v(xpll.vc)", f"tran 2p {stop:.6e} 0 {MAX_STEP:.4g}",
                "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt v(ref) v(fb) v(xpll.vc)"]
 
@@ -649,13 +682,13 @@ def main():
     if args.zero_start:
         start["vc_ic"] += start["resting_shift"] - start["vlp_shift"]
     step = -args.step_ps * 1e-12  # later reference edges: fb now leads, a negative error
-    step_at, points = step_run(folder, header, netlist, vdd, code, start["vc_ic"], start["fb"], args.step_ps * 1e-12,
-                               start["held"], offset=offset)
+    step_at, points = step_run(folder, header, netlist, vdd, code, start["vc_ic"], start["first"],
+                               args.step_ps * 1e-12, start["held"], offset=offset)
 
     hold = None
     if args.hold:
-        _, hold_points = step_run(folder, header, netlist, vdd, code, start["vc_ic"], start["fb"], 0.0, start["held"],
-                                  "hold", offset)
+        _, hold_points = step_run(folder, header, netlist, vdd, code, start["vc_ic"], start["first"], 0.0,
+                                  start["held"], "hold", offset)
         hold = lockmeas.read_table(folder / "hold.txt")
         points += hold_points
 
@@ -676,7 +709,7 @@ def main():
         "model_phase_margin_deg": loopmodel.phase_margin(loop),
         "vc_lock_v": start["vc_lock"], "vlp_shift_mv": start["vlp_shift"] * 1e3,
         "lock_frequency_ppm": (start["frequency"] / TARGET - 1) * 1e6,
-        "shifted_frequency_ppm": (start["shifted_frequency"] / TARGET - 1) * 1e6, "preruns": start["preruns"],
+        "start_edge_shift_ps": start["edge_shift"] * 1e12, "preruns": start["preruns"],
         "static_error_ps": start["static_error"] * 1e12, "enabled_error_ps": start["enabled_error"] * 1e12,
         "enabled_charge_fc": start["enabled_charge"] * 1e15, "start_offset_ps": offset * 1e12,
         "resting_shift_mv": start["resting_shift"] * 1e3,

@@ -274,3 +274,42 @@ def test_divider_outputs_follow_the_state_node():
     state = ring.LEGAL["xdiv2"]["state"]
     assert agree.DIVIDER_OUTPUTS["ck2"] == pytest.approx(state)
     assert agree.DIVIDER_OUTPUTS["ck2b"] == pytest.approx(1 - state)
+
+
+# feedback edge of the step run's start, from the last two preruns
+
+def feedback(first):
+    return first + np.arange(6) * 4e-9
+
+
+def test_edge_at_known_answer():
+    runs = [(0.300, feedback(2.50e-9)), (0.310, feedback(2.45e-9))]
+    index = agree.first_edge(feedback(2.45e-9))
+    assert feedback(2.45e-9)[index] > agree.T_SETTLE
+    assert feedback(2.45e-9)[index - 1] <= agree.T_SETTLE
+    # 5 ps a mV towards earlier edges as vc rises
+    assert agree.edge_at(0.305, runs, index) == pytest.approx(feedback(2.475e-9)[index], abs=1e-16)
+    assert agree.edge_at(0.312, runs, index) == pytest.approx(feedback(2.44e-9)[index], abs=1e-16)
+
+
+def test_edge_at_in_both_orders():
+    runs = [(0.300, feedback(2.50e-9)), (0.310, feedback(2.45e-9))]
+    for vc in (0.296, 0.3047, 0.318):
+        assert agree.edge_at(vc, runs, 3) == pytest.approx(agree.edge_at(vc, runs[::-1], 3), abs=1e-17)
+    assert agree.edge_at(0.310, runs, 3) == pytest.approx(feedback(2.45e-9)[3])
+    assert agree.edge_at(0.300, runs, 3) == pytest.approx(feedback(2.50e-9)[3])
+
+
+def test_edge_at_bad_input_fails():
+    runs = [(0.300, feedback(2.50e-9)), (0.310, feedback(2.45e-9))]
+    with pytest.raises(agree.AgreeError, match="interpolated"):
+        agree.edge_at(0.305, [(0.31, feedback(2.5e-9)), (0.31, feedback(2.45e-9))], 3)
+    with pytest.raises(agree.AgreeError, match="interpolated"):
+        agree.edge_at(float("nan"), runs, 3)
+    with pytest.raises(agree.AgreeError, match="missing"):
+        agree.edge_at(0.305, runs, 6)
+    # one prerun counted an extra edge, so the same index is another edge
+    with pytest.raises(agree.AgreeError, match="not the same edge"):
+        agree.edge_at(0.305, [(0.300, feedback(-1.55e-9)), runs[1]], 3)
+    with pytest.raises(SystemExit, match="no feedback edge"):
+        agree.first_edge(feedback(-20e-9)[:3])
