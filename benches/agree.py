@@ -29,8 +29,9 @@ PHASE_STEP = 100e-12  # every reference edge after the step comes this much late
 PRE_CYCLES = 8
 BASELINE_CYCLES = 4
 WINDOW = 400e-9
-# Ring and dividers run this long from the start state with the detector disabled. The prerun's
-# frequency after 8 ns was within 26 ppm of its value after 14 ns at every corner.
+# Ring and dividers run this long from the start state with the detector disabled. The first
+# prerun's frequency after 8 ns was 7, -10 and 26 ppm from its value after 14 ns at tt, ss_hot
+# and ff_cold, inside the 50 ppm that the preruns aim for.
 T_SETTLE = 8e-9
 ENABLE_LEAD = 1e-9
 # the whole deck runs at the ring's step limit: 5 and 4.5 ps stalled the divide-by-2 at ff_cold
@@ -579,8 +580,9 @@ def lock_point(folder, header, netlist, vdd, code, vc_start, kvco, params):
     # vlp at rest: the shift at zero error plus the lowpass pump's mean current at the rest, through R1
     resting_shift = shift + params["r1"] * params["icp_lp"] * resting / PERIOD
 
-    # The feedback edge moves with the start vc by a few ps a mV, which the last two preruns give
-    # within 0.1 ps. A deck started within tolerance at once has one prerun, so it runs again at vc_ic.
+    # The feedback edge moves by 2 to 4 ps a mV of start vc. Interpolated between the last two
+    # preruns it fell within 0.3 ps of the step run's own edge at every corner. A deck that starts
+    # within tolerance at once has only one prerun, so it runs again at vc_ic.
     vc_ic = vc_lock - resting_shift
     if len(history) >= 2:
         start = edge_at(vc_ic, history[-2:], index)

@@ -414,6 +414,26 @@ Bench time limits overrun on a slower machine
     limit (patience = 2). The run time itself is over CI's budget there (signoff/pending,
     ci_budget).
 
+Ring fit solved to 1e17 V at ss_hot
+    With the shared start (kick, div2's state, rshunt) the agree bench's ring fit stopped at ss_hot
+    at its first deck with "Timestep too small; initial timepoint". Dynamic gmin stepping had ended
+    on a solution with div2's outputs ck2 and ck2b at 1.8e17 V. In a sweep of the ring deck at
+    vc = vdd/2 this happened at all 128 codes at ss_hot and at none at tt or ff_cold. itl1 = 400 did
+    not help (128 of 128), and without rshunt 1 of 128 still failed. The agree bench's ring decks
+    now also start ck2 at 0.02 vdd and ck2b at 0.98 vdd, the side div2's state node sets, and none
+    of the 128 failed. benches/ring.py's own start still leaves them free.
+
+Whole deck lost its operating point at ff_cold after the shared start
+    The agree bench's second prerun at ff_cold (code 74, vc 0.370 V) ended with every node NaN
+    after direct Newton, both gmin steppings and source stepping. With the detector disabled and
+    0.1 ns of transient, 7 of 21 start states failed at ff_cold (codes 20, 74 and 100, vc 0.33 to
+    0.39 V) and none of 21 at ss_hot. KLU (6 of 21), skipping the direct solve (3 of 21) and div2's
+    outputs started as above only moved the failures. ngspice ends dynamic gmin stepping with one
+    more solve limited to itl1 iterations. With itl1 = 400 the direct solve still failed, but gmin
+    stepping then completed at all 21 states and at 35 more at ff_cold (codes 10 to 113, vc 0.305
+    to 0.365 V) and 21 at ss_hot. The agree decks set itl1 = 400. The lock bench's whole deck has
+    the same start.
+
 Open
 ----
 
