@@ -418,8 +418,9 @@ Ring fit solved to 1e17 V at ss_hot
     With the shared start (kick, div2's state, rshunt) the agree bench's ring fit stopped at ss_hot
     at its first deck with "Timestep too small; initial timepoint". Dynamic gmin stepping had ended
     on a solution with div2's outputs ck2 and ck2b at 1.8e17 V. In a sweep of the ring deck at
-    vc = vdd/2 this happened at all 128 codes at ss_hot and at none at tt or ff_cold. itl1 = 400 did
-    not help (128 of 128), and without rshunt 1 of 128 still failed. The agree bench's ring decks
+    vc = vdd/2 this happened at all 128 codes at ss_hot and at none at tt or ff_cold, and at 0.33 vdd
+    at 2 of 4 codes at ss_hot. itl1 = 400 did not help (128 of 128), and without rshunt 1 of 128
+    still failed. The agree bench's ring decks
     now also start ck2 at 0.02 vdd and ck2b at 0.98 vdd, the side div2's state node sets, and none
     of the 128 failed. benches/ring.py's own start still leaves them free.
 
