@@ -435,6 +435,16 @@ Whole deck lost its operating point at ff_cold after the shared start
     to 0.365 V) and 21 at ss_hot. The agree decks set itl1 = 400. The lock bench's whole deck has
     the same start.
 
+Agreement at ff_cold read the ring's drift after the start
+    The agree bench gave 13.3 % at ff_cold with its worst difference at 320 ns, where the model has
+    long settled. The whole deck starts from its operating point, and with the detector disabled
+    its ring's frequency still fell by about 4.3 ppm a ns between 8 and 22 ns. To follow that the
+    loop must add about 49 µV to C2 each cycle (0.083 fC), which holds the phase error about 12.5 ps
+    off its rest, and the run's late difference was 13.2 ps. At tt the same arithmetic gives 5.8 ps
+    against 5.7 ps. Subtracting a run without the step (agree.py --hold) gave 7.74 % at ff_cold with
+    the late difference under 0.7 ps, but it doubles the bench (31 CPU minutes). The bench still
+    makes the single run.
+
 Open
 ----
 
