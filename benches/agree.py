@@ -29,7 +29,10 @@ PHASE_STEP = 100e-12  # every reference edge after the step comes this much late
 PRE_CYCLES = 8
 BASELINE_CYCLES = 4
 WINDOW = 400e-9
-T_SETTLE = 14e-9  # ring and dividers run this long from the start state, detector disabled
+# Ring and dividers run this long from the start state with the detector disabled. The first
+# prerun's frequency after 8 ns was 7, -10 and 26 ppm from its value after 14 ns at tt, ss_hot
+# and ff_cold, inside the 50 ppm that the preruns aim for.
+T_SETTLE = 8e-9
 ENABLE_LEAD = 1e-9
 # the whole deck runs at the ring's step limit: 5 and 4.5 ps stalled the divide-by-2 at ff_cold
 MAX_STEP = ring.step(1 / TARGET)
@@ -43,6 +46,10 @@ KVCO_FIRST = 6e-9
 KVCO_HOLD = 3.6e-9
 KVCO_WINDOW = 2.4e-9
 
+# div2's output inverters start on the side its state node sets. Left free, they solved to about
+# 1e17 V in the ring deck's operating point at ss_hot, at every code, and the first time step failed.
+DIVIDER_OUTPUTS = {"ck2": 0.02, "ck2b": 0.98}
+
 # The locked control voltage is found from whole-deck preruns with the detector disabled, so the
 # ring starts at N x fref and the pre-step cycles show no pull-in.
 FREQUENCY_TOLERANCE = 5e-5
@@ -51,6 +58,11 @@ SHIFT_CYCLES = 3
 PRERUN_MEASURE = 8e-9
 C2_SAMPLE = 0.2e-9
 
+
+# The whole deck's direct Newton solve fails at ff_cold, and ngspice ends dynamic gmin stepping with
+# one more solve limited to itl1 iterations. At the default 100 that solve failed at 7 of 21 start
+# states (codes 20, 74 and 100, vc 0.33 to 0.39 V), at 400 at none.
+OPERATING_POINT = ".options itl1=400"
 
 INPUTS = {"m0", "m1", "bias_en", "vco_en", "cp_en", "preset", "presetb", "out_en", "ref"} | {f"b{bit}" for bit in range(7)}
 OUTPUTS = {"fb", "clk_out", "hi", "lo"}
@@ -287,7 +299,8 @@ def sources(vdd, code, enable_at, vc_lock, ref_edges=None, held=None):
 
 def deck(header, netlist, body, control, title="PLL phase-step bench"):
     return "\n".join([f"* {title}", f".include {header}", f".include {netlist}", f".include {ROOT}/spice/pll.sp",
-                      ".options method=trap", *body, ".control", "set num_threads=1", *control, ".endc", ".end", ""])
+                      ".options method=trap", OPERATING_POINT, *body, ".control", "set num_threads=1", *control,
+                      ".endc", ".end", ""])
 
 
 def points_of(log):
@@ -303,6 +316,7 @@ def ring_frequency(folder, header, netlist, vdd, code, vc_points, windows, name)
     """Ring alone on its bias and loads: mean frequency in each window, vc following vc_points."""
     vc = "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in vc_points) + ")"
     text = ring.circuit(vdd, f"* ring at code {code}", code=code, vc=vc, header=header, netlist=netlist)
+    text += ".ic " + " ".join(f"v({node})={share * vdd:.4f}" for node, share in DIVIDER_OUTPUTS.items()) + "\n"
     stop = windows[-1][1] + 0.1e-9
     text += "\n".join([".control", "set num_threads=1", f"tran 0.5p {stop:.6e} 0 {ring.step(1 / TARGET):.4g}",
                        "let vd = v(out) - v(outb)", "set wr_singlescale", "set wr_vecnames",
@@ -499,10 +513,28 @@ def ring_and_feedback(table, vdd, stop):
 
 
 def first_edge(fb):
-    edges = [edge for edge in fb if edge > T_SETTLE]
-    if not edges:
+    """Index of the first feedback edge after the settling time."""
+    later = np.nonzero(np.asarray(fb) > T_SETTLE)[0]
+    if not len(later):
         raise SystemExit("the prerun has no feedback edge after the settling time")
-    return edges[0]
+    return int(later[0])
+
+
+def edge_at(vc, runs, index, period=PERIOD):
+    """Time of feedback edge `index` in a deck started at vc, linear in vc through two runs.
+
+    runs holds two (vc, feedback edges) pairs from decks that differ only in their start vc.
+    """
+    (vc_a, fb_a), (vc_b, fb_b) = runs
+    if not all(math.isfinite(value) for value in (vc, vc_a, vc_b)) or vc_a == vc_b:
+        raise AgreeError(f"edges at {vc_a} and {vc_b} V cannot be interpolated to {vc} V")
+    if not (len(fb_a) > index and len(fb_b) > index):
+        raise AgreeError(f"feedback edge {index} is missing from a prerun")
+    edge_a, edge_b = float(fb_a[index]), float(fb_b[index])
+    if not (math.isfinite(edge_a) and math.isfinite(edge_b)) or abs(edge_a - edge_b) > period / 4:
+        raise AgreeError(f"feedback edge {index} is at {edge_a * 1e9:.4f} and {edge_b * 1e9:.4f} ns "
+                         "in the two preruns, not the same edge")
+    return edge_b + (edge_b - edge_a) / (vc_b - vc_a) * (vc - vc_b)
 
 
 def lock_point(folder, header, netlist, vdd, code, vc_start, kvco, params):
@@ -520,7 +552,7 @@ def lock_point(folder, header, netlist, vdd, code, vc_start, kvco, params):
     for attempt in range(PRERUNS):
         table, points = prerun(folder, header, netlist, vdd, code, vc_lock, f"prerun{attempt}")
         frequency, fb = ring_and_feedback(table, vdd, stop)
-        history.append((vc_lock, frequency, points))
+        history.append((vc_lock, fb))
         if abs(frequency / TARGET - 1) <= FREQUENCY_TOLERANCE:
             break
         vc_lock += (TARGET - frequency) / kvco
@@ -533,7 +565,8 @@ def lock_point(folder, header, netlist, vdd, code, vc_start, kvco, params):
     held = {node: lockmeas.window_mean(t, lockmeas.column(table, f"v(xpll.{node})"), stop - 1e-9, stop)
             for node in ("vlp", "vg")}
 
-    first = first_edge(fb)
+    index = first_edge(fb)
+    first = fb[index]
     enable = first - ENABLE_LEAD
     table, _ = prerun(folder, header, netlist, vdd, code, vc_lock, "enabled",
                       [first + k * PERIOD for k in range(SHIFT_CYCLES + 2)], enable,
@@ -547,26 +580,33 @@ def lock_point(folder, header, netlist, vdd, code, vc_start, kvco, params):
     # vlp at rest: the shift at zero error plus the lowpass pump's mean current at the rest, through R1
     resting_shift = shift + params["r1"] * params["icp_lp"] * resting / PERIOD
 
+    # The feedback edge moves by 2 to 4 ps a mV of start vc. Interpolated between the last two
+    # preruns it fell within 0.3 ps of the step run's own edge at every corner. A deck that starts
+    # within tolerance at once has only one prerun, so it runs again at vc_ic.
     vc_ic = vc_lock - resting_shift
-    table, points = prerun(folder, header, netlist, vdd, code, vc_ic, "shifted", held=held)
-    shifted, fb = ring_and_feedback(table, vdd, stop)
-    history.append((vc_ic, shifted, points))
+    if len(history) >= 2:
+        start = edge_at(vc_ic, history[-2:], index)
+    else:
+        table, _ = prerun(folder, header, netlist, vdd, code, vc_ic, "shifted", held=held)
+        fb = ring_and_feedback(table, vdd, stop)[1]
+        start = fb[first_edge(fb)]
+        history.append((vc_ic, fb))
     return {"vc_ic": vc_ic, "vc_lock": vc_lock, "vlp_shift": shift, "frequency": frequency,
-            "shifted_frequency": shifted, "fb": fb, "preruns": len(history), "held": held,
+            "first": start, "edge_shift": start - first, "preruns": len(history), "held": held,
             "static_error": resting, "enabled_error": enabled_error, "enabled_charge": charge,
             "resting_shift": resting_shift}
 
 
-def step_run(folder, header, netlist, vdd, code, vc_ic, fb, step, held, name="step", offset=0.0):
+def step_run(folder, header, netlist, vdd, code, vc_ic, first, step, held, name="step", offset=0.0):
     """Lock run: the first reference edge offset from a predicted feedback edge, then the phase step.
 
     offset is the static phase error (t_fb - t_ref) the run starts at.
     """
-    first = first_edge(fb)
     count = PRE_CYCLES + int(round(WINDOW / PERIOD)) + 2
     ref_edges = [first - offset + k * PERIOD + (step if k >= PRE_CYCLES else 0.0) for k in range(count)]
     step_at = ref_edges[PRE_CYCLES]
-    stop = step_at + WINDOW + PERIOD / 2
+    # half a period past the window's last reference edge, which leaves its feedback edge inside
+    stop = step_at + WINDOW - PERIOD / 2
     control = ["save v(ref) v(fb) v(xpll.vc)", f"tran 2p {stop:.6e} 0 {MAX_STEP:.4g}",
                "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt v(ref) v(fb) v(xpll.vc)"]
 
@@ -644,13 +684,13 @@ def main():
     if args.zero_start:
         start["vc_ic"] += start["resting_shift"] - start["vlp_shift"]
     step = -args.step_ps * 1e-12  # later reference edges: fb now leads, a negative error
-    step_at, points = step_run(folder, header, netlist, vdd, code, start["vc_ic"], start["fb"], args.step_ps * 1e-12,
-                               start["held"], offset=offset)
+    step_at, points = step_run(folder, header, netlist, vdd, code, start["vc_ic"], start["first"],
+                               args.step_ps * 1e-12, start["held"], offset=offset)
 
     hold = None
     if args.hold:
-        _, hold_points = step_run(folder, header, netlist, vdd, code, start["vc_ic"], start["fb"], 0.0, start["held"],
-                                  "hold", offset)
+        _, hold_points = step_run(folder, header, netlist, vdd, code, start["vc_ic"], start["first"], 0.0,
+                                  start["held"], "hold", offset)
         hold = lockmeas.read_table(folder / "hold.txt")
         points += hold_points
 
@@ -671,7 +711,7 @@ def main():
         "model_phase_margin_deg": loopmodel.phase_margin(loop),
         "vc_lock_v": start["vc_lock"], "vlp_shift_mv": start["vlp_shift"] * 1e3,
         "lock_frequency_ppm": (start["frequency"] / TARGET - 1) * 1e6,
-        "shifted_frequency_ppm": (start["shifted_frequency"] / TARGET - 1) * 1e6, "preruns": start["preruns"],
+        "start_edge_shift_ps": start["edge_shift"] * 1e12, "preruns": start["preruns"],
         "static_error_ps": start["static_error"] * 1e12, "enabled_error_ps": start["enabled_error"] * 1e12,
         "enabled_charge_fc": start["enabled_charge"] * 1e15, "start_offset_ps": offset * 1e12,
         "resting_shift_mv": start["resting_shift"] * 1e3,

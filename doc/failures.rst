@@ -522,6 +522,36 @@ Pump tanks and dummies back as kit devices
     solve with KLU. The lock and agree decks still use Sparse, and the lock bench's decks solved at
     tt and ff_cold with the kit devices.
 
+Ring fit solved to 1e17 V at ss_hot
+    With the shared start (kick, div2's state, rshunt) the agree bench's ring fit stopped at ss_hot
+    at its first deck with "Timestep too small; initial timepoint". Dynamic gmin stepping had ended
+    on a solution with div2's outputs ck2 and ck2b at 1.8e17 V. In a sweep of the ring deck at
+    vc = vdd/2 this happened at all 128 codes at ss_hot and at none at tt or ff_cold, and at 0.33 vdd
+    at 2 of 4 codes at ss_hot. itl1 = 400 did not help (128 of 128), and without rshunt 1 of 128
+    still failed. Started with ck2 at 0.02 vdd and ck2b at 0.98 vdd, the side div2's state node
+    sets, none of the 128 failed, and the shared start now sets them for every ring deck.
+
+Whole deck lost its operating point at ff_cold after the shared start
+    The agree bench's second prerun at ff_cold (code 74, vc 0.370 V) ended with every node NaN
+    after direct Newton, both gmin steppings and source stepping. With the detector disabled and
+    0.1 ns of transient, 7 of 21 start states failed at ff_cold (codes 20, 74 and 100, vc 0.33 to
+    0.39 V) and none of 21 at ss_hot. KLU (6 of 21), skipping the direct solve (3 of 21) and div2's
+    outputs started as above only moved the failures. ngspice ends dynamic gmin stepping with one
+    more solve limited to itl1 iterations. With itl1 = 400 the direct solve still failed, but gmin
+    stepping then completed at all 21 states and at 35 more at ff_cold (codes 10 to 113, vc 0.305
+    to 0.365 V) and 21 at ss_hot. The agree decks set itl1 = 400. The lock bench's whole deck has
+    the same start.
+
+Agreement at ff_cold read the ring's drift after the start
+    The agree bench gave 13.3 % at ff_cold with its worst difference at 320 ns, where the model has
+    long settled. The whole deck starts from its operating point, and with the detector disabled
+    its ring's frequency still fell by about 4.3 ppm a ns between 8 and 22 ns. To follow that the
+    loop must add about 49 µV to C2 each cycle (0.083 fC), which holds the phase error about 12.5 ps
+    off its rest, and the run's late difference was 13.2 ps. At tt the same arithmetic gives 5.8 ps
+    against 5.7 ps. Subtracting a run without the step (agree.py --hold) gave 7.74 % at ff_cold with
+    the late difference under 0.7 ps, but it doubles the bench (31 CPU minutes). The bench still
+    makes the single run.
+
 Open
 ----
 
