@@ -26,9 +26,12 @@ TOP = (1 << BITS) - 1
 # the whole bank as well, for the bits' interaction
 BIT_RUN_CODES = ONE_BIT_CODES + (TOP,)
 FAILED = re.compile(FAILURE.pattern + r"|no such (variable|vector)|bad syntax", re.I | re.M)
-# A DC path on every node (1 pA at 1 V) in the decks without the ring, as the pump decks have it. The
-# ring decks take ring.start's stronger shunt, which the leakage read on vc here would include.
-DC_PATH = ".options rshunt=1e12\n"
+# A DC path on every node, as ring.start gives the ring decks. With 1e12 the timing deck's operating
+# point failed at ss -40 C 0.665 V, as the whole deck's had. The blocks deck reads the leakage on vc
+# (about 0.17 nA), which 1e10 would move by 35 pA, so it keeps 1e12, and it solves at every corner and
+# temperature of the fit.
+DC_PATH = f".options rshunt={ring.RSHUNT:g}\n"
+LEAKAGE_DC_PATH = ".options rshunt=1e12\n"
 
 # ring runs
 # The bank's floating nodes settle from the operating point with a time constant near 1 ns,
@@ -398,7 +401,7 @@ def blocks_deck(context, temp):
     text = f"""blocks at {temp:g} C: pumps at vc = vref, op-amp loop, filter, parasitics
 .include {context['headers'][temp]}
 .include {context['netlist']}
-{DC_PATH}Vdd vdd 0 {high}
+{LEAKAGE_DC_PATH}Vdd vdd 0 {high}
 Vbe be 0 {high}
 
 * three bias blocks, each output into its own block

@@ -289,10 +289,13 @@ def deck_context():
     return {"vdd": 0.7, "temp": 25.0, "headers": {25.0: "header.sp"}, "netlist": "cells.sp"}
 
 
-def test_every_deck_but_the_ring_has_a_dc_path():
+def test_every_deck_has_one_dc_path():
     context = deck_context()
-    for deck in (fit.blocks_deck(context, 25.0), fit.bias_deck(context, 25.0), fit.timing_deck(context)):
-        assert deck.count(".options rshunt=1e12") == 1
+    for deck in (fit.bias_deck(context, 25.0), fit.timing_deck(context)):
+        assert deck.count(f".options rshunt={ring.RSHUNT:g}") == 1 and deck.count("rshunt") == 1
+    # the leakage on vc is read here, so a weaker shunt
+    blocks = fit.blocks_deck(context, 25.0)
+    assert blocks.count(".options rshunt=1e12") == 1 and blocks.count("rshunt") == 1
     ring_deck = fit.ring_deck(0.7, "ring", "header.sp", "cells.sp", [(0.0, 0, 0.35), (1e-9, 0, 0.35)], 2.5e-12, "r")
     assert ring.start(0.7) in ring_deck
     assert ring_deck.count("rshunt") == 1

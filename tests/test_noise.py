@@ -305,7 +305,8 @@ def test_timing_deck_takes_the_shared_divider_states():
 
 
 def test_block_and_hold_decks_have_a_dc_path():
-    assert ".options rshunt=1e12" in noise.block_noise_deck(0.7, 0.35, "h.sp", "n.sp")
+    import ring
+    assert f".options rshunt={ring.RSHUNT:g}" in noise.block_noise_deck(0.7, 0.35, "h.sp", "n.sp")
     netlist = (ROOT / "spice" / "div2.sp").read_text()
     held = {node: 0.35 for node in ("ck", "q", "qb", "cin", "ckn", "ckr", "a", "b", "state", "x1", "x2", "x3")}
-    assert ".options rshunt=1e12" in noise.timing_hold_deck(0.7, "h.sp", netlist, [("xdiv2", "ckn", held)])
+    assert f".options rshunt={ring.RSHUNT:g}" in noise.timing_hold_deck(0.7, "h.sp", netlist, [("xdiv2", "ckn", held)])
