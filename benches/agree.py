@@ -18,6 +18,7 @@ import blockrun  # noqa: E402
 import lockmeas  # noqa: E402
 import ring  # noqa: E402
 from model import loop as loopmodel  # noqa: E402
+import lock  # noqa: E402  (after model: lock puts benches/ first on the path)
 
 FREF = 250e6
 PERIOD = 1 / FREF
@@ -46,10 +47,6 @@ KVCO_FIRST = 6e-9
 KVCO_HOLD = 3.6e-9
 KVCO_WINDOW = 2.4e-9
 
-# div2's output inverters start on the side its state node sets. Left free, they solved to about
-# 1e17 V in the ring deck's operating point at ss_hot, at every code, and the first time step failed.
-DIVIDER_OUTPUTS = {"ck2": 0.02, "ck2b": 0.98}
-
 # The locked control voltage is found from whole-deck preruns with the detector disabled, so the
 # ring starts at N x fref and the pre-step cycles show no pull-in.
 FREQUENCY_TOLERANCE = 5e-5
@@ -58,11 +55,6 @@ SHIFT_CYCLES = 3
 PRERUN_MEASURE = 8e-9
 C2_SAMPLE = 0.2e-9
 
-
-# The whole deck's direct Newton solve fails at ff_cold, and ngspice ends dynamic gmin stepping with
-# one more solve limited to itl1 iterations. At the default 100 that solve failed at 7 of 21 start
-# states (codes 20, 74 and 100, vc 0.33 to 0.39 V), at 400 at none.
-OPERATING_POINT = ".options itl1=400"
 
 INPUTS = {"m0", "m1", "bias_en", "vco_en", "cp_en", "preset", "presetb", "out_en", "ref"} | {f"b{bit}" for bit in range(7)}
 OUTPUTS = {"fb", "clk_out", "hi", "lo"}
@@ -299,7 +291,7 @@ def sources(vdd, code, enable_at, vc_lock, ref_edges=None, held=None):
 
 def deck(header, netlist, body, control, title="PLL phase-step bench"):
     return "\n".join([f"* {title}", f".include {header}", f".include {netlist}", f".include {ROOT}/spice/pll.sp",
-                      ".options method=trap", OPERATING_POINT, *body, ".control", "set num_threads=1", *control,
+                      lock.OP_OPTIONS, *body, ".control", "set num_threads=1", *control,
                       ".endc", ".end", ""])
 
 
@@ -316,7 +308,6 @@ def ring_frequency(folder, header, netlist, vdd, code, vc_points, windows, name)
     """Ring alone on its bias and loads: mean frequency in each window, vc following vc_points."""
     vc = "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in vc_points) + ")"
     text = ring.circuit(vdd, f"* ring at code {code}", code=code, vc=vc, header=header, netlist=netlist)
-    text += ".ic " + " ".join(f"v({node})={share * vdd:.4f}" for node, share in DIVIDER_OUTPUTS.items()) + "\n"
     stop = windows[-1][1] + 0.1e-9
     text += "\n".join([".control", "set num_threads=1", f"tran 0.5p {stop:.6e} 0 {ring.step(1 / TARGET):.4g}",
                        "let vd = v(out) - v(outb)", "set wr_singlescale", "set wr_vecnames",

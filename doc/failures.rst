@@ -327,8 +327,9 @@ Reset-delay capacitor blamed for the ff_cold operating point
     0.4 ps of the old one at every condition (104.1 to 120.8 ps). The failures stayed, now with every
     node NaN and no node named (4 of 12 start voltages). Newton ran out of its default 100
     iterations, and the gmin and source stepping after it ended in NaN. With itl1=400 and itl6=400,
-    69 of 70 start states solved. The agree and lock benches use these limits and move vc by a few
-    µV if one still fails (pending row lock_ff_cold_op).
+    69 of 70 start states solved. The benches then used these limits and moved vc by a few µV when
+    one still failed. Both are gone: every whole deck now starts with a current kick, legal states
+    and a DC path on every node, which solved all 421 states of the start sweep (doc/start_sweep.rst).
 
 Short lock run drifted at ff_cold
     The whole deck's ring ran 0.5 % below the fitted ring at the settling run's vc, so the ten-cycle
@@ -539,8 +540,10 @@ Whole deck lost its operating point at ff_cold after the shared start
     outputs started as above only moved the failures. ngspice ends dynamic gmin stepping with one
     more solve limited to itl1 iterations. With itl1 = 400 the direct solve still failed, but gmin
     stepping then completed at all 21 states and at 35 more at ff_cold (codes 10 to 113, vc 0.305
-    to 0.365 V) and 21 at ss_hot. The agree decks set itl1 = 400. The lock bench's whole deck has
-    the same start.
+    to 0.365 V) and 21 at ss_hot. That was with the shared start's first shunt of 1e12. With the
+    1e10 shunt and div2's outputs in the start (entry "Whole deck's kick start failed at ss -40 °C
+    and at ff_cold") the same 77 states solved at the default itl1 with Sparse and with KLU, so the
+    agree decks keep the default and take the lock bench's solver options.
 
 Agreement at ff_cold read the ring's drift after the start
     The agree bench gave 13.3 % at ff_cold with its worst difference at 320 ns, where the model has

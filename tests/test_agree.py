@@ -270,12 +270,6 @@ def test_static_error_bad_input_fails():
         agree.static_error(*enabled_run(0.0, 10e-15), VDD, 15e-9, 3, 2.3e-12, 5e-6)
 
 
-def test_divider_outputs_follow_the_state_node():
-    state = ring.LEGAL["xdiv2"]["state"]
-    assert agree.DIVIDER_OUTPUTS["ck2"] == pytest.approx(state)
-    assert agree.DIVIDER_OUTPUTS["ck2b"] == pytest.approx(1 - state)
-
-
 # feedback edge of the step run's start, from the last two preruns
 
 def feedback(first):
