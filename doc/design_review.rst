@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan. A
 second set of cases came from another reading of the plan, a third from a review of the first
-all-transistor loop, and a fourth from a review of the revised plan. Each case that held is kept here
+all-transistor loop, a fourth from a review of the revised plan, a fifth from a review of the second
+loop and a sixth from a review of the plan revised after it. Each case that held is kept here
 with its fix and the test or run that covers it. Where the cover is a row, it is judged by
 ``signoff run signoff/pll.toml`` at every corner. Where a case is still open, its row in
 signoff/pending says what is missing.
@@ -133,14 +134,14 @@ Review of the first loop
      - At ff_cold the whole lock deck stopped with "Timestep too small" at 0.4 ns, and the bench
        retried at a smaller step.
      - high
-     - The cause was devices with drain tied to source (the pumps' tanks and dummies), divider
-       start levels exactly at the rails, and div2 stalling at steps above 4.5 ps. The tanks and
-       dummies are capacitors, the start levels sit 2 % inside the rails, and the deck takes the
-       ring's 2.5 ps step. The retry is gone. The detector's reset capacitor is now the gate of a long
-       inverter, and the agree and lock decks allow 400 Newton iterations for their operating
-       point, which solved 69 of 70 start states; a failed one is moved by a few µV (pending row
-       lock_ff_cold_op).
-     - Lock bench at ff_cold with no retry; ``make lock-whole CORNER=ff_cold`` (doc/runtime.rst).
+     - The causes were the start (the ring's outputs held near mid-supply, divider start levels
+       exactly at the rails, nodes behind off devices with no DC path) and div2 stalling at steps
+       above 4.5 ps. Every whole deck now starts one way (S-5): a current kick, legal divider,
+       latch and div2 output states 2 % inside the rails, a 1e10 shunt on every node, and KLU,
+       which keeps the pumps' MOS tanks and dummies. The deck takes the ring's 2.5 ps step. The
+       retry, the extra Newton iterations and the µV moves of vc are gone.
+     - Lock bench at ff_cold with no retry; the start sweep (``make start-sweep``,
+       doc/start_sweep.rst); ``make lock-whole CORNER=ff_cold`` (doc/runtime.rst).
    * - L-2
      - The loop gain Icp·R1·Kvco/N fell to × 0.5 of nominal at ss_hot and about × 0.35 at ss and
        -40 °C.
@@ -205,13 +206,14 @@ Review of the revised plan
      - The ring's tail gate charges through the bias filter from 0 V, so the first search trials read
        slow.
      - high
-     - Open. Four bypasses were built (doc/failures.rst). Three moved the tail with the supply or
-       doubled its noise. The fourth, a switch across Rflt during a 512-cycle bias wait, gave a
-       cold start of 7.79 µs at every corner in the model, but the whole deck then lost its
-       operating point at ss_hot and ff_cold, so it is not in the design (pending rows ring_start and
-       pll:spec:cold_start).
-     - benches/blocks/ring_start_tb.sp at the three corners and both crossings; the model bench's
-       cold_start row.
+     - A switch across Rflt (Nbypass in spice/vco.sp), on while vco_en is low and for about 0.5 µs
+       after, during a 512-cycle bias wait. Three earlier bypasses moved the tail with the supply or
+       doubled its noise (doc/failures.rst). The fourth once left the whole deck without an
+       operating point, which the shared start mends (S-5). Over the first trial's window the ring
+       runs within 0.02 to 0.59 % of its final frequency at the three corners and both crossings,
+       against half a band step (0.7 %).
+     - benches/blocks/ring_start_tb.sp at the three corners and both crossings (``make blocks``,
+       ``make crossings``); the model bench's cold_start row.
    * - R3-2
      - The revised CI did not fit 200 core-minutes.
      - high
@@ -239,3 +241,122 @@ Review of the revised plan
        reference-loss detector in the feedback domain clears locked.
      - Logic bench cases clk_gate, calfail and dead_ref; outbuf testbench with en toggled at random
        phases.
+
+Review of the second loop
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - S-1
+     - At ss_hot the first band search ran while the ring's tail gate still charged, ended at code 0
+       with cal_err set, and a failed search was final, so the part never locked without a
+       register write. At tt and ff_cold lock came at 27.7 µs.
+     - high
+     - The tail-filter bypass (R3-1). Before its first trial the search counts at the start code
+       until two successive counts agree within one, with at most four extra counts, and the first
+       search after bias_en is repeated at once, with the preset held and the detector disabled,
+       when it fails or the ring did not settle (rtl/band_search.sv, rtl/sequencer.sv).
+     - Row cold_start at every corner (model bench, every channel); the model bench at both
+       crossings (doc/model.rst); logic bench cases slow_tail_n12 to slow_tail_n18, a tail that
+       settles with 2.2 µs, lock within 20 µs with no register write; the unit testbench's settle
+       and repeat checks.
+   * - S-2
+     - clk_out is driven from outq, whose low level is the ring's tail voltage, and is high 61 to
+       66 % of the cycle; outbuf's testbench drove it rail to rail.
+     - high
+     - Open. No fix yet.
+     - None yet.
+   * - S-3
+     - The fit hands the loop the mean slope of each half of the window, while vc can rest just
+       inside either edge, where the local slope is 28 to 40 % lower when cold.
+     - high
+     - Open. No fix yet.
+     - None yet.
+   * - S-4
+     - The spur is read on a run forced to zero phase error, not where the loop has settled.
+     - medium
+     - Open. No fix yet. The whole transistor runs of doc/runtime.rst give the spur where the loop
+       has settled (-53 to -67 dBc), inside the row.
+     - ``make lock-whole`` at the three corners (doc/runtime.rst).
+   * - S-5
+     - The lock and agree decks held the ring's outputs at 0.55 and 0.45 of vdd with .ic, and the
+       whole deck's operating point failed at many start states at ss_hot and ff_cold.
+     - high
+     - One start for every deck with the ring and the dividers, written once (ring.start in
+       benches/ring.py): a 200 µA, 30 ps kick from outb into out, legal start states of div2 (with
+       its outputs), div69 and the comparators' latches 2 % inside the rails, and a 1e10 shunt on
+       every node. A 1e12 shunt left every state at ss -40 °C 0.665 V without an operating point
+       (doc/failures.rst). The whole decks solve with KLU for the pumps' MOS tanks. No retry moves
+       vc or the tail gate.
+     - The start sweep (``make start-sweep``, 421 states at the three corners and both crossings,
+       doc/start_sweep.rst); row model_agreement at every corner; the lock rows; the model bench.
+   * - S-6
+     - With the band override set where the loop cannot lock, the sequencer restarted every 64
+       windows without end and without cal_err.
+     - medium
+     - While override_en is set nothing searches or restarts, and lol reports the loop.
+     - Logic bench case override_far; the unit testbench's override checks.
+   * - S-7
+     - The logic bench ran on hand-made parameters whose ring started at its final tail current,
+       so it could not see S-1.
+     - medium
+     - rnm/params_typical.json is written by rnm/typical.py from the model bench's tt fit
+       (``make rnm-typical``) and says so in its generated_by key.
+     - tests/test_rnm.py (the generator); the logic bench.
+   * - S-8
+     - CI's benches came to about 355 core-minutes on a 2.0 GHz machine against the budget of 200.
+     - high
+     - Open in part. The comparator bench solves its operating point once, the agree bench settles
+       8 ns in place of 14 and makes one prerun fewer, and the model bench is about a fifth cheaper
+       (P-2). The divider that would let the ring decks run at 4.5 ps is not built.
+     - doc/runtime.rst; pending row ci_budget.
+   * - S-9
+     - The pending row search_crossing_op said the search deck had no operating point at ss -40 °C
+       0.735 V, but it ran there.
+     - low
+     - Row dropped. The search deck runs at ss -40 °C at 0.735 and 0.665 V and at ff 125 °C
+       0.665 V with the MOS tanks (0.028, 0.019 and 0.091 fC).
+     - The search deck at the crossings (doc/crossings.rst).
+
+Review of the plan revised after the second loop
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - P-1
+     - The ring's local slope spreads about 3 : 1 across the window and 10 : 1 across the judged
+       span at tt and -40 °C, beyond the × 0.7 to × 1.7 loop-gain budget.
+     - high
+     - Open. No fix yet.
+     - None yet.
+   * - P-2
+     - Agree at three corners and the revised runs would take CI to 405 to 455 core-minutes on the
+       2.0 GHz machine.
+     - high
+     - The cheap cuts landed with the agree corners: the comparator bench's seven bisection rounds
+       as stops of one transient with one operating point, agree's settling cut from 14 to 8 ns
+       (the prerun's frequency within 7 to 26 ppm of the longer settling's) with one prerun
+       replaced by interpolation, and the model bench's jitter estimate and bias run made cheaper
+       with its figures within 0.4 %. ci_budget stays pending with its figure.
+     - doc/runtime.rst from the clean-clone run.
+   * - P-3
+     - A repeated first search that waited for the 64-window restart would lock at about 31.6 µs.
+     - medium
+     - The repeat starts on the next cycle with the preset held and no settle check. The logic's
+       worst case is 4219 cycles (16.9 µs) plus acquisition (doc/logic.rst).
+     - Logic bench slow-tail cases (lock at 15.6 µs); the unit testbench's repeat check.
+

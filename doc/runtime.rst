@@ -109,45 +109,60 @@ Whole runs
 ----------
 
 The whole transistor lock run (``make lock-whole CORNER=...``, benches/lock.py --whole, 200
-reference cycles at a 2.5 ps step) is kept outside CI. Its last runs, three corners side by side:
+reference cycles at a 2.5 ps step) is kept outside CI. It starts 600 ps out of lock from the band
+that its own fit picks, with vc preset to Vref, every block on transistors and the shared start
+(doc/start_sweep.rst). The last runs were made at the three corners side by side with the design at
+commit 47bc621 (the tail-filter bypass and the pumps' MOS tanks in place), on this eight-core
+machine with other runs beside them. Final error is the largest phase error over the last 40
+cycles, drift the change of the mean error between the last two 20-cycle windows, and the spur comes
+from vc's ripple over the settled part of the run times the fitted gain.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Band
      - Points
-     - Wall time (min)
+     - CPU (min)
      - Final error (ps)
      - Start error (ps)
      - Drift (ps)
      - Power (mW)
      - Spur (dBc)
    * - tt
-     - 328 798
-     - 32.1
-     - 5.91
-     - 599.0
-     - 0.20
-     - 5.17
-     - -80.8
+     - 36
+     - 328 818
+     - 26.9
+     - 2.32
+     - 598.8
+     - 0.02
+     - 4.97
+     - -66.6
    * - ss_hot
-     - 328 798
-     - 30.9
-     - 38.88
+     - 12
+     - 328 824
+     - 25.8
+     - 39.75
      - 599.7
-     - 0.13
-     - 5.04
-     - -56.9
+     - 2.15
+     - 4.19
+     - -54.9
    * - ff_cold
-     - 328 773
-     - 33.0
-     - 4.02
-     - 596.9
-     - 0.59
-     - 5.56
-     - -66.7
+     - 74
+     - 328 790
+     - 27.3
+     - 6.83
+     - 596.3
+     - 0.11
+     - 6.24
+     - -53.0
 
-These runs were made with every present block except the two-run bench's later settling length.
+Every row of the lock bench holds in these runs. The final error at ss_hot is the loop's static
+phase error there, as in the agree bench (about -25 ps at the step) and the earlier whole runs
+(38.9 ps).
+
+The start sweep (``make start-sweep``, outside CI) runs 421 start states of the whole deck, 820
+points each, and takes about 30 minutes of ngspice CPU (doc/start_sweep.rst).
 
 Drawn pump pair
 ---------------
