@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import mismatch  # noqa: E402
+import ring  # noqa: E402
 from blockrun import local_signoff, ngspice, signoff_folder  # noqa: E402
 
 UPPER, LOWER = 0.67, 0.33
@@ -27,9 +28,24 @@ BAND_RUNS = 3
 
 SPAN_V = 0.048         # search range about each nominal threshold, 4 sigma of the input pair's offset
 ROUNDS = 7             # bisections: 96 mV / 2^7 = 0.75 mV
-EDGE = 0.2e-9          # the one sampling edge
-SAMPLE_AT = 1.0e-9     # flags read 0.8 ns after it; the block testbench gives 60 to 95 ps from edge to flag
 MAX_STEP = 2.5e-12     # as the block testbench: larger steps stalled a few ps after a clock edge
+
+# Round timing, from each sampling edge. The clock is high for 0.25 ns, where the block testbench
+# gives 60 to 95 ps from edge to flag, and the set-reset latch holds the flag until it is read.
+# Rounds are 1.5 ns apart to keep the transient short. Each edge then finds the latches' tail nodes
+# and the ladder taps where the last cycle left them, much as the 250 MHz reference does (tails 66
+# and 102 mV off their DC values at tt and ff_cold, against 54 and 92 mV at 250 MHz), so a threshold
+# can sit one resolution step away from one read after a fresh operating point.
+EDGE = 0.2e-9
+PERIOD = 1.5e-9
+HIGH = 0.25e-9
+READ = 1.0e-9
+
+# After the read each vc is pulled onto its new probe through 10 Ohm for 200 ps, because the
+# 1 kOhm and 2 pF source alone would take 8 ns to settle to 0.1 mV.
+LOAD_AT = 1.05e-9
+LOAD_WIDTH = 0.2e-9
+LOAD_OHMS = 10
 
 
 # arithmetic
@@ -197,26 +213,94 @@ def ring_figures(folder, vdd):
 
 # deck
 
-def deck(header_path, cells_path, names, vdd, probes):
-    """Each sample twice, one copy probing the upper threshold and one the lower, one sampling edge."""
-    lines = [f"* window comparators with mismatch", f".include {header_path}", f".include {cells_path}",
-             ".options method=trap", "", f"Vdd vdd 0 {vdd}",
-             f"Vck cks 0 pulse(0 {vdd} {EDGE:.3e} 20p 20p 1.98n 4n)"]
-    control, ic = [], []
+def latch_states(vdd, tags):
+    """.ic lines that start every copy's set-reset latches with both flags low, 2 % inside the rails."""
+    nodes = ring.LEGAL["xvcwin"].items()
+    return "".join(" ".join([".ic"] + [f"v(x{tag}.{node})={share * vdd:.4f}" for node, share in nodes]) + "\n"
+                   for tag in tags)
+
+
+def read_times(rounds=ROUNDS):
+    """Times at which the deck reads the flags, one a round."""
+    return [EDGE + round_ * PERIOD + READ for round_ in range(rounds)]
+
+
+def deck(header_path, cells_path, names, vdd, limits):
+    """Each sample twice, one copy bisecting the upper threshold and one the lower, in one transient.
+
+    The transient stops at each read, the control block narrows every copy's bounds from its flag
+    and alters its vc source to the new midpoint, and the run resumes, so the operating point is
+    solved once. The printed read times, probes and levels let the bisection be replayed.
+    """
+    # The direct Newton attempt at the operating point failed on this deck at every corner tried, and
+    # gmin stepping solved it, so noopiter goes straight to gmin stepping (77 s against 167 s at ff_cold).
+    tags = [f"{side}{seed}" for seed in names for side in "hl"]
+    lines = ["* window comparators with mismatch", f".include {header_path}", f".include {cells_path}",
+             ".options method=trap rshunt=1e12 noopiter", "", f"Vdd vdd 0 {vdd}",
+             f"Vck cks 0 pulse(0 {vdd} {EDGE:.3e} 20p 20p {HIGH - 20e-12:.3e} {PERIOD:.3e})",
+             f"Vload load 0 pulse(0 1 {EDGE + LOAD_AT:.3e} 20p 20p {LOAD_WIDTH:.3e} {PERIOD:.3e})"]
+    control = ["set num_threads=1"]
     for seed, copy in names.items():
-        for side in ("h", "l"):
+        for side in "hl":
             tag = f"{side}{seed}"
+            low, high = limits[side]
             lines += [f"Rck{tag} cks ck{tag} 1k", f"Cck{tag} ck{tag} 0 1f",
-                      f"Vvc{tag} vcs{tag} 0 {probes[tag]:.6f}", f"Rvc{tag} vcs{tag} vc{tag} 1k", f"Cvc{tag} vc{tag} 0 2p",
+                      f"Vvc{tag} vcs{tag} 0 {(low + high) / 2:.6f}", f"Rvc{tag} vcs{tag} vc{tag} 1k",
+                      f"Cvc{tag} vc{tag} 0 2p",
+                      f"Bvc{tag} vcs{tag} vc{tag} i=v(load)*(v(vcs{tag})-v(vc{tag}))/{LOAD_OHMS}",
                       f"X{tag} ck{tag} vc{tag} hi{tag} lo{tag} vdd 0 {copy}",
                       f"Chi{tag} hi{tag} 0 1.5f", f"Clo{tag} lo{tag} 0 1.5f"]
-            # set-reset latches start with both flags low, off their metastable point
-            ic.append(f".ic v(x{tag}.hq)={vdd} v(x{tag}.hqb)=0 v(x{tag}.lq)=0 v(x{tag}.lqb)={vdd}")
-        control += [f"meas tran hi_{seed} find v(hih{seed}) at={SAMPLE_AT:.3e}",
-                    f"meas tran lo_{seed} find v(lol{seed}) at={SAMPLE_AT:.3e}",
-                    f"print hi_{seed} lo_{seed}"]
-    return "\n".join(lines + ic + [".control", "set num_threads=1", f"tran 1p {SAMPLE_AT + 0.05e-9:.3e} 0 {MAX_STEP:g}",
-                                   *control, ".endc", ".end", ""])
+            control += [f"let low_{tag} = {low:.6f}", f"let high_{tag} = {high:.6f}",
+                        f"let probe_{tag} = {(low + high) / 2:.6f}"]
+
+    # At the first stop ngspice can print an earlier convergence note ("Too many iterations without
+    # convergence") and the run goes on. A run that did fail prints "Timestep too small", and its
+    # later reads keep its last time point, which bisect() refuses.
+    times = read_times()
+    for round_, read in enumerate(times):
+        if round_ < ROUNDS - 1:
+            control.append(f"stop when time > {read:.4e}")
+        control.append(f"tran 1p {times[-1]:.4e} 0 {MAX_STEP:g}" if round_ == 0 else "resume")
+        control += ["delete all", f"let at{round_} = time[length(time)-1]"]
+        printed = [f"at{round_}"]
+        for tag in tags:
+            flag = "hi" if tag[0] == "h" else "lo"
+            control += [f"let probe{round_}_{tag} = probe_{tag}",
+                        f"let level{round_}_{tag} = v({flag}{tag})[length(time)-1]"]
+            printed += [f"probe{round_}_{tag}", f"level{round_}_{tag}"]
+        control.append("print " + " ".join(printed))
+        if round_ == ROUNDS - 1:
+            break
+        for tag in tags:
+            # hi set: vc above the upper threshold; lo set: vc below the lower one
+            above, below = (f"high_{tag}", f"low_{tag}") if tag[0] == "h" else (f"low_{tag}", f"high_{tag}")
+            control += [f"if level{round_}_{tag} > {vdd / 2:.6f}", f"let {above} = probe_{tag}", "else",
+                        f"let {below} = probe_{tag}", "end",
+                        f"let probe_{tag} = (low_{tag} + high_{tag})/2", f"alter @vvc{tag}[dc] = $&probe_{tag}"]
+    return "\n".join(lines + [latch_states(vdd, tags), ".control", *control, ".endc", ".end", ""])
+
+
+def bisect(log, tags, limits, vdd, times=None):
+    """Each copy's threshold, replayed from the probes and flag levels that the deck printed.
+
+    A round read away from its time (a run that stopped early), a probe that differs from the
+    replay's own, or a flag that is neither high nor low fails.
+    """
+    times = read_times() if times is None else times
+    bounds = {tag: limits[tag[0]] for tag in tags}
+    for round_, read in enumerate(times):
+        found = levels(log, [f"at{round_}"] + [f"{kind}{round_}_{tag}" for tag in tags for kind in ("probe", "level")])
+        if not read - 1e-15 <= found[f"at{round_}"] <= read + 2 * MAX_STEP:
+            raise ValueError(f"round {round_} read at {found[f'at{round_}']:.4e} s, not at {read:.4e} s")
+        for tag in tags:
+            probe = sum(bounds[tag]) / 2
+            if not math.isclose(found[f"probe{round_}_{tag}"], probe, abs_tol=1e-6):
+                raise ValueError(f"round {round_} probed {tag} at {found[f'probe{round_}_{tag}']} "
+                                 f"where the bisection gives {probe:.6f}")
+            flag = decide(found[f"level{round_}_{tag}"], vdd)
+            # hi set: vc above the upper threshold; lo set: vc below the lower one
+            bounds[tag] = narrow(bounds[tag], probe, flag if tag[0] == "h" else not flag)
+    return {tag: settled(bounds[tag], limits[tag[0]]) for tag in tags}
 
 
 def environment(args):
@@ -252,17 +336,11 @@ def main():
         cells_path.write_text("".join(text))
 
         limits = {"h": (UPPER * vdd - SPAN_V, UPPER * vdd + SPAN_V), "l": (LOWER * vdd - SPAN_V, LOWER * vdd + SPAN_V)}
-        bounds = {f"{side}{seed}": limits[side] for seed in seeds for side in "hl"}
-        for round_ in range(ROUNDS):
-            probes = {tag: sum(bound) / 2 for tag, bound in bounds.items()}
-            log = ngspice(folder, deck(header_path, cells_path, names, vdd, probes), f"round{round_}", minutes=15)
-            found = levels(log, [f"{flag}_{seed}" for seed in seeds for flag in ("hi", "lo")])
-            for seed in seeds:
-                # hi set: vc above the upper threshold; lo set: vc below the lower one
-                bounds[f"h{seed}"] = narrow(bounds[f"h{seed}"], probes[f"h{seed}"], decide(found[f"hi_{seed}"], vdd))
-                bounds[f"l{seed}"] = narrow(bounds[f"l{seed}"], probes[f"l{seed}"], not decide(found[f"lo_{seed}"], vdd))
-        uppers = [settled(bounds[f"h{seed}"], limits["h"]) for seed in seeds]
-        lowers = [settled(bounds[f"l{seed}"], limits["l"]) for seed in seeds]
+        tags = [f"{side}{seed}" for seed in seeds for side in "hl"]
+        log = ngspice(folder, deck(header_path, cells_path, names, vdd, limits), "rounds", minutes=30)
+        thresholds = bisect(log, tags, limits, vdd)
+        uppers = [thresholds[f"h{seed}"] for seed in seeds]
+        lowers = [thresholds[f"l{seed}"] for seed in seeds]
         upper_offset, upper_index = worst_offset(uppers, UPPER * vdd)
         lower_offset, lower_index = worst_offset(lowers, LOWER * vdd)
         left = margin(uppers, lowers, step)

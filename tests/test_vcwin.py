@@ -161,12 +161,61 @@ def test_garbled_or_missing_levels_fail(name):
         vcwin.levels((CASES / "vcwin_garbled.log").read_text(), [name])
 
 
-def test_deck_probes_each_sample_on_both_sides():
+# one transient of seven rounds
+
+LIMITS = {"h": (0.421, 0.517), "l": (0.183, 0.279)}
+KNOWN = {"h1": 0.4612, "l1": 0.2391, "h2": 0.4745, "l2": 0.2263}
+
+
+def test_rounds_known_answer():
+    found = vcwin.bisect((CASES / "vcwin_rounds.log").read_text(), list(KNOWN), LIMITS, 0.7)
+    for tag, threshold in KNOWN.items():
+        assert found[tag] == pytest.approx(threshold, abs=0.096 / 2 ** (vcwin.ROUNDS + 1))
+
+
+@pytest.mark.parametrize("case", ["vcwin_rounds_stopped.log", "vcwin_rounds_garbled.log",
+                                  "vcwin_rounds_moved.log", "vcwin_rounds_undecided.log"])
+def test_broken_rounds_fail(case):
+    with pytest.raises(ValueError):
+        vcwin.bisect((CASES / case).read_text(), list(KNOWN), LIMITS, 0.7)
+
+
+def test_rounds_of_other_copies_fail():
+    # the lower copy's probes sit about 0.231 V, not where the upper bisection starts
+    log = (CASES / "vcwin_rounds.log").read_text().replace("_h1 ", "_x1 ").replace("_l1 ", "_h1 ")
+    with pytest.raises(ValueError):
+        vcwin.bisect(log, ["h1"], LIMITS, 0.7)
+
+
+def test_read_times():
+    times = vcwin.read_times()
+    assert len(times) == vcwin.ROUNDS
+    assert times[0] == pytest.approx(1.2e-9)
+    assert times[-1] - times[0] == pytest.approx((vcwin.ROUNDS - 1) * vcwin.PERIOD)
+
+
+def test_deck_bisects_each_sample_on_both_sides():
     cells = mismatch.read_cells((ROOT / "spice" / "vcwin.sp").read_text())
     text, copies, drawn = mismatch.draw(cells, [("s3", "vcwin")], 3)
-    deck = vcwin.deck("h.sp", "c.sp", {3: copies["s3"]}, VDD, {"h3": 0.45, "l3": 0.22})
+    limits = {"h": (0.3975, 0.4935), "l": (0.1715, 0.2675)}
+    deck = vcwin.deck("h.sp", "c.sp", {3: copies["s3"]}, VDD, limits)
     assert "Xh3 ckh3 vch3 hih3 loh3 vdd 0 vcwin__s3" in deck
     assert "Xl3 ckl3 vcl3 hil3 lol3 vdd 0 vcwin__s3" in deck
-    assert "Vvch3 vcsh3 0 0.450000" in deck and "Vvcl3 vcsl3 0 0.220000" in deck
-    assert "find v(hih3)" in deck and "find v(lol3)" in deck
+    assert "Vvch3 vcsh3 0 0.445500" in deck and "Vvcl3 vcsl3 0 0.219500" in deck
+    assert "let level0_h3 = v(hih3)[length(time)-1]" in deck and "let level0_l3 = v(lol3)[length(time)-1]" in deck
     assert len(drawn) == sum(1 for line in cells["vcwin"][1] if line[0] == "N")
+
+    # hi set lowers the upper bound; lo set raises the lower bound
+    assert "if level2_h3 > 0.332500\nlet high_h3 = probe_h3\nelse\nlet low_h3 = probe_h3" in deck
+    assert "if level2_l3 > 0.332500\nlet low_l3 = probe_l3\nelse\nlet high_l3 = probe_l3" in deck
+    assert deck.count("alter @vvch3[dc] = $&probe_h3") == vcwin.ROUNDS - 1
+
+    # one operating point, then a stop at every read but the last
+    times = vcwin.read_times()
+    assert deck.count("\ntran ") == 1 and deck.count("\nresume") == vcwin.ROUNDS - 1
+    assert f"tran 1p {times[-1]:.4e} 0 2.5e-12" in deck
+    assert all(f"stop when time > {read:.4e}" in deck for read in times[:-1])
+
+    # the project's start: a DC path on every node, latches 2 % inside the rails
+    assert "rshunt=1e12" in deck
+    assert ".ic v(xh3.hq)=0.6517 v(xh3.hqb)=0.0133 v(xh3.lq)=0.0133 v(xh3.lqb)=0.6517" in deck
