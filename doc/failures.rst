@@ -414,6 +414,32 @@ Bench time limits overrun on a slower machine
     limit (patience = 2). The run time itself is over CI's budget there (signoff/pending,
     ci_budget).
 
+Comparator bench solved seven operating points
+    The comparator mismatch bench bisected every threshold over seven separate runs, and each solved
+    the 40-copy deck's operating point afresh, about 80 s of CPU a run at ff_cold. The rounds are now
+    stops of one transient. After each read the control block narrows every copy's bounds and alters
+    its vc source, and a 10 Ω path pulls vc onto the new probe before the next edge. A round of
+    1.5 ns at the 2.5 ps step costs about as much as an operating point at tt, so the saving is at the
+    slow-converging corners (side by side on this machine: 9.8 against 4.2 CPU minutes at ff_cold,
+    3.4 against 3.3 at tt, and 2.8 against 2.3 for the threshold part alone at ss_hot). Larger steps
+    of 10 and 20 ps, with trtol = 1 too, stalled at the first clock edge. Back-to-back rounds leave
+    the latches' tail nodes and the ladder taps where the last cycle put them, much as the 250 MHz
+    reference does. 7 of 40 thresholds at tt, 12 at ss_hot and 17 at ff_cold therefore came out one
+    resolution step (0.75 mV) from the old bench, all but one outward. The margin was the same at tt
+    and ss_hot and 0.75 mV wider at ff_cold.
+
+Bias testbenches stopped at the en edge at ff 125 °C 0.665 V
+    The bias testbench and the start-up testbench stopped with "Timestep too small" within 10 ps of
+    the 15 ps en edge at ff 125 °C 0.665 V. Every retry down to 1e-23 s failed as well, the sign of a
+    Newton iteration in the kit's models that diverged and was restarted from its own values. Around
+    that point (the edge moved by up to 0.1 ns, 120 to 130 °C, 0.660 to 0.670 V) the bias testbench
+    stopped in 21 of 54 runs. rshunt = 1e12 gave 22 of 54, and 1 pS on any one of vy, en or vref
+    cured the nominal point alone, so no single node was floating. KLU, a larger pivrel or pivtol,
+    and Gear in the start-up testbench did not help. The en sources now carry a point every 2.5 ps
+    through the edge, and each breakpoint holds the step there. Both testbenches then pass at all
+    five conditions under the trapezoidal rule, and the bias testbench in all 54 nearby runs (also
+    with points 1 and 5 ps apart).
+
 Open
 ----
 

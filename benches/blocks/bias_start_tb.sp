@@ -13,7 +13,9 @@ Cvrefa vrefa 0 1f
 
 * (b) vdd held at 0.665 V, en rising at 1 us through 1 kOhm
 Vlow vddb 0 0.665
-Venb enbs 0 pwl(0 0 1u 0 1.000015u 0.665)
+* a point every 2.5 ps through the edge, as in the bias testbench
+Venb enbs 0 pwl(0 0 1u 0 1.0000025u 0.110833 1.000005u 0.221667 1.0000075u 0.3325 1.00001u 0.443333
++ 1.0000125u 0.554167 1.000015u 0.665)
 Renb enbs enb 1k
 Cenb enb 0 1f
 Xbiasb enb iintb ilpb iampb ivcob vrefb vddb 0 bias

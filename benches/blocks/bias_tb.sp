@@ -2,7 +2,10 @@ bias testbench
 Vsup vdd 0 {vdd}
 
 * en through a 1 kOhm source impedance and 1 fF of wire
-Ven enin 0 pulse(0 {vdd} 20n 15p 15p 2u 1)
+* Each point of the edge is a breakpoint that holds the step. Across a plain 15 ps pulse edge the
+* step grew, and at ff 125 C 0.665 V Newton diverged in the kit's models, which have no limiting.
+Ven enin 0 pwl(0 0 20n 0 20.0025n {vdd/6} 20.005n {vdd/3} 20.0075n {vdd/2} 20.01n {2*vdd/3}
++ 20.0125n {5*vdd/6} 20.015n {vdd})
 Ren enin en 1k
 Cen en 0 1f
 
