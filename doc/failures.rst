@@ -430,15 +430,15 @@ Comparator bench solved seven operating points
 
 Bias testbenches stopped at the en edge at ff 125 °C 0.665 V
     The bias testbench and the start-up testbench stopped with "Timestep too small" within 10 ps of
-    the 15 ps en edge at ff 125 °C 0.665 V. Every retry down to 1e-23 s failed as well, the sign of a
-    Newton iteration in the kit's models that diverged and was restarted from its own values. Around
-    that point (the edge moved by up to 0.1 ns, 120 to 130 °C, 0.660 to 0.670 V) the bias testbench
-    stopped in 21 of 54 runs. rshunt = 1e12 gave 22 of 54, and 1 pS on any one of vy, en or vref
-    cured the nominal point alone, so no single node was floating. KLU, a larger pivrel or pivtol,
-    and Gear in the start-up testbench did not help. The en sources now carry a point every 2.5 ps
-    through the edge, and each breakpoint holds the step there. Both testbenches then pass at all
-    five conditions under the trapezoidal rule, and the bias testbench in all 54 nearby runs (also
-    with points 1 and 5 ps apart).
+    the 15 ps en edge at ff 125 °C 0.665 V. Every retry down to 1e-23 s failed as well, which points
+    to a Newton iteration in the kit's models that diverged and from which no retry recovered.
+    Around that point (the edge moved by up to 0.1 ns, 120 to 130 °C, 0.660 to 0.670 V) the bias
+    testbench stopped in 21 of 54 runs. With rshunt = 1e12 it stopped in 22 of 54, and 1 pS on any
+    one of vy, en or vref cured the nominal point alone, so no single node was floating. KLU, a
+    larger pivrel or pivtol, and Gear in the start-up testbench did not help. The en sources now
+    carry a point every 2.5 ps through the edge, and each breakpoint holds the step there. Both
+    testbenches then pass at all five conditions under the trapezoidal rule, and the bias testbench
+    passed all 54 nearby runs (60 ns each) with points 1, 2.5 and 5 ps apart.
 
 Open
 ----
