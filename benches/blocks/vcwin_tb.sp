@@ -1,5 +1,6 @@
 vcwin testbench: both thresholds from slow ramps of vc, supply current, input capacitance on vc
-.options method=trap
+* rshunt gives every node a DC path (1 pA at 1 V)
+.options method=trap rshunt=1e12
 
 * reference clock, 250 MHz with 20 ps edges through 1 kOhm and 1 fF of wire
 Vcks cks 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)
@@ -23,9 +24,11 @@ Cvc2 vc2 0 2p
 Xwin2 ck vc2 hi2 lo2 vdd2 0 vcwin
 
 * Both set-reset latches are symmetric while ck is low, so the operating point can sit at their
-* metastable point and the transient stalls resolving it. Every flag starts low (a .nodeset was not enough).
-.ic v(xwin1.hq)=0.7 v(xwin1.hqb)=0 v(xwin1.lq)=0 v(xwin1.lqb)=0.7
-.ic v(xwin2.hq)=0.7 v(xwin2.hqb)=0 v(xwin2.lq)=0 v(xwin2.lqb)=0.7
+* metastable point and the transient stalls resolving it. Every flag starts low (a .nodeset was not
+* enough), 2 % inside the rails, since a device at zero drain-source voltage can make the operating
+* point singular.
+.ic v(xwin1.hq)={0.98*vdd} v(xwin1.hqb)={0.02*vdd} v(xwin1.lq)={0.02*vdd} v(xwin1.lqb)={0.98*vdd}
+.ic v(xwin2.hq)={0.98*vdd} v(xwin2.hqb)={0.02*vdd} v(xwin2.lq)={0.02*vdd} v(xwin2.lqb)={0.98*vdd}
 
 * the logic's inputs and 1 fF of wire
 Chi1 hi1 0 1.5f
