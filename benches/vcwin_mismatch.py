@@ -232,11 +232,9 @@ def deck(header_path, cells_path, names, vdd, limits):
     and alters its vc source to the new midpoint, and the run resumes, so the operating point is
     solved once. The printed read times, probes and levels let the bisection be replayed.
     """
-    # The direct Newton attempt at the operating point failed on this deck at every corner tried, and
-    # gmin stepping solved it, so noopiter goes straight to gmin stepping (77 s against 167 s at ff_cold).
     tags = [f"{side}{seed}" for seed in names for side in "hl"]
     lines = ["* window comparators with mismatch", f".include {header_path}", f".include {cells_path}",
-             ".options method=trap rshunt=1e12 noopiter", "", f"Vdd vdd 0 {vdd}",
+             ".options method=trap rshunt=1e12", "", f"Vdd vdd 0 {vdd}",
              f"Vck cks 0 pulse(0 {vdd} {EDGE:.3e} 20p 20p {HIGH - 20e-12:.3e} {PERIOD:.3e})",
              f"Vload load 0 pulse(0 1 {EDGE + LOAD_AT:.3e} 20p 20p {LOAD_WIDTH:.3e} {PERIOD:.3e})"]
     control = ["set num_threads=1"]
@@ -336,9 +334,14 @@ def main():
         cells_path.write_text("".join(text))
 
         limits = {"h": (UPPER * vdd - SPAN_V, UPPER * vdd + SPAN_V), "l": (LOWER * vdd - SPAN_V, LOWER * vdd + SPAN_V)}
-        tags = [f"{side}{seed}" for seed in seeds for side in "hl"]
-        log = ngspice(folder, deck(header_path, cells_path, names, vdd, limits), "rounds", minutes=30)
-        thresholds = bisect(log, tags, limits, vdd)
+        # One deck a seed. At ss -40 C 0.665 V the operating point of all 20 seeds in one deck failed
+        # through gmin and source stepping, and so did a deck of 5, while every seed solved on its own.
+        # The small decks also cost less in all (2.6 CPU minutes at ff_cold against 4.2 for one deck).
+        thresholds = {}
+        for seed in seeds:
+            log = ngspice(folder, deck(header_path, cells_path, {seed: names[seed]}, vdd, limits), f"rounds{seed}",
+                          minutes=15)
+            thresholds.update(bisect(log, [f"h{seed}", f"l{seed}"], limits, vdd))
         uppers = [thresholds[f"h{seed}"] for seed in seeds]
         lowers = [thresholds[f"l{seed}"] for seed in seeds]
         upper_offset, upper_index = worst_offset(uppers, UPPER * vdd)

@@ -415,18 +415,21 @@ Bench time limits overrun on a slower machine
     ci_budget).
 
 Comparator bench solved seven operating points
-    The comparator mismatch bench bisected every threshold over seven separate runs, and each solved
-    the 40-copy deck's operating point afresh, about 80 s of CPU a run at ff_cold. The rounds are now
-    stops of one transient. After each read the control block narrows every copy's bounds and alters
-    its vc source, and a 10 Ω path pulls vc onto the new probe before the next edge. A round of
-    1.5 ns at the 2.5 ps step costs about as much as an operating point at tt, so the saving is at the
-    slow-converging corners (side by side on this machine: 9.8 against 4.2 CPU minutes at ff_cold,
-    3.4 against 3.3 at tt, and 2.8 against 2.3 for the threshold part alone at ss_hot). Larger steps
-    of 10 and 20 ps, with trtol = 1 too, stalled at the first clock edge. Back-to-back rounds leave
-    the latches' tail nodes and the ladder taps where the last cycle put them, much as the 250 MHz
-    reference does. 7 of 40 thresholds at tt, 12 at ss_hot and 17 at ff_cold therefore came out one
-    resolution step (0.75 mV) from the old bench, all but one outward. The margin was the same at tt
-    and ss_hot and 0.75 mV wider at ff_cold.
+    The comparator mismatch bench bisected every threshold over seven separate runs of one 40-copy
+    deck, and each run solved the deck's operating point afresh, about 80 s of CPU at ff_cold. The
+    rounds are now stops of one transient. After each read the control block narrows every copy's
+    bounds and alters its vc source, and a 10 Ω path pulls vc onto the new probe before the next
+    edge. Steps of 10 and 20 ps in place of 2.5 ps, with trtol = 1 too, stalled at the first clock
+    edge. At ss -40 °C 0.665 V the 40-copy deck still found no operating point (gmin and source
+    stepping failed, with singular internal nodes of the set-reset latch devices), nor did a deck of
+    5 seeds, while every seed solved on its own. Each seed now has its own deck, and these small
+    operating points take well under a second. The bench took 2.4 against 9.5 CPU minutes at ff_cold
+    and 2.5 against 3.2 at tt, old and new side by side on this machine.
+
+    Back-to-back rounds leave the latches' tail nodes and the ladder taps where the last cycle put
+    them, much as the 250 MHz reference does. 7 of 40 thresholds at tt, 12 at ss_hot and 17 at
+    ff_cold therefore came out one resolution step (0.75 mV) from the old bench, all but one
+    outward. The margin was the same at tt and ss_hot and 0.75 mV wider at ff_cold.
 
 Bias testbenches stopped at the en edge at ff 125 °C 0.665 V
     The bias testbench and the start-up testbench stopped with "Timestep too small" within 10 ps of
