@@ -336,7 +336,7 @@ def main():
         limits = {"h": (UPPER * vdd - SPAN_V, UPPER * vdd + SPAN_V), "l": (LOWER * vdd - SPAN_V, LOWER * vdd + SPAN_V)}
         # One deck a seed. At ss -40 C 0.665 V the operating point of all 20 seeds in one deck failed
         # through gmin and source stepping, and so did a deck of 5, while every seed solved on its own.
-        # The small decks also cost less in all (2.6 CPU minutes at ff_cold against 4.2 for one deck).
+        # The small decks also cost less in all, since their operating points take well under a second.
         thresholds = {}
         for seed in seeds:
             log = ngspice(folder, deck(header_path, cells_path, {seed: names[seed]}, vdd, limits), f"rounds{seed}",
