@@ -429,7 +429,7 @@ Comparator bench solved seven operating points
     Back-to-back rounds leave the latches' tail nodes and the ladder taps where the last cycle put
     them, much as the 250 MHz reference does. 7 of 40 thresholds at tt, 12 at ss_hot and 17 at
     ff_cold therefore came out one resolution step (0.75 mV) from the old bench, all but one
-    outward. The margin was the same at tt and ss_hot and 0.75 mV wider at ff_cold.
+    outward. The narrowest window was the same at tt and ss_hot and 0.75 mV wider at ff_cold.
 
 Bias testbenches stopped at the en edge at ff 125 °C 0.665 V
     The bias testbench and the start-up testbench stopped with "Timestep too small" within 10 ps of
