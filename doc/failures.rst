@@ -555,6 +555,35 @@ Agreement at ff_cold read the ring's drift after the start
     the late difference under 0.7 ps, but it doubles the bench (31 CPU minutes). The bench still
     makes the single run.
 
+Comparator bench solved seven operating points
+    The comparator mismatch bench bisected every threshold over seven separate runs of one 40-copy
+    deck, and each run solved the deck's operating point afresh, about 80 s of CPU at ff_cold. The
+    rounds are now stops of one transient. After each read the control block narrows every copy's
+    bounds and alters its vc source, and a 10 Ω path pulls vc onto the new probe before the next
+    edge. Steps of 10 and 20 ps in place of 2.5 ps, with trtol = 1 too, stalled at the first clock
+    edge. At ss -40 °C 0.665 V the 40-copy deck still found no operating point (gmin and source
+    stepping failed, with singular internal nodes of the set-reset latch devices), nor did a deck of
+    5 seeds, while every seed solved on its own. Each seed now has its own deck, and these small
+    operating points take well under a second. The bench took 2.4 against 9.5 CPU minutes at ff_cold
+    and 2.5 against 3.2 at tt, old and new side by side on this machine.
+
+    Back-to-back rounds leave the latches' tail nodes and the ladder taps where the last cycle put
+    them, much as the 250 MHz reference does. 7 of 40 thresholds at tt, 12 at ss_hot and 17 at
+    ff_cold therefore came out one resolution step (0.75 mV) from the old bench, all but one
+    outward. The narrowest window was the same at tt and ss_hot and 0.75 mV wider at ff_cold.
+
+Bias testbenches stopped at the en edge at ff 125 °C 0.665 V
+    The bias testbench and the start-up testbench stopped with "Timestep too small" within 10 ps of
+    the 15 ps en edge at ff 125 °C 0.665 V. Every retry down to 1e-23 s failed as well, which points
+    to a Newton iteration in the kit's models that diverged and from which no retry recovered.
+    Around that point (the edge moved by up to 0.1 ns, 120 to 130 °C, 0.660 to 0.670 V) the bias
+    testbench stopped in 21 of 54 runs. With rshunt = 1e12 it stopped in 22 of 54, and 1 pS on any
+    one of vy, en or vref cured the nominal point alone, so no single node was floating. KLU, a
+    larger pivrel or pivtol, and Gear in the start-up testbench did not help. The en sources now
+    carry a point every 2.5 ps through the edge, and each breakpoint holds the step there. Both
+    testbenches then pass at all five conditions under the trapezoidal rule, and the bias testbench
+    passed all 54 nearby runs (60 ns each) with points 1, 2.5 and 5 ps apart.
+
 Open
 ----
 
