@@ -5,7 +5,7 @@ Each block testbench in benches/blocks/ was run once outside CI at the three cor
 crossings that the specification's ranges allow: ss at -40 °C and 0.665 V (``blockrun.py DECK ss_hot
 --temp -40``) and ff at 125 °C and 0.665 V (``blockrun.py DECK ff_cold --temp 125 --vdd 0.665``).
 ``make blocks`` and ``make crossings`` repeat them. The figures below are from those runs on the
-schematic netlists. The whole loop was not run at the crossings.
+schematic netlists. The whole loop's start and the model bench at the crossings are described below.
 
 .. list-table::
    :header-rows: 1
@@ -75,10 +75,12 @@ The integration pump's up current misses its 10 % budget at ss -40 °C with out 
 output device leaves saturation with 0.165 V across it. Doubling its fins moved the ff 125 °C case to
 +11.7 %, so the single-device mirror stays and the case is listed (pending row cp_int_cold).
 
-After the pumps' charge tanks and dummy switches became capacitors (doc/failures.rst), cp_int_tb.sp
-and cp_lp_tb.sp were run again at both crossings. At ss -40 °C and ff 125 °C 0.665 V the integration
-pump's up current at out 0.50 V is 4.40 and 4.83 µA, its down current at out 0.15 V 4.54 and 4.67 µA,
-and the lowpass pump's up and down mismatch -3.0 and +3.2 %, as in the table above.
+With the pumps' MOS charge tanks and dummy switches back in place of capacitors (doc/failures.rst),
+cp_int_tb.sp, cp_lp_tb.sp and pfd_tb.sp were run again at all five conditions. At ss -40 °C and
+ff 125 °C 0.665 V the integration pump's up current at out 0.50 V is 4.41 and 4.82 µA, its down
+current at out 0.15 V 4.55 and 4.68 µA, and the lowpass pump's up and down mismatch -2.8 and +3.3 %.
+The reset pulse is 111.5 and 112.9 ps. Every figure moved by under 1 % from the capacitor version,
+and the integration pump turns on 2 to 4 ps sooner.
 
 The div2 row was taken before div2 got its clock receiver (doc/failures.rst). With the receiver,
 div2_tb.sp was run again at all five conditions and divides by 2.00 at every frequency of its sweep
@@ -88,11 +90,9 @@ divides by 2.00 at all five. The div69 figures come from its own testbench, cloc
 Later block runs
 ----------------
 
-The window comparators and the gated output buffer were added after the table above. A changed ring
-start and bias start-up were also built and run at the same five conditions, but they are not in the
-design (doc/failures.rst, "Ring start and bias start-up not adopted"), so their rows describe that
-candidate, not spice/vco.sp and spice/bias.sp. All runs are ``python3 benches/blockrun.py DECK CORNER
-[--temp T] [--vdd V]`` on transistors.
+The window comparators, the gated output buffer, the bias start-up and the ring's tail-filter bypass
+were added after the table above. All runs are ``python3 benches/blockrun.py DECK CORNER [--temp T]
+[--vdd V]`` on transistors, with the design as committed.
 
 .. list-table::
    :header-rows: 1
@@ -110,25 +110,40 @@ candidate, not spice/vco.sp and spice/bias.sp. All runs are ``python3 benches/bl
      - 4.44, 0.225 V
      - 5.67, 0.288 V
      - 3.81, 0.312 V
-     - Timestep too small at the en edge (pending row bias_crossing_trap)
+     - 6.49, 0.192 V
    * - the same start-up with en rising at 0.665 V: time to 1 µA (ps)
-     - 111
+     - 112
      - 119
      - 97
      - 129
-     - as above
+     - 90
    * - bias outputs iint, ilp, iamp, ivco (µA, bias_tb.sp)
      - 5.59, 5.67, 5.02, 4.81
      - 5.08, 5.18, 5.65, 4.44
      - 6.65, 6.73, 4.94, 5.67
      - 4.47, 4.53, 3.19, 3.81
-     - 7.42, 7.55, 8.53, 6.49 with Gear; the trapezoidal rule stops at the en edge
+     - 7.42, 7.56, 8.54, 6.49
    * - vcwin thresholds (× vdd) and window (mV, vcwin_tb.sp)
      - 0.669, 0.331, 237
      - 0.669, 0.331, 225
      - 0.669, 0.331, 248
      - 0.669, 0.331, 225
      - 0.669, 0.332, 224
+   * - ring start from the sequencer's enables, code 64: deviation from the final frequency over the
+       first trial's window, and the worst 32-cycle deviation in it (%, half a band step is 0.7;
+       ring_start_tb.sp)
+     - -0.21, 0.23
+     - -0.01, 0.15
+     - -0.59, 0.59
+     - -0.34, 0.42
+     - 0.01, 0.06
+   * - search deck with the detector disabled: net pump charge (fC) and vc distance from vref (mV)
+       over 160 cycles (benches/search.sp)
+     - 0.034, 0.23
+     - 0.058, 0.67
+     - 0.056, 0.13
+     - 0.019, 0.19 (0.028, 0.13 at 0.735 V)
+     - 0.091, 0.57
    * - outbuf with en toggled at random phases against 4 GHz: narrowest high pulse (ps), runts
        (outbuf_tb.sp)
      - 121.5, 0
@@ -137,11 +152,20 @@ candidate, not spice/vco.sp and spice/bias.sp. All runs are ``python3 benches/bl
      - 118.1, 0
      - 121.9, 0
 
-The bias rows come from ``python3 benches/blockrun.py DECK CORNER [--temp T] [--vdd V]`` on the
-committed bias. At ff 125 °C 0.665 V both decks stop 0.7 ps into the en edge under the trapezoidal
-rule, and bias_tb runs there with Gear or with reltol 1e-4. The ring's start with its tail filter
-bypassed during the 512-cycle bias wait is judged by the model's cold start and a kick run at tt;
-ring_start_tb.sp has not been rerun at the new spacing (signoff/pending).
+At ff 125 °C 0.665 V both bias decks used to stop 0.7 ps into the en edge under the trapezoidal rule.
+Their en sources now carry a point every 2.5 ps through the edge, which holds the step there, and
+both run at all five conditions (doc/failures.rst). The ring start runs with the bias wait of 512
+cycles, the tail-filter bypass and the shared start (a current kick at vco_en). The ring's own
+testbench (vco_tb.sp) and div2 clocked like the ring (div2_ring_tb.sp, 2.00 at every condition) were
+run again at all five with the bypass in place.
+
+The loop itself was run at the crossings in two ways. The start sweep (doc/start_sweep.rst) starts
+the whole deck at 84 states at each crossing, and all start. The model bench, run outside signoff
+at ss -40 °C 0.665 V and at ff 125 °C 0.665 V (blockrun.local_signoff, the ss_hot and ff_cold models
+and passives), gives a cold start of 8.95 µs at both, with bandwidth 3.76 to 7.40 and 4.70 to
+7.54 MHz, phase margin 69.8 and 71.1 ° and a jitter estimate of 2.12 and 2.14 ps. Its fit runs at
+-40 and 125 °C at the corner's own process and supply, so the loop figures at ss -40 °C repeat
+those of ss_hot. The comparator mismatch bench gives a margin of 95 mV at ss -40 °C 0.665 V.
 
 The oscillator bench (benches/vco.py, transistors) was run at both crossings on the ring before its
 start was changed:
