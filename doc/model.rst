@@ -207,9 +207,9 @@ window and the fitted temperatures at the corner's process and supply.
      - 0.69
    * - cold start, worst channel (µs)
      - ≤ 20
-     - 7.79
-     - 7.79
-     - 7.79
+     - 8.95
+     - 8.95
+     - 8.95
    * - lock-flag drops in the ramp
      - 0
      - 0
@@ -227,7 +227,10 @@ window and the fitted temperatures at the corner's process and supply.
      - 285
 
 The ring's tail now charges through its bypass during the 512-cycle bias wait, so it is settled
-when the first search starts and the cold start is the same at every corner. In an earlier run of
+when the first search starts, the settle check passes on its first two counts, one search runs and
+lock comes in the first four windows. The cold start is therefore the same at every corner, and at
+both crossings (8.95 µs at ss -40 °C 0.665 V and ff 125 °C 0.665 V, doc/crossings.rst). The figures
+above come from ``signoff sim`` runs of the committed bench at each corner. In an earlier run of
 the fault (C1 written as 12 pF) the smallest margin at ff_cold was 35.0 °. The fault was not rerun
 with this version of the bench.
 
