@@ -109,7 +109,7 @@ crossings:
 	  $(PYTHON) benches/blockrun.py $$deck ff_cold --temp 125 --vdd 0.665 --out build/crossings/$$(basename $$deck .sp)/ff_hot_low > /dev/null \
 	    && echo "pass $$deck ff 125C 0.665V" || echo "FAIL $$deck ff 125C 0.665V"; done
 
-# Start states of the whole deck at every corner and crossing, outside CI (about an hour of CPU)
+# Start states of the whole deck at every corner and crossing, outside CI (about half an hour of CPU)
 .PHONY: start-sweep
 start-sweep:
 	$(PYTHON) benches/start_sweep.py --jobs $(JOBS)

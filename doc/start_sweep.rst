@@ -5,8 +5,8 @@ The whole transistor deck (spice/pll.sp with every block) has no DC operating po
 ring's balanced state is metastable, and the dividers' dynamic nodes and the comparators' latches
 float. Every deck that holds the ring and the dividers therefore starts the same way
 (``ring.start`` in benches/ring.py): a 200 µA, 30 ps current kick from outb into out, legal start
-states of div2, div69 and the window comparators 2 % inside the rails, and ``rshunt`` on every
-node. The sweep runs that start over band codes and control voltages at every corner and both
+states of div2 (with its outputs), div69 and the window comparators 2 % inside the rails, and a
+1e10 shunt (``rshunt``) on every node. The whole decks solve with KLU. The sweep runs that start over band codes and control voltages at every corner and both
 crossings, and lists every state where it fails.
 
 Deck and judging
@@ -83,7 +83,7 @@ At each condition we run 12 band codes (0, 10, 20, 31, 42, 53, 64, 74, 85, 100, 
 seven levels of vc (0.30, 0.33, 0.415, 0.5, 0.585, 0.67 and 0.70 of vdd), which covers the
 comparators' window and a little beyond it. At ff_cold we also run code 64 with vc = 0.365 V, the
 state whose operating point failed when the ring was still held at 0.55 and 0.45 of vdd by .ic.
-That gives 421 states. A state costs 5.7 to 25 s of CPU, so the whole sweep takes about 75 CPU
+That gives 421 states. A state costs about 4 s of CPU, so the whole sweep takes about 30 CPU
 minutes.
 
 ``make start-sweep`` runs the sweep with ``JOBS`` workers, writes doc/start_sweep_table.rst and
@@ -94,7 +94,7 @@ doc/. The judging code is tested in tests/test_start_sweep.py.
 Result
 ------
 
-The full table, with each failure's first error lines, is in doc/start_sweep_table.rst.
+The full table is in doc/start_sweep_table.rst.
 
 .. list-table::
    :header-rows: 1
@@ -116,61 +116,47 @@ The full table, with each failure's first error lines, is in doc/start_sweep_tab
      - 1.46 to 4.75
    * - ff_cold
      - 85
-     - 71
-     - 14
+     - 85
+     - 0
      - 2.82 to 8.55
    * - ss -40 C 0.665 V
      - 84
-     - 0
      - 84
-     -
+     - 0
+     - 1.42 to 4.98
    * - ff 125 C 0.665 V
      - 84
      - 84
      - 0
      - 2.83 to 7.80
 
-The kick start fails at 98 of the 421 states, and every failure is in the operating point. No
-transient failed, and every one of the 323 states whose operating point solved oscillated inside
-the range. At ss -40 °C and
-0.665 V every state fails. At ff_cold, 14 of 85 fail with no pattern in code or vc: code 0 at
-0.2205 V, code 10 at 0.2425 and 0.305 V, code 20 at 0.43 V, code 31 at 0.3675 V, code 42 at
-0.4924 V, code 53 at 0.2205, 0.305 and 0.5145 V, code 64 at 0.305, 0.365 and 0.5145 V, code 100 at
-0.305 V and code 127 at 0.43 V. Note that the recorded state (code 64, 0.365 V) is among them. Each
-failed log reads alike. Dynamic and true gmin stepping, source stepping and ngspice's transient
-operating point all fail, and every node ends as NaN. The log then names node bias_en, which is
-only the first node in the list.
+Every one of the 421 states starts: the operating point solves, the transient runs to its end, and
+the ring runs inside the range. The recorded state (ff_cold, code 64, vc = 0.365 V) is among them.
 
-What the failures come from
----------------------------
+How the start got there
+-----------------------
 
-We searched for the cause in scratch runs (build/diag/, not part of the table) of the same decks
-with one change each. At ss -40 °C, 0.665 V, code 64 and vc = 0.3325 V, the deck kept failing with
-any single block removed. With only the bias, ring, div2 and the output buffer it started, and it
-still started when the pumps, the op-amp, the filter or the comparators were added to those.
-Adding the detector or div69 made it fail again. The detector is held in reset by en, but none of
-its nodes has a start state, and several of them (upa1, upb1, dna1 and rsy) are then held only by
-leakage. div69's start state covers only six of its 34 internal nodes, and several of the others
-are also held only by leakage, which is smallest at ss and -40 °C.
+The first run of the sweep, with a 1e12 shunt and div2's outputs left free, failed its operating
+point at 98 of the 421 states: all 84 at ss -40 °C 0.665 V and 14 of 85 at ff_cold, with no pattern
+in code or vc, and every node NaN after gmin stepping, source stepping and ngspice's transient
+operating point had all failed. Scratch runs with one block removed at a time kept failing, while
+the bias and ring with any one other block started. Adding the detector or div69 made it fail
+again, since several of their nodes are held only by leakage while the detector is in reset, and
+leakage is smallest at ss and -40 °C.
 
-We then gave the detector a start state in reset and div69 a level on every internal node (from
-the tt operating point, kept 2 % inside the rails). With both in place, 31 of 31 states started.
-These were all 14 failures at ff_cold, one state for each code at ss -40 °C, and five states that
-had already started, which gave the same frequencies as before. The same levels rounded to two
-digits started six of the failing states as well (three at each condition). At ff_cold the failing
-states are close to the edge anyway, since a single unrelated change also rescued code 64 at
-0.365 V (itl1 = itl6 = 400, no rshunt, an .ic on vc alone, or no comparators), while the Gear
-method did not. At ss -40 °C none of those changes helped. None of them is in the design, and the
-result above is from the design as committed.
+Over 60 states of the whole deck at the three corners and both crossings, a 1e11 shunt still failed
+10 at ss -40 °C, and 1e10 or 1e9 failed none. The ring deck alone at ss_hot also converged at some
+states to a false solution with div2's outputs near 1e18 V, which a start state on ck2 and ck2b
+removed. A reset state for the detector and a level on every div69 node also started 31 of 31
+failing states in scratch runs with the 1e12 shunt, but they are not needed with the stronger
+shunt, so they are not in the start. With the 1e10 shunt and div2's outputs in the start every
+state started, except one at ss -40 °C 0.665 V (code 113, vc = 0.4456 V) once the pumps' MOS tanks
+and dummies were back, which KLU solves (doc/failures.rst).
 
 The run
 -------
 
-The table was made by ``make start-sweep JOBS=3`` on the design of commit 0374916, on this machine
-(8-core AMD EPYC, shared with other runs, load average about 13 to 18 during the run). It took
-60.0 minutes of wall time and 74.9 minutes of ngspice CPU (make's user time was 74.8 minutes). The
-CPU per state averaged 7.5 s at tt, 8.2 s at ss_hot, 8.7 s at ff 125 °C 0.665 V, 14.4 s at
-ss -40 °C and 14.5 s at ff_cold. Some of that spread comes from the load on the machine. The table
-names commit da10294, the commit current when the run ended. That commit differs from the script
-that ran only in where the commit is read and in which log lines are listed. Every log of the run
-was judged again by the committed script, and all 421 results came out the same.
+The table was made by ``make start-sweep JOBS=7`` on commit 2d35571, on this machine (8-core AMD
+EPYC, shared with other runs). It took 4.0 minutes of wall time and 27.5 minutes of ngspice CPU,
+about 4 s a state at every condition. The first run, whose operating points often failed only after
+every fallback, took 14.5 s a state at ss -40 °C and ff_cold.
