@@ -55,7 +55,8 @@ TRIM_TOLERANCE = 1e-4  # 0.4 ps a cycle
 WHOLE_SETTLE = 14e-9
 
 # KLU: with the pumps' MOS tanks and dummies, Sparse lost the whole deck's operating point at one
-# start state of the start sweep (ss -40 C 0.665 V), as it had the pfdcp deck's at ff_cold
+# start state of the start sweep (ss -40 C 0.665 V), as it had the pfdcp deck's and the settling
+# deck's at ff_cold
 OP_OPTIONS = ".options method=trap klu"
 # blocks of the whole deck that need a start state (ring.start)
 WHOLE_BLOCKS = ("xdiv2", "xdiv69", "xvcwin")
@@ -300,7 +301,7 @@ def settling_deck(run, fit):
     control = ["save v(ref) v(fb) v(vc) v(vlp) v(vg) i(vdd)", f"tran 5p {stop:.6g} 0 {SETTLE_STEP:.4g}",
                *record(["v(ref)", "v(fb)", "v(vc)", "v(vlp)", "v(vg)", "i(vdd)"], "settle.txt")]
     return "\n".join(["* lock settling run, behavioural ring and dividers", f".include {run.header}",
-                      f".include {run.netlist}", *body, ".options method=trap rshunt=1e12", ".control", "set num_threads=1",
+                      f".include {run.netlist}", *body, f"{OP_OPTIONS} rshunt=1e12", ".control", "set num_threads=1",
                       *control, ".endc", ".end", ""])
 
 

@@ -520,8 +520,11 @@ Pump tanks and dummies back as kit devices
        Sparse failed 7 of 60.
 
     The fourth is built: the search deck, the pfdcp deck and the pump and detector testbenches
-    solve with KLU. The lock and agree decks still use Sparse, and the lock bench's decks solved at
-    tt and ff_cold with the kit devices.
+    solve with KLU, and so do the whole decks of the lock and agree benches (entry "Whole deck lost
+    its operating point at ff_cold after the shared start"). The lock bench's settling deck, which
+    holds both pumps, kept Sparse, solved in the runs made while the tanks went back, and then lost
+    its operating point at ff_cold in a clean-clone run of the committed design (every node NaN,
+    "trouble with node cp_en"). With KLU the same deck solves and the bench runs through.
 
 Ring fit solved to 1e17 V at ss_hot
     With the shared start (kick, div2's state, rshunt) the agree bench's ring fit stopped at ss_hot

@@ -169,6 +169,8 @@ earlier whole run, and the tuning curves at tt in doc/vco_tuning.png, from an ea
 | `make test` | the Python tests, the pump pair's layout, then `signoff run` on every configuration in signoff/ (pll and cp_pair), then signoff/pending |
 | `make lock`, `make vco`, `make bank`, `make search`, `make pfdcp`, `make vcwin`, `make model`, `make agree` | one bench at the typical corner (`CORNER=ss_hot` for another) |
 | `make lock-whole CORNER=tt` | the whole transistor lock run, 200 reference cycles, outside CI |
+| `make start-sweep` | the start-state sweep of the whole deck's start (doc/start_sweep.rst), outside CI |
+| `make rnm-typical` | rewrites rnm/params_typical.json, the logic bench's parameters, from the tt fit |
 | `make logic`, `make reset`, `make logic-unit`, `make logic-lint` | the logic bench, the reset test, the logic's own unit check, lint and synthesis check |
 | `make budget` | the filter budget |
 | `make blocks`, `make crossings`, `make vco-crossings` | every block testbench at the three corners, and at ss -40 °C and ff 125 °C 0.665 V; the oscillator bench at both crossings |
@@ -186,11 +188,15 @@ means that everything that failed is on the pending list.
 
 ## Logic
 
-The logic (rtl/, doc/logic.rst) runs on the reference clock. It enables the bias, waits 256 cycles,
-enables the ring, presets vc to Vref with the detector disabled, and runs a binary band search that
-accepts a code when it and its faster neighbour bracket the target count. It then closes the loop,
-watches a running sum of the feedback count over 64-cycle windows for lock, and tracks drift one band
-code at a time from the window comparators while locked.
+The logic (rtl/, doc/logic.rst) runs on the reference clock. It enables the bias, waits 512 cycles,
+enables the ring, presets vc to Vref with the detector disabled, and counts at the start code until
+two successive counts agree within one (at most four extra counts), so that no search runs on a
+settling ring. It then runs a binary band search that accepts a code when it and its faster
+neighbour bracket the target count; a first search after bias_en that fails is repeated at once,
+with the preset held, before cal_err stands. It then closes the loop, watches a running sum of the
+feedback count over 64-cycle windows for lock, and tracks drift one band code at a time from the
+window comparators while locked. While the band override is set nothing searches or restarts, and
+lol reports the loop.
 
 | Pin | Direction | Width | Level or domain | Reset |
 |---|---|---|---|---|
@@ -225,11 +231,11 @@ Unused bits read 0. Writing msel or any control bit clears cal_err and starts a 
 | Block | File | Design |
 |---|---|---|
 | pfd | spice/pfd.sp | tristate PFD with dynamic flip-flops, a delayed reset of about 110 ps loaded by a long inverter's gate, and en that holds both in reset |
-| cp_int | spice/cp_int.sp | 5 µA pump switched at the mirror gates, charge tanks on the bias gates and dummy capacitance against the switches' feedthrough (capacitors in this schematic, see signoff/pending), output devices stacked off while en is low |
-| cp_lp | spice/cp_lp.sp | 150 µA pump from a 30:1 fin ratio, gate-switched, output held at Vref by the op-amp, output devices stacked off while en is low |
+| cp_int | spice/cp_int.sp | 5 µA pump switched at the mirror gates, MOS charge tanks on the bias gates and MOS dummy switches against the switches' feedthrough (drain tied to source), output devices stacked off while en is low |
+| cp_lp | spice/cp_lp.sp | 150 µA pump from a 30:1 fin ratio, gate-switched, MOS charge tanks on the bias gates and MOS dummy switches, output held at Vref by the op-amp, output devices stacked off while en is low |
 | opamp | spice/opamp.sp | two-stage Miller op-amp, NMOS input pair in weak inversion |
 | lpf | spice/lpf.sp | R1 = 3.3 kΩ ‖ C1 = 1.2 pF, C2 = 2.0 pF, transmission-gate preset across C2 |
-| vco | spice/vco.sp | four pseudo-differential stages with latch pairs, a 7-bit switched-capacitor bank on every node, tail set by ibias (filtered) and vc |
+| vco | spice/vco.sp | four pseudo-differential stages with latch pairs, a 7-bit switched-capacitor bank on every node, tail set by ibias and vc; ibias's 100 kHz filter is bypassed while en is low and about 0.5 µs after, so the first band trial sees the final tail current |
 | div2 | spice/div2.sp | TSPC divide-by-2 |
 | div69 | spice/div69.sp | 2/3 prescaler and 3/4 counter, N = 6 + m0 + 2·m1 |
 | outbuf | spice/outbuf.sp | enable latched while the input is low (glitch-free gating), NAND and a tapered inverter chain into 30 fF |
