@@ -293,8 +293,8 @@ Review of the second loop
        benches/ring.py): a 200 µA, 30 ps kick from outb into out, legal start states of div2 (with
        its outputs), div69 and the comparators' latches 2 % inside the rails, and a 1e10 shunt on
        every node. A 1e12 shunt left every state at ss -40 °C 0.665 V without an operating point
-       (doc/failures.rst). The whole decks solve with KLU for the pumps' MOS tanks. No retry moves
-       vc or the tail gate.
+       (doc/failures.rst). The whole decks and the lock bench's settling deck solve with KLU for
+       the pumps' MOS tanks. No retry moves vc or the tail gate.
      - The start sweep (``make start-sweep``, 421 states at the three corners and both crossings,
        doc/start_sweep.rst); row model_agreement at every corner; the lock rows; the model bench.
    * - S-6
@@ -315,7 +315,9 @@ Review of the second loop
      - high
      - Open in part. The comparator bench solves its operating point once, the agree bench settles
        8 ns in place of 14 and makes one prerun fewer, and the model bench is about a fifth cheaper
-       (P-2). The divider that would let the ring decks run at 4.5 ps is not built.
+       (P-2). The clean-clone run of commit b6d08b0 summed to about 148 core-minutes on an
+       eight-core AMD EPYC, within 200, which at the Xeon's ratio would be 220 to 300 there. The
+       divider that would let the ring decks run at 4.5 ps is not built.
      - doc/runtime.rst; pending row ci_budget.
    * - S-9
      - The pending row search_crossing_op said the search deck had no operating point at ss -40 °C
@@ -351,7 +353,8 @@ Review of the plan revised after the second loop
        as stops of one transient with one operating point, agree's settling cut from 14 to 8 ns
        (the prerun's frequency within 7 to 26 ppm of the longer settling's) with one prerun
        replaced by interpolation, and the model bench's jitter estimate and bias run made cheaper
-       with its figures within 0.4 %. ci_budget stays pending with its figure.
+       with its figures within 0.4 %. The clean-clone run with agree at all three corners summed
+       to about 148 core-minutes on this machine; ci_budget stays pending for slower machines.
      - doc/runtime.rst from the clean-clone run.
    * - P-3
      - A repeated first search that waited for the 64-window restart would lock at about 31.6 µs.

@@ -36,11 +36,13 @@ reference cycles.
 Benches
 -------
 
-CPU minutes a corner, from the clean-clone run of ``bash .ci/run`` on the final commit (eight cores,
-signoff's -j 8, one ngspice at a time in every bench). The search, pfdcp, vcwin_mismatch and model
-times are wall times of their run folders, since those benches print no CPU time. The fault figure
-is estimated from the bench times, because the run had not reached its end when this table was
-written. The sum is about 180 core-minutes against the budget of 200, so there is little room left.
+CPU minutes a corner, from the clean-clone run of ``bash .ci/run`` on commit b6d08b0 (a fresh clone,
+empty HOME, on this machine: eight cores of an AMD EPYC at about 2.45 GHz, signoff's -j 8, one
+ngspice at a time in every bench, exit 0). The figures are the cpu_s or cpu_min that each bench
+prints in its run folder's command.log; the model bench prints only its wall time, which is within
+a few percent of its CPU with one ngspice a folder, and search's are the times between its run
+folder's first and last files. cp_pair's is the user CPU of ``time signoff run
+signoff/cp_pair.toml -j 8`` on the same clone.
 
 .. list-table::
    :header-rows: 1
@@ -52,58 +54,67 @@ written. The sum is about 180 core-minutes against the budget of 200, so there i
      - ff_cold
    * - vco (three continuous transients)
      - 1 probe, 256 code windows, 15 band windows
-     - 6.9
-     - 8.2
-     - 6.8
+     - 5.2
+     - 6.1
+     - 5.0
    * - bank (eight codes, crossings)
      - 8 code windows and 2 crossing runs
+     - 0.7
      - 0.9
-     - 1.1
-     - 1.1
+     - 0.9
    * - search
      - 650 ns at 10 ps
-     - 1.5
-     - 1.3
-     - 1.3
+     - 1.0
+     - 1.1
+     - 1.0
    * - pfdcp (20 seeds)
      - 40 to 44 runs, 141 000 to 152 000 points
-     - 3.2
-     - 3.1
-     - 3.7
+     - 2.4
+     - 2.4
+     - 2.6
    * - vcwin_mismatch (20 seeds)
-     - about 45 ring windows for the gain and step, then 7 bisection rounds
-     - 4.2
-     - 4.6
-     - 10.5
+     - about 45 ring windows for the gain and step, then the bisection rounds as stops of one transient
+     - 2.6
+     - 2.6
+     - 2.6
    * - lock (two-run form)
-     - fits 25 000, settling 261 000, whole deck 26 000 points and one or two vc trims
-     - 11.3
-     - 11.3
-     - 11.3
+     - fits 16 000 to 25 000, settling 261 000, whole deck 31 000 points and one or two vc trims
+     - 8.0
+     - 7.9
+     - 7.6
    * - model (fit, loop, jitter estimate, real-number runs)
-     - fit 3 to 6 min, jitter estimate with the divider and detector edges, real-number runs about 1
-     - 11.1
-     - 7.8
-     - 9.1
+     - fit about 4 min at tt, 15 ISF kicks, merged noise runs, real-number runs about 1
+     - 6.6
+     - 4.4
+     - 4.8
    * - agree (one step run from the static phase error)
-     - 400 ns of the whole deck after the step, about 180 000 points
-     - 25.2
-     - 2.6 (operating point failed)
-     - 5.0 (operating point failed)
-   * - logic, reset (no corners)
-     - Verilator build and 46 cases; Icarus
-     - 0.8, under 0.1
-     - 
-     - 
-   * - faults: bank, model, logic
-     - one rerun of the bench at every corner (logic once)
-     - about 30
-     - 
-     - 
+     - band fits, two preruns of 8 ns settling, 400 ns of the whole deck after the step
+     - 16.5
+     - 15.7
+     - 16.9
+   * - logic, reset, budget (no corners)
+     - Verilator build and 52 cases; Icarus; arithmetic
+     - 0.6
+     -
+     -
+   * - faults: model (C1 tenfold)
+     - the model bench at every corner
+     - 6.5
+     - 4.5
+     - 4.8
+   * - faults: bank (bits swapped), logic (tracking reversed)
+     - the bank bench at every corner, the logic bench once
+     - 1.3
+     - 0.9
+     - 0.9
+   * - cp_pair (drc, lvs, pex, 46 pumps runs, fault)
+     - signoff run signoff/cp_pair.toml
+     - 3.5
+     -
+     -
 
-The ff_cold comparator bench spends most of its time in the operating point of its 40-instance deck.
-The agree bench starts the deck at its static phase error, so it needs no second run without the
-step.
+The agree bench is now the largest, about a third of the sum. Its step run is 400 ns of the whole
+deck at the ring's 2.5 ps step (signoff/pending, div2_step).
 
 Whole runs
 ----------
@@ -197,87 +208,27 @@ about 26 s of CPU and a schematic run 6 s.
 Sum
 ---
 
-On the machine where the table above was measured, the benches summed to about 180 core-minutes with
-the faults (the table's figures), and the whole clean-clone ``bash .ci/run`` used 151 minutes of user
-CPU, since the table's wall times of busy folders run above their CPU.
+The benches of the table above sum to about 148 core-minutes, within the budget of 200: vco 16.3,
+bank 2.5, search 3.1, pfdcp 7.5, vcwin_mismatch 7.7, lock 23.5, model 15.9, agree 49.2, logic and
+reset 0.6, the faults 18.9 and cp_pair 3.5. The whole ``bash .ci/run`` took 34.5 minutes of wall
+time and 148.4 minutes of user CPU (``time``, pytest, Magic and the Verilator builds included). On
+two cores of this machine that is about 75 minutes of benches, and the longest single bench (agree,
+about 17 minutes) fits beside the others.
 
-The clean-clone run of this release (``bash .ci/run`` on commit 8c52b41 in a fresh clone, eight
-cores, signoff's -j 8, exit 0) ran on a slower machine (a 2.0 GHz Xeon), where every bench took 1.5
-to 2 times as long. Its run folders give, in minutes of wall time with one ngspice a folder, which is
-within a few percent of their CPU time where a bench prints both:
+The previous clean-clone run (commit 8c52b41) ran on a slower machine, a 2.0 GHz Xeon with eight
+cores, where every bench took 1.5 to 2 times as long as on the machine of the earlier table, and
+summed to about 355 core-minutes. Since then:
 
-.. list-table::
-   :header-rows: 1
+- vcwin_mismatch runs its bisection rounds as stops of one transient, one deck per seed, instead of
+  solving the 40-comparator operating point afresh in each of seven rounds (2.4 instead of 9.5 CPU
+  minutes at ff_cold on this machine, thresholds within the bench's resolution).
+- agree settles 8 ns before each whole-deck run instead of 14 and interpolates its third prerun
+  (the prerun's frequency within 50 ppm), and it now runs at all three corners, where ss_hot and
+  ff_cold used to fail early.
+- the model bench takes 15 ISF kicks, merges its .noise runs and shortens its bias run, about a
+  fifth cheaper with its figures within 0.4 %, and so is its C1 fault.
+- the pump pair was redrawn in fewer, wider fingers (45 to 11 CPU minutes, the release before).
 
-   * - Bench
-     - tt
-     - ss_hot
-     - ff_cold
-     - Sum
-   * - vco
-     - 13.7
-     - 16.5
-     - 12.9
-     - 43.1
-   * - bank
-     - 1.7
-     - 2.1
-     - 2.4
-     - 6.2
-   * - search
-     - 2.1
-     - 2.2
-     - 2.2
-     - 6.5
-   * - pfdcp
-     - 6.3
-     - 6.3
-     - 7.0
-     - 19.6
-   * - vcwin_mismatch
-     - 8.2
-     - 9.4
-     - 24.1
-     - 41.7
-   * - lock
-     - 20.5
-     - 20.0
-     - 19.1
-     - 59.6
-   * - model
-     - 18.8
-     - 13.9
-     - 15.2
-     - 47.9
-   * - agree
-     - 49.2
-     - 8.3 (operating point failed)
-     - 4.0 (operating point failed)
-     - 61.5
-   * - logic, reset, budget
-     - 1.0
-     -
-     -
-     - 1.0
-   * - faults: model (C1 tenfold)
-     - 19.8
-     - 14.4
-     - 14.8
-     - 49.0
-   * - faults: bank, logic
-     - 3.6
-     - 2.4
-     - 2.3
-     - 8.3
-   * - cp_pair (drc, lvs, pex, 46 pumps runs, fault)
-     - 11
-     -
-     -
-     - 11
-
-The benches sum to about 355 core-minutes, against the budget of 200 (signoff/pending, ci_budget),
-and the whole run used 349 minutes of user CPU (``time`` of ``bash .ci/run``, pytest and the
-Verilator build included; the last fault runs shared the machine with another run for a few minutes)
-and 96 minutes of wall time on eight cores. On two such cores it would take about three hours. The
-vco bench at ss_hot took 16.5 minutes against its limit of 15, and the comparator bench at ff_cold
-24.1 against its 20, so the pll configuration now doubles every bench's time limit (patience = 2).
+The other benches were not changed for their cost. At the Xeon's ratio of 1.5 to 2 the same benches
+would come to about 220 to 300 core-minutes there, so the budget holds on a machine like this one
+and not on one like that (signoff/pending, ci_budget).

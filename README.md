@@ -30,8 +30,8 @@ capacitors.
 Each figure names the run that made it and says whether it comes from transistors (the schematic
 netlists in spice/ with the kit's models, nothing extracted from a layout) or from the model (fitted
 to transistor runs at the same corner in the same bench). The figures are from
-`signoff run signoff/pll.toml -j 8` on this machine with the design as committed, and CI's
-clean-clone run repeats all of them.
+the clean-clone run of `bash .ci/run` on commit b6d08b0 (`signoff run signoff/pll.toml -j 8`, eight
+cores, SIGNOFF OPEN with only the flow rows failing), and CI's clean-clone run repeats all of them.
 
 Oscillator (transistors; bench vco: the ring on the real bias, loaded by div2 and the output buffer,
 one continuous sweep of every code at both ends of the tracking window, 0.33 and 0.67 of vdd)
@@ -51,7 +51,7 @@ own temperature and supply)
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| largest deviation of a bit's step from its binary share (%) | ≤ 40 (own row) | 17.6 | 22.6 | 14.5 |
+| largest deviation of a bit's step from its binary share (%) | ≤ 40 (own row) | 17.7 | 22.5 | 14.6 |
 | code 0 at 0.67 vdd, ss, -40 °C, at 0.665 / 0.735 V (GHz) | ≥ 4.5 (own rows) | | 4.93 / 5.17 | |
 | code 127 at 0.33 vdd, ff, 125 °C, at 0.665 / 0.735 V (GHz) | ≤ 3.0 (own rows) | | | 2.84 / 2.94 |
 
@@ -68,18 +68,36 @@ early at the eighth edge.
 
 | Figure | Run | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| largest phase error, last 40 cycles (ps) | settling | ≤ 100 | 3.1 | 17.9 | 7.4 |
+| largest phase error, last 40 cycles (ps) | settling | ≤ 100 | 2.9 | 20.1 | 3.0 |
 | phase error at the first reference edge (ps) | settling | ≥ 500 | 599 | 601 | 596 |
-| change of mean phase error, last two 20-cycle windows (ps) | settling | ≤ 5 | 0.00 | 0.39 | 0.00 |
+| change of mean phase error, last two 20-cycle windows (ps) | settling | ≤ 5 | 0.00 | 0.37 | 0.00 |
 | supply power in lock (mW) | transistors | ≤ 12 at tt | 4.97 | 4.19 | 6.24 |
-| reference spur from vc ripple × gain (dBc) | transistors | ≤ -32 | -76.4 | -80.7 | -97.4 |
+| reference spur from vc ripple × gain (dBc) | transistors | ≤ -32 | -77.9 | -85.9 | -78.9 |
 | ring cycles per feedback cycle, feedback edges in ten cycles | transistors | 16, 10 | 16, 10 | 16, 10 | 16, 10 |
-| largest phase error in the short run before the lead (ps) | transistors | | 5.3 | 5.5 | 4.1 |
-| charge onto C2 after the 50 ps reference lead (fC) | transistors | > 0 | 0.22 | 0.22 | 0.33 |
+| largest phase error in the short run before the lead (ps) | transistors | | 5.4 | 7.5 | 4.0 |
+| charge onto C2 after the 50 ps reference lead (fC) | transistors | > 0 | 0.22 | 0.22 | 0.32 |
 
 The whole transistor run (`make lock-whole CORNER=...`, every block on transistors for 200 reference
-cycles, about 33 minutes a corner) last locked at all three corners before the bias and pump changes
-of this release (doc/runtime.rst); it has not been rerun since.
+cycles, about 27 CPU minutes a corner, outside CI) was run at all three corners with the tail-filter
+bypass and the pumps' MOS tanks in place (commit 47bc621, before the settling deck took KLU, which
+the whole run does not use):
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| band | | 36 | 12 | 74 |
+| largest phase error, last 40 cycles (ps) | ≤ 100 | 2.32 | 39.75 | 6.83 |
+| change of mean phase error, last two 20-cycle windows (ps) | ≤ 5 | 0.02 | 2.15 | 0.11 |
+| supply power in lock (mW) | ≤ 12 at tt | 4.97 | 4.19 | 6.24 |
+| reference spur from vc ripple × gain, settled part (dBc) | ≤ -32 | -66.6 | -54.9 | -53.0 |
+
+The ss_hot final error is the loop's static phase error there (doc/runtime.rst, "Whole runs").
+
+Every deck that holds the ring and the dividers starts the same way (benches/ring.py, `ring.start`):
+a 200 µA, 30 ps current kick from outb into out, div2, div69 and the window comparators in legal
+states 2 % inside the rails, and a 10 GΩ shunt on every node; the whole decks solve with KLU. The
+start sweep (`make start-sweep`, doc/start_sweep.rst) started the whole deck from 421 of 421 states
+(band codes across the bank, vc across the window) at tt, ss_hot, ff_cold, ss -40 °C 0.665 V and
+ff 125 °C 0.665 V.
 
 Detector and pumps (transistors; bench pfdcp: pfd, both pumps, op-amp, filter and bias, every device
 with its own threshold offset of 15 mV/sqrt(nfin) sigma over 20 fixed seeds; the offset at which the
@@ -87,15 +105,19 @@ integration path delivers no net charge a cycle)
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| largest static phase error (ps) | ≤ 100 | 43.7 | 62.2 | 62.8 |
+| largest static phase error (ps) | ≤ 100 | 58.5 | 72.5 | 78.6 |
 | samples | ≥ 20 | 20 | 20 | 20 |
+
+The pumps' charge tanks and dummy switches are now kit MOS devices with drain tied to source, each
+with its own offset draw, so the 20 samples are drawn afresh; with ideal capacitors in their place
+the same bench gave 43.7, 62.2 and 62.8 ps.
 
 Search mode (transistors; bench search: detector disabled, preset on, feedback 5 % fast for 160
 cycles). The pumps' output devices are stacked off while their en is low (doc/failures.rst).
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| net pump charge (fC) | ≤ 10 | 0.033 | 0.057 | 0.054 |
+| net pump charge (fC) | ≤ 10 | 0.034 | 0.058 | 0.056 |
 | vc distance from vref (mV) | ≤ 5 | 0.23 | 0.67 | 0.13 |
 
 Window comparators (transistors; bench vcwin_mismatch: 20 seeds, with the ring's gain and largest
@@ -103,7 +125,7 @@ band step measured in the bench at the corner)
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| narrowest window less the largest band step at 0.6 × gain (mV) | ≥ 0 (own row) | 120 | 65 | 147 |
+| narrowest window less the largest band step at 0.6 × gain (mV) | ≥ 0 (own row) | 120 | 66 | 148 |
 
 Loop model (model; bench model: model/fit.py fits the ring over the window at each channel's band at
 the corner's temperature and at -40 and 125 °C, both pumps, the op-amp, the filter, the detector, the
@@ -113,11 +135,11 @@ the real-number models)
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| smallest bandwidth (MHz) | ≥ 3 | 5.12 | 3.76 | 5.75 |
+| smallest bandwidth (MHz) | ≥ 3 | 5.13 | 3.76 | 5.75 |
 | largest bandwidth (MHz) | ≤ 10 | 7.99 | 7.41 | 8.25 |
 | smallest phase margin (°) | ≥ 55 | 72.0 | 69.7 | 72.9 |
-| integrated jitter, 10 kHz to 100 MHz, worst channel (ps rms, an estimate from simulated sensitivities and device noise) | ≤ 5 (stretch 4) | 1.99 | 2.05 | 1.96 |
-| cold start, reset to lock, worst channel (µs) | ≤ 20 | 27.73 | 80.00 | 27.73 |
+| integrated jitter, 10 kHz to 100 MHz, worst channel (ps rms, an estimate from simulated sensitivities and device noise) | ≤ 5 (stretch 4) | 1.98 | 2.04 | 1.97 |
+| cold start, reset to lock, worst channel (µs) | ≤ 20 | 8.95 | 8.95 | 8.95 |
 | lock-flag drops in a -40 to 125 °C ramp over 10 ms | 0 | 0 | 0 | 0 |
 | peak phase error in that ramp (ps) | ≤ 1500 | 9 | 13 | 6 |
 | peak phase error after a forced band step (ps) | ≤ 1500 | 199 | 420 | 285 |
@@ -126,11 +148,14 @@ the real-number models)
 
 The pump references take a share of the same Vgs/R current as the ring, which rises when cold, so the
 loop gain holds over temperature in hardware. N = 12 at ff 125 °C 0.735 V is just out of reach
-(signoff/pending, model_band_reach). Cold start misses its row (80 µs at ss_hot means no lasting
-lock within the 80 µs run): the ring's tail filter charges from bias_en, so the first search picks a
-band far too fast. A bypass of the filter during a 512-cycle bias wait gave 7.79 µs at every corner
-in the model bench, but with it the whole deck lost its operating point at ss_hot and ff_cold in the
-lock bench, so it is not in the design (signoff/pending).
+(signoff/pending, model_band_reach). The ring's tail filter is bypassed during the 512-cycle bias
+wait and about 0.5 µs after, so the ring's tail current is within 1 % of its final value 0.7 to
+1.4 µs after bias_en (model bench), before the first count. The settle check then passes on its
+first two counts, one search runs and lock comes in the first four windows: 8.95 µs on every
+channel at all three corners, and at ss -40 °C 0.665 V and ff 125 °C 0.665 V (the model bench run
+outside signoff at the crossings, doc/crossings.rst). The ring's start testbench
+(benches/blocks/ring_start_tb.sp) puts the first trial's frequency within 0.6 % of the settled
+ring's at all five conditions, against half a band step (0.7 %).
 
 The jitter estimate's sources and method are in doc/noise.rst, and doc/phase_noise.png shows the
 phase noise by source at tt. The dividers and the detector add 0.16 to 0.29 ps to it. With C1
@@ -143,16 +168,20 @@ parameters)
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| largest difference as a share of the transistors' peak (%) | ≤ 20 | 8.1 | operating point failed | operating point failed |
+| largest difference as a share of the transistors' peak (%) | ≤ 20 | 8.07 | 5.41 | 13.76 |
 
-The deck now starts at its static phase error, so the slow pull-in that read as disagreement at
-ss_hot is gone. At ss_hot and ff_cold the whole deck's operating point fails at the bench's first
-start voltages even with 400 Newton iterations. Moved by 2 to 4 µV, the same runs gave 5.4 % at
-ss_hot and 9.0 % at ff_cold, but the bench keeps no such retry (signoff/pending).
+The deck starts at its static phase error with the shared start above, and settles 8 ns before
+each whole-deck run. At ff_cold the worst difference comes late in the run, where the whole deck's
+ring still drifts a few ppm a ns after its start and the loop follows it with a phase offset of
+about 12 ps (doc/failures.rst, "Agreement at ff_cold read the ring's drift after the start").
 
-Logic (bench logic: rtl/ with the real-number models of rnm/ in Verilator, 46 self-checking cases at
-the typical parameters; bench reset: Icarus): 0 failures in 46 cases, the case where calibration
-cannot succeed ends with cal_err set, and 0 of 33 output bits are unknown after reset. With the
+Logic (bench logic: rtl/ with the real-number models of rnm/ in Verilator, 52 self-checking cases at
+the typical parameters, which rnm/typical.py writes from the model bench's tt fit; bench reset:
+Icarus): 0 failures in 52 cases, the case where calibration cannot succeed ends with cal_err set,
+and 0 of 33 output bits are unknown after reset. One case is a listed miss (signoff/pending,
+logic_case_ramp_kv06), which the bench prints and does not count. The cases include a ring whose
+tail settles with a 2.2 µs time constant at N = 12 to 18 (lock at 15.6 µs with no register write)
+and the band override set where the loop cannot lock (no search and no restart, lol set). With the
 tracking step reversed (tests/faults/logic_track_direction.patch) the ramp case fails.
 
 Filter budget (model arithmetic, `python3 model/budget.py`): R1 = 33 kΩ, C1 = 771.7 pF, C2 = 33.55 pF
