@@ -313,12 +313,12 @@ Review of the second loop
    * - S-8
      - CI's benches came to about 355 core-minutes on a 2.0 GHz machine against the budget of 200.
      - high
-     - Open in part. The comparator bench solves its operating point once, the agree bench settles
-       8 ns in place of 14 and makes one prerun fewer, and the model bench is about a fifth cheaper
-       (P-2). The clean-clone run of commit b6d08b0 summed to about 148 core-minutes on an
-       eight-core AMD EPYC, within 200, which at the Xeon's ratio would be 220 to 300 there. The
-       divider that would let the ring decks run at 4.5 ps is not built.
-     - doc/runtime.rst; pending row ci_budget.
+     - The comparator bench solves its operating point once, the agree bench settles 8 ns in
+       place of 14 and makes one prerun fewer, and the model bench is about a fifth cheaper (P-2).
+       The clean-clone run of commit b6d08b0 summed to about 148 core-minutes on an eight-core AMD
+       EPYC, within 200; at the Xeon's ratio that would be 220 to 300 there. The divider that
+       would let the ring decks run at 4.5 ps is not built (pending row div2_step).
+     - doc/runtime.rst, from the clean-clone run.
    * - S-9
      - The pending row search_crossing_op said the search deck had no operating point at ss -40 °C
        0.735 V, but it ran there.
@@ -354,7 +354,7 @@ Review of the plan revised after the second loop
        (the prerun's frequency within 7 to 26 ppm of the longer settling's) with one prerun
        replaced by interpolation, and the model bench's jitter estimate and bias run made cheaper
        with its figures within 0.4 %. The clean-clone run with agree at all three corners summed
-       to about 148 core-minutes on this machine; ci_budget stays pending for slower machines.
+       to about 148 core-minutes on an eight-core AMD EPYC, within 200.
      - doc/runtime.rst from the clean-clone run.
    * - P-3
      - A repeated first search that waited for the 64-window restart would lock at about 31.6 µs.

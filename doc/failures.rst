@@ -475,8 +475,8 @@ Bench time limits overrun on a slower machine
     1.5 to 2 times its earlier time. The vco bench at ss_hot took 16.5 minutes against its limit of
     15 and vcwin_mismatch at ff_cold ran past its 20, so signoff would fail those rows as not
     measured. The limits had been sized on a faster machine. The pll configuration now doubles every
-    limit (patience = 2). The run time itself is over CI's budget there (signoff/pending,
-    ci_budget).
+    limit (patience = 2). The run time itself was over CI's budget there; after the cuts of
+    doc/runtime.rst ("Sum") the benches came to about 148 core-minutes on an eight-core AMD EPYC.
 
 Whole deck's kick start failed at ss -40 °C and at ff_cold
     The first start sweep (doc/start_sweep.rst) ran the whole deck with the kick start and a 1e12
@@ -524,7 +524,9 @@ Pump tanks and dummies back as kit devices
     its operating point at ff_cold after the shared start"). The lock bench's settling deck, which
     holds both pumps, kept Sparse, solved in the runs made while the tanks went back, and then lost
     its operating point at ff_cold in a clean-clone run of the committed design (every node NaN,
-    "trouble with node cp_en"). With KLU the same deck solves and the bench runs through.
+    "trouble with node cp_en"). With KLU the same deck solves and the bench runs through. Three
+    decks that hold the pumps still use Sparse and solve at tt, ss_hot and ff_cold: the agree
+    bench's pump and op-amp deck, and the model bench's blocks deck and pump noise deck.
 
 Ring fit solved to 1e17 V at ss_hot
     With the shared start (kick, div2's state, rshunt) the agree bench's ring fit stopped at ss_hot

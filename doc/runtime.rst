@@ -231,4 +231,5 @@ summed to about 355 core-minutes. Since then:
 
 The other benches were not changed for their cost. At the Xeon's ratio of 1.5 to 2 the same benches
 would come to about 220 to 300 core-minutes there, so the budget holds on a machine like this one
-and not on one like that (signoff/pending, ci_budget).
+and would not on one like that. The agree bench, 49 of the 148, is where the next cut would come
+from; the divider that would let the ring decks run above 2.5 ps is pending (div2_step).

@@ -95,7 +95,8 @@ The ss_hot final error is the loop's static phase error there (doc/runtime.rst, 
 Every deck that holds the ring and the dividers starts the same way (benches/ring.py, `ring.start`):
 a 200 µA, 30 ps current kick from outb into out, div2, div69 and the window comparators in legal
 states 2 % inside the rails, and a 10 GΩ shunt on every node; the whole decks solve with KLU. The
-start sweep (`make start-sweep`, doc/start_sweep.rst) started the whole deck from 421 of 421 states
+start sweep (`make start-sweep` at commit 2d35571, transistors, doc/start_sweep.rst) started the
+whole deck from 421 of 421 states
 (band codes across the bank, vc across the window) at tt, ss_hot, ff_cold, ss -40 °C 0.665 V and
 ff 125 °C 0.665 V.
 
@@ -110,7 +111,7 @@ integration path delivers no net charge a cycle)
 
 The pumps' charge tanks and dummy switches are now kit MOS devices with drain tied to source, each
 with its own offset draw, so the 20 samples are drawn afresh; with ideal capacitors in their place
-the same bench gave 43.7, 62.2 and 62.8 ps.
+the same bench gave 43.7, 62.2 and 62.8 ps (transistors, signoff run at commit 8f1328e).
 
 Search mode (transistors; bench search: detector disabled, preset on, feedback 5 % fast for 160
 cycles). The pumps' output devices are stacked off while their en is low (doc/failures.rst).
@@ -154,7 +155,8 @@ wait and about 0.5 µs after, so the ring's tail current is within 1 % of its fi
 first two counts, one search runs and lock comes in the first four windows: 8.95 µs on every
 channel at all three corners, and at ss -40 °C 0.665 V and ff 125 °C 0.665 V (the model bench run
 outside signoff at the crossings, doc/crossings.rst). The ring's start testbench
-(benches/blocks/ring_start_tb.sp) puts the first trial's frequency within 0.6 % of the settled
+(benches/blocks/ring_start_tb.sp, transistors, run through benches/blockrun.py at the three corners
+and both crossings, doc/crossings.rst) puts the first trial's frequency within 0.6 % of the settled
 ring's at all five conditions, against half a band step (0.7 %).
 
 The jitter estimate's sources and method are in doc/noise.rst, and doc/phase_noise.png shows the
