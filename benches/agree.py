@@ -346,9 +346,9 @@ def pick_band(folder, header, netlist, vdd):
     return code, frequency(code)
 
 
-def ring_gain(folder, header, netlist, vdd, code):
-    """Frequency at vc = vdd/2 and the gain over vdd/2 +- 25 mV, from one continuous ring run."""
-    levels = (vdd / 2 - KVCO_SWING, vdd / 2, vdd / 2 + KVCO_SWING)
+def ring_gain(folder, header, netlist, vdd, code, center, name="kvco"):
+    """Frequency at vc = center and the gain over center +- 25 mV, from one continuous ring run."""
+    levels = (center - KVCO_SWING, center, center + KVCO_SWING)
     points, windows, start = [], [], 0.0
     for index, level in enumerate(levels):
         hold = KVCO_HOLD if index else KVCO_FIRST
@@ -356,8 +356,24 @@ def ring_gain(folder, header, netlist, vdd, code):
         windows.append((start + hold - KVCO_WINDOW, start + hold))
         start += hold + 20e-12
     points.append((start + 1e-9, levels[-1]))
-    low, middle, high = ring_frequency(folder, header, netlist, vdd, code, points, windows, "kvco")
+    low, middle, high = ring_frequency(folder, header, netlist, vdd, code, points, windows, name)
     return middle, (high - low) / (2 * KVCO_SWING)
+
+
+def local_gain(folder, header, netlist, vdd, code):
+    """The ring's gain where this run will lock: first about vdd/2, then about the vc that puts the
+    ring at the target, whose local slope can differ from the middle's by a third near the window's
+    edges. Returns that vc and the gain there."""
+    f_middle, kvco = ring_gain(folder, header, netlist, vdd, code, vdd / 2)
+    if kvco <= 0:
+        raise SystemExit(f"ring gain {kvco:.3g} Hz/V at code {code} is not positive")
+    vc_start = vdd / 2 + (TARGET - f_middle) / kvco
+    if abs(vc_start - vdd / 2) <= KVCO_SWING:
+        return vc_start, kvco
+    f_local, kvco = ring_gain(folder, header, netlist, vdd, code, vc_start, "kvco_local")
+    if kvco <= 0:
+        raise SystemExit(f"ring gain {kvco:.3g} Hz/V at code {code} and {vc_start:.3f} V is not positive")
+    return vc_start + (TARGET - f_local) / kvco, kvco
 
 
 def block_values(folder, header, netlist, vdd, vc_lock, cscale):
@@ -658,10 +674,7 @@ def main():
 
     # fit: band, ring gain, pumps, op-amp, filter
     code, band_frequency = pick_band(folder, header, netlist, vdd)
-    f_middle, kvco = ring_gain(folder, header, netlist, vdd, code)
-    if kvco <= 0:
-        raise SystemExit(f"ring gain {kvco:.3g} Hz/V at code {code} is not positive")
-    vc_start = vdd / 2 + (TARGET - f_middle) / kvco
+    vc_start, kvco = local_gain(folder, header, netlist, vdd, code)
     blocks = block_values(folder, header, netlist, vdd, vc_start, cscale)
     params = netlist_filter(rscale, cscale) | blocks | {"kvco": kvco}
     params["cp"] = blocks["c_vc"] - params["c2"]

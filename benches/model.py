@@ -54,6 +54,7 @@ def main():
     figures = {name: judged[name] for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "loop_gain_min",
                                                 "loop_gain_max")}
     figures["channels_unreached"] = unreached
+    figures["slope_spread"] = params["slope_spread"]
     for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "loop_gain_min", "loop_gain_max"):
         sys.stderr.write(f"{name}: {judged[name]:.4g} at {judged[name + '_at']}\n")
 

@@ -16,6 +16,9 @@ import ring  # noqa: E402
 import vcomeas  # noqa: E402
 from blockrun import FAILURE, local_signoff, ngspice, signoff_folder  # noqa: E402
 
+sys.path.insert(0, str(ROOT))
+from model import fit  # noqa: E402
+
 CODES = 128
 LEVELS = (0.33, 0.5, 0.67)
 LOW, MID, HIGH = range(3)
@@ -152,6 +155,60 @@ def run(folder, vdd):
     return frequency, supply, band_frequency, band_supply
 
 
+def slope_run(folder, vdd, code, temp, period):
+    """f at the fit's tuning levels at one band and temperature, in one continuous run; GHz, rising vc."""
+    levels = fit.tuning_levels(vdd)
+    header = folder / f"header_{temp:g}.sp"
+    header.write_text(fit.header_at(Path(os.environ["SIGNOFF_HEADER"]).read_text(), temp))
+    windows, points, now = [], [], 0.0
+    for index, vc in enumerate(levels):
+        settle = START if index == 0 else LEVEL_SETTLE + SETTLE_PERIODS * period
+        points += [(now, vc), (now + settle + (PERIODS + 0.5) * SLACK * period, vc)]
+        windows.append((now + settle, now + settle + (PERIODS + 0.5) * SLACK * period))
+        now = windows[-1][1] + VC_EDGE
+    source = "pwl(" + " ".join(f"{moment:.6g} {vc:.6g}" for moment, vc in points) + ")"
+    name = f"slope_{temp:g}"
+    text = ring.circuit(vdd, f"vco {name}", code=code, vc=source, header=str(header)) + f"""
+.control
+save v(out) v(outb) v(outq) v(outqb) vdd#branch
+tran 0.5p {windows[-1][1] + 0.1e-9:.6g} 0 {ring.step(period / SLACK):.4g}
+let vd = v(out) - v(outb)
+let vq = v(outq) - v(outqb)
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt vd vq i(vdd)
+.endc
+.end
+"""
+    ngspice(folder, text, name, minutes=30, failure=FAILED)
+    wave = vcomeas.read_wave(folder / f"{name}.txt")
+    frequencies = []
+    for vc, (start, stop) in zip(levels, windows):
+        try:
+            frequencies.append(vcomeas.window(wave, start, stop, PERIODS)[0])
+        except ValueError as error:
+            raise SystemExit(f"vco bench: slope run at {temp:g} C, {vc:.3f} V: {error}")
+    return levels, frequencies
+
+
+def slope_figures(folder, vdd, code, f_ghz):
+    """The ring's slope over the judged span at both temperature ends of the corner, at one band."""
+    result = {}
+    for temp, end in zip(fit.ENDS, ("cold", "hot")):
+        levels, frequencies = slope_run(folder, vdd, code, temp, 1e-9 / f_ghz)
+        try:
+            slopes = fit.tuning_slopes(levels, [f * 1e9 for f in frequencies])
+        except fit.FitError as error:
+            raise SystemExit(f"vco bench: slope run at {temp:g} C: {error}")
+        result |= {f"slope_spread_{end}": max(slopes) / min(slopes), f"slope_min_{end}_ghz_per_v": min(slopes) / 1e9,
+                   f"slope_max_{end}_ghz_per_v": max(slopes) / 1e9}
+        with open(folder / f"vco_slope_{end}.csv", "w") as handle:
+            handle.write("vc_v,freq_ghz\n")
+            handle.writelines(f"{vc:.6f},{f:.6f}\n" for vc, f in zip(levels, frequencies))
+    result["slope_spread"] = max(result["slope_spread_cold"], result["slope_spread_hot"])
+    return result
+
+
 def plot(path, frequency, band_frequency, vdd):
     import matplotlib
     matplotlib.use("Agg")
@@ -223,6 +280,8 @@ def main():
     result = figures(table, currents, band_table, band_currents, vdd)
     if result["sweep_agreement_pct"] > 0.5:
         raise SystemExit(f"vco bench: the sweep and the band run differ by {result['sweep_agreement_pct']:.3f} %")
+
+    result |= slope_figures(folder, vdd, result["band_4g"], result["f_band_4g_ghz"])
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     result.update(wall_s=time.time() - began, cpu_s=children.ru_utime + children.ru_stime)
     if not all(math.isfinite(value) for value in result.values()):

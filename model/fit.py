@@ -19,6 +19,13 @@ from blockrun import FAILURE, ngspice, spiceinit  # noqa: E402
 FREF = 250e6
 CHANNELS = (12, 14, 16, 18)
 WINDOW = (0.33, 0.67)
+# Three sigma of a window comparator's offset: its input pair is two 4-fin devices at 15 mV / sqrt(fins)
+# each. Drift tracking lets vc rest this far beyond either edge, so the ring is fitted out to there.
+EDGE_OFFSET = 3 * math.sqrt(2) * 15e-3 / math.sqrt(4)
+# Half the span of the secant that gives the local slope at each judged edge
+EDGE_STEP = 10e-3
+# Interior points of the tuning curve, as shares of vdd; the slope peaks near the middle of the window
+INTERIOR = (0.33, 0.4167, 0.5, 0.5833, 0.67)
 ENDS = (-40.0, 125.0)
 BITS = 7
 ONE_BIT_CODES = (0,) + tuple(1 << bit for bit in range(BITS))
@@ -38,6 +45,9 @@ LEAKAGE_DC_PATH = ".options rshunt=1e12\n"
 # so the first window waits 4 ns. A band or vc step settles within a few periods.
 START = 4e-9
 CODE_SETTLE = 1.5e-9
+# The tuning curve's first window after a band change waits longer: its lowest level sets the local
+# slope at the lower edge from 20 mV of vc, where what is left of the bank's 1 ns settling matters.
+CURVE_CODE_SETTLE = 3e-9
 VC_SETTLE = 1.2e-9
 PERIODS = 3
 SLACK = 1.3
@@ -104,16 +114,36 @@ def quarter_phase(crossings, quadrature, start, period):
     return (later[0] - first[0]) / period
 
 
-def window_gains(voltages, frequencies):
-    """Whole-window, lower-half and upper-half gain from f at the window's ends and middle."""
-    low, middle, high = voltages
-    f_low, f_middle, f_high = frequencies
-    if not low < middle < high:
+def tuning_levels(vdd):
+    """Control voltages of the fitted tuning curve, rising.
+
+    The first and last pairs straddle the judged edges (the window's edges moved outward by three
+    sigma of the comparators' offsets), so that their secants are the local slopes there.
+    """
+    low = WINDOW[0] * vdd - EDGE_OFFSET
+    high = WINDOW[1] * vdd + EDGE_OFFSET
+    return ((low - EDGE_STEP, low + EDGE_STEP) + tuple(share * vdd for share in INTERIOR)
+            + (high - EDGE_STEP, high + EDGE_STEP))
+
+
+def tuning_slopes(voltages, frequencies):
+    """Slope of every segment of the tuning curve, in Hz/V, checked rising and positive."""
+    if len(voltages) != len(frequencies) or len(voltages) < 5:
+        raise FitError(f"{len(voltages)} control voltages and {len(frequencies)} frequencies, five or more of each expected")
+    if not all(math.isfinite(v) for v in voltages) or any(b <= a for a, b in zip(voltages, voltages[1:])):
         raise FitError(f"control voltages {voltages} are not rising")
     if not all(math.isfinite(f) and f > 0 for f in frequencies):
         raise FitError(f"frequencies {frequencies} are not all positive")
-    return ((f_high - f_low) / (high - low), (f_middle - f_low) / (middle - low),
-            (f_high - f_middle) / (high - middle))
+    slopes = [(f1 - f0) / (v1 - v0) for v0, v1, f0, f1 in zip(voltages, voltages[1:], frequencies, frequencies[1:])]
+    if min(slopes) <= 0:
+        raise FitError(f"the tuning curve falls or stalls: segment slopes {[round(s / 1e9, 4) for s in slopes]} GHz/V")
+    return slopes
+
+
+def edge_gains(voltages, frequencies):
+    """Local slope at the lower and upper judged edge, and the largest over the smallest segment slope."""
+    slopes = tuning_slopes(voltages, frequencies)
+    return slopes[0], slopes[-1], max(slopes) / min(slopes)
 
 
 def bit_weights(periods):
@@ -287,16 +317,15 @@ def bit_schedule_run(context, temp, code0, attempt):
     return periods
 
 
-def confirm_run(context, temp, picks, tag):
-    """f at the window's ends and middle at each channel's code, in one continuous run."""
+def levels_run(context, temp, picks, tag, levels):
+    """f at each of `levels` at each channel's code, in one continuous run; {channel: [f]}."""
     vdd = context["vdd"]
-    levels = (WINDOW[0] * vdd, vdd / 2, WINDOW[1] * vdd)
     schedule, windows, time_now = [], [], 0.0
     for index, (channel, code) in enumerate(picks.items()):
         guess = 1.3 / (channel * FREF)
         for level_index, vc in enumerate(levels):
             if level_index == 0:
-                settle = START if index == 0 else CODE_SETTLE
+                settle = START if index == 0 else CODE_SETTLE if len(levels) == 1 else CURVE_CODE_SETTLE
             else:
                 settle = VC_SETTLE
             length = settle + (PERIODS + SLACK) * guess
@@ -304,16 +333,15 @@ def confirm_run(context, temp, picks, tag):
             windows.append((time_now + settle, time_now + length))
             time_now += length
     schedule.append((time_now, 0, vdd / 2))
+    # the fastest window: the top level of the fastest channel, 1.4 times its channel frequency at most
     fastest = min(1 / (channel * FREF) for channel in picks) / 1.4
-    name = f"confirm_{temp:g}_{tag}"
+    name = f"{tag}_{temp:g}"
     run_deck(context, ring_deck(vdd, f"ring channel bands at {temp:g} C", context["headers"][temp],
                                 context["netlist"], schedule, ring.step(fastest), name), name)
     periods = ring_windows(context["folder"], name, windows)
-    result = {}
-    for index, channel in enumerate(picks):
-        f = [1 / period for period in periods[3 * index:3 * index + 3]]
-        result[channel] = (levels, f)
-    return result
+    count = len(levels)
+    return {channel: [1 / period for period in periods[count * index:count * index + count]]
+            for index, channel in enumerate(picks)}
 
 
 def band_confirmed(target, code, measured, lsb):
@@ -348,7 +376,9 @@ def next_code(measured, target, model):
 
 
 def fit_ring(context, temp):
-    """Bit weights from the bit run, then each channel's band predicted and confirmed."""
+    """Bit weights from the bit run, each channel's band predicted and confirmed at vdd/2, then
+    the confirmed bands' tuning curves over the judged span."""
+    vdd = context["vdd"]
     periods = bit_run(context, temp)
     zero, weights, curvature = bit_weights(periods)
 
@@ -362,34 +392,46 @@ def fit_ring(context, temp):
         pending = [channel for channel in CHANNELS if channel not in channels]
         if not pending:
             break
-        windows = confirm_run(context, temp, {channel: picks[channel][0] for channel in pending}, f"try{attempt + 1}")
+        middle = levels_run(context, temp, {channel: picks[channel][0] for channel in pending}, f"confirm_try{attempt + 1}",
+                            (vdd / 2,))
         for channel in pending:
             code, in_bank = picks[channel]
-            levels, f = windows[channel]
+            f = middle[channel][0]
             target = channel * FREF
-            measured[channel][code] = 1 / f[1]
+            measured[channel][code] = 1 / f
             frequencies = {known: 1 / period for known, period in measured[channel].items()}
             if in_bank:
-                done = band_confirmed(target, code, frequencies, weights[0] * f[1])
+                done = band_confirmed(target, code, frequencies, weights[0] * f)
             else:
                 # beyond the bank by the prediction, so the end band must be beyond the channel
-                done = f[1] > target if code == TOP else f[1] < target
+                done = f > target if code == TOP else f < target
             if done or attempt == CONFIRM_TRIES - 1:
-                whole, lower, upper = window_gains(levels, f)
                 channels[channel] = {
-                    "code": code, "reached": bool(in_bank and done), "confirmed": bool(done),
-                    "tries": attempt + 1, "f_ghz": [value / 1e9 for value in f],
-                    "kvco_ghz_per_v": [lower / 1e9, upper / 1e9], "kvco_window_ghz_per_v": whole / 1e9,
+                    "code": code, "reached": bool(in_bank and done), "confirmed": bool(done), "tries": attempt + 1,
                     "tried": {str(known): 1e-9 / period for known, period in sorted(measured[channel].items())},
                 }
                 continue
             new = next_code(measured[channel], 1 / target, model)
-            new = max(new, code + 1) if f[1] > target else min(new, code - 1)
+            new = max(new, code + 1) if f > target else min(new, code - 1)
             new = min(max(new, 0), TOP)
             picks[channel] = (new, not ((new == TOP and model(TOP) < 1 / target) or (new == 0 and model(0) > 1 / target)))
     unconfirmed = [channel for channel, value in channels.items() if not value["confirmed"]]
     if unconfirmed:
         raise FitError(f"at {temp:g} C the band of channels {unconfirmed} was not confirmed in {CONFIRM_TRIES} runs")
+
+    levels = tuning_levels(vdd)
+    curves = levels_run(context, temp, {channel: channels[channel]["code"] for channel in CHANNELS}, "levels", levels)
+    middle = levels.index(vdd / 2)
+    for channel in CHANNELS:
+        f = curves[channel]
+        lower, upper, spread = edge_gains(levels, f)
+        low, high = levels.index(WINDOW[0] * vdd), levels.index(WINDOW[1] * vdd)
+        channels[channel].update({
+            "levels_v": list(levels), "f_ghz": [value / 1e9 for value in f], "f_mid_ghz": f[middle] / 1e9,
+            "slopes_ghz_per_v": [slope / 1e9 for slope in tuning_slopes(levels, f)],
+            "kvco_edge_ghz_per_v": [lower / 1e9, upper / 1e9], "slope_spread": spread,
+            "kvco_window_ghz_per_v": (f[high] - f[low]) / (levels[high] - levels[low]) / 1e9,
+        })
     return periods, zero, weights, curvature, channels
 
 
@@ -864,8 +906,9 @@ def fit(context):
             "ring_bit_ps": [weight * 1e12 for weight in weights],
             "ring_period127_ps": periods[TOP] * 1e12,
             "ring_bit_curve_per_ps": curvature * 1e-12,
-            "ring_kv_rel": whole / reference["f_ghz"][1],
-            "ring_kv_low_ratio": reference["kvco_ghz_per_v"][0] / whole,
+            "ring_kv_rel": whole / reference["f_mid_ghz"],
+            "ring_tune_rel": [value / reference["f_mid_ghz"] for value in reference["f_ghz"]],
+            "slope_spread": max(band["slope_spread"] for band in channels.values()),
             "icp_int_ua": (blocks["currents"]["int_up"] + blocks["currents"]["int_dn"]) / 2 * 1e6,
             "icp_lp_ua": (blocks["currents"]["lp_up"] + blocks["currents"]["lp_dn"]) / 2 * 1e6,
             "icp_int_up_ua": blocks["currents"]["int_up"] * 1e6,
@@ -894,7 +937,9 @@ def fit(context):
         "ring_period127_ps": ends_pair(table, "ring_period127_ps"),
         "ring_bit_curve_per_ps": ends_pair(table, "ring_bit_curve_per_ps"),
         "ring_kv_rel": ends_pair(table, "ring_kv_rel"),
-        "ring_kv_low_ratio": ends_pair(table, "ring_kv_low_ratio"),
+        "ring_tune_v": list(tuning_levels(context["vdd"])),
+        "ring_tune_rel": ends_pair(table, "ring_tune_rel"),
+        "slope_spread": max(table[temp]["slope_spread"] for temp in temps),
         # a start that has not settled by the end of its run is given as the run's length, and flagged
         "ring_start_us": BIAS_RUN * 1e6 if own["ring_start_us"] is None else own["ring_start_us"],
         "ring_start_half_us": BIAS_RUN * 1e6 if own["ring_start_half_us"] is None else own["ring_start_half_us"],

@@ -249,7 +249,9 @@ def phase_error_step(loop, step=1.0, t_stop=2e-6, dt=10e-12):
 
 # Icp_lp R1 Kvco / N of the budget: 150 uA, 3.3 kOhm, 1.0 GHz/V at N = 16
 NOMINAL_GAIN = 150e-6 * 3.3e3 * 1.0e9 / 16
-HALVES = ("lower", "upper")
+# The judged edges: the first and last segment of the fitted tuning curve, whose secants are the
+# local slopes at the window's edges moved outward by three sigma of the comparators' offsets
+EDGES = ("lower", "upper")
 
 
 def _positive(value, name):
@@ -264,29 +266,44 @@ def _entry(table, key, where):
     return table[key]
 
 
-def fitted_loop(params, temp, channel, half, trim=1.0):
-    """Loop at one temperature, channel and half of the tracking window from the fit.
-
-    The integration current is the mean of the up and down currents, B is the ratio of the
-    lowpass pump's to it, Kvco is the local gain over that half of the window at the band the
-    calibration picked, and the loop delay is the dividers' delay plus the detector's reset pulse.
-    """
-    at = _entry(_entry(params, "at_temp", "the file"), temp, "at_temp")
+def band_slopes(params, temp, channel):
+    """Segment slopes (Hz/V) and their control-voltage spans at the band the calibration picked."""
     band = _entry(_entry(_entry(params, "channels_at", "the file"), temp, "channels_at"), str(channel),
                   f"channels_at {temp}")
+    slopes = _entry(band, "slopes_ghz_per_v", f"channel {channel} at {temp}")
+    levels = _entry(band, "levels_v", f"channel {channel} at {temp}")
+    if not isinstance(slopes, list) or not isinstance(levels, list) or len(slopes) < 4 or len(levels) != len(slopes) + 1:
+        raise ValueError(f"channel {channel} at {temp}: slopes_ghz_per_v must hold one slope for each segment "
+                         "between levels_v, four or more")
+    values = [_positive(slope, f"segment slope {k} of channel {channel} at {temp}") * 1e9
+              for k, slope in enumerate(slopes)]
+    spans = [(float(low), float(high)) for low, high in zip(levels, levels[1:])]
+    return values, spans
+
+
+def fitted_loop(params, temp, channel, segment, trim=1.0):
+    """Loop at one temperature, channel and segment of the band's tuning curve from the fit.
+
+    `segment` is an index into the segments, or "lower" or "upper" for the judged edges. The
+    integration current is the mean of the up and down currents, B is the ratio of the lowpass
+    pump's to it, Kvco is the local slope of that segment at the band the calibration picked, and
+    the loop delay is the dividers' delay plus the detector's reset pulse.
+    """
+    at = _entry(_entry(params, "at_temp", "the file"), temp, "at_temp")
     i_int = _positive(_entry(at, "icp_int_ua", f"at_temp {temp}"), "icp_int_ua") * 1e-6
     i_lp = _positive(_entry(at, "icp_lp_ua", f"at_temp {temp}"), "icp_lp_ua") * 1e-6
-    gains = _entry(band, "kvco_ghz_per_v", f"channel {channel} at {temp}")
-    if not isinstance(gains, list) or len(gains) != 2:
-        raise ValueError(f"channel {channel} at {temp}: kvco_ghz_per_v must hold the lower and upper half")
-    kvco = _positive(gains[HALVES.index(half)], f"kvco of the {half} half") * 1e9
+    slopes, _ = band_slopes(params, temp, channel)
+    if segment in EDGES:
+        segment = 0 if segment == EDGES[0] else len(slopes) - 1
+    if isinstance(segment, bool) or not isinstance(segment, int) or not 0 <= segment < len(slopes):
+        raise ValueError(f"channel {channel} at {temp}: no segment {segment!r}")
     delay = (_positive(_entry(params, "div_delay_ps", "the file"), "div_delay_ps")
              + _positive(_entry(params, "pfd_reset_ps", "the file"), "pfd_reset_ps")) * 1e-12
     return Loop(r1=_positive(_entry(params, "r1_ohm", "the file"), "r1_ohm"),
                 c1=float(_entry(params, "c1_f", "the file")),
                 c2=_positive(_entry(params, "c2_f", "the file"), "c2_f"),
                 cp=float(_entry(params, "cp_f", "the file")),
-                b=i_lp / i_int, i_cp=i_int * _positive(trim, "trim"), kvco=kvco, n=float(channel),
+                b=i_lp / i_int, i_cp=i_int * _positive(trim, "trim"), kvco=slopes[segment], n=float(channel),
                 a0=10 ** (float(_entry(at, "opamp_gain_db", f"at_temp {temp}")) / 20),
                 f_unity=_positive(_entry(at, "opamp_ugf_mhz", f"at_temp {temp}"), "opamp_ugf_mhz") * 1e6,
                 delay=delay)
@@ -300,13 +317,14 @@ def relative_gain(loop):
 def pick_trim(params, temp, steps):
     """The pump trim a calibration at this temperature would set: gain nearest nominal at N = 16, vref."""
     def error(step):
-        gains = [relative_gain(fitted_loop(params, temp, 16, half, step)) for half in HALVES]
+        gains = [relative_gain(fitted_loop(params, temp, 16, edge, step)) for edge in EDGES]
         return abs(math.log(math.sqrt(gains[0] * gains[1])))
     return min(steps, key=error)
 
 
 def evaluate(params):
-    """Bandwidth, margin and loop gain over channels, the window's halves and the fitted temperatures.
+    """Bandwidth, margin and loop gain over channels, every segment of the tuning curve across the
+    judged span, and the fitted temperatures.
 
     The band is the one the calibration picked at each temperature. A pump trim, if the fit
     lists its steps (pump_trim), is set by a calibration at one temperature and judged at every
@@ -325,10 +343,12 @@ def evaluate(params):
     cases = []
     for judged, set_at, trim in settings:
         for channel in sorted(channels[judged], key=int):
-            for half in HALVES:
-                model = fitted_loop(params, judged, int(channel), half, trim)
+            _, spans = band_slopes(params, judged, int(channel))
+            for segment, span in enumerate(spans):
+                model = fitted_loop(params, judged, int(channel), segment, trim)
                 cases.append({"temp_c": float(judged), "trim_set_at_c": float(set_at), "trim": trim,
-                              "n": int(channel), "half": half,
+                              "n": int(channel), "segment": segment, "span_v": list(span),
+                              "edge": EDGES[0] if segment == 0 else EDGES[1] if segment == len(spans) - 1 else None,
                               "bw_mhz": unity_gain_frequency(model) / 1e6, "pm_deg": phase_margin(model),
                               "gain": relative_gain(model)})
     if not cases:
@@ -348,7 +368,9 @@ def evaluate(params):
 
 
 def _where(case):
-    text = f"N = {case['n']}, {case['temp_c']:g} C, {case['half']} half of the window"
+    low, high = case["span_v"]
+    place = f"the {case['edge']} edge" if case["edge"] else "inside the window"
+    text = f"N = {case['n']}, {case['temp_c']:g} C, vc {low:.3f} to {high:.3f} V ({place})"
     if case["trim_set_at_c"] != case["temp_c"]:
         text += f", trim set at {case['trim_set_at_c']:g} C"
     return text

@@ -130,10 +130,10 @@ def check(params):
 
 
 def channel_loops(params, temp):
-    """{N: [Loop, ...]}: both halves of the tracking window from a fit, one loop from plain parameters."""
+    """{N: [Loop, ...]}: both judged edges of the tracking window from a fit, one loop from plain parameters."""
     if fitted(params):
         key = f"{temp:g}"
-        return {n: [loopmodel.fitted_loop(params, key, n, half) for half in loopmodel.HALVES]
+        return {n: [loopmodel.fitted_loop(params, key, n, edge) for edge in loopmodel.EDGES]
                 for n in sorted(check(params))}
     loops = {}
     for n in sorted(check(params)):

@@ -4,12 +4,14 @@ import json
 import math
 from pathlib import Path
 
-PAIRS = ("ring_period0_ps", "ring_bit_curve_per_ps", "ring_kv_rel", "ring_kv_low_ratio",
+PAIRS = ("ring_period0_ps", "ring_bit_curve_per_ps", "ring_kv_rel",
          "icp_int_ua", "icp_lp_ua", "opamp_gain_db", "opamp_ugf_mhz")
 SCALARS = ("vdd", "vref", "temp_c", "ring_start_us", "ring_start_half_us", "leak_vc_na", "r1_ohm",
            "c1_f", "c2_f", "cp_f", "pfd_reset_ps", "div_delay_ps", "win_lo_v", "win_hi_v",
            "bias_settle_us")
-KEYS = ("corner", "temps_c", "ring_bit_ps") + PAIRS + SCALARS
+KEYS = ("corner", "temps_c", "ring_bit_ps", "ring_tune_v", "ring_tune_rel") + PAIRS + SCALARS
+# points of the ring's tuning curve, as rnm_pkg.sv holds them
+TUNE_POINTS = 9
 
 
 class ParamError(ValueError):
@@ -59,6 +61,13 @@ def load(path):
                              for k, row in enumerate(bits)]
     for key in PAIRS:
         params[key] = _pair(key, raw[key])
+    params["ring_tune_v"] = _tune_row("ring_tune_v", raw["ring_tune_v"])
+    if any(high <= low for low, high in zip(params["ring_tune_v"], params["ring_tune_v"][1:])):
+        raise ParamError(f"ring_tune_v: not rising: {params['ring_tune_v']!r}")
+    rows = raw["ring_tune_rel"]
+    if not isinstance(rows, list) or len(rows) != 2:
+        raise ParamError(f"ring_tune_rel: expected [cold, hot] rows, got {rows!r}")
+    params["ring_tune_rel"] = [_tune_row(f"ring_tune_rel[{k}]", row) for k, row in enumerate(rows)]
     for key in SCALARS:
         params[key] = _number(key, raw[key])
     # the leakage at the ends, which a hand-made file may leave out
@@ -73,6 +82,12 @@ def load(path):
     return params
 
 
+def _tune_row(name, row):
+    if not isinstance(row, list) or len(row) != TUNE_POINTS:
+        raise ParamError(f"{name}: expected a list of {TUNE_POINTS}, got {row!r}")
+    return [_number(f"{name}[{k}]", value) for k, value in enumerate(row)]
+
+
 def own_values(raw, params):
     """Every temperature pair at the corner's own temperature.
 
@@ -85,11 +100,12 @@ def own_values(raw, params):
     if table is None:
         own = {key: params[key][0] + share * (params[key][1] - params[key][0]) for key in PAIRS}
         own["ring_bit_ps"] = [low + share * (high - low) for low, high in zip(*params["ring_bit_ps"])]
+        own["ring_tune_rel"] = [low + share * (high - low) for low, high in zip(*params["ring_tune_rel"])]
         return own
     point = table.get(f"{params['temp_c']:g}") if isinstance(table, dict) else None
     if not isinstance(point, dict):
         raise ParamError(f"at_temp: no entry for the corner's own {params['temp_c']:g} C")
-    missing = [key for key in PAIRS + ("ring_bit_ps",) if key not in point]
+    missing = [key for key in PAIRS + ("ring_bit_ps", "ring_tune_rel") if key not in point]
     if missing:
         raise ParamError(f"at_temp {params['temp_c']:g}: missing keys: {', '.join(missing)}")
     own = {key: _number(f"at_temp {key}", point[key]) for key in PAIRS}
@@ -97,6 +113,7 @@ def own_values(raw, params):
     if not isinstance(bits, list) or len(bits) != 7:
         raise ParamError(f"at_temp ring_bit_ps: expected a list of 7, got {bits!r}")
     own["ring_bit_ps"] = [_number(f"at_temp ring_bit_ps[{b}]", v) for b, v in enumerate(bits)]
+    own["ring_tune_rel"] = _tune_row("at_temp ring_tune_rel", point["ring_tune_rel"])
     return own
 
 
@@ -120,4 +137,9 @@ def plusargs(params):
     for side, row in zip(("cold", "hot", "own"), params["ring_bit_ps"] + [params["own"]["ring_bit_ps"]]):
         for b, value in enumerate(row):
             put(f"ring_bit_ps_{side}_{b}", value)
+    for k, value in enumerate(params["ring_tune_v"]):
+        put(f"ring_tune_v_{k}", value)
+    for side, row in zip(("cold", "hot", "own"), params["ring_tune_rel"] + [params["own"]["ring_tune_rel"]]):
+        for k, value in enumerate(row):
+            put(f"ring_tune_rel_{side}_{k}", value)
     return args

@@ -9,7 +9,11 @@ package rnm_pkg;
   real ring_bit_ps[2][7];
   real ring_bit_curve_per_ps[2];
   real ring_kv_rel[2];
-  real ring_kv_low_ratio[2];
+  // tuning curve of the 4 GHz band: f / f(vref) at fitted control voltages, rising
+  localparam int TUNE_POINTS = 9;
+  real ring_tune_v[TUNE_POINTS];
+  real ring_tune_rel[2][TUNE_POINTS];
+  real ring_tune_rel_own[TUNE_POINTS];
   real ring_start_us, ring_start_half_us;
   real icp_int_ua[2], icp_lp_ua[2];
   real leak_vc_na, leak_vc_na_ends[2];
@@ -17,7 +21,7 @@ package rnm_pkg;
   real opamp_gain_db[2], opamp_ugf_mhz[2];
   // the same at the corner's own temperature, the fit's third point
   real ring_period0_ps_own, ring_bit_ps_own[7], ring_bit_curve_per_ps_own;
-  real ring_kv_rel_own, ring_kv_low_ratio_own, icp_int_ua_own, icp_lp_ua_own;
+  real ring_kv_rel_own, icp_int_ua_own, icp_lp_ua_own;
   real opamp_gain_db_own, opamp_ugf_mhz_own;
   real pfd_reset_ps, div_delay_ps;
   real win_lo_v, win_hi_v;
@@ -60,7 +64,12 @@ package rnm_pkg;
     end
     arg_pair("ring_bit_curve_per_ps", ring_bit_curve_per_ps, ring_bit_curve_per_ps_own);
     arg_pair("ring_kv_rel", ring_kv_rel, ring_kv_rel_own);
-    arg_pair("ring_kv_low_ratio", ring_kv_low_ratio, ring_kv_low_ratio_own);
+    for (int k = 0; k < TUNE_POINTS; k++) begin
+      ring_tune_v[k] = arg_real($sformatf("ring_tune_v_%0d", k));
+      ring_tune_rel[0][k] = arg_real($sformatf("ring_tune_rel_cold_%0d", k));
+      ring_tune_rel[1][k] = arg_real($sformatf("ring_tune_rel_hot_%0d", k));
+      ring_tune_rel_own[k] = arg_real($sformatf("ring_tune_rel_own_%0d", k));
+    end
     ring_start_us = arg_real("ring_start_us");
     ring_start_half_us = arg_real("ring_start_half_us");
     arg_pair("icp_int_ua", icp_int_ua, icp_int_ua_own);
@@ -99,8 +108,6 @@ package rnm_pkg;
       if (ring_bit_curve_per_ps[k] * 2 * (ring_bit_ps[k][0] + ring_bit_ps[k][1] + ring_bit_ps[k][2]
           + ring_bit_ps[k][3] + ring_bit_ps[k][4] + ring_bit_ps[k][5] + ring_bit_ps[k][6]) < -0.5)
         $fatal(1, "rnm: ring_bit_curve_per_ps bends the bank back on itself");
-      if (!(ring_kv_low_ratio[k] > 0.2 && ring_kv_low_ratio[k] < 1.8))
-        $fatal(1, "rnm: ring_kv_low_ratio %g out of range", ring_kv_low_ratio[k]);
       if (!(icp_int_ua[k] > 0 && icp_lp_ua[k] > 0)) $fatal(1, "rnm: pump currents must be positive");
       if (!(opamp_gain_db[k] > 0 && opamp_ugf_mhz[k] > 0)) $fatal(1, "rnm: op-amp gain and bandwidth must be positive");
     end
@@ -109,8 +116,17 @@ package rnm_pkg;
     if (!(ring_period0_ps_own > 0 && ring_kv_rel_own > 0 && icp_int_ua_own > 0 && icp_lp_ua_own > 0
           && opamp_gain_db_own > 0 && opamp_ugf_mhz_own > 0))
       $fatal(1, "rnm: a value at the corner's own temperature is not positive");
-    if (!(ring_kv_low_ratio_own > 0.2 && ring_kv_low_ratio_own < 1.8))
-      $fatal(1, "rnm: ring_kv_low_ratio %g out of range", ring_kv_low_ratio_own);
+    for (int k = 0; k < TUNE_POINTS; k++) begin
+      if (k > 0 && !(ring_tune_v[k] > ring_tune_v[k - 1]))
+        $fatal(1, "rnm: ring_tune_v must rise");
+      if (k > 0 && !(ring_tune_rel[0][k] > ring_tune_rel[0][k - 1] && ring_tune_rel[1][k] > ring_tune_rel[1][k - 1]
+                     && ring_tune_rel_own[k] > ring_tune_rel_own[k - 1]))
+        $fatal(1, "rnm: ring_tune_rel must rise with vc");
+      if (!(ring_tune_rel[0][k] > 0 && ring_tune_rel[1][k] > 0 && ring_tune_rel_own[k] > 0))
+        $fatal(1, "rnm: ring_tune_rel must be positive");
+    end
+    if (!(ring_tune_v[0] < win_lo_v && ring_tune_v[TUNE_POINTS - 1] > win_hi_v))
+      $fatal(1, "rnm: the tuning curve %g..%g V does not span the window", ring_tune_v[0], ring_tune_v[TUNE_POINTS - 1]);
     if (!(r1_ohm > 0 && c1_f > 0 && c2_f > 0 && cp_f >= 0)) $fatal(1, "rnm: filter values must be positive");
     if (!(ring_start_half_us > 0 && ring_start_us > ring_start_half_us && bias_settle_us > 0))
       $fatal(1, "rnm: start times must be positive, with the ring's half time before its 1 %% time");
@@ -156,31 +172,32 @@ package rnm_pkg;
                                             ring_bit_curve_per_ps_own, bank_scale), temp);
   endfunction
 
-  // Relative tuning law g(vc) = f / f(vref): quadratic inside the window so that the
-  // gain at vref and the lower half's share of the window gain are as fitted, and
-  // straight beyond the window with the slope of its edge.
-  function automatic real tuning(real vc, real kv, real low_ratio);
-    real xl = win_lo_v - vref;
-    real xh = win_hi_v - vref;
-    real curve = kv * (1 - low_ratio) / (low_ratio * (xh + xl) - xl);
-    real x = vc - vref;
-    real g;
-    if (x < xl)
-      g = 1 + kv * xl + curve * xl * xl + (kv + 2 * curve * xl) * (x - xl);
-    else if (x > xh)
-      g = 1 + kv * xh + curve * xh * xh + (kv + 2 * curve * xh) * (x - xh);
-    else
-      g = 1 + kv * x + curve * x * x;
-    return g < 0.05 ? 0.05 : g;
+  // Relative tuning law g(vc) = f / f(vref) at one temperature: the fitted points, each
+  // interpolated in temperature, with the slope about vref scaled by kv_scale
+  function automatic void tune_table(real temp, real kv_scale, output real g[TUNE_POINTS]);
+    real pair[2];
+    for (int k = 0; k < TUNE_POINTS; k++) begin
+      pair[0] = ring_tune_rel[0][k];
+      pair[1] = ring_tune_rel[1][k];
+      g[k] = 1 + kv_scale * (at_temp_via(pair, ring_tune_rel_own[k], temp) - 1);
+    end
   endfunction
 
-  function automatic real tuning_slope_min(real kv, real low_ratio);
-    real xl = win_lo_v - vref;
-    real xh = win_hi_v - vref;
-    real curve = kv * (1 - low_ratio) / (low_ratio * (xh + xl) - xl);
-    real lo = kv + 2 * curve * xl;
-    real hi = kv + 2 * curve * xh;
-    return lo < hi ? lo : hi;
+  // straight between the points and beyond the outer ones with the end segment's slope
+  function automatic real tuning(real vc, real g[TUNE_POINTS]);
+    int k = 0;
+    real value;
+    while (k < TUNE_POINTS - 2 && vc > ring_tune_v[k + 1]) k++;
+    value = g[k] + (g[k + 1] - g[k]) * (vc - ring_tune_v[k]) / (ring_tune_v[k + 1] - ring_tune_v[k]);
+    return value < 0.05 ? 0.05 : value;
+  endfunction
+
+  function automatic real tuning_slope_min(real g[TUNE_POINTS]);
+    real lowest = (g[1] - g[0]) / (ring_tune_v[1] - ring_tune_v[0]);
+    for (int k = 1; k < TUNE_POINTS - 1; k++)
+      if ((g[k + 1] - g[k]) / (ring_tune_v[k + 1] - ring_tune_v[k]) < lowest)
+        lowest = (g[k + 1] - g[k]) / (ring_tune_v[k + 1] - ring_tune_v[k]);
+    return lowest;
   endfunction
 
   // Control-voltage trajectory between filter events, time in s from t0:

@@ -29,7 +29,8 @@ module rnm_ring (
 
   traj_t  tr;
   start_t st;
-  real    f_band, kv, low_ratio;
+  real    f_band;
+  real    g[TUNE_POINTS];
   real    t_last, phase, need;
   real    wait_ps;
   bit     fired;
@@ -48,8 +49,7 @@ module rnm_ring (
     start_fit(st);
     tr.t0 = 0; tr.a0 = vref; tr.a1 = 0; tr.a2 = 0; tr.a3 = 0; tr.tau = 1e-9; tr.p = 1e9;
     f_band = 1e9;
-    kv = 0;
-    low_ratio = 1;
+    for (int k = 0; k < TUNE_POINTS; k++) g[k] = 1;
   end
 
   // cycles accumulated from t_from to t_to with the present settings
@@ -59,11 +59,11 @@ module rnm_ring (
     s = start_integral(st, t_from, t_to);
     if (s <= 0) return 0;
     mean_vc = traj_integral(tr, t_from, t_to) / (t_to - t_from);
-    return f_band * s * tuning(rail(mean_vc), kv, low_ratio);
+    return f_band * s * tuning(rail(mean_vc), g);
   endfunction
 
   function automatic real rate(real t);
-    return f_band * start_value(st, t) * tuning(rail(traj_value(tr, t)), kv, low_ratio);
+    return f_band * start_value(st, t) * tuning(rail(traj_value(tr, t)), g);
   endfunction
 
   // The filter clamps vc to the rails only at its events, so a pulse on the lowpass path can
@@ -110,8 +110,7 @@ module rnm_ring (
     if (c > 127) c = 127;
     code = c;
     f_band = freq_scale * 1e12 / band_period_ps(c, temp, step_scale);
-    kv = kv_scale * at_temp_via(ring_kv_rel, ring_kv_rel_own, temp);
-    low_ratio = at_temp_via(ring_kv_low_ratio, ring_kv_low_ratio_own, temp);
+    tune_table(temp, kv_scale, g);
     tr.t0 = vc_t0; tr.a0 = vc_a0; tr.a1 = vc_a1; tr.a2 = vc_a2; tr.a3 = vc_a3;
     tr.tau = vc_tau; tr.p = vc_p;
     st.t_bias = bias_t_on;
@@ -140,7 +139,7 @@ module rnm_ring (
     if (!(freq_scale > 0 && kv_scale > 0 && step_scale > 0)) $fatal(1, "rnm_ring: knobs must be positive");
     if (half_cycles < 1) $fatal(1, "rnm_ring: divider asks for %g cycles", half_cycles);
     adopt(now);
-    if (tuning_slope_min(kv, low_ratio) <= 0)
+    if (tuning_slope_min(g) <= 0)
       $fatal(1, "rnm_ring: tuning curve turns over inside the window");
     generation++;
   end

@@ -48,7 +48,7 @@ def typical(fit, source):
     out = {"generated_by": f"rnm/typical.py from {source}, the model bench's fit ({COMMAND}); "
                            "make rnm-typical writes it again"}
     out.update({key: fit[key] for key in params.KEYS + ("leak_vc_na_ends",)})
-    out["at_temp"] = {own: {key: table[key] for key in params.PAIRS + ("ring_bit_ps",) if key in table}}
+    out["at_temp"] = {own: {key: table[key] for key in params.PAIRS + ("ring_bit_ps", "ring_tune_rel") if key in table}}
     return out
 
 

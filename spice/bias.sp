@@ -13,12 +13,13 @@ Nmirror vbn vbp vdd vdd pmos_lvt l=150n nfin=16      ; 16 fins, 150 nm: matches 
 Ndiode vbp vbp vdd vdd pmos_lvt l=150n nfin=16       ; 16 fins, 150 nm: as Nmirror
 
 * outputs
-* Both pump references take the same share of the Vgs/R current below, so B holds. That share lifts
-* the pump current when cold, where the ring's gain is lowest in the lower half of the window.
-Noutint iint vbp vdd vdd pmos_lvt l=150n nfin=9      ; 9 fins, 150 nm: 2.8 uA PTAT, low flicker
-Nintctat iint vd vdd vdd pmos_lvt l=150n nfin=16     ; 16 fins: 2.8 uA of Vgs/R at tt 25 C
-Noutlp ilp vbp vdd vdd pmos_lvt l=150n nfin=9        ; as Noutint
-Nlpctat ilp vd vdd vdd pmos_lvt l=150n nfin=16       ; as Nintctat
+* Both pump references take the same share of the Vgs/R current below, so B holds. The ring's slope
+* falls about 1.4 times from -40 to 125 C, and the pumps rise as much, so the loop's gain holds over
+* temperature: about two thirds PTAT and one third Vgs/R at 25 C, 1.33 times from cold to hot.
+Noutint iint vbp vdd vdd pmos_lvt l=150n nfin=12     ; 12 fins, 150 nm: 3.7 uA PTAT, low flicker
+Nintctat iint vd vdd vdd pmos_lvt l=150n nfin=10     ; 10 fins: 1.7 uA of Vgs/R at tt 25 C
+Noutlp ilp vbp vdd vdd pmos_lvt l=150n nfin=12       ; as Noutint
+Nlpctat ilp vd vdd vdd pmos_lvt l=150n nfin=10       ; as Nintctat
 Noutamp iamp vbp vdd vdd pmos_lvt l=150n nfin=16     ; 16 fins, 150 nm: 5 uA PTAT, output resistance
 
 * ring reference, half PTAT and half Vgs over a resistor

@@ -16,9 +16,14 @@ Nbypass ibias bypass nbias vss nmos_lvt l=20n nfin=16 ; 16 fins: on-resistance w
 Cflt nbias vss {10p*cscale}
 Nmir tail nbias vss vss nmos_lvt l=40n nfin=2700      ; 2700 fins: most of the 6.8 mA ring current at 4 GHz
 
-* vc path, degenerated so that Kvco moves less over the corners
-Nvc tail vc vcs vss nmos_lvt l=40n nfin=300           ; 300 fins: with Rdeg, Kvco near 0.25 f per volt at tt
-Rdeg vcs vss {180*rscale}
+* vc path, a complementary pair on the tail node
+* An NMOS on vc alone turns off below about 0.3 V when cold, where the window's lower edge lies, so its
+* slope fell 15 : 1 across the window at ss -40 C. The PMOS feeds the tail node from the supply, which
+* takes current from the ring, and gives most of the slope at low vc, while the NMOS gives it at high vc.
+Nvc tail vc vcs vss nmos_lvt l=40n nfin=280           ; 280 fins: with Rdeg, the upper half of the slope
+Rdeg vcs vss {220*rscale}
+Npvc tail vc vps vdd pmos_lvt l=40n nfin=100          ; 100 fins: with Rpdeg, the lower half, about equal to the NMOS's at mid-window
+Rpdeg vdd vps {320*rscale}
 
 Nen vsr en tail vss nmos_lvt l=20n nfin=3000          ; 3000 fins: a switch, keeps its drop small against the tail's
 Nkick n1 en vdd vdd pmos_lvt l=20n nfin=4             ; 4 fins: holds n1 high while en rises
@@ -34,6 +39,7 @@ Cw_bypass bypass vss {0.15f*wscale}
 Cw_endelay endelay vss {0.15f*wscale}
 Cw_tail tail vss {0.15f*wscale}
 Cw_vcs vcs vss {0.15f*wscale}
+Cw_vps vps vss {0.15f*wscale}
 Cw_vsr vsr vss {0.15f*wscale}
 Cw_p1 p1 vss {0.15f*wscale}
 Cw_n1 n1 vss {0.15f*wscale}

@@ -70,26 +70,45 @@ def test_read_columns_refuses_a_garbled_table():
 
 # oscillator gain
 
-def test_window_gains_known_answer():
-    whole, lower, upper = fit.window_gains((0.2, 0.35, 0.5), (3.80e9, 3.95e9, 4.16e9))
-    assert whole == near(1.2e9)
-    assert lower == near(1.0e9)
-    assert upper == near(1.4e9)
+def test_tuning_levels_straddle_the_judged_edges():
+    levels = fit.tuning_levels(0.7)
+    assert len(levels) == 9
+    assert all(high > low for low, high in zip(levels, levels[1:]))
+    # 3 sigma of a 4-fin pair: 3 x sqrt(2) x 7.5 mV
+    assert (levels[0] + levels[1]) / 2 == near(0.231 - 0.0318, rel=1e-3)
+    assert (levels[-2] + levels[-1]) / 2 == near(0.469 + 0.0318, rel=1e-3)
+    assert levels[1] - levels[0] == near(0.02)
+    assert levels[4] == near(0.35)
 
 
-def test_window_gains_keep_the_sign():
-    _, lower, _ = fit.window_gains((0.2, 0.35, 0.5), (4.16e9, 3.95e9, 3.80e9))
-    assert lower < 0
+def test_edge_gains_known_answer():
+    voltages = (0.2, 0.22, 0.25, 0.3, 0.35, 0.4, 0.45, 0.48, 0.5)
+    slopes = (0.6e9, 0.8e9, 1.0e9, 1.2e9, 1.2e9, 1.0e9, 0.7e9, 0.5e9)
+    frequencies = [4.0e9]
+    for low, high, slope in zip(voltages, voltages[1:], slopes):
+        frequencies.append(frequencies[-1] + slope * (high - low))
+    lower, upper, spread = fit.edge_gains(voltages, frequencies)
+    assert lower == near(0.6e9)
+    assert upper == near(0.5e9)
+    assert spread == near(1.2 / 0.5)
+    # the same curve reversed end for end swaps the edges
+    mirrored = [2 * 0.35 - v for v in reversed(voltages)]
+    back = [frequencies[0] + frequencies[-1] - f for f in reversed(frequencies)]
+    lower, upper, _ = fit.edge_gains(mirrored, back)
+    assert (lower, upper) == (near(0.5e9), near(0.6e9))
 
 
 @pytest.mark.parametrize("voltages,frequencies", [
-    ((0.35, 0.2, 0.5), (3.8e9, 3.9e9, 4.0e9)),
-    ((0.2, 0.35, 0.5), (3.8e9, float("nan"), 4.0e9)),
-    ((0.2, 0.35, 0.5), (3.8e9, 0.0, 4.0e9)),
+    ((0.2, 0.35, 0.3, 0.4, 0.5), (3.8e9, 3.9e9, 4.0e9, 4.1e9, 4.2e9)),
+    ((0.2, 0.25, 0.3, 0.4, 0.5), (3.8e9, float("nan"), 4.0e9, 4.1e9, 4.2e9)),
+    ((0.2, 0.25, 0.3, 0.4, 0.5), (3.8e9, 0.0, 4.0e9, 4.1e9, 4.2e9)),
+    ((0.2, 0.25, 0.3, 0.4, 0.5), (3.8e9, 3.9e9, 3.85e9, 4.1e9, 4.2e9)),
+    ((0.2, 0.25, 0.3, 0.4), (3.8e9, 3.9e9, 4.0e9, 4.1e9)),
+    ((0.2, 0.25, 0.3, 0.4, 0.5), (3.8e9, 3.9e9, 4.0e9, 4.1e9)),
 ])
-def test_window_gains_garbled(voltages, frequencies):
+def test_edge_gains_garbled(voltages, frequencies):
     with pytest.raises(fit.FitError):
-        fit.window_gains(voltages, frequencies)
+        fit.edge_gains(voltages, frequencies)
 
 
 # band bits and the calibration's pick

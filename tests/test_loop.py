@@ -167,6 +167,17 @@ def test_printed_figures():
 
 # evaluation of fitted parameters over channels, the window and temperature
 
+LEVELS = [0.2, 0.25, 0.3, 0.4, 0.5]
+
+
+def segments(slopes):
+    """Four segment slopes from (lower edge, upper edge), rising between them, or four given."""
+    if len(slopes) == 2:
+        lower, upper = slopes
+        return [lower, lower + (upper - lower) / 3, lower + 2 * (upper - lower) / 3, upper]
+    return list(slopes)
+
+
 def fitted(temps=("-40", "125"), icp=None, kvco=None, trim=None):
     """Parameters as model/fit.py writes them, at the budget's values unless changed."""
     icp = icp or {}
@@ -178,7 +189,8 @@ def fitted(temps=("-40", "125"), icp=None, kvco=None, trim=None):
         params["at_temp"][temp] = {"icp_int_ua": current, "icp_lp_ua": 30 * current,
                                    "opamp_gain_db": 40.0, "opamp_ugf_mhz": 300.0}
         params["channels_at"][temp] = {
-            str(n): {"code": 40, "reached": True, "kvco_ghz_per_v": list(kvco.get((temp, n), (n / 16, n / 16)))}
+            str(n): {"code": 40, "reached": True, "levels_v": list(LEVELS),
+                     "slopes_ghz_per_v": segments(kvco.get((temp, n), (n / 16, n / 16)))}
             for n in (12, 16)}
     if trim is not None:
         params["pump_trim"] = trim
@@ -192,7 +204,7 @@ def test_evaluate_known_answer():
     assert result["bw_max_mhz"] == near(result["bw_min_mhz"], rel=1e-6)
     assert result["pm_min_deg"] == near(loop.phase_margin(nominal), rel=1e-6)
     assert result["loop_gain_min"] == near(1.0)
-    assert len(result["cases"]) == 4
+    assert len(result["cases"]) == 8
 
 
 def test_fitted_loop_maps_every_parameter():
@@ -212,15 +224,31 @@ def test_evaluate_picks_the_worst_in_either_order(order):
     params = fitted(temps=order, icp={"-40": 3.2, "125": 5.7},
                     kvco={("125", 12): (0.6, 0.9), ("-40", 16): (1.0, 1.6)})
     result = loop.evaluate(params)
-    assert result["bw_min_mhz_at"] == "N = 12, -40 C, lower half of the window"
-    assert result["bw_max_mhz_at"] == "N = 12, 125 C, upper half of the window"
+    assert result["bw_min_mhz_at"] == "N = 12, -40 C, vc 0.200 to 0.250 V (the lower edge)"
+    assert result["bw_max_mhz_at"] == "N = 12, 125 C, vc 0.400 to 0.500 V (the upper edge)"
     assert result["loop_gain_min"] == near(3.2 / 5)
     assert result["loop_gain_max"] == near(5.7 / 5 * 0.9 / 0.75)
     low = loop.fitted_loop(params, "-40", 12, "lower")
     assert result["bw_min_mhz"] == near(loop.unity_gain_frequency(low) / 1e6, rel=1e-9)
-    margins = [loop.phase_margin(loop.fitted_loop(params, temp, n, half))
-               for temp in order for n in (12, 16) for half in ("lower", "upper")]
+    margins = [loop.phase_margin(loop.fitted_loop(params, temp, n, segment))
+               for temp in order for n in (12, 16) for segment in range(4)]
     assert result["pm_min_deg"] == near(min(margins), rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [("-40", "125"), ("125", "-40")])
+def test_evaluate_finds_a_peak_inside_the_window(order):
+    params = fitted(temps=order, kvco={("-40", 16): (0.8, 1.3, 1.1, 0.7)})
+    result = loop.evaluate(params)
+    assert result["bw_max_mhz_at"] == "N = 16, -40 C, vc 0.250 to 0.300 V (inside the window)"
+    assert result["loop_gain_max"] == near(1.3)
+    assert result["loop_gain_min"] == near(0.7)
+    assert result["loop_gain_min_at"] == "N = 16, -40 C, vc 0.400 to 0.500 V (the upper edge)"
+
+
+@pytest.mark.parametrize("segment", [4, -1, "middle", True])
+def test_fitted_loop_refuses_a_missing_segment(segment):
+    with pytest.raises(ValueError):
+        loop.fitted_loop(fitted(), "-40", 16, segment)
 
 
 def test_trim_is_set_at_the_other_end():
@@ -237,8 +265,11 @@ def test_trim_is_set_at_the_other_end():
     lambda p: p.pop("channels_at"),
     lambda p: p["at_temp"]["-40"].pop("icp_int_ua"),
     lambda p: p["at_temp"]["125"].update(icp_lp_ua=-150.0),
-    lambda p: p["channels_at"]["-40"]["12"].update(kvco_ghz_per_v=[0.75]),
-    lambda p: p["channels_at"]["-40"]["16"].update(kvco_ghz_per_v=[float("nan"), 1.0]),
+    lambda p: p["channels_at"]["-40"]["12"].update(slopes_ghz_per_v=[0.75, 0.75, 0.75]),
+    lambda p: p["channels_at"]["-40"]["12"].update(levels_v=LEVELS[:4]),
+    lambda p: p["channels_at"]["-40"]["16"].update(slopes_ghz_per_v=[float("nan"), 1.0, 1.0, 1.0]),
+    lambda p: p["channels_at"]["-40"]["16"].update(slopes_ghz_per_v=[1.0, 1.0, -0.2, 1.0]),
+    lambda p: p["channels_at"]["125"]["16"].pop("levels_v"),
     lambda p: p.update(r1_ohm="3.3k"),
     lambda p: p.update(pump_trim=[]),
     lambda p: p.update(channels_at={}),

@@ -237,7 +237,7 @@ def test_estimate_needs_the_environment(tmp_path, monkeypatch):
         noise.estimate(broken, tmp_path)
 
 
-def test_fitted_parameters_give_both_halves():
+def test_fitted_parameters_give_both_edges():
     params = json.loads((CASES / "noise_fit.json").read_text())
     assert noise.check(params) == {12: 73, 14: 54, 16: 39, 18: 27}
     loops = noise.channel_loops(params, 25.0)

@@ -153,9 +153,10 @@ def test_typical_parameters_load():
     args = params.plusargs(loaded)
     assert "+corner=tt" in args
     assert any(arg.startswith("+ring_bit_ps_hot_6=") for arg in args)
-    # every value is passed once: 15 scalars, the leakage's two ends, 8 pairs with their value
-    # at the corner's own temperature, 3 x 7 bits and the two ends' temperatures
-    assert len(args) == 1 + 2 + 15 + 2 + 3 * 8 + 21
+    # every value is passed once: 15 scalars, the leakage's two ends, 7 pairs with their value
+    # at the corner's own temperature, 3 x 7 bits, the two ends' temperatures, and the tuning
+    # curve's 9 control voltages with its 3 x 9 relative frequencies
+    assert len(args) == 1 + 2 + 15 + 2 + 3 * 7 + 21 + 9 + 27
     assert loaded["c2_f"] == pytest.approx(2.0e-12, rel=0.05)
 
 
@@ -281,7 +282,7 @@ def fitted(tmp_path, **changes):
     data = json.loads(HAND.read_text())
     own = {key: data[key][1] for key in params.PAIRS}
     own.update(icp_int_ua=7.65, ring_period0_ps=150.0,
-               ring_bit_ps=[bit + 0.5 for bit in data["ring_bit_ps"][1]])
+               ring_bit_ps=[bit + 0.5 for bit in data["ring_bit_ps"][1]], ring_tune_rel=data["ring_tune_rel"][1])
     data["at_temp"] = {"25": own}
     data["leak_vc_na_ends"] = [-0.1, 12.0]
     data.update(changes)
@@ -424,11 +425,11 @@ def test_phase_step_matches_linear_model(tmp_path):
         return pair[0] + share * (pair[1] - pair[0])
 
     vc = measure.read(tmp_path / "phase_n16" / "model.log").windows[0][-1]
-    kv, ratio = at(values["ring_kv_rel"]), at(values["ring_kv_low_ratio"])
-    low, high = values["win_lo_v"] - values["vref"], values["win_hi_v"] - values["vref"]
-    curve = kv * (1 - ratio) / (ratio * (high + low) - low)
-    x = vc - values["vref"]
-    kvco = 4e9 * (kv + 2 * curve * x) / (1 + kv * x + curve * x * x)
+    levels = values["ring_tune_v"]
+    g = [at(pair) for pair in zip(*values["ring_tune_rel"])]
+    k = max([0] + [i for i in range(len(levels) - 1) if vc > levels[i]])
+    slope = (g[k + 1] - g[k]) / (levels[k + 1] - levels[k])
+    kvco = 4e9 * slope / (g[k] + slope * (vc - levels[k]))
     linear = loop.Loop(r1=values["r1_ohm"], c1=values["c1_f"], c2=values["c2_f"],
                        b=at(values["icp_lp_ua"]) / at(values["icp_int_ua"]),
                        i_cp=at(values["icp_int_ua"]) * 1e-6, kvco=kvco, n=16,

@@ -252,8 +252,9 @@ module tb_logic;
     end else if (name == "beyond_end") begin
       // slowest reach of the bank 1 % above 3.0 GHz: code 127 with vc at ground
       real slowest;
-      slowest = 1e12 / band_period_ps(127, temp) * tuning(0.0, at_temp(ring_kv_rel, temp),
-                                                          at_temp(ring_kv_low_ratio, temp));
+      real g[TUNE_POINTS];
+      tune_table(temp, 1.0, g);
+      slowest = 1e12 / band_period_ps(127, temp) * tuning(0.0, g);
       freq_scale = 1.01 * target_hz(0) / slowest;
       start(0);
       wait (loop.cp_en === 1'b1);
