@@ -33,6 +33,9 @@ SETTLE = 0.3e-9
 SETTLE_PERIODS = 1.0
 LEVEL_SETTLE = 1.0e-9
 VC_EDGE = 20e-12
+# The slope run's first window waits longer than the sweep's: its secants span 20 mV, about 0.4 % of
+# f, and the ring was still 0.1 % fast 4 ns after its start at ss -40 C and 0.006 % after 10 ns
+SLOPE_START = 10e-9
 # Room in each window over the estimated period, which is a straight line in code between the probed ends
 SLACK = 1.1
 # Generous guesses for the probe run, which measures the two ends of the bank
@@ -162,7 +165,7 @@ def slope_run(folder, vdd, code, temp, period):
     header.write_text(fit.header_at(Path(os.environ["SIGNOFF_HEADER"]).read_text(), temp))
     windows, points, now = [], [], 0.0
     for index, vc in enumerate(levels):
-        settle = START if index == 0 else LEVEL_SETTLE + SETTLE_PERIODS * period
+        settle = SLOPE_START if index == 0 else LEVEL_SETTLE + SETTLE_PERIODS * period
         points += [(now, vc), (now + settle + (PERIODS + 0.5) * SLACK * period, vc)]
         windows.append((now + settle, now + settle + (PERIODS + 0.5) * SLACK * period))
         now = windows[-1][1] + VC_EDGE

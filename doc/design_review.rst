@@ -277,8 +277,14 @@ Review of the second loop
      - The fit hands the loop the mean slope of each half of the window, while vc can rest just
        inside either edge, where the local slope is 28 to 40 % lower when cold.
      - high
-     - Open. No fix yet.
-     - None yet.
+     - The fit runs every channel's band at nine levels, out to the window's edges moved outward by
+       three sigma of the comparators' offsets (31.8 mV), at both temperature ends, and the loop is
+       judged at every segment's local slope (model/fit.py, model/loop.py). The real-number ring
+       takes the same points as its tuning law, and the agree bench takes its gain about the vc
+       where its own run locks. The pumps' references are about two thirds PTAT, so the loop's
+       gain holds over temperature.
+     - Rows bandwidth_low, bandwidth_high and phase_margin at every corner (model bench);
+       tests/test_fit.py and tests/test_loop.py (edges, a peak inside the window, both orders).
    * - S-4
      - The spur is read on a run forced to zero phase error, not where the loop has settled.
      - medium
@@ -343,8 +349,13 @@ Review of the plan revised after the second loop
      - The ring's local slope spreads about 3 : 1 across the window and 10 : 1 across the judged
        span at tt and -40 °C, beyond the × 0.7 to × 1.7 loop-gain budget.
      - high
-     - Open. No fix yet.
-     - None yet.
+     - A PMOS on vc feeds the ring's tail node from the supply beside the degenerated NMOS, so one
+       device or the other conducts over the whole span (spice/vco.sp). The slope is a hump of
+       about 2 : 1, peaking mid-window. The loop gain still spreads beyond × 0.7 to × 1.7 over the
+       corners (the budget is not a row), while bandwidth holds 3 to 10 MHz.
+     - Project rows slope_spread_ring (oscillator bench, band nearest 4 GHz, both temperature ends)
+       and slope_spread_fit (model bench, every channel, both ends), at most 2.4 at every corner;
+       the oscillator bench at both crossings (doc/crossings.rst).
    * - P-2
      - Agree at three corners and the revised runs would take CI to 405 to 455 core-minutes on the
        2.0 GHz machine.

@@ -589,6 +589,36 @@ Bias testbenches stopped at the en edge at ff 125 °C 0.665 V
     testbenches then pass at all five conditions under the trapezoidal rule, and the bias testbench
     passed all 54 nearby runs (60 ns each) with points 1, 2.5 and 5 ps apart.
 
+The ring's slope collapsed at the window's lower edge when cold
+    The ring's only vc device was a degenerated NMOS, which turns off below about 0.3 V at -40 °C,
+    where the window's lower edge lies (0.22 V at 0.665 V). Nine levels at code 36, tt, -40 °C (the
+    ring on its bias with div2 and outbuf) gave 1.26 to 1.51 GHz/V from 0.29 to 0.50 V but 0.10 GHz/V
+    at 0.20 V, and at ss -40 °C 0.04 against 1.41: 15 and 35 : 1 over the judged span, against the
+    loop-gain budget of 2.4 : 1. A PMOS with its gate on vc now feeds the tail node from the supply
+    through its own degeneration, so it takes current from the ring as vc falls and gives most of
+    the slope at low vc, while the NMOS gives it at high vc. The same runs give 0.95 to 1.83 GHz/V
+    (1.9 : 1) at tt -40 °C and 0.86 to 1.66 (1.9 : 1) at ss -40 °C.
+
+    A larger, less degenerated NMOS (450 fins, 133 Ω) did not lift the upper edge, where the slope
+    falls to about half its peak when hot (ss 125 °C: 0.72 against 1.51 GHz/V); it raised the peak
+    instead. At high vc the ring's tail node sits near 0.21 V and the ring runs near its unstarved
+    speed, so the slope there is the ring's, not the vc device's. The sum of the two devices' slopes
+    peaks where both conduct, near the middle of the window, so the curve is a hump of about 2 : 1.
+
+The loop was judged at half-window means
+    The fit measured each band at 0.33, 0.5 and 0.67 of vdd and handed the loop the mean slope of
+    each half, while drift tracking lets vc rest just inside either edge, and beyond it by a
+    comparator's offset. The fit now runs each band at nine levels out to the judged edges (the
+    window's edges moved outward by three sigma of the comparators' offsets) and the loop is judged
+    at every segment's local slope. With the new ring the largest bandwidth is inside the window and
+    the smallest at the upper edge when hot.
+
+    Judged that way, with the pumps' references half PTAT and half Vgs/R, the model bench gave 3.07
+    to 8.28 MHz at ss_hot and 4.60 to 10.02 MHz at ff_cold, a miss of bandwidth_high at -40 °C: the
+    ring's peak slope falls about 1.4 times from -40 to 125 °C while the pumps rose only 1.2 times.
+    The pumps' references are now about two thirds PTAT (1.33 times from cold to hot at 0.35 V), and
+    the same bench gives 3.21 to 7.64 MHz at ss_hot and 4.90 to 9.33 MHz at ff_cold.
+
 Open
 ----
 

@@ -50,12 +50,21 @@ range the deck keeps the corner's header and replaces its .temp line.
    * - channels_at, channels
      - The band search is emulated on the period model p0 + S + k·S², where S is the sum of the set
        bits' own periods and k comes from code 127. The predicted band of each channel is then run
-       at 0.33, 0.5 and 0.67 of vdd in a second continuous transient. A band is confirmed when it runs
-       at or below the channel's frequency at vdd/2 and its faster neighbour (measured, or within two
-       steps of the smallest bit) at or above it. Otherwise it is predicted again from the measured
-       periods and run again, at most four times.
-   * - ring_kv_rel, ring_kv_low_ratio
-     - The whole-window gain over f at the N = 16 band, and the lower half's gain as a share of it.
+       at vdd/2 in a second continuous transient. A band is confirmed when it runs at or below the
+       channel's frequency at vdd/2 and its faster neighbour (measured, or within two steps of the
+       smallest bit) at or above it. Otherwise it is predicted again from the measured periods and
+       run again, at most four times. The confirmed bands are then run at nine control voltages in
+       one more transient (the tuning curve, below).
+   * - levels_v, slopes_ghz_per_v, kvco_edge_ghz_per_v, slope_spread (in each channel)
+     - The tuning curve of each confirmed band: f at 0.33, 0.4167, 0.5, 0.5833 and 0.67 of vdd and
+       10 mV either side of each judged edge. A judged edge is the window's edge moved outward by
+       three sigma of a window comparator's offset (a pair of 4-fin devices at 15 mV/√fins each,
+       31.8 mV), since drift tracking lets vc rest there. The slope of every segment between two
+       levels is a local slope, the first and last being the slopes at the judged edges. slope_spread
+       is the largest over the smallest.
+   * - ring_kv_rel, ring_tune_v, ring_tune_rel
+     - The window's gain over f at the N = 16 band, and that band's tuning curve as f / f(vdd/2) at
+       the nine levels, which the real-number ring takes as its tuning law.
    * - icp_int_ua, icp_lp_ua, leak_vc_na
      - Operating point of each pump with up or down held on through 1 kΩ, output held at vdd/2 and the
        reference from a real bias block. The current is the mean of up and down. The leakage is the
@@ -117,8 +126,10 @@ Evaluation
 ----------
 
 loop.evaluate judges every fitted temperature, every channel (N = 12, 14, 16, 18) at the band that the
-calibration picked there, and both halves of the tracking window (0.33 to 0.67 of vdd). Kvco is the
-local gain over that half. The loop delay is the dividers' delay plus the detector's reset pulse.
+calibration picked there, and every segment of that band's tuning curve from the lower judged edge
+to the upper one. Kvco is the segment's local slope. The slope peaks near the middle of the window
+and falls towards both edges, so the largest bandwidth lies inside the window and the smallest at an
+edge. The loop delay is the dividers' delay plus the detector's reset pulse.
 It reports the smallest and largest bandwidth, the smallest phase margin and the range of the loop
 gain Icp_lp·R1·Kvco/N against the budget's 150 µA · 3.3 kΩ · 1.0 GHz/V / 16, each with the case
 where it lies. If the fit ever lists pump-trim steps (pump_trim), the trim is set by a calibration at
@@ -131,7 +142,9 @@ Model bench
 
 benches/model.py is a command bench with every block as a cell. It prints bw_min_mhz, bw_max_mhz and
 pm_min_deg for the rows bandwidth_low, bandwidth_high and phase_margin, the loop gain range
-(loop_gain_min, loop_gain_max), channels_unreached, and the fit's CPU and wall time. The case of
+(loop_gain_min, loop_gain_max), channels_unreached, the largest slope_spread over the channels and
+temperatures for the project's row slope_spread_fit (at most 2.4, the loop-gain budget's × 0.7 to
+× 1.7), and the fit's CPU and wall time. The case of
 each worst figure goes to stderr, and loop.json in the run folder holds every case. When
 model/noise.py is present the bench prints its jitter_ps, and when rnm/run.py is present it prints
 cold_start_us, ramp_drops, ramp_peak_ps and step_peak_ps. A part that is present and fails fails the

@@ -45,8 +45,10 @@ LEAKAGE_DC_PATH = ".options rshunt=1e12\n"
 # so the first window waits 4 ns. A band or vc step settles within a few periods.
 START = 4e-9
 CODE_SETTLE = 1.5e-9
-# The tuning curve's first window after a band change waits longer: its lowest level sets the local
-# slope at the lower edge from 20 mV of vc, where what is left of the bank's 1 ns settling matters.
+# The tuning curve's first windows wait longer, because its lowest level sets the local slope at the
+# lower edge from 20 mV of vc (about 0.4 % of f). At ss -40 C the ring was still 0.10 % fast 4 ns
+# after its start and 0.006 % after 10 ns, and 0.03 % off 2 ns after a band change and 0.003 % after 3.
+CURVE_START = 10e-9
 CURVE_CODE_SETTLE = 3e-9
 VC_SETTLE = 1.2e-9
 PERIODS = 3
@@ -324,8 +326,10 @@ def levels_run(context, temp, picks, tag, levels):
     for index, (channel, code) in enumerate(picks.items()):
         guess = 1.3 / (channel * FREF)
         for level_index, vc in enumerate(levels):
-            if level_index == 0:
-                settle = START if index == 0 else CODE_SETTLE if len(levels) == 1 else CURVE_CODE_SETTLE
+            if level_index == 0 and len(levels) == 1:
+                settle = START if index == 0 else CODE_SETTLE
+            elif level_index == 0:
+                settle = CURVE_START if index == 0 else CURVE_CODE_SETTLE
             else:
                 settle = VC_SETTLE
             length = settle + (PERIODS + SLACK) * guess
