@@ -15,7 +15,10 @@ from model import fit, loop  # noqa: E402
 
 NOISE = ROOT / "model" / "noise.py"
 RNM = ROOT / "rnm" / "run.py"
-RNM_FIGURES = ("cold_start_us", "ramp_drops", "ramp_peak_ps", "step_peak_ps", "ramp_steps", "rewrites")
+RNM_FIGURES = ("cold_start_us", "ramp_drops", "ramp_peak_ps", "step_peak_ps", "ramp_steps", "rewrites",
+               *(f"ramp_{what}_{case}" for case in ("n12", "n14", "n16", "n18", "offset")
+                 for what in ("steps", "peak_ps")),
+               "ramp_offset_n", "ramp_offset", "ramp_cpu_s")
 # what rnm_loop.sv marks a window with when one clock has run 4096 edges ahead of the other
 LOST_PAIRING_PS = 1e9
 

@@ -134,8 +134,10 @@ pm_min_deg for the rows bandwidth_low, bandwidth_high and phase_margin, the loop
 (loop_gain_min, loop_gain_max), channels_unreached, and the fit's CPU and wall time. The case of
 each worst figure goes to stderr, and loop.json in the run folder holds every case. When
 model/noise.py is present the bench prints its jitter_ps, and when rnm/run.py is present it prints
-cold_start_us, ramp_drops, ramp_peak_ps and step_peak_ps. A part that is present and fails fails the
-bench. A part that is absent is noted on stderr and its rows stay missing.
+cold_start_us, ramp_drops, ramp_peak_ps, ramp_steps and step_peak_ps, with the steps and peak of
+each ramp run (ramp_steps_n12 to ramp_steps_n18 and ramp_steps_offset, and the same for
+ramp_peak_ps). A part that is present and fails fails the bench. A part that is absent is noted on
+stderr and its rows stay missing.
 
 The real-number runs are made at the corner's own temperature, except the ramp. A cold start
 counts from reset release to the rise of the lock flag that stays up, with cal_err low, for at
@@ -144,6 +146,15 @@ the row. The ramp and band-step runs start from a lock that has held for 5 µs. 
 cal_err there, the testbench writes the control register again, as software would, and the bench
 counts these writes in rewrites. A window whose peak is 1e9 ps marks lost edge pairing (one clock
 4096 edges ahead of the other), so the loop was out of lock, and the bench says so on stderr.
+
+The ramp takes 10 ms from -40 to 125 °C after a search at -40 °C, with every fitted parameter
+interpolated at each 0.01 °C step. It runs at every channel, and then once more at the channel whose
+vc came nearest an edge of the tracking window, with the ring one code off the search's choice
+toward that edge (band_offset -1 for the lower edge, since a lower code is faster and the loop then
+holds vc lower). The offset is set after the first lock, and the ramp starts once the loop has held
+lock again for 5 µs. In that run tracking must step. ramp_drops and ramp_peak_ps are the worst over
+the five runs, and ramp_steps is the number of band steps in the run started off. A channel whose
+band sits at an end of the bank is not chosen for it.
 
 The fault tests/faults/lpf_c1_tenfold.patch writes C1 as 12 pF. The fitted C1 follows it, the R1·C1
 pole falls next to the loop bandwidth, and phase_margin fails.

@@ -1,9 +1,11 @@
 """Figures from the model's log: lock time, lock drops, band steps and phase-error peaks."""
 
+import math
 from pathlib import Path
 from typing import NamedTuple
 
 NO_PAIRS = 1e17
+BANK_TOP = 127
 
 
 class LogError(ValueError):
@@ -112,6 +114,39 @@ def peak_ps(windows, after):
     if not peaks:
         raise LogError(f"no paired edges after {after} ns")
     return max(peaks)
+
+
+def edge_margins(windows, after, low_edge, high_edge):
+    """How near vc came to each edge of the tracking window after a time, in V.
+
+    Returns {-1: lowest vc less the lower edge, 1: upper edge less the highest vc}. A side is left
+    out when the band in the window of that extreme sits at an end of the bank, where the ring
+    cannot be started one code off or tracking cannot step.
+    """
+    if not (math.isfinite(low_edge) and math.isfinite(high_edge) and low_edge < high_edge):
+        raise LogError(f"tracking window {low_edge!r} to {high_edge!r} V")
+    rows = [row for row in windows if row[0] > after]
+    if not rows:
+        raise LogError(f"no windows after {after} ns")
+    if not all(math.isfinite(row[8]) for row in rows):
+        raise LogError("a window without a finite vc")
+    lowest = min(rows, key=lambda row: row[8])
+    highest = max(rows, key=lambda row: row[8])
+    margins = {}
+    for side, row, margin in ((-1, lowest, lowest[8] - low_edge), (1, highest, high_edge - highest[8])):
+        if 0 < row[3] < BANK_TOP:
+            margins[side] = margin
+    return margins
+
+
+def nearest_edge(margins):
+    """(case, side, margin) of the smallest margin in {case: edge_margins(...)}."""
+    found = [(sides[side], case, side) for case, sides in margins.items() for side in (-1, 1)
+             if side in sides]
+    if not found:
+        raise LogError("no ramp with its band inside the bank")
+    margin, case, side = min(found, key=lambda item: item[0])
+    return case, side, margin
 
 
 def step_response(pairs, at, scale):

@@ -206,18 +206,22 @@ package rnm_pkg;
   // through the filter and the current goes nearly exponentially with the gate voltage, so the
   // share is exp(-k exp(-t/tau)), with k and tau set by the fitted times to 50 % and 99 %.
   typedef struct {
-    real t_bias, t_vco, tau, k;
+    real t_bias, t_vco, tau, k, span;
     bit on;
   } start_t;
 
   function automatic void start_fit(inout start_t st);
     st.tau = (ring_start_us - ring_start_half_us) * 1e-6 / $ln($ln(2.0) / -$ln(0.99));
     st.k = $ln(2.0) * $exp(ring_start_half_us * 1e-6 / st.tau);
+    // Past span from bias_en the share is one within 1e-12. Long runs take that branch, since
+    // exp() of a large negative argument is slow where it underflows.
+    st.span = st.tau * $ln(st.k * 1e12);
   endfunction
 
   function automatic real start_share(start_t st, real t);
     real x;
     if (t <= st.t_bias) return 0;
+    if (t - st.t_bias > st.span) return 1.0;
     x = st.k * $exp(-(t - st.t_bias) / st.tau);
     return x < 1e-12 ? 1.0 : $exp(-x);
   endfunction
@@ -235,7 +239,7 @@ package rnm_pkg;
     if (t_from < st.t_vco) t_from = st.t_vco;
     if (t_from < st.t_bias) t_from = st.t_bias;
     if (t_to <= t_from) return 0;
-    if (st.k * $exp(-(t_from - st.t_bias) / st.tau) < 1e-12) return t_to - t_from;
+    if (t_from - st.t_bias > st.span) return t_to - t_from;
     segments = 2 * (2 + int'(10.0 * (t_to - t_from) / st.tau));
     if (segments > 4000) segments = 4000;
     h = (t_to - t_from) / segments;
@@ -248,6 +252,7 @@ package rnm_pkg;
   // share of the bias current reached at time t (s)
   function automatic real bias_level(bit on, real t_on, real tau, real t);
     if (!on || t < t_on) return 0;
+    if (t - t_on > 40 * tau) return 1;
     return 1 - $exp(-(t - t_on) / tau);
   endfunction
 

@@ -31,9 +31,6 @@ module rnm_ring (
   start_t st;
   real    f_band, kv, low_ratio;
   real    t_last, phase, need;
-  real    wait_ps;
-  bit     fired;
-  int     generation = 0;
 
   initial begin
     load();
@@ -72,30 +69,31 @@ module rnm_ring (
     return vc < 0 ? 0 : (vc > vdd ? vdd : vc);
   endfunction
 
-  // time from now (s) until the phase reaches need; negative when it never will
-  function automatic real time_to_hit(real now);
-    real lo = 0, hi, step, got, slope, trial;
-    real guess_rate = rate(now);
+  // Time from now (s) until the phase reaches need, negative when it never will. The guess (s) is
+  // the hit planned before the last settings change, or 0 for none. A millionth of a cycle is
+  // well inside the 1 fs time step.
+  function automatic real time_to_hit(real now, real guess);
+    real lo = 0, hi = -1, step, got, slope, trial, guess_rate;
     if (!st.on) return -1;
-    if (guess_rate < 1e6) guess_rate = f_band * 0.05;
-    hi = (need - phase) / guess_rate;
-    if (hi <= 0) return 0;
-    // bracket, then safeguarded Newton
-    for (int k = 0; k < 80 && cycles(now, now + hi) < need - phase; k++) begin
-      lo = hi;
-      hi = hi * 2;
+    if (need - phase <= 0) return 0;
+    trial = guess;
+    if (!(trial > 0)) begin
+      guess_rate = rate(now);
+      if (guess_rate < 1e6) guess_rate = f_band * 0.05;
+      trial = (need - phase) / guess_rate;
     end
-    trial = hi;
-    for (int k = 0; k < 60; k++) begin
+    // safeguarded Newton, doubling until the hit is bracketed
+    for (int k = 0; k < 140; k++) begin
       got = cycles(now, now + trial) - (need - phase);
+      if (got < 1e-6 && got > -1e-6) return trial;
       if (got > 0) hi = trial; else lo = trial;
-      if (got < 1e-9 && got > -1e-9) return trial;
+      if (hi > 0 && hi - lo < 1e-17) return hi;
       slope = rate(now + trial);
       step = slope > 0 ? trial - got / slope : -1;
-      trial = (step > lo && step < hi) ? step : 0.5 * (lo + hi);
-      if (hi - lo < 1e-17) return hi;
+      if (hi < 0) trial = step > lo ? step : 2 * lo;
+      else trial = (step > lo && step < hi) ? step : 0.5 * (lo + hi);
     end
-    return hi;
+    return hi > 0 ? hi : -1;
   endfunction
 
   function automatic void settle_to(real now);
@@ -142,37 +140,67 @@ module rnm_ring (
     adopt(now);
     if (tuning_slope_min(kv, low_ratio) <= 0)
       $fatal(1, "rnm_ring: tuning curve turns over inside the window");
-    generation++;
+    plan_hit();
+    start_timer();
   end
 
-  // hit scheduler: rearmed on every settings change
-  initial begin
-    #0;
-    forever begin
-      real dt;
-      int seen;
-      seen = generation;
+  // Hit timers. A timer that wakes before the hit sleeps on to it, and a new one is started only
+  // when the hit moves ahead of every timer asleep. Killing and restarting a timer on every
+  // settings change cost most of a long run's time in Verilator's process handling.
+  real t_hit = -1;
+  real timers[$];
+
+  function automatic bit timer_by(real t);
+    foreach (timers[k]) if (timers[k] <= t + 1e-3) return 1;
+    return 0;
+  endfunction
+
+  function automatic void plan_hit();
+    real now, dt;
+    now = $realtime;
+    dt = time_to_hit(now * 1e-12, t_hit > now ? (t_hit - now) * 1e-12 : 0);
+    t_hit = dt < 0 ? -1 : now + dt * 1e12;
+  endfunction
+
+  // a timer's next wake (ps) after it woke at a time, or -1 when it may end
+  function automatic real on_wake(real at);
+    real now;
+    now = $realtime;
+    foreach (timers[k])
+      if (timers[k] == at) begin
+        timers.delete(k);
+        break;
+      end
+    if (t_hit < 0) return -1;
+    if (t_hit <= now + 1e-3) begin
       settle_to(now_s());
-      dt = time_to_hit(now_s());
-      fired = 0;
-      if (dt >= 0) begin
-        wait_ps = dt * 1e12;
-        fork
-          begin #(wait_ps); fired = 1; end
-          wait (generation != seen);
-        join_any
-        disable fork;
-      end else begin
-        wait (generation != seen);
-      end
-      if (fired) begin
-        settle_to(now_s());
-        phase = phase - need;
-        if (phase > 1e-4 || phase < -1e-4)
-          $error("rnm_ring: phase off by %g cycles at a hit", phase);
-        freq_hz = rate(now_s());
-        hit = ~hit;
-      end
+      phase = phase - need;
+      if (phase > 1e-4 || phase < -1e-4)
+        $error("rnm_ring: phase off by %g cycles at a hit", phase);
+      freq_hz = rate(now_s());
+      hit = ~hit;
+      t_hit = -1;
+      plan_hit();
+      if (t_hit < 0) return -1;
     end
-  end
+    if (timer_by(t_hit)) return -1;
+    timers.push_back(t_hit);
+    return t_hit;
+  endfunction
+
+  task automatic start_timer();
+    if (t_hit < 0 || timer_by(t_hit)) return;
+    timers.push_back(t_hit);
+    fork
+      begin
+        real at, now;
+        at = t_hit;
+        while (at >= 0) begin
+          now = $realtime;
+          #(at > now ? at - now : 0.0);
+          at = on_wake(at);
+        end
+      end
+    join_none
+  endtask
 endmodule

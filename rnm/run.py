@@ -14,7 +14,7 @@ from rnm import build, measure, params  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CHANNELS = (12, 14, 16, 18)
-RAMP_CHANNEL = 16
+PHASE_CHANNEL = 16
 # the cold run's length after release, and how long its lock must last
 COLD_US = 80.0
 HOLD_US = 20.0
@@ -47,7 +47,8 @@ def run(params_path, folder):
     """Every long run at one parameter set; raises on any failure."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    args = params.plusargs(params.load(params_path))
+    values = params.load(params_path)
+    args = params.plusargs(values)
     binary = build.verilate(folder, "tb_model", [ROOT / "rnm" / "tb_model.sv"])
     figures, seconds = {}, {}
 
@@ -71,12 +72,32 @@ def run(params_path, folder):
         cold.append(lock)
     figures["cold_start_us"] = max(cold)
 
-    events, windows, _ = timed("ramp", ["+run=ramp", f"+n={RAMP_CHANNEL}"])
-    start = measure.event_time(events, "measure")
-    figures["ramp_drops"] = measure.drops(events, start)
-    figures["ramp_peak_ps"] = measure.peak_ps(windows, start)
-    figures["ramp_steps"] = measure.steps(events, start)
-    rewrites = sum(1 for _, name, _ in events if name == "rewrite")
+    # The ramp at every channel, then once more at the channel whose vc came nearest an edge of
+    # the tracking window, started one code off toward that edge so that tracking must step.
+    def ramp(name, n, offset=0):
+        extra = ["+run=ramp", f"+n={n}"] + ([f"+band_offset={offset}"] if offset else [])
+        events, windows, _ = timed(name, extra)
+        start = measure.event_time(events, "measure")
+        return {"drops": measure.drops(events, start), "peak_ps": measure.peak_ps(windows, start),
+                "steps": measure.steps(events, start), "windows": windows, "start": start,
+                "rewrites": sum(1 for _, event, _ in events if event == "rewrite")}
+
+    ramps = {f"n{n}": ramp(f"ramp_n{n}", n) for n in CHANNELS}
+    margins = {n: measure.edge_margins(ramps[f"n{n}"]["windows"], ramps[f"n{n}"]["start"],
+                                       values["win_lo_v"], values["win_hi_v"]) for n in CHANNELS}
+    n_offset, offset, _ = measure.nearest_edge(margins)
+    ramps["offset"] = ramp(f"ramp_n{n_offset}_offset", n_offset, offset)
+    stepping = ["offset"]
+
+    figures["ramp_drops"] = max(case["drops"] for case in ramps.values())
+    figures["ramp_peak_ps"] = max(case["peak_ps"] for case in ramps.values())
+    figures["ramp_steps"] = min(ramps[name]["steps"] for name in stepping)
+    for name, case in ramps.items():
+        figures[f"ramp_steps_{name}"] = case["steps"]
+        figures[f"ramp_peak_ps_{name}"] = case["peak_ps"]
+    figures["ramp_offset_n"] = n_offset
+    figures["ramp_offset"] = offset
+    rewrites = sum(case["rewrites"] for case in ramps.values())
 
     step = []
     for n in CHANNELS:
@@ -85,12 +106,12 @@ def run(params_path, folder):
         rewrites += sum(1 for _, name, _ in events if name == "rewrite")
     figures["rewrites"] = rewrites
     figures["step_peak_ps"] = max(step)
-    figures["ramp_cpu_s"] = seconds["ramp"]
+    figures["ramp_cpu_s"] = sum(value for name, value in seconds.items() if name.startswith("ramp"))
     figures["cpu_s"] = sum(seconds.values())
     return figures
 
 
-def phase_step(params_path, folder, lag_ps=200.0, n=RAMP_CHANNEL):
+def phase_step(params_path, folder, lag_ps=200.0, n=PHASE_CHANNEL):
     """Phase error (ps) against time (ns) after the reference is delayed by lag_ps in lock."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

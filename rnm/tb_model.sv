@@ -1,5 +1,5 @@
 // Long runs of the model for rnm/run.py: cold start, temperature ramp, forced band step.
-// +run=cold|ramp|step, +n=channel; the log goes to model.log.
+// +run=cold|ramp|step, +n=channel, and +band_offset for a ramp; the log goes to model.log.
 `timescale 1ps/1fs
 module tb_model;
   import rnm_pkg::*;
@@ -15,7 +15,7 @@ module tb_model;
   rnm_loop loop (.*);
 
   string mode;
-  int    n, m;
+  int    n, m, offset;
   real   ramp_ms;
   real   cold_us;
 
@@ -97,6 +97,12 @@ module tb_model;
 
     end else if (mode == "ramp") begin
       if (!$value$plusargs("ramp_ms=%f", ramp_ms)) ramp_ms = 10;
+      // the ring one code off the search's choice, and the loop locked again there
+      if ($value$plusargs("band_offset=%d", offset) && offset != 0) begin
+        band_offset = offset;
+        note("offset", offset);
+        settle_lock(150, 5);
+      end
       hold(5);
       measure = 1;
       log_windows = 1;

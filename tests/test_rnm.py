@@ -146,6 +146,86 @@ def test_missing_event_fails():
         measure.event_time(events, "measure")
 
 
+# how near vc comes to the tracking window's edges, and the ramp that is started one code off
+
+LOW_EDGE, HIGH_EDGE = 0.231, 0.469
+
+
+def vc_window(time, vc, band=36):
+    return f"W {time:.3f} 5.000 -5.000 {band} {band} 1 0 0 {vc:.5f}"
+
+
+def vc_windows(*rows):
+    return measure.parse(events_log(*(vc_window(*row) for row in rows)))[1]
+
+
+def test_edge_margins_known_answer():
+    # the window before the mark (vc 0.1) is not part of the ramp
+    windows = vc_windows((50, 0.1), (200, 0.30), (456, 0.25), (712, 0.40), (968, 0.35))
+    margins = measure.edge_margins(windows, 100.0, LOW_EDGE, HIGH_EDGE)
+    assert margins == {-1: pytest.approx(0.019), 1: pytest.approx(0.069)}
+
+
+@pytest.mark.parametrize("order", [(0.25, 0.40), (0.40, 0.25)])
+def test_edge_margins_take_the_extremes_in_both_orders(order):
+    windows = vc_windows(*((200 + 256 * k, vc) for k, vc in enumerate((0.33, *order, 0.35))))
+    margins = measure.edge_margins(windows, 0.0, LOW_EDGE, HIGH_EDGE)
+    assert margins == {-1: pytest.approx(0.019), 1: pytest.approx(0.069)}
+
+
+def test_edge_margins_past_an_edge_are_negative():
+    windows = vc_windows((200, 0.22), (456, 0.48))
+    margins = measure.edge_margins(windows, 0.0, LOW_EDGE, HIGH_EDGE)
+    assert margins == {-1: pytest.approx(-0.011), 1: pytest.approx(-0.011)}
+
+
+@pytest.mark.parametrize("low_band, high_band, sides", [(127, 40, {1}), (40, 0, {-1}), (0, 127, set()),
+                                                        (1, 126, {-1, 1})])
+def test_edge_margins_leave_out_the_bank_ends(low_band, high_band, sides):
+    windows = vc_windows((200, 0.25, low_band), (456, 0.40, high_band))
+    assert set(measure.edge_margins(windows, 0.0, LOW_EDGE, HIGH_EDGE)) == sides
+
+
+@pytest.mark.parametrize("rows, after, edges", [
+    (((200, 0.3),), 300.0, (LOW_EDGE, HIGH_EDGE)),
+    ((), 0.0, (LOW_EDGE, HIGH_EDGE)),
+    (((200, 0.3),), 0.0, (HIGH_EDGE, LOW_EDGE)),
+    (((200, 0.3),), 0.0, (float("nan"), HIGH_EDGE)),
+])
+def test_edge_margins_without_a_ramp_or_a_window_fail(rows, after, edges):
+    with pytest.raises(measure.LogError):
+        measure.edge_margins(vc_windows(*rows), after, *edges)
+
+
+def test_edge_margins_with_a_garbled_vc_fail():
+    windows = measure.parse(events_log("W 200.000 5.000 -5.000 36 36 1 0 0 nan"))[1]
+    with pytest.raises(measure.LogError):
+        measure.edge_margins(windows, 0.0, LOW_EDGE, HIGH_EDGE)
+
+
+def test_nearest_edge_known_answer():
+    margins = {12: {-1: 0.020, 1: 0.106}, 14: {-1: -0.001, 1: 0.105}, 16: {-1: 0.011, 1: 0.124}}
+    assert measure.nearest_edge(margins) == (14, -1, pytest.approx(-0.001))
+
+
+@pytest.mark.parametrize("cases", [(12, 18), (18, 12)])
+def test_nearest_edge_in_both_orders(cases):
+    sides = {12: {-1: 0.050, 1: 0.090}, 18: {-1: 0.120, 1: 0.030}}
+    margins = {case: sides[case] for case in cases}
+    assert measure.nearest_edge(margins) == (18, 1, pytest.approx(0.030))
+
+
+def test_nearest_edge_skips_a_side_left_out():
+    margins = {12: {1: 0.090}, 14: {-1: 0.070}}
+    assert measure.nearest_edge(margins) == (14, -1, pytest.approx(0.070))
+
+
+@pytest.mark.parametrize("margins", [{}, {12: {}, 14: {}}])
+def test_nearest_edge_without_a_side_fails(margins):
+    with pytest.raises(measure.LogError):
+        measure.nearest_edge(margins)
+
+
 # parameter file
 
 def test_typical_parameters_load():
