@@ -599,3 +599,58 @@ The following are met but outside their first budget, and are tracked rather tha
   scaled reference). Power is still far inside the 12 mW row.
 - The ring's tail filter keeps its start state for microseconds, so oscillator figures move by up
   to 0.45 % with the way the ring is started.
+
+Ramp that never stepped
+-----------------------
+
+The model bench ran its 10 ms ramp from -40 to 125 °C at N = 16 only, and the band never moved
+there at any corner (ramp_steps = 0 in the model bench at tt on commit c5a6eea and at ss_hot and
+ff_cold on 6e91684). At the band the search picks, the fitted ring's frequency moves little over
+the ramp, so at tt vc fell from 0.345 to 0.242 V and ended 11 mV inside the lower edge of the
+tracking window. The rows ramp_lock and ramp_phase therefore judged a loop in which drift tracking
+never acted.
+
+The ramp now runs at every channel, and then once more at the channel whose vc came nearest an
+edge of the window, with the ring one code off the search's choice toward that edge. There
+tracking must step. ramp_lock and ramp_phase take the worst of the five runs, and ramp_steps counts
+the steps of the run started off. On the same fits (model, rnm/run.py at commit bb57795):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Steps at N = 12, 14, 16, 18
+     - Run started off
+     - Its steps
+     - Worst peak phase error (ps)
+     - Lock drops
+   * - tt
+     - 0, 1, 0, 0
+     - N = 14, one code faster
+     - 2
+     - 198
+     - 0
+   * - ss_hot
+     - 0, 1, 0, 0
+     - N = 14, one code faster
+     - 2
+     - 399
+     - 0
+   * - ff_cold
+     - 3, 1, 0, 0
+     - N = 12, one code faster
+     - 4
+     - 399
+     - 0
+
+With the tracking step reversed (tests/faults/logic_track_direction.patch) the same runs at tt
+drop lock once and peak at 307 ns, where the ramp at N = 16 alone saw nothing.
+
+Five ramps would have cost five times the CPU of one. Most of a ramp's time went to Verilator's
+process handling, because the ring killed and restarted its hit timer at every filter event, twice
+a reference cycle. A timer now sleeps on when the hit moves later, and a new one starts only when
+the hit moves earlier. The Newton search for the hit starts from the hit planned before the
+change, the start and bias shares skip exp() once they have settled, and the model is compiled at
+-O2. One 10 ms ramp at tt and N = 16 took 11.8 instead of 32.0 CPU s with the same events in its
+log, and the real-number part of the bench at ff_cold took 85 instead of 58 CPU s, the Verilator
+build included (old and new side by side on this machine).

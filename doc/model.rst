@@ -221,16 +221,21 @@ window and the fitted temperatures at the corner's process and supply.
      - 8.95
      - 8.95
      - 8.95
-   * - lock-flag drops in the ramp
+   * - lock-flag drops in the ramps
      - 0
      - 0
      - 0
      - 0
-   * - peak phase error in the ramp (ps)
+   * - peak phase error in the ramps, band steps included (ps)
      - ≤ 1500
-     - 9.3
-     - 12.8
-     - 5.6
+     - 198
+     - 399
+     - 399
+   * - band steps in the ramp started one code off
+     -
+     - 2
+     - 2
+     - 4
    * - peak phase error after a band step (ps)
      - ≤ 1500
      - 199
@@ -241,7 +246,9 @@ The ring's tail now charges through its bypass during the 512-cycle bias wait, s
 when the first search starts, the settle check passes on its first two counts, one search runs and
 lock comes in the first four windows. The cold start is therefore the same at every corner, and at
 both crossings (8.95 µs at ss -40 °C 0.665 V and ff 125 °C 0.665 V, doc/crossings.rst). The figures
-above come from ``signoff sim`` runs of the committed bench at each corner. In an earlier run of
+above come from ``signoff sim`` runs of the committed bench at each corner. The ramp rows come from
+rnm/run.py at commit bb57795 on the fits of earlier bench runs (tt at commit c5a6eea, ss_hot and
+ff_cold at 6e91684), and the whole bench at tt on bb57795 gave the same. In an earlier run of
 the fault (C1 written as 12 pF) the smallest margin at ff_cold was 35.0 °. The fault was not rerun
 with this version of the bench.
 
@@ -293,6 +300,11 @@ tt, with its own temperature besides the two ends, costs the most.
      - 406
      - 276
      - 306
+
+The real-number part now makes thirteen runs, with a ramp at every channel and the ramp started one
+code off. Side by side with the nine runs before, at ff_cold and on the same load, it took 85 instead
+of 58 CPU s with its Verilator build (rnm/run.py at commit bb57795). The whole bench at tt took 7.4
+CPU minutes on a loaded machine (signoff sim at bb57795).
 
 Run side by side with the bench as it was before its cuts, on the same load, the bench took 6.6
 instead of 8.1 CPU minutes at tt, 4.5 instead of 5.6 at ss_hot and 5.1 instead of 6.6 at ff_cold.
