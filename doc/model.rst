@@ -151,10 +151,10 @@ The ramp takes 10 ms from -40 to 125 °C after a search at -40 °C, with every f
 interpolated at each 0.01 °C step. It runs at every channel, and then once more at the channel whose
 vc came nearest an edge of the tracking window, with the ring one code off the search's choice
 toward that edge (band_offset -1 for the lower edge, since a lower code is faster and the loop then
-holds vc lower). The offset is set after the first lock, and the ramp starts once the loop has held
-lock again for 5 µs. In that run tracking must step. ramp_drops and ramp_peak_ps are the worst over
+holds vc lower). The offset is set after the first lock, and the run then waits until the loop has
+held lock again for 5 µs. In that run tracking must step. ramp_drops and ramp_peak_ps are the worst over
 the five runs, and ramp_steps is the number of band steps in the run started off. A channel whose
-band sits at an end of the bank is not chosen for it.
+band sits at an end of the bank at that extreme of vc is not chosen for it.
 
 The fault tests/faults/lpf_c1_tenfold.patch writes C1 as 12 pF. The fitted C1 follows it, the R1·C1
 pole falls next to the loop bandwidth, and phase_margin fails.
