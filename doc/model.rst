@@ -147,8 +147,10 @@ temperatures for the project's row slope_spread_fit (at most 2.4, the loop-gain 
 × 1.7), and the fit's CPU and wall time. The case of
 each worst figure goes to stderr, and loop.json in the run folder holds every case. When
 model/noise.py is present the bench prints its jitter_ps, and when rnm/run.py is present it prints
-cold_start_us, ramp_drops, ramp_peak_ps and step_peak_ps. A part that is present and fails fails the
-bench. A part that is absent is noted on stderr and its rows stay missing.
+cold_start_us, ramp_drops, ramp_peak_ps, ramp_steps and step_peak_ps, with the steps and peak of
+each ramp run (ramp_steps_n12 to ramp_steps_n18 and ramp_steps_offset, and the same for
+ramp_peak_ps). A part that is present and fails fails the bench. A part that is absent is noted on
+stderr and its rows stay missing.
 
 The real-number runs are made at the corner's own temperature, except the ramp. A cold start
 counts from reset release to the rise of the lock flag that stays up, with cal_err low, for at
@@ -157,6 +159,15 @@ the row. The ramp and band-step runs start from a lock that has held for 5 µs. 
 cal_err there, the testbench writes the control register again, as software would, and the bench
 counts these writes in rewrites. A window whose peak is 1e9 ps marks lost edge pairing (one clock
 4096 edges ahead of the other), so the loop was out of lock, and the bench says so on stderr.
+
+The ramp takes 10 ms from -40 to 125 °C after a search at -40 °C, with every fitted parameter
+interpolated at each 0.01 °C step. It runs at every channel, and then once more at the channel whose
+vc came nearest an edge of the tracking window, with the ring one code off the search's choice
+toward that edge (band_offset -1 for the lower edge, since a lower code is faster and the loop then
+holds vc lower). The offset is set after the first lock, and the run then waits until the loop has
+held lock again for 5 µs. In that run tracking must step. ramp_drops and ramp_peak_ps are the worst over
+the five runs, and ramp_steps is the number of band steps in the run started off. A channel whose
+band sits at an end of the bank at that extreme of vc is not chosen for it.
 
 The fault tests/faults/lpf_c1_tenfold.patch writes C1 as 12 pF. The fitted C1 follows it, the R1·C1
 pole falls next to the loop bandwidth, and phase_margin fails.
@@ -223,16 +234,21 @@ window and the fitted temperatures at the corner's process and supply.
      - 8.95
      - 8.95
      - 8.95
-   * - lock-flag drops in the ramp
+   * - lock-flag drops in the ramps
      - 0
      - 0
      - 0
      - 0
-   * - peak phase error in the ramp (ps)
+   * - peak phase error in the ramps, band steps included (ps)
      - ≤ 1500
-     - 9.3
-     - 12.8
-     - 5.6
+     - 198
+     - 399
+     - 399
+   * - band steps in the ramp started one code off
+     -
+     - 2
+     - 2
+     - 4
    * - peak phase error after a band step (ps)
      - ≤ 1500
      - 199
@@ -243,7 +259,9 @@ The ring's tail now charges through its bypass during the 512-cycle bias wait, s
 when the first search starts, the settle check passes on its first two counts, one search runs and
 lock comes in the first four windows. The cold start is therefore the same at every corner, and at
 both crossings (8.95 µs at ss -40 °C 0.665 V and ff 125 °C 0.665 V, doc/crossings.rst). The figures
-above come from ``signoff sim`` runs of the committed bench at each corner. In an earlier run of
+above come from ``signoff sim`` runs of the committed bench at each corner. The ramp rows come from
+rnm/run.py at commit bb57795 on the fits of earlier bench runs (tt at commit c5a6eea, ss_hot and
+ff_cold at 6e91684), and the whole bench at tt on bb57795 gave the same. In an earlier run of
 the fault (C1 written as 12 pF) the smallest margin at ff_cold was 35.0 °. The fault was not rerun
 with this version of the bench.
 
@@ -295,6 +313,11 @@ tt, with its own temperature besides the two ends, costs the most.
      - 406
      - 276
      - 306
+
+The real-number part now makes thirteen runs, with a ramp at every channel and the ramp started one
+code off. Side by side with the nine runs before, at ff_cold and on the same load, it took 85 instead
+of 58 CPU s with its Verilator build (rnm/run.py at commit bb57795). The whole bench at tt took 7.4
+CPU minutes on a loaded machine (signoff sim at bb57795).
 
 Run side by side with the bench as it was before its cuts, on the same load, the bench took 6.6
 instead of 8.1 CPU minutes at tt, 4.5 instead of 5.6 at ss_hot and 5.1 instead of 6.6 at ff_cold.
