@@ -167,47 +167,6 @@ def less_hold(edges, errors, hold_edges, hold_errors, period=PERIOD):
     return np.asarray(errors) - np.asarray(hold_errors)[nearest]
 
 
-def static_error(time, ref, fb, c2_voltage, vdd, first, cycles, c2, icp, period=PERIOD, sample=C2_SAMPLE):
-    """Phase error at which the integration pump adds no net charge, from a short enabled run.
-
-    The reference edges sit at first + k period. Over edges 1 to cycles the mean phase error is e
-    and C2 gains q a cycle (read mid-cycle, with the pumps idle), so the loop comes to rest at
-    e - q / icp. Returns that error, e and q, in seconds and coulombs.
-    """
-    time, ref, fb, c2_voltage = (np.asarray(values, dtype=float) for values in (time, ref, fb, c2_voltage))
-    if not (time.ndim == 1 and time.shape == ref.shape == fb.shape == c2_voltage.shape and len(time) > 1):
-        raise AgreeError("the enabled run's columns must be vectors of one length")
-    if not all(np.all(np.isfinite(values)) for values in (time, ref, fb, c2_voltage)):
-        raise AgreeError("the enabled run holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise AgreeError("the enabled run's time is not in order")
-    if not (cycles >= 1 and c2 > 0 and icp > 0 and math.isfinite(c2) and math.isfinite(icp)):
-        raise AgreeError(f"static error needs cycles >= 1 and positive C2 and pump current, got {cycles}, {c2}, {icp}")
-    middles = [first + (k + 0.5) * period for k in range(cycles + 1)]
-    if middles[0] - sample < time[0] or middles[-1] + sample > time[-1]:
-        raise AgreeError(f"the enabled run covers {time[0] * 1e9:.2f} to {time[-1] * 1e9:.2f} ns, "
-                         f"the samples need {(middles[0] - sample) * 1e9:.2f} to {(middles[-1] + sample) * 1e9:.2f} ns")
-    levels = [lockmeas.window_mean(time, c2_voltage, middle - sample, middle + sample) for middle in middles]
-    charge = (levels[-1] - levels[0]) / cycles * c2
-
-    ref_edges = lockmeas.rising_edges(time, ref, vdd / 2)
-    fb_edges = lockmeas.rising_edges(time, fb, vdd / 2)
-    wanted = ref_edges[(ref_edges > middles[0]) & (ref_edges < middles[-1])]
-    if len(wanted) != cycles:
-        raise AgreeError(f"{len(wanted)} reference edges between the samples, expected {cycles}")
-    if len(fb_edges) == 0:
-        raise AgreeError("the enabled run has no feedback edge")
-    nearest = np.abs(fb_edges[None, :] - wanted[:, None]).argmin(axis=1)
-    errors = fb_edges[nearest] - wanted
-    if np.any(np.abs(errors) > period / 4):
-        raise AgreeError(f"a feedback edge is {np.max(np.abs(errors)) * 1e12:.0f} ps from its reference edge")
-    mean_error = float(np.mean(errors))
-    resting = mean_error - charge / icp
-    if abs(resting) > period / 4:
-        raise AgreeError(f"static phase error of {resting * 1e12:.0f} ps is beyond a quarter period")
-    return resting, mean_error, charge
-
-
 def measure(table, step_at, step, model_times, model_error, vdd, period=PERIOD, window=WINDOW, hold=None):
     """Figures of one transistor run's wrdata table against the model's response to the same step.
 
@@ -511,23 +470,6 @@ def first_edge(fb):
     return int(later[0])
 
 
-def edge_at(vc, runs, index, period=PERIOD):
-    """Time of feedback edge `index` in a deck started at vc, linear in vc through two runs.
-
-    runs holds two (vc, feedback edges) pairs from decks that differ only in their start vc.
-    """
-    (vc_a, fb_a), (vc_b, fb_b) = runs
-    if not all(math.isfinite(value) for value in (vc, vc_a, vc_b)) or vc_a == vc_b:
-        raise AgreeError(f"edges at {vc_a} and {vc_b} V cannot be interpolated to {vc} V")
-    if not (len(fb_a) > index and len(fb_b) > index):
-        raise AgreeError(f"feedback edge {index} is missing from a prerun")
-    edge_a, edge_b = float(fb_a[index]), float(fb_b[index])
-    if not (math.isfinite(edge_a) and math.isfinite(edge_b)) or abs(edge_a - edge_b) > period / 4:
-        raise AgreeError(f"feedback edge {index} is at {edge_a * 1e9:.4f} and {edge_b * 1e9:.4f} ns "
-                         "in the two preruns, not the same edge")
-    return edge_b + (edge_b - edge_a) / (vc_b - vc_a) * (vc - vc_b)
-
-
 def lock_point(folder, header, netlist, vdd, code, vc_start, kvco, params):
     """Start state of the step run: vc on C2, the static phase error, and the feedback edges of the deck started there.
 
@@ -562,30 +504,23 @@ def lock_point(folder, header, netlist, vdd, code, vc_start, kvco, params):
     table, _ = prerun(folder, header, netlist, vdd, code, vc_lock, "enabled",
                       [first + k * PERIOD for k in range(SHIFT_CYCLES + 2)], enable,
                       first + (SHIFT_CYCLES + 1.5) * PERIOD, held)
-    t, vlp = lockmeas.column(table, "time"), lockmeas.column(table, "v(xpll.vlp)")
-    shift = (lockmeas.window_mean(t, vlp, first + PERIOD, first + (SHIFT_CYCLES + 1) * PERIOD)
-             - lockmeas.window_mean(t, vlp, enable - 1e-9, enable))
-    resting, enabled_error, charge = static_error(t, lockmeas.column(table, "v(ref)"), lockmeas.column(table, "v(fb)"),
-                                                  lockmeas.column(table, "v(xpll.vc)") - vlp, vdd, first, SHIFT_CYCLES,
-                                                  params["c2"], params["icp_int"])
-    # vlp at rest: the shift at zero error plus the lowpass pump's mean current at the rest, through R1
-    resting_shift = shift + params["r1"] * params["icp_lp"] * resting / PERIOD
+    rest = lockmeas.static_start(*(lockmeas.column(table, name) for name in ("time", "v(ref)", "v(fb)", "v(xpll.vc)",
+                                                                             "v(xpll.vlp)")),
+                                 vdd, first, enable, SHIFT_CYCLES, params, PERIOD, C2_SAMPLE)
 
     # The feedback edge moves by 2 to 4 ps a mV of start vc. Interpolated between the last two
     # preruns it fell within 0.3 ps of the step run's own edge at every corner. A deck that starts
     # within tolerance at once has only one prerun, so it runs again at vc_ic.
-    vc_ic = vc_lock - resting_shift
+    vc_ic = vc_lock - rest["resting_shift"]
     if len(history) >= 2:
-        start = edge_at(vc_ic, history[-2:], index)
+        start = lockmeas.edge_at(vc_ic, history[-2:], index, PERIOD)
     else:
         table, _ = prerun(folder, header, netlist, vdd, code, vc_ic, "shifted", held=held)
         fb = ring_and_feedback(table, vdd, stop)[1]
         start = fb[first_edge(fb)]
         history.append((vc_ic, fb))
-    return {"vc_ic": vc_ic, "vc_lock": vc_lock, "vlp_shift": shift, "frequency": frequency,
-            "first": start, "edge_shift": start - first, "preruns": len(history), "held": held,
-            "static_error": resting, "enabled_error": enabled_error, "enabled_charge": charge,
-            "resting_shift": resting_shift}
+    return rest | {"vc_ic": vc_ic, "vc_lock": vc_lock, "frequency": frequency, "first": start,
+                   "edge_shift": start - first, "preruns": len(history), "held": held}
 
 
 def step_run(folder, header, netlist, vdd, code, vc_ic, first, step, held, name="step", offset=0.0):
@@ -608,10 +543,15 @@ def step_run(folder, header, netlist, vdd, code, vc_ic, first, step, held, name=
     return step_at, points_of(log)
 
 
-def model_response(params, step, window=WINDOW):
-    loop = loopmodel.Loop(r1=params["r1"], c1=params["c1"], c2=params["c2"], b=params["icp_lp"] / params["icp_int"],
+def model_loop(params):
+    """The linear loop with the corner's fitted pumps, op-amp, filter, vc load and ring gain."""
+    return loopmodel.Loop(r1=params["r1"], c1=params["c1"], c2=params["c2"], b=params["icp_lp"] / params["icp_int"],
                           i_cp=params["icp_int"], kvco=params["kvco"], n=DIVIDE, a0=params["a0"],
                           f_unity=params["f_unity"], cp=params["cp"])
+
+
+def model_response(params, step, window=WINDOW):
+    loop = model_loop(params)
     times, error = loopmodel.phase_error_step(loop, step=step, t_stop=window + 2 * PERIOD, dt=MODEL_DT)
     return loop, times, error
 

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Lock bench at N = 16: the specification's two-run form, or with --whole the whole loop on transistors."""
 import argparse
+import json
+import math
 import os
 import re
 import resource
@@ -11,11 +13,14 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import agree  # noqa: E402
 import blockrun  # noqa: E402
 import lockmeas  # noqa: E402
 import ring  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import loop as loopmodel  # noqa: E402
 FREF = 250e6
 PERIOD = 1 / FREF
 TARGET = 4.0e9
@@ -50,6 +55,7 @@ LEAD_EDGE = 8  # the reference steps ahead by SMALL_LEAD from this edge on
 SMALL_LEAD = 50e-12
 TRIMS = 2
 TRIM_TOLERANCE = 1e-4  # 0.4 ps a cycle
+SPUR_AT = 100e-12  # the model's spur at the static phase error row's limit
 
 # whole transistor run
 WHOLE_SETTLE = 14e-9
@@ -65,8 +71,9 @@ WHOLE_BLOCKS = ("xdiv2", "xdiv69", "xvcwin")
 class Run:
     """Run folder, corner files and point counts of one bench invocation."""
 
-    def __init__(self, folder, header, netlist, vdd, cscale):
-        self.folder, self.header, self.netlist, self.vdd, self.cscale = folder, header, netlist, vdd, cscale
+    def __init__(self, folder, header, netlist, vdd, cscale, rscale=None):
+        self.folder, self.header, self.netlist, self.vdd = folder, header, netlist, vdd
+        self.cscale, self.rscale = cscale, rscale
         # the top level is copied so that a run sees one version of it from start to end
         self.pll = folder / "pll.sp"
         self.pll.write_text((ROOT / "spice" / "pll.sp").read_text())
@@ -92,14 +99,15 @@ def setup(args):
         blockrun.spiceinit(folder)
         os.environ.update(SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
                           SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(entry["vdd"]), SIGNOFF_CORNER=args.corner,
-                          SIGNOFF_CSCALE=str(entry["params"]["cscale"]), SPICE_USERINIT_DIR=str(folder))
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CSCALE"):
+                          SIGNOFF_RSCALE=str(entry["params"]["rscale"]), SIGNOFF_CSCALE=str(entry["params"]["cscale"]),
+                          SPICE_USERINIT_DIR=str(folder))
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_RSCALE", "SIGNOFF_CSCALE"):
         if not os.environ.get(name):
             raise SystemExit(f"{name} is not set: run this bench through signoff (make lock) or with --corner")
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     return Run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]),
-               float(os.environ["SIGNOFF_CSCALE"]))
+               float(os.environ["SIGNOFF_CSCALE"]), float(os.environ["SIGNOFF_RSCALE"]))
 
 
 def table(path):
@@ -306,15 +314,19 @@ def settling_deck(run, fit):
 
 
 def settle(run, fit):
+    """Figures of the settling run, its spur over the last 40 cycles at the fitted gain there, and its end state."""
     run.simulate(settling_deck(run, fit), "settle", 40)
     wave = table(run.folder / "settle.txt")
-    figures = lockmeas.measure(wave, vdd=run.vdd, period=PERIOD, kvco=gain_at(run_fit_guard(fit), fit["vref"]),
-                               ref="v(ref)", fb="v(fb)", vc="v(vc)", supply="i(vdd)")
+
     # the end state, sampled half a nanosecond before the last reference edge, when the pumps are quiet
     moments = lockmeas.column(wave, "time")
     ref_edges = lockmeas.rising_edges(moments, lockmeas.column(wave, "v(ref)"), run.vdd / 2)
     quiet = ref_edges[-1] - 0.5e-9
     state = {name: float(np.interp(quiet, moments, lockmeas.column(wave, f"v({name})"))) for name in ("vc", "vlp", "vg")}
+
+    figures = lockmeas.measure(wave, vdd=run.vdd, period=PERIOD, kvco=gain_at(run_fit_guard(fit), state["vc"]),
+                               ref="v(ref)", fb="v(fb)", vc="v(vc)", supply="i(vdd)")
+    figures["static_error"] = lockmeas.settled_error(wave, run.vdd, PERIOD)
     return figures, state
 
 
@@ -356,8 +368,8 @@ def start_line(state, vc):
 
 
 def short_prerun(run, code, state, name):
-    """The whole deck with the detector disabled from the given state: the first feedback edge after
-    SHORT_SETTLE, and the ring's frequency from there to the end."""
+    """The whole deck with the detector disabled from the given state: its feedback edges, and the
+    ring's frequency from SHORT_SETTLE to the end."""
     stop = SHORT_SETTLE + PERIOD + 1e-9
     control = ["save v(fb) v(xpll.out) v(xpll.outb)", f"tran 2p {stop:.6g} 0 {STEP:.4g}",
                "let ring = v(xpll.out) - v(xpll.outb)", *record(["v(fb)", "ring"], f"{name}.txt")]
@@ -370,14 +382,50 @@ def short_prerun(run, code, state, name):
     wave = table(run.folder / f"{name}.txt")
     moments = lockmeas.column(wave, "time")
     frequency = lockmeas.window_frequency(moments, lockmeas.column(wave, "ring"), SHORT_SETTLE, stop)
-    return first_fb_edge(run, name, SHORT_SETTLE), frequency
+    return lockmeas.rising_edges(moments, lockmeas.column(wave, "v(fb)"), run.vdd / 2), frequency
 
 
-def short_run(run, code, state, kvco):
-    """Ten reference cycles of the whole deck, started in lock, with a small reference step near the end."""
+def settled_edge(edges):
+    """Index of the first feedback edge after SHORT_SETTLE."""
+    later = np.nonzero(edges > SHORT_SETTLE)[0]
+    if not len(later):
+        raise SystemExit(f"lock bench: the feedback clock has no edge after {SHORT_SETTLE * 1e9:g} ns in a prerun")
+    return int(later[0])
+
+
+def loop_blocks(run, vc):
+    """Pumps, op-amp and the load on vc at the settled vc, and the filter as written, as the agree bench fits them."""
+    if run.rscale is None:
+        raise SystemExit("lock bench: the corner's rscale is not known")
+    blocks = agree.block_values(run.folder, run.header, run.netlist, run.vdd, vc, run.cscale)
+    params = agree.netlist_filter(run.rscale, run.cscale) | blocks
+    params["cp"] = blocks["c_vc"] - params["c2"]
+    if params["cp"] < 0:
+        raise SystemExit(f"lock bench: the capacitance on vc, {blocks['c_vc'] * 1e15:.1f} fF, is below C2")
+    return params
+
+
+def static_start(run, code, state, first, params):
+    """The whole deck from the trimmed state with the reference on the predicted feedback edges for a
+    few cycles: the static phase error and vlp's move at rest, found as the agree bench finds them."""
+    enable = first - ENABLE_LEAD
+    edges = [first + k * PERIOD for k in range(agree.SHIFT_CYCLES + 2)]
+    stop = first + (agree.SHIFT_CYCLES + 1.5) * PERIOD
+    names = ["v(ref)", "v(fb)", "v(xpll.vc)", "v(xpll.vlp)"]
+    control = ["save " + " ".join(names), f"tran 2p {stop:.6g} 0 {STEP:.4g}", *record(names, "short_rest.txt")]
+    body = whole_sources(run.vdd, code, enable, None, edges) + [start_line(state, state["vc"])]
+    run.simulate(whole_deck(run, body, control, "lock short run, static phase error"), "short_rest", 20)
+    wave = table(run.folder / "short_rest.txt")
+    return lockmeas.static_start(*(lockmeas.column(wave, name) for name in ["time", *names]), run.vdd, first, enable,
+                                 agree.SHIFT_CYCLES, params, PERIOD)
+
+
+def short_run(run, code, state, kvco, params):
+    """Ten reference cycles of the whole deck, started in lock at its own static phase error, with a
+    small reference step near the end."""
     vdd = run.vdd
-    _, frequency = short_prerun(run, code, state, "short_prerun")
-    untrimmed = frequency
+    edges, frequency = short_prerun(run, code, state, "short_prerun")
+    untrimmed, preruns = frequency, [(state["vc"], edges)]
 
     # The whole deck's ring runs up to 0.5 % off the fitted ring at the settling run's vc (ff_cold),
     # which drifts the short run by tens of ps, so vc is trimmed from the prerun's frequency, and the
@@ -386,7 +434,8 @@ def short_run(run, code, state, kvco):
     settled, gain, previous = state, kvco, state["vc"]
     for trim in range(TRIMS):
         state = dict(state, vc=previous + (TARGET - frequency) / gain)
-        ref_first, trimmed = short_prerun(run, code, state, f"short_trim{trim}")
+        edges, trimmed = short_prerun(run, code, state, f"short_trim{trim}")
+        preruns.append((state["vc"], edges))
         if abs(trimmed / TARGET - 1) <= TRIM_TOLERANCE:
             break
         gain = (trimmed - frequency) / (state["vc"] - previous)
@@ -394,9 +443,19 @@ def short_run(run, code, state, kvco):
             raise SystemExit(f"lock bench: the whole deck's ring gain from the trim is {gain:.3g} Hz/V")
         previous, frequency = state["vc"], trimmed
 
-    # the first reference edge on the predicted feedback edge, and a small step ahead at LEAD_EDGE
+    # Started at zero phase error the run would read the ripple of a loop pulled off its rest, so a
+    # few enabled cycles find the static phase error first. C2 then starts lower by vlp's move at
+    # rest, and the first reference edge leads the feedback edge predicted there by that error.
+    index = settled_edge(edges)
+    rest = static_start(run, code, state, edges[index], params)
+    trimmed_vc = state["vc"]
+    state = dict(state, vc=trimmed_vc - rest["resting_shift"])
+    fb_first = lockmeas.edge_at(state["vc"], preruns[-2:], index, PERIOD)
+    ref_first = fb_first - rest["static_error"]
+
+    # a small step ahead at LEAD_EDGE
     edges = [ref_first + k * PERIOD - (SMALL_LEAD if k >= LEAD_EDGE else 0) for k in range(SHORT_CYCLES + 1)]
-    enable = ref_first - ENABLE_LEAD
+    enable = min(ref_first, fb_first) - ENABLE_LEAD
     stop = edges[-1] + 0.5e-9
     names = ["v(ref)", "v(fb)", "v(xpll.vc)", "ring", "c2", "i(vdd)"]
     control = ["save v(ref) v(fb) v(xpll.vc) v(xpll.vlp) v(xpll.out) v(xpll.outb) i(vdd)",
@@ -411,13 +470,13 @@ def short_run(run, code, state, kvco):
     wave = table(run.folder / "short.txt")
     figures = lockmeas.short_run(wave, vdd, PERIOD, kvco, SHORT_CYCLES, LEAD_EDGE, ref="v(ref)", fb="v(fb)",
                                  vc="v(xpll.vc)", c2_voltage="c2", ring="ring", supply="i(vdd)")
-    c2 = 2.0e-12 * run.cscale
-    figures["lead_charge_fc"] = figures.pop("lead_charge_v") * c2 * 1e15
+    figures["lead_charge_fc"] = figures.pop("lead_charge_v") * params["c2"] * 1e15
+    figures["rest_charge_fc"] = figures.pop("rest_charge_v") * params["c2"] * 1e15
     figures["prerun_ghz"] = untrimmed / 1e9
     figures["trimmed_ghz"] = trimmed / 1e9
-    figures["trim_mv"] = (state["vc"] - settled["vc"]) * 1e3
+    figures["trim_mv"] = (trimmed_vc - settled["vc"]) * 1e3
     figures["trims"] = trim + 1
-    return figures
+    return figures | {"rest": rest}
 
 
 def whole_run(run, code, cycles):
@@ -482,26 +541,55 @@ def bench(run, args, began):
         settle_figures, state = settle(run, fit)
         settled = time.time()
         kvco = gain_at(fit, state["vc"])
-        short = short_run(run, code, state, kvco)
+        params = loop_blocks(run, state["vc"]) | {"kvco": kvco}
+        short = short_run(run, code, state, kvco, params)
+        rest = short["rest"]
         done = time.time()
+        model = agree.model_loop(params)
+        (run.folder / "loop.json").write_text(json.dumps(params, indent=1) + "\n")
+
         figures |= {name: settle_figures[name] for name in ("final_error_ps", "start_error_ps", "drift_ps")}
-        note("final_error_ps, start_error_ps and drift_ps from the settling run (behavioural ring and dividers fitted "
-             "above; pfd, both pumps, op-amp, filter and bias on transistors; "
-             f"{SETTLE_CYCLES} reference cycles)")
-        figures |= {name: short[name] for name in ("power_mw", "spur_dbc")}
+        figures["settle_static_error_ps"] = settle_figures["static_error"] * 1e12
+        note("final_error_ps, start_error_ps, drift_ps and settle_static_error_ps (the mean phase error over the last "
+             "40 cycles) from the settling run (behavioural ring and dividers fitted above; pfd, both pumps, op-amp, "
+             f"filter and bias on transistors; {SETTLE_CYCLES} reference cycles)")
+
+        figures |= {"spur_dbc": max(settle_figures["spur_dbc"], short["spur_dbc"]),
+                    "spur_settling_dbc": settle_figures["spur_dbc"], "spur_transistor_dbc": short["spur_dbc"],
+                    "spur_start_error_ps": rest["static_error"] * 1e12,
+                    "model_spur_limit_dbc": loopmodel.reference_spur_dbc(model, SPUR_AT, FREF),
+                    "model_spur_start_dbc": loopmodel.reference_spur_dbc(model, rest["static_error"], FREF)}
+        note("spur_dbc is the worse of spur_settling_dbc (vc's component at 250 MHz over the settling run's last 40 "
+             "cycles) and spur_transistor_dbc (the same over the short transistor run's whole cycles 1 to "
+             f"{LEAD_EDGE - 1}), each times the fitted gain at the settled vc (kvco_settled_ghz_per_v)")
+        note("the short run starts at its own static phase error, spur_start_error_ps (fb lagging positive), found "
+             f"from {agree.SHIFT_CYCLES} enabled cycles of the whole deck (transistors) started on the predicted feedback "
+             "edges: rest_error_ps is their mean phase error and rest_charge_fc the charge C2 gained a cycle, and "
+             "rest_shift_mv how far C2 starts below the trimmed vc for vlp's move at rest")
+        note(f"model_spur_limit_dbc and model_spur_start_dbc are model/loop.py's spur at {SPUR_AT * 1e12:g} ps and at "
+             "spur_start_error_ps, for the loop with the pumps, op-amp and vc load fitted at the settled vc "
+             "(icp_int_ua, icp_lp_ua, opamp_gain_db, opamp_ugf_mhz, cp_ff), the filter as written and the fitted gain")
+
+        figures |= {name: short[name] for name in ("power_mw",)}
         figures |= {"fb_edges": short["fb_edges"], "ring_per_fb_min": short["ring_per_fb_min"],
                     "ring_per_fb_max": short["ring_per_fb_max"], "lead_ps": short["lead_ps"],
                     "lead_charge_fc": short["lead_charge_fc"], "short_lock_error_ps": short["lock_error_ps"],
+                    "short_mean_error_ps": short["mean_error_ps"], "short_rest_charge_fc": short["rest_charge_fc"],
+                    "rest_error_ps": rest["enabled_error"] * 1e12, "rest_charge_fc": rest["enabled_charge"] * 1e15,
+                    "rest_vlp_shift_mv": rest["vlp_shift"] * 1e3, "rest_shift_mv": rest["resting_shift"] * 1e3,
                     "prerun_ghz": short["prerun_ghz"], "trimmed_ghz": short["trimmed_ghz"], "trim_mv": short["trim_mv"],
                     "trims": short["trims"],
-                    "settle_vc": state["vc"], "settle_power_mw": settle_figures["power_mw"]}
-        note(f"power_mw, spur_dbc, fb_edges, ring_per_fb_min/max, short_lock_error_ps, lead_ps and lead_charge_fc "
-             f"from the short transistor run ({SHORT_CYCLES} reference cycles of spice/pll.sp, every block on transistors, "
-             "started in lock from the settling run's vc, vlp and vg, the first reference edge on the predicted "
-             f"feedback edge); power and ripple over cycles 1 to {LEAD_EDGE} in lock")
+                    "settle_vc": state["vc"], "kvco_settled_ghz_per_v": kvco / 1e9,
+                    "icp_int_ua": params["icp_int"] * 1e6, "icp_lp_ua": params["icp_lp"] * 1e6,
+                    "opamp_gain_db": 20 * math.log10(params["a0"]), "opamp_ugf_mhz": params["f_unity"] / 1e6,
+                    "cp_ff": params["cp"] * 1e15, "settle_power_mw": settle_figures["power_mw"]}
+        note(f"power_mw, fb_edges, ring_per_fb_min/max, short_lock_error_ps, short_mean_error_ps, "
+             f"short_rest_charge_fc, lead_ps and lead_charge_fc from the short transistor run ({SHORT_CYCLES} reference "
+             "cycles of spice/pll.sp, every block on transistors, started in lock from the settling run's vlp and vg "
+             f"and the trimmed vc less rest_shift_mv); power over cycles 1 to {LEAD_EDGE} in lock, and the mean error "
+             f"and C2's charge a cycle over cycles 1 to {LEAD_EDGE - 1}")
         note("prerun_ghz is the whole deck's ring at the settling run's vc with the detector disabled (transistors); "
-             "the short run starts with vc moved by trim_mv towards 4 GHz at the fitted gain, where the ring "
-             "runs at trimmed_ghz")
+             "vc is then moved by trim_mv towards 4 GHz at the fitted gain, where the ring runs at trimmed_ghz")
         note(f"the reference steps {SMALL_LEAD * 1e12:g} ps ahead at edge {LEAD_EDGE}; lead_ps is the phase error there "
              "against the cycles before, and lead_charge_fc the charge the integration pump adds to C2 over that "
              "cycle against the cycles before; both must be positive")

@@ -247,6 +247,29 @@ def phase_error_step(loop, step=1.0, t_stop=2e-6, dt=10e-12):
     return np.arange(steps) * dt, np.array(error)
 
 
+def reference_spur_dbc(loop, static_error, fref):
+    """Reference spur in dBc of a loop resting at a static phase error (s, either sign).
+
+    At rest both pumps fire a pulse as wide as the static error every reference cycle, B I into
+    R1 || C1 through the op-amp and I into C2. The pulses' fundamental, (2 I / pi) sin(pi te fref),
+    through the filter's impedance at fref is vc's ripple A, and a ripple of A gives sidebands of
+    Kvco A / (2 fref) against the carrier. A loop with no static error has no spur (-inf).
+    """
+    if not isinstance(loop, Loop):
+        raise ValueError(f"the spur needs a Loop, got {type(loop).__name__}")
+    if not _is_number(fref) or not math.isfinite(fref) or fref <= 0:
+        raise ValueError(f"fref must be a positive number, got {fref!r}")
+    if not _is_number(static_error) or not math.isfinite(static_error):
+        raise ValueError(f"static_error must be a number of seconds, got {static_error!r}")
+    if abs(static_error) >= 0.5 / fref:
+        raise ValueError(f"a static error of {static_error * 1e12:g} ps is half a reference period or more")
+    if static_error == 0:
+        return -math.inf
+    current = 2 * loop.i_cp / math.pi * math.sin(math.pi * abs(static_error) * fref)
+    ripple = current * abs(complex(filter_impedance(loop, fref)))
+    return 20 * math.log10(loop.kvco * ripple / (2 * fref))
+
+
 # Icp_lp R1 Kvco / N of the budget: 150 uA, 3.3 kOhm, 1.0 GHz/V at N = 16
 NOMINAL_GAIN = 150e-6 * 3.3e3 * 1.0e9 / 16
 HALVES = ("lower", "upper")

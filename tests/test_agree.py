@@ -216,94 +216,15 @@ def test_run_without_the_step_must_have_every_edge():
         agree.less_hold(edges, errors, edges[:50], errors[:50])
 
 
-# static phase error from the short enabled run
-
-def enabled_run(error=-4e-12, charge=0.2e-15, c2=2.3e-12, first=15e-9, cycles=3, dt=2e-12):
-    """Clocks 20 ps edges wide with fb error after ref, and C2 stepping up by charge / c2 at every reference edge."""
-    time = np.arange(0, first + (cycles + 1.5) * 4e-9, dt)
-
-    def clock(edges):
-        level = np.zeros_like(time)
-        for edge in edges:
-            level = np.maximum(level, np.clip((time - edge) / 20e-12 + 0.5, 0, 1) * (time < edge + 2e-9))
-        return VDD * level
-
-    ref_edges = first + np.arange(cycles + 2) * 4e-9
-    c2_voltage = 0.35 + charge / c2 * np.searchsorted(ref_edges, time)
-    return time, clock(ref_edges), clock(ref_edges + error), c2_voltage
-
-
-def test_static_error_known_answer():
-    # 0.2 fC a cycle at 5 uA rests 40 ps further towards fb leading
-    resting, mean_error, charge = agree.static_error(*enabled_run(), VDD, 15e-9, 3, 2.3e-12, 5e-6)
-    assert mean_error == pytest.approx(-4e-12, abs=0.05e-12)
-    assert charge == pytest.approx(0.2e-15, rel=1e-3)
-    assert resting == pytest.approx(-44e-12, abs=0.1e-12)
-
-
-def test_static_error_in_both_directions():
-    for error, charge, expected in ((-4e-12, 0.2e-15, -44e-12), (4e-12, -0.2e-15, 44e-12),
-                                    (10e-12, 0.05e-15, 0.0), (-10e-12, -0.05e-15, 0.0)):
-        resting, _, _ = agree.static_error(*enabled_run(error, charge), VDD, 15e-9, 3, 2.3e-12, 5e-6)
-        assert resting == pytest.approx(expected, abs=0.1e-12)
-
-
-def test_static_error_follows_the_pump_current():
-    double = agree.static_error(*enabled_run(0.0), VDD, 15e-9, 3, 2.3e-12, 10e-6)[0]
-    single = agree.static_error(*enabled_run(0.0), VDD, 15e-9, 3, 2.3e-12, 5e-6)[0]
-    assert single == pytest.approx(2 * double, rel=1e-3)
-
-
-def test_static_error_bad_input_fails():
-    time, ref, fb, c2_voltage = enabled_run()
-    with pytest.raises(agree.AgreeError, match="covers"):
-        agree.static_error(time, ref, fb, c2_voltage, VDD, 15e-9, 5, 2.3e-12, 5e-6)
-    with pytest.raises(agree.AgreeError, match="not finite"):
-        agree.static_error(time, ref, fb, np.where(time > 20e-9, np.nan, c2_voltage), VDD, 15e-9, 3, 2.3e-12, 5e-6)
-    with pytest.raises(agree.AgreeError, match="one length"):
-        agree.static_error(time, ref, fb[:-1], c2_voltage, VDD, 15e-9, 3, 2.3e-12, 5e-6)
-    with pytest.raises(agree.AgreeError, match="positive"):
-        agree.static_error(time, ref, fb, c2_voltage, VDD, 15e-9, 3, 2.3e-12, 0.0)
-    with pytest.raises(agree.AgreeError, match="reference edges"):
-        agree.static_error(time, np.zeros_like(ref), fb, c2_voltage, VDD, 15e-9, 3, 2.3e-12, 5e-6)
-    with pytest.raises(agree.AgreeError, match="beyond a quarter"):
-        agree.static_error(*enabled_run(0.0, 10e-15), VDD, 15e-9, 3, 2.3e-12, 5e-6)
-
-
-# feedback edge of the step run's start, from the last two preruns
+# feedback edge of the step run's start
 
 def feedback(first):
     return first + np.arange(6) * 4e-9
 
 
-def test_edge_at_known_answer():
-    runs = [(0.300, feedback(2.50e-9)), (0.310, feedback(2.45e-9))]
+def test_first_edge_after_the_settling_time():
     index = agree.first_edge(feedback(2.45e-9))
     assert feedback(2.45e-9)[index] > agree.T_SETTLE
     assert feedback(2.45e-9)[index - 1] <= agree.T_SETTLE
-    # 5 ps a mV towards earlier edges as vc rises
-    assert agree.edge_at(0.305, runs, index) == pytest.approx(feedback(2.475e-9)[index], abs=1e-16)
-    assert agree.edge_at(0.312, runs, index) == pytest.approx(feedback(2.44e-9)[index], abs=1e-16)
-
-
-def test_edge_at_in_both_orders():
-    runs = [(0.300, feedback(2.50e-9)), (0.310, feedback(2.45e-9))]
-    for vc in (0.296, 0.3047, 0.318):
-        assert agree.edge_at(vc, runs, 3) == pytest.approx(agree.edge_at(vc, runs[::-1], 3), abs=1e-17)
-    assert agree.edge_at(0.310, runs, 3) == pytest.approx(feedback(2.45e-9)[3])
-    assert agree.edge_at(0.300, runs, 3) == pytest.approx(feedback(2.50e-9)[3])
-
-
-def test_edge_at_bad_input_fails():
-    runs = [(0.300, feedback(2.50e-9)), (0.310, feedback(2.45e-9))]
-    with pytest.raises(agree.AgreeError, match="interpolated"):
-        agree.edge_at(0.305, [(0.31, feedback(2.5e-9)), (0.31, feedback(2.45e-9))], 3)
-    with pytest.raises(agree.AgreeError, match="interpolated"):
-        agree.edge_at(float("nan"), runs, 3)
-    with pytest.raises(agree.AgreeError, match="missing"):
-        agree.edge_at(0.305, runs, 6)
-    # one prerun counted an extra edge, so the same index is another edge
-    with pytest.raises(agree.AgreeError, match="not the same edge"):
-        agree.edge_at(0.305, [(0.300, feedback(-1.55e-9)), runs[1]], 3)
     with pytest.raises(SystemExit, match="no feedback edge"):
         agree.first_edge(feedback(-20e-9)[:3])

@@ -48,7 +48,7 @@ def lock_table(path, offsets_ps, vc=None, current=None, fb_edges=None, cycles=No
         pulses(time, ref_edges, high=2e-9),
         # the divider's duty differs from the reference's, so a falling edge shows
         pulses(time, fb_edges, high=1.2e-9),
-        np.full_like(time, 0.35) if vc is None else vc(time),
+        0.35 + 1e-4 * np.sin(2 * np.pi * 250e6 * time) if vc is None else vc(time),
         np.full_like(time, -1e-3) if current is None else current(time),
     ]
     np.savetxt(path, np.column_stack(columns), fmt="%.12e", header=" ".join(NAMES), comments="")
@@ -367,3 +367,242 @@ def test_cycle_ripple_ignores_drift(slope):
     assert lockmeas.cycle_ripple(time, signal, edges) == pytest.approx(1e-3, rel=0.03)
     with pytest.raises(lockmeas.MeasurementError, match="whole cycle"):
         lockmeas.cycle_ripple(time, signal, edges[:1])
+
+
+# ---- fundamental of vc over whole cycles -------------------------------------------------------
+
+def ripple_wave(amplitude, stop=30e-9, step=5e-12, phase=0.7):
+    time = np.arange(0, stop, step)
+    angle = 2 * np.pi * 250e6 * time
+    return time, 0.35 + amplitude * np.sin(angle + phase) + 3e-3 * np.cos(2 * angle) + 2e-3 * np.sin(3 * angle)
+
+
+@pytest.mark.parametrize("amplitude,spur", [(1e-3, -53.9794), (2e-3, -47.9588), (0.1e-3, -73.9794)])
+def test_fundamental_known_sine(amplitude, spur):
+    # 20 log10(1 GHz/V x 1 mV / (2 x 250 MHz)) = -53.98 dBc; the offset and harmonics must not count
+    time, vc = ripple_wave(amplitude)
+    ripple = lockmeas.fundamental(time, vc, 2e-9, 26e-9, PERIOD)
+    assert ripple == near(amplitude, rel=1e-4)
+    assert lockmeas.spur_dbc(ripple, KVCO, PERIOD) == pytest.approx(spur, abs=0.01)
+
+
+def test_fundamental_catches_a_factor_of_two():
+    time, single = ripple_wave(1e-3)
+    _, double = ripple_wave(2e-3)
+    spurs = [lockmeas.spur_dbc(lockmeas.fundamental(time, vc, 2e-9, 26e-9, PERIOD), KVCO, PERIOD)
+             for vc in (single, double)]
+    assert spurs[1] - spurs[0] == pytest.approx(6.02, abs=0.01)
+    # a gain of twice the true one reads 6 dB high as well
+    assert lockmeas.spur_dbc(1e-3, 2 * KVCO, PERIOD) - lockmeas.spur_dbc(1e-3, KVCO, PERIOD) == pytest.approx(6.02, abs=0.01)
+
+
+@pytest.mark.parametrize("start,stop", [(2e-9, 25e-9), (2e-9, 4e-9), (2e-9, 2e-9), (2e-9, 26.1e-9)])
+def test_fundamental_needs_whole_cycles(start, stop):
+    time, vc = ripple_wave(1e-3)
+    with pytest.raises(lockmeas.MeasurementError, match="whole number"):
+        lockmeas.fundamental(time, vc, start, stop, PERIOD)
+
+
+def test_flat_vc_fails(tmp_path):
+    path = lock_table(tmp_path / "lock.txt", [0.0] * 70, vc=lambda time: np.full_like(time, 0.35))
+    with pytest.raises(lockmeas.MeasurementError, match="no control-voltage ripple"):
+        measure(path)
+
+
+def test_fundamental_missing_or_garbled_wave_fails():
+    time, vc = ripple_wave(1e-3)
+    with pytest.raises(lockmeas.MeasurementError, match="vector"):
+        lockmeas.fundamental(time, np.array([]), 2e-9, 26e-9, PERIOD)
+    with pytest.raises(lockmeas.MeasurementError, match="vector"):
+        lockmeas.fundamental(time, vc[:-1], 2e-9, 26e-9, PERIOD)
+    with pytest.raises(lockmeas.MeasurementError, match="not finite"):
+        lockmeas.fundamental(time, np.where(time > 10e-9, np.nan, vc), 2e-9, 26e-9, PERIOD)
+    with pytest.raises(lockmeas.MeasurementError, match="outside the record"):
+        lockmeas.fundamental(time, vc, 10e-9, 34e-9, PERIOD)
+    with pytest.raises(lockmeas.MeasurementError, match="no control-voltage ripple"):
+        lockmeas.spur_dbc(lockmeas.fundamental(time, np.full_like(time, 0.35), 2e-9, 26e-9, PERIOD), KVCO, PERIOD)
+    with pytest.raises(lockmeas.MeasurementError, match="kvco"):
+        lockmeas.spur_dbc(1e-3, -KVCO, PERIOD)
+    with pytest.raises(lockmeas.MeasurementError, match="ripple"):
+        lockmeas.spur_dbc(float("nan"), KVCO, PERIOD)
+
+
+@pytest.mark.parametrize("slope", [0.0, 2e5, -2e5])
+def test_cycle_fundamental_known_sine_under_drift(slope):
+    edges = 1e-9 + PERIOD * np.arange(7)
+    time, vc = ripple_wave(1e-3, stop=35e-9)
+    vc = vc + slope * time
+    assert lockmeas.cycle_fundamental(time, vc, edges, PERIOD) == pytest.approx(1e-3, rel=0.03)
+
+
+def test_cycle_fundamental_needs_whole_cycles():
+    time, vc = ripple_wave(1e-3, stop=35e-9)
+    edges = 1e-9 + PERIOD * np.arange(7)
+    # the last cycle 50 ps short, as at the reference lead
+    short = edges.copy()
+    short[-1] -= 50e-12
+    with pytest.raises(lockmeas.MeasurementError, match="not one period|whole number"):
+        lockmeas.cycle_fundamental(time, vc, short, PERIOD)
+    with pytest.raises(lockmeas.MeasurementError, match="not one period"):
+        lockmeas.cycle_fundamental(time, vc, edges[::2], PERIOD)
+    with pytest.raises(lockmeas.MeasurementError, match="one whole cycle"):
+        lockmeas.cycle_fundamental(time, vc, edges[:1], PERIOD)
+    with pytest.raises(lockmeas.MeasurementError, match="vector"):
+        lockmeas.cycle_fundamental(time, vc[:10], edges, PERIOD)
+
+
+@pytest.mark.parametrize("amplitude,spur", [(1e-3, -53.98), (2e-3, -47.96)])
+def test_settled_spur_over_the_last_forty_cycles(tmp_path, amplitude, spur):
+    # a ripple four times larger before the window must not count
+    def vc(time):
+        ripple = np.where(time < 150e-9, 4 * amplitude, amplitude)
+        return 0.35 + ripple * np.sin(2 * np.pi * 250e6 * time + 0.3)
+
+    figures = measure(lock_table(tmp_path / "lock.txt", [0.0] * 80, vc=vc))
+    assert figures["spur_dbc"] == pytest.approx(spur, abs=0.02)
+
+
+@pytest.mark.parametrize("early,late", [(30.0, -12.0), (-12.0, 30.0)])
+def test_settled_error_is_the_signed_mean_of_the_window(tmp_path, early, late):
+    offsets = np.full(80, early)
+    offsets[40:] = late
+    table = lockmeas.read_table(lock_table(tmp_path / "lock.txt", offsets))
+    assert lockmeas.settled_error(table, VDD, PERIOD) == pytest.approx(late * 1e-12, abs=1e-16)
+    offsets[60:] = early
+    table = lockmeas.read_table(lock_table(tmp_path / "mixed.txt", offsets))
+    assert lockmeas.settled_error(table, VDD, PERIOD) == pytest.approx((late + early) / 2 * 1e-12, abs=1e-16)
+
+
+def test_short_run_rest_figures(tmp_path):
+    # fb lags by 38 ps throughout, and C2 gains 10 uV a cycle in lock
+    offsets = [38.0] * 8 + [88.0] * 3
+    steps = [1e-5] * 8 + [3e-4] * 3
+    figures = short(short_table(tmp_path / "short.txt", offsets, steps_v=steps))
+    assert figures["mean_error_ps"] == near(38.0)
+    assert figures["rest_charge_v"] == near(1e-5)
+    assert figures["lock_error_ps"] == near(38.0)
+    assert figures["lead_ps"] == near(50.0)
+    figures = short(short_table(tmp_path / "lead.txt", [-38.0] * 8 + [12.0] * 3, steps_v=[-1e-5] * 11))
+    assert figures["mean_error_ps"] == near(-38.0)
+    assert figures["rest_charge_v"] == near(-1e-5)
+
+
+# ---- static phase error from a short enabled run ---------------------------------------------
+
+def enabled_run(error=-4e-12, charge=0.2e-15, c2=2.3e-12, first=15e-9, cycles=3, dt=2e-12, shift=0.0):
+    """Clocks 20 ps edges wide with fb error after ref, C2 stepping up by charge / c2 at every
+    reference edge, and vlp stepping by shift 0.1 ns after the first reference edge."""
+    time = np.arange(0, first + (cycles + 1.5) * 4e-9, dt)
+
+    def clock(edges):
+        level = np.zeros_like(time)
+        for edge in edges:
+            level = np.maximum(level, np.clip((time - edge) / 20e-12 + 0.5, 0, 1) * (time < edge + 2e-9))
+        return VDD * level
+
+    ref_edges = first + np.arange(cycles + 2) * 4e-9
+    c2_voltage = 0.35 + charge / c2 * np.searchsorted(ref_edges, time)
+    vlp = 0.35 + shift * (time > first + 0.1e-9)
+    return time, clock(ref_edges), clock(ref_edges + error), c2_voltage, vlp
+
+
+def static_error(*arguments):
+    return lockmeas.static_error(*arguments, period=PERIOD)
+
+
+def test_static_error_known_answer():
+    # 0.2 fC a cycle at 5 uA rests 40 ps further towards fb leading
+    resting, mean_error, charge = static_error(*enabled_run()[:4], VDD, 15e-9, 3, 2.3e-12, 5e-6)
+    assert mean_error == pytest.approx(-4e-12, abs=0.05e-12)
+    assert charge == pytest.approx(0.2e-15, rel=1e-3)
+    assert resting == pytest.approx(-44e-12, abs=0.1e-12)
+
+
+def test_static_error_in_both_directions():
+    for error, charge, expected in ((-4e-12, 0.2e-15, -44e-12), (4e-12, -0.2e-15, 44e-12),
+                                    (10e-12, 0.05e-15, 0.0), (-10e-12, -0.05e-15, 0.0)):
+        resting, _, _ = static_error(*enabled_run(error, charge)[:4], VDD, 15e-9, 3, 2.3e-12, 5e-6)
+        assert resting == pytest.approx(expected, abs=0.1e-12)
+
+
+def test_static_error_follows_the_pump_current():
+    double = static_error(*enabled_run(0.0)[:4], VDD, 15e-9, 3, 2.3e-12, 10e-6)[0]
+    single = static_error(*enabled_run(0.0)[:4], VDD, 15e-9, 3, 2.3e-12, 5e-6)[0]
+    assert single == pytest.approx(2 * double, rel=1e-3)
+
+
+def test_static_error_bad_input_fails():
+    time, ref, fb, c2_voltage, _ = enabled_run()
+    with pytest.raises(lockmeas.MeasurementError, match="covers"):
+        static_error(time, ref, fb, c2_voltage, VDD, 15e-9, 5, 2.3e-12, 5e-6)
+    with pytest.raises(lockmeas.MeasurementError, match="not finite"):
+        static_error(time, ref, fb, np.where(time > 20e-9, np.nan, c2_voltage), VDD, 15e-9, 3, 2.3e-12, 5e-6)
+    with pytest.raises(lockmeas.MeasurementError, match="one length"):
+        static_error(time, ref, fb[:-1], c2_voltage, VDD, 15e-9, 3, 2.3e-12, 5e-6)
+    with pytest.raises(lockmeas.MeasurementError, match="positive"):
+        static_error(time, ref, fb, c2_voltage, VDD, 15e-9, 3, 2.3e-12, 0.0)
+    with pytest.raises(lockmeas.MeasurementError, match="reference edges"):
+        static_error(time, np.zeros_like(ref), fb, c2_voltage, VDD, 15e-9, 3, 2.3e-12, 5e-6)
+    with pytest.raises(lockmeas.MeasurementError, match="beyond a quarter"):
+        static_error(*enabled_run(0.0, 10e-15)[:4], VDD, 15e-9, 3, 2.3e-12, 5e-6)
+
+
+PARAMS = {"c2": 2.3e-12, "icp_int": 5e-6, "icp_lp": 150e-6, "r1": 3.3e3}
+
+
+@pytest.mark.parametrize("error,charge,shift", [(-4e-12, 0.2e-15, 0.5e-3), (4e-12, -0.2e-15, -0.5e-3)])
+def test_static_start_known_answer(error, charge, shift):
+    # rest at -44 ps: 150 uA x 44 ps / 4 ns = 1.65 uA through 3.3 kOhm moves vlp by 5.445 mV more
+    time, ref, fb, c2_voltage, vlp = enabled_run(error, charge, shift=shift)
+    start = lockmeas.static_start(time, ref, fb, c2_voltage + vlp, vlp, VDD, 15e-9, 14e-9, 3, PARAMS, PERIOD)
+    sign = np.sign(error)
+    assert start["static_error"] == pytest.approx(sign * 44e-12, abs=0.1e-12)
+    assert start["vlp_shift"] == pytest.approx(shift, rel=1e-6)
+    assert start["resting_shift"] == pytest.approx(shift + sign * 5.445e-3, rel=3e-3)
+    assert start["enabled_error"] == pytest.approx(error, abs=0.05e-12)
+    assert start["enabled_charge"] == pytest.approx(charge, rel=1e-3)
+
+
+def test_static_start_garbled_fails():
+    time, ref, fb, c2_voltage, vlp = enabled_run()
+    with pytest.raises(lockmeas.MeasurementError, match="vector"):
+        lockmeas.static_start(time, ref, fb, c2_voltage, vlp[:-3], VDD, 15e-9, 14e-9, 3, PARAMS, PERIOD)
+    with pytest.raises(KeyError):
+        lockmeas.static_start(time, ref, fb, c2_voltage, vlp, VDD, 15e-9, 14e-9, 3, {"c2": 2.3e-12}, PERIOD)
+    with pytest.raises(lockmeas.MeasurementError, match="outside the record"):
+        lockmeas.static_start(time, ref, fb, c2_voltage, vlp, VDD, 15e-9, 0.5e-9, 3, PARAMS, PERIOD)
+
+
+# feedback edge of the run started at a new vc, from the last two preruns
+
+def feedback(first):
+    return first + np.arange(6) * 4e-9
+
+
+def test_edge_at_known_answer():
+    runs = [(0.300, feedback(2.50e-9)), (0.310, feedback(2.45e-9))]
+    # 5 ps a mV towards earlier edges as vc rises
+    assert lockmeas.edge_at(0.305, runs, 3, PERIOD) == pytest.approx(feedback(2.475e-9)[3], abs=1e-16)
+    assert lockmeas.edge_at(0.312, runs, 3, PERIOD) == pytest.approx(feedback(2.44e-9)[3], abs=1e-16)
+
+
+def test_edge_at_in_both_orders():
+    runs = [(0.300, feedback(2.50e-9)), (0.310, feedback(2.45e-9))]
+    for vc in (0.296, 0.3047, 0.318):
+        assert lockmeas.edge_at(vc, runs, 3, PERIOD) == pytest.approx(lockmeas.edge_at(vc, runs[::-1], 3, PERIOD),
+                                                                      abs=1e-17)
+    assert lockmeas.edge_at(0.310, runs, 3, PERIOD) == pytest.approx(feedback(2.45e-9)[3])
+    assert lockmeas.edge_at(0.300, runs, 3, PERIOD) == pytest.approx(feedback(2.50e-9)[3])
+
+
+def test_edge_at_bad_input_fails():
+    runs = [(0.300, feedback(2.50e-9)), (0.310, feedback(2.45e-9))]
+    with pytest.raises(lockmeas.MeasurementError, match="interpolated"):
+        lockmeas.edge_at(0.305, [(0.31, feedback(2.5e-9)), (0.31, feedback(2.45e-9))], 3, PERIOD)
+    with pytest.raises(lockmeas.MeasurementError, match="interpolated"):
+        lockmeas.edge_at(float("nan"), runs, 3, PERIOD)
+    with pytest.raises(lockmeas.MeasurementError, match="missing"):
+        lockmeas.edge_at(0.305, runs, 6, PERIOD)
+    # one prerun counted an extra edge, so the same index is another edge
+    with pytest.raises(lockmeas.MeasurementError, match="not the same edge"):
+        lockmeas.edge_at(0.305, [(0.300, feedback(-1.55e-9)), runs[1]], 3, PERIOD)

@@ -248,3 +248,51 @@ def test_evaluate_garbled_fails(change):
     change(params)
     with pytest.raises(ValueError):
         loop.evaluate(params)
+
+
+# reference spur at a static phase error
+
+def test_spur_known_answer():
+    # ideal op-amp, no parasitic: at 250 MHz, w R1 C1 = 6.2204, so
+    # B R1 / (1 + j w R1 C1) = 2494.1 - j 15514.3 ohm, and 1 / (j w C2) = -j 318.3 ohm;
+    # |Z| = 16027.9 ohm. 40 ps pulses of 5 uA: (2 x 5 uA / pi) sin(pi x 0.01) = 99.98 nA,
+    # so vc carries 1.6025 mV and 20 log10(1 GHz/V x 1.6025 mV / 500 MHz) = -49.88 dBc
+    model = loop.Loop(**IDEAL)
+    assert loop.reference_spur_dbc(model, 40e-12, 250e6) == pytest.approx(-49.88, abs=0.01)
+
+
+def test_spur_catches_a_factor_of_two():
+    model = loop.Loop(**IDEAL)
+    base = loop.reference_spur_dbc(model, 40e-12, 250e6)
+    assert loop.reference_spur_dbc(replace(model, kvco=2e9), 40e-12, 250e6) - base == pytest.approx(6.02, abs=0.01)
+    assert loop.reference_spur_dbc(model, 80e-12, 250e6) - base == pytest.approx(6.02, abs=0.01)
+    # the lowpass path carries most of it, the integration path a little
+    assert loop.reference_spur_dbc(replace(model, b=60.0), 40e-12, 250e6) - base == pytest.approx(5.94, abs=0.02)
+    assert loop.reference_spur_dbc(replace(model, c2=1e-6), 40e-12, 250e6) < base
+
+
+def test_spur_op_amp_and_parasitic_lower_it():
+    ideal = loop.reference_spur_dbc(loop.Loop(**IDEAL), 40e-12, 250e6)
+    assert loop.reference_spur_dbc(loop.Loop(), 40e-12, 250e6) < ideal
+
+
+def test_spur_sign_and_edges():
+    model = loop.Loop()
+    assert loop.reference_spur_dbc(model, -38e-12, 250e6) == loop.reference_spur_dbc(model, 38e-12, 250e6)
+    assert loop.reference_spur_dbc(model, 0.0, 250e6) == -math.inf
+    assert loop.reference_spur_dbc(model, 1e-15, 250e6) < -120
+    with pytest.raises(ValueError, match="half a reference period"):
+        loop.reference_spur_dbc(model, 2e-9, 250e6)
+    with pytest.raises(ValueError, match="half a reference period"):
+        loop.reference_spur_dbc(model, -2.5e-9, 250e6)
+
+
+@pytest.mark.parametrize("model,error,fref", [
+    ("loop", 40e-12, 250e6), (None, 40e-12, 250e6),
+    (loop.Loop(), "40p", 250e6), (loop.Loop(), math.nan, 250e6), (loop.Loop(), None, 250e6),
+    (loop.Loop(), True, 250e6), (loop.Loop(), 40e-12, 0.0), (loop.Loop(), 40e-12, -250e6),
+    (loop.Loop(), 40e-12, math.inf), (loop.Loop(), 40e-12, "250M"),
+])
+def test_spur_garbled_input_fails(model, error, fref):
+    with pytest.raises(ValueError):
+        loop.reference_spur_dbc(model, error, fref)
