@@ -599,3 +599,53 @@ The following are met but outside their first budget, and are tracked rather tha
   scaled reference). Power is still far inside the 12 mW row.
 - The ring's tail filter keeps its start state for microseconds, so oscillator figures move by up
   to 0.45 % with the way the ring is started.
+
+Spur read at zero phase error
+-----------------------------
+
+The lock bench took the reference spur from its ten-cycle transistor run, whose first reference
+edge sat on the predicted feedback edge, so the run started at zero phase error. In lock the loop
+rests at its static phase error instead. There the pumps fire unequal pulses every cycle, and the
+lowpass pump's net pulse through R1 ‖ C1 sets most of vc's ripple. Read at zero error, the short
+run gave -85.9 dBc at ss_hot (commit 7c4d542), while the whole transistor run there gave -54.9 dBc
+with 39.75 ps of final error (commit 47bc621).
+
+The bench now reads the spur where the loop has settled, and the row takes the worse of two reads.
+The first is vc's component at 250 MHz over the settling run's last 40 cycles. The second comes
+from the short transistor run, which now starts at its own static phase error. Three enabled
+cycles of the whole deck, started on the predicted feedback edges, give that error from the mean
+phase error and C2's charge a cycle, as the agree bench finds it. C2 then starts lower by vlp's
+move at rest, so the ring still runs at 4 GHz once the loop rests, and the reference leads or lags
+the predicted feedback edge by the error. Both reads take vc's component over whole reference
+cycles only, times the fitted gain at the settled vc. The added run is about 11 500 points of the
+whole deck and costs 0.8 to 1.1 CPU minutes a corner.
+
+.. list-table:: Spur of the lock bench (transistors; commit 7c4d542 before, 96b88f5 after)
+   :header-rows: 1
+
+   * - Corner
+     - Before, zero-error start (dBc)
+     - Settling run, last 40 cycles (dBc)
+     - Short run at rest (dBc)
+     - Static error of the short run (ps)
+   * - tt
+     - -77.9
+     - -93.0
+     - -78.1
+     - -4.9
+   * - ss_hot
+     - -85.9
+     - -59.5
+     - -58.6
+     - -23.9
+   * - ff_cold
+     - -78.9
+     - -66.4
+     - -78.9
+     - -2.7
+
+A negative static error means that the feedback edge leads. At ss_hot the two reads agree within
+1 dB, and model/loop.py's pulse through the filter gives -58.6 dBc at the same error. At tt and
+ff_cold the two reads differ by 15 and 12 dB in opposite directions. The settling run has a
+behavioural feedback edge and the short run only six cycles, and we have not found which of the
+two is nearer the part there, so the row keeps the worse.
