@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+# agree imports this module too, so its names are read inside functions only
 import agree  # noqa: E402
 import blockrun  # noqa: E402
 import lockmeas  # noqa: E402

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Phase error, power, spur and counts of the lock runs, and the ring and divider fit, from wrdata tables."""
+"""Phase error, power, spur and counts of the lock runs, the ring and divider fit, and the static-error start, from wrdata tables."""
 
 import argparse
 import math
