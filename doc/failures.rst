@@ -619,6 +619,107 @@ The loop was judged at half-window means
     The pumps' references are now about two thirds PTAT (1.33 times from cold to hot at 0.35 V), and
     the same bench gives 3.21 to 7.64 MHz at ss_hot and 4.90 to 9.33 MHz at ff_cold.
 
+Ramp that never stepped
+    The model bench ran its 10 ms ramp from -40 to 125 °C at N = 16 only, and the band never moved
+    there at any corner (ramp_steps = 0 in the model bench at tt on commit c5a6eea and at ss_hot and
+    ff_cold on 6e91684). At the band the search picks, the fitted ring's frequency moves little over
+    the ramp, so at tt vc fell from 0.345 to 0.242 V and ended 11 mV inside the lower edge of the
+    tracking window. The rows ramp_lock and ramp_phase therefore judged a loop in which drift tracking
+    never acted.
+
+    The ramp now runs at every channel, and then once more at the channel whose vc came nearest an
+    edge of the window, with the ring one code off the search's choice toward that edge. There
+    tracking must step. ramp_lock and ramp_phase take the worst of the five runs, and ramp_steps counts
+    the steps of the run started off. On the same fits (model, rnm/run.py at commit bb57795):
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Corner
+         - Steps at N = 12, 14, 16, 18
+         - Run started off
+         - Its steps
+         - Worst peak phase error (ps)
+         - Lock drops
+       * - tt
+         - 0, 1, 0, 0
+         - N = 14, one code faster
+         - 2
+         - 198
+         - 0
+       * - ss_hot
+         - 0, 1, 0, 0
+         - N = 14, one code faster
+         - 2
+         - 399
+         - 0
+       * - ff_cold
+         - 3, 1, 0, 0
+         - N = 12, one code faster
+         - 4
+         - 399
+         - 0
+
+    With the tracking step reversed (tests/faults/logic_track_direction.patch) the same runs at tt
+    drop lock once and peak at 307 ns, where the ramp at N = 16 alone saw nothing.
+
+    Five ramps would have cost five times the CPU of one. Most of a ramp's time went to Verilator's
+    process handling, because the ring killed and restarted its hit timer at every filter event, twice
+    a reference cycle. A timer now sleeps on when the hit moves later, and a new one starts only when
+    the hit moves earlier. The Newton search for the hit starts from the hit planned before the
+    change, the start and bias shares skip exp() once they have settled, and the model is compiled at
+    -O2. One 10 ms ramp at tt and N = 16 took 11.8 instead of 32.0 CPU s with the same events in its
+    log, and the real-number part of the bench at ff_cold took 85 instead of 58 CPU s, the Verilator
+    build included (old and new side by side on this machine).
+
+Spur read at zero phase error
+    The lock bench took the reference spur from its ten-cycle transistor run, whose first reference
+    edge sat on the predicted feedback edge, so the run started at zero phase error. In lock the loop
+    rests at its static phase error instead. There the pumps fire unequal pulses every cycle, and the
+    lowpass pump's net pulse through R1 ‖ C1 sets most of vc's ripple. Read at zero error, the short
+    run gave -85.9 dBc at ss_hot (commit 7c4d542), while the whole transistor run there gave -54.9 dBc
+    with 39.75 ps of final error (commit 47bc621).
+
+    The bench now reads the spur where the loop has settled, and the row takes the worse of two reads.
+    The first is vc's component at 250 MHz over the settling run's last 40 cycles. The second comes
+    from the short transistor run, which now starts at its own static phase error. Three enabled
+    cycles of the whole deck, started on the predicted feedback edges, give that error from the mean
+    phase error and C2's charge a cycle, as the agree bench finds it. C2 then starts lower by vlp's
+    move at rest, so the ring still runs at 4 GHz once the loop rests, and the reference leads or lags
+    the predicted feedback edge by the error. Both reads take vc's component over whole reference
+    cycles only, times the fitted gain at the settled vc. The added run is about 11 500 points of the
+    whole deck and costs 0.8 to 1.1 CPU minutes a corner.
+
+    .. list-table:: Spur of the lock bench (transistors; commit 7c4d542 before, 96b88f5 after)
+       :header-rows: 1
+
+       * - Corner
+         - Before, zero-error start (dBc)
+         - Settling run, last 40 cycles (dBc)
+         - Short run at rest (dBc)
+         - Static error of the short run (ps)
+       * - tt
+         - -77.9
+         - -93.0
+         - -78.1
+         - -4.9
+       * - ss_hot
+         - -85.9
+         - -59.5
+         - -58.6
+         - -23.9
+       * - ff_cold
+         - -78.9
+         - -66.4
+         - -78.9
+         - -2.7
+
+    A negative static error means that the feedback edge leads. At ss_hot the two reads agree within
+    1 dB, and model/loop.py's pulse through the filter gives -58.6 dBc at the same error. At tt and
+    ff_cold the two reads differ by 15 and 12 dB in opposite directions. The settling run has a
+    behavioural feedback edge and the short run only six cycles, and we have not found which of the
+    two is nearer the part there, so the row keeps the worse.
+
 Open
 ----
 
@@ -629,58 +730,3 @@ The following are met but outside their first budget, and are tracked rather tha
   scaled reference). Power is still far inside the 12 mW row.
 - The ring's tail filter keeps its start state for microseconds, so oscillator figures move by up
   to 0.45 % with the way the ring is started.
-
-Ramp that never stepped
------------------------
-
-The model bench ran its 10 ms ramp from -40 to 125 °C at N = 16 only, and the band never moved
-there at any corner (ramp_steps = 0 in the model bench at tt on commit c5a6eea and at ss_hot and
-ff_cold on 6e91684). At the band the search picks, the fitted ring's frequency moves little over
-the ramp, so at tt vc fell from 0.345 to 0.242 V and ended 11 mV inside the lower edge of the
-tracking window. The rows ramp_lock and ramp_phase therefore judged a loop in which drift tracking
-never acted.
-
-The ramp now runs at every channel, and then once more at the channel whose vc came nearest an
-edge of the window, with the ring one code off the search's choice toward that edge. There
-tracking must step. ramp_lock and ramp_phase take the worst of the five runs, and ramp_steps counts
-the steps of the run started off. On the same fits (model, rnm/run.py at commit bb57795):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Steps at N = 12, 14, 16, 18
-     - Run started off
-     - Its steps
-     - Worst peak phase error (ps)
-     - Lock drops
-   * - tt
-     - 0, 1, 0, 0
-     - N = 14, one code faster
-     - 2
-     - 198
-     - 0
-   * - ss_hot
-     - 0, 1, 0, 0
-     - N = 14, one code faster
-     - 2
-     - 399
-     - 0
-   * - ff_cold
-     - 3, 1, 0, 0
-     - N = 12, one code faster
-     - 4
-     - 399
-     - 0
-
-With the tracking step reversed (tests/faults/logic_track_direction.patch) the same runs at tt
-drop lock once and peak at 307 ns, where the ramp at N = 16 alone saw nothing.
-
-Five ramps would have cost five times the CPU of one. Most of a ramp's time went to Verilator's
-process handling, because the ring killed and restarted its hit timer at every filter event, twice
-a reference cycle. A timer now sleeps on when the hit moves later, and a new one starts only when
-the hit moves earlier. The Newton search for the hit starts from the hit planned before the
-change, the start and bias shares skip exp() once they have settled, and the model is compiled at
--O2. One 10 ms ramp at tt and N = 16 took 11.8 instead of 32.0 CPU s with the same events in its
-log, and the real-number part of the bench at ff_cold took 85 instead of 58 CPU s, the Verilator
-build included (old and new side by side on this machine).
