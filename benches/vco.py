@@ -21,6 +21,8 @@ LEVELS = (0.33, 0.5, 0.67)
 LOW, MID, HIGH = range(3)
 PERIODS = 2
 TARGET_GHZ = 4.0
+# clk_out's duty is read at the bands nearest both ends of the output range
+DUTY_GHZ = (3.0, 4.5)
 
 # Schedule of one continuous run. The first window waits 8 ns, because the bank's floating nodes
 # settle from the op point with a time constant near 1.2 ns at ss_hot. After a code change the
@@ -90,13 +92,13 @@ def deck(vdd, title, segments, step):
     text = ring.circuit(vdd, title, vc=vc, changes=changes)
     return text + f"""
 .control
-save v(out) v(outb) v(outq) v(outqb) vdd#branch
+save v(out) v(outb) v(outq) v(outqb) v(clk) vdd#branch
 tran 0.5p {stop:.6g} 0 {step:.4g}
 let vd = v(out) - v(outb)
 let vq = v(outq) - v(outqb)
 set wr_singlescale
 set wr_vecnames
-wrdata {title.split()[-1]}.txt vd vq i(vdd)
+wrdata {title.split()[-1]}.txt vd vq i(vdd) v(clk)
 .endc
 .end
 """
@@ -106,7 +108,7 @@ def simulate(folder, name, vdd, segments, periods_min):
     """Run one schedule and measure every window; {code: {vc: GHz}} and {code: {vc: mA}}."""
     step = ring.step(periods_min)
     ngspice(folder, deck(vdd, f"vco {name}", segments, step), name, minutes=30, failure=FAILED)
-    wave = vcomeas.read_wave(folder / f"{name}.txt")
+    wave = vcomeas.read_wave(folder / f"{name}.txt", vcomeas.CLOCK_COLUMNS)
     return measure(wave, segments, vdd)
 
 
@@ -123,6 +125,27 @@ def measure(wave, segments, vdd):
         frequency.setdefault(code, {})[vc] = ghz
         supply.setdefault(code, {})[vc] = -current * 1e3
     return frequency, supply
+
+
+def clock_duty(wave, segments, frequency, vdd):
+    """clk's duty and shortest pulse at the codes nearest each of DUTY_GHZ, at both ends of the window.
+
+    Reads the sweep's own windows. Returns rows of (code, vc, duty %, shortest pulse s) and the
+    extremes over them.
+    """
+    windows = {(code, level): (start, stop) for code, level, _, start, stop in segments}
+    rows = []
+    for level in (LOW, HIGH):
+        vc = round(LEVELS[level] * vdd, 6)
+        for target in DUTY_GHZ:
+            code = min(frequency, key=lambda one: (abs(frequency[one][vc] - target), one))
+            start, stop = windows[(code, level)]
+            try:
+                rows.append((code, vc, *vcomeas.pulses(wave["time"], wave["v(clk)"], vdd / 2, start, stop)))
+            except ValueError as error:
+                raise SystemExit(f"vco bench: clk at code {code}, {LEVELS[level]} vdd: {error}")
+    duty_min, duty_max, shortest = vcomeas.pulse_extremes([row[2:] for row in rows])
+    return rows, {"duty_min_pct": duty_min, "duty_max_pct": duty_max, "pulse_min_ps": shortest * 1e12}
 
 
 def run(folder, vdd):
@@ -143,13 +166,14 @@ def run(folder, vdd):
 
     segments = schedule(sweep_order(), estimate)
     frequency, supply = simulate(folder, "sweep", vdd, segments, min(periods[HIGH][0], periods[LOW][0]))
+    clock = clock_duty(vcomeas.read_wave(folder / "sweep.txt", vcomeas.CLOCK_COLUMNS), segments, frequency, vdd)
 
     # The band nearest the target, estimated from the window's ends, and its neighbours at all three levels
     lo, hi = (round(LEVELS[level] * vdd, 6) for level in (LOW, HIGH))
     guess = min(frequency, key=lambda code: (abs((frequency[code][lo] + frequency[code][hi]) / 2 - TARGET_GHZ), code))
     segments = schedule(band_order(guess), estimate)
     band_frequency, band_supply = simulate(folder, "band", vdd, segments, estimate(max(0, guess - 2), HIGH))
-    return frequency, supply, band_frequency, band_supply
+    return frequency, supply, band_frequency, band_supply, clock
 
 
 def plot(path, frequency, band_frequency, vdd):
@@ -215,12 +239,16 @@ def main():
 
     began = time.time()
     folder, vdd = environment(args)
-    frequency, supply, band_frequency, band_supply = run(folder, vdd)
+    frequency, supply, band_frequency, band_supply, (clock_rows, clock) = run(folder, vdd)
     vcomeas.write_table(folder / "vco_tuning.csv", frequency, supply)
     vcomeas.write_table(folder / "vco_band.csv", band_frequency, band_supply)
     table, currents = vcomeas.read_table(folder / "vco_tuning.csv")
     band_table, band_currents = vcomeas.read_table(folder / "vco_band.csv")
     result = figures(table, currents, band_table, band_currents, vdd)
+    result.update(clock)
+    with open(folder / "vco_clock.csv", "w") as handle:
+        handle.write("code,vc_v,duty_pct,pulse_min_ps\n")
+        handle.writelines(f"{code},{vc:.6f},{duty:.4f},{pulse * 1e12:.3f}\n" for code, vc, duty, pulse in clock_rows)
     if result["sweep_agreement_pct"] > 0.5:
         raise SystemExit(f"vco bench: the sweep and the band run differ by {result['sweep_agreement_pct']:.3f} %")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

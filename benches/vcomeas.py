@@ -5,6 +5,7 @@ import math
 
 COLUMNS = ["code", "vc_v", "freq_ghz", "supply_ma"]
 WAVE_COLUMNS = ["time", "vd", "vq", "i(vdd)"]
+CLOCK_COLUMNS = WAVE_COLUMNS + ["v(clk)"]
 # In the fundamental mode outq crosses a quarter period before out, which is three quarters after
 QUARTER = (0.65, 0.85)
 
@@ -200,6 +201,38 @@ def window(wave, start, stop, periods):
         raise ValueError(f"window {start:.4g} to {stop:.4g} s: outq crosses {delay:.3f} of a period after out, "
                          f"not 0.75 (wrong mode)")
     return frequency_ghz(first, last, periods), average(time, wave["i(vdd)"], first, last), delay
+
+
+def pulses(time, values, level, start, stop):
+    """Duty in percent and the shortest high or low pulse (s) of a clock over its whole periods in a window.
+
+    The periods run from the first rising crossing of level after start to the last before stop.
+    Raises unless the window holds a whole period and every period has exactly one falling crossing.
+    """
+    ups = rising(time, [value - level for value in values], start, stop)
+    downs = rising(time, [level - value for value in values], start, stop)
+    if len(ups) < 2:
+        raise ValueError(f"clock from {start:.4g} to {stop:.4g} s: {len(ups)} rising edges, at least 2 needed")
+    high = []
+    for rise, next_rise in zip(ups, ups[1:]):
+        falls = [moment for moment in downs if rise < moment < next_rise]
+        if len(falls) != 1:
+            raise ValueError(f"clock from {start:.4g} to {stop:.4g} s: {len(falls)} falling edges in the period "
+                             f"from {rise:.6g} s")
+        high.append(falls[0] - rise)
+    low = [next_rise - rise - width for rise, next_rise, width in zip(ups, ups[1:], high)]
+    return 100 * sum(high) / (ups[-1] - ups[0]), min(high + low)
+
+
+def pulse_extremes(measured):
+    """Lowest and highest duty (%) and the shortest pulse (s) of a list of (duty, shortest) pairs."""
+    if not measured:
+        raise ValueError("no clock window measured")
+    for duty, shortest in measured:
+        if not (math.isfinite(duty) and 0 < duty < 100 and math.isfinite(shortest) and shortest > 0):
+            raise ValueError(f"clock duty {duty!r} % or pulse {shortest!r} s")
+    duties = [duty for duty, _ in measured]
+    return min(duties), max(duties), min(shortest for _, shortest in measured)
 
 
 def nearest(table, codes, vc, target_ghz):

@@ -253,3 +253,101 @@ def test_measure_fills_the_table(tmp_path):
     assert supply[5][0.231] == pytest.approx(6.8, rel=1e-4)
     with pytest.raises(SystemExit):
         vco.measure(wave, segments + [(6, vco.LOW, 3.9e-9, 3.95e-9, 4.0e-9)], 0.7)
+
+
+# clk_out's duty
+
+def clock(period, high, edge=10e-12, stop=2e-9, step=1e-12, vdd=0.7, first=50e-12):
+    """A trapezoid clock rising through vdd / 2 at first + k periods and falling `high` later."""
+    def ramp(value):
+        return min(max(value / edge + 0.5, 0.0), 1.0)
+    time, values = [], []
+    for index in range(int(stop / step) + 1):
+        moment = index * step
+        phase = (moment - first) % period
+        if phase > period - edge / 2:
+            phase -= period
+        time.append(moment)
+        values.append(vdd * (ramp(phase) - ramp(phase - high)))
+    return time, values
+
+
+def test_known_duty_and_pulse():
+    # 250 ps clock high for 100 ps: 40 %, the shortest pulse the high one
+    time, values = clock(250e-12, 100e-12)
+    duty, shortest = vcomeas.pulses(time, values, 0.35, 0.2e-9, 1.9e-9)
+    assert duty == pytest.approx(40.0, abs=0.05)
+    assert shortest == pytest.approx(100e-12, abs=0.1e-12)
+
+
+def test_swapped_edges_read_60():
+    time, values = clock(250e-12, 100e-12)
+    duty, shortest = vcomeas.pulses(time, [0.7 - value for value in values], 0.35, 0.2e-9, 1.9e-9)
+    assert duty == pytest.approx(60.0, abs=0.05)
+    assert shortest == pytest.approx(100e-12, abs=0.1e-12)
+
+
+def test_duty_extremes_in_both_orders():
+    measured = [(48.0, 120e-12), (53.5, 95e-12), (50.2, 150e-12)]
+    for order in (measured, measured[::-1]):
+        assert vcomeas.pulse_extremes(order) == (48.0, 53.5, 95e-12)
+    # the shortest pulse need not come with either extreme of the duty
+    assert vcomeas.pulse_extremes([(40.0, 100e-12), (60.0, 100e-12), (50.0, 80e-12)])[2] == 80e-12
+
+
+@pytest.mark.parametrize("measured", [[], [(math.nan, 1e-10)], [(50.0, 0.0)], [(100.0, 1e-10)], [(50.0, math.inf)]])
+def test_duty_extremes_refuse_bad_figures(measured):
+    with pytest.raises(ValueError):
+        vcomeas.pulse_extremes(measured)
+
+
+def test_flat_or_short_clock_fails():
+    time = [index * 1e-12 for index in range(2000)]
+    with pytest.raises(ValueError, match="rising"):
+        vcomeas.pulses(time, [0.35 + 0.01] * len(time), 0.35, 0.1e-9, 1.9e-9)
+    wave_time, values = clock(250e-12, 100e-12)
+    with pytest.raises(ValueError, match="rising"):
+        vcomeas.pulses(wave_time, values, 0.35, 0.2e-9, 0.4e-9)
+
+
+def test_runt_shows_as_the_shortest_pulse():
+    # a 9 ps dip through vdd / 2 inside a high pulse
+    time, values = clock(250e-12, 100e-12)
+    values = [0.2 if 0.59e-9 < moment < 0.6e-9 else value for moment, value in zip(time, values)]
+    _, shortest = vcomeas.pulses(time, values, 0.35, 0.2e-9, 1.9e-9)
+    assert 8e-12 < shortest < 10e-12
+
+
+def test_wave_without_the_clock_fails(tmp_path):
+    ring_wave(tmp_path / "ring.txt", 250e-12)
+    with pytest.raises(ValueError):
+        vcomeas.read_wave(tmp_path / "ring.txt", vcomeas.CLOCK_COLUMNS)
+
+
+def test_clock_duty_reads_the_bands_nearest_both_ends():
+    # codes 0 to 3 run at 5.0, 4.4, 3.6 and 3.1 GHz at the low end and 0.2 GHz faster at the high end
+    vdd = 0.7
+    lo, hi = (round(level * vdd, 6) for level in (vco.LEVELS[vco.LOW], vco.LEVELS[vco.HIGH]))
+    frequency = {code: {lo: ghz, hi: ghz + 0.2} for code, ghz in enumerate((5.0, 4.4, 3.6, 3.1))}
+    # one clock for the whole run, 40 % in the windows of codes 1 and 3 at the low end, 55 % elsewhere
+    segments, windows = [], {}
+    for index, (code, level) in enumerate([(code, vco.LOW) for code in range(4)] + [(code, vco.HIGH) for code in range(4)]):
+        start = index * 1e-9
+        segments.append((code, level, start, start + 0.1e-9, start + 1e-9))
+    time, values = [], []
+    for code, level, change, _, stop in segments:
+        high = 100e-12 if (code, level) in ((1, vco.LOW), (3, vco.LOW)) else 137.5e-12
+        part_time, part = clock(250e-12, high, stop=stop - change - 1e-12, first=50e-12)
+        time += [change + moment for moment in part_time]
+        values += part
+    wave = {"time": time, "v(clk)": values}
+    rows, figures = vco.clock_duty(wave, segments, frequency, vdd)
+    # 3.0 GHz: code 3 at both ends (3.1 and 3.3); 4.5 GHz: code 1 at both ends (4.4 and 4.6)
+    assert [(code, vc) for code, vc, _, _ in rows] == [(3, lo), (1, lo), (3, hi), (1, hi)]
+    assert figures["duty_min_pct"] == pytest.approx(40.0, abs=0.05)
+    assert figures["duty_max_pct"] == pytest.approx(55.0, abs=0.05)
+    assert figures["pulse_min_ps"] == pytest.approx(100.0, abs=0.1)
+    # a window with a dead clock stops the bench
+    values = [0.0 if segments[1][3] <= moment <= segments[1][4] else value for moment, value in zip(time, values)]
+    with pytest.raises(SystemExit):
+        vco.clock_duty({"time": time, "v(clk)": values}, segments, frequency, vdd)
