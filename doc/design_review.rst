@@ -146,12 +146,14 @@ Review of the first loop
      - The loop gain Icp·R1·Kvco/N fell to × 0.5 of nominal at ss_hot and about × 0.35 at ss and
        -40 °C.
      - high
-     - The ring's reference is half PTAT and half Vgs/R (L-7), and both pump references take 9 fins
-       of PTAT current and 16 fins of the same Vgs/R current, so the pump current rises where the
-       ring's gain falls and B holds. The fitted gain is × 0.74 to × 1.64 over the corners,
-       channels, window and temperature ends (model bench, doc/failures.rst).
-     - Model bench rows from the fitted gain over N, window and both temperature ends; its loop-gain
-       range is printed (gain_min, gain_max).
+     - The ring's reference is half PTAT and half Vgs/R (L-7). The ring's vc path is a
+       complementary pair (P-1), whose slope falls about 1.4 times from -40 to 125 °C, and both pump
+       references take 12 fins of PTAT current and 10 fins of the same Vgs/R current, so the pump
+       current rises as much and B holds. The fitted gain at the local slopes over the judged span
+       is × 0.64 to × 1.89 over the corners, channels and temperature ends, outside the × 0.7 to
+       × 1.7 budget, while the bandwidth rows hold (model bench, doc/failures.rst).
+     - Model bench rows from the fitted gain over N, the judged span and both temperature ends; the
+       project's rows loop_gain_low and loop_gain_high (pending with their attempts).
    * - L-3
      - CI took about 70 minutes on eight cores, mostly the whole-transistor lock run and the bank
        sweep with two ngspice at once.
@@ -184,9 +186,10 @@ Review of the first loop
      - The ring speeds up when hot, so at ff 125 °C 0.665 V the slowest band is 3.27 GHz.
      - high
      - The ring's reference is half PTAT and half Vgs/R and rises 15 % over the range at tt instead
-       of 77 %. Code 127 at ff 125 °C runs at 2.84 GHz at 0.665 V and 2.94 GHz at 0.735 V, code 0 at
-       ss -40 °C at 4.93 and 5.17 GHz (bank bench), and the model's ramp needs no band step. N = 12 at
-       ff 125 °C 0.735 V is still just out of reach (pending row model_band_reach).
+       of 77 %. With the complementary vc path, code 127 at ff 125 °C runs at 2.76 GHz at 0.665 V and
+       2.84 GHz at 0.735 V, and code 0 at ss -40 °C at 4.89 and 5.12 GHz (bank bench). The model's
+       ramps step the band in the ramp started one code off (P-4). N = 12 at ff 125 °C 0.735 V is
+       now reached (channels_unreached is 0 at every corner).
      - The bank bench's rows crossing_ff_hot (code 127 at ff 125 °C, both supplies) and
        crossing_ss_cold (code 0 at ss -40 °C, both supplies); the model's ramp at every corner.
 
@@ -288,9 +291,13 @@ Review of the second loop
    * - S-4
      - The spur is read on a run forced to zero phase error, not where the loop has settled.
      - medium
-     - Open. No fix yet. The whole transistor runs of doc/runtime.rst give the spur where the loop
-       has settled (-53 to -67 dBc), inside the row.
-     - ``make lock-whole`` at the three corners (doc/runtime.rst).
+     - The row takes the worse of two reads where the loop has settled: vc's component at 250 MHz
+       over the settling run's last 40 cycles, and over the short transistor run, which now starts
+       at its own static phase error, found from three enabled cycles of the whole deck as the agree
+       bench finds it (benches/lock.py, benches/lockmeas.py). The bench also prints model/loop.py's
+       spur at 100 ps and at that error.
+     - Row ref_spur at every corner (lock bench: spur_dbc, spur_settling_dbc, spur_transistor_dbc);
+       tests/test_lockmeas.py and tests/test_loop.py.
    * - S-5
      - The lock and agree decks held the ring's outputs at 0.55 and 0.45 of vdd with .ic, and the
        whole deck's operating point failed at many start states at ss_hot and ff_cold.
@@ -373,4 +380,13 @@ Review of the plan revised after the second loop
      - The repeat starts on the next cycle with the preset held and no settle check. The logic's
        worst case is 4219 cycles (16.9 µs) plus acquisition (doc/logic.rst).
      - Logic bench slow-tail cases (lock at 15.6 µs); the unit testbench's repeat check.
-
+   * - P-4
+     - The ramp rows were judged at N = 16 alone, where the band never stepped, so drift tracking
+       never acted in them.
+     - medium
+     - The ramp runs at every channel and once more started one code off toward the window edge
+       that vc came nearest. The rows take the worst of the five runs, and the project's row
+       ramp_steps holds the steps of the run started off to at least one.
+     - Model bench at every corner (rows ramp_lock, ramp_phase, ramp_steps). With the tracking
+       direction reversed (tests/faults/logic_track_direction.patch applied by hand, outside CI) the
+       tt ramps drop lock.

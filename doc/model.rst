@@ -162,12 +162,16 @@ counts these writes in rewrites. A window whose peak is 1e9 ps marks lost edge p
 
 The ramp takes 10 ms from -40 to 125 °C after a search at -40 °C, with every fitted parameter
 interpolated at each 0.01 °C step. It runs at every channel, and then once more at the channel whose
-vc came nearest an edge of the tracking window, with the ring one code off the search's choice
+vc came nearest an edge of the tracking window, with the ring started off the search's choice
 toward that edge (band_offset -1 for the lower edge, since a lower code is faster and the loop then
 holds vc lower). The offset is set after the first lock, and the run then waits until the loop has
-held lock again for 5 µs. In that run tracking must step. ramp_drops and ramp_peak_ps are the worst over
-the five runs, and ramp_steps is the number of band steps in the run started off. A channel whose
-band sits at an end of the bank at that extreme of vc is not chosen for it.
+held lock again for 5 µs. A code moves vc by 30 to 45 mV and the ring drifts by about one code over
+the ramp, so one code off can leave vc inside the window throughout. The run is therefore repeated
+one code further off, up to four codes, until tracking steps in it (two codes at tt and three at
+ff_cold with the complementary vc path). ramp_drops and ramp_peak_ps are the worst over every ramp
+run, and ramp_steps is the number of band steps in the last run started off, which the project's
+row ramp_steps holds to at least one. A channel whose band sits at an end of the bank at that
+extreme of vc is not chosen for it.
 
 The fault tests/faults/lpf_c1_tenfold.patch writes C1 as 12 pF. The fitted C1 follows it, the R1·C1
 pole falls next to the loop bandwidth, and phase_margin fails.
@@ -244,7 +248,7 @@ window and the fitted temperatures at the corner's process and supply.
      - 198
      - 399
      - 399
-   * - band steps in the ramp started one code off
+   * - band steps in the ramp started off
      -
      - 2
      - 2

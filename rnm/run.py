@@ -14,6 +14,8 @@ from rnm import build, measure, params  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CHANNELS = (12, 14, 16, 18)
+# most codes the stepping ramp starts off the search's choice
+OFFSET_CODES = 4
 PHASE_CHANNEL = 16
 # the cold run's length after release, and how long its lock must last
 COLD_US = 80.0
@@ -73,7 +75,10 @@ def run(params_path, folder):
     figures["cold_start_us"] = max(cold)
 
     # The ramp at every channel, then once more at the channel whose vc came nearest an edge of
-    # the tracking window, started one code off toward that edge so that tracking must step.
+    # the tracking window, started off toward that edge so that tracking must step. A code's step
+    # moves vc by 30 to 45 mV, and over the ramp the ring drifts by about one code, so one code off
+    # may still leave vc inside the window: the start moves one more code at a time, up to
+    # OFFSET_CODES, until tracking steps in the ramp. Every run counts towards the rows.
     def ramp(name, n, offset=0):
         extra = ["+run=ramp", f"+n={n}"] + ([f"+band_offset={offset}"] if offset else [])
         events, windows, _ = timed(name, extra)
@@ -85,8 +90,15 @@ def run(params_path, folder):
     ramps = {f"n{n}": ramp(f"ramp_n{n}", n) for n in CHANNELS}
     margins = {n: measure.edge_margins(ramps[f"n{n}"]["windows"], ramps[f"n{n}"]["start"],
                                        values["win_lo_v"], values["win_hi_v"]) for n in CHANNELS}
-    n_offset, offset, _ = measure.nearest_edge(margins)
-    ramps["offset"] = ramp(f"ramp_n{n_offset}_offset", n_offset, offset)
+    n_offset, side, _ = measure.nearest_edge(margins)
+    for codes in range(1, OFFSET_CODES + 1):
+        offset = side * codes
+        ramps["offset"] = ramp(f"ramp_n{n_offset}_offset{codes}", n_offset, offset)
+        if ramps["offset"]["steps"]:
+            break
+        ramps[f"offset{codes}"] = ramps.pop("offset")
+    else:
+        ramps["offset"] = ramps.pop(f"offset{OFFSET_CODES}")
     stepping = ["offset"]
 
     figures["ramp_drops"] = max(case["drops"] for case in ramps.values())
