@@ -167,8 +167,11 @@ and passives), gives a cold start of 8.95 µs at both, with bandwidth 3.76 to 7.
 -40 and 125 °C at the corner's own process and supply, so the loop figures at ss -40 °C repeat
 those of ss_hot. The comparator mismatch bench gives a margin of 95 mV at ss -40 °C 0.665 V.
 
-The oscillator bench (benches/vco.py, transistors) was run at both crossings on the ring before its
-start was changed:
+The oscillator bench (benches/vco.py, transistors) was run at both crossings with the complementary
+vc path, the two-thirds PTAT pump references and the output buffer's restoring receiver
+(``make vco-crossings`` at commit b2da455, on this machine). Its slope runs
+are made at -40 and 125 °C at the crossing's process and supply, so the spread below covers both
+temperature ends there.
 
 .. list-table::
    :header-rows: 1
@@ -177,21 +180,27 @@ start was changed:
      - ss -40 °C 0.665 V
      - ff 125 °C 0.665 V
    * - lowest frequency, code 127 (GHz, row ≤ 3.0)
-     - 1.27
-     - 3.26 (miss)
+     - 1.38
+     - 2.76
    * - highest frequency, code 0 (GHz, row ≥ 4.5)
-     - 4.50
-     - 8.64
+     - 4.88
+     - 7.72
    * - smallest adjacent-band overlap (%)
-     - 77.4
-     - 56.1
+     - 79.4
+     - 79.3
    * - largest band step (%, budget 1.6)
-     - 1.67 (over budget)
-     - 1.16
+     - 1.62 (over budget)
+     - 1.23
    * - gain at the band nearest 4 GHz (GHz/V, band)
-     - 1.28, 5
-     - 0.50, 92
+     - 1.40, 11
+     - 1.13, 69
+   * - slope spread over the judged span, worse end (row ≤ 2.4)
+     - 1.97 (0.56 to 1.10 GHz/V at 125 °C)
+     - 2.08 (0.59 to 1.23 GHz/V at 125 °C)
+   * - clk_out duty at the codes nearest 3.0 and 4.5 GHz (%, rows 45 to 55), shortest pulse (ps)
+     - 50.1 to 50.2, 111
+     - 50.4 to 50.5, 110
 
-The deck now starts at ss -40 °C, once div2 starts from a legal state and the ring from a current
-pulse (doc/failures.rst). The ring speeds up when hot, so ff at 125 °C misses the 3.0 GHz row, and
-at ss -40 °C the fastest band sits on 4.5 GHz. The bank bench carries both as rows at both supplies.
+The band plan holds at both crossings. At ss -40 °C the largest band step (code 7 to 8) is just over
+its budget, as it was before the vc path changed; the bank bench carries the coverage at both
+crossings and both supplies as rows.

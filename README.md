@@ -29,21 +29,35 @@ capacitors.
 
 Each figure names the run that made it and says whether it comes from transistors (the schematic
 netlists in spice/ with the kit's models, nothing extracted from a layout) or from the model (fitted
-to transistor runs at the same corner in the same bench). The figures are from
-the clean-clone run of `bash .ci/run` on commit b6d08b0 (`signoff run signoff/pll.toml -j 8`, eight
-cores, SIGNOFF OPEN with only the flow rows failing), and CI's clean-clone run repeats all of them.
+to transistor runs at the same corner in the same bench). Unless a table says otherwise, the figures
+are from `signoff sim signoff/pll.toml BENCH --corner CORNER` runs of each bench at commit f5db89d
+(the design as committed here; the jitter estimate at the commit that added the output buffer's
+receiver to it), and CI's clean-clone run repeats all of them.
 
 Oscillator (transistors; bench vco: the ring on the real bias, loaded by div2 and the output buffer,
-one continuous sweep of every code at both ends of the tracking window, 0.33 and 0.67 of vdd)
+one continuous sweep of every code at both ends of the tracking window, 0.33 and 0.67 of vdd, then
+the band nearest 4 GHz at nine control voltages out to the judged edges at -40 and 125 °C)
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| lowest frequency, code 127 (GHz) | ≤ 3.0 | 1.98 | 1.46 | 2.82 |
-| highest frequency, code 0 (GHz) | ≥ 4.5 | 6.32 | 4.76 | 8.47 |
-| smallest adjacent-band overlap (%) | ≥ 15 | 76.6 | 65.1 | 82.3 |
-| largest band step (%) | ≤ 1.6 (budget) | 1.43 | 1.44 | 1.35 |
-| gain at the band nearest 4 GHz (GHz/V), band | about 1.0 (budget) | 1.09, 36 | 0.74, 12 | 1.29, 74 |
-| ring, bias, divider and buffer power at that band (mW) | | 4.70 | 3.95 | 5.96 |
+| lowest frequency, code 127 (GHz) | ≤ 3.0 | 1.92 | 1.42 | 2.71 |
+| highest frequency, code 0 (GHz) | ≥ 4.5 | 6.25 | 4.71 | 8.37 |
+| smallest adjacent-band overlap (%) | ≥ 15 | 82.4 | 74.9 | 86.5 |
+| largest band step (%) | ≤ 1.6 (budget) | 1.46 | 1.46 | 1.38 |
+| gain at the band nearest 4 GHz (GHz/V), band | about 1.0 (budget) | 1.45, 34 | 1.01, 11 | 1.68, 71 |
+| largest over smallest local slope over the judged span, worse temperature end | ≤ 2.4 (own row) | 1.87 | 2.05 | 1.84 |
+| clk_out duty at the codes nearest 3.0 and 4.5 GHz, both window ends (%) | 45 to 55 (own rows) | 50.1 to 50.3 | 49.6 to 50.0 | 50.1 to 50.4 |
+| shortest clk_out pulse there (ps) | | 110 | 111 | 110 |
+| ring, bias, divider and buffer power at that band (mW) | | 4.67 | 3.94 | 5.92 |
+
+The judged span is the tracking window with each edge moved outward by three sigma of a window
+comparator's offset (31.8 mV), since drift tracking lets vc rest there. The ring's vc path is a
+degenerated NMOS beside a degenerated PMOS that feeds the tail node from the supply, so one of them
+conducts over the whole span when cold. Its slope is a hump of about 2 : 1 that peaks mid-window;
+with the NMOS alone it had fallen 15 : 1 at tt and -40 °C (doc/failures.rst). clk_out comes from
+outq through an AC-coupled, self-biased receiver ahead of the buffer's enable latch, since outq swings
+from the ring's tail voltage to vdd and an inverter on it held clk_out high for 61 to 66 % of the
+cycle. The oscillator bench at both crossings is in doc/crossings.rst.
 
 Bank order and the crossings (transistors; bench bank: the eight codes with at most one bit set at
 vc = vref, and the end codes at the crossings of the ranges, run from the corner's models with their
@@ -51,9 +65,9 @@ own temperature and supply)
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| largest deviation of a bit's step from its binary share (%) | ≤ 40 (own row) | 17.7 | 22.5 | 14.6 |
-| code 0 at 0.67 vdd, ss, -40 °C, at 0.665 / 0.735 V (GHz) | ≥ 4.5 (own rows) | | 4.93 / 5.17 | |
-| code 127 at 0.33 vdd, ff, 125 °C, at 0.665 / 0.735 V (GHz) | ≤ 3.0 (own rows) | | | 2.84 / 2.94 |
+| largest deviation of a bit's step from its binary share (%) | ≤ 40 (own row) | 17.4 | 22.0 | 14.4 |
+| code 0 at 0.67 vdd, ss, -40 °C, at 0.665 / 0.735 V (GHz) | ≥ 4.5 (own rows) | | 4.89 / 5.12 | |
+| code 127 at 0.33 vdd, ff, 125 °C, at 0.665 / 0.735 V (GHz) | ≤ 3.0 (own rows) | | | 2.76 / 2.84 |
 
 The ring's reference is half PTAT and half Vgs/R, so the band plan holds at both crossings
 (doc/failures.rst, "Ring speeds up when hot"). With the band bits b5 and b6 swapped
@@ -63,19 +77,30 @@ Lock (bench lock, N = 16, the specification's two-run form). The band and the ri
 on transistors in the bench. The settling run has behavioural oscillator and dividers with those
 parameters and every other block on transistors, starting 600 ps out of lock from a preset band code
 with vc preset to Vref, for 320 reference cycles. Then ten reference cycles of the whole transistor
-deck, started in lock with vc trimmed to the prerun's frequency, with the reference stepped 50 ps
-early at the eighth edge.
+deck, started in lock at its own static phase error (from three enabled cycles of the whole deck, as
+the agree bench finds it) with vc trimmed to the prerun's frequency, with the reference stepped 50 ps
+early at the eighth edge. The spur is read where the loop has settled, in both runs, and the row
+takes the worse.
 
 | Figure | Run | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| largest phase error, last 40 cycles (ps) | settling | ≤ 100 | 2.9 | 20.1 | 3.0 |
-| phase error at the first reference edge (ps) | settling | ≥ 500 | 599 | 601 | 596 |
-| change of mean phase error, last two 20-cycle windows (ps) | settling | ≤ 5 | 0.00 | 0.37 | 0.00 |
-| supply power in lock (mW) | transistors | ≤ 12 at tt | 4.97 | 4.19 | 6.24 |
-| reference spur from vc ripple × gain (dBc) | transistors | ≤ -32 | -77.9 | -85.9 | -78.9 |
+| largest phase error, last 40 cycles (ps) | settling | ≤ 100 | 3.4 | 16.7 | 3.4 |
+| phase error at the first reference edge (ps) | settling | ≥ 500 | 599 | 602 | 595 |
+| change of mean phase error, last two 20-cycle windows (ps) | settling | ≤ 5 | 0.01 | 0.10 | 0.02 |
+| supply power in lock (mW) | transistors | ≤ 12 at tt | 4.92 | 4.20 | 6.17 |
+| reference spur, the worse of the two reads below (dBc) | settling and transistors | ≤ -32 | -67.4 | -55.8 | -65.7 |
+| vc ripple × gain, settling run's last 40 cycles (dBc) | settling | | -84.7 | -57.7 | -65.7 |
+| vc ripple × gain, short run started at its static phase error (dBc) | transistors | | -67.4 | -55.8 | -69.6 |
+| static phase error the short run starts at (ps) | transistors | | -6.0 | -22.2 | -4.5 |
 | ring cycles per feedback cycle, feedback edges in ten cycles | transistors | 16, 10 | 16, 10 | 16, 10 | 16, 10 |
-| largest phase error in the short run before the lead (ps) | transistors | | 5.4 | 7.5 | 4.0 |
-| charge onto C2 after the 50 ps reference lead (fC) | transistors | > 0 | 0.22 | 0.22 | 0.32 |
+| largest phase error in the short run before the lead (ps) | transistors | | 9.8 | 27.1 | 8.1 |
+| charge onto C2 after the 50 ps reference lead (fC) | transistors | > 0 | 0.24 | 0.21 | 0.32 |
+
+model/loop.py's spur, which takes the lowpass pump's net charge at rest as B times the integration
+pump's, gives -37.7, -43.1 and -33.5 dBc at 100 ps (the static phase error row's limit) and -62.2,
+-56.2 and -60.6 dBc at the short run's own static error. The two reads differ most at tt, where the
+settling run's behavioural feedback edge and the short run's six cycles leave it open which is
+nearer the part, so the row keeps the worse.
 
 The whole transistor run (`make lock-whole CORNER=...`, every block on transistors for 200 reference
 cycles, about 27 CPU minutes a corner, outside CI) was run at all three corners with the tail-filter
@@ -126,38 +151,49 @@ band step measured in the bench at the corner)
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| narrowest window less the largest band step at 0.6 × gain (mV) | ≥ 0 (own row) | 120 | 66 | 148 |
+| narrowest window less the largest band step at 0.6 × gain (mV) | ≥ 0 (own row) | 141 | VCW_SS | VCW_FF |
 
-Loop model (model; bench model: model/fit.py fits the ring over the window at each channel's band at
-the corner's temperature and at -40 and 125 °C, both pumps, the op-amp, the filter, the detector, the
-dividers, the bias and the ring's start; model/loop.py judges N = 12 to 18, both halves of the
-window and both temperature ends; model/noise.py estimates the jitter; rnm/run.py runs the logic on
-the real-number models)
+Loop model (model; bench model: model/fit.py fits the ring at each channel's band at nine control
+voltages out to the judged edges, at the corner's temperature and at -40 and 125 °C, both pumps, the
+op-amp, the filter, the detector, the dividers, the bias and the ring's start; model/loop.py judges
+N = 12 to 18 at every segment's local slope over the judged span and both temperature ends;
+model/noise.py estimates the jitter; rnm/run.py runs the logic on the real-number models, whose ring
+takes the fitted tuning curve)
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| smallest bandwidth (MHz) | ≥ 3 | 5.13 | 3.76 | 5.75 |
-| largest bandwidth (MHz) | ≤ 10 | 7.99 | 7.41 | 8.25 |
-| smallest phase margin (°) | ≥ 55 | 72.0 | 69.7 | 72.9 |
-| integrated jitter, 10 kHz to 100 MHz, worst channel (ps rms, an estimate from simulated sensitivities and device noise) | ≤ 5 (stretch 4) | 1.98 | 2.04 | 1.97 |
+| smallest bandwidth (MHz) | ≥ 3 | 4.51 | 3.21 | 4.91 |
+| largest bandwidth (MHz) | ≤ 10 | 8.60 | 7.64 | 9.33 |
+| smallest phase margin (°) | ≥ 55 | 71.4 | 69.4 | 71.9 |
+| largest over smallest local slope, every channel, both temperature ends | ≤ 2.4 (own row) | 1.89 | 2.10 | 1.90 |
+| fitted loop gain Icp·R1·Kvco/N against nominal | × 0.7 to × 1.7 (own rows) | 0.90 to 1.76 | 0.64 to 1.58 | 0.97 to 1.89 |
+| integrated jitter, 10 kHz to 100 MHz, worst channel (ps rms, an estimate from simulated sensitivities and device noise) | ≤ 5 (stretch 4) | JIT_TT | JIT_SS | JIT_FF |
 | cold start, reset to lock, worst channel (µs) | ≤ 20 | 8.95 | 8.95 | 8.95 |
-| lock-flag drops in a -40 to 125 °C ramp over 10 ms | 0 | 0 | 0 | 0 |
-| peak phase error in that ramp (ps) | ≤ 1500 | 9 | 13 | 6 |
-| peak phase error after a forced band step (ps) | ≤ 1500 | 199 | 420 | 285 |
-| fitted loop gain Icp·R1·Kvco/N against nominal | × 0.7 to × 1.7 (budget) | 1.03 to 1.62 | 0.75 to 1.52 | 1.14 to 1.66 |
-| channels with no band at a temperature end | 0 (own budget) | 0 | 0 | 1 |
+| lock-flag drops in -40 to 125 °C ramps over 10 ms, every channel and the stepping ramp | 0 | 0 | 0 | 0 |
+| peak phase error in those ramps, band steps included (ps) | ≤ 1500 | 124 | 357 | 75 |
+| band steps in the ramp started off the search's band (codes off, N) | ≥ 1 (own row) | 1 (-2, 14) | 2 (+1, 18) | 1 (-3, 14) |
+| peak phase error after a forced band step (ps) | ≤ 1500 | 161 | 325 | 121 |
+| channels with no band at a temperature end | 0 (own budget) | 0 | 0 | 0 |
 
-The pump references take a share of the same Vgs/R current as the ring, which rises when cold, so the
-loop gain holds over temperature in hardware. N = 12 at ff 125 °C 0.735 V is just out of reach
-(signoff/pending, model_band_reach). The ring's tail filter is bypassed during the 512-cycle bias
-wait and about 0.5 µs after, so the ring's tail current is within 1 % of its final value 0.7 to
-1.4 µs after bias_en (model bench), before the first count. The settle check then passes on its
-first two counts, one search runs and lock comes in the first four windows: 8.95 µs on every
-channel at all three corners, and at ss -40 °C 0.665 V and ff 125 °C 0.665 V (the model bench run
-outside signoff at the crossings, doc/crossings.rst). The ring's start testbench
+The smallest bandwidth lies at the upper judged edge when hot (N = 18, 125 °C), where the ring runs
+near its unstarved speed and its slope falls to about half its peak, and the largest inside the
+window when cold (N = 16 or 18, -40 °C). The pump references are about two thirds PTAT and one third
+Vgs/R, so they rise about as much from -40 to 125 °C as the ring's slope falls, and the loop's gain
+holds over temperature in hardware. The gain still spreads 2.96 : 1 over the corners, against the
+× 0.7 to × 1.7 budget's 2.43 : 1: the hump, the ring's relative slope that falls with N at the upper
+edge when hot, and the process together (signoff/pending, loop_gain_low and loop_gain_high, with
+their attempts). The bandwidth rows hold with about 7 % to spare at both ends. The ring's tail
+filter is bypassed during the 512-cycle bias wait and about 0.5 µs after, so the ring's tail current
+is within 1 % of its final value 0.7 to 1.4 µs after bias_en (model bench), before the first count.
+The settle check then passes on its first two counts, one search runs and lock comes in the first
+four windows: 8.95 µs on every channel at all three corners. The ring's start testbench
 (benches/blocks/ring_start_tb.sp, transistors, run through benches/blockrun.py at the three corners
 and both crossings, doc/crossings.rst) puts the first trial's frequency within 0.6 % of the settled
 ring's at all five conditions, against half a band step (0.7 %).
+
+The ramps run at every channel and once more at the channel whose vc came nearest a window edge,
+started off the search's band toward that edge, one more code at a time until tracking steps
+(doc/model.rst).
 
 The jitter estimate's sources and method are in doc/noise.rst, and doc/phase_noise.png shows the
 phase noise by source at tt. The dividers and the detector add 0.16 to 0.29 ps to it. With C1
@@ -170,10 +206,12 @@ parameters)
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| largest difference as a share of the transistors' peak (%) | ≤ 20 | 8.07 | 5.41 | 13.76 |
+| largest difference as a share of the transistors' peak (%) | ≤ 20 | 9.84 | 8.32 | 13.28 |
+| ring's gain where the run locks (GHz/V) | | 1.56 | 1.12 | 1.83 |
 
 The deck starts at its static phase error with the shared start above, and settles 8 ns before
-each whole-deck run. At ff_cold the worst difference comes late in the run, where the whole deck's
+each whole-deck run. The model takes the ring's gain about the vc where this run locks, from a
+second ring run about that vc when it lies more than 25 mV from vdd/2. At ff_cold the worst difference comes late in the run, where the whole deck's
 ring still drifts a few ppm a ns after its start and the loop follows it with a phase offset of
 about 12 ps (doc/failures.rst, "Agreement at ff_cold read the ring's drift after the start").
 
@@ -266,11 +304,11 @@ Unused bits read 0. Writing msel or any control bit clears cal_err and starts a 
 | cp_lp | spice/cp_lp.sp | 150 µA pump from a 30:1 fin ratio, gate-switched, MOS charge tanks on the bias gates and MOS dummy switches, output held at Vref by the op-amp, output devices stacked off while en is low |
 | opamp | spice/opamp.sp | two-stage Miller op-amp, NMOS input pair in weak inversion |
 | lpf | spice/lpf.sp | R1 = 3.3 kΩ ‖ C1 = 1.2 pF, C2 = 2.0 pF, transmission-gate preset across C2 |
-| vco | spice/vco.sp | four pseudo-differential stages with latch pairs, a 7-bit switched-capacitor bank on every node, tail set by ibias and vc; ibias's 100 kHz filter is bypassed while en is low and about 0.5 µs after, so the first band trial sees the final tail current |
+| vco | spice/vco.sp | four pseudo-differential stages with latch pairs, a 7-bit switched-capacitor bank on every node, tail set by ibias and vc; vc drives a degenerated NMOS in the tail and a degenerated PMOS that feeds the tail node from the supply, so one of them conducts over the whole judged span; ibias's 100 kHz filter is bypassed while en is low and about 0.5 µs after, so the first band trial sees the final tail current |
 | div2 | spice/div2.sp | TSPC divide-by-2 |
 | div69 | spice/div69.sp | 2/3 prescaler and 3/4 counter, N = 6 + m0 + 2·m1 |
-| outbuf | spice/outbuf.sp | enable latched while the input is low (glitch-free gating), NAND and a tapered inverter chain into 30 fF |
-| bias | spice/bias.sp | weak-inversion beta multiplier (current goes as 1/R) with a start-up held on until the core conducts; the ring and pump references half PTAT and half Vgs/R, the op-amp's PTAT; vref from a filtered divider |
+| outbuf | spice/outbuf.sp | AC-coupled, self-biased receiver that restores outq's swing (tail voltage to vdd) about its own threshold, enable latched while the receiver's output is low (glitch-free gating), NAND and a tapered inverter chain into 30 fF |
+| bias | spice/bias.sp | weak-inversion beta multiplier (current goes as 1/R) with a start-up held on until the core conducts; the ring's reference half PTAT and half Vgs/R, the pump references about two thirds PTAT and one third Vgs/R, the op-amp's PTAT; vref from a filtered divider |
 | vcwin | spice/vcwin.sp | two clocked comparators on vc at 0.33 and 0.67 of vdd from a resistor ladder, sampled on the reference |
 | pll | spice/pll.sp | the top level: wiring and the inter-block wire loads; the output buffer has its own enable (out_en) |
 
