@@ -109,6 +109,22 @@ a timing error at the detector's input, which the loop treats as it treats refer
 (2π × 250 MHz)² times the timing density, shaped by N L / (1 + L). The transient and the held deck
 take 0.4 to 0.6 CPU minutes a corner.
 
+Output buffer
+-------------
+
+The output buffer sits after the loop, so its own timing noise reaches the fabric unshaped. Every
+clk_out rising edge follows a rising outq edge through six switching nodes: the receiver (rn, ck),
+the gate (n1) and the taper (n2, n3, out). The ring deck of the divider edges already drives the
+buffer into 30 fF, so the same transient gives these crossings. We walk back from the last clk
+rising edge as for the dividers, and the held copies of the buffer join the same .noise run.
+
+Each edge has the σ_t of the form above, but it is sampled once an output cycle, so its white part
+has a one-sided timing density of 2 σ_t² / f_out. Its flicker part is (K / f) (t / I)² as before.
+The output phase noise is (2π f_out)² times the summed density, with nothing from the loop. For
+example, 100 fs rms on every edge of a 4 GHz clock leaves √(2 × 100 MHz / 4 GHz) × 100 fs = 22 fs
+inside the 10 kHz to 100 MHz band. Most of the buffer's share comes from rn, which a one-fin
+inverter charges at about 14 µA at tt.
+
 Loop shaping
 ------------
 
@@ -133,6 +149,9 @@ Loop shaping
    * - dividers and detector
      - timing error at the detector's input
      - input-referred, N L / (1 + L)
+   * - receiver and buffer
+     - timing error at clk_out
+     - none, the buffer is outside the loop
 
 A source on vc is referred to the detector's input by dividing by Kpd Z(s). With a fit.json the
 loops come from loop.fitted_loop at the corner's temperature for both halves of the tracking
@@ -145,12 +164,10 @@ Results
 These runs use the parameters in tests/cases/noise_params.json, made by hand from the README's
 oscillator and loop figures (band codes near 3.0 to 4.5 GHz, gain proportional to frequency, the
 pump current over temperature, the nominal filter at the corner's rscale and cscale), not from a
-fit. They first ran through ``signoff sim`` at each corner as a command bench of its own that calls
-``python3 model/noise.py --params tests/cases/noise_params.json`` (cells cp_int, cp_lp, opamp, lpf,
-bias, vco, div2 and outbuf, and now div69 and pfd as well). With the dividers and the detector added,
-tt and ss_hot were rerun with ``--corner``, which builds the netlist from spice/. Every deck is on
-transistors and every figure is an estimate from simulated sensitivities and device noise, in ps
-rms from 10 kHz to 100 MHz.
+fit. They were run with ``python3 model/noise.py --params tests/cases/noise_params.json --corner``,
+which builds the netlist from spice/, at each corner with the output buffer's receiver in place.
+Every deck is on transistors and every figure is an estimate from simulated sensitivities and
+device noise, in ps rms from 10 kHz to 100 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -160,29 +177,29 @@ rms from 10 kHz to 100 MHz.
      - ss_hot
      - ff_cold
    * - ring devices
-     - 0.79
-     - 1.06
-     - 0.69
+     - 0.81
+     - 1.19
+     - 0.60
    * - ring tail
-     - 1.96
-     - 1.72
-     - 2.25
+     - 1.90
+     - 1.46
+     - 2.42
    * - bias into ring
-     - 0.97
-     - 0.83
-     - 1.14
+     - 0.72
+     - 0.59
+     - 0.88
    * - cp_int
-     - 0.39
-     - 0.33
-     - 0.46
-   * - cp_lp
+     - 0.41
      - 0.30
-     - 0.22
-     - 0.32
+     - 0.54
+   * - cp_lp
+     - 0.31
+     - 0.21
+     - 0.36
    * - bias into pumps
      - 0.05
-     - 0.07
-     - 0.04
+     - 0.05
+     - 0.05
    * - op-amp
      - 0.23
      - 0.18
@@ -197,34 +214,43 @@ rms from 10 kHz to 100 MHz.
      - 0.49
    * - dividers and detector
      - 0.22
-     - 0.29
+     - 0.30
      - 0.16
+   * - receiver and buffer
+     - 0.06
+     - 0.10
+     - 0.04
    * - total, worst channel
-     - 2.44
-     - 2.27
-     - 2.74
+     - 2.32
+     - 2.07
+     - 2.79
    * - divider and detector edges at the detector's input (fs rms)
-     - 800
-     - 1360
-     - 537
+     - 802
+     - 1363
+     - 530
+   * - receiver and buffer edges at clk_out (fs rms)
+     - 245
+     - 379
+     - 163
    * - ring band simulated (code, GHz)
-     - 73, 2.95
-     - 54, 2.85
-     - 105, 3.02
+     - 73, 2.87
+     - 54, 2.51
+     - 105, 3.28
    * - ISF rms and dc (rad/fC)
-     - 0.00175, -0.00090
-     - 0.00183, -0.00071
-     - 0.00164, -0.00091
+     - 0.00177, -0.00092
+     - 0.00189, -0.00080
+     - 0.00154, -0.00080
    * - CPU (min)
-     - 2.4
-     - 2.2
-     - 3.0
+     - 1.44
+     - 1.37
+     - 1.46
 
-At ff_cold the ring's noise deck now fails its operating point, so that column keeps the figures of
-the earlier run. Its dividers and detector figure comes from the edge runs alone, with the same
-loop, and its total adds it in power to the earlier 2.73 ps.
+The same runs on the buffer without its receiver, and without the buffer's edges in the estimate,
+gave totals of 2.31, 2.07 and 2.79 ps in 1.28, 1.26 and 1.33 CPU minutes. The buffer's edges add
+under 0.01 ps to the totals. The receiver's devices in every ring deck and the six held copies
+cost 0.11 to 0.16 CPU minutes a corner, most of it in the ring decks.
 
-The dividers and the detector add 0.16 to 0.29 ps, inside their 0.5 ps budget. The detector makes
+The dividers and the detector add 0.16 to 0.30 ps, inside their 0.5 ps budget. The detector makes
 most of it (730 of the 800 fs at its input at tt), and dnset and upset most of that, because each is
 pulled down by a stacked pair of two fins and crosses at only 24 to 30 V/ns. The loop passes the
 input timing error to the output only within its bandwidth of a few MHz, while the error is spread
@@ -259,6 +285,10 @@ Assumptions
 - The dividers' and the detector's edges are taken at N = 16 and the same timing density is used
   for every channel. div2's AC-coupled input cin is left out, because almost no conduction current
   charges it. Its noise is about kT/C on 20 fF, 0.45 mV or 30 fs on its 14 V/ns edge at tt.
+- The output buffer's edges are also taken at the band of N = 16, and each channel samples them at
+  its own output frequency. The buffer's AC-coupled input cin is left out for the same reason. Its
+  noise is at most kT/C on 10 fF, 0.62 to 0.69 mV or 39 to 64 fs on its 11 to 16 V/ns edge, even
+  if all of it lay inside the band.
 - Each edge integrates its node's noise current from the rail to vdd / 2 at the slope of the
   crossing. This is the usual first-order form, and it leans to more jitter where the edge is not
   a ramp.

@@ -65,7 +65,7 @@ COMPONENT = re.compile(r"_(1overf|corl|id|igb|igbd|igbs|igd|igs|rd|rg|rs|thermal
 TAIL_DEVICES = ("xvco.ndio", "xvco.rflt", "xvco.nmir", "xvco.nvc", "xvco.rdeg", "xvco.nen")
 
 SOURCES = ("ring devices", "ring tail", "bias into ring", "cp_int", "cp_lp", "bias into pumps",
-           "op-amp", "R1", "bias into op-amp", "dividers and detector")
+           "op-amp", "R1", "bias into op-amp", "dividers and detector", "receiver and buffer")
 
 
 # parameters
@@ -670,11 +670,19 @@ FEEDBACK_CHAIN = (("xdiv2", "ckn", -1), ("xdiv2", "ckr", 1), ("xdiv2", "b", -1),
                   ("xdiv69", "c", -1), ("xdiv69", "out", 1), ("xpfd", "dnset", -1), ("xpfd", "dnpass", -1),
                   ("xpfd", "dn", 1))
 REFERENCE_CHAIN = (("xpfd", "upset", -1), ("xpfd", "uppass", -1), ("xpfd", "up", 1))
+# A clk_out rising edge follows a rising outq edge through the output buffer's receiver, its gate and
+# its taper. The buffer is outside the loop, so these edges add to the output's timing directly. Its
+# AC-coupled input cin is left out, as div2's is.
+OUTPUT_CHAIN = (("xbuf", "rn", -1), ("xbuf", "ck", 1), ("xbuf", "n1", -1), ("xbuf", "n2", 1), ("xbuf", "n3", -1),
+                ("xbuf", "out", 1))
+INPUT_PATHS = ("feedback", "reference")
+OUTPUT_PATHS = ("output",)
 TIMING_PORTS = {
     "xdiv2": ("div2", {"ck": "out", "q": "ck2", "qb": "ck2b", "vdd": "vdd", "vss": "0"}),
     "xdiv69": ("div69", {"ck": "ck2", "m0": "m0", "m1": "m1", "out": "fb", "vdd": "vdd", "vss": "0"}),
     "xpfd": ("pfd", {"ref": "ref", "fb": "fb", "en": "pfd_en", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb",
                      "vdd": "vdd", "vss": "0"}),
+    "xbuf": ("outbuf", {"in": "outq", "en": "en", "out": "clk", "vdd": "vdd", "vss": "0"}),
 }
 TIMING_CHANNEL = 16
 TIMING_STOP = 12e-9
@@ -700,9 +708,9 @@ def edge_jitter(white, current, slope, vdd):
 
 
 def edge_timing_density(f, white, flicker, current, slope, vdd, f_ref=F_REF):
-    """One-sided density (s^2/Hz) of one edge's timing error, sampled once a reference cycle.
+    """One-sided density (s^2/Hz) of one edge's timing error, sampled once a cycle of f_ref.
 
-    The white part is the per-edge variance spread over the reference rate. The flicker
+    The white part is the per-edge variance spread over the sampling rate. The flicker
     part K / f (A^2) is slow against the edge, so the timing error follows the current.
     """
     sigma_t, _ = edge_jitter(white, current, slope, vdd)
@@ -711,6 +719,23 @@ def edge_timing_density(f, white, flicker, current, slope, vdd, f_ref=F_REF):
     window = vdd / 2 / slope
     f = np.asarray(f, dtype=float)
     return 2 * sigma_t ** 2 / f_ref + flicker / f * (window / current) ** 2
+
+
+def path_density(f, edges, paths, vdd, f_sample):
+    """Summed one-sided timing density (s^2/Hz) of the edges on the named paths, each sampled at f_sample."""
+    chosen = [edge for edge in edges if edge["path"] in paths]
+    if not chosen:
+        raise ValueError(f"noise: no edge on the {', '.join(paths)} path")
+    return sum(edge_timing_density(f, edge["white"], edge["flicker"], edge["current"], edge["slope"], vdd, f_sample)
+               for edge in chosen)
+
+
+def path_sigma(edges, paths):
+    """rms of the white timing error of the edges on the named paths, added in power (s)."""
+    chosen = [edge["sigma_t"] for edge in edges if edge["path"] in paths]
+    if not chosen:
+        raise ValueError(f"noise: no edge on the {', '.join(paths)} path")
+    return math.sqrt(sum(sigma ** 2 for sigma in chosen))
 
 
 def crossing(t, v, level, direction, after=-math.inf, before=math.inf):
@@ -891,10 +916,10 @@ def edge_currents(log, count):
 
 
 def timing_noise(folder, vdd, vref, code, header, netlist, failure):
-    """Timing noise of every divider and detector edge on the feedback and reference paths.
+    """Timing noise of every divider and detector edge on the feedback and reference paths, and of
+    every output buffer edge on the path to clk_out.
 
-    Returns a list of edges (block, node, time, slope, current, white, flicker, sigma_t) and
-    the summed one-sided timing density as a function of frequency.
+    Returns a list of edges (path, block, node, time, slope, current, white, flicker, sigma_t).
     """
     import blockrun
     import ring
@@ -923,10 +948,11 @@ wrdata noise_edges_waves.txt {' '.join(names)}
     def wave(instance, node):
         return waves[vectors[(instance, node)]]
 
-    # the last dn and up rising edges, each traced back along its chain
+    # the last dn, up and clk rising edges, each traced back along its chain
     level = vdd / 2
     chains = {}
-    for name, chain, output in (("feedback", FEEDBACK_CHAIN, "v(dn)"), ("reference", REFERENCE_CHAIN, "v(up)")):
+    for name, chain, output in (("feedback", FEEDBACK_CHAIN, "v(dn)"), ("reference", REFERENCE_CHAIN, "v(up)"),
+                                ("output", OUTPUT_CHAIN, "v(clk)")):
         rises = rising_edges(t, waves[output] - level)
         rises = rises[rises > TIMING_FROM]
         if len(rises) == 0:
@@ -962,17 +988,17 @@ wrdata noise_edges_waves.txt {' '.join(names)}
         edge["current"] = abs(current)
         edge["sigma_t"], edge["sigma_v"] = edge_jitter(edge["white"], edge["current"], edge["slope"], vdd)
         del edge["held"], edge["instance"]
-
-    def density(f):
-        return sum(edge_timing_density(f, edge["white"], edge["flicker"], edge["current"], edge["slope"], vdd)
-                   for edge in edges)
-
-    return edges, density
+    return edges
 
 
 def timing_phase(f, loop, timing_density, f_ref=F_REF):
     """Output phase noise (rad^2/Hz, one-sided) of a timing error at the detector's input."""
     return (2 * math.pi * f_ref) ** 2 * timing_density * lowpass(loop, f)
+
+
+def output_timing_phase(timing_density, f_out):
+    """Output phase noise (rad^2/Hz, one-sided) of a timing error after the loop, which passes unshaped."""
+    return (2 * math.pi * f_out) ** 2 * np.asarray(timing_density, dtype=float)
 
 
 # estimate
@@ -1089,20 +1115,22 @@ def estimate(params, folder):
         "bias into op-amp": split(filt, "the op-amp's bias", in_bias),
     }
 
-    # dividers and detector, from the edges of one fb cycle at N = 16
-    edges, timing_density = timing_noise(folder, vdd, vref, codes.get(TIMING_CHANNEL, ring_code), header, netlist,
-                                         failure)
-    timing_grid = timing_density(grid)
-    timing_input = math.sqrt(sum(edge["sigma_t"] ** 2 for edge in edges))
+    # dividers and detector from the edges of one fb cycle at N = 16, and the output buffer's edges
+    edges = timing_noise(folder, vdd, vref, codes.get(TIMING_CHANNEL, ring_code), header, netlist, failure)
+    timing_grid = path_density(grid, edges, INPUT_PATHS, vdd, F_REF)
+    timing_input = path_sigma(edges, INPUT_PATHS)
+    timing_output = path_sigma(edges, OUTPUT_PATHS)
 
     ring_free = ring_phase_noise(grid, phases, sensitivity, point_phases, np.array(white), np.array(flicker))
     by_channel, spectra = {}, {}
     for n, options in loops.items():
         f_out = n * F_REF
+        output_grid = output_timing_phase(path_density(grid, edges, OUTPUT_PATHS, vdd, f_out), f_out)
         cases = []
         for loop in options:
             phase = output_phase(grid, loop, densities, ring_free * (f_out / f_ring) ** 2)
             phase["dividers and detector"] = timing_phase(grid, loop, timing_grid)
+            phase["receiver and buffer"] = output_grid
             jitter = {name: rms_jitter(grid, value / 2, f_out) for name, value in phase.items()}
             jitter["total"] = rms_jitter(grid, sum(phase.values()) / 2, f_out)
             cases.append((jitter, phase))
@@ -1130,6 +1158,7 @@ def estimate(params, folder):
         tail_held_vsr=held_vsr,
         tail_running_vsr=running_vsr,
         timing_input_fs=timing_input * 1e15,
+        timing_output_fs=timing_output * 1e15,
         timing_edges=edges,
         bandwidth_mhz={n: value / 1e6 for n, value in bandwidth.items()},
         cpu_minutes=cpu / 60,
@@ -1219,7 +1248,7 @@ def main():
         key = re.sub(r"[^a-z0-9]+", "_", name.lower()).strip("_")
         print(f"source_{key}_ps = {value:.4g}")
     for key in ("ring_channel", "ring_code", "ring_ghz", "isf_rms_rad_per_fc", "isf_dc_rad_per_fc", "edge_fit_fs",
-                "tail_held_vsr", "tail_running_vsr", "timing_input_fs", "cpu_minutes"):
+                "tail_held_vsr", "tail_running_vsr", "timing_input_fs", "timing_output_fs", "cpu_minutes"):
         print(f"{key} = {result[key]:.4g}")
     if args.plot:
         plot(folder / "noise.json", args.plot)

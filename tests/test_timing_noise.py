@@ -170,3 +170,65 @@ def test_hold_deck_has_a_copy_and_a_sweep_for_every_edge():
     assert sweeps == ["noise v(m1) Vh_e0_ckn dec 10 1k 100g 1"]
     assert "print i(Vh_e0_ckn)" in deck and "print i(Vh_e1_state)" in deck
     assert deck.count("nmos_lvt") == 2 * sum(1 for line in netlist.splitlines() if "nmos_lvt" in line)
+
+
+# output buffer edges, outside the loop
+
+def _edge(path, sigma_scale=1.0):
+    white = 2e-24 * sigma_scale ** 2
+    return {"path": path, "white": white, "flicker": 0.0, "current": 20e-6, "slope": 2e10,
+            "sigma_t": noise.edge_jitter(white, 20e-6, 2e10, 0.7)[0]}
+
+
+def test_path_density_takes_only_its_paths():
+    sigma_t, _ = noise.edge_jitter(2e-24, 20e-6, 2e10, 0.7)
+    edges = [_edge("output"), _edge("output", 2.0), _edge("feedback", 3.0)]
+    f = np.array([1e5, 1e7])
+    # the two output edges, sampled at 4 GHz: (1 + 4) sigma_t^2 spread over 2 GHz
+    output = noise.path_density(f, edges, noise.OUTPUT_PATHS, 0.7, 4e9)
+    assert output == pytest.approx(np.full(2, 5 * 2 * sigma_t ** 2 / 4e9), rel=1e-9)
+    # the feedback edge alone, sampled at the reference rate
+    inputs = noise.path_density(f, edges, noise.INPUT_PATHS, 0.7, 250e6)
+    assert inputs == pytest.approx(np.full(2, 9 * 2 * sigma_t ** 2 / 250e6), rel=1e-9)
+    assert noise.path_sigma(edges, noise.OUTPUT_PATHS) == near(math.sqrt(5) * sigma_t, 1e-9)
+
+
+def test_a_path_without_edges_fails():
+    with pytest.raises(ValueError):
+        noise.path_density(np.array([1e5]), [_edge("feedback")], noise.OUTPUT_PATHS, 0.7, 4e9)
+    with pytest.raises(ValueError):
+        noise.path_sigma([_edge("reference")], noise.OUTPUT_PATHS)
+
+
+def test_output_timing_passes_unshaped():
+    # 100 fs of white timing error on every edge of a 4 GHz clock: 2 (100 MHz - 10 kHz) / 4 GHz of its
+    # power lies inside the band, 22.36 fs rms
+    f = np.logspace(4, 8, 81)
+    density = np.full_like(f, 2 * (100e-15) ** 2 / 4e9)
+    phase = noise.output_timing_phase(density, 4e9)
+    jitter = noise.rms_jitter(f, phase / 2, 4e9)
+    assert jitter == near(100e-15 * math.sqrt(2 * (1e8 - 1e4) / 4e9), 1e-6)
+    assert noise.output_timing_phase(density, 3e9)[0] == near(phase[0] * (3 / 4) ** 2, 1e-9)
+
+
+def test_output_chain_runs_through_the_buffer_to_clk():
+    vectors = noise.timing_vectors((ROOT / "spice" / "outbuf.sp").read_text()
+                                   + (ROOT / "spice" / "div2.sp").read_text()
+                                   + (ROOT / "spice" / "div69.sp").read_text()
+                                   + (ROOT / "spice" / "pfd.sp").read_text())
+    chain = noise.OUTPUT_CHAIN
+    assert all((instance, node) in vectors for instance, node, _ in chain)
+    assert vectors[("xbuf", "out")] == "v(clk)" and vectors[("xbuf", "in")] == "v(outq)"
+    assert vectors[("xbuf", "rn")] == "v(xbuf.rn)"
+    # one inversion a stage, ending on a rising clk
+    assert [direction for _, _, direction in chain] == [(-1) ** (len(chain) - index) for index in range(1, len(chain) + 1)]
+    assert chain[-1][2] == 1
+
+
+def test_hold_deck_copies_the_buffer_with_its_receiver():
+    netlist = (ROOT / "spice" / "outbuf.sp").read_text()
+    nodes = ("in", "en", "out", "cin", "rn", "ck", "inb", "dp", "dn", "x", "q", "kp", "kn", "n1", "n2", "n3", "g1")
+    held = {node: 0.35 for node in nodes}
+    deck = noise.timing_hold_deck(0.7, "h.sp", netlist, [("xbuf", "rn", held), ("xbuf", "out", held)])
+    assert "Ccouple_e0 e0_in e0_cin" in deck and "Rself_e1 e1_cin e1_rn" in deck
+    assert "Hm0 m0 0 Vh_e0_rn 1" in deck and "Hm1 m1 m0 Vh_e1_out 1" in deck
