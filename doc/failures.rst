@@ -599,3 +599,36 @@ The following are met but outside their first budget, and are tracked rather tha
   scaled reference). Power is still far inside the 12 mW row.
 - The ring's tail filter keeps its start state for microseconds, so oscillator figures move by up
   to 0.45 % with the way the ring is started.
+
+Output clock
+------------
+
+clk_out was high for 59 to 67 % of the cycle
+    The output buffer's first gate was an inverter on outq, which swings from the ring's tail
+    voltage (0.20 to 0.27 V on the ring at the five conditions) to vdd. Its threshold near vdd/2 lies below the
+    middle of that swing, so it switched early on the rise and late on the fall. The oscillator
+    bench, with clk saved from its sweep, gave 59.1 to 66.8 % at the codes nearest 3.0 and 4.5 GHz
+    over the three corners and both crossings, with pulses as short as 74 ps into the fabric. The
+    buffer's testbench had driven it rail to rail, where it gave 49 to 51 %.
+
+    outq is now AC coupled through 10 fF into an inverter biased through 200 kΩ from its own output,
+    and a second inverter of the same ratio squares it. No DC flows in the resistor, so the
+    receiver's output stays high for close to half of each cycle whatever the swing. The same bench
+    gives 49.6 to 50.5 % and a shortest pulse of 110 ps at all five conditions, with the band plan
+    unchanged. We also tried outq and outqb taken differentially, two inverters with a latch between
+    their outputs. On the ring at the same five conditions it gave 51.4 to 52.8 % against 49.6 to
+    50.7 % for the AC-coupled receiver, and it needed a port more on every deck, loaded outqb too and
+    drew 59 µA at tt with the ring stopped, against 15 µA.
+
+    While the ring is stopped the receiver rests at its threshold and ck at mid-rail, where the
+    enable latch is neither open nor shut. Started from a latch holding q high, the testbench kept
+    clk_out at vdd with en low at ss -40 °C and at ff_cold, because the keeper was as strong as the
+    write path. The keeper's q-driven devices are now 40 nm long, and en is written within a few ns
+    at all five conditions. A write path of two fins did the same, but it narrowed the shortest
+    pulse after an enable from 122 to 115 ps at ss_hot. A squarer with twice the pull-down fins, so
+    that ck rests low, cost 1.3 to 4.4 points of duty (44.4 % at ss_hot and 6.5 GHz).
+
+    The testbench now drives the buffer like the ring (the tail voltage to vdd, the ring's edges,
+    200 Ω) and fails on a duty outside 45 to 55 %, on a stopped or starting ring that moves clk_out
+    with en low, and on a runt after an enable. It gives 48.7 to 51.1 % from 3 to 6.5 GHz at the
+    five conditions, where the old buffer gives 56 to 87 % at tt.

@@ -39,8 +39,8 @@ Xstart sin 0 sout vdds 0 outbuf
 Vdds vdds 0 {vdd}
 Csload sout 0 30f
 
-* Runs start with uic. The latch's stacked devices sit at zero drain-source voltage, which left the
-* operating point singular at ss -40 C 0.665 V with the old buffer and with this one, rshunt or not.
+* Runs start with uic. With en low the latch's stacked devices sit at zero drain-source voltage,
+* which left the operating point singular at ss -40 C 0.665 V, with rshunt as well.
 .control
 let failures = 0
 let flist = vector(4)
@@ -174,7 +174,7 @@ let narrow = 1
 let total = 0
 let k = 1
 while k <= rise50
-  meas tran tr when v(gout)=$&vh rise=$&k
+  meas tran tr when v(gout)=$&vh rise=$&k td=1n
   meas tran tf when v(gout)=$&vh fall=1 td=$&tr
   let width = tf - tr
   let total = total + width
