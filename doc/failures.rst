@@ -722,24 +722,10 @@ Spur read at zero phase error
     behavioural feedback edge and the short run only six cycles, and we have not found which of the
     two is nearer the part there, so the row keeps the worse.
 
-Open
-----
-
-The following are met but outside their first budget, and are tracked rather than fixed:
-
-- The op-amp draws 237 µA with a 5 µA reference, but the beta multiplier's PTAT current raises it to
-  about 268 µA at ss_hot and 400 µA at ff 125 °C 0.665 V, above the 250 µA budget (block testbench,
-  scaled reference). Power is still far inside the 12 mW row.
-- The ring's tail filter keeps its start state for microseconds, so oscillator figures move by up
-  to 0.45 % with the way the ring is started.
-
-Output clock
-------------
-
 clk_out was high for 59 to 67 % of the cycle
     The output buffer's first gate was an inverter on outq, which swings from the ring's tail
-    voltage (0.20 to 0.27 V on the ring at the five conditions) to vdd. Its threshold near vdd/2 lies below the
-    middle of that swing, so it switched early on the rise and late on the fall. The oscillator
+    voltage (0.20 to 0.27 V on the ring at the five conditions) to vdd. Its threshold near vdd/2
+    lies below the middle of that swing, so it switched early on the rise and late on the fall. The oscillator
     bench, with clk saved from its sweep, gave 59.1 to 66.8 % at the codes nearest 3.0 and 4.5 GHz
     over the three corners and both crossings, with pulses as short as 74 ps into the fabric. The
     buffer's testbench had driven it rail to rail, where it gave 49 to 51 %.
@@ -765,3 +751,14 @@ clk_out was high for 59 to 67 % of the cycle
     200 Ω) and fails on a duty outside 45 to 55 %, on a stopped or starting ring that moves clk_out
     with en low, and on a runt after an enable. It gives 48.7 to 51.1 % from 3 to 6.5 GHz at the
     five conditions, where the old buffer gives 56 to 87 % at tt.
+
+Open
+----
+
+The following are met but outside their first budget, and are tracked rather than fixed:
+
+- The op-amp draws 237 µA with a 5 µA reference, but the beta multiplier's PTAT current raises it to
+  about 268 µA at ss_hot and 400 µA at ff 125 °C 0.665 V, above the 250 µA budget (block testbench,
+  scaled reference). Power is still far inside the 12 mW row.
+- The ring's tail filter keeps its start state for microseconds, so oscillator figures move by up
+  to 0.45 % with the way the ring is started.
