@@ -144,13 +144,19 @@ were added after the table above. All runs are ``python3 benches/blockrun.py DEC
      - 0.056, 0.13
      - 0.019, 0.19 (0.028, 0.13 at 0.735 V)
      - 0.091, 0.57
-   * - outbuf with en toggled at random phases against 4 GHz: narrowest high pulse (ps), runts
-       (outbuf_tb.sp)
-     - 121.5, 0
-     - 124.1, 0
-     - 125.2, 0
-     - 118.1, 0
-     - 121.9, 0
+   * - outbuf driven at the ring's levels (tail voltage to vdd, the ring's edges, 200 Ω), 3 to
+       6.5 GHz: duty (%, outbuf_tb.sp, with the restoring receiver)
+     - 50.28 to 50.41
+     - 48.74 to 49.78
+     - 50.79 to 51.04
+     - 50.20 to 50.44
+     - 50.33 to 50.42
+   * - the same with en toggled at random phases against 4 GHz: narrowest gated pulse (ps), runts
+     - 125.0, 0
+     - 121.6, 0
+     - 126.8, 0
+     - 124.8, 0
+     - 124.8, 0
 
 At ff 125 °C 0.665 V both bias decks used to stop 0.7 ps into the en edge under the trapezoidal rule.
 Their en sources now carry a point every 2.5 ps through the edge, which holds the step there, and
@@ -160,12 +166,37 @@ testbench (vco_tb.sp) and div2 clocked like the ring (div2_ring_tb.sp, 2.00 at e
 run again at all five with the bypass in place.
 
 The loop itself was run at the crossings in two ways. The start sweep (doc/start_sweep.rst) starts
-the whole deck at 84 states at each crossing, and all start. The model bench, run outside signoff
-at ss -40 °C 0.665 V and at ff 125 °C 0.665 V (blockrun.local_signoff, the ss_hot and ff_cold models
-and passives), gives a cold start of 8.95 µs at both, with bandwidth 3.76 to 7.40 and 4.70 to
-7.54 MHz, phase margin 69.8 and 71.1 ° and a jitter estimate of 2.12 and 2.14 ps. Its fit runs at
--40 and 125 °C at the corner's own process and supply, so the loop figures at ss -40 °C repeat
-those of ss_hot. The comparator mismatch bench gives a margin of 95 mV at ss -40 °C 0.665 V.
+the whole deck at 84 states at each crossing, and all start (run before the vc path changed; see
+doc/start_sweep.rst). The model bench's fit runs at -40 and 125 °C at the corner's own process and
+supply, so at ss_hot it covers ss -40 °C 0.665 V and at ff_cold ff 125 °C 0.735 V. It was run
+outside signoff at the other two supplies as well (blockrun.local_signoff with the ss_hot and ff_cold
+models and passives at 0.735 and 0.665 V, the design at commit b2da455; model, fitted on
+transistors):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss 0.735 V
+     - ff 0.665 V
+   * - bandwidth (MHz, rows 3 to 10)
+     - 4.36 to 8.90
+     - 3.81 to 8.03
+   * - smallest phase margin (°)
+     - 67.7
+     - 68.9
+   * - loop gain against nominal
+     - 0.88 to 1.86
+     - 0.74 to 1.62
+   * - local slope spread (row ≤ 2.4)
+     - 1.95
+     - 2.17
+   * - cold start (µs), ramp drops, ramp peak (ps), steps in the stepping ramp
+     - 8.95, 0, 150, 1
+     - 8.95, 0, 83, 2
+
+The comparator mismatch bench gave a margin of 95 mV at ss -40 °C 0.665 V with the ring before its
+vc path changed.
 
 The oscillator bench (benches/vco.py, transistors) was run at both crossings with the complementary
 vc path, the two-thirds PTAT pump references and the output buffer's restoring receiver

@@ -274,8 +274,15 @@ Review of the second loop
      - clk_out is driven from outq, whose low level is the ring's tail voltage, and is high 61 to
        66 % of the cycle; outbuf's testbench drove it rail to rail.
      - high
-     - Open. No fix yet.
-     - None yet.
+     - outq is AC coupled into an inverter biased through 200 kΩ from its own output and squared by
+       a second inverter of the same ratio (spice/outbuf.sp). The enable latch's keeper is weaker
+       than its write path, so en is written while the ring is stopped. The oscillator bench gives
+       49.6 to 50.5 % and a shortest pulse of 110 ps at the codes nearest 3.0 and 4.5 GHz, at the
+       three corners and both crossings. The receiver and buffer join the jitter estimate as a source
+       outside the loop.
+     - Rows clock_duty_min and clock_duty_max on the oscillator bench (pulse_min_ps printed);
+       benches/blocks/outbuf_tb.sp driven at the ring's levels, with duty, stop-and-start and gate
+       checks, at the three corners and both crossings (doc/crossings.rst).
    * - S-3
      - The fit hands the loop the mean slope of each half of the window, while vc can rest just
        inside either edge, where the local slope is 28 to 40 % lower when cold.

@@ -131,7 +131,7 @@ integration path delivers no net charge a cycle)
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| largest static phase error (ps) | ≤ 100 | 58.5 | 72.5 | 78.6 |
+| largest static phase error (ps) | ≤ 100 | 59.0 | 69.8 | 81.4 |
 | samples | ≥ 20 | 20 | 20 | 20 |
 
 The pumps' charge tanks and dummy switches are now kit MOS devices with drain tied to source, each
@@ -151,7 +151,7 @@ band step measured in the bench at the corner)
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| narrowest window less the largest band step at 0.6 × gain (mV) | ≥ 0 (own row) | 141 | VCW_SS | VCW_FF |
+| narrowest window less the largest band step at 0.6 × gain (mV) | ≥ 0 (own row) | 141 | 101 | 164 |
 
 Loop model (model; bench model: model/fit.py fits the ring at each channel's band at nine control
 voltages out to the judged edges, at the corner's temperature and at -40 and 125 °C, both pumps, the
