@@ -631,8 +631,9 @@ Ramp that never stepped
     edge of the window, with the ring one code off the search's choice toward that edge. There
     tracking must step. With the complementary vc path a code moves vc further, and one code off no
     longer stepped at tt and ff_cold, so the start now moves one more code at a time, up to four,
-    until tracking steps. ramp_lock and ramp_phase take the worst of the five runs, and ramp_steps counts
-    the steps of the run started off. On the same fits (model, rnm/run.py at commit bb57795):
+    until tracking steps. ramp_lock and ramp_phase take the worst over every ramp run, and ramp_steps
+    counts the steps of the last run started off. Before the vc path changed, one code off gave (model,
+    rnm/run.py at commit bb57795):
 
     .. list-table::
        :header-rows: 1

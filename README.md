@@ -167,7 +167,7 @@ takes the fitted tuning curve)
 | smallest phase margin (°) | ≥ 55 | 71.4 | 69.4 | 71.9 |
 | largest over smallest local slope, every channel, both temperature ends | ≤ 2.4 (own row) | 1.89 | 2.10 | 1.90 |
 | fitted loop gain Icp·R1·Kvco/N against nominal | × 0.7 to × 1.7 (own rows) | 0.90 to 1.76 | 0.64 to 1.58 | 0.97 to 1.89 |
-| integrated jitter, 10 kHz to 100 MHz, worst channel (ps rms, an estimate from simulated sensitivities and device noise) | ≤ 5 (stretch 4) | JIT_TT | JIT_SS | JIT_FF |
+| integrated jitter, 10 kHz to 100 MHz, worst channel (ps rms, an estimate from simulated sensitivities and device noise) | ≤ 5 (stretch 4) | 1.72 | 1.73 | 1.77 |
 | cold start, reset to lock, worst channel (µs) | ≤ 20 | 8.95 | 8.95 | 8.95 |
 | lock-flag drops in -40 to 125 °C ramps over 10 ms, every channel and the stepping ramp | 0 | 0 | 0 | 0 |
 | peak phase error in those ramps, band steps included (ps) | ≤ 1500 | 124 | 357 | 75 |
@@ -196,9 +196,10 @@ started off the search's band toward that edge, one more code at a time until tr
 (doc/model.rst).
 
 The jitter estimate's sources and method are in doc/noise.rst, and doc/phase_noise.png shows the
-phase noise by source at tt. The dividers and the detector add 0.16 to 0.29 ps to it. With C1
-written ten times its value (tests/faults/lpf_c1_tenfold.patch) phase_margin fails, which CI's fault
-check confirms.
+phase noise by source at tt (from an earlier ring). The dividers and the detector add 0.15 to 0.30
+ps to it, and the output buffer with its receiver, which lies outside the loop, 0.05 to 0.08 ps.
+With C1 written ten times its value (tests/faults/lpf_c1_tenfold.patch) phase_margin fails, which
+CI's fault check confirms.
 
 Agreement (bench agree: the whole transistor deck started in lock at its static phase error, a 100 ps
 reference phase step, the first 400 ns compared with model/loop.py's response for the fitted
