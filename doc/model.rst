@@ -182,8 +182,9 @@ Results
 -------
 
 Model bench, ``signoff sim signoff/pll.toml model`` at each corner with the design as committed
-here (model, fitted on transistors in the same run). Each worst case is over N, both halves of the
-window and the fitted temperatures at the corner's process and supply.
+here (commit 8e52651; model, fitted on transistors in the same run). Each worst case is over N,
+every segment of the tuning curve across the judged span ("upper edge" is the last segment, "inside"
+one within the window) and the fitted temperatures at the corner's process and supply.
 
 .. list-table::
    :header-rows: 1
@@ -195,44 +196,49 @@ window and the fitted temperatures at the corner's process and supply.
      - ff_cold
    * - smallest bandwidth (MHz)
      - ≥ 3
-     - 5.12 (N = 18, 125 °C, lower half)
-     - 3.76 (N = 18, -40 °C, lower half)
-     - 5.75 (N = 14, 125 °C, lower half)
+     - 4.51 (N = 18, 125 °C, upper edge)
+     - 3.21 (N = 18, 125 °C, upper edge)
+     - 4.91 (N = 12, 125 °C, upper edge)
    * - largest bandwidth (MHz)
      - ≤ 10
-     - 7.99 (N = 14, -40 °C, upper half)
-     - 7.41 (N = 12, -40 °C, upper half)
-     - 8.25 (N = 16, -40 °C, upper half)
+     - 8.60 (N = 16, -40 °C, inside)
+     - 7.64 (N = 12, -40 °C, inside)
+     - 9.33 (N = 18, -40 °C, inside)
    * - smallest phase margin (°)
      - ≥ 55
-     - 72.0 (N = 14, -40 °C, upper half)
-     - 69.7 (N = 12, -40 °C, upper half)
-     - 72.9 (N = 14, 125 °C, lower half)
+     - 71.4 (N = 12, 125 °C, inside)
+     - 69.4 (N = 12, -40 °C, inside)
+     - 71.9 (N = 12, 125 °C, upper edge)
    * - loop gain against nominal
-     - × 0.7 to × 1.7 (budget)
-     - 1.03 to 1.62
-     - 0.75 to 1.52
-     - 1.14 to 1.66
+     - × 0.7 to × 1.7 (own rows)
+     - 0.90 to 1.76
+     - 0.64 to 1.58
+     - 0.97 to 1.89
+   * - largest over smallest local slope
+     - ≤ 2.4 (own row)
+     - 1.89
+     - 2.10
+     - 1.90
    * - channels the bank cannot reach
-     -
+     - 
      - 0
      - 0
-     - 1 (N = 12 at 125 °C)
+     - 0
    * - integrated jitter, worst channel (ps rms, estimate)
      - ≤ 5
-     - 1.98
-     - 2.04
-     - 1.97
+     - 1.72
+     - 1.73
+     - 1.77
    * - bias outputs and vref within 1 % (µs)
-     -
+     - 
      - 0.46
      - 0.64
      - 0.31
    * - ring's tail current within 1 % (µs)
-     -
-     - 1.04
+     - 
+     - 1.03
      - 1.36
-     - 0.69
+     - 0.66
    * - cold start, worst channel (µs)
      - ≤ 20
      - 8.95
@@ -243,31 +249,29 @@ window and the fitted temperatures at the corner's process and supply.
      - 0
      - 0
      - 0
-   * - peak phase error in the ramps, band steps included (ps)
+   * - peak phase error in the ramps (ps)
      - ≤ 1500
-     - 198
-     - 399
-     - 399
-   * - band steps in the ramp started off
-     -
-     - 2
-     - 2
-     - 4
+     - 124
+     - 357
+     - 75
+   * - band steps in the ramp started off (codes off, N)
+     - ≥ 1 (own row)
+     - 1 (-2, 14)
+     - 2 (+1, 18)
+     - 1 (-3, 14)
    * - peak phase error after a band step (ps)
      - ≤ 1500
-     - 199
-     - 420
-     - 285
+     - 161
+     - 325
+     - 121
 
 The ring's tail now charges through its bypass during the 512-cycle bias wait, so it is settled
 when the first search starts, the settle check passes on its first two counts, one search runs and
 lock comes in the first four windows. The cold start is therefore the same at every corner, and at
 both crossings (8.95 µs at ss -40 °C 0.665 V and ff 125 °C 0.665 V, doc/crossings.rst). The figures
-above come from ``signoff sim`` runs of the committed bench at each corner. The ramp rows come from
-rnm/run.py at commit bb57795 on the fits of earlier bench runs (tt at commit c5a6eea, ss_hot and
-ff_cold at 6e91684), and the whole bench at tt on bb57795 gave the same. In an earlier run of
-the fault (C1 written as 12 pF) the smallest margin at ff_cold was 35.0 °. The fault was not rerun
-with this version of the bench.
+above come from ``signoff sim`` runs of the committed bench at each corner, the ramp rows
+included. In an earlier run of the fault (C1 written as 12 pF) the smallest margin at ff_cold was
+35.0 °; CI's fault check reruns it on every landing.
 
 Cost
 ----
