@@ -166,8 +166,7 @@ testbench (vco_tb.sp) and div2 clocked like the ring (div2_ring_tb.sp, 2.00 at e
 run again at all five with the bypass in place.
 
 The loop itself was run at the crossings in two ways. The start sweep (doc/start_sweep.rst) starts
-the whole deck at 84 states at each crossing, and all start (run before the vc path changed; see
-doc/start_sweep.rst). The model bench's fit runs at -40 and 125 °C at the corner's own process and
+the whole deck at 84 states at each crossing, and all start (commit 8e52651). The model bench's fit runs at -40 and 125 °C at the corner's own process and
 supply, so at ss_hot it covers ss -40 °C 0.665 V and at ff_cold ff 125 °C 0.735 V. It was run
 outside signoff at the other two supplies as well (blockrun.local_signoff with the ss_hot and ff_cold
 models and passives at 0.735 and 0.665 V, the design at commit b2da455; model, fitted on

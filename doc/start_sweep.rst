@@ -156,7 +156,9 @@ and dummies were back, which KLU solves (doc/failures.rst).
 The run
 -------
 
-The table was made by ``make start-sweep JOBS=7`` on commit 2d35571, on this machine (8-core AMD
-EPYC, shared with other runs). It took 4.0 minutes of wall time and 27.5 minutes of ngspice CPU,
-about 4 s a state at every condition. The first run, whose operating points often failed only after
+The table was made by ``make start-sweep JOBS=4`` on commit 8e52651, with the ring's
+complementary vc path and the output buffer's receiver, on this machine (8-core AMD EPYC, shared
+with other runs). All 421 states started. It took 10.4 minutes of wall time and 36.5 minutes of
+ngspice CPU, about 5 s a state. The run before, on commit 2d35571 with the NMOS-only vc path, also
+started all 421 and took 27.5 minutes of CPU with seven jobs. The first run, whose operating points often failed only after
 every fallback, took 14.5 s a state at ss -40 °C and ff_cold.
