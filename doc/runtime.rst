@@ -123,10 +123,11 @@ The whole transistor lock run (``make lock-whole CORNER=...``, benches/lock.py -
 reference cycles at a 2.5 ps step) is kept outside CI. It starts 600 ps out of lock from the band
 that its own fit picks, with vc preset to Vref, every block on transistors and the shared start
 (doc/start_sweep.rst). The last runs were made at the three corners side by side with the design at
-commit 47bc621 (the tail-filter bypass and the pumps' MOS tanks in place), on this eight-core
-machine with other runs beside them. Final error is the largest phase error over the last 40
-cycles, drift the change of the mean error between the last two 20-cycle windows, and the spur comes
-from vc's ripple over the settled part of the run times the fitted gain.
+commit 8e52651 (the complementary vc path, the two-thirds PTAT pump references and the output
+buffer's receiver), on this eight-core machine with other runs beside them. Final error is the
+largest phase error over the last 40 cycles, drift the change of the mean error between the last two
+20-cycle windows, and the spur comes from vc's ripple over the settled part of the run times the
+fitted gain.
 
 .. list-table::
    :header-rows: 1
@@ -141,39 +142,39 @@ from vc's ripple over the settled part of the run times the fitted gain.
      - Power (mW)
      - Spur (dBc)
    * - tt
-     - 36
-     - 328 818
-     - 26.9
-     - 2.32
-     - 598.8
-     - 0.02
-     - 4.97
-     - -66.6
+     - 34
+     - 328 803
+     - 27.4
+     - 5.32
+     - 598.7
+     - 0.62
+     - 4.92
+     - -71.2
    * - ss_hot
-     - 12
-     - 328 824
-     - 25.8
-     - 39.75
-     - 599.7
-     - 2.15
-     - 4.19
-     - -54.9
+     - 11
+     - 328 838
+     - 26.4
+     - 27.36
+     - 600.0
+     - 0.01
+     - 4.20
+     - -55.5
    * - ff_cold
-     - 74
-     - 328 790
-     - 27.3
-     - 6.83
-     - 596.3
-     - 0.11
-     - 6.24
-     - -53.0
+     - 71
+     - 328 767
+     - 27.6
+     - 4.23
+     - 595.8
+     - 0.56
+     - 6.17
+     - -53.9
 
 Every row of the lock bench holds in these runs. The final error at ss_hot is the loop's static
-phase error there, as in the agree bench (about -25 ps at the step) and the earlier whole runs
-(38.9 ps).
+phase error there, as in the agree bench (-22.3 ps before its step) and the earlier whole runs
+(39.75 ps with the NMOS-only vc path at commit 47bc621).
 
 The start sweep (``make start-sweep``, outside CI) runs 421 start states of the whole deck, 820
-points each, and takes about 30 minutes of ngspice CPU (doc/start_sweep.rst).
+points each, and took 36.5 minutes of ngspice CPU at commit 8e52651 (doc/start_sweep.rst).
 
 Drawn pump pair
 ---------------

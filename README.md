@@ -103,19 +103,20 @@ settling run's behavioural feedback edge and the short run's six cycles leave it
 nearer the part, so the row keeps the worse.
 
 The whole transistor run (`make lock-whole CORNER=...`, every block on transistors for 200 reference
-cycles, about 27 CPU minutes a corner, outside CI) was run at all three corners with the tail-filter
-bypass and the pumps' MOS tanks in place (commit 47bc621, before the settling deck took KLU, which
-the whole run does not use):
+cycles, about 27 CPU minutes a corner, outside CI) was run at all three corners on the design with
+the complementary vc path and the output buffer's receiver (commit 8e52651, three runs side by side on
+this machine):
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| band | | 36 | 12 | 74 |
-| largest phase error, last 40 cycles (ps) | ≤ 100 | 2.32 | 39.75 | 6.83 |
-| change of mean phase error, last two 20-cycle windows (ps) | ≤ 5 | 0.02 | 2.15 | 0.11 |
-| supply power in lock (mW) | ≤ 12 at tt | 4.97 | 4.19 | 6.24 |
-| reference spur from vc ripple × gain, settled part (dBc) | ≤ -32 | -66.6 | -54.9 | -53.0 |
+| band | | 34 | 11 | 71 |
+| largest phase error, last 40 cycles (ps) | ≤ 100 | 5.32 | 27.36 | 4.23 |
+| change of mean phase error, last two 20-cycle windows (ps) | ≤ 5 | 0.62 | 0.01 | 0.56 |
+| supply power in lock (mW) | ≤ 12 at tt | 4.92 | 4.20 | 6.17 |
+| reference spur from vc ripple × gain, settled part (dBc) | ≤ -32 | -71.2 | -55.5 | -53.9 |
 
-The ss_hot final error is the loop's static phase error there (doc/runtime.rst, "Whole runs").
+The ss_hot final error is the loop's static phase error there (doc/runtime.rst, "Whole runs"), as in
+the agree bench (-22.3 ps before its step) and the lock bench's short run (-22.2 ps).
 
 Every deck that holds the ring and the dividers starts the same way (benches/ring.py, `ring.start`):
 a 200 µA, 30 ps current kick from outb into out, div2, div69 and the window comparators in legal
