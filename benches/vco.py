@@ -261,6 +261,34 @@ def plot(path, frequency, band_frequency, vdd):
     figure.savefig(path)
 
 
+def plot_slope(path, folder, vdd):
+    """The band nearest 4 GHz over the judged span at both temperature ends, and its local slope."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.4), sharex=True, dpi=90)
+    for end, color in (("cold", "tab:blue"), ("hot", "tab:red")):
+        rows = [line.split(",") for line in (folder / f"vco_slope_{end}.csv").read_text().splitlines()[1:]]
+        voltages, frequencies = [float(row[0]) for row in rows], [float(row[1]) for row in rows]
+        slopes = fit.tuning_slopes(voltages, [f * 1e9 for f in frequencies])
+        label = "-40 C" if end == "cold" else "125 C"
+        top.plot(voltages, frequencies, marker="o", markersize=3, linewidth=0.8, color=color, label=label)
+        middles = [(low + high) / 2 for low, high in zip(voltages, voltages[1:])]
+        bottom.step(middles, [slope / 1e9 for slope in slopes], where="mid", color=color, linewidth=0.8)
+        bottom.plot(middles, [slope / 1e9 for slope in slopes], "o", markersize=3, color=color)
+    for axes in (top, bottom):
+        for edge in fit.WINDOW:
+            axes.axvline(edge * vdd, color="0.6", linewidth=0.6, linestyle="--")
+    top.set_ylabel("f (GHz)")
+    top.legend(fontsize=7)
+    top.set_title(f"band nearest 4 GHz over the judged span, {os.environ.get('SIGNOFF_CORNER', '')}", fontsize=9)
+    bottom.set_ylabel("local slope (GHz/V)")
+    bottom.set_xlabel("vc (V)")
+    bottom.set_ylim(bottom=0)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def figures(frequency, supply, band_frequency, band_supply, vdd):
     """The rows' figures and the project's own, from the sweep's table and the band run."""
     lo, mid, hi = (round(level * vdd, 6) for level in LEVELS)
@@ -321,6 +349,7 @@ def main():
         print(f"{name} = {value:.6g}")
     if args.plot:
         plot(args.plot, table, band_table, vdd)
+        plot_slope(Path(args.plot).with_name(Path(args.plot).stem + "_slope.png"), folder, vdd)
 
 
 if __name__ == "__main__":

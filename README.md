@@ -230,8 +230,10 @@ Filter budget (model arithmetic, `python3 model/budget.py`): R1 = 33 kΩ, C1 = 7
 and 771.7/30 = 25.72 pF, inside the specification's rows.
 
 The rows that are not met yet, and the parts not yet built, are listed in signoff/pending, which CI
-prints at the end of every run. The transient of the tt whole run is in doc/lock_tt.png, from an
-earlier whole run, and the tuning curves at tt in doc/vco_tuning.png, from an earlier ring bias.
+prints at the end of every run. The transient of the tt whole run is in doc/lock_tt.png, the tuning
+curves at tt in doc/vco_tuning.png and the band nearest 4 GHz over the judged span with its local
+slope at -40 and 125 °C in doc/vco_tuning_slope.png (the whole run and the oscillator bench at tt on
+the design of commit 8e52651, transistors).
 
 ## Running
 
