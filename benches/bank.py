@@ -47,7 +47,7 @@ def bank(folder, vdd):
         now += length
     step = ring.step(min(estimate.values()))
     ngspice(folder, vco.deck(vdd, "vco bank", segments, step), "bank", minutes=10, failure=vco.FAILED)
-    wave = vcomeas.read_wave(folder / "bank.txt")
+    wave = vcomeas.read_wave(folder / "bank.txt", vcomeas.CLOCK_COLUMNS)
     periods = {}
     for code, _, _, start, stop in segments:
         try:

@@ -753,6 +753,13 @@ clk_out was high for 59 to 67 % of the cycle
     with en low, and on a runt after an enable. It gives 48.7 to 51.1 % from 3 to 6.5 GHz at the
     five conditions, where the old buffer gives 56 to 87 % at tt.
 
+Bank bench read the oscillator deck's table with its old columns
+    The oscillator deck (vco.deck) gained v(clk) in its wrdata line when the output buffer's duty
+    became a row, and the bank bench, which runs the same deck, still read the table with the old
+    columns. CI's clean-clone run on commit a1514ac stopped the bank bench at every corner with
+    "first line must name time vd vq i(vdd)". The bank bench now reads the deck's own columns, and
+    tests/test_bank.py checks them against the deck's wrdata line.
+
 Open
 ----
 

@@ -121,3 +121,17 @@ def test_fault_swaps_the_top_bits_in_a_copy(tmp_path):
     lines = (tmp_path / "spice" / "vco.sp").read_text().splitlines()
     gates = {line.split()[0]: line.split()[2] for line in lines if line.startswith("Nsw")}
     assert gates == {"Nsw0": "b0", "Nsw1": "b1", "Nsw2": "b2", "Nsw3": "b3", "Nsw4": "b4", "Nsw5": "b6", "Nsw6": "b5"}
+
+
+def test_bank_reads_the_columns_the_oscillator_deck_writes(monkeypatch):
+    # the bank bench runs vco.deck, so it must read every column that deck's wrdata line writes
+    import re
+
+    import vco
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.sp")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.sp")
+    text = vco.deck(0.7, "vco bank", [(0, vco.LOW, 0.0, 1e-9, 2e-9)], 2.5e-12)
+    written = re.search(r"(?m)^wrdata \S+ (.*)$", text)[1].split()
+    source = Path(bank.__file__).read_text()
+    assert "read_wave(folder / \"bank.txt\", vcomeas.CLOCK_COLUMNS)" in source
+    assert ["time"] + written == vcomeas.CLOCK_COLUMNS

@@ -65,7 +65,7 @@ own temperature and supply)
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| largest deviation of a bit's step from its binary share (%) | ≤ 40 (own row) | 17.4 | 22.0 | 14.4 |
+| largest deviation of a bit's step from its binary share (%) | ≤ 40 (own row) | 17.3 | 22.1 | 14.2 |
 | code 0 at 0.67 vdd, ss, -40 °C, at 0.665 / 0.735 V (GHz) | ≥ 4.5 (own rows) | | 4.89 / 5.12 | |
 | code 127 at 0.33 vdd, ff, 125 °C, at 0.665 / 0.735 V (GHz) | ≤ 3.0 (own rows) | | | 2.76 / 2.84 |
 
