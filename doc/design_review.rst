@@ -379,7 +379,9 @@ Review of the plan revised after the second loop
        (the prerun's frequency within 7 to 26 ppm of the longer settling's) with one prerun
        replaced by interpolation, and the model bench's jitter estimate and bias run made cheaper
        with its figures within 0.4 %. The clean-clone run with agree at all three corners summed
-       to about 148 core-minutes on an eight-core AMD EPYC, within 200.
+       to about 148 core-minutes on an eight-core AMD EPYC, within 200. The tuning curves, the
+       ramps, the slope runs and the static-error run of the loop's edges brought it to about 181
+       (clean-clone run of commit a1514ac, doc/runtime.rst).
      - doc/runtime.rst from the clean-clone run.
    * - P-3
      - A repeated first search that waited for the 64-window restart would lock at about 31.6 µs.

@@ -36,13 +36,16 @@ reference cycles.
 Benches
 -------
 
-CPU minutes a corner, from the clean-clone run of ``bash .ci/run`` on commit b6d08b0 (a fresh clone,
+CPU minutes a corner, from the clean-clone run of ``bash .ci/run`` on commit a1514ac (a fresh clone,
 empty HOME, on this machine: eight cores of an AMD EPYC at about 2.45 GHz, signoff's -j 8, one
-ngspice at a time in every bench, exit 0). The figures are the cpu_s or cpu_min that each bench
-prints in its run folder's command.log; the model bench prints only its wall time, which is within
-a few percent of its CPU with one ngspice a folder, and search's are the times between its run
-folder's first and last files. cp_pair's is the user CPU of ``time signoff run
-signoff/cp_pair.toml -j 8`` on the same clone.
+ngspice at a time in every bench), with three whole transistor lock runs beside it for its first
+ten minutes. That run stopped the bank bench at every corner on a reader left behind by the
+oscillator deck's new column (doc/failures.rst), so the bank figures are from ``signoff sim`` runs
+of the mended bench on commit 42612b1, and the faults' from the benches they rerun (the run was
+stopped before them). The figures are the cpu_s or cpu_min that each bench prints in its run
+folder's command.log; the model bench prints only its wall time, which is within a few percent of
+its CPU with one ngspice a folder, and search's are from the earlier clean-clone run (unchanged
+bench and deck). cp_pair's is from the earlier clean-clone run as well.
 
 .. list-table::
    :header-rows: 1
@@ -52,16 +55,16 @@ signoff/cp_pair.toml -j 8`` on the same clone.
      - tt
      - ss_hot
      - ff_cold
-   * - vco (three continuous transients)
-     - 1 probe, 256 code windows, 15 band windows
-     - 5.2
+   * - vco (five continuous transients)
+     - 1 probe, 256 code windows, 15 band windows, 2 × 9 slope windows
+     - 6.5
+     - 7.4
      - 6.1
-     - 5.0
    * - bank (eight codes, crossings)
      - 8 code windows and 2 crossing runs
      - 0.7
      - 0.9
-     - 0.9
+     - 1.0
    * - search
      - 650 ns at 10 ps
      - 1.0
@@ -71,50 +74,82 @@ signoff/cp_pair.toml -j 8`` on the same clone.
      - 40 to 44 runs, 141 000 to 152 000 points
      - 2.4
      - 2.4
-     - 2.6
+     - 2.4
    * - vcwin_mismatch (20 seeds)
      - about 45 ring windows for the gain and step, then the bisection rounds as stops of one transient
-     - 2.6
-     - 2.6
-     - 2.6
+     - 2.5
+     - 2.5
+     - 2.5
    * - lock (two-run form)
-     - fits 16 000 to 25 000, settling 261 000, whole deck 31 000 points and one or two vc trims
-     - 8.0
-     - 7.9
-     - 7.6
+     - fits 16 000 to 25 000, settling 261 000, whole deck about 42 500 points (an 11 500-point static-error run) and one or two vc trims
+     - 8.9
+     - 9.2
+     - 8.8
    * - model (fit, loop, jitter estimate, real-number runs)
-     - fit about 4 min at tt, 15 ISF kicks, merged noise runs, real-number runs about 1
-     - 6.6
-     - 4.4
-     - 4.8
+     - fit with a 41 000-point tuning-curve run at each temperature, 15 ISF kicks, merged noise runs, real-number runs with five to seven ramps
+     - 11.2
+     - 8.1
+     - 8.6
    * - agree (one step run from the static phase error)
-     - band fits, two preruns of 8 ns settling, 400 ns of the whole deck after the step
-     - 16.5
-     - 15.7
-     - 16.9
+     - band fits, one or two gain runs, two preruns of 8 ns settling, 400 ns of the whole deck after the step
+     - 17.1
+     - 16.1
+     - 17.4
    * - logic, reset, budget (no corners)
      - Verilator build and 52 cases; Icarus; arithmetic
-     - 0.6
-     -
-     -
+     - 0.7
+     - 
+     - 
    * - faults: model (C1 tenfold)
      - the model bench at every corner
-     - 6.5
-     - 4.5
-     - 4.8
+     - 11.2
+     - 8.1
+     - 8.6
    * - faults: bank (bits swapped), logic (tracking reversed)
      - the bank bench at every corner, the logic bench once
      - 1.3
      - 0.9
-     - 0.9
+     - 1.0
    * - cp_pair (drc, lvs, pex, 46 pumps runs, fault)
      - signoff run signoff/cp_pair.toml
      - 3.5
-     -
-     -
+     - 
+     - 
 
-The agree bench is now the largest, about a third of the sum. Its step run is 400 ns of the whole
-deck at the ring's 2.5 ps step (signoff/pending, div2_step).
+The agree bench is the largest, about a quarter of the sum, and the model bench with its fault
+next. The agree step run is 400 ns of the whole deck at the ring's 2.5 ps step (signoff/pending,
+div2_step).
+
+New runs and their sizes
+------------------------
+
+Each new run was sized from its points and the deck's CPU a point before it was written, and then
+timed in the runs above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Sized from
+     - Measured
+   * - fit: tuning curve of the four channel bands at nine levels, at each temperature
+     - 36 windows of about 2.8 ns and a 10 ns first window: about 41 000 points at 1.7 ms
+     - 40 952 points, 70 to 74 s a temperature
+   * - fit: confirmation of the bands at vdd/2 only (was three levels)
+     - 4 windows a try
+     - 2 100 to 5 900 points, 4 to 11 s a try
+   * - vco: slope runs at -40 and 125 °C at the band nearest 4 GHz
+     - 9 windows after a 10 ns first window: about 10 000 points at 1.6 ms each
+     - about 0.8 CPU minutes for the two
+   * - lock: three enabled cycles of the whole deck for the short run's static phase error
+     - 28.5 ns: about 11 500 points at 5 to 7 ms
+     - 0.8 to 1.1 CPU minutes
+   * - agree: a second gain run about the vc where the run locks, when 25 mV or more from vdd/2
+     - 13 ns: about 5 000 points at 1.6 ms
+     - about 8 s
+   * - model: ramps at every channel and the stepping ramp, one to four of it
+     - one 10 ms ramp at 11.8 s after the real-number ring's timers were mended (32 s before)
+     - 65 to 80 s of ramps a corner
 
 Whole runs
 ----------
@@ -209,16 +244,17 @@ about 26 s of CPU and a schematic run 6 s.
 Sum
 ---
 
-The benches of the table above sum to about 148 core-minutes, within the budget of 200: vco 16.3,
-bank 2.5, search 3.1, pfdcp 7.5, vcwin_mismatch 7.7, lock 23.5, model 15.9, agree 49.2, logic and
-reset 0.6, the faults 18.9 and cp_pair 3.5. The whole ``bash .ci/run`` took 34.5 minutes of wall
-time and 148.4 minutes of user CPU (``time``, pytest, Magic and the Verilator builds included). On
-two cores of this machine that is about 75 minutes of benches, and the longest single bench (agree,
-about 17 minutes) fits beside the others.
+The benches of the table above sum to about 181 core-minutes, within the budget of 200: vco 20.0,
+bank 2.6, search 3.1, pfdcp 7.2, vcwin_mismatch 7.6, lock 26.9, model 27.9, agree 50.6, logic and
+reset 0.7, the faults 31.1 and cp_pair 3.5. Against the run of commit b6d08b0 (148) the model bench
+and its fault add about 24 (the tuning curves, 2.1 to 3.5 minutes a corner, and the ramps), the
+oscillator bench 3.7 (its slope runs and the buffer's receiver in every ring deck) and the lock
+bench 3.4 (its static-error run). On two cores of this machine the sum is about 91 minutes of
+benches, and the longest single bench (agree, about 17 minutes) fits beside the others.
 
-The previous clean-clone run (commit 8c52b41) ran on a slower machine, a 2.0 GHz Xeon with eight
-cores, where every bench took 1.5 to 2 times as long as on the machine of the earlier table, and
-summed to about 355 core-minutes. Since then:
+An earlier clean-clone run (commit 8c52b41) ran on a slower machine, a 2.0 GHz Xeon with eight
+cores, where every bench took 1.5 to 2 times as long as on this one, and summed to about 355
+core-minutes. Between that run and the run of commit b6d08b0:
 
 - vcwin_mismatch runs its bisection rounds as stops of one transient, one deck per seed, instead of
   solving the 40-comparator operating point afresh in each of seven rounds (2.4 instead of 9.5 CPU
@@ -230,7 +266,7 @@ summed to about 355 core-minutes. Since then:
   fifth cheaper with its figures within 0.4 %, and so is its C1 fault.
 - the pump pair was redrawn in fewer, wider fingers (45 to 11 CPU minutes, the release before).
 
-The other benches were not changed for their cost. At the Xeon's ratio of 1.5 to 2 the same benches
-would come to about 220 to 300 core-minutes there, so the budget holds on a machine like this one
-and would not on one like that. The agree bench, 49 of the 148, is where the next cut would come
-from; the divider that would let the ring decks run above 2.5 ps is pending (div2_step).
+At the Xeon's ratio of 1.5 to 2 the benches of this run would come to about 270 to 360
+core-minutes there, so the budget holds on a machine like this one and would not on one like that.
+The agree bench and the model bench with its fault, 79 of the 181, are where the next cuts would
+come from; the divider that would let the ring decks run above 2.5 ps is pending (div2_step).
