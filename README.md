@@ -30,9 +30,9 @@ capacitors.
 Each figure names the run that made it and says whether it comes from transistors (the schematic
 netlists in spice/ with the kit's models, nothing extracted from a layout) or from the model (fitted
 to transistor runs at the same corner in the same bench). Unless a table says otherwise, the figures
-are from `signoff sim signoff/pll.toml BENCH --corner CORNER` runs of each bench at commit f5db89d
-(the design as committed here; the jitter estimate at the commit that added the output buffer's
-receiver to it), and CI's clean-clone run repeats all of them.
+are from `signoff sim signoff/pll.toml BENCH --corner CORNER` runs of each bench between commits
+b2da455 and 42612b1. The circuits are the same throughout, and each bench ran on or after its own
+last change. CI's clean-clone run repeats all of them.
 
 Oscillator (transistors; bench vco: the ring on the real bias, loaded by div2 and the output buffer,
 one continuous sweep of every code at both ends of the tracking window, 0.33 and 0.67 of vdd, then
