@@ -62,7 +62,10 @@ LOOP_DELAY = 0.5e-9
 
 # noise component vectors that ngspice writes beside each device's total
 COMPONENT = re.compile(r"_(1overf|corl|id|igb|igbd|igbs|igd|igs|rd|rg|rs|thermal)$")
-TAIL_DEVICES = ("xvco.ndio", "xvco.rflt", "xvco.nmir", "xvco.nvc", "xvco.rdeg", "xvco.nen")
+# The ring's tail is every device placed in the vco subcircuit itself, outside its stages, so a
+# device added to the tail's path joins the sum. The main ones must be in the run.
+TAIL_DEVICES = ("xvco.ndio", "xvco.rflt", "xvco.nmir", "xvco.nvc", "xvco.rdeg", "xvco.npvc", "xvco.rpdeg",
+                "xvco.nen")
 
 SOURCES = ("ring devices", "ring tail", "bias into ring", "cp_int", "cp_lp", "bias into pumps",
            "op-amp", "R1", "bias into op-amp", "dividers and detector", "receiver and buffer")
@@ -408,6 +411,12 @@ def noise_table(path):
     gain = np.divide(total, columns["inoise_spectrum"], out=np.zeros_like(total),
                      where=columns["inoise_spectrum"] > 0)
     return dict(frequency=frequency, total=total, gain=gain, devices=devices, flicker=flicker)
+
+
+def in_ring_tail(device):
+    """True for a device placed in the vco subcircuit itself (n.xvco.nmir), not in one of its stages."""
+    parts = device.split(".")
+    return len(parts) == 3 and parts[1] == "xvco"
 
 
 def group_power(table, pick, name):
@@ -1076,7 +1085,7 @@ def estimate(params, folder):
         raise ValueError("noise: vc does not reach the ring's tail in the noise deck")
     for device in TAIL_DEVICES:
         group_power(tail, lambda d: d.endswith(device), device)
-    tail_vc = group_power(tail, lambda d: d.endswith(TAIL_DEVICES), "the ring's tail") / tail["gain"] ** 2
+    tail_vc = group_power(tail, in_ring_tail, "the ring's tail") / tail["gain"] ** 2
     bias_vc = group_power(tail, lambda d: ".xbias." in d, "the ring's bias") / tail["gain"] ** 2
 
     white, flicker = stage_noise(folder / "noise_stages.txt", f_ring, len(points))

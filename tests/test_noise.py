@@ -257,6 +257,15 @@ def test_empty_group_fails():
         noise.group_power(table, lambda device: device.endswith("xvco.nmir"), "the ring's tail")
 
 
+def test_ring_tail_takes_the_vco_level_alone():
+    assert noise.in_ring_tail("n.xvco.npvc") and noise.in_ring_tail("r.xvco.rpdeg")
+    assert noise.in_ring_tail("n.xvco.nmir")
+    assert not noise.in_ring_tail("n.xvco.xs1.nnp")
+    assert not noise.in_ring_tail("n.xstage0.nnp")
+    assert not noise.in_ring_tail("n.xbias.nunit")
+    assert not noise.in_ring_tail("nint")
+
+
 # decks
 
 def held_points():
