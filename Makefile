@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test pytest layout layout-plot signoff pending lock lock-whole vco vco-crossings vco-plot bank search pfdcp vcwin model agree logic budget blocks crossings runtime wires lock-corners reset logic-unit logic-lint rnm-typical clean
+.PHONY: test pytest layout layout-plot signoff pending lock lock-whole vco vco-crossings vco-plot bank search pfdcp vcwin model agree logic budget blocks crossings runtime wires lock-corners reset logic-unit logic-lint rnm-typical flow clean
 
 test: pytest signoff pending
 
@@ -130,6 +130,10 @@ logic-lint:
 
 reset:
 	$(PYTHON) benches/reset.py
+
+# The logic through the stock OpenROAD flow, then its routed figures
+flow:
+	$(PYTHON) flow/run.py
 
 clean:
 	rm -rf build
