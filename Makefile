@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test pytest layout layout-plot signoff pending lock lock-whole vco vco-crossings vco-plot bank search pfdcp vcwin model agree logic budget blocks crossings runtime wires lock-corners reset logic-unit logic-lint rnm-typical flow clean
+.PHONY: test pytest layout layout-plot signoff pending lock lock-whole vco vco-crossings vco-plot bank search pfdcp vcwin model agree logic budget blocks crossings runtime wires lock-corners reset logic-unit logic-lint rnm-typical flow area power clean
 
 test: pytest signoff pending
 
@@ -134,6 +134,17 @@ reset:
 # The logic through the stock OpenROAD flow, then its routed figures
 flow:
 	$(PYTHON) flow/run.py
+
+# Area estimate by block, with the routed logic's die area from a flow run (LOGIC_UM2, LOGIC_RUN)
+area:
+	@test -n "$(LOGIC_UM2)" -a -n "$(LOGIC_RUN)" || { echo "area: set LOGIC_UM2 and LOGIC_RUN from a flow run"; exit 1; }
+	$(PYTHON) benches/area.py --logic-um2 $(LOGIC_UM2) --logic-run "$(LOGIC_RUN)"
+
+# Supply power by block in lock, from a lock bench run folder (LOCK_RUN) into POWER_OUT
+POWER_OUT ?= build/power
+power:
+	@test -n "$(LOCK_RUN)" || { echo "power: set LOCK_RUN to a lock bench run folder"; exit 1; }
+	$(PYTHON) benches/power.py --run $(LOCK_RUN) --out $(POWER_OUT)
 
 clean:
 	rm -rf build
