@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 # Fabric-clock PLL
 PYTHON ?= python3
 JOBS ?= $(shell nproc)

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
 """Reference phase step on the whole transistor loop in lock, against the linear loop model."""
 import argparse
 import json

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
 """Area estimate of the analog blocks on ASAP7 from their netlists, and the routed logic's.
 
 python3 benches/area.py --logic-um2 AREA --logic-run TEXT [--out doc/area_table.rst]

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
 """Bank-order bench: the period step of each band bit at vc = Vref, and the oscillator's coverage at the crossings."""
 import argparse
 import math

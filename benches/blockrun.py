@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
 """Run a block testbench deck at one corner of the locked table, outside signoff."""
 import argparse
 import os

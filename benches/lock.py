@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
 """Lock bench at N = 16: the specification's two-run form, or with --whole the whole loop on transistors."""
 import argparse
 import json

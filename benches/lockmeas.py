@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
 """Phase error, power, spur and counts of the lock runs, the ring and divider fit, and the static-error start, from wrdata tables."""
 
 import argparse

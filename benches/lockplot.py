@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
 """Draw the lock transient (phase error per reference cycle and vc) from a lock run's table."""
 import argparse
 import sys

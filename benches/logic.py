@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
 """Logic bench: pll_logic in closed loop with the real-number models at the typical parameters."""
 
 import os

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Threshold mismatch for ASAP7 decks: every device of every instance gets its own BSIM-CMG delvtrand."""
 import math
 import re

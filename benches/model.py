@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
 """Model bench: the fit on transistors at one corner, then the loop model, the jitter estimate and the real-number model run."""
 import importlib.util
 import json

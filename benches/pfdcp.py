@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
 """Detector-and-pump bench: static phase error over 20 fixed delvtrand seeds, from transistors."""
 import argparse
 import math

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
 """Supply power of each block in lock: the lock bench's short transistor run with a supply a block.
 
 python3 benches/power.py --run LOCK_RUN_FOLDER --out FOLDER

@@ -1,4 +1,5 @@
 Pump pair on SG13G2: currents, flatness, ratio and charge against the UP-DN offset
+* SPDX-License-Identifier: Apache-2.0
 
 .param vref={vdd/2}
 .param c2=2p

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
 """Reset test of the logic in Icarus: output bits that are X or Z after reset."""
 import argparse
 import os

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
 """The ring with its bias and loads, as every bench that runs the oscillator builds it."""
 import os
 

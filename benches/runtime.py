@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
 """Points and wall time of a 20 ns slice of the whole lock deck at each corner."""
 import argparse
 import re

@@ -1,4 +1,5 @@
 * Band-search bench: detector disabled, preset on, feedback 5 % off for 160 reference cycles
+* SPDX-License-Identifier: Apache-2.0
 Vdd vdd 0 {vdd}
 
 * reference and a feedback clock 5 % fast, through real source impedances

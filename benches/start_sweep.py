@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
 """Start states of the whole transistor deck at every corner and crossing: operating point and a short transient."""
 import argparse
 import contextlib

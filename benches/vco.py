@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
 """Oscillator bench: f(code, vc) over the whole bank at one corner, from transistors."""
 import argparse
 import math

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Band arithmetic for the oscillator benches: windows of a ring waveform, and the table of f(code, vc)."""
 import bisect
 import csv

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
 """Window comparators over 20 fixed delvtrand seeds, and the window's margin over the ring's band step."""
 import argparse
 import math

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Table of every row at wscale 1 and 2 from the spec/values.csv of signoff runs at each scale."""
 import argparse
 import csv

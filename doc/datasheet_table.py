@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Writes the datasheet's electrical tables (doc/datasheet_table.rst) from a signoff run's values.
 
 python3 doc/datasheet_table.py --run "TEXT" [--build build/signoff] [--out doc/datasheet_table.rst]

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 # Timing, derate, area and power of the routed logic, one library set a session
 read_db $::env(FLOW_ODB)
 foreach lib $::env(FLOW_LIBS) {

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
 """The logic through the stock OpenROAD flow for asap7, then its routed figures.
 
 The flow's `make lvs` fails as installed, so the run stops at `make finish`.

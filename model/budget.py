@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
 """Loop filter budget: the published conventional filter, its dual-path scaling, and our design."""
 
 import math

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
 """Loop model parameters fitted to the blocks on transistors at one corner."""
 import json
 import math

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
 """Linear model of the charge-pump loop with the dual-path filter."""
 
 import math

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
 """Jitter estimate from simulated sensitivities and device noise (doc/noise.rst).
 
 ngspice has no periodic noise analysis and its devices are silent in a

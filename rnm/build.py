@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Verilator build of a bench top with the real-number models and the control logic."""
 
 import subprocess

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Figures from the model's log: lock time, lock drops, band steps and phase-error peaks."""
 
 import math

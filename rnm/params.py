@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Model parameters: read and check the fitted JSON, and turn it into plusargs."""
 
 import json

@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 // Bias: beta multiplier with start-up, modelled by its settling
 `timescale 1ps/1fs
 module rnm_bias (

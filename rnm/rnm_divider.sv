@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 // div2 and div69 together: divide by N = 2 (6 + msel) with a delay
 `timescale 1ps/1fs
 module rnm_divider (

@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 // Dual-path loop filter: R1 || C1 around a single-pole op-amp, C2 on top, Cp on vc, preset across C2.
 // The state is advanced in closed form from one input change to the next, and vc is published as
 // a trajectory vc(u) = a0 + a1 u + a2 exp(-u/tau) + a3 exp(-p u) that the ring integrates.

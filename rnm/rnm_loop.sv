@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 // Closed loop for the benches: the control logic around the real-number models, a 250 MHz
 // reference, the phase monitor and the event log
 `timescale 1ps/1fs

@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 // Output buffer behind its NAND enable: passes the ring's frequency while enabled
 `timescale 1ps/1fs
 module rnm_outbuf (

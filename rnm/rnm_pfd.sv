@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 // Tristate phase-frequency detector with delayed reset; en low holds it in reset
 `timescale 1ps/1fs
 module rnm_pfd (

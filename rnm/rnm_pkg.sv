@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 // Shared parameters and arithmetic of the real-number models
 `timescale 1ps/1fs
 package rnm_pkg;

@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 // Analog part of the PLL as real-number models, wired as in pll.sp
 `timescale 1ps/1fs
 module rnm_pll (

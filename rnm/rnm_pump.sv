@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 // Charge pump as a switched current: positive on UP (cp_int sources into vc, cp_lp sinks from vg)
 `timescale 1ps/1fs
 module rnm_pump #(parameter bit LOWPASS = 0) (

@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 // Ring oscillator: frequency from band, vc and temperature, edges from accumulated phase
 `timescale 1ps/1fs
 module rnm_ring (

@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 // Window comparators on vc, clocked by the reference
 `timescale 1ps/1fs
 module rnm_vcwin (

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
 """Long runs of the real-number model with the control logic: cold start, ramp and band step."""
 
 import os

@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 // Long runs of the model for rnm/run.py: cold start, temperature ramp, forced band step.
 // +run=cold|ramp|step, +n=channel, and +band_offset for a ramp; the log goes to model.log.
 `timescale 1ps/1fs

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
 """Typical parameters of the logic bench, written from the model bench's fit at tt."""
 
 import json

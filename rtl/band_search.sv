@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 // Band code register, settle check, binary band search and tracking steps.
 //
 // Unless told to skip it, a search first counts the ring at the start code over contiguous windows of

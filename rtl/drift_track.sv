@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 // Drift tracking of the band while the loop is locked.
 //
 // The window comparator outputs are watched over each lock-detector window. When vc stays above the

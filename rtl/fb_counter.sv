@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 // Free-running feedback counter and its reference-domain window count.
 //
 // A Gray-code counter runs on every feedback edge and is never started or stopped. The reference

@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 // Phase-slip lock detector.
 //
 // While run is high, the feedback count is taken over contiguous windows of WINDOW_CYCLES reference

@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 // PLL control logic: sequencer, band search, lock detector, drift tracking and registers.
 //
 // Everything runs on the reference clock except the feedback counter and the loss-of-reference

@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 // Loss-of-reference detector, clocked by the feedback clock.
 //
 // A divided copy of the reference, which changes every DIVIDE reference cycles, is synchronised into

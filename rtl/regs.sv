@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 // Register block on the reference clock.
 //
 // Control and band override are written on reg_write. A write of the control register raises

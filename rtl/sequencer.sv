@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 // Start-up and restart sequencer.
 //
 // After reset the bias runs for BIAS_CYCLES with vc preset, then the ring for START_CYCLES, then a

@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 // Two-flop synchroniser cell
 module sync2 #(
   parameter int WIDTH = 1,

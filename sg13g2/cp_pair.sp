@@ -1,4 +1,5 @@
 * Pump pair on SG13G2: integration pump and lowpass pump, one reference, 1.2 V
+* SPDX-License-Identifier: Apache-2.0
 .subckt cp_pair up upb dn dnb en iref outint outlp vdd vss
 
 * shared reference, 400 uA into iref

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 # Pump pair cp_pair on SG13G2, drawn by Magic in batch mode
 
 # Devices as in sg13g2/cp_pair.sp: type, drain gate source, w and l (um), ng, m

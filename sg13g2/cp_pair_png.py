@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Render the pump pair's GDS to a PNG with the kit's KLayout layer colours."""
 import argparse
 import os

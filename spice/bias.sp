@@ -1,4 +1,5 @@
 * Beta-multiplier bias with dynamic start-up and the vdd/2 reference
+* SPDX-License-Identifier: Apache-2.0
 .subckt bias en iint ilp iamp ivco vref vdd vss
 
 * enable

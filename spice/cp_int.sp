@@ -1,4 +1,5 @@
 * Integration pump, 5 uA, switched at the mirror gates
+* SPDX-License-Identifier: Apache-2.0
 .subckt cp_int up upb dn dnb en out iref vdd vss
 
 * reference, charge tanks and the stack's copies

@@ -1,4 +1,5 @@
 * Lowpass pump, 150 uA into the op-amp's virtual ground, switched at the mirror gates
+* SPDX-License-Identifier: Apache-2.0
 .subckt cp_lp up upb dn dnb en out iref vdd vss
 
 * reference, multiplied by 6 to 30 uA

@@ -1,4 +1,5 @@
 * TSPC divide-by-2
+* SPDX-License-Identifier: Apache-2.0
 .subckt div2 ck q qb vdd vss
 
 * clock receiver: the ring swings from its tail voltage (about 0.25 to 0.3 V) to vdd,

@@ -1,4 +1,5 @@
 * Divide by 6 + m0 + 2*m1: a TSPC 2/3 prescaler swallowing one cycle per turn of a 3/4 counter
+* SPDX-License-Identifier: Apache-2.0
 .subckt div69 ck m0 m1 out vdd vss
 
 * prescaler flop a: a+ = nor(a, b & swallow & m0)

@@ -1,4 +1,5 @@
 * Dual-path loop filter with the vc preset switch
+* SPDX-License-Identifier: Apache-2.0
 .subckt lpf vg vlp vc preset presetb vdd vss
 
 * lowpass path

@@ -1,4 +1,5 @@
 * Two-stage Miller op-amp, NMOS input, class A output with a coupled sink
+* SPDX-License-Identifier: Apache-2.0
 .subckt opamp inp inn out iref vdd vss
 
 * bias

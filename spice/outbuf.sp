@@ -1,4 +1,5 @@
 * Fabric clock output buffer with a glitch-free enable
+* SPDX-License-Identifier: Apache-2.0
 .subckt outbuf in en out vdd vss
 
 * receiver: outq swings from the ring's tail voltage (0.18 to 0.29 V) to vdd, and an inverter on it

@@ -1,4 +1,5 @@
 * Tristate phase-frequency detector with a delayed reset and an enable
+* SPDX-License-Identifier: Apache-2.0
 .subckt pfd ref fb en up upb dn dnb vdd vss
 
 * ref flip-flop, dynamic, set on the rising edge

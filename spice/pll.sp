@@ -1,4 +1,5 @@
 * Fabric-clock PLL top level: block wiring and inter-block wire loads
+* SPDX-License-Identifier: Apache-2.0
 .subckt pll ref m0 m1 b0 b1 b2 b3 b4 b5 b6 bias_en vco_en cp_en preset presetb out_en fb clk_out hi lo vdd vss
 
 * bias and references

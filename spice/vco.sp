@@ -1,4 +1,5 @@
 * Four-stage pseudo-differential ring with a 7-bit switched-capacitor bank
+* SPDX-License-Identifier: Apache-2.0
 .subckt vco vc ibias b0 b1 b2 b3 b4 b5 b6 en out outb outq outqb vdd vss
 
 * bias and control

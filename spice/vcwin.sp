@@ -1,4 +1,5 @@
 * Window comparators on vc: hi above 0.67 of vdd, lo below 0.33, sampled on the rising edge of ck
+* SPDX-License-Identifier: Apache-2.0
 .subckt vcwin ck vc hi lo vdd vss
 
 * thresholds, a ladder across the supply so that they track vdd

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 import re
 import sys
 from pathlib import Path

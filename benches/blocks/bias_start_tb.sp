@@ -1,4 +1,5 @@
 bias start-up: supply ramp with en high, and en rising at 0.665 V
+* SPDX-License-Identifier: Apache-2.0
 * (a) vdd ramps from 0 over 10 us with en tied to the supply through 1 kOhm
 Vramp vdda 0 pwl(0 0 10u {vdd})
 Rena vdda ena 1k

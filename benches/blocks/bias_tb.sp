@@ -1,4 +1,5 @@
 bias testbench
+* SPDX-License-Identifier: Apache-2.0
 Vsup vdd 0 {vdd}
 
 * en through a 1 kOhm source impedance and 1 fF of wire

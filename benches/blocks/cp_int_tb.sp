@@ -1,4 +1,5 @@
 cp_int testbench: pump currents and charge per pulse with out held at 0.15 V, vdd/2 and 0.50 V
+* SPDX-License-Identifier: Apache-2.0
 .options method=trap rshunt=1e12 klu
 
 * switch drivers, each a kit inverter fed from a 15 ps edge source

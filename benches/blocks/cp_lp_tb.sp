@@ -1,4 +1,5 @@
 cp_lp testbench: pump currents and charge per pulse with out held at vdd/2
+* SPDX-License-Identifier: Apache-2.0
 .options method=trap rshunt=1e12 klu
 
 * switch drivers, each a kit inverter fed from a 15 ps edge source

@@ -1,4 +1,5 @@
 * Divide-by-2 clocked like the ring: low level 0.29 V, 30 ps edges, 4 GHz
+* SPDX-License-Identifier: Apache-2.0
 Vdd vdd 0 {vdd}
 Vck cks 0 pulse(0.29 {vdd} 0.1n 30p 30p 95p 250p)
 Rck cks ck 200

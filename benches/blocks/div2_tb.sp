@@ -1,4 +1,5 @@
 div2 testbench: division and power over a clock sweep, loaded by div69
+* SPDX-License-Identifier: Apache-2.0
 .param per=250p
 Vsup vdd 0 {vdd}
 Vdiv2 vdddiv2 0 {vdd}

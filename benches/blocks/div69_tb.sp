@@ -1,4 +1,5 @@
 div69 testbench: all four ratios over a clock sweep, each run from a different power-up state
+* SPDX-License-Identifier: Apache-2.0
 .param per=500p m0v=0 m1v=0 sa=0 sb=0 sc=0 sd=0
 Vsup vdd 0 {vdd}
 Vdiv vdddiv 0 {vdd}

@@ -1,4 +1,5 @@
 lpf testbench
+* SPDX-License-Identifier: Apache-2.0
 Vsup vdd 0 {vdd}
 Vref vref 0 {vdd/2}
 

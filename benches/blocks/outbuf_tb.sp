@@ -1,4 +1,5 @@
 outbuf testbench: driven like the ring's outq, duty, delay and power into 30 fF, stop and start, enable toggled at random phases
+* SPDX-License-Identifier: Apache-2.0
 .param per=250p vlow=0.29 enlevel=1
 Vsup vdd 0 {vdd}
 Vbuf vddbuf 0 {vdd}

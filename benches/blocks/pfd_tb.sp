@@ -1,4 +1,5 @@
 pfd testbench: reset pulse, 200 ps lead and lag, enable, loaded by both pumps
+* SPDX-License-Identifier: Apache-2.0
 .options method=trap rshunt=1e12 klu
 
 * ref and fb through 1 kOhm with the top-level 5 fF

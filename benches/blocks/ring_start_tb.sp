@@ -1,4 +1,5 @@
 Ring start from the sequencer's enables: frequency against time from vco_en at band code 64
+* SPDX-License-Identifier: Apache-2.0
 Vdd vdd 0 {vdd}
 
 * bias_en at 10 ns, vco_en 512 reference cycles later, each through 1 kOhm with 1 fF of wire

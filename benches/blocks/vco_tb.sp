@@ -1,4 +1,5 @@
 vco block testbench: enable, start-up, one band near 4 GHz, vc input capacitance
+* SPDX-License-Identifier: Apache-2.0
 
 Xvco vc ibias b0 b1 b2 b3 b4 b5 b6 en out outb outq outqb vdd 0 vco
 Vdd vdd 0 {vdd}

@@ -1,4 +1,5 @@
 vcwin testbench: both thresholds from slow ramps of vc, supply current, input capacitance on vc
+* SPDX-License-Identifier: Apache-2.0
 * rshunt gives every node a DC path (1 pA at 1 V)
 .options method=trap rshunt=1e12
 

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
 """Development lock run: behavioural stand-ins for every block not named with --transistors."""
 import argparse
 import os

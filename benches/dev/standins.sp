@@ -1,4 +1,5 @@
 * Behavioural stand-ins for closing the loop while the transistor blocks are built
+* SPDX-License-Identifier: Apache-2.0
 * Same names and ports as spice/*.sp. Development only: never in a signoff bench.
 
 .subckt pfd ref fb en up upb dn dnb vdd vss

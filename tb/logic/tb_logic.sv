@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 // Self-checking bench of pll_logic, its loops closed around the real-number models.
 // One case a run, chosen by +case=NAME; each run ends with a CASE line.
 `timescale 1ps/1fs

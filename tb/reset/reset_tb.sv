@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 // Reset test: every output of pll_logic must be 0 or 1 after reset
 `timescale 1ps/1ps
 

@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 // Directed self-check of pll_logic against an idealised ring
 `timescale 1ps/1ps
 
