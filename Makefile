@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test pytest layout layout-plot signoff pending lock lock-whole vco vco-crossings vco-plot bank search pfdcp vcwin model agree logic budget blocks crossings runtime wires lock-corners reset logic-unit logic-lint rnm-typical flow area power clean
+.PHONY: test pytest layout layout-plot signoff pending lock lock-whole vco vco-crossings vco-plot bank search pfdcp vcwin model agree logic budget blocks crossings runtime wires lock-corners reset logic-unit logic-lint rnm-typical flow area power crossings-table clean
 
 test: pytest signoff pending
 
@@ -100,15 +100,23 @@ wires:
 BLOCK_BENCHES := $(wildcard benches/blocks/*_tb.sp)
 blocks:
 	@for deck in $(BLOCK_BENCHES); do for corner in tt ss_hot ff_cold; do \
-	  $(PYTHON) benches/blockrun.py $$deck $$corner --out build/blocks/$$(basename $$deck .sp)/$$corner > /dev/null \
+	  out=build/blocks/$$(basename $$deck .sp)/$$corner; mkdir -p $$out; \
+	  $(PYTHON) benches/blockrun.py $$deck $$corner --out $$out > $$out/figures.txt \
 	    && echo "pass $$deck $$corner" || echo "FAIL $$deck $$corner"; done; done
 
 crossings:
-	@for deck in $(BLOCK_BENCHES); do \
-	  $(PYTHON) benches/blockrun.py $$deck ss_hot --temp -40 --out build/crossings/$$(basename $$deck .sp)/ss_cold > /dev/null \
+	@for deck in $(BLOCK_BENCHES); do name=$$(basename $$deck .sp); \
+	  mkdir -p build/crossings/$$name/ss_cold build/crossings/$$name/ss_cold_high build/crossings/$$name/ff_hot_low; \
+	  $(PYTHON) benches/blockrun.py $$deck ss_hot --temp -40 --out build/crossings/$$name/ss_cold > build/crossings/$$name/ss_cold/figures.txt \
 	    && echo "pass $$deck ss -40C" || echo "FAIL $$deck ss -40C"; \
-	  $(PYTHON) benches/blockrun.py $$deck ff_cold --temp 125 --vdd 0.665 --out build/crossings/$$(basename $$deck .sp)/ff_hot_low > /dev/null \
+	  $(PYTHON) benches/blockrun.py $$deck ss_hot --temp -40 --vdd 0.735 --out build/crossings/$$name/ss_cold_high > build/crossings/$$name/ss_cold_high/figures.txt \
+	    && echo "pass $$deck ss -40C 0.735V" || echo "FAIL $$deck ss -40C 0.735V"; \
+	  $(PYTHON) benches/blockrun.py $$deck ff_cold --temp 125 --vdd 0.665 --out build/crossings/$$name/ff_hot_low > build/crossings/$$name/ff_hot_low/figures.txt \
 	    && echo "pass $$deck ff 125C 0.665V" || echo "FAIL $$deck ff 125C 0.665V"; done
+
+# The table of both, in doc/
+crossings-table:
+	$(PYTHON) benches/crossings.py --commit $$(git rev-parse --short HEAD)
 
 # Start states of the whole deck at every corner and crossing, outside CI (about half an hour of CPU)
 .PHONY: start-sweep

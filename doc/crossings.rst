@@ -1,6 +1,13 @@
 Crossing runs
 =============
 
+The latest runs of every block testbench at the three corners and the crossings, on commit 0f0e750
+(``make blocks`` and ``make crossings``, with the ss -40 °C 0.735 V point added), are tabled in
+doc/crossings_table.rst, which ``make crossings-table`` writes. The ring's start testbench failed to
+find its operating point at ff_cold and at ff 125 °C 0.665 V there. Nodesets on its enables mended
+ff_cold, and that column of the table is from the mended deck. The sections below record the earlier
+runs and their findings.
+
 Each block testbench in benches/blocks/ was run once outside CI at the three corners and at the two
 crossings that the specification's ranges allow: ss at -40 °C and 0.665 V (``blockrun.py DECK ss_hot
 --temp -40``) and ff at 125 °C and 0.665 V (``blockrun.py DECK ff_cold --temp 125 --vdd 0.665``).

@@ -266,30 +266,8 @@ the next search or a disable.
 Registers
 ---------
 
-The register port is in the reference domain. A write takes effect at the clock edge where
-reg_write is high. reg_rdata is registered and shows the register at reg_addr one cycle later.
-Unused bits read 0, and writes to read-only or unused addresses are ignored.
-
-======= ======== =========== ==== ===== ====== =============================================
-Address Register Field       Bits Reset Access Meaning
-======= ======== =========== ==== ===== ====== =============================================
-0       control  enable      0    1     rw     sequence runs, 0 turns everything off
-0       control  msel        2:1  2     rw     divide select, N = 2 (6 + msel)
-0       control  track_en    3    1     rw     drift tracking while locked
-0       control  override_en 4    0     rw     band from the override register, no search
-                                                     and no restart
-1       override band        6:0  64    rw     band used while override_en is set
-2       status   locked      0    0     ro     lock detector's flag
-2       status   lol         1    0     ro     lock lost and not yet back
-2       status   cal_err     2    0     ro     calibration failed
-2       status   state       6:4  0     ro     sequencer state code (table above)
-3       count    count       9:0  0     ro     last window count, trial or lock window
-4       band     band        6:0  64    ro     band code in use
-======= ======== =========== ==== ===== ====== =============================================
-
-Any write of the control register, even of the same value, clears cal_err and starts a search (or
-turns the logic off when enable is 0, or keeps the loop closed when override_en is 1). A write of
-the override register while override_en is set moves the band at once, without a search.
+The register map is in the datasheet (doc/datasheet.rst, "Registers"). Any write of the control
+register, even of the same value, clears cal_err and starts a search.
 
 Clock domains and crossings
 ---------------------------

@@ -44,7 +44,8 @@ Cload_ck2 ck2 0 1f
 * mid-supply, and div2 from a legal state 2 % inside the rails. rshunt gives every node a DC path.
 Ikick outb out pwl(0 0 10p 0 20p 200u 40p 200u 50p 0)
 .ic v(xdiv2.state)={0.02*vdd} v(xdiv2.a)={0.98*vdd} v(xdiv2.b)={0.98*vdd} v(ck2)={0.02*vdd} v(ck2b)={0.98*vdd}
-.nodeset v(xbias.vbn)=0.23 v(xbias.vbp)={vdd-0.3}
+* The enables' nodesets let the operating point converge at ff_cold, where gmin and source stepping failed
+.nodeset v(xbias.vbn)=0.23 v(xbias.vbp)={vdd-0.3} v(bias_en)={vdd} v(vco_en)={vdd}
 
 .options method=trap rshunt=1e10
 .control

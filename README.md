@@ -15,6 +15,9 @@ charge-sharing buffer. The integration pump charges C2, which sits on top of the
 the two path voltages add on vc. The zero capacitance is C1 + B·C2 = 61 pF, made of 3.2 pF of real
 capacitors.
 
+The datasheet, with the pins, registers, electrical table, power and area that an integrator needs,
+is doc/datasheet.rst. The project is licensed under the Apache License 2.0 (LICENSE).
+
 ```
  ref ──►┌─────┐ up/dn ┌───────┐ vg ┌───────┐ vlp ┌─────┐
         │ pfd ├──────►│ cp_lp ├───►│ opamp ├────►│ lpf │ vc ┌─────────┐ out ┌──────┐ ┌───────┐
@@ -226,6 +229,24 @@ tail settles with a 2.2 µs time constant at N = 12 to 18 (lock at 15.6 µs with
 and the band override set where the loop cannot lock (no search and no restart, lol set). With the
 tracking step reversed (tests/faults/logic_track_direction.patch) the ramp case fails.
 
+Logic flow (bench flow: flow/run.py takes rtl/ through the stock OpenROAD flow for asap7 in
+`$FLOW_HOME`, synthesised on the slow library and repaired at the slow and fast corners, with clk_ref
+at 4 ns, clk_fb at 1.43 ns, a 5 % derate on cells and nets and the clock crossings held to one
+feedback period; then one OpenSTA session a corner on the routed database with its extracted
+parasitics; `signoff sim signoff/pll.toml flow` on commit 862bc75):
+
+| Figure | Limit | Slow | Fast |
+|---|---|---|---|
+| violations after detailed routing | 0 | 0 | |
+| worst setup slack (ns) | ≥ 0 | 0.408 | 0.524 |
+| worst hold slack (ns) | ≥ 0 | 0.051 | 0.023 |
+| derate applied, early and late, measured on the worst register paths (%) | ≥ 5 | 5.0 | 5.0 |
+| cells, die area (µm²) | | 1833, 677 | |
+| power at 250 MHz, typical library, OpenSTA's default activity (µW) | | 132 | |
+
+The flow's own `make lvs` fails as installed, so the script stops at `make finish`. The run takes
+about 5.5 CPU minutes on one thread.
+
 Filter budget (model arithmetic, `python3 model/budget.py`): R1 = 33 kΩ, C1 = 771.7 pF, C2 = 33.55 pF
 and 771.7/30 = 25.72 pF, inside the specification's rows.
 
@@ -253,9 +274,17 @@ the design of commit 8e52651, transistors).
 
 `.ci/run` installs what CI uses and runs `make test`.
 
-The project needs these tools, which the machine provides: `signoff` (the sign-off command), ngspice 45
-with the OSDI BSIM-CMG and PSP models, the ASAP7 and SG13G2 kits under `$PDK_ROOT`, Magic, KLayout,
-Verilator, Icarus Verilog and Yosys.
+### What a machine needs
+
+CI needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with the OSDI
+BSIM-CMG and PSP models, the ASAP7 and SG13G2 kits under `$PDK_ROOT`, the OpenROAD flow scripts
+with their asap7 platform under `$FLOW_HOME`, Magic, KLayout, Verilator, Icarus Verilog and Yosys.
+`.ci/run` checks for each before it starts and installs the Python packages (pytest, numpy).
+
+Without them, the Python model and its tests still run: `python3 -m pytest -q tests` needs only
+Python 3.11 with numpy and pytest, apart from the two real-number builds in tests/test_rnm.py,
+which need Verilator. `python3 model/budget.py` and `python3 model/loop.py` need nothing else.
+
 The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is on the pending list.
 
@@ -271,33 +300,8 @@ feedback count over 64-cycle windows for lock, and tracks drift one band code at
 window comparators while locked. While the band override is set nothing searches or restarts, and
 lol reports the loop.
 
-| Pin | Direction | Width | Level or domain | Reset |
-|---|---|---|---|---|
-| clk_ref | in | 1 | 250 MHz reference | |
-| rst_n | in | 1 | low resets; asserted asynchronously, released through two flops of each clock | |
-| clk_fb | in | 1 | feedback clock, up to 700 MHz | |
-| vc_hi, vc_lo | in | 1 each | clk_ref | |
-| reg_write, reg_addr, reg_wdata | in | 1, 3, 16 | clk_ref | |
-| reg_rdata | out | 16 | clk_ref, registered, one cycle after reg_addr | 0 |
-| band | out | 7 | clk_ref, a higher code is slower | 64 |
-| msel | out | 2 | clk_ref, N = 2(6 + msel) | 2 |
-| bias_en, vco_en, cp_en, preset, clk_en | out | 1 each | clk_ref, active high | 0 |
-| locked | out | 1 | clk_ref flag, cleared from clk_fb when the reference stops | 0 |
-| lol, cal_err | out | 1 each | clk_ref | 0 |
-
-| Address | Register | Field | Bits | Reset | Access |
-|---|---|---|---|---|---|
-| 0 | control | enable | 0 | 1 | rw |
-| 0 | control | msel | 2:1 | 2 | rw |
-| 0 | control | track_en | 3 | 1 | rw |
-| 0 | control | override_en | 4 | 0 | rw |
-| 1 | override | band | 6:0 | 64 | rw |
-| 2 | status | locked, lol, cal_err | 0, 1, 2 | 0 | ro |
-| 2 | status | state (0 off, 1 bias, 2 start, 3 search, 4 loop) | 6:4 | 0 | ro |
-| 3 | count | last window count | 9:0 | 0 | ro |
-| 4 | band | band in use | 6:0 | 64 | ro |
-
-Unused bits read 0. Writing msel or any control bit clears cal_err and starts a new search.
+The logic's pins and registers are in doc/logic.rst, and the pins and registers that an integrator
+wires are in the datasheet (doc/datasheet.rst).
 
 ## Blocks
 
