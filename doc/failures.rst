@@ -760,6 +760,27 @@ Bank bench read the oscillator deck's table with its old columns
     "first line must name time vd vq i(vdd)". The bank bench now reads the deck's own columns, and
     tests/test_bank.py checks them against the deck's wrdata line.
 
+Jitter estimate left out the vc path's PMOS
+-------------------------------------------
+
+The jitter estimate summed the ring's tail noise over a list of named devices, and the list was not
+updated when the PMOS on vc and its degeneration were added, so their noise was missing. The tail
+now takes every device placed in the vco subcircuit outside its stages, so a new device joins the
+sum. Their share is about 1e-4 of the tail noise at 1 MHz, and the estimate at tt moved from 1.7235
+to 1.7236 ps (model bench at tt, commit 08c2e56).
+
+Ring start testbench found no operating point at ff_cold
+--------------------------------------------------------
+
+benches/blocks/ring_start_tb.sp stopped at ff_cold and at ff 125 °C 0.665 V (``make blocks`` and
+``make crossings`` at commit 0f0e750): gmin and source stepping failed, and the transient's
+operating point stopped on bias_en. Dropping its bias nodeset, KLU and Gear did not help (three runs
+at ff_cold). Nodesets on both enables at vdd let it converge at ff_cold, where the start keeps the
+ring within 0.60 % of its settled frequency against 0.7 %. A separate run traced the cause to the
+output buffer's enable latch, which is half open while the ring is stopped, and started the latch in
+its en-low state instead; that variant is not in the project. ff 125 °C 0.665 V was not rerun with
+either (signoff/pending, ring_start_crossing).
+
 Open
 ----
 

@@ -36,6 +36,67 @@ reference cycles.
 Benches
 -------
 
+The last clean-clone run of ``bash .ci/run``, on commit 0542bdc (a fresh clone, empty HOME,
+signoff's -j 8 on this machine's eight cores of an AMD EPYC at about 2.45 GHz) ended with exit 0 in
+56.4 minutes of wall time. The shell's ``time`` gave 183.3 minutes of user and 1.5 of system CPU for
+the whole of it: pytest, the layout, both signoff runs with their benches and faults, and the
+pending list. That 184.8 core-minutes bounds the bench sum, within the budget of 200, and implies
+about 92 minutes of wall time on two cores. Other runs shared the machine for its first 25 minutes,
+so the wall times there are long. The CPU minutes each bench printed in its run folder's command.log
+are below. The model bench prints only its wall time, which other runs inflated here; its CPU in the
+table further down (11.2, 8.1 and 8.6) is the better figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ff_cold
+   * - vco
+     - 6.3
+     - 7.2
+     - 6.0
+   * - bank
+     - 0.72
+     - 0.93
+     - 0.96
+   * - search
+     - not printed
+     - 
+     - 
+   * - pfdcp
+     - 2.5
+     - 2.5
+     - 2.5
+   * - vcwin_mismatch
+     - 2.5
+     - 2.5
+     - 2.5
+   * - lock
+     - 8.8
+     - 9.1
+     - 8.7
+   * - model (wall time, CPU not printed)
+     - 16.1
+     - 11.9
+     - 12.2
+   * - agree
+     - 17.4
+     - 16.1
+     - 17.1
+   * - logic
+     - 0.67
+     - 
+     - 
+   * - flow (OpenROAD, one thread)
+     - not printed; 5.5 in signoff sim at 862bc75
+     - 
+     - 
+
+Earlier runs
+~~~~~~~~~~~~
+
 CPU minutes a corner, from the clean-clone run of ``bash .ci/run`` on commit a1514ac (a fresh clone,
 empty HOME, on this machine: eight cores of an AMD EPYC at about 2.45 GHz, signoff's -j 8, one
 ngspice at a time in every bench), with three whole transistor lock runs beside it for its first

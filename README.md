@@ -233,7 +233,8 @@ Logic flow (bench flow: flow/run.py takes rtl/ through the stock OpenROAD flow f
 `$FLOW_HOME`, synthesised on the slow library and repaired at the slow and fast corners, with clk_ref
 at 4 ns, clk_fb at 1.43 ns, a 5 % derate on cells and nets and the clock crossings held to one
 feedback period; then one OpenSTA session a corner on the routed database with its extracted
-parasitics; `signoff sim signoff/pll.toml flow` on commit 862bc75):
+parasitics; `signoff sim signoff/pll.toml flow` on commit 862bc75, and the same figures in the
+clean-clone CI run of commit 0542bdc):
 
 | Figure | Limit | Slow | Fast |
 |---|---|---|---|
@@ -244,8 +245,8 @@ parasitics; `signoff sim signoff/pll.toml flow` on commit 862bc75):
 | cells, die area (µm²) | | 1833, 677 | |
 | power at 250 MHz, typical library, OpenSTA's default activity (µW) | | 132 | |
 
-The flow's own `make lvs` fails as installed, so the script stops at `make finish`. The run takes
-about 5.5 CPU minutes on one thread.
+The flow's own `make lvs` fails as installed, so the script stops at `make finish`. The signoff sim
+run took 5.5 CPU minutes with two threads; the bench now runs on one.
 
 Filter budget (model arithmetic, `python3 model/budget.py`): R1 = 33 kΩ, C1 = 771.7 pF, C2 = 33.55 pF
 and 771.7/30 = 25.72 pF, inside the specification's rows.
