@@ -70,7 +70,7 @@ def main(argv=None):
         deck = (args.run / "short.sp").read_text()
         top, names = split_supplies((args.run / "pll.sp").read_text())
     except (OSError, PowerError) as error:
-        print(f"power: {error}", file=sys.stderr)
+        print(error if isinstance(error, PowerError) else f"power: {error}", file=sys.stderr)
         return 1
     supply = SUPPLY.search(deck)
     if supply is None:
