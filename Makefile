@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test pytest layout layout-plot signoff pending lock lock-whole vco vco-crossings vco-plot bank search pfdcp vcwin model agree logic budget blocks crossings runtime wires lock-corners reset logic-unit logic-lint rnm-typical flow area power crossings-table clean
+.PHONY: test pytest layout layout-plot signoff pending lock lock-whole vco vco-crossings vco-plot bank refchain search pfdcp vcwin model agree logic budget blocks crossings runtime wires lock-corners reset logic-unit logic-lint rnm-typical flow area power crossings-table clean
 
 test: pytest signoff pending
 
@@ -55,6 +55,9 @@ vco-plot:
 
 bank:
 	signoff sim signoff/pll.toml bank --corner $(CORNER)
+
+refchain:
+	signoff sim signoff/pll.toml refchain --corner $(CORNER)
 
 pfdcp:
 	signoff sim signoff/pll.toml pfdcp --corner $(CORNER)

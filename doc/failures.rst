@@ -781,6 +781,20 @@ output buffer's enable latch, which is half open while the ring is stopped, and 
 its en-low state instead; that variant is not in the project. ff 125 °C 0.665 V was not rerun with
 either (signoff/pending, ring_start_crossing).
 
+Reference chain bench stopped on the grid of its Nmir search
+------------------------------------------------------------
+
+The refchain bench finds the delvtrand on Nmir that moves the held tail current to its
+|mean| + 3 σ target from a grid of operating points of the nominal chain. Its first form placed a copy
+of the bias block and the reference part for every grid point, 42 copies in one deck. At tt that
+deck took 16 CPU seconds, because dynamic and true gmin stepping failed and source stepping solved
+it, and the bench then stopped at the slow end: with Nmir's delvtrand at -0.26 V or lower the vc
+path's PMOS feeds more current into the held tail than Nmir sinks, and the bench refused every
+current that the tail does not sink (run outside signoff at tt on the design of commit eec9812). The
+deck now holds one copy an end and steps the grid by altering Nmir's delvtrand between operating
+points, and the grid accepts currents of either sign, since only the bracket around the target is
+used. The seeds deck steps its draws the same way.
+
 Open
 ----
 
