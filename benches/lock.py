@@ -294,7 +294,7 @@ def settling_deck(run, fit):
         "xamp vref vg vlp iamp vdd 0 opamp",
         "xlpf vg vlp vc preset presetb vdd 0 lpf",
         "* the ring's transistor loads on ivco and vc, its tail held at the fitted voltage",
-        "Ndio ivco ivco 0 0 nmos_lvt l=40n nfin=2",
+        "Ndio ivco ivco 0 0 nmos_lvt l=300n nfin=1000",
         "Nvc tail vc vcs 0 nmos_lvt l=40n nfin=300",
         "Rdeg vcs 0 {180*rscale}",
         f"Vtail tail 0 {fit['tail']:.6g}",

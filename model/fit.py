@@ -64,12 +64,13 @@ CONFIRM_TRIES = 4
 BIAS_RUN = 10e-6
 BIAS_EN = 10e-9
 BIAS_EDGE = 20e-12
-# The bias core starts within a few hundred ps of en. The kit's models have no Newton limiting
-# in ngspice, and a step across the edge or that start diverged to NaN on every node, from which
-# no smaller step recovered. The enable source therefore carries a point every START_STEP from
-# the start of its edge for START_SPAN, and each point is a breakpoint that holds the step there.
+# The bias core starts within 15 ns of en, and the ring's reference takes about 10 ns to charge the
+# ring's diode and filter. The kit's models have no Newton limiting in ngspice, and a step across
+# the edge or that start diverged to NaN on every node, from which no smaller step recovered. The
+# enable source therefore carries a point every START_STEP from the start of its edge for
+# START_SPAN, and each point is a breakpoint that holds the step there.
 START_STEP = 2e-12
-START_SPAN = 3e-9
+START_SPAN = 25e-9
 # a start-up's final value is the mean of its last tenth, which must hold within 0.1 %
 TAIL_SHARE = 0.1
 FLAT = 1e-3
@@ -777,7 +778,7 @@ Vmvco ivco dvco 0
 Xvco vcr dvco 0 0 0 0 0 0 0 ven r_out r_outb r_outq r_outqb vdd 0 vco
 Vvcr vcr 0 {vdd / 2:.6g}
 Ven ven 0 0
-Ntail dtail xvco.nbias 0 0 nmos_lvt l=40n nfin=2
+Ntail dtail xvco.nbias 0 0 nmos_lvt l=300n nfin=12
 Vtail vdd dtail 0
 
 .control

@@ -3,19 +3,27 @@
 .subckt vco vc ibias b0 b1 b2 b3 b4 b5 b6 en out outb outq outqb vdd vss
 
 * bias and control
-* The bypass shorts Rflt while en is low, so the reference diode charges Cflt during the
-* bias wait. It opens about 0.5 us after en rises, once the diode has absorbed the kick
-* through Nmir's gate-drain capacitance. A kick left in the filter decays with 1.6 us.
-* Cflt is large for the same kick and for its kT/C noise. The pole sits near 100 kHz.
+* The reference is mirrored 8.84 : 1 from a diode of 1000 fins, long devices so that the diode's
+* 0.7 mA buys its matching. Rflt and Cflt, with Nmir's 2 pF of gate, put the pole near 15 kHz, and
+* Rflt is large because its own noise sets most of the tail's share of the jitter.
+* Nmir's gate leakage (3.6 nA at ss_hot) would drop 2 mV across Rflt, so Ndio's gate sits behind
+* a copy of the filter scaled by the fin ratio. Both gates then drop alike, at every time after
+* the bypass opens, and the first band trial sees the final current.
+* The bypass shorts both filters while en is low, so the diode charges Cflt during the bias wait.
+* It opens about 0.5 us after en rises, once the diode has absorbed the kick through Nmir's
+* gate-drain capacitance. A kick left in the filter decays with 11 us.
 Rdel en endelay {2meg*rscale}
 Cdel endelay vss {400f*cscale}
 Ninvp bypass endelay vdd vdd pmos_lvt l=20n nfin=1    ; 1 fin: drives only the bypass gate
 Ninvn bypass endelay vss vss nmos_lvt l=20n nfin=1    ; 1 fin: as Ninvp
-Ndio ibias ibias vss vss nmos_lvt l=40n nfin=2        ; 2 fins: diode near 0.32 V at 5 uA
-Rflt ibias nbias {160k*rscale}
-Nbypass ibias bypass nbias vss nmos_lvt l=20n nfin=16 ; 16 fins: on-resistance well below the diode's 1/gm at ss -40 C and 0.665 V
-Cflt nbias vss {10p*cscale}
-Nmir tail nbias vss vss nmos_lvt l=40n nfin=2700      ; 2700 fins: most of the 6.8 mA ring current at 4 GHz
+Ndio ibias gdio vss vss nmos_lvt l=300n nfin=1000     ; 1000 fins: Nmir's density, 0.9 % sigma against Nmir at ff_cold
+Rdio ibias gdio {4.243meg*rscale}                     ; Rflt times 8.84
+Cdio ibias gdio {2.262p*cscale}                       ; Cflt over 8.84, so both filters settle alike
+Nbydio ibias bypass gdio vss nmos_lvt l=20n nfin=2    ; 2 fins: Nbypass over 8.84, for the same charge step
+Rflt ibias nbias {480k*rscale}
+Nbypass ibias bypass nbias vss nmos_lvt l=20n nfin=16 ; 16 fins: charges Cflt and Nmir's gate in well under 0.1 us
+Cflt nbias vss {20p*cscale}
+Nmir tail nbias vss vss nmos_lvt l=300n nfin=8840     ; 8840 fins: most of the 6.8 mA ring current at 4 GHz, 300 nm like Ndio
 
 * vc path, a complementary pair on the tail node
 * An NMOS on vc alone turns off below about 0.3 V when cold, where the window's lower edge lies, so its
@@ -36,6 +44,7 @@ Xs3 outq outqb p3 n3 b0 b1 b2 b3 b4 b5 b6 vsr vdd vss vco_stage
 Xs4 p3 n3 out outb b0 b1 b2 b3 b4 b5 b6 vsr vdd vss vco_stage
 
 Cw_nbias nbias vss {0.15f*wscale}
+Cw_gdio gdio vss {0.15f*wscale}
 Cw_bypass bypass vss {0.15f*wscale}
 Cw_endelay endelay vss {0.15f*wscale}
 Cw_tail tail vss {0.15f*wscale}

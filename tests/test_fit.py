@@ -357,7 +357,7 @@ def test_bias_deck_enable_rises_once_and_holds_the_step_through_the_start():
     assert np.interp(10.01e-9, t, v) == near(0.35, rel=1e-3)
     steps = np.diff(t[t >= 10e-9])
     assert steps.max() == near(2e-12, rel=1e-3) and steps.min() == near(2e-12, rel=1e-3)
-    assert t.max() - 10e-9 == near(3e-9, rel=1e-3)
+    assert t.max() - 10e-9 == near(fit.START_SPAN, rel=1e-3) and fit.START_SPAN >= 20e-9
 
 
 # detector and dividers
