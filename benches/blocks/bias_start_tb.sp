@@ -6,7 +6,7 @@ Rena vdda ena 1k
 Cena ena 0 1f
 Xbiasa ena iinta ilpa iampa ivcoa vrefa vdda 0 bias
 Vma ivcoa dvcoa 0
-Nla dvcoa dvcoa 0 0 nmos_lvt l=20n nfin=10
+Nla dvcoa dvcoa 0 0 nmos_lvt l=300n nfin=1000
 Nlinta iinta iinta 0 0 nmos_lvt l=20n nfin=2
 Nllpa ilpa ilpa 0 0 nmos_lvt l=20n nfin=20
 Nlampa iampa iampa 0 0 nmos_lvt l=40n nfin=4
@@ -21,7 +21,7 @@ Renb enbs enb 1k
 Cenb enb 0 1f
 Xbiasb enb iintb ilpb iampb ivcob vrefb vddb 0 bias
 Vmb ivcob dvcob 0
-Nlb dvcob dvcob 0 0 nmos_lvt l=20n nfin=10
+Nlb dvcob dvcob 0 0 nmos_lvt l=300n nfin=1000
 Nlintb iintb iintb 0 0 nmos_lvt l=20n nfin=2
 Nllpb ilpb ilpb 0 0 nmos_lvt l=20n nfin=20
 Nlampb iampb iampb 0 0 nmos_lvt l=40n nfin=4
@@ -31,7 +31,7 @@ Cvrefb vrefb 0 1f
 Vsupc vddc 0 {vdd}
 Xbiasc vddc iintc ilpc iampc ivcoc vrefc vddc 0 bias
 Vmc ivcoc dvcoc 0
-Nlc dvcoc dvcoc 0 0 nmos_lvt l=20n nfin=10
+Nlc dvcoc dvcoc 0 0 nmos_lvt l=300n nfin=1000
 Nlintc iintc iintc 0 0 nmos_lvt l=20n nfin=2
 Nllpc ilpc ilpc 0 0 nmos_lvt l=20n nfin=20
 Nlampc iampc iampc 0 0 nmos_lvt l=40n nfin=4
@@ -41,7 +41,7 @@ Cvrefc vrefc 0 1f
 Vsupd vddd 0 0.665
 Xbiasd vddd iintd ilpd iampd ivcod vrefd vddd 0 bias
 Vmd ivcod dvcod 0
-Nld dvcod dvcod 0 0 nmos_lvt l=20n nfin=10
+Nld dvcod dvcod 0 0 nmos_lvt l=300n nfin=1000
 Nlintd iintd iintd 0 0 nmos_lvt l=20n nfin=2
 Nllpd ilpd ilpd 0 0 nmos_lvt l=20n nfin=20
 Nlampd iampd iampd 0 0 nmos_lvt l=40n nfin=4
@@ -56,7 +56,10 @@ let ib_ua = 1e6*i(vmb)
 let id_ua = 1e6*i(vmd)
 meas tran en_end avg ib_ua from=1.9u to=2u
 meas tran held_low avg id_ua from=1.9u to=2u
-meas tran en_start when ib_ua=1 rise=1
+* A start is read at a fifth of the final current, since the ring's reference leaks a few uA
+* with en low at 125 C.
+let start_level = 0.2*held_low
+meas tran en_start when ib_ua=$&start_level rise=1
 let en_start_ns = 1e9*(en_start - 1u)
 let en_ratio = en_end/held_low
 print en_end held_low en_ratio en_start_ns
@@ -70,7 +73,8 @@ let ia_ua = 1e6*i(vma)
 let ic_ua = 1e6*i(vmc)
 meas tran ramp_end avg ia_ua from=13u to=14u
 meas tran held_end avg ic_ua from=13u to=14u
-meas tran ramp_start when ia_ua=1 rise=1
+let ramp_level = 0.2*held_end
+meas tran ramp_start when ia_ua=$&ramp_level rise=1
 meas tran ramp_vdd_start find v(vdda) at=ramp_start
 let ramp_ratio = ramp_end/held_end
 print ramp_end held_end ramp_ratio ramp_vdd_start

@@ -10,7 +10,7 @@ Ven enin 0 pwl(0 0 20n 0 20.0025n {vdd/6} 20.005n {vdd/3} 20.0075n {vdd/2} 20.01
 Ren enin en 1k
 Cen en 0 1f
 
-* outputs into NMOS diodes of 2 to 20 fins
+* outputs into NMOS diodes of 2 to 20 fins, ivco into a copy of the ring's 1000-fin diode
 Xbias en iint ilp iamp ivco vref vdd 0 bias
 Vmint iint dint 0
 Vmlp ilp dlp 0
@@ -19,7 +19,7 @@ Vmvco ivco dvco 0
 Nlint dint dint 0 0 nmos_lvt l=20n nfin=2
 Nllp dlp dlp 0 0 nmos_lvt l=20n nfin=20
 Nlamp damp damp 0 0 nmos_lvt l=40n nfin=4
-Nlvco dvco dvco 0 0 nmos_lvt l=20n nfin=10
+Nlvco dvco dvco 0 0 nmos_lvt l=300n nfin=1000
 Cload vref 0 1f
 
 * outputs held at a swept voltage

@@ -44,17 +44,34 @@ Cload_ck2 ck2 0 1f
 * mid-supply, and div2 from a legal state 2 % inside the rails. rshunt gives every node a DC path.
 Ikick outb out pwl(0 0 10p 0 20p 200u 40p 200u 50p 0)
 .ic v(xdiv2.state)={0.02*vdd} v(xdiv2.a)={0.98*vdd} v(xdiv2.b)={0.98*vdd} v(ck2)={0.02*vdd} v(ck2b)={0.98*vdd}
+* The buffer's enable latch starts in its en-low state. Left half open while the ring is stopped,
+* it kept the start run's operating point from converging at ss -40 C and ff_cold.
+.ic v(xbuf.x)={0.98*vdd} v(xbuf.q)={0.02*vdd}
 * The enables' nodesets let the operating point converge at ff_cold, where gmin and source stepping failed
 .nodeset v(xbias.vbn)=0.23 v(xbias.vbp)={vdd-0.3} v(bias_en)={vdd} v(vco_en)={vdd}
+
+* In the final run the tail's rise from its operating point kicks nbias through Nmir's gate-drain
+* capacitance, and the filter keeps that kick for microseconds. This switch holds nbias at its
+* operating point for the first 20 ns, so that the final run sees the filter's DC value.
+Snbias xvco.nbias nbhold nbctl 0 swhold
+Vnbhold nbhold 0 0
+Vnbctl nbctl 0 pwl(0 0 1 0)
+.model swhold sw vt=0.5 vh=0.1 ron=1 roff=1e15
 
 .options method=trap rshunt=1e10
 .control
 let vsup = @vdd[dc]
 save out outb outq outqb xvco.nbias
 
-* final frequency: both enables high from the start, so the filter sits at its DC value
+* final frequency: both enables high from the start, nbias held at its DC value through the tail's kick
 alter @vbe[pwl] = [ 0 $&vsup 1 $&vsup ]
 alter @ven[pwl] = [ 0 $&vsup 1 $&vsup ]
+tran 0.5p 1p
+let nbias_dc = v(xvco.nbias)[0]
+set nbdc = "$&nbias_dc"
+destroy all
+alter @vnbhold[dc] = $nbdc
+alter @vnbctl[pwl] = [ 0 1 20n 1 20.02n 0 ]
 tran 0.5p 40n 0 2.5p
 let vd = v(out) - v(outb)
 let vq = v(outq) - v(outqb)
@@ -73,6 +90,7 @@ destroy all
 alter @vbe[pwl] = [ 0 0 10n 0 10.02n $&vsup ]
 alter @ven[pwl] = [ 0 0 2.058u 0 2.05802u $&vsup ]
 alter @ikick[pwl] = [ 0 0 2.05803u 0 2.05804u 200u 2.05806u 200u 2.05807u 0 ]
+alter @vnbctl[pwl] = [ 0 0 1 0 ]
 tran 0.5p 2.83u 0 2.5p
 let f_final = $ffinal
 let vd = v(out) - v(outb)
