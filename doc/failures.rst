@@ -791,3 +791,100 @@ The following are met but outside their first budget, and are tracked rather tha
   scaled reference). Power is still far inside the 12 mW row.
 - The ring's tail filter keeps its start state for microseconds, so oscillator figures move by up
   to 0.45 % with the way the ring is started.
+
+Ring's reference chain spread the tail current by 18 to 28 %
+------------------------------------------------------------
+
+The ring's tail current came from a 2-fin diode through a 2700 : 2 mirror, fed by 8- and 13-fin
+bias outputs and a core of 20 and 160 fins, every one weakly inverted. A DC run of the bias block and
+the vco's reference devices, each device with its own delvtrand of 15 mV/sqrt(nfin) over seeds 1 to
+20 and the tail held at its running voltage, spread Nmir's current by 23, 18 and 28 % (σ) at tt,
+ss_hot and ff_cold, against the 4.7 % of margin at the fastest band at ss_hot.
+
+Longer devices were the cheapest fix. The project's rule gives every fin the same offset whatever
+its length, and at 300 nm a fin carries a sixth of the current it carries at 40 nm at the same gate
+voltage, so the diode that sets the tail is now 1000 fins at Nmir's density for 0.73 mA, and Nmir
+8840 fins. The bias outputs are degenerated PMOS mirrors at 188 nA a fin over 0.1 V, which move
+about a third as much for an offset as a weakly inverted mirror, and the Vsg/R half of the ring's
+reference needs no mirror (Npass carries Rsg's current straight into ivco). The core keeps its
+density with 900 and 7200 fins. The same 20 seeds now give 1.01, 0.78 and 1.17 % (σ) of Nmir's
+current. The bias draws 0.89 mA more at tt, 0.73 mA of it into the ring's diode.
+
+A first Vsg/R half at 67 nA a fin fell 1.5 times as fast with temperature as the old NMOS Vgs/R
+half, and a PMOS threshold moves about half as much as an NMOS one between the process corners.
+At 180 nA a fin its slope matches the old one, and the PTAT share is 58 % instead of 53 %, which puts
+the ring's current at ss_hot and ff_cold within about 1 % of the old design's. The ring's current
+still spreads about 1.5 % more between ss -40 °C and ff 125 °C than before (fast-filter ring runs).
+
+Tail filter resistor set the tail's jitter
+------------------------------------------
+
+With the large diode, the diode and the bias added almost nothing to the tail's noise, and Rflt's
+own thermal noise (160 kΩ into 10 pF) was the largest part of it: the ring tail gave 1.21 ps at tt
+against 0.80 ps for the ring's own devices (model/noise.py). 20 kΩ made it 2.65 ps, since the pole
+moved up faster than the noise fell. Above the pole Rflt's noise falls as 1/(sqrt(R)·C), so Rflt
+is now 480 kΩ into 20 pF and Nmir's 2 pF of gate, and the tail gives 0.43 ps at tt and 0.51 ps at
+ff_cold against 0.82 and 0.61 ps for the ring's devices.
+
+Tail mirror's gate leakage across the filter
+--------------------------------------------
+
+The 300 nm tail mirror draws about 0.6 nA of gate current for every mA it carries at 125 °C, against
+0.1 nA at -40 °C (0.58 nA/mA at ss 125 °C, in a single-device run), so at ss_hot about 3.6 nA
+flows through Rflt. At 240 kΩ that was 0.9 mV on nbias and 1.1 % of the tail current, and it builds
+up only after the bypass opens, with the filter's time constant, so the first band trial would
+have run about 0.6 % faster than the settled ring. Ndio's gate now sits behind a copy of the
+filter scaled by the fin ratio (Rdio = 8.84 × Rflt, Cdio = Cflt / 8.84, its own bypass switch), so
+both gates drop alike at every moment. The leakage at Ndio's drain voltage is 88 to 96 % of that at
+Nmir's, and what is left is under 0.2 mV at ss_hot.
+
+Raising Nmir's density to 2.8 times the old one, to cut its gate-drain capacitance, lost 2.7 % of
+the tail current at ss_hot against tt, because the tail node sits at 0.19 V there, and was not kept.
+
+Oscillator decks see the tail's start kick
+------------------------------------------
+
+A deck that starts from its operating point with en high, as the oscillator, bank and noise decks
+do, starts the ring with its tail 0.1 V below the running level at ff_cold, and Nmir's 0.17 pF of
+gate-drain capacitance kicks nbias up by about 1 mV. The bypass is open in such a deck, so the kick
+stays for the filter's 11 µs. At tt, ff_cold and ss -40 °C the ring then runs 1.1 to 2.3 % above its
+settled current (0.6 to 1.6 % in frequency), against about 0.9 % of current with the old filter. At
+125 °C the tail moves little and the error is under 0.2 %. In the part the kick at vco_en falls
+while the bypass is closed.
+
+The ring start testbench takes its final frequency from such a run, so before the filter's copy it
+read the first trial 0.6 % slow at tt and 1.7 % slow at ss -40 °C 0.665 V, with nbias 1.2 mV apart
+in the two runs. Its
+final run now holds nbias at its operating point through an ideal switch for the first 20 ns.
+Its start run had also failed its operating point at ss -40 °C and ff_cold, and now starts the
+output buffer's enable latch in its en-low state (see the entry above).
+
+Bias start-up testbench read leakage as a start
+-----------------------------------------------
+
+The start-up testbench takes the time at which the ring's reference reaches 1 µA. With en low the
+ring's reference now leaks 7 µA at ss_hot and 12 µA at ff 125 °C 0.665 V, mostly through Npass's
+1200 short fins, so the measure fell before the en edge at ss_hot and read leakage at 0.07 V of the
+supply ramp. The testbench now reads the start at a fifth of the held current, as 1 µA was of the
+old 5 µA.
+
+Mismatch deck of 61 bias copies without an operating point
+---------------------------------------------------------
+
+A scratch DC deck with the nominal and 60 drawn copies of the bias block and the ring's reference
+found no operating point at ss -40 °C 0.735 V (gmin and source stepping failed, with singular
+matrices at Npass's internal nodes), while a deck for each seed solved. Mismatch decks of this
+chain are run one seed at a time.
+
+Fit's bias deck stalled after the en edge and lost its operating point
+-----------------------------------------------------------------------
+
+The new bias core takes about 13 ns to settle after en (the old one about 1 ns), and its ring
+output charges the ring's diode and filter for about 10 ns more. The fit's bias deck held its step
+for only 3 ns after the en edge, and at ss_hot and 25 °C it stopped with "Timestep too small"
+7.6 ns after the edge, as in the entry "Bias-start deck stalled at node en". It now holds the step
+for 25 ns.
+At tt and -40 °C the same deck found no operating point with en low (gmin and source stepping
+failed). Small changes nearby (Ngxoff at 4 fins, Nbydio removed, Rdio at a tenth) each let it
+converge, so the deck sits on a convergence edge, as the bias start-up deck did. Ngxoff is now 4
+fins, and the deck runs at -40, 25 and 125 °C at tt, ss_hot and ff_cold.

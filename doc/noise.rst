@@ -64,7 +64,7 @@ ring deck with the ring's outputs held, read the noise current at out, and refer
 devices to vc by dividing by the gain from vc to that current. div2 is left out of this deck. With
 its clock held still its dynamic nodes have no DC solution, which made the operating point fail at
 ff_cold, and the held outputs keep it away from the tail in any case. The ring's filter on ibias
-(160 kΩ, 10 pF) is in that deck, so the bias noise reaching the ring is filtered as in the circuit.
+(480 kΩ, 20 pF) is in that deck, so the bias noise reaching the ring is filtered as in the circuit.
 Each is then free-running phase noise Kvco² S_v / f².
 
 Pumps, op-amp and R1
@@ -177,29 +177,29 @@ device noise, in ps rms from 10 kHz to 100 MHz.
      - ss_hot
      - ff_cold
    * - ring devices
-     - 0.81
-     - 1.19
-     - 0.60
+     - 0.82
+     - 1.22
+     - 0.61
    * - ring tail
-     - 1.90
-     - 1.46
-     - 2.42
+     - 0.43
+     - 0.33
+     - 0.51
    * - bias into ring
-     - 0.72
-     - 0.59
-     - 0.88
+     - 0.02
+     - 0.02
+     - 0.02
    * - cp_int
-     - 0.41
-     - 0.30
-     - 0.54
-   * - cp_lp
+     - 0.40
      - 0.31
+     - 0.52
+   * - cp_lp
+     - 0.30
      - 0.21
-     - 0.36
+     - 0.35
    * - bias into pumps
-     - 0.05
-     - 0.05
-     - 0.05
+     - 0.03
+     - 0.02
+     - 0.03
    * - op-amp
      - 0.23
      - 0.18
@@ -221,34 +221,32 @@ device noise, in ps rms from 10 kHz to 100 MHz.
      - 0.10
      - 0.04
    * - total, worst channel
-     - 2.32
-     - 2.07
-     - 2.79
+     - 1.19
+     - 1.41
+     - 1.18
    * - divider and detector edges at the detector's input (fs rms)
-     - 802
-     - 1363
-     - 530
+     - 808
+     - 1365
+     - 537
    * - receiver and buffer edges at clk_out (fs rms)
-     - 245
-     - 379
+     - 243
+     - 384
      - 163
    * - ring band simulated (code, GHz)
-     - 73, 2.87
-     - 54, 2.51
-     - 105, 3.28
+     - 73, 2.83
+     - 54, 2.45
+     - 105, 3.24
    * - ISF rms and dc (rad/fC)
-     - 0.00177, -0.00092
-     - 0.00189, -0.00080
-     - 0.00154, -0.00080
+     - 0.00176, -0.00087
+     - 0.00192, -0.00085
+     - 0.00155, -0.00081
    * - CPU (min)
-     - 1.44
-     - 1.37
-     - 1.46
+     - 1.83
+     - 1.99
+     - 1.67
 
-The same runs on the buffer without its receiver, and without the buffer's edges in the estimate,
-gave totals of 2.31, 2.07 and 2.79 ps in 1.28, 1.26 and 1.33 CPU minutes. The buffer's edges add
-under 0.01 ps to the totals. The receiver's devices in every ring deck and the six held copies
-cost 0.11 to 0.16 CPU minutes a corner, most of it in the ring decks.
+The buffer's edges add under 0.01 ps to the totals. The receiver's devices in every ring deck and the
+six held copies cost 0.11 to 0.16 CPU minutes a corner, most of it in the ring decks.
 
 The dividers and the detector add 0.16 to 0.30 ps, inside their 0.5 ps budget. The detector makes
 most of it (730 of the 800 fs at its input at tt), and dnset and upset most of that, because each is
@@ -257,19 +255,20 @@ input timing error to the output only within its bandwidth of a few MHz, while t
 up to 125 MHz, so about a quarter of it remains once integrated.
 
 With gains proportional to frequency, Kvco/N is the same on every channel, so the four channels
-agree within 0.01 ps and the worst is picked by rounding. The ring's tail is the largest source at
-every corner. At tt nearly all of it is the thermal noise of the ring's filter resistor (160 kΩ) and
-the flicker noise of the diode on ibias, both ahead of the 2700:2 tail mirror, which gains them by
-1350 in current. The filter's pole near 100 kHz leaves them a band from 100 kHz to 1 MHz where the
-loop no longer suppresses the ring. The bias block's share into the ring takes the same path. The
-bias share into the op-amp is mostly the noise of vref's resistive divider (two 150 kΩ halves and
-25 kΩ into 1 pF), which the op-amp copies onto vlp. Both point at the same remedy, a smaller
-resistance ahead of a larger capacitor.
+agree within 0.01 ps and the worst is picked by rounding. The ring's own devices are the largest
+source at every corner. Most of the ring tail's share is the thermal noise of the ring's filter
+resistor (480 kΩ into 20 pF and Nmir's 2 pF of gate), whose pole near 15 kHz leaves it little above
+the loop's bandwidth, and the rest is Nmir's own noise. The diode on ibias carries 0.73 mA for its
+matching and feeds Nmir through 8.84 : 1, so its own noise and the bias block's are small. With the
+old 2-fin diode, its 2700 : 2 mirror and 160 kΩ into 10 pF, the ring tail gave 1.51 ps at tt in the
+same run. The bias share into the op-amp is mostly the noise of vref's resistive
+divider (two 150 kΩ halves and 25 kΩ into 1 pF), which the op-amp copies onto vlp, and a smaller
+resistance ahead of a larger capacitor would lower it.
 
 The ISF's dc value is about half its rms value, because a kick on one side of a pseudo-differential
 stage also moves its common mode, so the flicker noise of the ring's own devices is converted
-strongly as well. The tail deck holds the ring's tail node at 0.23, 0.17 and 0.29 V at tt, ss_hot
-and ff_cold, against a mean of 0.24, 0.18 and 0.29 V in the running ring.
+strongly as well. The tail deck holds the ring's tail node at 0.24, 0.20 and 0.27 V at tt, ss_hot
+and ff_cold, against a mean of 0.25, 0.22 and 0.28 V in the running ring.
 
 Assumptions
 -----------
