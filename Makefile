@@ -99,22 +99,23 @@ wires:
 	$(PYTHON) benches/wires.py signoff/pll.toml --single $(WIRES)/single/build/signoff/pll/spec/values.csv --double $(WIRES)/double/build/signoff/pll/spec/values.csv > $(WIRES)/table.rst
 	cp $(WIRES)/table.rst doc/wires_table.rst
 
-# Block testbenches at the three corners and the crossings, outside CI
+# Block testbenches at the three corners and the crossings, outside CI; the ring start runs about
+# 36 CPU minutes at ff 125 C, so the limit is 90
 BLOCK_BENCHES := $(wildcard benches/blocks/*_tb.sp)
 blocks:
 	@for deck in $(BLOCK_BENCHES); do for corner in tt ss_hot ff_cold; do \
 	  out=build/blocks/$$(basename $$deck .sp)/$$corner; mkdir -p $$out; \
-	  $(PYTHON) benches/blockrun.py $$deck $$corner --out $$out > $$out/figures.txt \
+	  $(PYTHON) benches/blockrun.py $$deck $$corner --minutes 90 --out $$out > $$out/figures.txt \
 	    && echo "pass $$deck $$corner" || echo "FAIL $$deck $$corner"; done; done
 
 crossings:
 	@for deck in $(BLOCK_BENCHES); do name=$$(basename $$deck .sp); \
 	  mkdir -p build/crossings/$$name/ss_cold build/crossings/$$name/ss_cold_high build/crossings/$$name/ff_hot_low; \
-	  $(PYTHON) benches/blockrun.py $$deck ss_hot --temp -40 --out build/crossings/$$name/ss_cold > build/crossings/$$name/ss_cold/figures.txt \
+	  $(PYTHON) benches/blockrun.py $$deck ss_hot --temp -40 --minutes 90 --out build/crossings/$$name/ss_cold > build/crossings/$$name/ss_cold/figures.txt \
 	    && echo "pass $$deck ss -40C" || echo "FAIL $$deck ss -40C"; \
-	  $(PYTHON) benches/blockrun.py $$deck ss_hot --temp -40 --vdd 0.735 --out build/crossings/$$name/ss_cold_high > build/crossings/$$name/ss_cold_high/figures.txt \
+	  $(PYTHON) benches/blockrun.py $$deck ss_hot --temp -40 --vdd 0.735 --minutes 90 --out build/crossings/$$name/ss_cold_high > build/crossings/$$name/ss_cold_high/figures.txt \
 	    && echo "pass $$deck ss -40C 0.735V" || echo "FAIL $$deck ss -40C 0.735V"; \
-	  $(PYTHON) benches/blockrun.py $$deck ff_cold --temp 125 --vdd 0.665 --out build/crossings/$$name/ff_hot_low > build/crossings/$$name/ff_hot_low/figures.txt \
+	  $(PYTHON) benches/blockrun.py $$deck ff_cold --temp 125 --vdd 0.665 --minutes 90 --out build/crossings/$$name/ff_hot_low > build/crossings/$$name/ff_hot_low/figures.txt \
 	    && echo "pass $$deck ff 125C 0.665V" || echo "FAIL $$deck ff 125C 0.665V"; done
 
 # The table of both, in doc/
