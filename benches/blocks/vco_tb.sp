@@ -3,7 +3,18 @@ vco block testbench: enable, start-up, one band near 4 GHz, vc input capacitance
 
 Xvco vc ibias b0 b1 b2 b3 b4 b5 b6 en out outb outq outqb vdd 0 vco
 Vdd vdd 0 {vdd}
-Iref vdd ibias 5u
+
+* the ring's reference from the bias block, enabled, as the ring sees it in the loop; the pump and
+* op-amp references into diodes, as in the ring's start testbench. The bias block has its own
+* source, so that idle_ua and power_mw are the ring's draw without its reference current
+Vddb vddb 0 {vdd}
+Xbias vddb iint ilp iamp ibias vref vddb 0 bias
+Nint iint iint 0 0 nmos_lvt l=40n nfin=2
+Nlp ilp ilp 0 0 nmos_lvt l=40n nfin=2
+Namp iamp iamp 0 0 nmos_lvt l=40n nfin=2
+Cw_ibias ibias 0 {1f*wscale}
+Cw_vref vref 0 {1f*wscale}
+.nodeset v(xbias.vbn)=0.23 v(xbias.vbp)={vdd-0.3}
 Vvc vc 0 dc {vdd/2} ac 1
 
 * code 38 (0100110), the band nearest 4 GHz at tt
