@@ -204,11 +204,10 @@ transistors):
 The comparator mismatch bench gave a margin of 95 mV at ss -40 °C 0.665 V with the ring before its
 vc path changed.
 
-The oscillator bench (benches/vco.py, transistors) was run at both crossings with the complementary
-vc path, the two-thirds PTAT pump references and the output buffer's restoring receiver
-(``make vco-crossings`` at commit b2da455, on this machine). Its slope runs
-are made at -40 and 125 °C at the crossing's process and supply, so the spread below covers both
-temperature ends there.
+The oscillator bench (benches/vco.py, transistors) was run at both crossings on the ring's reference
+chain sized for matching (``make vco-crossings`` on the design of commit a6d8780, on this machine; 10.2
+and 6.8 CPU minutes). Its slope runs are made at -40 and 125 °C at the crossing's process and supply,
+so the spread below covers both temperature ends there.
 
 .. list-table::
    :header-rows: 1
@@ -217,26 +216,29 @@ temperature ends there.
      - ss -40 °C 0.665 V
      - ff 125 °C 0.665 V
    * - lowest frequency, code 127 (GHz, row ≤ 3.0)
-     - 1.38
-     - 2.76
+     - 1.37
+     - 2.78
    * - highest frequency, code 0 (GHz, row ≥ 4.5)
      - 4.88
-     - 7.72
+     - 7.78
    * - smallest adjacent-band overlap (%)
-     - 79.4
-     - 79.3
+     - 79.8
+     - 79.0
    * - largest band step (%, budget 1.6)
-     - 1.62 (over budget)
-     - 1.23
+     - 1.63 (over budget)
+     - 1.24
    * - gain at the band nearest 4 GHz (GHz/V, band)
-     - 1.40, 11
-     - 1.13, 69
+     - 1.41, 11
+     - 1.10, 70
    * - slope spread over the judged span, worse end (row ≤ 2.4)
-     - 1.97 (0.56 to 1.10 GHz/V at 125 °C)
-     - 2.08 (0.59 to 1.23 GHz/V at 125 °C)
+     - 1.98 (0.57 to 1.12 GHz/V at 125 °C)
+     - 2.09 (0.58 to 1.21 GHz/V at 125 °C)
    * - clk_out duty at the codes nearest 3.0 and 4.5 GHz (%, rows 45 to 55), shortest pulse (ps)
      - 50.1 to 50.2, 111
      - 50.4 to 50.5, 110
+
+On the design of commit b2da455, before the reference chain changed, the same runs gave 1.38 and
+2.76 GHz at the bank's ends, a largest step of 1.62 and 1.23 % and a slope spread of 1.97 and 2.08.
 
 The band plan holds at both crossings. At ss -40 °C the largest band step (code 7 to 8) is just over
 its budget, as it was before the vc path changed; the bank bench carries the coverage at both

@@ -35,7 +35,7 @@ Block diagram
    rst_n ──────►│ pll_logic: sequencer, band search,   ├───────┘ band, bias_en, vco_en,      │
    registers ◄─►│ lock detector, drift tracking, regs  ├──────── cp_en, preset ─────────────►┘
                 └──────────────────────────────────────┘ locked, lol, cal_err
-   bias: beta multiplier with start-up, four 5 µA references and vref (vdd/2), feeds every block
+   bias: beta multiplier with start-up, three 5 µA references, the ring's 0.73 mA and vref (vdd/2)
 
 The lowpass-path pump (cp_lp) delivers B = 30 times the integration pump's current into the op-amp's
 virtual ground. The op-amp holds its output at vref through R1 in parallel with C1, so the pump
@@ -126,20 +126,21 @@ Channels
 
 The channel is set by msel in the control register. The band search picks the band code, so the
 code that a channel uses depends on the die's process and temperature. The codes below are those
-that the model bench's fit picked at each corner's own temperature (signoff run on commit 43fc446).
+that the model bench's fit picked at each corner's own temperature (signoff run on a clean clone of
+commit 83bbc44).
 A higher code is slower.
 
 ======= == ==== ================ ============================================
 Channel N  msel Output frequency Band code picked (tt, ss_hot, ff_cold)
 ======= == ==== ================ ============================================
-0       12 0    3.0 GHz          66, 35, 119
-1       14 1    3.5 GHz          49, 23, 92
-2       16 2    4.0 GHz          35, 12, 72
+0       12 0    3.0 GHz          66, 35, 120
+1       14 1    3.5 GHz          48, 22, 93
+2       16 2    4.0 GHz          35, 11, 73
 3       18 3    4.5 GHz          25, 2, 57
 ======= == ==== ================ ============================================
 
 Each band spans about 0.2 to 0.4 GHz over the tracking window, and adjacent bands overlap by at
-least 74 % of that (oscillator bench), so the search always finds a band with vc near vdd/2. Drift tracking
+least 75 % of that (oscillator bench), so the search always finds a band with vc near vdd/2. Drift tracking
 moves the code by one when vc leaves the window, so over a temperature ramp the code in use drifts
 away from the one the search found.
 
@@ -209,10 +210,11 @@ Power
 
 The analog blocks' power comes from the lock bench's short transistor run with each block on its own
 supply source (``make power LOCK_RUN=...``, benches/power.py), over the seven reference cycles in
-lock that the lock bench's power row uses. The runs are the clean-clone CI run's lock folders at
-commit 43fc446, whose circuits are those of this datasheet, and at each corner the blocks add up to
-the lock bench's power_mw. The logic's power is OpenSTA's report on the routed logic with the typical
-library at 0.7 V, both clocks at 250 MHz and OpenSTA's default switching activity (flow bench).
+lock that the lock bench's power row uses. The runs are the lock folders of the signoff run on a
+clean clone of commit 83bbc44, whose circuits are those of this datasheet, and at each corner the
+blocks add up to the lock bench's power_mw. The logic's power is OpenSTA's report on the routed logic
+with the typical library at 0.7 V, both clocks at 250 MHz and OpenSTA's default switching activity
+(flow bench).
 
 .. list-table:: Supply power in lock, N = 16 (µW)
    :header-rows: 1
@@ -222,25 +224,25 @@ library at 0.7 V, both clocks at 250 MHz and OpenSTA's default switching activit
      - ss_hot
      - ff_cold
    * - vco (ring and bank)
-     - 4566
-     - 3849
-     - 5784
+     - 4623
+     - 3788
+     - 5844
+   * - bias
+     - 648
+     - 581
+     - 774
    * - opamp
      - 167
-     - 179
-     - 173
+     - 175
+     - 174
    * - outbuf (receiver and buffer into 30 fF)
      - 84
      - 74
      - 95
    * - cp_lp
-     - 52
-     - 48
+     - 51
+     - 47
      - 61
-   * - bias
-     - 26
-     - 25
-     - 30
    * - div2
      - 8.7
      - 7.6
@@ -251,7 +253,7 @@ library at 0.7 V, both clocks at 250 MHz and OpenSTA's default switching activit
      - 7.5
    * - cp_int
      - 4.2
-     - 4.1
+     - 3.9
      - 4.9
    * - div69
      - 3.0
@@ -266,15 +268,17 @@ library at 0.7 V, both clocks at 250 MHz and OpenSTA's default switching activit
      - 0.0
      - 0.0
    * - analog total (transistors)
-     - 4918
-     - 4196
-     - 6172
+     - 5596
+     - 4686
+     - 6977
    * - logic (routed, typical library)
      - 132
      -
      -
 
-The ring takes 93 % of the power, because its tail current sets its speed. The output buffer's share
+The ring takes 83 % of the power at tt, because its tail current sets its speed. The bias block's
+648 µW is mostly the ring's 0.73 mA reference (0.51 mW at 0.7 V), which flows from the bias block's
+supply into the ring's diode and buys the reference chain's matching. The output buffer's share
 grows with the output frequency and with the fabric's load on clk_out.
 
 Area
@@ -295,8 +299,11 @@ The logic's area is the die of its routed run in the flow bench.
 
 .. include:: area_table.rst
 
-The ring dominates: its 10 pF tail filter, its fixed loads and its 7-bit banks (14.8 pF in all) take
-2 140 µm², and the loop filter another 463 µm².
+The ring dominates: its 20 pF tail filter with the 2.26 pF copy on its diode's gate, its fixed loads
+and its 7-bit banks (27.1 pF in all) take 3 912 µm², and the loop filter another 463 µm². The ring's
+reference chain, sized for matching (the tail mirror's 8840 fins and the diode's 1000 at 300 nm, the
+bias core's 8100 fins), takes 935 µm² of devices in the vco and bias blocks, 816 µm² more than the
+2-fin diode and weakly inverted bias outputs it replaced, and its filter 1 773 µm² more capacitor.
 
 The dual-path filter makes a zero capacitance of C1 + B·C2 = 61.2 pF out of 3.2 pF of capacitors.
 A conventional second-order filter with the same R1, zero and pole needs a 61.2 pF zero capacitor and
@@ -345,9 +352,10 @@ Plots
 .. figure:: phase_noise.png
    :width: 90 %
 
-   Output phase noise by source at tt (model/noise.py, an estimate from simulated sensitivities and
-   device noise, on an earlier ring; doc/noise.rst). The ring's tail is the largest source, mostly
-   its filter resistor and reference diode, ahead of the 2700 : 2 tail mirror.
+   Output phase noise by source at tt, N = 18 (model/noise.py in the model bench, an estimate from
+   simulated sensitivities and device noise; signoff run on a clean clone of commit 83bbc44;
+   doc/noise.rst). The ring's own devices are the largest source, and the ring's tail, mostly its
+   480 kΩ filter resistor, gives under half as much.
 
 .. figure:: cp_pair_layout.png
    :width: 60 %

@@ -399,3 +399,47 @@ Review of the plan revised after the second loop
      - Model bench at every corner (rows ramp_lock, ramp_phase, ramp_steps). With the tracking
        direction reversed (tests/faults/logic_track_direction.patch applied by hand, outside CI) the
        tt ramps drop lock.
+
+Review of the built specification
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - T-1
+     - One 2-fin diode set the whole ring's current through a 2700 : 2 mirror, and no bench drew
+       mismatch on the ring or its references. A DC run of the bias block and the ring's reference
+       devices, each device with its own threshold offset over 20 seeds, spread the ring's tail
+       current with σ of 21, 17 and 25 % at tt, ss_hot and ff_cold, so the ring at |mean| + 3 σ ran
+       code 0 at 3.19, 3.19 and 2.86 GHz against 4.5 GHz (refchain bench at commit 054eda3). The
+       diode's flicker noise and its 160 kΩ filter ahead of the mirror were the largest jitter
+       source.
+     - high
+     - The reference chain is sized for matching and noise (spice/bias.sp, spice/vco.sp): a
+       1000-fin diode at 300 nm carries 0.73 mA into an 8840-fin tail mirror (8.84 : 1), the bias
+       block's outputs are degenerated PMOS mirrors at 300 nm, the Vsg/R half of the ring's
+       reference needs no mirror, and the bias core keeps its density at 900 and 7200 fins. The tail
+       filter is 480 kΩ into 20 pF, with a copy scaled by the fin ratio on the diode's gate so that
+       the mirror's gate leakage drops alike on both. The bias block draws 0.89 mA more at tt.
+     - Project rows coverage_3sigma_high and coverage_3sigma_low (refchain bench at every corner):
+       the tail current's σ is 0.72 to 1.24 % and the ring at |mean| + 3 σ runs code 0 at 6.19,
+       4.64 and 8.26 GHz and code 127 at 1.97, 1.44 and 2.80 GHz (signoff run on a clean clone of commit 83bbc44).
+       The jitter table in doc/noise.rst: the ring's tail gives 0.43, 0.33 and 0.51 ps at tt,
+       ss_hot and ff_cold against 0.82, 1.22 and 0.61 ps for the ring's own devices.
+   * - Q-3
+     - A 2 % 3 σ spread of the ring's frequency could not be met with the diode alone, and the bias
+       core and its weakly inverted mirrors spread every output by about 9 % σ.
+     - high
+     - The chain was budgeted stage by stage with the current each stage costs (doc/failures.rst,
+       "Ring's reference chain spread the tail current by 18 to 28 %"). Sizing leaves a 3 σ
+       frequency spread of 1.05 to 1.87 % at code 0 and 1.41 to 2.51 % at code 127, against the
+       band plan's margins of 4.2 % (code 0 at ss_hot) and 9.8 % (code 127 at ff_cold), so the band
+       plan keeps its margins and no coarse range of the ring's current is built.
+     - The same coverage rows at |mean| + 3 σ from the 20-seed run at every corner; the spread's
+       mean, σ and worst seed are printed by the refchain bench and tabled in README.

@@ -779,7 +779,9 @@ at ff_cold). Nodesets on both enables at vdd let it converge at ff_cold, where t
 ring within 0.60 % of its settled frequency against 0.7 %. A separate run traced the cause to the
 output buffer's enable latch, which is half open while the ring is stopped, and started the latch in
 its en-low state instead; that variant is not in the project. ff 125 °C 0.665 V was not rerun with
-either (signoff/pending, ring_start_crossing).
+either. On the ring's reference chain sized for matching (commit a6d8780), with both mends in the
+testbench, it runs at all six conditions, and at ff 125 °C 0.665 V the first trial lies within
+0.13 % of the settled frequency (``blockrun.py`` outside CI, about 42 minutes of wall time beside other runs).
 
 Reference chain bench stopped on the grid of its Nmir search
 ------------------------------------------------------------
@@ -805,6 +807,10 @@ The following are met but outside their first budget, and are tracked rather tha
   scaled reference). Power is still far inside the 12 mW row.
 - The ring's tail filter keeps its start state for microseconds, so oscillator figures move by up
   to 0.45 % with the way the ring is started.
+- The agree bench at ss_hot (signoff run on a clean clone of commit 83bbc44) reads 15.7 % against
+  its 20 % limit, with the worst difference at 396 ns: after the step has settled, the whole deck's
+  phase error drifts by about -0.05 ps a ns to the end of the run while the model's decays. On the
+  design before the reference chain changed it read 8.3 %. The cause was not run down.
 
 Ring's reference chain spread the tail current by 18 to 28 %
 ------------------------------------------------------------

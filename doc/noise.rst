@@ -245,6 +245,73 @@ device noise, in ps rms from 10 kHz to 100 MHz.
      - 1.99
      - 1.67
 
+The model bench runs the same estimate on its own fit at each corner, at the band of the channel with
+the lowest loop bandwidth. In the signoff run on a clean clone of commit 83bbc44 (the ring's
+reference chain sized for matching; transistor decks, estimates in ps rms from 10 kHz to 100 MHz,
+worst channel) it gave the table below. The ring tail's share is under half the ring devices' at tt
+and ss_hot and 0.6 of it at ff_cold. Before the chain changed, the same bench gave totals of 1.72,
+1.73 and 1.77 ps (clean-clone CI run of commit 0542bdc), with the ring tail the largest source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ring devices
+     - 0.80
+     - 1.04
+     - 0.62
+   * - ring tail
+     - 0.37
+     - 0.34
+     - 0.38
+   * - bias into ring
+     - 0.02
+     - 0.02
+     - 0.02
+   * - cp_int
+     - 0.36
+     - 0.34
+     - 0.40
+   * - cp_lp
+     - 0.26
+     - 0.24
+     - 0.25
+   * - bias into pumps
+     - 0.02
+     - 0.03
+     - 0.02
+   * - op-amp
+     - 0.19
+     - 0.19
+     - 0.17
+   * - R1
+     - 0.14
+     - 0.13
+     - 0.13
+   * - bias into op-amp
+     - 0.35
+     - 0.33
+     - 0.35
+   * - dividers and detector
+     - 0.21
+     - 0.30
+     - 0.15
+   * - receiver and buffer
+     - 0.05
+     - 0.08
+     - 0.05
+   * - total, worst channel
+     - 1.10 (N = 18)
+     - 1.28 (N = 18)
+     - 0.97 (N = 12)
+   * - ring band simulated (code, GHz)
+     - 25, 4.45
+     - 2, 4.47
+     - 120, 2.99
+
 The buffer's edges add under 0.01 ps to the totals. The receiver's devices in every ring deck and the
 six held copies cost 0.11 to 0.16 CPU minutes a corner, most of it in the ring decks.
 
@@ -293,4 +360,5 @@ Assumptions
   a ramp.
 
 The figure doc/phase_noise.png shows the phase noise by source at tt for the worst channel, drawn by
-``--plot`` from the run's noise.json.
+model/noise.py's plot function from the noise.json of the model bench's tt run in the signoff run
+above (commit 83bbc44).

@@ -25,7 +25,7 @@ is doc/datasheet.rst. The project is licensed under the Apache License 2.0 (LICE
         └─────┘  │    ┌───────┐ vc                │ C2  │    │ 4-stage │     └──────┘ └───────┘
                  └───►│ cp_int├──────────────────►│     │    │ 7-b bank├────►┌────────┐
                       └───────┘                   └─────┘    └─────────┘ outq│ outbuf ├─► clk_out
- bias: beta multiplier with start-up, four 5 µA references and vref, feeds every block
+ bias: beta multiplier with start-up, three 5 µA references, the ring's 0.73 mA and vref
 ```
 
 ## Results
@@ -33,9 +33,9 @@ is doc/datasheet.rst. The project is licensed under the Apache License 2.0 (LICE
 Each figure names the run that made it and says whether it comes from transistors (the schematic
 netlists in spice/ with the kit's models, nothing extracted from a layout) or from the model (fitted
 to transistor runs at the same corner in the same bench). Unless a table says otherwise, the figures
-are from `signoff sim signoff/pll.toml BENCH --corner CORNER` runs of each bench between commits
-b2da455 and 42612b1. The circuits are the same throughout, and each bench ran on or after its own
-last change. CI's clean-clone run repeats all of them.
+are from `signoff run signoff/pll.toml` on a clean clone of commit 83bbc44, whose circuits are those
+of this commit (the ring's reference chain sized for matching). CI's clean-clone run repeats all of
+them.
 
 Oscillator (transistors; bench vco: the ring on the real bias, loaded by div2 and the output buffer,
 one continuous sweep of every code at both ends of the tracking window, 0.33 and 0.67 of vdd, then
@@ -43,15 +43,15 @@ the band nearest 4 GHz at nine control voltages out to the judged edges at -40 a
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| lowest frequency, code 127 (GHz) | ≤ 3.0 | 1.92 | 1.42 | 2.71 |
-| highest frequency, code 0 (GHz) | ≥ 4.5 | 6.25 | 4.71 | 8.37 |
-| smallest adjacent-band overlap (%) | ≥ 15 | 82.4 | 74.9 | 86.5 |
-| largest band step (%) | ≤ 1.6 (budget) | 1.46 | 1.46 | 1.38 |
-| gain at the band nearest 4 GHz (GHz/V), band | about 1.0 (budget) | 1.45, 34 | 1.01, 11 | 1.68, 71 |
-| largest over smallest local slope over the judged span, worse temperature end | ≤ 2.4 (own row) | 1.87 | 2.05 | 1.84 |
-| clk_out duty at the codes nearest 3.0 and 4.5 GHz, both window ends (%) | 45 to 55 (own rows) | 50.1 to 50.3 | 49.6 to 50.0 | 50.1 to 50.4 |
-| shortest clk_out pulse there (ps) | | 110 | 111 | 110 |
-| ring, bias, divider and buffer power at that band (mW) | | 4.67 | 3.94 | 5.92 |
+| lowest frequency, code 127 (GHz) | ≤ 3.0 | 1.93 | 1.42 | 2.73 |
+| highest frequency, code 0 (GHz) | ≥ 4.5 | 6.28 | 4.69 | 8.42 |
+| smallest adjacent-band overlap (%) | ≥ 15 | 82.4 | 75.5 | 86.6 |
+| largest band step (%) | ≤ 1.6 (budget) | 1.45 | 1.47 | 1.37 |
+| gain at the band nearest 4 GHz (GHz/V), band | about 1.0 (budget) | 1.43, 35 | 1.03, 10 | 1.66, 72 |
+| largest over smallest local slope over the judged span, worse temperature end | ≤ 2.4 (own row) | 1.86 | 1.99 | 1.85 |
+| clk_out duty at the codes nearest 3.0 and 4.5 GHz, both window ends (%) | 45 to 55 (own rows) | 50.2 to 50.3 | 49.6 to 49.9 | 50.1 to 50.4 |
+| shortest clk_out pulse there (ps) | | 110 | 110 | 110 |
+| ring, bias, divider and buffer power at that band (mW) | | 5.33 | 4.46 | 6.71 |
 
 The judged span is the tracking window with each edge moved outward by three sigma of a window
 comparator's offset (31.8 mV), since drift tracking lets vc rest there. The ring's vc path is a
@@ -69,12 +69,43 @@ own temperature and supply)
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | largest deviation of a bit's step from its binary share (%) | ≤ 40 (own row) | 17.3 | 22.1 | 14.2 |
-| code 0 at 0.67 vdd, ss, -40 °C, at 0.665 / 0.735 V (GHz) | ≥ 4.5 (own rows) | | 4.89 / 5.12 | |
-| code 127 at 0.33 vdd, ff, 125 °C, at 0.665 / 0.735 V (GHz) | ≤ 3.0 (own rows) | | | 2.76 / 2.84 |
+| code 0 at 0.67 vdd, ss, -40 °C, at 0.665 / 0.735 V (GHz) | ≥ 4.5 (own rows) | | 4.89 / 5.06 | |
+| code 127 at 0.33 vdd, ff, 125 °C, at 0.665 / 0.735 V (GHz) | ≤ 3.0 (own rows) | | | 2.78 / 2.86 |
 
 The ring's reference is half PTAT and half Vgs/R, so the band plan holds at both crossings
 (doc/failures.rst, "Ring speeds up when hot"). With the band bits b5 and b6 swapped
 (tests/faults/vco_bank_bits_swapped.patch) bank_order fails, which CI's fault check confirms.
+
+Reference chain under mismatch (transistors; bench refchain: DC runs of the bias block and the ring's
+reference devices, every device with its own threshold offset of 15 mV/sqrt(nfin) σ over 20 fixed
+seeds and the ring's tail held at its running voltage, at code 0 with vc = 0.67 vdd and at code 127
+with vc = 0.33 vdd; then the ring on its bias at each end, with the tail mirror's offset set to move
+the held tail current to |mean| + 3 σ toward the end's limit)
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| ring's tail current, code 0 and code 127, nominal (mA) | | 6.79, 5.96 | 5.83, 5.29 | 8.25, 7.05 |
+| tail current's spread at code 0: mean, σ, worst seed (% of current) | | +0.09, 0.92, +1.96 | +0.07, 0.72, +1.53 | +0.13, 1.04, +2.28 |
+| the same at code 127 (% of current) | | +0.12, 1.06, +2.29 | +0.08, 0.81, +1.74 | +0.17, 1.24, +2.73 |
+| frequency a percent of current, code 0 and code 127 | | 0.55, 0.62 | 0.47, 0.56 | 0.58, 0.65 |
+| σ and worst seed in frequency, code 0 (%) | | 0.50, 1.07 | 0.34, 0.72 | 0.60, 1.31 |
+| σ and worst seed in frequency, code 127 (%) | | 0.66, 1.41 | 0.45, 0.97 | 0.80, 1.76 |
+| code 0 at 0.67 vdd, tail at |mean| + 3 σ low (GHz, shift from nominal) | ≥ 4.5 (own row) | 6.19 (-1.56 %) | 4.64 (-1.05 %) | 8.26 (-1.87 %) |
+| code 127 at 0.33 vdd, tail at |mean| + 3 σ high (GHz, shift from nominal) | ≤ 3.0 (own row) | 1.97 (+2.04 %) | 1.44 (+1.41 %) | 2.80 (+2.51 %) |
+
+The worst seed is seed 14 at both ends and every corner. The spread in frequency is the spread in
+current times the ring's frequency a percent of current, which the bench's two ring runs at
+|mean| + 3 σ give. Before the chain was sized for matching, the same bench gave σ of 21, 17 and
+25 % of current and code 0 at 3.19, 3.19 and 2.86 GHz at |mean| + 3 σ (commit 054eda3). The chain
+now takes a 1000-fin diode at 300 nm with 0.73 mA into an 8840-fin tail mirror (8.84 : 1),
+degenerated PMOS outputs in the bias block, a Vsg/R half with no mirror, and a bias core of 900 and
+7200 fins (spice/bias.sp, spice/vco.sp; doc/failures.rst, "Ring's reference chain spread the tail
+current by 18 to 28 %"). Sizing leaves a 3 σ frequency spread of at most 1.87 % at code 0 and
+2.51 % at code 127, against the band plan's margins at the corners of 4.2 % (code 0 at 4.69 GHz at
+ss_hot) and 9.8 % (code 127 at 2.73 GHz at ff_cold). The band plan therefore keeps 3.2 and 7.1 % at
+|mean| + 3 σ, and no coarse range of the ring's current is built. The bench runs at the three
+corners only. At the crossings the nominal margins are 8.6 % (code 0 at 4.89 GHz, ss -40 °C 0.665 V)
+and 7.9 % (code 127 at 2.78 GHz, ff 125 °C 0.665 V, bank bench), and the spread there was not run.
 
 Lock (bench lock, N = 16, the specification's two-run form). The band and the ring's gain are fitted
 on transistors in the bench. The settling run has behavioural oscillator and dividers with those
@@ -87,22 +118,22 @@ takes the worse.
 
 | Figure | Run | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| largest phase error, last 40 cycles (ps) | settling | ≤ 100 | 3.4 | 16.7 | 3.4 |
+| largest phase error, last 40 cycles (ps) | settling | ≤ 100 | 0.3 | 21.2 | 3.3 |
 | phase error at the first reference edge (ps) | settling | ≥ 500 | 599 | 602 | 595 |
-| change of mean phase error, last two 20-cycle windows (ps) | settling | ≤ 5 | 0.01 | 0.10 | 0.02 |
-| supply power in lock (mW) | transistors | ≤ 12 at tt | 4.92 | 4.20 | 6.17 |
-| reference spur, the worse of the two reads below (dBc) | settling and transistors | ≤ -32 | -67.4 | -55.8 | -65.7 |
-| vc ripple × gain, settling run's last 40 cycles (dBc) | settling | | -84.7 | -57.7 | -65.7 |
-| vc ripple × gain, short run started at its static phase error (dBc) | transistors | | -67.4 | -55.8 | -69.6 |
-| static phase error the short run starts at (ps) | transistors | | -6.0 | -22.2 | -4.5 |
+| change of mean phase error, last two 20-cycle windows (ps) | settling | ≤ 5 | 0.00 | 0.58 | 0.00 |
+| supply power in lock (mW) | transistors | ≤ 12 at tt | 5.60 | 4.69 | 6.98 |
+| reference spur, the worse of the two reads below (dBc) | settling and transistors | ≤ -32 | -65.0 | -54.5 | -65.3 |
+| vc ripple × gain, settling run's last 40 cycles (dBc) | settling | | -65.0 | -55.6 | -65.3 |
+| vc ripple × gain, short run started at its static phase error (dBc) | transistors | | -68.0 | -54.5 | -65.4 |
+| static phase error the short run starts at (ps) | transistors | | -5.4 | -24.4 | -4.3 |
 | ring cycles per feedback cycle, feedback edges in ten cycles | transistors | 16, 10 | 16, 10 | 16, 10 | 16, 10 |
-| largest phase error in the short run before the lead (ps) | transistors | | 9.8 | 27.1 | 8.1 |
-| charge onto C2 after the 50 ps reference lead (fC) | transistors | > 0 | 0.24 | 0.21 | 0.32 |
+| largest phase error in the short run before the lead (ps) | transistors | | 9.4 | 30.1 | 8.2 |
+| charge onto C2 after the 50 ps reference lead (fC) | transistors | > 0 | 0.23 | 0.20 | 0.31 |
 
 model/loop.py's spur, which takes the lowpass pump's net charge at rest as B times the integration
-pump's, gives -37.7, -43.1 and -33.5 dBc at 100 ps (the static phase error row's limit) and -62.2,
--56.2 and -60.6 dBc at the short run's own static error. The two reads differ most at tt, where the
-settling run's behavioural feedback edge and the short run's six cycles leave it open which is
+pump's, gives -37.9, -42.9 and -33.7 dBc at 100 ps (the static phase error row's limit) and -63.3,
+-55.2 and -61.1 dBc at the short run's own static error. The two reads can differ by a few dB, where
+the settling run's behavioural feedback edge and the short run's six cycles leave it open which is
 nearer the part, so the row keeps the worse.
 
 The whole transistor run (`make lock-whole CORNER=...`, every block on transistors for 200 reference
@@ -135,12 +166,15 @@ integration path delivers no net charge a cycle)
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| largest static phase error (ps) | ≤ 100 | 59.0 | 69.8 | 81.4 |
+| largest static phase error (ps) | ≤ 100 | 32.9 | 39.2 | 39.3 |
 | samples | ≥ 20 | 20 | 20 | 20 |
 
 The pumps' charge tanks and dummy switches are now kit MOS devices with drain tied to source, each
 with its own offset draw, so the 20 samples are drawn afresh; with ideal capacitors in their place
-the same bench gave 43.7, 62.2 and 62.8 ps (transistors, signoff run at commit 8f1328e).
+the same bench gave 43.7, 62.2 and 62.8 ps (transistors, signoff run at commit 8f1328e). With the
+bias block's weakly inverted outputs, before they were degenerated with the ring's reference chain
+(below), the bench gave 59.0, 69.8 and 81.4 ps (clean-clone CI run of commit 0542bdc), so the pump
+references' spread made much of the static phase error.
 
 Search mode (transistors; bench search: detector disabled, preset on, feedback 5 % fast for 160
 cycles). The pumps' output devices are stacked off while their en is low (doc/failures.rst).
@@ -148,14 +182,14 @@ cycles). The pumps' output devices are stacked off while their en is low (doc/fa
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | net pump charge (fC) | ≤ 10 | 0.034 | 0.058 | 0.056 |
-| vc distance from vref (mV) | ≤ 5 | 0.23 | 0.67 | 0.13 |
+| vc distance from vref (mV) | ≤ 5 | 0.23 | 0.64 | 0.13 |
 
 Window comparators (transistors; bench vcwin_mismatch: 20 seeds, with the ring's gain and largest
 band step measured in the bench at the corner)
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| narrowest window less the largest band step at 0.6 × gain (mV) | ≥ 0 (own row) | 141 | 101 | 164 |
+| narrowest window less the largest band step at 0.6 × gain (mV) | ≥ 0 (own row) | 140 | 102 | 163 |
 
 Loop model (model; bench model: model/fit.py fits the ring at each channel's band at nine control
 voltages out to the judged edges, at the corner's temperature and at -40 and 125 °C, both pumps, the
@@ -166,42 +200,46 @@ takes the fitted tuning curve)
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| smallest bandwidth (MHz) | ≥ 3 | 4.51 | 3.21 | 4.91 |
-| largest bandwidth (MHz) | ≤ 10 | 8.60 | 7.64 | 9.33 |
-| smallest phase margin (°) | ≥ 55 | 71.4 | 69.4 | 71.9 |
-| largest over smallest local slope, every channel, both temperature ends | ≤ 2.4 (own row) | 1.89 | 2.10 | 1.90 |
-| fitted loop gain Icp·R1·Kvco/N against nominal | × 0.7 to × 1.7 (own rows) | 0.90 to 1.76 | 0.64 to 1.58 | 0.97 to 1.89 |
-| integrated jitter, 10 kHz to 100 MHz, worst channel (ps rms, an estimate from simulated sensitivities and device noise) | ≤ 5 (stretch 4) | 1.72 | 1.73 | 1.77 |
+| smallest bandwidth (MHz) | ≥ 3 | 4.35 | 3.22 | 4.64 |
+| largest bandwidth (MHz) | ≤ 10 | 8.59 | 7.73 | 9.22 |
+| smallest phase margin (°) | ≥ 55 | 71.5 | 69.2 | 71.5 |
+| largest over smallest local slope, every channel, both temperature ends | ≤ 2.4 (own row) | 1.90 | 2.07 | 1.91 |
+| fitted loop gain Icp·R1·Kvco/N against nominal | × 0.7 to × 1.7 (own rows) | 0.87 to 1.75 | 0.64 to 1.60 | 0.91 to 1.86 |
+| integrated jitter, 10 kHz to 100 MHz, worst channel (ps rms, an estimate from simulated sensitivities and device noise) | ≤ 5 (stretch 4) | 1.10 | 1.28 | 0.97 |
 | cold start, reset to lock, worst channel (µs) | ≤ 20 | 8.95 | 8.95 | 8.95 |
 | lock-flag drops in -40 to 125 °C ramps over 10 ms, every channel and the stepping ramp | 0 | 0 | 0 | 0 |
-| peak phase error in those ramps, band steps included (ps) | ≤ 1500 | 124 | 357 | 75 |
-| band steps in the ramp started off the search's band (codes off, N) | ≥ 1 (own row) | 1 (-2, 14) | 2 (+1, 18) | 1 (-3, 14) |
-| peak phase error after a forced band step (ps) | ≤ 1500 | 161 | 325 | 121 |
+| peak phase error in those ramps, band steps included (ps) | ≤ 1500 | 265 | 357 | 71 |
+| band steps in the ramp started off the search's band (codes off, N) | ≥ 1 (own row) | 1 (-1, 14) | 1 (+1, 18) | 1 (-2, 12) |
+| peak phase error after a forced band step (ps) | ≤ 1500 | 169 | 288 | 121 |
 | channels with no band at a temperature end | 0 (own budget) | 0 | 0 | 0 |
 
 The smallest bandwidth lies at the upper judged edge when hot (N = 18, 125 °C), where the ring runs
 near its unstarved speed and its slope falls to about half its peak, and the largest inside the
 window when cold (N = 16 or 18, -40 °C). The pump references are about two thirds PTAT and one third
 Vgs/R, so they rise about as much from -40 to 125 °C as the ring's slope falls, and the loop's gain
-holds over temperature in hardware. The gain still spreads 2.96 : 1 over the corners, against the
+holds over temperature in hardware. The gain still spreads 2.91 : 1 over the corners, against the
 × 0.7 to × 1.7 budget's 2.43 : 1: the hump, the ring's relative slope that falls with N at the upper
 edge when hot, and the process together (signoff/pending, loop_gain_low and loop_gain_high, with
 their attempts). The bandwidth rows hold with about 7 % to spare at both ends. The ring's tail
 filter is bypassed during the 512-cycle bias wait and about 0.5 µs after, so the ring's tail current
-is within 1 % of its final value 0.7 to 1.4 µs after bias_en (model bench), before the first count.
+is within 1 % of its final value 0.07 to 0.20 µs after en and the bias block's outputs 0.32 to 0.64 µs
+after it (model bench's bias deck), before the first count.
 The settle check then passes on its first two counts, one search runs and lock comes in the first
 four windows: 8.95 µs on every channel at all three corners. The ring's start testbench
 (benches/blocks/ring_start_tb.sp, transistors, run through benches/blockrun.py at the three corners
-and both crossings, doc/crossings.rst) puts the first trial's frequency within 0.6 % of the settled
-ring's at all five conditions, against half a band step (0.7 %).
+and the three crossings, doc/crossings_table.rst) puts the first trial's frequency within
+ring_start_pct of the settled ring's at all six conditions, against half a band step (0.7 %).
 
 The ramps run at every channel and once more at the channel whose vc came nearest a window edge,
 started off the search's band toward that edge, one more code at a time until tracking steps
 (doc/model.rst).
 
 The jitter estimate's sources and method are in doc/noise.rst, and doc/phase_noise.png shows the
-phase noise by source at tt (from an earlier ring). The dividers and the detector add 0.15 to 0.30
+phase noise by source at tt (the model bench's tt run above). The dividers and the detector add 0.15 to 0.30
 ps to it, and the output buffer with its receiver, which lies outside the loop, 0.05 to 0.08 ps.
+The ring's tail gives 0.34 to 0.38 ps, under the ring's own devices' 0.62 to 1.04 ps; before the
+reference chain was sized for matching and noise it was the largest source and the estimate was
+1.72 to 1.77 ps (clean-clone CI run of commit 0542bdc).
 With C1 written ten times its value (tests/faults/lpf_c1_tenfold.patch) phase_margin fails, which
 CI's fault check confirms.
 
@@ -211,14 +249,18 @@ parameters)
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| largest difference as a share of the transistors' peak (%) | ≤ 20 | 9.84 | 8.32 | 13.28 |
-| ring's gain where the run locks (GHz/V) | | 1.56 | 1.12 | 1.83 |
+| largest difference as a share of the transistors' peak (%) | ≤ 20 | 8.54 | 15.71 | 9.19 |
+| ring's gain where the run locks (GHz/V) | | 1.54 | 1.14 | 1.81 |
 
 The deck starts at its static phase error with the shared start above, and settles 8 ns before
 each whole-deck run. The model takes the ring's gain about the vc where this run locks, from a
-second ring run about that vc when it lies more than 25 mV from vdd/2. At ff_cold the worst difference comes late in the run, where the whole deck's
-ring still drifts a few ppm a ns after its start and the loop follows it with a phase offset of
-about 12 ps (doc/failures.rst, "Agreement at ff_cold read the ring's drift after the start").
+second ring run about that vc when it lies more than 25 mV from vdd/2. At ss_hot the worst
+difference comes at the end of the run (396 ns): after the step has settled, the transistors' phase
+error drifts by about -0.05 ps a ns from 100 ns on, to -13 ps at 392 ns, while the model's decays to
+2 ps. The cause of that drift was not run down (doc/failures.rst, "Open"). On the design before the
+reference chain changed the same bench gave 9.84, 8.32 and 13.28 %, with the worst at ff_cold late in
+the run, where the whole deck's ring still drifted a few ppm a ns after its start (doc/failures.rst,
+"Agreement at ff_cold read the ring's drift after the start").
 
 Logic (bench logic: rtl/ with the real-number models of rnm/ in Verilator, 52 self-checking cases at
 the typical parameters, which rnm/typical.py writes from the model bench's tt fit; bench reset:
