@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test pytest layout layout-plot signoff pending lock lock-whole vco vco-crossings vco-plot bank refchain search pfdcp vcwin model agree logic budget blocks crossings runtime wires lock-corners reset logic-unit logic-lint rnm-typical flow area power crossings-table clean
+.PHONY: test pytest layout layout-plot signoff pending lock lock-whole lock-plot vco vco-crossings vco-plot bank refchain search pfdcp vcwin model agree logic budget blocks crossings runtime wires lock-corners reset logic-unit logic-lint rnm-typical flow area power crossings-table clean
 
 test: pytest signoff pending
 
@@ -49,6 +49,10 @@ vco:
 vco-crossings:
 	$(PYTHON) benches/vco.py --corner ss_hot --temp -40 --out build/crossings/vco/ss_cold
 	$(PYTHON) benches/vco.py --corner ff_cold --temp 125 --vdd 0.665 --out build/crossings/vco/ff_hot_low
+
+lock-plot:
+	$(PYTHON) benches/lock_plot.py --run build/lock/whole_tt --vdd 0.7 --out doc/lock_tt.png \
+	  --title "Lock at tt, N = 16, whole transistor run (commit $(COMMIT))"
 
 vco-plot:
 	$(PYTHON) benches/vco.py --corner tt --plot doc/vco_tuning.png

@@ -331,23 +331,24 @@ Plots
 .. figure:: vco_tuning.png
    :width: 90 %
 
-   Tuning curves at tt (oscillator bench, transistors, commit 8e52651): every band code's frequency
-   at both ends of the tracking window. The channels' targets of 3.0 to 4.5 GHz lie inside the bank
-   with room at both ends.
+   Tuning curves at tt (oscillator bench, transistors, ``make vco-plot`` on the design of commit
+   83bbc44): every band code's frequency at both ends of the tracking window. The channels' targets
+   of 3.0 to 4.5 GHz lie inside the bank with room at both ends.
 
 .. figure:: vco_tuning_slope.png
    :width: 90 %
 
    The band nearest 4 GHz at tt over the judged span, with its local slope at -40 and 125 °C
-   (oscillator bench, transistors, commit 8e52651). The slope is a hump of about 2 : 1 that peaks
+   (oscillator bench, transistors, the same run). The slope is a hump of about 2 : 1 that peaks
    mid-window.
 
 .. figure:: lock_tt.png
    :width: 90 %
 
-   Lock transient at tt, N = 16, from the whole transistor run (`make lock-whole`, commit 8e52651):
-   the loop starts 600 ps out of lock from a preset band and vc, and the phase error settles to
-   5.3 ps within 200 reference cycles.
+   Lock transient at tt, N = 16, from the whole transistor run (``make lock-whole`` on the design of
+   commit 83bbc44, drawn by ``make lock-plot``): the loop starts 600 ps out of lock from a preset band
+   and vc, the phase error falls below 20 ps within 15 reference cycles and ends at -12.3 ps, and vc
+   still drifts by about 5 mV over the last 175 cycles.
 
 .. figure:: phase_noise.png
    :width: 90 %

@@ -18,7 +18,7 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 # Where each bench's figures come from
 SOURCES = {
     "vco": "transistors", "bank": "transistors", "search": "transistors", "pfdcp": "transistors",
-    "vcwin_mismatch": "transistors", "lock": "transistors", "model": "model", "agree": "model and transistors",
+    "vcwin_mismatch": "transistors", "refchain": "transistors", "lock": "transistors", "model": "model", "agree": "model and transistors",
     "budget": "arithmetic", "logic": "logic on the model", "reset": "logic simulation", "flow": "OpenROAD flow",
     "pumps": "extracted layout",
 }

@@ -778,8 +778,8 @@ operating point stopped on bias_en. Dropping its bias nodeset, KLU and Gear did 
 at ff_cold). Nodesets on both enables at vdd let it converge at ff_cold, where the start keeps the
 ring within 0.60 % of its settled frequency against 0.7 %. A separate run traced the cause to the
 output buffer's enable latch, which is half open while the ring is stopped, and started the latch in
-its en-low state instead; that variant is not in the project. ff 125 °C 0.665 V was not rerun with
-either. On the ring's reference chain sized for matching (commit a6d8780), with both mends in the
+its en-low state instead, as the testbench now does. ff 125 °C 0.665 V was not rerun with either
+at the time. On the ring's reference chain sized for matching (commit a6d8780), with both mends in the
 testbench, it runs at all six conditions, and at ff 125 °C 0.665 V the first trial lies within
 0.13 % of the settled frequency (``blockrun.py`` outside CI, about 42 minutes of wall time beside other runs).
 
@@ -811,6 +811,11 @@ The following are met but outside their first budget, and are tracked rather tha
   its 20 % limit, with the worst difference at 396 ns: after the step has settled, the whole deck's
   phase error drifts by about -0.05 ps a ns to the end of the run while the model's decays. On the
   design before the reference chain changed it read 8.3 %. The cause was not run down.
+- The whole transistor lock run at ss_hot (``make lock-whole``, design of commit 83bbc44) has not
+  settled in 200 reference cycles: its phase error falls from -159 ps at cycle 20 to -58 ps at
+  cycle 200, and vc falls by 11 mV over the last 40 cycles, about 0.3 % of the ring's frequency.
+  Before the reference chain changed it ended at 27 ps, its static phase error. The rows hold
+  (64.0 ps against 100, 3.0 ps of drift against 5), and the cause was not run down.
 
 Ring's reference chain spread the tail current by 18 to 28 %
 ------------------------------------------------------------

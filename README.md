@@ -137,20 +137,24 @@ the settling run's behavioural feedback edge and the short run's six cycles leav
 nearer the part, so the row keeps the worse.
 
 The whole transistor run (`make lock-whole CORNER=...`, every block on transistors for 200 reference
-cycles, about 27 CPU minutes a corner, outside CI) was run at all three corners on the design with
-the complementary vc path and the output buffer's receiver (commit 8e52651, three runs side by side on
-this machine):
+cycles, outside CI) was run at all three corners on the ring's reference chain sized for matching
+(the design of commit 83bbc44, three runs side by side on this machine with other runs beside them;
+36.1, 33.6 and 35.8 CPU minutes):
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| band | | 34 | 11 | 71 |
-| largest phase error, last 40 cycles (ps) | ≤ 100 | 5.32 | 27.36 | 4.23 |
-| change of mean phase error, last two 20-cycle windows (ps) | ≤ 5 | 0.62 | 0.01 | 0.56 |
-| supply power in lock (mW) | ≤ 12 at tt | 4.92 | 4.20 | 6.17 |
-| reference spur from vc ripple × gain, settled part (dBc) | ≤ -32 | -71.2 | -55.5 | -53.9 |
+| band | | 35 | 10 | 72 |
+| largest phase error, last 40 cycles (ps) | ≤ 100 | 12.3 | 64.0 | 9.3 |
+| change of mean phase error, last two 20-cycle windows (ps) | ≤ 5 | 0.01 | 3.01 | 0.00 |
+| supply power in lock (mW) | ≤ 12 at tt | 5.60 | 4.69 | 6.98 |
+| reference spur from vc ripple × gain, settled part (dBc) | ≤ -32 | -62.2 | -47.5 | -62.8 |
 
-The ss_hot final error is the loop's static phase error there (doc/runtime.rst, "Whole runs"), as in
-the agree bench (-22.3 ps before its step) and the lock bench's short run (-22.2 ps).
+The ss_hot run has not settled in its 200 cycles. Its phase error falls from -159 ps at cycle 20 to
+-58 ps at cycle 200, against a static phase error of about -24 ps (the lock bench's short run), and
+vc falls by 11 mV over the last 40 cycles, so the ring speeds up by about 0.3 % there. The cause
+was not run down (doc/failures.rst, "Open"). On the design of commit 8e52651, before the reference
+chain changed, the same runs gave 5.32, 27.36 and 4.23 ps, the ss_hot figure being its static phase
+error.
 
 Every deck that holds the ring and the dividers starts the same way (benches/ring.py, `ring.start`):
 a 200 µA, 30 ps current kick from outb into out, div2, div69 and the window comparators in legal
@@ -228,7 +232,7 @@ The settle check then passes on its first two counts, one search runs and lock c
 four windows: 8.95 µs on every channel at all three corners. The ring's start testbench
 (benches/blocks/ring_start_tb.sp, transistors, run through benches/blockrun.py at the three corners
 and the three crossings, doc/crossings_table.rst) puts the first trial's frequency within
-ring_start_pct of the settled ring's at all six conditions, against half a band step (0.7 %).
+0.34 % of the settled ring's at all six conditions, against half a band step (0.7 %).
 
 The ramps run at every channel and once more at the channel whose vc came nearest a window edge,
 started off the search's band toward that edge, one more code at a time until tracking steps
@@ -294,10 +298,10 @@ Filter budget (model arithmetic, `python3 model/budget.py`): R1 = 33 kΩ, C1 = 7
 and 771.7/30 = 25.72 pF, inside the specification's rows.
 
 The rows that are not met yet, and the parts not yet built, are listed in signoff/pending, which CI
-prints at the end of every run. The transient of the tt whole run is in doc/lock_tt.png, the tuning
-curves at tt in doc/vco_tuning.png and the band nearest 4 GHz over the judged span with its local
-slope at -40 and 125 °C in doc/vco_tuning_slope.png (the whole run and the oscillator bench at tt on
-the design of commit 8e52651, transistors).
+prints at the end of every run. The transient of the tt whole run is in doc/lock_tt.png (``make
+lock-plot``), the tuning curves at tt in doc/vco_tuning.png and the band nearest 4 GHz over the
+judged span with its local slope at -40 and 125 °C in doc/vco_tuning_slope.png (``make vco-plot``;
+the whole run and the oscillator bench at tt on the design of commit 83bbc44, transistors).
 
 ## Running
 
@@ -306,6 +310,7 @@ the design of commit 8e52651, transistors).
 | `make test` | the Python tests, the pump pair's layout, then `signoff run` on every configuration in signoff/ (pll and cp_pair), then signoff/pending |
 | `make lock`, `make vco`, `make bank`, `make search`, `make pfdcp`, `make vcwin`, `make model`, `make agree` | one bench at the typical corner (`CORNER=ss_hot` for another) |
 | `make lock-whole CORNER=tt` | the whole transistor lock run, 200 reference cycles, outside CI |
+| `make lock-plot COMMIT=...`, `make vco-plot` | doc/lock_tt.png from the tt whole run, and the tuning curves at tt; both need matplotlib and Pillow, which CI does not install |
 | `make start-sweep` | the start-state sweep of the whole deck's start (doc/start_sweep.rst), outside CI |
 | `make rnm-typical` | rewrites rnm/params_typical.json, the logic bench's parameters, from the tt fit |
 | `make logic`, `make reset`, `make logic-unit`, `make logic-lint` | the logic bench, the reset test, the logic's own unit check, lint and synthesis check |
@@ -355,11 +360,11 @@ wires are in the datasheet (doc/datasheet.rst).
 | cp_lp | spice/cp_lp.sp | 150 µA pump from a 30:1 fin ratio, gate-switched, MOS charge tanks on the bias gates and MOS dummy switches, output held at Vref by the op-amp, output devices stacked off while en is low |
 | opamp | spice/opamp.sp | two-stage Miller op-amp, NMOS input pair in weak inversion |
 | lpf | spice/lpf.sp | R1 = 3.3 kΩ ‖ C1 = 1.2 pF, C2 = 2.0 pF, transmission-gate preset across C2 |
-| vco | spice/vco.sp | four pseudo-differential stages with latch pairs, a 7-bit switched-capacitor bank on every node, tail set by ibias and vc; vc drives a degenerated NMOS in the tail and a degenerated PMOS that feeds the tail node from the supply, so one of them conducts over the whole judged span; ibias's 100 kHz filter is bypassed while en is low and about 0.5 µs after, so the first band trial sees the final tail current |
+| vco | spice/vco.sp | four pseudo-differential stages with latch pairs, a 7-bit switched-capacitor bank on every node, tail set by ibias and vc: ibias's 0.73 mA into a 1000-fin diode at 300 nm, mirrored 8.84 : 1 by an 8840-fin tail mirror through a 480 kΩ, 20 pF filter (about 15 kHz), with a copy of the filter scaled by the fin ratio on the diode's gate against the mirror's gate leakage; vc drives a degenerated NMOS in the tail and a degenerated PMOS that feeds the tail node from the supply, so one of them conducts over the whole judged span; both filters are bypassed while en is low and about 0.5 µs after, so the first band trial sees the final tail current |
 | div2 | spice/div2.sp | TSPC divide-by-2 |
 | div69 | spice/div69.sp | 2/3 prescaler and 3/4 counter, N = 6 + m0 + 2·m1 |
 | outbuf | spice/outbuf.sp | AC-coupled, self-biased receiver that restores outq's swing (tail voltage to vdd) about its own threshold, enable latched while the receiver's output is low (glitch-free gating), NAND and a tapered inverter chain into 30 fF |
-| bias | spice/bias.sp | weak-inversion beta multiplier (current goes as 1/R) with a start-up held on until the core conducts; the ring's reference half PTAT and half Vgs/R, the pump references about two thirds PTAT and one third Vgs/R, the op-amp's PTAT; vref from a filtered divider |
+| bias | spice/bias.sp | beta multiplier (current goes as 1/R) with a core of 900 and 7200 fins at 150 nm and a start-up held on until the core conducts; outputs from PMOS mirrors at 300 nm degenerated by resistors, which match for far fewer fins than weakly inverted mirrors; the ring's 0.73 mA reference about 58 % PTAT from a 2298-fin output and the rest from a Vsg/R half that needs no mirror; the pump references about two thirds PTAT and one third Vgs/R, the op-amp's PTAT; vref from a filtered divider |
 | vcwin | spice/vcwin.sp | two clocked comparators on vc at 0.33 and 0.67 of vdd from a resistor ladder, sampled on the reference |
 | pll | spice/pll.sp | the top level: wiring and the inter-block wire loads; the output buffer has its own enable (out_en) |
 
