@@ -1,12 +1,15 @@
 Crossing runs
 =============
 
-The latest runs of every block testbench at the three corners and the crossings, on commit 0f0e750
-(``make blocks`` and ``make crossings``, with the ss -40 °C 0.735 V point added), are tabled in
-doc/crossings_table.rst, which ``make crossings-table`` writes. The ring's start testbench failed to
-find its operating point at ff_cold and at ff 125 °C 0.665 V there. Nodesets on its enables mended
-ff_cold, and that column of the table is from the mended deck. The sections below record the earlier
-runs and their findings.
+The latest runs of every block testbench at the three corners and the three crossings, on commit
+b5c6c72 (the ring's reference chain sized for matching; ``make blocks`` and ``make crossings`` run
+through benches/blockrun.py outside CI, three to five at a time on this machine), are tabled in
+doc/crossings_table.rst, which ``make crossings-table`` writes. All 84 runs left their figures. The
+ring's start testbench, which failed to find its operating point at ff_cold and ff 125 °C 0.665 V
+on commit 0f0e750, now runs at all six conditions with the first trial within 0.34 % of the settled
+frequency (doc/failures.rst). The ring's own testbench (vco_tb.sp), which left no figures at commit
+0f0e750, now takes its reference from the bias block, since the ring's 1000-fin diode takes 0.73 mA
+and no longer a 5 µA source. The sections below record the earlier runs and their findings.
 
 Each block testbench in benches/blocks/ was run once outside CI at the three corners and at the two
 crossings that the specification's ranges allow: ss at -40 °C and 0.665 V (``blockrun.py DECK ss_hot
