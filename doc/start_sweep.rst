@@ -156,9 +156,10 @@ and dummies were back, which KLU solves (doc/failures.rst).
 The run
 -------
 
-The table was made by ``make start-sweep JOBS=4`` on commit 8e52651, with the ring's
-complementary vc path and the output buffer's receiver, on this machine (8-core AMD EPYC, shared
-with other runs). All 421 states started. It took 10.4 minutes of wall time and 36.5 minutes of
-ngspice CPU, about 5 s a state. The run before, on commit 2d35571 with the NMOS-only vc path, also
+The table was made by ``make start-sweep JOBS=3`` on commit fb1f1f9, with the ring's reference
+chain sized for matching, on this machine (8-core AMD EPYC, shared with other runs). All 421 states
+started. It took 17.6 minutes of wall time and 52.6 minutes of ngspice CPU, about 7.5 s a state.
+The run before, on commit 8e52651 with the ring's first reference chain, also started all 421 and
+took 36.5 minutes of CPU with four jobs. The run before that, on commit 2d35571 with the NMOS-only vc path, also
 started all 421 and took 27.5 minutes of CPU with seven jobs. The first run, whose operating points often failed only after
 every fallback, took 14.5 s a state at ss -40 °C and ff_cold.

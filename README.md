@@ -159,7 +159,7 @@ error.
 Every deck that holds the ring and the dividers starts the same way (benches/ring.py, `ring.start`):
 a 200 µA, 30 ps current kick from outb into out, div2, div69 and the window comparators in legal
 states 2 % inside the rails, and a 10 GΩ shunt on every node; the whole decks solve with KLU. The
-start sweep (`make start-sweep` at commit 8e52651, transistors, doc/start_sweep.rst) started the
+start sweep (`make start-sweep` at commit fb1f1f9, transistors, doc/start_sweep.rst) started the
 whole deck from 421 of 421 states
 (band codes across the bank, vc across the window) at tt, ss_hot, ff_cold, ss -40 °C 0.665 V and
 ff 125 °C 0.665 V.
