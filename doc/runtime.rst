@@ -36,6 +36,75 @@ reference cycles.
 Benches
 -------
 
+On the ring's reference chain sized for matching
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The project's CI ran ``bash .ci/run`` on a two-core machine on commit a083c56, whose circuits are
+those of this design, in 3322 s (55.4 minutes) of wall time, within the 120 minutes; it failed only
+because two pending rows had been met and had to be removed. Two cores for 55.4 minutes bound the
+whole of .ci/run at 111 core-minutes there, within the budget of 200.
+
+On this machine, ``signoff run signoff/pll.toml -j 5`` on a clean clone of commit 83bbc44 took 85.4
+minutes of wall time and 249.6 minutes of user CPU, with three whole transistor lock runs, the
+block testbenches and an oscillator run beside it, so that 10 to 12 processes shared the eight
+cores. That CPU figure is inflated by the sharing and is not the bench sum. The CPU minutes each bench
+printed in that run are below; the same benches on commit 0542bdc, with the machine less loaded,
+are in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ff_cold
+   * - vco
+     - 8.7
+     - 10.0
+     - 8.2
+   * - bank
+     - 0.89
+     - 0.98
+     - 1.03
+   * - refchain (new)
+     - 1.35
+     - 1.31
+     - 1.74
+   * - pfdcp
+     - 3.3
+     - 3.3
+     - 3.8
+   * - vcwin_mismatch
+     - 3.3
+     - 2.9
+     - 2.9
+   * - lock
+     - 13.2
+     - 12.9
+     - 12.5
+   * - model (wall time, CPU not printed)
+     - 17.5
+     - 12.7
+     - 12.4
+   * - agree
+     - 20.9
+     - 20.1
+     - 21.1
+   * - logic
+     - 0.72
+     -
+     -
+   * - faults (wall time of the whole check)
+     - 40.1
+     -
+     -
+
+The refchain bench adds 4.4 CPU minutes over the three corners: four DC runs of the chain and
+four ring runs (about 17 000 points) a corner.
+
+Earlier clean-clone run
+~~~~~~~~~~~~~~~~~~~~~~~
+
 The last clean-clone run of ``bash .ci/run``, on commit 0542bdc (a fresh clone, empty HOME,
 signoff's -j 8 on this machine's eight cores of an AMD EPYC at about 2.45 GHz) ended with exit 0 in
 56.4 minutes of wall time. The shell's ``time`` gave 183.3 minutes of user and 1.5 of system CPU for
