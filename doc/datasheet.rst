@@ -200,6 +200,43 @@ crossings of the ranges (ss at -40 °C and ff at 125 °C) are recorded in doc/cr
 
 .. include:: datasheet_table.rst
 
+The ring's frequency rests on its reference chain: the bias block's ring output and the ring's
+diode and tail mirror. The refchain bench draws every device of that chain its own threshold offset
+(15 mV/sqrt(nfin) σ) over 20 fixed seeds and judges both ends of the bank with the tail current at
+|mean| + 3 σ (signoff run on a clean clone of commit 83bbc44, transistors):
+
+.. list-table:: Spread of the ring's tail current over the reference chain's mismatch
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - σ of the tail current, code 0 and code 127 (%)
+     - 0.92, 1.06
+     - 0.72, 0.81
+     - 1.04, 1.24
+   * - worst of 20 seeds (% of current)
+     - +1.96, +2.29
+     - +1.53, +1.74
+     - +2.28, +2.73
+   * - σ in frequency, code 0 and code 127 (%)
+     - 0.50, 0.66
+     - 0.34, 0.45
+     - 0.60, 0.80
+   * - code 0 at 0.67 vdd at |mean| + 3 σ (GHz, limit ≥ 4.5)
+     - 6.19
+     - 4.64
+     - 8.26
+   * - code 127 at 0.33 vdd at |mean| + 3 σ (GHz, limit ≤ 3.0)
+     - 1.97
+     - 1.44
+     - 2.80
+
+The band plan's margins at the bank's ends (4.2 % at code 0 at ss_hot, 9.8 % at code 127 at
+ff_cold) are wider than the 3 σ frequency spread (at most 1.87 and 2.51 %), so no coarse range of the
+ring's current is needed. The spread was not run at the crossings of the ranges.
+
 Random jitter and phase noise are estimates from simulated sensitivities and device noise
 (doc/noise.rst), because ngspice has no periodic noise analysis and its devices are silent in a
 transient run. The reference spur is the control voltage's ripple at the reference frequency times
