@@ -44,6 +44,11 @@ those of this design, in 3322 s (55.4 minutes) of wall time, within the 120 minu
 because two pending rows had been met and had to be removed. Two cores for 55.4 minutes bound the
 whole of .ci/run at 111 core-minutes there, within the budget of 200.
 
+On this machine, ``bash .ci/run`` on a fresh clone of commit d76573e (an empty HOME, signoff's -j 8)
+ended with exit 0 in 72.7 minutes of wall time and 272.8 minutes of user CPU, with the release run
+of the same design (``signoff run --release``, -j 3) beside it for its whole length, so that about
+eleven processes shared the eight cores; its figures were identical to those of the run below.
+
 On this machine, ``signoff run signoff/pll.toml -j 5`` on a clean clone of commit 83bbc44 took 85.4
 minutes of wall time and 249.6 minutes of user CPU, with three whole transistor lock runs, the
 block testbenches and an oscillator run beside it, so that 10 to 12 processes shared the eight
