@@ -416,8 +416,7 @@ Limits of the design
   reference cycles on transistors alone). Cold start, band search, ramps and drift tracking are run
   on the real-number model fitted at each corner. At ss_hot the whole run had not settled in its
   200 cycles (64 ps of phase error over its last 40 cycles against a static error of about 24 ps,
-  README), and
-  the cause was not found.
+  README), and the cause was not found.
 * Mismatch is drawn in the detector and pumps, the window comparators and the ring's reference
   chain, each at the three corners only. The ring's stages and bank are not drawn with mismatch.
 * The rows in signoff/pending are not met. Their reasons and attempts are listed there.
