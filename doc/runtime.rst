@@ -49,6 +49,80 @@ ended with exit 0 in 72.7 minutes of wall time and 272.8 minutes of user CPU, wi
 of the same design (``signoff run --release``, -j 3) beside it for its whole length, so that about
 eleven processes shared the eight cores; its figures were identical to those of the run below.
 
+The CPU minutes that each bench printed in that run's command.log at each corner, and their sum:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ff_cold
+     - Sum
+   * - vco
+     - 9.10
+     - 10.51
+     - 8.74
+     - 28.3
+   * - bank
+     - 1.05
+     - 1.39
+     - 1.44
+     - 3.9
+   * - refchain
+     - 1.72
+     - 1.67
+     - 1.72
+     - 5.1
+   * - pfdcp
+     - 3.69
+     - 3.71
+     - 4.15
+     - 11.5
+   * - vcwin_mismatch
+     - 3.04
+     - 3.00
+     - 2.94
+     - 9.0
+   * - lock
+     - 13.48
+     - 13.29
+     - 12.41
+     - 39.2
+   * - model (wall time, CPU not printed)
+     - 23.85
+     - 16.46
+     - 18.17
+     - 58.5
+   * - agree
+     - 23.58
+     - 22.63
+     - 23.57
+     - 69.8
+   * - logic
+     - 0.87
+     -
+     -
+     - 0.9
+   * - search, flow, budget, reset
+     - not printed
+     -
+     -
+     -
+   * - benches that print a time
+     -
+     -
+     -
+     - 226.2
+
+The faults check reran the model bench at every corner, the bank bench at every corner and the
+logic bench once, in 1449 s of wall time. With the faults at the times above (about 63 minutes) the
+benches come to about 289 minutes in that run. Those figures are inflated by the release run that
+shared the cores, and they exceed the 200 core-minute budget as printed; the two-core CI run of
+a083c56 above, 111 core-minutes for the whole of .ci/run on the same circuits, is the figure that
+bounds the budget. A clean-clone run with nothing beside it was started on commit 1f585a2.
+
+
 On this machine, ``signoff run signoff/pll.toml -j 5`` on a clean clone of commit 83bbc44 took 85.4
 minutes of wall time and 249.6 minutes of user CPU, with three whole transistor lock runs, the
 block testbenches and an oscillator run beside it, so that 10 to 12 processes shared the eight
