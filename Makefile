@@ -4,6 +4,8 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+# the commit that lock-plot names in its title: the whole run's, given on the command line
+COMMIT ?= $(shell git rev-parse --short HEAD)
 
 .PHONY: test pytest layout layout-plot signoff pending lock lock-whole lock-plot vco vco-crossings vco-plot bank refchain search pfdcp vcwin model agree logic budget blocks crossings runtime wires lock-corners reset logic-unit logic-lint rnm-typical flow area power crossings-table clean
 

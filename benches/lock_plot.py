@@ -11,9 +11,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import lock  # noqa: E402
 import lockmeas  # noqa: E402
-
-PERIOD = 4e-9
 
 
 def transient(folder, vdd):
@@ -22,7 +21,7 @@ def transient(folder, vdd):
     time = lockmeas.column(table, "time")
     ref = lockmeas.rising_edges(time, lockmeas.column(table, "v(ref)"), vdd / 2)
     fb = lockmeas.rising_edges(time, lockmeas.column(table, "v(fb)"), vdd / 2)
-    edges, error = lockmeas.phase_errors(ref, fb, PERIOD)
+    edges, error = lockmeas.phase_errors(ref, fb, lock.PERIOD)
     vc = np.interp(edges, time, lockmeas.column(table, "v(xpll.vc)"))
     return np.arange(len(edges)), error * 1e12, vc
 
