@@ -797,6 +797,31 @@ deck now holds one copy an end and steps the grid by altering Nmir's delvtrand b
 points, and the grid accepts currents of either sign, since only the bracket around the target is
 used. The seeds deck steps its draws the same way.
 
+Ring's testbench left no figures
+--------------------------------
+
+benches/blocks/vco_tb.sp left no figures at any corner or crossing (doc/crossings_table.rst at
+commit 0f0e750, "failed"); why it failed at that commit was not traced. It also fed the ring's
+ibias from an ideal 5 µA source, which the redesigned ring's 1000-fin diode, built for 0.73 mA,
+could not use at all. The testbench now takes ibias from the bias block, enabled on a supply of its
+own so that its power figures stay the ring's, and it runs at all six conditions (code 38 at
+4.02 GHz at tt, on commit b5c6c72).
+
+Datasheet table stopped on the new bench
+----------------------------------------
+
+doc/datasheet_table.py stopped with "bench refchain of row coverage_3sigma_high has no source" on
+the clean-clone signoff run of 83bbc44, because its table of where each bench's figures come from
+had no entry for the new refchain bench. The table now names it as transistors. Stopping was right:
+a row with no source would have gone into the datasheet unmarked.
+
+Lock transient plot had no generator
+------------------------------------
+
+doc/lock_tt.png was committed without the script that drew it, so it could not be redrawn on the
+new reference chain. benches/lock_plot.py (``make lock-plot``) now draws it from a whole run's
+lock.txt, with the lock bench's own edge and phase-error reading.
+
 Open
 ----
 
