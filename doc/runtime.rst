@@ -120,7 +120,75 @@ logic bench once, in 1449 s of wall time. With the faults at the times above (ab
 benches come to about 289 minutes in that run. Those figures are inflated by the release run that
 shared the cores, and they exceed the 200 core-minute budget as printed; the two-core CI run of
 a083c56 above, 111 core-minutes for the whole of .ci/run on the same circuits, is the figure that
-bounds the budget. A clean-clone run with nothing beside it was started on commit 1f585a2.
+bounds the budget.
+
+A fresh clone of commit 1f585a2 then ran ``bash .ci/run`` with nothing else on the machine (an empty
+HOME, signoff's -j 8). Its benches printed these CPU minutes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ff_cold
+     - Sum
+   * - vco
+     - 7.51
+     - 8.97
+     - 7.53
+     - 24.0
+   * - bank
+     - 0.85
+     - 1.00
+     - 1.07
+     - 2.9
+   * - refchain
+     - 1.27
+     - 1.18
+     - 1.23
+     - 3.7
+   * - pfdcp
+     - 3.28
+     - 3.28
+     - 3.65
+     - 10.2
+   * - vcwin_mismatch
+     - 2.81
+     - 2.80
+     - 2.86
+     - 8.5
+   * - lock
+     - 11.47
+     - 11.03
+     - 10.68
+     - 33.2
+   * - model (wall time, CPU not printed)
+     - 14.88
+     - 10.97
+     - 11.56
+     - 37.4
+   * - agree
+     - 19.93
+     - 18.82
+     - 19.48
+     - 58.2
+   * - logic
+     - 0.88
+     -
+     -
+     - 0.9
+   * - benches that print a time
+     -
+     -
+     -
+     - 179.0
+
+The faults check reruns the model bench at every corner (37.4 minutes above), the bank bench (2.9)
+and the logic bench (0.9), so the benches with their faults come to about 220 core-minutes on this
+machine, over the budget of 200, while CI's own two-core machine ran the whole of .ci/run on the same
+circuits in 55.4 minutes. The agree, model and lock benches make two thirds of the sum; bringing it
+within 200 here is the work of the divider that simulates at 4.5 ps (signoff/pending, div2_step).
 
 
 On this machine, ``signoff run signoff/pll.toml -j 5`` on a clean clone of commit 83bbc44 took 85.4
